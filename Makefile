@@ -1,0 +1,56 @@
+# Snelim receive slice
+CXX      ?= g++
+CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -Werror=return-type
+BUILD    := build
+BIN      := $(BUILD)/bin
+
+model_src  := $(wildcard model/*.cpp)
+model_obj  := $(patsubst model/%.cpp,$(BUILD)/obj/%.o,$(model_src))
+tools      := $(patsubst tools/%.cpp,$(BIN)/%,$(wildcard tools/*.cpp))
+tests      := $(patsubst tests/%.cpp,$(BIN)/%,$(wildcard tests/test_*.cpp))
+channel    := $(BUILD)/model/channel.spice
+
+.PHONY: all test lane check plots clean
+all: $(tools) $(tests) $(channel)
+
+$(BUILD)/obj/%.o: model/%.cpp $(wildcard model/*.hpp)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -Imodel -c $< -o $@
+
+$(BUILD)/libsnelim.a: $(model_obj)
+	@mkdir -p $(@D)
+	rm -f $@ && ar rcs $@ $^
+
+$(BIN)/%: tools/%.cpp $(BUILD)/libsnelim.a
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -Imodel $< $(BUILD)/libsnelim.a -o $@
+
+$(BIN)/test_%: tests/test_%.cpp $(BUILD)/libsnelim.a
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -Imodel $< $(BUILD)/libsnelim.a -o $@
+
+$(channel): $(BIN)/snelim_channel
+	@mkdir -p $(@D)
+	$(BIN)/snelim_channel --subckt $@
+
+test: all
+	@set -e; for t in $(tests); do echo "== $$t"; $$t; done
+	@echo "== ladder against its own S21"; $(BIN)/snelim_channel --check --workdir $(BUILD)/channel_check
+
+clean:
+	rm -rf $(BUILD)
+
+configs := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+lane: all
+	signoff sim signoff/snelim.toml lane --corner typ
+
+check: all
+	@$(MAKE) --no-print-directory test
+	@set -e; for config in $(configs); do signoff run $$config; done
+	@echo "== signoff/pending"; cat signoff/pending
+
+plots: all
+	@mkdir -p $(BUILD)/plots doc/img
+	$(BIN)/snelim_channel --table $(BUILD)/plots/channel_loss.dat
+	gnuplot -e "datafile='$(BUILD)/plots/channel_loss.dat'; outfile='doc/img/channel_loss.png'" tools/plot_channel.gp

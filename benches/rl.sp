@@ -1,0 +1,106 @@
+* rl
+
+Vcc vcc 0 {vcc}
+Vdd vdd 0 {vdd}
+Iref vdd iref 100u
+
+* 100 ohm differential port
+Vsp sp 0 dc {vcc-0.02} ac 0.5
+Vsn sn 0 dc {vcc-0.02} ac 0.5 180
+Rsp sp padp 50
+Rsn sn padn 50
+
+* front end, offset DAC at code 32
+Xpadp padp corep vcc 0 rx_esd_pad
+Xpadn padn coren vcc 0 rx_esd_pad
+Xterm corep coren vcc 0 rx_term
+Xin corep coren outp outn idacp idacn vcc vdd 0 bias rx_input
+Xdac 0 0 0 0 0 vdd idacp idacn vdd 0 bias offset_dac
+Xbias iref bias vcc vdd 0 rx_bias
+
+* first gain cell input and its wire
+XCop outp 0 cparasitic c=30f
+XCon outn 0 cparasitic c=30f
+
+.control
+set num_threads=1
+
+op
+
+* npn collector to emitter
+let vce = vector(11)
+let vce[0] = v(vcc) - v(xin.fp)
+let vce[1] = v(vcc) - v(xin.fn)
+let vce[2] = v(xin.cp) - v(xin.ep)
+let vce[3] = v(xin.cn) - v(xin.en)
+let vce[4] = v(xin.ln) - v(xin.cp)
+let vce[5] = v(xin.lp) - v(xin.cn)
+let vce[6] = v(xin.cp) - v(idacp)
+let vce[7] = v(xin.cn) - v(idacn)
+let vce[8] = v(vcc) - v(outp)
+let vce[9] = v(vcc) - v(outn)
+let vce[10] = v(xin.db) - v(xin.dx)
+let worst_vce = vecmax(vce)
+
+* sg13_lv drain to source
+let vds = vector(36)
+let vds[0] = v(xin.sfp)
+let vds[1] = v(xin.sfn)
+let vds[2] = v(xin.ep)
+let vds[3] = v(xin.en)
+let vds[4] = v(xin.sop)
+let vds[5] = v(xin.son)
+let vds[6] = v(xin.scb)
+let vds[7] = v(iref)
+let vds[8] = v(xdac.t0)
+let vds[9] = v(xdac.t1)
+let vds[10] = v(xdac.t2)
+let vds[11] = v(xdac.t3)
+let vds[12] = v(xdac.t4)
+let vds[13] = v(xdac.t5)
+let vds[14] = v(xdac.t6)
+let vds[15] = abs(v(idacp) - v(xdac.t0))
+let vds[16] = abs(v(idacp) - v(xdac.t1))
+let vds[17] = abs(v(idacp) - v(xdac.t2))
+let vds[18] = abs(v(idacp) - v(xdac.t3))
+let vds[19] = abs(v(idacp) - v(xdac.t4))
+let vds[20] = abs(v(idacp) - v(xdac.t5))
+let vds[21] = abs(v(idacn) - v(xdac.t0))
+let vds[22] = abs(v(idacn) - v(xdac.t1))
+let vds[23] = abs(v(idacn) - v(xdac.t2))
+let vds[24] = abs(v(idacn) - v(xdac.t3))
+let vds[25] = abs(v(idacn) - v(xdac.t4))
+let vds[26] = abs(v(idacn) - v(xdac.t5))
+let vds[27] = abs(v(idacn) - v(xdac.t6))
+let vds[28] = v(xdac.codeb0)
+let vds[29] = v(xdac.codeb5)
+let vds[30] = v(vdd) - v(xdac.codeb0)
+let vds[31] = v(vdd) - v(xdac.codeb5)
+let vds[32] = v(xdac.codeb1)
+let vds[33] = v(xdac.codeb2)
+let vds[34] = v(xdac.codeb3)
+let vds[35] = v(xdac.codeb4)
+let worst_vds = vecmax(vds)
+echo "worst_vce_v = $&worst_vce"
+echo "worst_vds_v = $&worst_vds"
+
+* differential impedance and return loss
+ac dec 200 50e6 10e9
+let zd = (v(padp) - v(padn)) / ((v(sp) - v(padp)) / 50)
+let rl = -db((zd - 100) / (zd + 100))
+let above = real(frequency) gt 5.001e9
+let worst_band = vecmin(rl + 1000 * above)
+let worst_all = vecmin(rl)
+let term = real(zd[0]) / 2
+echo "return_loss_db = $&worst_band"
+echo "return_loss_10ghz_db = $&worst_all"
+echo "term_ohm = $&term"
+
+* capacitance a side at 1 GHz
+ac lin 1 1e9 1e9
+let zd = (v(padp) - v(padn)) / ((v(sp) - v(padp)) / 50)
+let cap = 1e15 * 2 * imag(1 / zd) / (2 * pi * real(frequency))
+echo "pad_cap_ff = $&cap"
+.endc
+
+.end

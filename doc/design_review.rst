@@ -1,0 +1,179 @@
+Design review
+=============
+
+The plan was read before any design work by reviewers who had no part in it and saw only the requirements and
+the plan. They worked concrete cases by hand and reported faults with their failing case. Every fault below was
+fixed in the plan or the circuits before the first lane was built. No limit of the specification was changed.
+The column "covered by" names the bench or run that shows the fix today; "not yet covered" means the part that
+would show it is not built and stands on the pending list.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 32 20
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - A binary interpolator code decoded inside ``pi`` flashes a far code when several bits change at once
+       (31 to 32, 63 to 0), a jump of half a period that can slip ``cml_div2``.
+     - The code is decoded outside ``pi`` into two sign lines and a 16-line thermometer that fills in even
+       quadrants and empties in odd ones. ``pi`` registers the 18 lines in one bank on ``wclk``.
+     - ``pi`` bench, ``step_codes`` and ``divider_slips`` for the steps 15 to 16, 31 to 32, 47 to 48 and 63 to 0
+       with skewed lines
+   * - R2
+     - high
+     - Sixteen ``cmos_demux14`` with their own dividers can start in different states, so the word mixes bits
+       from 8 UI apart. Identical instances settle alike in ngspice and hide it.
+     - One ``cmos_div4`` makes ``wclk``, and every ``cmos_demux14`` loads on it.
+     - lane, every divider started in a non-default state by ``.ic``, bits compared
+   * - R3
+     - high
+     - The code found on the model is not the transistor eye centre, because a table of code differences
+       misses the absolute clock delay (0.25 to 0.35 UI). The DAC slope and sign were not fitted either.
+     - The model fits the absolute sampling instant of every code from a clock-path deck with the loaded
+       sampler bank, and the DAC slope and sign from a code sweep.
+     - not yet covered: the model and its fit are not built
+   * - R4
+     - medium
+     - A latch cannot retime E90 onto the rising data clock, and a latch on D180 has almost no hold time, so
+       edge and data samples fall into the wrong cycle.
+     - D180 and E90 are retimed by flip-flops on the rising data clock, E270 by a latch open while the data
+       clock is high.
+     - lane, ``edge_errors`` over every edge bit whose neighbouring sent bits are equal
+   * - R5
+     - medium
+     - A transconductor between the chain level and the CML level sees about 2 VBE, above the 1.6 V that the
+       HBT model allows; an NMOS sink under a follower sees more than 1.5 V.
+     - Such transconductors are cascoded by an npn with its base near VCC - 0.3 V. Follower sinks sit behind
+       an rppd drop (see S1 below).
+     - lane, ``worst_vce_v`` and ``worst_vds_v`` at the operating point
+   * - R6
+     - high
+     - Single-pole input stage and driver, the pad pole and the samplers' load leave 6.1 to 6.4 GHz at the
+       slow corner, below the 7 GHz row. The receive-end 200 fF was counted twice.
+     - Cells of at least 13.7 GHz, input stage and driver of at least 20 GHz, driver benched with the
+       samplers in track. The lane's channel has no receive-end capacitance.
+     - ``chain`` bench at every corner
+   * - R7
+     - high
+     - Equal interpolator units and fast clock edges give 0.075 to 0.12 UI of INL, and the data sample errs by
+       twice the INL.
+     - ``clk_rx`` has an output pole near 5 to 6 GHz, the units are tangent-corrected, and the budget holds the
+       data-to-edge spacing error to 0.09 UI.
+     - ``pi`` bench, ``inl_ui`` and ``spacing_ui`` with a skewed-quadrature case
+   * - R8
+     - medium
+     - A whole-code proportional step with four words of latency gives a limit cycle of four codes.
+     - Phase accumulator with three fractional bits, proportional step 5/16 code a word, integral path for
+       200 ppm, latency at most four words.
+     - not yet covered: the logic and the model are not built
+   * - R9
+     - medium
+     - The timing budget summed to 0.2825 UI against 0.275 UI and left out noise jitter and residual offset.
+     - Budget rewritten to 0.272 UI. The model's jitter estimate adds noise jitter and half a DAC step.
+     - not yet covered: the model and its jitter run are not built
+
+Second review
+-------------
+
+These cases were found by reading the plan and the specification, with no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 32 20
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - high
+     - Follower sinks and the DAC sat under npn cascodes with their bases at VDD. At VDD = 1.14 V and 0 C the
+       sink drain is at 1.14 - 0.95 = 0.19 V and leaves saturation, and no sign-off corner simulates that case.
+     - Every follower sink is an NMOS unit whose drain hangs from the follower emitter through an rppd drop of
+       about 0.8 V, so its drain voltage no longer follows VDD. The DAC cascode bases come from a bias inside
+       ``rx_input``. A project row holds the chain bandwidth with the slow models at 0 C.
+     - ``chain`` bench, row ``chain_bandwidth_cold`` (slow models, 0 C, VDD 1.14 V, VCC 2.375 V)
+   * - S2
+     - high
+     - Wrong edge words (a late E270 latch, or E90 and E270 swapped) fail no row, because the lane runs with
+       fixed codes and only data bits reach ``bit_errors``.
+     - ``bit_errors`` counts wrong data bits and wrong edge bits together, and the lane exits with an error when
+       fewer than 100 edge bits were compared.
+     - lane, rows ``prbs_typ`` and ``prbs``
+   * - S3
+     - high
+     - ``d`` and ``e`` change one clock-to-output delay after the rising ``wclk``, and the logic capturing on the
+       same edge after its clock tree can take the new word. No input delay was set for the flow.
+     - ``cmos_demux14`` loads on the rising ``wclk``, which ``cmos_div4`` makes on the falling 1.25 GHz clock, and
+       the logic captures ``d`` and ``e`` on the falling ``wclk`` with input delays measured on the lane.
+     - not yet covered: the logic and the flow are not built (pending ``logic-capture``)
+
+Review of the changed plan
+--------------------------
+
+The fixes above changed the plan in six places (C1 to C6): follower sinks behind an rppd drop and a DAC cascode
+bias inside ``rx_input``, one bias net of 100 uA units, edge errors counted in ``bit_errors``, the word transfer on
+the rising ``wclk`` with capture on the falling one, the exact sampler and demultiplexer tree with its bit map, and
+the interpolator decode table. The changed plan was read again by a reviewer who saw only the specification and
+the changed plan, with single-device ngspice runs to settle numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 32 20
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - medium
+     - An edge stream one bit early or late is not caught. In 254 PRBS7 bits, 126 edge bits have equal
+       neighbours, and for 64 of them the neighbouring edge one bit away sits on a crossing. With a fixed code
+       and no noise each crossing resolves to the same side, so one of the two slips gives no error at all
+       (an edge code of data - 16, or exchanged I and Q clocks, gives the early one).
+     - The edge alignment is taken from the data alignment and never searched on its own. A second typical lane
+       run with the edge code 8 codes (0.25 UI) off the crossings compares every edge bit, and planted copies
+       that move the edge map by one bit either way must fail it.
+     - alignment: lane comparison (``tests/test_compare.cpp``); the second run and its planted copies are not
+       built yet (pending ``lane-edge-offset``)
+   * - V2
+     - medium
+     - With VDD or ``iref`` absent while VCC is up, the follower sinks carry no current and their drains rise to
+       about 2.0 V, above the 1.5 V that sg13_lv allows. The VDD-based cascode held them near 0 V.
+     - The datasheet states the power-up order (VDD and ``iref`` before VCC). A cascode biased from VCC on each
+       sink is the circuit fix if the order cannot be promised.
+     - not yet covered: an operating-point bench at VCC = 2.625 V with VDD and ``iref`` at zero is not built
+       (pending ``powerup-stress``)
+   * - V3
+     - low
+     - At a quadrant boundary the sign line and the largest unit line (1.435 units after tangent correction)
+       change on the same ``wclk`` edge and race. If the sign settles first on 15 to 16 the phase passes through
+       that of code 17, a transient of two codes.
+     - The logic moves the unit line on one ``wclk`` edge and the sign on the next, in the order that keeps the
+       sign's phase at zero current while it flips.
+     - ``pi`` bench ``step_codes`` shows the excursion today; the sequencing is not built with the logic
+       (pending ``logic``)
+   * - V4
+     - low
+     - A DAC step of 0.5 mV at the input is 1 mV at the input stage's output, which is 2.5 to 10 uA into its
+       loads, not a multiple of the 100 uA unit.
+     - ``offset_dac`` mirrors a scaled-down unit of its own from ``bias``, noted in the cell.
+     - ``offset_dac`` cell; the offset bench that prints mV per code is not built (pending ``offset-bench``)
+
+Checked and found to close: the bit map gives 32 consecutive bits per word with ``e[k]`` between ``d[k-1]`` and
+``d[k]``; the 16 divider start states shift the word by an even number of bits, so they are rotations; the
+retiming margins of 80/120, 130/70 and 130/70 ps; mid-bit sampling in both 1:2 stages and at the CMOS load;
+follower sink drains between 0.38 and 0.91 V over corners with the rppd drop; DAC drains at 0.30 to 0.43 V; the
+latch tail drain at 0.40 V with the slow models at 0 C; tails running 4 to 20 % above their nominal current from
+the unit's output conductance, which moves the energy estimate from 22.6 to about 24 pJ/bit; and start-up of the
+bias net in about 130 ns.
