@@ -1,0 +1,212 @@
+#include "deck.hpp"
+
+#include <cstdio>
+#include <fstream>
+#include <sstream>
+#include <stdexcept>
+
+namespace snelim {
+
+namespace {
+
+constexpr double data_ramp = 37.5e-12;  // 30 ps from 10 to 90 %
+constexpr double data_swing = 0.02;     // open circuit, each side
+constexpr double clock_period = 200e-12;
+constexpr double clock_ramp = 37.5e-12;
+
+std::string picoseconds(double t)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.3fp", t * 1e12);
+    return text;
+}
+
+std::string level(bool high)
+{
+    return high ? "vdd_rail" : "0";
+}
+
+std::string data_source(const std::string& name, const std::string& node, const std::vector<int>& sent, int sign)
+{
+    std::ostringstream line;
+    auto value = [&](int bit) { return (bit ? sign : -sign) * data_swing; };
+    line << name << ' ' << node << " dcm PWL(0 " << value(sent[0]);
+    int column = 0;
+    for (std::size_t m = 1; m < sent.size(); ++m) {
+        if (sent[m] == sent[m - 1])
+            continue;
+        double edge = static_cast<double>(m) * unit_interval;
+        line << ' ' << picoseconds(edge - 0.5 * data_ramp) << ' ' << value(sent[m - 1]) << ' '
+             << picoseconds(edge + 0.5 * data_ramp) << ' ' << value(sent[m]);
+        if (++column % 4 == 0)
+            line << "\n+";
+    }
+    line << ")\n";
+    return line.str();
+}
+
+std::string clock_source(const std::string& name, const std::string& node, double delay, bool inverted)
+{
+    std::ostringstream line;
+    const char* low = "{vcc-0.7}";
+    const char* high = "{vcc-0.1}";
+    line << name << ' ' << node << "_th 0 PULSE(" << (inverted ? high : low) << ' ' << (inverted ? low : high) << ' '
+         << picoseconds(delay) << ' ' << picoseconds(clock_ramp) << ' ' << picoseconds(clock_ramp) << ' '
+         << picoseconds(0.5 * clock_period - clock_ramp) << ' ' << picoseconds(clock_period) << ")\n";
+    line << 'R' << name.substr(1) << ' ' << node << "_th " << node << " 50\n";
+    return line.str();
+}
+
+}
+
+PiLines pi_lines(int code)
+{
+    if (code < 0 || code >= pi_codes)
+        throw std::out_of_range("interpolator code " + std::to_string(code) + " outside 0..63");
+    int quadrant = code / 16;
+    int step = code % 16;
+    PiLines lines;
+    lines.sign0 = quadrant == 0 || quadrant == 3;
+    lines.sign1 = quadrant == 0 || quadrant == 1;
+    int filled = quadrant % 2 == 0 ? step : 16 - step;
+    for (int j = 0; j < 16; ++j)
+        lines.unit[j] = j < filled;
+    return lines;
+}
+
+int edge_code(int data_code)
+{
+    return (data_code + 16) % pi_codes;
+}
+
+LaneCodes read_codes(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw std::runtime_error("cannot open code file " + path);
+    LaneCodes codes;
+    std::string line;
+    while (std::getline(file, line)) {
+        line = line.substr(0, line.find('#'));
+        std::size_t equals = line.find('=');
+        if (equals == std::string::npos)
+            continue;
+        std::istringstream key_field(line.substr(0, equals));
+        std::istringstream value_field(line.substr(equals + 1));
+        std::string key;
+        int value;
+        std::string rest;
+        key_field >> key;
+        if (!(value_field >> value) || (value_field >> rest))
+            throw std::runtime_error(path + ": bad value in '" + line + "'");
+        if (key == "dac")
+            codes.dac = value;
+        else if (key == "pi_code")
+            codes.pi_code = value;
+    }
+    return codes;
+}
+
+namespace vectors {
+std::string data(int i)
+{
+    return "v(d" + std::to_string(i) + ")";
+}
+std::string edge(int i)
+{
+    return "v(e" + std::to_string(i) + ")";
+}
+}
+
+std::string lane_deck(const LaneDeck& deck, const std::vector<int>& sent)
+{
+    if (deck.dac < 0 || deck.dac >= 64)
+        throw std::out_of_range("DAC code " + std::to_string(deck.dac) + " outside 0..63");
+    if (sent.size() < 2 || static_cast<int>(sent.size()) < deck.bits)
+        throw std::invalid_argument("deck: too few sent bits");
+    PiLines data_lines = pi_lines(deck.pi_code);
+    PiLines edge_lines = pi_lines(edge_code(deck.pi_code));
+    const double stop = deck.bits * unit_interval;
+
+    std::ostringstream out;
+    out << "* snelim lane, PRBS7 at 10 GBd\n";
+    out << ".include " << deck.header << '\n';
+    out << ".include " << deck.cells << '\n';
+    out << ".include " << deck.lane_top << '\n';
+    out << ".include " << deck.channel << "\n\n";
+
+    // ngspice 45 reads a node that shares its name with a parameter as that parameter
+    // once it sits past about the hundredth node of an instance line, which cut the
+    // lane's vcc and vdd ports loose. The rails therefore carry their own names.
+    out << "* supplies and bias\n";
+    out << "Vcc vcc_rail 0 {vcc}\nVdd vdd_rail 0 {vdd}\nIref vdd_rail iref 100u\n\n";
+
+    out << "* data source, 50 ohm a side, common mode vcc - 20 mV open circuit\n";
+    out << "Vdcm dcm 0 {vcc-0.02}\n";
+    std::vector<int> bits(sent.begin(), sent.begin() + deck.bits);
+    out << data_source("Vdatp", "srcp_th", bits, +1);
+    out << data_source("Vdatn", "srcn_th", bits, -1);
+    out << "Rsrcp srcp_th srcp 50\nRsrcn srcn_th srcn 50\n";
+    out << "Xchannel srcp srcn rxp rxn 0 snelim_channel\n\n";
+
+    out << "* quadrature clocks, Q lags I by 50 ps\n";
+    out << clock_source("Vclkip", "clkip", 0, false);
+    out << clock_source("Vclkin", "clkin", 0, true);
+    out << clock_source("Vclkqp", "clkqp", 50e-12, false);
+    out << clock_source("Vclkqn", "clkqn", 50e-12, true);
+    out << '\n';
+
+    out << "* lane, DAC code " << deck.dac << ", data code " << deck.pi_code << ", edge code "
+        << edge_code(deck.pi_code) << '\n';
+    out << "Xrx rxp rxn clkip clkin clkqp clkqn iref";
+    for (int b = 0; b < 6; ++b)
+        out << ' ' << level((deck.dac >> b) & 1);
+    for (const PiLines* lines : {&data_lines, &edge_lines}) {
+        out << "\n+ " << level(lines->sign0) << ' ' << level(lines->sign1);
+        for (bool unit : lines->unit)
+            out << ' ' << level(unit);
+    }
+    out << "\n+";
+    for (int i = 0; i < 32; ++i)
+        out << " d" << i;
+    out << "\n+";
+    for (int i = 0; i < 32; ++i)
+        out << " e" << i;
+    out << "\n+ wclk vcc_rail vdd_rail 0 snelim_rx\n\n";
+
+    out << "* logic input load\n";
+    for (int i = 0; i < 32; ++i)
+        out << "XCd" << i << " d" << i << " 0 cparasitic c=5f\n";
+    for (int i = 0; i < 32; ++i)
+        out << "XCe" << i << " e" << i << " 0 cparasitic c=5f\n";
+    out << "XCwclk wclk 0 cparasitic c=20f\n\n";
+
+    if (deck.initial_state) {
+        out << "* dividers start away from their power-up state\n";
+        out << ".ic v(" << deck.c2_nets[0] << ")={vcc-1.17} v(" << deck.c2_nets[1] << ")={vcc-0.87}\n";
+        out << ".ic v(" << deck.c4_nets[0] << ")={vcc-1.17} v(" << deck.c4_nets[1] << ")={vcc-0.87}\n";
+        for (const auto& net : deck.div4_nets)
+            out << ".ic v(" << net.first << ")=" << (net.second ? "{vdd}" : "0") << '\n';
+        out << '\n';
+    }
+
+    out << ".options method=" << deck.method << "\n\n";
+    out << ".control\n";
+    out << "set num_threads=1\n";
+    out << "op\n";
+    out << "set filetype=ascii\n";
+    out << "write " << deck.operating_point << '\n';
+    out << "tran 1p " << picoseconds(stop) << " 0 " << picoseconds(deck.max_step) << '\n';
+    out << "set wr_singlescale\nset wr_vecnames\n";
+    out << "wrdata " << deck.waveforms << ' ' << vectors::latch_p << ' ' << vectors::latch_n << ' '
+        << vectors::clock_p << ' ' << vectors::clock_n << ' ' << vectors::word_clock;
+    for (int i = 0; i < 32; ++i)
+        out << ' ' << vectors::data(i);
+    for (int i = 0; i < 32; ++i)
+        out << ' ' << vectors::edge(i);
+    out << ' ' << vectors::vcc_current << ' ' << vectors::vdd_current << '\n';
+    out << "quit\n.endc\n.end\n";
+    return out.str();
+}
+
+}

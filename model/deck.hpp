@@ -1,0 +1,65 @@
+#pragma once
+
+#include <array>
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace snelim {
+
+constexpr double unit_interval = 100e-12;
+constexpr double bit_rate = 10e9;
+constexpr int pi_codes = 64;
+
+// Interpolator control lines for a code (sign0 = +I, sign1 = +Q, unit j on Q when set).
+struct PiLines {
+    bool sign0;
+    bool sign1;
+    std::array<bool, 16> unit;
+};
+PiLines pi_lines(int code);
+int edge_code(int data_code);
+
+struct LaneCodes {
+    int dac = -1;
+    int pi_code = -1;
+};
+// Reads "dac = N" and "pi_code = N" lines; '#' starts a comment.
+LaneCodes read_codes(const std::string& path);
+
+struct LaneDeck {
+    std::string header;
+    std::string cells;
+    std::string lane_top;
+    std::string channel;
+    std::string operating_point;
+    std::string waveforms;
+    int dac = 32;
+    int pi_code = 0;
+    int bits = 400;
+    std::string method = "gear";
+    double max_step = 2e-12;
+    bool initial_state = true;
+    std::array<std::string, 2> c2_nets{{"xrx.c2p", "xrx.c2n"}};
+    std::array<std::string, 2> c4_nets{{"xrx.c4p", "xrx.c4n"}};
+    std::vector<std::pair<std::string, int>> div4_nets{
+        {"xrx.xdiv4.a", 0}, {"xrx.xdiv4.am", 0}, {"xrx.xdiv4.b", 1}, {"xrx.xdiv4.bm", 1}};
+};
+
+// Vectors written by the deck, in the names that ngspice gives the columns.
+namespace vectors {
+const std::string latch_p = "v(xrx.lap)";
+const std::string latch_n = "v(xrx.lan)";
+const std::string clock_p = "v(xrx.ckdp)";
+const std::string clock_n = "v(xrx.ckdn)";
+const std::string word_clock = "v(wclk)";
+const std::string vcc_current = "i(vcc)";
+const std::string vdd_current = "i(vdd)";
+std::string data(int i);
+std::string edge(int i);
+}
+
+// Sent levels: bit m of the pattern occupies [m ui, (m + 1) ui) at the source.
+std::string lane_deck(const LaneDeck& deck, const std::vector<int>& sent);
+
+}

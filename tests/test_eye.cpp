@@ -1,0 +1,171 @@
+// Eye fold, correlation delay and waveform reading on signals with a known answer.
+#include "eye.hpp"
+#include "prbs.hpp"
+#include "wave.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <iostream>
+#include <stdexcept>
+#include <string>
+
+using namespace snelim;
+
+namespace {
+
+int passed = 0, failed = 0;
+
+void check(bool ok, const std::string& name)
+{
+    if (ok) {
+        ++passed;
+    } else {
+        ++failed;
+        std::cout << "FAIL " << name << '\n';
+    }
+}
+
+template <typename Action>
+void check_throws(Action action, const std::string& name)
+{
+    bool threw = false;
+    try {
+        action();
+    } catch (const std::exception&) {
+        threw = true;
+    }
+    check(threw, name);
+}
+
+const double ui = 100e-12;
+const double delay = 230e-12;
+const double main_level = 0.2;
+double post_level = 0.05;
+const double ramp = 80e-12;
+
+// NRZ with one post-cursor: bit m sits at A s[m] + B s[m-1] and moves to the next
+// level on a linear ramp centred on the boundary. Crossings spread over
+// ramp B / (2 A) = 10 ps after each boundary, so the eye is 0.9 UI wide and
+// 2 (A - B) = 300 mV high, with its middle 5 ps after the bit centre.
+double level(const std::vector<int>& pattern, long m)
+{
+    auto sign = [&](long n) { return pattern_bit(pattern, n) ? 1.0 : -1.0; };
+    return main_level * sign(m) + post_level * sign(m - 1);
+}
+
+void synthetic_nrz(const std::vector<int>& pattern, int bits, std::vector<double>& time, std::vector<double>& values)
+{
+    for (long m = 0; m < bits; ++m) {
+        double boundary = delay + m * ui;
+        time.push_back(boundary - 0.5 * ramp);
+        values.push_back(level(pattern, m - 1));
+        time.push_back(boundary + 0.5 * ramp);
+        values.push_back(level(pattern, m));
+    }
+}
+
+std::vector<EyeBit> bit_centres(const std::vector<int>& pattern, int first, int last)
+{
+    std::vector<EyeBit> bits;
+    for (int m = first; m < last; ++m)
+        bits.push_back({delay + (m + 0.5) * ui, pattern_bit(pattern, m)});
+    return bits;
+}
+
+bool near(double value, double target, double tolerance)
+{
+    return std::fabs(value - target) <= tolerance;
+}
+
+}
+
+void run_checks()
+{
+    const std::vector<int> pattern = prbs7(prbs7_period);
+    std::vector<double> time, values;
+    synthetic_nrz(pattern, 400, time, values);
+    std::vector<EyeBit> bits = bit_centres(pattern, 20, 300);
+
+    // known eye
+    Eye eye = fold_eye(time, values, bits, ui, 1e-12);
+    check(near(eye.height, 0.300, 1e-3), "eye height 300 mV, got " + std::to_string(eye.height * 1e3));
+    check(near(eye.width, 0.90, 0.015), "eye width 0.9 UI, got " + std::to_string(eye.width));
+    check(near(eye.centre_shift, 5e-12, 1.5e-12), "eye middle 5 ps late, got " + std::to_string(eye.centre_shift * 1e12));
+
+    // a centre estimate 30 ps off is pulled back
+    std::vector<EyeBit> early = bits;
+    for (EyeBit& bit : early)
+        bit.centre -= 30e-12;
+    Eye recentred = fold_eye(time, values, early, ui, 1e-12);
+    check(near(recentred.width, 0.90, 0.015) && near(recentred.height, 0.300, 1e-3), "fold recentres a late guess");
+
+    // swapped bit values shut the eye
+    std::vector<EyeBit> swapped = bits;
+    for (EyeBit& bit : swapped)
+        bit.value ^= 1;
+    Eye shut = fold_eye(time, values, swapped, ui, 1e-12);
+    check(shut.height < 0 && shut.width == 0, "swapped values give a shut eye");
+
+    // one weak one after a zero, 150 mV - 80 mV, first and last in the list
+    std::vector<double> weak = values;
+    int weak_bit = 150;
+    while (!(pattern_bit(pattern, weak_bit) && !pattern_bit(pattern, weak_bit - 1)))
+        ++weak_bit;
+    for (std::size_t i = 0; i < time.size(); ++i)
+        if (std::fabs(time[i] - (delay + weak_bit * ui + 0.5 * ramp)) < 1e-15 ||
+            std::fabs(time[i] - (delay + (weak_bit + 1) * ui - 0.5 * ramp)) < 1e-15)
+            weak[i] -= 0.08;
+    std::vector<EyeBit> weak_bits = bit_centres(pattern, weak_bit - 20, weak_bit + 20);
+    std::vector<EyeBit> reversed(weak_bits.rbegin(), weak_bits.rend());
+    Eye weak_first = fold_eye(time, weak, weak_bits, ui, 1e-12);
+    Eye weak_last = fold_eye(time, weak, reversed, ui, 1e-12);
+    check(near(weak_first.height, 0.220, 1e-3) && near(weak_last.height, 0.220, 1e-3),
+          "weak one lowers the eye to 220 mV in either order");
+
+    // correlation finds the delay of a clean NRZ and sees an inversion
+    post_level = 0.0;
+    time.clear();
+    values.clear();
+    synthetic_nrz(pattern, 400, time, values);
+    Correlation found = correlation_delay(time, values, pattern, 0.0, ui, 2e-9, 35e-9, 0.0, 2e-9, 1e-12);
+    check(near(found.delay, delay, 1.5e-12), "delay 230 ps, got " + std::to_string(found.delay * 1e12));
+    std::vector<double> inverted = values;
+    for (double& v : inverted)
+        v = -v;
+    Correlation flipped = correlation_delay(time, inverted, pattern, 0.0, ui, 2e-9, 35e-9, 0.0, 2e-9, 1e-12);
+    check(-flipped.trough > flipped.peak, "inverted waveform shows as a trough");
+
+    // reading tables
+    Wave wave = Wave::read("tests/cases/wave_small.dat");
+    std::vector<double> latch = wave.difference("v(xrx.lap)", "v(xrx.lan)");
+    check(wave.time().size() == 5 && near(wave.stop(), 60e-12, 1e-18), "small table read");
+    check(near(wave.at(latch, 20e-12), 0.1, 1e-9), "interpolated value");
+    std::vector<double> up = crossings(wave.time(), latch, 0.0, +1, 0.0, 1.0);
+    std::vector<double> down = crossings(wave.time(), latch, 0.0, -1, 0.0, 1.0);
+    check(up.size() == 1 && near(up[0], 10e-12, 1e-16), "rising crossing at 10 ps");
+    check(down.size() == 1 && near(down[0], 50e-12, 1e-16), "falling crossing at 50 ps");
+
+    // missing or garbled input
+    check_throws([] { Wave::read("tests/cases/no_such_file.dat"); }, "missing table throws");
+    check_throws([] { Wave::read("tests/cases/wave_truncated.dat"); }, "truncated table throws");
+    check_throws([] { Wave::read("tests/cases/wave_nan.dat"); }, "NaN in table throws");
+    check_throws([] { Wave::read("tests/cases/wave_header_only.dat"); }, "table without rows throws");
+    check_throws([&] { wave.column("v(xrx.ckdp)"); }, "missing column throws");
+    std::vector<EyeBit> ones_only;
+    for (const EyeBit& bit : bits)
+        if (bit.value)
+            ones_only.push_back(bit);
+    check_throws([&] { fold_eye(time, values, ones_only, ui, 1e-12); }, "eye without zeros throws");
+}
+
+int main()
+{
+    try {
+        run_checks();
+    } catch (const std::exception& failure) {
+        ++failed;
+        std::cout << "FAIL unexpected exception: " << failure.what() << '\n';
+    }
+    std::cout << passed << " passed, " << failed << " failed\n";
+    return failed ? 1 : 0;
+}
