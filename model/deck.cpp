@@ -48,9 +48,9 @@ std::string data_source(const std::string& name, const std::string& node, const 
 std::string clock_source(const std::string& name, const std::string& node, double delay, bool inverted)
 {
     std::ostringstream line;
-    const char* low = "{vcc-0.7}";
-    const char* high = "{vcc-0.1}";
-    line << name << ' ' << node << "_th 0 PULSE(" << (inverted ? high : low) << ' ' << (inverted ? low : high) << ' '
+    const char* low = "-0.7";
+    const char* high = "-0.1";
+    line << name << ' ' << node << "_th vcc_rail PULSE(" << (inverted ? high : low) << ' ' << (inverted ? low : high) << ' '
          << picoseconds(delay) << ' ' << picoseconds(clock_ramp) << ' ' << picoseconds(clock_ramp) << ' '
          << picoseconds(0.5 * clock_period - clock_ramp) << ' ' << picoseconds(clock_period) << ")\n";
     line << 'R' << name.substr(1) << ' ' << node << "_th " << node << " 50\n";
@@ -139,10 +139,13 @@ std::string lane_deck(const LaneDeck& deck, const std::vector<int>& sent)
     // once it sits past about the hundredth node of an instance line, which cut the
     // lane's vcc and vdd ports loose. The rails therefore carry their own names.
     out << "* supplies and bias\n";
-    out << "Vcc vcc_rail 0 {vcc}\nVdd vdd_rail 0 {vdd}\nIref vdd_rail iref 100u\n\n";
+    out << "Vcc vcc_rail 0 PWL(0 0 " << picoseconds(deck.supply_ramp) << " {vcc})\n";
+    out << "Vdd vdd_rail 0 PWL(0 0 " << picoseconds(deck.supply_ramp) << " {vdd})\n";
+    out << "Iref vdd_rail iref 100u\n\n";
 
-    out << "* data source, 50 ohm a side, common mode vcc - 20 mV open circuit\n";
-    out << "Vdcm dcm 0 {vcc-0.02}\n";
+    out << "* data source, 50 ohm a side, common mode vcc - 20 mV open circuit\n"
+           "* Sources hang from the vcc rail so that they ramp up with it.\n";
+    out << "Vdcm dcm vcc_rail -0.02\n";
     std::vector<int> bits(sent.begin(), sent.begin() + deck.bits);
     out << data_source("Vdatp", "srcp_th", bits, +1);
     out << data_source("Vdatn", "srcn_th", bits, -1);
@@ -181,22 +184,28 @@ std::string lane_deck(const LaneDeck& deck, const std::vector<int>& sent)
         out << "XCe" << i << " e" << i << " 0 cparasitic c=5f\n";
     out << "XCwclk wclk 0 cparasitic c=20f\n\n";
 
+    // The whole lane has no dc operating point that ngspice finds, so it powers up from zero
+    // under uic. The bias net starts at the level that rx_bias alone settles to, because the
+    // 100 uA reference would take some 100 ns to charge the gates of every tail.
+    out << "* bias net starts settled\n";
+    for (const auto& [net, level] : deck.bias_start)
+        out << ".ic v(" << net << ")=" << level << '\n';
+    out << '\n';
     if (deck.initial_state) {
         out << "* dividers start away from their power-up state\n";
-        out << ".ic v(" << deck.c2_nets[0] << ")={vcc-1.17} v(" << deck.c2_nets[1] << ")={vcc-0.87}\n";
-        out << ".ic v(" << deck.c4_nets[0] << ")={vcc-1.17} v(" << deck.c4_nets[1] << ")={vcc-0.87}\n";
-        for (const auto& net : deck.div4_nets)
-            out << ".ic v(" << net.first << ")=" << (net.second ? "{vdd}" : "0") << '\n';
+        for (const auto& [net, level] : deck.start_state)
+            out << ".ic v(" << net << ")=" << level << '\n';
         out << '\n';
     }
 
-    out << ".options method=" << deck.method << "\n\n";
+    out << ".options method=" << deck.method << " klu\n\n";
     out << ".control\n";
     out << "set num_threads=1\n";
-    out << "op\n";
+    out << "tran 1p " << picoseconds(deck.stress_time) << ' ' << picoseconds(deck.stress_time - 10e-12) << ' '
+        << picoseconds(deck.max_step) << " uic\n";
     out << "set filetype=ascii\n";
     out << "write " << deck.operating_point << '\n';
-    out << "tran 1p " << picoseconds(stop) << " 0 " << picoseconds(deck.max_step) << '\n';
+    out << "tran 1p " << picoseconds(stop) << " 0 " << picoseconds(deck.max_step) << " uic\n";
     out << "set wr_singlescale\nset wr_vecnames\n";
     out << "wrdata " << deck.waveforms << ' ' << vectors::latch_p << ' ' << vectors::latch_n << ' '
         << vectors::clock_p << ' ' << vectors::clock_n << ' ' << vectors::word_clock;

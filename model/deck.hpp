@@ -36,14 +36,21 @@ struct LaneDeck {
     std::string waveforms;
     int dac = 32;
     int pi_code = 0;
-    int bits = 400;
+    int bits = 380;
     std::string method = "gear";
-    double max_step = 2e-12;
+    double max_step = 5e-12;
     bool initial_state = true;
-    std::array<std::string, 2> c2_nets{{"xrx.c2p", "xrx.c2n"}};
-    std::array<std::string, 2> c4_nets{{"xrx.c4p", "xrx.c4n"}};
-    std::vector<std::pair<std::string, int>> div4_nets{
-        {"xrx.xdiv4.a", 0}, {"xrx.xdiv4.am", 0}, {"xrx.xdiv4.b", 1}, {"xrx.xdiv4.bm", 1}};
+    double supply_ramp = 200e-12;
+    // settled nodes of the lane for the stress figures: the last point of a short power-up run
+    double stress_time = 3e-9;
+    std::vector<std::pair<std::string, std::string>> bias_start;
+    // Divider state nets and a small start imbalance. The lane powers up from zero, so a level
+    // near the final one would forward-bias junctions while the rails are still low. 100 mV
+    // decides which way each divider regenerates as the supplies ramp.
+    std::vector<std::pair<std::string, std::string>> start_state{
+        {"xrx.xdiv2a.m1p", "0"}, {"xrx.xdiv2a.m1n", "0.1"}, {"xrx.xdiv2a.m2p", "0.1"}, {"xrx.xdiv2a.m2n", "0"},
+        {"xrx.xdiv2b.m1p", "0.1"}, {"xrx.xdiv2b.m1n", "0"}, {"xrx.xdiv2b.m2p", "0"}, {"xrx.xdiv2b.m2n", "0.1"},
+        {"xrx.xdiv4.a", "0"}, {"xrx.xdiv4.am", "0"}, {"xrx.xdiv4.b", "0.1"}, {"xrx.xdiv4.bm", "0.1"}};
 };
 
 // Vectors written by the deck, in the names that ngspice gives the columns.

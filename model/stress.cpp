@@ -264,23 +264,28 @@ std::map<std::string, double> read_operating_point(const std::string& raw_path)
     if (!values_follow || count == 0 || names.size() != count)
         throw std::runtime_error("operating point " + raw_path + " is not an ascii rawfile");
 
-    std::string index;
-    if (!(file >> index))
-        throw std::runtime_error("operating point " + raw_path + " holds no values");
+    // A transient raw file holds several points; the last one is the settled state.
     std::map<std::string, double> voltages;
-    for (std::size_t v = 0; v < count; ++v) {
-        std::string field;
-        if (!(file >> field))
-            throw std::runtime_error("operating point " + raw_path + " is truncated");
-        char* end = nullptr;
-        double value = std::strtod(field.c_str(), &end);
-        if (*end != '\0' || !std::isfinite(value))
-            throw std::runtime_error("operating point " + raw_path + ": bad value '" + field + "'");
-        std::string name = names[v];
-        if (name.rfind("v(", 0) == 0 && name.back() == ')')
-            name = name.substr(2, name.size() - 3);
-        voltages[name] = value;
+    std::string index;
+    int points = 0;
+    while (file >> index) {
+        for (std::size_t v = 0; v < count; ++v) {
+            std::string field;
+            if (!(file >> field))
+                throw std::runtime_error("operating point " + raw_path + " is truncated");
+            char* end = nullptr;
+            double value = std::strtod(field.c_str(), &end);
+            if (*end != '\0' || !std::isfinite(value))
+                throw std::runtime_error("operating point " + raw_path + ": bad value '" + field + "'");
+            std::string name = names[v];
+            if (name.rfind("v(", 0) == 0 && name.back() == ')')
+                name = name.substr(2, name.size() - 3);
+            voltages[name] = value;
+        }
+        ++points;
     }
+    if (points == 0)
+        throw std::runtime_error("operating point " + raw_path + " holds no values");
     return voltages;
 }
 

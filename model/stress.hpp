@@ -18,7 +18,7 @@ struct Device {
 // file's folder, as ngspice does. .lib sections are the kit's and are not read.
 std::vector<Device> kit_devices(const std::string& deck_path);
 
-// Node voltages from an ascii ngspice rawfile of an operating point.
+// Node voltages from an ascii ngspice rawfile: the operating point, or the last point of a transient.
 std::map<std::string, double> read_operating_point(const std::string& raw_path);
 
 struct Stress {

@@ -1,4 +1,7 @@
 * snelim_rx
+.include la_chain.spice
+.include sampler_bank.spice
+.include cml_demux12.spice
 .subckt snelim_rx rxp rxn clkip clkin clkqp clkqn iref
 + dac0 dac1 dac2 dac3 dac4 dac5
 + pid_sign0 pid_sign1 pid_unit0 pid_unit1 pid_unit2 pid_unit3 pid_unit4 pid_unit5 pid_unit6 pid_unit7 pid_unit8 pid_unit9 pid_unit10 pid_unit11 pid_unit12 pid_unit13 pid_unit14 pid_unit15

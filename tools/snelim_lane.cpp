@@ -15,6 +15,7 @@
 #include <iostream>
 #include <sstream>
 #include <stdexcept>
+#include <map>
 #include <string>
 #include <unistd.h>
 #include <vector>
@@ -30,7 +31,7 @@ struct Options {
     std::string codes;
     int pi_code = -1;
     int dac = -1;
-    int bits = 400;
+    int bits = 380;
     double settle = 5e-9;
     LaneDeck deck;
 };
@@ -38,7 +39,7 @@ struct Options {
 const char* usage =
     "usage: snelim_lane [--deck-only] [--codes FILE] [--pi-code N] [--dac N] [--bits N] [--keep]\n"
     "                   [--reuse] [--settle-ns T] [--method gear|trap] [--no-ic]\n"
-    "                   [--c2-nets P,N] [--c4-nets P,N] [--div4-nets NET=0|1,...]\n";
+    "                   [--ic NET=LEVEL,...]\n";
 
 std::string environment(const char* name)
 {
@@ -65,14 +66,6 @@ int integer(const std::string& text)
     if (used != text.size())
         throw std::runtime_error("not an integer: " + text);
     return value;
-}
-
-std::array<std::string, 2> net_pair(const std::string& text)
-{
-    std::vector<std::string> parts = split(text, ',');
-    if (parts.size() != 2)
-        throw std::runtime_error("expected two nets P,N in " + text);
-    return {{parts[0], parts[1]}};
 }
 
 Options parse(int argc, char** argv)
@@ -105,17 +98,13 @@ Options parse(int argc, char** argv)
             options.settle = std::stod(value()) * 1e-9;
         else if (arg == "--method")
             options.deck.method = value();
-        else if (arg == "--c2-nets")
-            options.deck.c2_nets = net_pair(value());
-        else if (arg == "--c4-nets")
-            options.deck.c4_nets = net_pair(value());
-        else if (arg == "--div4-nets") {
-            options.deck.div4_nets.clear();
+        else if (arg == "--ic") {
+            options.deck.start_state.clear();
             for (const std::string& item : split(value(), ',')) {
                 std::vector<std::string> parts = split(item, '=');
-                if (parts.size() != 2 || (parts[1] != "0" && parts[1] != "1"))
-                    throw std::runtime_error("expected NET=0 or NET=1 in " + item);
-                options.deck.div4_nets.push_back({parts[0], parts[1] == "1"});
+                if (parts.size() != 2 || parts[0].empty() || parts[1].empty())
+                    throw std::runtime_error("expected NET=LEVEL in " + item);
+                options.deck.start_state.push_back({parts[0], parts[1]});
             }
         } else if (arg == "--help" || arg == "-h") {
             std::cout << usage;
@@ -129,6 +118,45 @@ Options parse(int argc, char** argv)
     if (options.bits < 200 || options.bits > 5000)
         throw std::runtime_error("--bits must lie in 200..5000");
     return options;
+}
+
+// rx_bias alone at this corner: the levels that the lane's bias net starts from.
+std::vector<std::pair<std::string, std::string>> bias_operating_point(const std::string& dir, const std::string& header,
+                                                                      const std::string& cells)
+{
+    const std::string deck_path = dir + "/bias_op.sp";
+    const std::string log_path = dir + "/bias_op.log";
+    {
+        std::ofstream deck(deck_path);
+        deck << "* rx_bias operating point\n"
+             << ".include " << header << "\n.include " << cells << "\n"
+             << "Vcc vcc 0 {vcc}\nVdd vdd 0 {vdd}\nIref vdd iref 100u\n"
+             << "Xbias iref bias vcc vdd 0 rx_bias\n"
+             << ".control\nset num_threads=1\nop\nprint v(iref) v(bias)\nquit\n.endc\n.end\n";
+        if (!deck)
+            throw std::runtime_error("cannot write " + deck_path);
+    }
+    std::string command = "ngspice -b '" + deck_path + "' > '" + log_path + "' 2>&1";
+    if (std::system(command.c_str()) != 0)
+        throw std::runtime_error("ngspice failed on the bias operating point, see " + log_path);
+
+    std::ifstream log(log_path);
+    std::map<std::string, std::string> found;
+    std::string line;
+    while (std::getline(log, line)) {
+        std::istringstream words(line);
+        std::string name, equals, value;
+        if (words >> name >> equals >> value && equals == "=" && (name == "v(iref)" || name == "v(bias)")) {
+            char* end = nullptr;
+            double number = std::strtod(value.c_str(), &end);
+            if (*end != '\0' || !std::isfinite(number) || number <= 0 || number > 1.5)
+                throw std::runtime_error("bias operating point: bad value " + line);
+            found[name] = value;
+        }
+    }
+    if (found.size() != 2)
+        throw std::runtime_error("bias operating point: v(iref) and v(bias) not both printed, see " + log_path);
+    return {{"iref", found["v(iref)"]}, {"xrx.bias", found["v(bias)"]}};
 }
 
 void figure(const char* name, double value)
@@ -240,6 +268,11 @@ int run(const Options& options)
     deck.dac = dac;
     deck.pi_code = pi_code;
     deck.bits = options.bits;
+
+    if (!options.reuse && !options.deck_only)
+        deck.bias_start = bias_operating_point(dir, deck.header, deck.cells);
+    else
+        deck.bias_start = {{"iref", "0.44"}, {"xrx.bias", "0.44"}};
 
     std::vector<int> pattern = prbs7(prbs7_period);
     std::vector<int> sent = prbs7(static_cast<std::size_t>(options.bits));

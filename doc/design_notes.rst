@@ -1,0 +1,234 @@
+Design notes
+============
+
+Each note is a design failure met while building the lane, with its cause and the fix. Figures are from
+schematic simulations unless a note says otherwise.
+
+Front end
+---------
+
+The first rx_input pair (Nx=1, 140 ohm between the emitters) gave 3.5 dB instead of 6 dB. The kit's VBIC
+model puts 28.5 ohm of inner emitter resistance into an Nx=1 device (7.13 ohm times 4/Nx), which we had not
+counted in the degeneration. The pair is now Nx=2 with 82 ohm between the emitters, which gives 6.6 dB typical,
+5.7 dB slow and 7.0 dB fast at 100 MHz.
+
+The pad link in rx_esd_pad was first the kit's Rparasitic wire element. The sign-off runner does not know it
+as a kit device ("no .subckt Rparasitic"), so the run gave no value. The link is now a 10u by 0.5u rsil of about
+1.3 ohm, and the termination rppd was trimmed to 48.7 ohm (w=4.1u) to keep 50 ohm at the pad.
+
+At slow models and 0 C the bit-5 source of offset_dac sat at 0.29 V, because its 2u switch dropped 78 mV at
+70 uA. The switch widths now follow the bit weight (8u for bit 5) and the DAC cascode base was raised, so the
+lowest DAC drain is 0.45 V at that corner.
+
+Every mirror in rx_input runs 7 to 14 % above N times 100 uA, because the tail drains sit at 0.6 to 0.8 V
+while the reference sits at 0.44 V. The loads were sized to the measured currents, not to the nominal ones.
+
+The rx_input dc gain is about 0.17 dB above its gain at 100 MHz. The kit's HBT model has self-heating on
+(selft=1), so a dc operating-point sweep and an ac run disagree slightly. Fits of the gain should use the ac value.
+
+In the rl bench the worst VCE and VDS printed empty at first. Vectors made after "op" belong to the op plot and
+are gone from the current plot once "ac" runs, so the bench now echoes them right after "op".
+
+Gain chain
+----------
+
+Cherry-Hooper cell level plan. With the transimpedance input x at the output level, the cascode
+XQ3/XQ4 has almost no VCE (x is one VBE below its base), and lifting x alone puts two VBE across
+XQ5/XQ6 at 0 C. The feedback resistor now carries about 0.5 mA of dc current from x to the output,
+fed by a 500 ohm resistor from vcc, so x sits 0.5 V above the output. XQ3 then has 0.65 V and the
+worst VCE in the chain is 1.32 V (transient, slow models at 0 C).
+
+Follower sink drain too low. A 1.6 kohm drop resistor at 0.8 mA left the ch_cell follower sinks at
+0.32 V, too close to the edge of saturation at the cold corner. The sink is now 0.7 mA through
+1150 ohm, and the drain sits between 0.49 V (cold) and 0.79 V (fast).
+
+Driver output short of 300 mV. With 50 ohm between the la_driver emitters, the chain's limited
+swing (about 430 mVppd differential) switched only 85 % of the tail, and lap/lan reached 520 mVppd.
+The degeneration is now 25 ohm with 290 fF across it, which switches the whole 4.6 mA and keeps
+35 GHz at the slow corner with the four samplers in track.
+
+Low-frequency gain and self-heating. The npn13G2 model has self-heating, and the chain gain between
+10 MHz and 100 MHz rises by about 2.7 dB. Reading the gain at 10 MHz made the -3 dB point too
+generous, so the chain bench reads it at 100 MHz, below the lowest PRBS7 line at 10 GBd.
+
+ngspice control loops. In a loop, ``v(xchain.x$k.c1p)`` is read as the variable ``k.c1p`` and fails.
+Writing ``v(xchain.x{$k}.c1p)`` substitutes the loop index correctly.
+
+Clocking
+--------
+
+The operating point of the pi bench (clock path, nine latches, divider and the
+register bank) did not converge. Every method stopped on a NaN from the HBT
+self-heating limiter, also with node sets and a larger gmin. The bench now
+starts from zero with ramped supplies (``uic``).
+
+Starting from zero left the bias net low for over 100 ns, because it carries
+about 15 pF of sink gates and the 100 uA reference has a gm near 1.5 mS. An
+``.ic`` on the net was ignored under ``uic``. The bench feeds ten reference units
+with 1 mA instead, which gives the same gate voltage and settles in a few ns.
+
+A pass-gate master-slave flip-flop made the register bank more than half of the
+bench run time, since every PSP device is evaluated at every time step. The
+bank now uses a true single-phase clock flip-flop with 13 devices instead of 20.
+
+In the ngspice control language ``<`` and ``>`` in a ``let`` or ``if`` are read as
+redirection and fail quietly as missing files. Use ``lt``, ``gt`` and ``eq``.
+``meas`` does not take ``v(a,b)`` on saved vectors either, so build the
+difference with ``let`` first.
+
+The supply ammeter of ``clk_rx`` includes the termination current that the
+bench clock sources draw from vcc (about 8 mA). The bench subtracts it to show
+the buffer alone.
+
+With 40 fF across the ``clk_rx`` collectors the 10-90 % edge into the
+interpolators was 52 ps at typical but 46 ps at the fast corner, below the
+50 ps that keeps the interpolation linear. The cap is now 63 fF (57 ps at fast).
+
+The pi bench simulates about 460 ns of a circuit with some 500 PSP devices and
+runs close to 40 minutes a corner on one thread, mostly because the register
+bank and the nine latch loads are evaluated at every 3 ps step.
+
+Samplers and CML demultiplexers
+-------------------------------
+
+cml_latch outputs dip at every clock edge. The low output rises by 110 to 160 mV for about 20 ps
+on both clock edges, in hold as well as in track. The tail node follows the clock crossover down by
+half the clock swing, and the drain of the m=10 mirror (100 um of width) must then be recharged
+through the clock pair, which briefly starves the upper pairs. The dip is common mode, the state is
+never lost and clock-to-output stays near 10 ps, so it was left as is. A small rppd between the
+mirror drain and the clock pair would hide the drain capacitance, at the cost of tail headroom.
+
+The latch tails run about 10 % above their unit current (1.10 mA for units=10 at typ). The mirror
+drain sits at 0.6 to 0.75 V while the reference diode sits at 0.44 V, and the l=0.5 um device has
+noticeable channel-length modulation. The swing is 0.34 V instead of 0.30 V and the 13 latches of
+the sampler bank draw 14.5 mA at typ against 13.0 mA in the power table. Not fixed, because every
+tail in the lane shares the same mirror and the fix belongs in the bias scheme.
+
+In cml_demux12 the q0 path hands data from the latch open while ck is high to the master of the
+flip-flop on rising ck. The latch opens on the same edge that closes the master, so the hold at
+that hand-off is only the latch clock-to-output delay (13 ps at 2.5 GHz with units=4, 23 ps at
+1.25 GHz with units=2). It is the same race as inside every master-slave pair and it passed at
+every corner run, but it is far below 25 % of a bit. It cannot be widened without changing the
+structure of the q0 path.
+
+The input-capacitance deck first gave the same value in track and in hold. Altering the dc value
+of the clock sources with alter inside a control loop left the operating point unchanged. The deck
+now sets the levels through .param values, with alterparam and reset before each analysis.
+
+A meas on v(qp,qn) fails in a control block. Form the difference with let first and measure that.
+
+CMOS side
+---------
+
+The first cml2cmos had a plain npn pair with its collectors on rppd loads to vcc. A pair that
+must take both the clock level and the CML level cannot work that way. At the clock level its
+VCE reaches 1.9 to 2.0 V, above the 1.6 V of the model, and an npn cascode with its base near
+VCC - 0.3 V saturates it once the input sits at the CML level. We put a 20k/20k rppd
+attenuator toward vcc in front of each base, with a MIM capacitor across the input arm. It
+halves the distance to vcc, so the pair stays between about 0.8 and 1.3 V VCE over the whole
+input range.
+
+With 2 um by 0.13 um input devices the CMOS comparator of cml2cmos ran with its tail at 0.1 V
+and a slow output edge. Minimum-length sg13_lv devices have a high threshold (VGS near 0.63 V
+at 50 uA typical and 0.70 V cold-slow against 0.48 and 0.55 V at 0.25 um). The pair now uses
+0.25 um devices, and its common mode was raised to about 0.85 V with a 0.55 divider after the
+followers.
+
+Long PMOS mirror devices (8 um by 0.25 um) lowered the VSG but loaded the mirror node so much
+that the comparator's rising edge fell behind its falling edge. The duty cycle dropped to 43 %
+and the delay reached 450 ps. Short 2 um by 0.13 um mirror devices gave 47 to 53 % at every
+corner.
+
+With a 4-inverter wclk chain and two local clock inverters in each of cmos_div4 and
+cmos_demux14, wclk reached the load flip-flops 450 ps after the falling ck. That left only
+about 140 ps of raw hold at the load at typical, short of the 200 ps quarter bit. The sg13_lv
+gates here cost about 50 ps each. We now clock the div4 flip-flops from ck directly, start
+a 3-inverter wclk chain at the slave node, and clock the load register from ld directly.
+That brings the raw hold at the load to about 300 ps at typical.
+
+At the slow corner the raw hold was still 195 ps at the shift register and 199 ps at the load.
+The ck converter drives about 150 fF against a few fF for a data converter, so ck is 70 to 80 ps
+later than the data, and the ck duty cycle grows to 56 %, which pushes wclk later. In
+cmos_demux14 the shift clock now passes four local inverters instead of two and d passes four
+inverters of its own. The shift edges move about 100 ps later, which brings the load hold to
+259 ps, and the d delay keeps the shift hold at 280 ps (slow, raw).
+
+A 16-bank bench at a 2 ps time step ran for more than 10 minutes for 40 bits. ngspice takes
+the print step as the largest time step. One real bank with the other fifteen as 6 fF each of
+cparasitic on ck and wclk, and a 10 ps print step, runs 96 bits in about 2 minutes.
+
+The HBT model prints "The temperature limiting function received NaN" once during gmin
+stepping at the operating point. The transient that follows is normal.
+
+Channel model
+-------------
+
+Channel skin fit at the band edges. The first skin-effect fit used 6 R-L poles
+placed from a third of 100 MHz to three times 20 GHz. It left 4.8 % error at the
+edges of the band, and the ladder ended 0.26 dB off the model at 20 GHz. The skin
+poles now reach five times past the band and there are 7 of them, which gives
+1.3 % and 0.10 dB. The dielectric fit got worse with the wider span (1.5 % against
+0.6 %), so it keeps 6 poles at three times.
+
+Delay test on a lossless line. The test first took the delay from the peak of the
+received bit and read 636 ps for a 667 ps line, because a lossless line keeps the
+62.5 ps flat top of the bit and the peak search lands anywhere on it. The test
+now times the 50 % crossing of the rising edge.
+
+Skin sign guard. A sign error in the skin term is not seen by the check that the
+skin attenuation doubles over two octaves, because the square root in the
+propagation constant picks the decaying root and the ratio stays 2. The error is
+caught by the loss, delay, falling-S21 and causality guards instead.
+
+Lane program
+------------
+
+The netlist reader in the lane program first dropped the whole top level of a deck.
+Its comment filter removed a title line that starts with ``*``, so the first
+``.include`` was then taken as the title. The first line of a deck is now always
+read as its title, as ngspice does, before comments are stripped.
+
+ngspice 45 reads a node on an instance line as the parameter of the same name once
+the node sits past about the hundredth position. The lane top has 117 ports, so
+``vcc`` and ``vdd`` at the end of ``Xrx`` became ``{vcc}`` and ``{vdd}``, which are
+new, unconnected nodes. In the stand-in this showed as ``i(vcc) = 0`` and as data
+and edge clocks swapped (every B source there read ``v(vdd)`` from the loose node).
+The lane deck now names its rails ``vcc_rail`` and ``vdd_rail``. A deck with 97
+ports before ``vcc`` was still correct and one with 98 was not.
+
+The first comparison on the stand-in picked a divider state that compared fewer
+bits, because it minimised the error count while the edge samples were wrong. Every
+divider state only moves the word boundary by two bits, so states tie with offsets
+and differ only in the bits at the ends of the window. The search now minimises the
+error rate and breaks ties with the offset that the measured latency from source to
+latch input gives.
+
+ngspice 45 stopped with a segmentation fault and no message when the deck held any
+``.ic`` and a current source drove a node with no other connection (``iref`` of the
+stand-in lane top). Without ``.ic`` the same deck ran. The real lane loads ``iref``
+with ``rx_bias``, so only the stand-in needed a load there.
+
+Lane integration
+----------------
+
+The operating point of the whole lane did not converge. Dynamic and true gmin stepping and source stepping
+all failed, as did the transient operating point. Subsets showed the trigger: the front end with the chain and
+samplers, the CMOS side and the clock path without the interpolators each converged, while ``clk_rx`` driving
+``pi`` failed with the HBT self-heating limiter reporting NaN. The lane now powers up from zero under ``uic``.
+The rails ramp in 200 ps, and the data and clock sources hang from the vcc rail so that they ramp with it.
+
+Under ``uic`` the first divider start states were full CML levels on the latch nodes while the rails were
+still at zero. The first time point then failed (timestep too small in the input follower of ``rx_input``).
+The start states are now a 100 mV imbalance on each divider's state nets, which decides the way each divider
+regenerates as the rails come up.
+
+With ``uic`` the bias net fell to 0.28 V at 3 ns although it started at 0.44 V, and every tail was nearly off.
+``rx_bias`` fed the net through a 10 kohm filter, and the net carries the gates of some 900 units (about
+20 pF), a time constant near 200 ns. ``rx_bias`` now copies the 100 uA reference ten times through a PMOS
+mirror into a ten-unit diode that drives the net directly. The lane program also starts the net at the level
+that ``rx_bias`` alone settles to at the corner.
+
+A first timing of the lane gave about 110 s of CPU for each nanosecond with a 2 ps step limit, so a lane of
+380 bits would take over an hour. Removing the sixteen ``cmos_demux14`` and their converters cut the time to a
+third, so the CMOS side dominates through its 2,600 PSP devices. The KLU solver (25 % faster here) and a 5 ps
+step limit bring the typical lane near 20 minutes. KLU is safe in the lane because it runs no operating point.
