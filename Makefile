@@ -10,7 +10,7 @@ tools      := $(patsubst tools/%.cpp,$(BIN)/%,$(wildcard tools/*.cpp))
 tests      := $(patsubst tests/%.cpp,$(BIN)/%,$(wildcard tests/test_*.cpp))
 channel    := $(BUILD)/model/channel.spice
 
-.PHONY: all test lane check plots clean
+.PHONY: all test lane check plots eye clean
 all: $(tools) $(tests) $(channel)
 
 $(BUILD)/obj/%.o: model/%.cpp $(wildcard model/*.hpp)
@@ -54,3 +54,8 @@ plots: all
 	@mkdir -p $(BUILD)/plots doc/img
 	$(BIN)/snelim_channel --table $(BUILD)/plots/channel_loss.dat
 	gnuplot -e "datafile='$(BUILD)/plots/channel_loss.dat'; outfile='doc/img/channel_loss.png'" tools/plot_channel.gp
+
+# The eye comes from the last typical lane run (make lane), which leaves its folded eye behind.
+eye_data := $(BUILD)/signoff/snelim.sim.lane/spec/lane/typ/latch_eye.dat
+eye: $(eye_data)
+	gnuplot -e "data='$(eye_data)'; output='doc/img/eye_typ.png'" tools/plot_eye.gp

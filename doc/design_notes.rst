@@ -229,6 +229,17 @@ mirror into a ten-unit diode that drives the net directly. The lane program also
 that ``rx_bias`` alone settles to at the corner.
 
 A first timing of the lane gave about 110 s of CPU for each nanosecond with a 2 ps step limit, so a lane of
-380 bits would take over an hour. Removing the sixteen ``cmos_demux14`` and their converters cut the time to a
-third, so the CMOS side dominates through its 2,600 PSP devices. The KLU solver (25 % faster here) and a 5 ps
-step limit bring the typical lane near 20 minutes. KLU is safe in the lane because it runs no operating point.
+400 bits would take over an hour. Removing the sixteen ``cmos_demux14`` and their converters cut the time to a
+third, so the CMOS side dominates through its 2,600 PSP devices. A 5 ps step limit cut the time by 40 %. The KLU
+solver was 25 % faster again, but every KLU run of the whole lane stopped between 8 and 11 ns with "timestep too
+small" in a follower of the last ``cml2cmos`` after the HBT self-heating limiter reported NaN, with either
+integration method and any divider start state. The lane therefore stays on the default sparse solver.
+
+The bias net still needs several nanoseconds after power-up, because the internal gate nodes of the PSP devices
+start at zero under ``uic`` whatever the ``.ic`` on the net says (ngspice cannot address them), so the lane
+compares bits from 8 ns on. The settled state for the stress figures is the last point of a separate 5 ns
+power-up run.
+
+The data interpolator code was chosen from two typical runs: with code 0 the rising data clock sat 50 ps from
+the centre of the ``lap - lan`` eye (on the crossings), and with code 16 within 1 ps of it. The lane uses code 16,
+with the edge interpolator at code 32.

@@ -198,22 +198,26 @@ std::string lane_deck(const LaneDeck& deck, const std::vector<int>& sent)
         out << '\n';
     }
 
-    out << ".options method=" << deck.method << " klu\n\n";
+    out << ".options method=" << deck.method << "\n\n";
     out << ".control\n";
     out << "set num_threads=1\n";
     out << "tran 1p " << picoseconds(deck.stress_time) << ' ' << picoseconds(deck.stress_time - 10e-12) << ' '
         << picoseconds(deck.max_step) << " uic\n";
     out << "set filetype=ascii\n";
     out << "write " << deck.operating_point << '\n';
+    std::ostringstream kept;
+    kept << vectors::latch_p << ' ' << vectors::latch_n << ' ' << vectors::clock_p << ' ' << vectors::clock_n << ' '
+         << vectors::word_clock;
+    for (int i = 0; i < 32; ++i)
+        kept << ' ' << vectors::data(i);
+    for (int i = 0; i < 32; ++i)
+        kept << ' ' << vectors::edge(i);
+    kept << ' ' << vectors::vcc_current << ' ' << vectors::vdd_current;
+    out << "destroy all\n";
+    out << "save " << kept.str() << '\n';
     out << "tran 1p " << picoseconds(stop) << " 0 " << picoseconds(deck.max_step) << " uic\n";
     out << "set wr_singlescale\nset wr_vecnames\n";
-    out << "wrdata " << deck.waveforms << ' ' << vectors::latch_p << ' ' << vectors::latch_n << ' '
-        << vectors::clock_p << ' ' << vectors::clock_n << ' ' << vectors::word_clock;
-    for (int i = 0; i < 32; ++i)
-        out << ' ' << vectors::data(i);
-    for (int i = 0; i < 32; ++i)
-        out << ' ' << vectors::edge(i);
-    out << ' ' << vectors::vcc_current << ' ' << vectors::vdd_current << '\n';
+    out << "wrdata " << deck.waveforms << ' ' << kept.str() << '\n';
     out << "quit\n.endc\n.end\n";
     return out.str();
 }

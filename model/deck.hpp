@@ -36,13 +36,13 @@ struct LaneDeck {
     std::string waveforms;
     int dac = 32;
     int pi_code = 0;
-    int bits = 380;
+    int bits = 400;
     std::string method = "gear";
     double max_step = 5e-12;
     bool initial_state = true;
     double supply_ramp = 200e-12;
     // settled nodes of the lane for the stress figures: the last point of a short power-up run
-    double stress_time = 3e-9;
+    double stress_time = 5e-9;
     std::vector<std::pair<std::string, std::string>> bias_start;
     // Divider state nets and a small start imbalance. The lane powers up from zero, so a level
     // near the final one would forward-bias junctions while the rails are still low. 100 mV

@@ -31,8 +31,8 @@ struct Options {
     std::string codes;
     int pi_code = -1;
     int dac = -1;
-    int bits = 380;
-    double settle = 5e-9;
+    int bits = 400;
+    double settle = 8e-9;
     LaneDeck deck;
 };
 

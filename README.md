@@ -1,0 +1,83 @@
+# Snelim
+
+Snelim is the receive input of a 10 GBd NRZ retimer in an optical module, on IHP SG13G2. It terminates and limits
+the signal of the module's TIA chip after the module substrate, recovers the clock at half rate with two phase
+interpolators, and hands 64-bit words to the module logic at 156.25 MHz. The signal path is npn13G2 CML on a
+2.5 V supply (VCC). Bias, control, the CMOS demultiplexer and the logic are sg13_lv CMOS on 1.2 V (VDD).
+
+What sets the design apart is the chain from pad to sampler. It is dc-coupled end to end, with no inductor and no
+offset-cancellation loop. The input stage subtracts a current set by a 6-bit DAC, and the offset is trimmed against
+the data samplers themselves while the input is quiet. The gain is flat down to dc, so long runs of PRBS31 see no
+baseline wander, and one trim cancels the offset of every stage, samplers included.
+
+```
+ rxp/rxn -> rx_esd_pad -> rx_term (50 ohm rppd to VCC) -> rx_input -> 4 x ch_cell -> la_driver -> sampler_bank
+                                          ^                                          D0 D180 | E90 E270, retimed
+                                     offset_dac <- dac[5:0]                                     |
+ clki, clkq 5 GHz -> clk_rx -> pi (data code) -> clk_buf -> data clock   4 x cml_demux12 at 2.5 GHz
+                           -> pi (edge code) -> clk_buf -> edge clock    8 x cml_demux12 at 1.25 GHz
+ data clock -> cml_div2 -> cml_div2 -> cml2cmos -> cmos_div4 -> wclk     16 x cml2cmos, 16 x cmos_demux14
+                                                                        -> d[31:0], e[31:0] at 312.5 MHz
+```
+
+## Status
+
+This is the first lane on transistors. Every block of the data path is a first-cut transistor netlist of the
+kit's devices, and the lane carries PRBS7 from the bench source through the channel, the pads and the whole
+chain to the 32-bit CMOS output at the typical corner. Nothing is drawn yet, the logic and the link model are not
+built, and the slow and fast lanes are not closed. Every unmet row and every part not built is listed in
+`signoff/pending`, which `make check` prints.
+
+## Results
+
+Every figure below comes from the schematic (no layout is drawn), at the typical corner (tt, 27 C, VCC 2.5 V,
+VDD 1.2 V), from the run named in its row.
+
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| Bit errors, 32-bit output | LANE_BIT_ERRORS | 0 | `make lane` |
+| Data bits compared | LANE_BITS | at least 254 | `make lane` |
+| Edge bits compared, edge errors | LANE_EDGE | | `make lane` |
+| Latch-input eye height | LANE_EYE_H | 250 mV at slow | `make lane` |
+| Latch-input eye width | LANE_EYE_W | 0.55 UI at slow | `make lane` |
+| Energy, both supplies | LANE_ENERGY | 30 pJ/bit | `make lane` |
+| Worst npn VCE, sg13_lv VDS (lane, settled) | LANE_STRESS | 1.6 V, 1.5 V | `make lane` |
+| Interpolator INL (worst of nominal and 5 ps Q skew) | 0.038 UI | 0.1 UI at slow | `signoff sim signoff/snelim.toml pi --corner typ` |
+| Data-to-edge spacing error (5 ps Q skew) | 0.052 UI | | same |
+| Largest phase step at a quadrant boundary | 1.25 codes, no divider slip | | same |
+| Gain, pad to latch input | 45.0 dB | | `signoff sim signoff/snelim.toml chain --corner typ` |
+| Bandwidth, pad to latch input | 22.1 GHz | 7 GHz at slow | same |
+| Differential return loss, 50 MHz to 5 GHz | 22.7 dB | 10 dB | `signoff sim signoff/snelim.toml rl --corner typ` |
+
+The lane runs with fixed codes: DAC code 32 (no trim) and data interpolator code LANE_CODE, with the edge
+interpolator 16 codes later. The data code was chosen from a recorded sweep at typical (see
+`doc/design_notes.rst`). The codes that the logic finds on the link model will replace them once the logic and the
+model exist. A short transistor run proves no low error rate, and ngspice's devices are silent in a transient,
+so the bit counts above are counts of bits simulated, not a bit error rate.
+
+## Channel
+
+The channel is the project's own model (`model/channel.cpp`): 30 mm of 100 ohm differential stripline behind a
+3 mm 80 ohm flex joint, an RLGC ladder with skin-effect and dielectric branches, 4.0 dB of loss at 5 GHz between
+100 ohm ports. The tool `build/bin/snelim_channel` writes the ladder for ngspice and checks its pulse response and
+loss against an inverse FFT of the model's own S21. No compliance with any standard is claimed.
+
+![Channel loss](doc/img/channel_loss.png)
+
+## Using it
+
+| Command | What it does |
+|---|---|
+| `make` | builds the C++ model, the lane program and the tests, and writes the channel ladder |
+| `make lane` | runs the transistor lane at the typical corner and prints its figures |
+| `make check` | builds everything, runs the tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
+| `make plots` | redraws the channel loss plot (needs gnuplot) |
+
+The project needs `signoff`, the sign-off command of this workplace, to judge its rows. Only a last line of
+SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN, because every row that fails is on the pending list.
+It also needs ngspice 45 with the OSDI models of the IHP SG13G2 kit under `$PDK_ROOT`, g++ and make.
+
+## Documents
+
+- `doc/design_review.rst`: the faults found in the plan before design work, their fixes and what covers them.
+- `doc/design_notes.rst`: the design failures met while building the blocks, with cause and fix.
