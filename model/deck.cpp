@@ -198,7 +198,7 @@ std::string lane_deck(const LaneDeck& deck, const std::vector<int>& sent)
         out << '\n';
     }
 
-    out << ".options method=" << deck.method << "\n\n";
+    out << ".options method=" << deck.method << " klu\n\n";
     out << ".control\n";
     out << "set num_threads=1\n";
     out << "tran 1p " << picoseconds(deck.stress_time) << ' ' << picoseconds(deck.stress_time - 10e-12) << ' '
