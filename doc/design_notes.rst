@@ -224,16 +224,22 @@ regenerates as the rails come up.
 
 With ``uic`` the bias net fell to 0.28 V at 3 ns although it started at 0.44 V, and every tail was nearly off.
 ``rx_bias`` fed the net through a 10 kohm filter, and the net carries the gates of some 900 units (about
-20 pF), a time constant near 200 ns. ``rx_bias`` now copies the 100 uA reference ten times through a PMOS
-mirror into a ten-unit diode that drives the net directly. The lane program also starts the net at the level
+20 pF), a time constant near 200 ns. ``rx_bias`` now copies the 100 uA reference twenty times through a PMOS
+mirror into a twenty-unit diode that drives the net directly, at 2 mA from VDD. The lane program also starts the net at the level
 that ``rx_bias`` alone settles to at the corner.
 
 A first timing of the lane gave about 110 s of CPU for each nanosecond with a 2 ps step limit, so a lane of
 400 bits would take over an hour. Removing the sixteen ``cmos_demux14`` and their converters cut the time to a
-third, so the CMOS side dominates through its 2,600 PSP devices. A 5 ps step limit cut the time by 40 %. The KLU
-solver was 25 % faster again, but every KLU run of the whole lane stopped between 8 and 11 ns with "timestep too
-small" in a follower of the last ``cml2cmos`` after the HBT self-heating limiter reported NaN, with either
-integration method and any divider start state. The lane therefore stays on the default sparse solver.
+third, so the CMOS side dominates through its 2,600 PSP devices. A 5 ps step limit cut the time by 40 %, and the KLU solver
+a further 25 %.
+
+Every whole-lane run then stopped between 8 and 13 ns with "timestep too small", after ngspice reported that
+the temperature limiting function of the HBT model received NaN. It happened with KLU and with the sparse solver,
+with gear and trap integration, with a shunt conductance on every node and with any divider start state. A run
+with the kit's self-heating switch off (``selft=0`` on every npn13G2) went past that point. The block benches run
+with self-heating on and converge, so the lane program switches it off only in its own copy of the cell netlist.
+The thermal time constant of an Nx=1 device is about 5 ns and the hottest devices (the ``la_driver`` pair) rise
+about 3 K in the lane, so the change moves their VBE by a few mV.
 
 The bias net still needs several nanoseconds after power-up, because the internal gate nodes of the PSP devices
 start at zero under ``uic`` whatever the ``.ic`` on the net says (ngspice cannot address them), so the lane
