@@ -24,36 +24,40 @@ baseline wander, and one trim cancels the offset of every stage, samplers includ
 
 This is the first lane on transistors. Every block of the data path is a first-cut transistor netlist of the
 kit's devices, and the lane carries PRBS7 from the bench source through the channel, the pads and the whole
-chain to the 32-bit CMOS output at the typical corner. Nothing is drawn yet, the logic and the link model are not
+chain to the 32-bit CMOS output. Nothing is drawn yet, the logic and the link model are not
 built, and the slow and fast lanes are not closed. Every unmet row and every part not built is listed in
 `signoff/pending`, which `make check` prints.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn), at the typical corner (tt, 27 C, VCC 2.5 V,
-VDD 1.2 V), from the run named in its row.
+Every figure below comes from the schematic (no layout is drawn), from the run named in its row. The lane
+figures are from the slow corner (ss, 100 C, VCC 2.375 V, VDD 1.14 V), the first lane run that finished: the
+typical and fast lane runs of the same state were still running when these figures were written, and the
+sign-off run in CI prints them. The block figures are at the typical corner (tt, 27 C, VCC 2.5 V, VDD 1.2 V)
+unless a row says otherwise.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Bit errors, 32-bit output | LANE_BIT_ERRORS | 0 | `make lane` |
-| Data bits compared | LANE_BITS | at least 254 | `make lane` |
-| Edge bits compared, edge errors | LANE_EDGE | | `make lane` |
-| Latch-input eye height | LANE_EYE_H | 250 mV at slow | `make lane` |
-| Latch-input eye width | LANE_EYE_W | 0.55 UI at slow | `make lane` |
-| Energy, both supplies | LANE_ENERGY | 30 pJ/bit | `make lane` |
-| Worst npn VCE, sg13_lv VDS (lane, settled) | LANE_STRESS | 1.6 V, 1.5 V | `make lane` |
-| Interpolator INL (worst of nominal and 5 ps Q skew) | 0.038 UI | 0.1 UI at slow | `signoff sim signoff/snelim.toml pi --corner typ` |
-| Data-to-edge spacing error (5 ps Q skew) | 0.052 UI | | same |
+| Bit errors (data and edge), slow | 0 | 0 | `signoff sim signoff/snelim.toml lane --corner slow` |
+| Data bits compared, slow | 265 | at least 254 | same |
+| Edge bits compared, edge errors, slow | 129, 0 | | same |
+| Latch-input eye height, slow | 237 mV | 250 mV at slow, extracted | same |
+| Latch-input eye width, slow | 0.80 UI | 0.55 UI at slow, extracted | same |
+| Energy, both supplies, slow | 19.2 pJ/bit (77.2 mA VCC, 8.0 mA VDD) | 30 pJ/bit at typical | same |
+| Worst npn VCE, sg13_lv VDS (settled), slow | 1.03 V, 1.43 V | 1.6 V, 1.5 V | same |
+| Interpolator INL (worst of nominal and 5 ps Q skew) | 0.038 UI typical, 0.034 UI slow | 0.1 UI at slow | `signoff sim signoff/snelim.toml pi --corner typ` and `slow` |
+| Data-to-edge spacing error (5 ps Q skew) | 0.052 UI | | `signoff sim signoff/snelim.toml pi --corner typ` |
 | Largest phase step at a quadrant boundary | 1.25 codes, no divider slip | | same |
-| Gain, pad to latch input | 45.0 dB | | `signoff sim signoff/snelim.toml chain --corner typ` |
-| Bandwidth, pad to latch input | 22.1 GHz | 7 GHz at slow | same |
-| Differential return loss, 50 MHz to 5 GHz | 22.7 dB | 10 dB | `signoff sim signoff/snelim.toml rl --corner typ` |
+| Gain, pad to latch input | 45.0 dB | | `signoff sim signoff/snelim.toml chain rl --corner typ` |
+| Bandwidth, pad to latch input | 22.1 GHz typical, 11.5 GHz slow | 7 GHz at slow, extracted | `... chain rl --corner typ` and `slow` |
+| Differential return loss, 50 MHz to 5 GHz | 22.7 dB typical, 21.4 dB slow | 10 dB, extracted | same |
 
-The lane runs with fixed codes: DAC code 32 (no trim) and data interpolator code LANE_CODE, with the edge
-interpolator 16 codes later. The data code was chosen from a recorded sweep at typical (see
-`doc/design_notes.rst`). The codes that the logic finds on the link model will replace them once the logic and the
-model exist. A short transistor run proves no low error rate, and ngspice's devices are silent in a transient,
-so the bit counts above are counts of bits simulated, not a bit error rate.
+The lane runs with fixed codes: DAC code 32 (no trim) and data interpolator code 16, with the edge interpolator
+at code 32. The data code was chosen from a recorded pair of typical runs (see `doc/design_notes.rst`). The codes
+that the logic finds on the link model will replace them once the logic and the model exist. A short transistor
+run proves no low error rate, and ngspice's devices are silent in a transient, so the bit counts above are counts
+of bits simulated, not a bit error rate. The lane runs its HBTs with the kit's self-heating switched off, because
+ngspice's HBT model produced a NaN in every whole-lane run with it on (`doc/design_notes.rst`).
 
 ## Channel
 
