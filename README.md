@@ -59,6 +59,11 @@ run proves no low error rate, and ngspice's devices are silent in a transient, s
 of bits simulated, not a bit error rate. The lane runs its HBTs with the kit's self-heating switched off, because
 ngspice's HBT model produced a NaN in every whole-lane run with it on (`doc/design_notes.rst`).
 
+The latch-input eye of the slow lane run (schematic, `signoff sim signoff/snelim.toml lane --corner slow`, drawn
+by `tools/plot_eye.gp` from the run's `latch_eye.dat`; the first nanoseconds after power-up are included):
+
+![Latch-input eye, slow corner](doc/img/eye_slow.png)
+
 ## Channel
 
 The channel is the project's own model (`model/channel.cpp`): 30 mm of 100 ohm differential stripline behind a
