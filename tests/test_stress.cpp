@@ -61,7 +61,7 @@ void run_checks()
     check(mp && mp->model == "sg13_lv_pmos" && mp->nodes[2] == "vdd", "continued pmos line read");
 
     // Q1 sees 2.35 - 0.65 = 1.70 V; the pmos sees |0.3 - 1.2| = 0.9 V, more than the nmos 0.65 V
-    std::map<std::string, double> voltages = read_operating_point("tests/cases/stress_op.raw");
+    std::map<std::string, double> voltages = read_operating_point("tests/cases/stress_op.op.txt");
     check(near(voltages.at("xtop.tail"), 0.65) && voltages.count("i(vcc)") == 1, "operating point read");
     Stress stress = device_stress(devices, voltages);
     check(near(stress.worst_vce, 1.70) && stress.vce_device == "xtop.xpair.xq1", "worst VCE 1.70 V in Q1");
@@ -74,11 +74,11 @@ void run_checks()
 
     // missing or garbled input
     check_throws([] { kit_devices("tests/cases/no_such_deck.sp"); }, "missing deck throws");
-    check_throws([] { read_operating_point("tests/cases/no_such_op.raw"); }, "missing operating point throws");
-    check_throws([&] { device_stress(devices, read_operating_point("tests/cases/stress_op_missing.raw")); },
+    check_throws([] { read_operating_point("tests/cases/no_such_op.op.txt"); }, "missing operating point throws");
+    check_throws([&] { device_stress(devices, read_operating_point("tests/cases/stress_op_missing.op.txt")); },
                  "node without a voltage throws");
-    check_throws([] { read_operating_point("tests/cases/stress_op_nan.raw"); }, "NaN voltage throws");
-    check_throws([] { read_operating_point("tests/cases/stress_op_truncated.raw"); }, "truncated operating point throws");
+    check_throws([] { read_operating_point("tests/cases/stress_op_nan.op.txt"); }, "NaN voltage throws");
+    check_throws([] { read_operating_point("tests/cases/stress_op_truncated.op.txt"); }, "truncated operating point throws");
     std::vector<Device> bipolar_only;
     std::copy_if(devices.begin(), devices.end(), std::back_inserter(bipolar_only),
                  [](const Device& device) { return device.model == "npn13g2"; });
