@@ -45,10 +45,11 @@ configs := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 lane: all
 	signoff sim signoff/snelim.toml lane --corner typ
 
+# The pending list is printed first, so that it shows whatever the sign-off run ends with.
 check: all
 	@$(MAKE) --no-print-directory test
-	@set -e; for config in $(configs); do signoff run $$config; done
 	@echo "== signoff/pending"; cat signoff/pending
+	@set -e; for config in $(configs); do signoff run $$config; done
 
 plots: all
 	@mkdir -p $(BUILD)/plots doc/img

@@ -19,11 +19,30 @@ Vmpi vcc vccpi 0
 Vmbuf vcc vccbuf 0
 Vmdd vdd vddpi 0
 
-* I and Q clocks, 50 ohm Thevenin, 30 ps edges
-VIp sip 0 PULSE({vcc-0.7} {vcc-0.1} 100p 37.5p 37.5p 62.5p 200p)
-VIn sin 0 PULSE({vcc-0.1} {vcc-0.7} 100p 37.5p 37.5p 62.5p 200p)
-VQp sqp 0 PULSE({vcc-0.7} {vcc-0.1} {150p+skew} 37.5p 37.5p 62.5p 200p)
-VQn sqn 0 PULSE({vcc-0.1} {vcc-0.7} {150p+skew} 37.5p 37.5p 62.5p 200p)
+* I and Q clocks, 50 ohm Thevenin, 0.6 Vpp from vcc - 0.7 to vcc - 0.1, 29 ps edges (10 to 90 %)
+* Each clock is tanh(2.4 sin x) / tanh(2.4) of the 5 GHz phase x, given as its odd harmonics up to the
+* seventh, one SIN source each in series; a1 to a7 are 0.3 V times its sine coefficients, as the lane
+* program computes them (clock_coefficient in model/deck.cpp). SIN sources put no breakpoints in the
+* run, where the corners of a PULSE source cut the time step after every edge. I crosses rising at
+* 118.75 ps, Q 50 ps later plus the skew; the n clocks are the p clocks shifted by half a period.
+.param a1=0.355748 a3=0.0711362 a5=0.0198421 a7=0.00575312
+.param ti=118.75p
+VIp1 sip1 0 SIN({vcc-0.4} {a1} 5e9 0 0 {-360*5e9*ti})
+VIp3 sip3 sip1 SIN(0 {a3} 15e9 0 0 {-3*360*5e9*ti})
+VIp5 sip5 sip3 SIN(0 {a5} 25e9 0 0 {-5*360*5e9*ti})
+VIp7 sip sip5 SIN(0 {a7} 35e9 0 0 {-7*360*5e9*ti})
+VIn1 sin1 0 SIN({vcc-0.4} {a1} 5e9 0 0 {180-360*5e9*ti})
+VIn3 sin3 sin1 SIN(0 {a3} 15e9 0 0 {180-3*360*5e9*ti})
+VIn5 sin5 sin3 SIN(0 {a5} 25e9 0 0 {180-5*360*5e9*ti})
+VIn7 sin sin5 SIN(0 {a7} 35e9 0 0 {180-7*360*5e9*ti})
+VQp1 sqp1 0 SIN({vcc-0.4} {a1} 5e9 0 0 {-360*5e9*(ti+50p+skew)})
+VQp3 sqp3 sqp1 SIN(0 {a3} 15e9 0 0 {-3*360*5e9*(ti+50p+skew)})
+VQp5 sqp5 sqp3 SIN(0 {a5} 25e9 0 0 {-5*360*5e9*(ti+50p+skew)})
+VQp7 sqp sqp5 SIN(0 {a7} 35e9 0 0 {-7*360*5e9*(ti+50p+skew)})
+VQn1 sqn1 0 SIN({vcc-0.4} {a1} 5e9 0 0 {180-360*5e9*(ti+50p+skew)})
+VQn3 sqn3 sqn1 SIN(0 {a3} 15e9 0 0 {180-3*360*5e9*(ti+50p+skew)})
+VQn5 sqn5 sqn3 SIN(0 {a5} 25e9 0 0 {180-5*360*5e9*(ti+50p+skew)})
+VQn7 sqn sqn5 SIN(0 {a7} 35e9 0 0 {180-7*360*5e9*(ti+50p+skew)})
 RIp sip ckip 50
 RIn sin ckin 50
 RQp sqp ckqp 50
@@ -154,6 +173,8 @@ while run lt nruns
     alterparam skew=5p
     reset
   end
+* The step limit stays at the 5 ps print step: with 10 ps the typical run stopped at 5.9 ns after the
+* HBT model's temperature limiting function received NaN in the divider.
   if run eq 0
     tran 5p 243.2n uic
   else

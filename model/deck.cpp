@@ -1,5 +1,6 @@
 #include "deck.hpp"
 
+#include <cmath>
 #include <cstdio>
 #include <fstream>
 #include <sstream>
@@ -13,6 +14,13 @@ constexpr double data_ramp = 37.5e-12;  // 30 ps from 10 to 90 %
 constexpr double data_swing = 0.02;     // open circuit, each side
 constexpr double clock_period = 200e-12;
 constexpr double clock_ramp = 37.5e-12;
+constexpr double clock_half_swing = 0.3;
+// The clock is tanh(k sin x) / tanh(k) with x the 5 GHz phase: it crosses 10 % and 90 % of its swing
+// at sin x = -+atanh(0.8 tanh k)/k, and k = 2.4 puts them 30 ps apart, as the 37.5 ps ramp of a
+// trapezoid does. The sources give it as its odd harmonics up to the seventh (35 GHz), each a SIN
+// source in series; the sum has 29 ps edges and the full swing.
+constexpr double clock_shape = 2.4;
+constexpr int clock_harmonics = 7;
 
 std::string picoseconds(double t)
 {
@@ -26,6 +34,8 @@ std::string level(bool high)
     return high ? "vdd_rail" : "0";
 }
 
+// Bit m of the pattern occupies [m ui, (m + 1) ui), with 37.5 ps linear edges centred on the bit
+// boundaries.
 std::string data_source(const std::string& name, const std::string& node, const std::vector<int>& sent, int sign)
 {
     std::ostringstream line;
@@ -45,14 +55,38 @@ std::string data_source(const std::string& name, const std::string& node, const 
     return line.str();
 }
 
+// Sine coefficient b_n of tanh(k sin x) / tanh(k) over one period, by the midpoint rule.
+double clock_coefficient(int n)
+{
+    const int steps = 4096;
+    double sum = 0;
+    for (int i = 0; i < steps; ++i) {
+        double x = 2.0 * M_PI * (i + 0.5) / steps;
+        sum += std::tanh(clock_shape * std::sin(x)) * std::sin(n * x);
+    }
+    return 2.0 * sum / steps / std::tanh(clock_shape);
+}
+
+// A 5 GHz clock of 0.6 Vpp from vcc - 0.7 to vcc - 0.1 whose first rising crossing is at
+// delay + 18.75 ps, the middle of a 37.5 ps ramp. It is a chain of SIN sources, one for each odd
+// harmonic, because ngspice puts a breakpoint at every corner of a PULSE source and, after each,
+// cuts the step to a tenth of the distance to the next. Four PULSE clocks put 40 corners into every
+// nanosecond and held the whole lane near 3 ps a step. A SIN source sets no breakpoint.
 std::string clock_source(const std::string& name, const std::string& node, double delay, bool inverted)
 {
     std::ostringstream line;
-    const char* low = "-0.7";
-    const char* high = "-0.1";
-    line << name << ' ' << node << "_th vcc_rail PULSE(" << (inverted ? high : low) << ' ' << (inverted ? low : high) << ' '
-         << picoseconds(delay) << ' ' << picoseconds(clock_ramp) << ' ' << picoseconds(clock_ramp) << ' '
-         << picoseconds(0.5 * clock_period - clock_ramp) << ' ' << picoseconds(clock_period) << ")\n";
+    line.precision(6);
+    const double frequency = 1.0 / clock_period;
+    const double crossing = delay + 0.5 * clock_ramp;
+    std::string from = "vcc_rail";
+    for (int n = 1; n <= clock_harmonics; n += 2) {
+        double amplitude = clock_half_swing * clock_coefficient(n);
+        double phase = std::fmod(-360.0 * n * frequency * crossing + (inverted ? 180.0 : 0.0), 360.0);
+        std::string to = n == clock_harmonics ? node + "_th" : node + "_h" + std::to_string(n);
+        line << name << '_' << n << ' ' << to << ' ' << from << " SIN(" << (n == 1 ? -0.4 : 0.0) << ' ' << amplitude
+             << ' ' << n * frequency << " 0 0 " << phase << ")\n";
+        from = to;
+    }
     line << 'R' << name.substr(1) << ' ' << node << "_th " << node << " 50\n";
     return line.str();
 }
@@ -198,7 +232,11 @@ std::string lane_deck(const LaneDeck& deck, const std::vector<int>& sent)
         out << '\n';
     }
 
-    out << ".options method=" << deck.method << " klu\n\n";
+    // A conductance of 1 pS from every node to ground. With a 10 ps step limit the typical and slow
+    // lanes stopped at 9 and 14 ns with "timestep too small" in the input follower; with the shunt a
+    // rerun of the typical case went past that point. The lane keeps the 5 ps limit and the shunt,
+    // which moves no node by a measurable amount (1 pA at 1 V).
+    out << ".options method=" << deck.method << " klu rshunt=1e12\n\n";
     out << ".control\n";
     out << "set num_threads=1\n";
     out << "tran 1p " << picoseconds(deck.stress_time) << ' ' << picoseconds(deck.stress_time - 10e-12) << ' '
