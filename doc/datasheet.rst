@@ -89,6 +89,10 @@ moves the word boundary by an even number of bits.
 Performance
 -----------
 
+Typical is tt, 27 C, VCC 2.5 V, VDD 1.2 V; slow is ss with worst-case passives and HBT, 100 C, 2.375 V and
+1.14 V; fast is ff with best-case passives and HBT, 0 C, 2.625 V and 1.26 V. The lane runs PRBS7 at 10 GBd,
+40 mVppd launched into the channel, with DAC code 32 and data interpolator code 16.
+
 .. list-table::
    :header-rows: 1
 
@@ -96,38 +100,42 @@ Performance
      - Value
      - Limit
      - Source and run
-   * - Bit errors (data and edge), slow corner
-     - 0 of 265 data and 129 edge bits
+   * - Bit errors (data and edge)
+     - 0 of 259 data and 127 edge bits typical, 0 of 265 and 129 slow; the fast lane did not finish
      - 0
-     - S, ``signoff sim signoff/snelim.toml lane --corner slow``
-   * - Latch-input eye height, slow
-     - 237 mV
-     - 250 mV, extracted
-     - S, same run
-   * - Latch-input eye width, slow
-     - 0.80 UI
-     - 0.55 UI, extracted
-     - S, same run
-   * - Energy, slow
-     - 19.2 pJ/bit
+     - S, ``signoff sim signoff/snelim.toml lane --corner CORNER``
+   * - Latch-input eye height
+     - 400 mV typical, 235 mV slow
+     - 250 mV at slow, extracted
+     - S, same runs
+   * - Latch-input eye width
+     - 0.88 UI typical, 0.80 UI slow
+     - 0.55 UI at slow, extracted
+     - S, same runs
+   * - Energy, both supplies
+     - 22.6 pJ/bit typical (86.4 mA VCC, 8.7 mA VDD), 19.2 pJ/bit slow
      - 30 pJ/bit at typical
-     - S, same run
-   * - Interpolator INL
-     - 0.038 UI typical, 0.034 UI slow
+     - S, same runs
+   * - Interpolator INL (worst of nominal and 5 ps Q skew)
+     - 0.037 UI typical, 0.034 UI slow
      - 0.1 UI at slow
      - S, ``signoff sim signoff/snelim.toml pi --corner typ`` and ``slow``
+   * - Data-to-edge spacing error (5 ps Q skew)
+     - 0.051 UI typical and slow
+     -
+     - S, same runs
    * - Gain, pad to latch input
      - 45.0 dB typical, 35.7 dB slow, 51.3 dB fast
      -
-     - S, ``signoff sim signoff/snelim.toml chain rl --corner CORNER``
+     - S, ``signoff sim signoff/snelim.toml chain --corner CORNER``
    * - Bandwidth, pad to latch input
-     - 22.1 GHz typical, 11.5 GHz slow, 38.3 GHz fast
+     - 22.1 GHz typical, 11.5 GHz slow (16.0 GHz slow at 0 C), 38.3 GHz fast
      - 7 GHz at slow, extracted
      - S, same runs
    * - Differential return loss, 50 MHz to 5 GHz
      - 22.7 dB typical, 21.4 dB slow, 22.6 dB fast
      - 10 dB, extracted
-     - S, same runs
+     - S, ``signoff sim signoff/snelim.toml rl --corner CORNER``
 
-The typical and fast lanes of the same state were still running when this sheet was written. The sign-off run
-prints them.
+The counts are bits simulated, not a bit error rate: a short transient with silent devices proves no low error
+rate.

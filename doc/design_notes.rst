@@ -249,3 +249,45 @@ power-up run.
 The data interpolator code was chosen from two typical runs: with code 0 the rising data clock sat 50 ps from
 the centre of the ``lap - lan`` eye (on the crossings), and with code 16 within 1 ps of it. The lane uses code 16,
 with the edge interpolator at code 32.
+
+Lane run time
+-------------
+
+The first sign-off run in CI ended after 91 minutes with the lane benches cut at their 90-minute limit: three
+lanes and the interpolator bench shared the cores, and one lane took 50 to 60 CPU minutes here. A profile of the
+first 3 ns of the typical lane (one ngspice run, ``rusage``) gave 1,020 time points and 3,836 Newton iterations
+in 208 s, 84 % of it in device evaluation. The cause of the short steps was the bench sources: ngspice puts a
+breakpoint at every corner of a PULSE or PWL source and, after each, cuts the step to a tenth of the distance to
+the next breakpoint and drops to first order. The four clocks alone put 40 corners into every nanosecond, 12.5 to
+37.5 ps apart, which held the lane near 3 ps a step. With the clocks and the data as sources that set no
+breakpoints, the same 3 ns took 649 time points and 2,257 iterations at the 5 ps step limit.
+
+The first such sources were behavioural (B sources of ``time``), which has no place in the lane deck. The clocks
+are now sums of independent SIN sources in series, the odd harmonics up to the seventh of tanh(2.4 sin x) /
+tanh(2.4), which has 29 ps edges (10 to 90 %), the full 0.6 V swing and the crossings of the old trapezoids; the
+lane program computes the coefficients. A SIN source sets no breakpoint (a 10 ns test deck gave the same 2,010
+time points as a B source of the same sum). The data stays the PWL source that the bench calls for. Its corners
+come about ten times a nanosecond, and on the same 3 ns they cost 3,127 iterations against 2,257 with the data as
+a B source, so the lane still takes 45 to 60 CPU minutes a corner when the machine is loaded.
+
+A 10 ps step limit cut the 3 ns to 401 time points and 1,582 iterations, but did not hold up over a whole lane:
+the typical and slow lanes stopped at 9.2 and 14.5 ns with "timestep too small" in the input follower ``xqfp``
+of ``rx_input``, after 169 rejected steps in a rerun to 9.5 ns. With the 5 ps limit the same 9.5 ns ran with 4
+rejected steps. The lane keeps the 5 ps limit and adds ``rshunt=1e12`` (1 pS from every node to ground), with
+which the 10 ps rerun to 9.5 ns also went through.
+
+Two other ways were tried on the same 3 ns and not taken. A ``cmos_demux14`` of true single-phase clock
+flip-flops (100 devices against 146) cut the time per iteration by a fifth but needed half as many iterations
+again, from its dynamic nodes precharging on every clock, and failed its first time point under ``uic``. A
+relative tolerance of 2e-3 saved a further 17 %, but the eye and phase figures keep ngspice's default accuracy.
+
+The interpolator bench got the same kind of clock sources. With a 10 ps step limit and B-source clocks its
+typical run stopped at 5.9 ns after the HBT model's temperature limiting function received NaN in the bench's
+divider, the failure that the lane met with self-heating on, so it keeps the 5 ps step.
+
+The fast-corner lane stays slow: on its first 3 ns it took 729 time points, like the typical lane, but 6,121
+Newton iterations, 8.4 a point against 4.4 at typical, so the whole lane needs some 140 CPU minutes. A relative
+tolerance of 2e-3, a truncation-error factor of 14, both together, or looser absolute tolerances cut the
+iterations by at most a tenth. Trapezoidal integration took 3,015 iterations for the same 3 ns at fast; it has
+not yet been run over a whole lane at each corner, so the lane keeps gear integration and its fast corner stays
+on the pending list.

@@ -24,33 +24,33 @@ baseline wander, and one trim cancels the offset of every stage, samplers includ
 
 This is the first lane on transistors. Every block of the data path is a first-cut transistor netlist of the
 kit's devices, and the lane carries PRBS7 from the bench source through the channel, the pads and the whole
-chain to the 32-bit CMOS output. Nothing is drawn yet, the logic and the link model are not
-built, and the slow and fast lanes are not closed. Every unmet row and every part not built is listed in
+chain to the 32-bit CMOS output at the typical and slow corners with no bit error. The fast-corner lane does not
+finish inside the bench's time limit (see below). Nothing is drawn yet, and the logic and the link model are not
+built. Every unmet row and every part not built is listed in
 `signoff/pending`, which `make check` prints.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn), from the run named in its row. The lane
-figures are from the slow corner (ss, 100 C, VCC 2.375 V, VDD 1.14 V), the first lane run that finished: the
-typical and fast lane runs of the same state were still running when these figures were written, and the
-sign-off run in CI prints them. The block figures are at the typical corner (tt, 27 C, VCC 2.5 V, VDD 1.2 V)
-unless a row says otherwise.
+Every figure below comes from the schematic (no layout is drawn), from the run named in its row. Typical is tt,
+27 C, VCC 2.5 V, VDD 1.2 V; slow is ss with the worst-case passives and HBT, 100 C, 2.375 V and 1.14 V; fast is ff
+with the best-case passives and HBT, 0 C, 2.625 V and 1.26 V.
 
-| Figure | Value | Limit | Run |
-|---|---|---|---|
-| Bit errors (data and edge), slow | 0 | 0 | `signoff sim signoff/snelim.toml lane --corner slow` |
-| Data bits compared, slow | 265 | at least 254 | same |
-| Edge bits compared, edge errors, slow | 129, 0 | | same |
-| Latch-input eye height, slow | 237 mV | 250 mV at slow, extracted | same |
-| Latch-input eye width, slow | 0.80 UI | 0.55 UI at slow, extracted | same |
-| Energy, both supplies, slow | 19.2 pJ/bit (77.2 mA VCC, 8.0 mA VDD) | 30 pJ/bit at typical | same |
-| Worst npn VCE, sg13_lv VDS (settled), slow | 1.03 V, 1.43 V | 1.6 V, 1.5 V | same |
-| Interpolator INL (worst of nominal and 5 ps Q skew) | 0.038 UI typical, 0.034 UI slow | 0.1 UI at slow | `signoff sim signoff/snelim.toml pi --corner typ` and `slow` |
-| Data-to-edge spacing error (5 ps Q skew) | 0.052 UI | | `signoff sim signoff/snelim.toml pi --corner typ` |
-| Largest phase step at a quadrant boundary | 1.25 codes, no divider slip | | same |
-| Gain, pad to latch input | 45.0 dB | | `signoff sim signoff/snelim.toml chain rl --corner typ` |
-| Bandwidth, pad to latch input | 22.1 GHz typical, 11.5 GHz slow | 7 GHz at slow, extracted | `... chain rl --corner typ` and `slow` |
-| Differential return loss, 50 MHz to 5 GHz | 22.7 dB typical, 21.4 dB slow | 10 dB, extracted | same |
+| Figure | Typical | Slow | Fast | Limit | Run |
+|---|---|---|---|---|---|
+| Bit errors, data and edge | 0 | 0 | not finished | 0 | `signoff sim signoff/snelim.toml lane --corner CORNER` |
+| Data bits compared | 259 | 265 | not finished | at least 254 | same |
+| Edge bits compared, edge errors | 127, 0 | 129, 0 | not finished | | same |
+| Latch-input eye height | 400 mV | 235 mV | not finished | 250 mV at slow, extracted | same |
+| Latch-input eye width | 0.88 UI | 0.80 UI | not finished | 0.55 UI at slow, extracted | same |
+| Energy, both supplies | 22.6 pJ/bit (86.4 mA VCC, 8.7 mA VDD) | 19.2 pJ/bit | not finished | 30 pJ/bit at typical | same |
+| Worst npn VCE, sg13_lv VDS (settled) | 1.21 V, 1.35 V | 1.03 V, 1.43 V | not finished | | same |
+| Interpolator INL (worst of nominal and 5 ps Q skew) | 0.037 UI | 0.034 UI | | 0.1 UI at slow | `signoff sim signoff/snelim.toml pi --corner CORNER` |
+| Interpolator DNL | 0.030 UI | 0.018 UI | | | same |
+| Data-to-edge spacing error (5 ps Q skew) | 0.051 UI | 0.051 UI | | | same |
+| Largest phase step at a quadrant boundary | 1.25 codes, no divider slip | 1.54 codes, no divider slip | | | same |
+| Gain, pad to latch input | 45.0 dB | 35.7 dB | 51.3 dB | | `signoff sim signoff/snelim.toml chain --corner CORNER` |
+| Bandwidth, pad to latch input | 22.1 GHz | 11.5 GHz (16.0 GHz at 0 C) | 38.3 GHz | 7 GHz at slow, extracted | same |
+| Differential return loss, 50 MHz to 5 GHz | 22.7 dB | 21.4 dB | 22.6 dB | 10 dB, extracted | `signoff sim signoff/snelim.toml rl --corner CORNER` |
 
 The lane runs with fixed codes: DAC code 32 (no trim) and data interpolator code 16, with the edge interpolator
 at code 32. The data code was chosen from a recorded pair of typical runs (see `doc/design_notes.rst`). The codes
@@ -59,8 +59,17 @@ run proves no low error rate, and ngspice's devices are silent in a transient, s
 of bits simulated, not a bit error rate. The lane runs its HBTs with the kit's self-heating switched off, because
 ngspice's HBT model produced a NaN in every whole-lane run with it on (`doc/design_notes.rst`).
 
-The latch-input eye of the slow lane run (schematic, `signoff sim signoff/snelim.toml lane --corner slow`, drawn
-by `tools/plot_eye.gp` from the run's `latch_eye.dat`; the first nanoseconds after power-up are included):
+A lane takes about 45 CPU minutes at slow and 68 at typical with three lanes and the interpolator bench running
+at once. At the fast corner ngspice needs about 8.4 Newton iterations a time point against 4.4 at typical, so
+that lane needs some 140 minutes and is stopped at the bench's 95-minute limit, which keeps a CI run inside its
+two hours. Its rows `prbs` and `prbs_bits` stay on the pending list.
+
+The latch-input eye of the typical lane run (schematic, `signoff sim signoff/snelim.toml lane --corner typ`,
+drawn by `tools/plot_eye.gp` from the run's `latch_eye.dat`, one trace for each compared data bit):
+
+![Latch-input eye, typical corner](doc/img/eye_typ.png)
+
+The same for the slow corner, where the row asks for 250 mV on the extracted amplifier:
 
 ![Latch-input eye, slow corner](doc/img/eye_slow.png)
 
@@ -83,7 +92,8 @@ loss against an inverse FFT of the model's own S21. No compliance with any stand
 | `make plots` | redraws the channel loss plot (needs gnuplot) |
 
 The project needs `signoff`, the sign-off command of this workplace, to judge its rows. Only a last line of
-SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN, because every row that fails is on the pending list.
+SIGNOFF PASS is signed off. The run is meant to end SIGNOFF OPEN today, with every row that fails on the pending
+list.
 It also needs ngspice 45 with the OSDI models of the IHP SG13G2 kit under `$PDK_ROOT`, g++ and make.
 
 ## Documents
