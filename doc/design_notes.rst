@@ -287,7 +287,7 @@ divider, the failure that the lane met with self-heating on, so it keeps the 5 p
 
 The fast-corner lane stays slow: on its first 3 ns it took 729 time points, like the typical lane, but 6,121
 Newton iterations, 8.4 a point against 4.4 at typical, so the whole lane needs some 140 CPU minutes. A relative
-tolerance of 2e-3, a truncation-error factor of 14, both together, or looser absolute tolerances cut the
-iterations by at most a tenth. Trapezoidal integration took 3,015 iterations for the same 3 ns at fast; it has
+tolerance of 2e-3, a truncation-error factor of 14, or both together cut the iterations by at most a tenth
+(runs with looser absolute tolerances were stopped before they ended). Trapezoidal integration took 3,015 iterations for the same 3 ns at fast; it has
 not yet been run over a whole lane at each corner, so the lane keeps gear integration and its fast corner stays
 on the pending list.
