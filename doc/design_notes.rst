@@ -288,6 +288,8 @@ divider, the failure that the lane met with self-heating on, so it keeps the 5 p
 The fast-corner lane stays slow: on its first 3 ns it took 729 time points, like the typical lane, but 6,121
 Newton iterations, 8.4 a point against 4.4 at typical, so the whole lane needs some 140 CPU minutes. A relative
 tolerance of 2e-3, a truncation-error factor of 14, or both together cut the iterations by at most a tenth
-(runs with looser absolute tolerances were stopped before they ended). Trapezoidal integration took 3,015 iterations for the same 3 ns at fast; it has
-not yet been run over a whole lane at each corner, so the lane keeps gear integration and its fast corner stays
-on the pending list.
+(runs with looser absolute tolerances were stopped before they ended). Trapezoidal integration took 3,015
+iterations for the same 3 ns at fast, and whole-lane runs with it went about twice as fast at each corner, but
+the slow one stopped at 32.4 ns with "timestep too small" in the input follower ``xqfp`` of ``rx_input``, the
+node that stopped the 10 ps runs; the typical and fast ones were stopped at 26.5 and 16.6 ns when that was seen.
+The lane keeps gear integration, and its fast corner stays on the pending list.
