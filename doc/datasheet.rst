@@ -101,7 +101,7 @@ Typical is tt, 27 C, VCC 2.5 V, VDD 1.2 V; slow is ss with worst-case passives a
      - Limit
      - Source and run
    * - Bit errors (data and edge)
-     - 0 of 259 data and 127 edge bits typical, 0 of 265 and 129 slow; the fast lane did not finish
+     - 0 of 259 data and 127 edge bits typical, 0 of 265 and 129 slow; 0 of 277 and 135 fast, from a run past the bench limit (see the README)
      - 0
      - S, ``signoff sim signoff/snelim.toml lane --corner CORNER``
    * - Latch-input eye height
