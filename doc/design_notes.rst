@@ -268,7 +268,7 @@ tanh(2.4), which has 29 ps edges (10 to 90 %), the full 0.6 V swing and the cros
 lane program computes the coefficients. A SIN source sets no breakpoint (a 10 ns test deck gave the same 2,010
 time points as a B source of the same sum). The data stays the PWL source that the bench calls for. Its corners
 come about ten times a nanosecond, and on the same 3 ns they cost 3,127 iterations against 2,257 with the data as
-a B source, so the lane still takes 45 to 60 CPU minutes a corner when the machine is loaded.
+a B source, so the lane still takes about 45 CPU minutes at slow and 68 at typical when the machine is loaded.
 
 A 10 ps step limit cut the 3 ns to 401 time points and 1,582 iterations, but did not hold up over a whole lane:
 the typical and slow lanes stopped at 9.2 and 14.5 ns with "timestep too small" in the input follower ``xqfp``
