@@ -232,10 +232,11 @@ std::string lane_deck(const LaneDeck& deck, const std::vector<int>& sent)
         out << '\n';
     }
 
-    // A conductance of 1 pS from every node to ground. With a 10 ps step limit the typical and slow
-    // lanes stopped at 9 and 14 ns with "timestep too small" in the input follower; with the shunt a
-    // rerun of the typical case went past that point. The lane keeps the 5 ps limit and the shunt,
-    // which moves no node by a measurable amount (1 pA at 1 V).
+    // A conductance of 1 pS from every node to ground, 1 pA a volt. With a 10 ps step limit the typical
+    // and slow lanes stopped at 9 and 14 ns with "timestep too small" in the input follower, and a rerun
+    // of the typical case to 9.5 ns with the shunt went past that point. The lane went back to the 5 ps
+    // limit, which alone also passed that point; every whole-lane run on record has the shunt, so it
+    // stays until a run without it is recorded.
     out << ".options method=" << deck.method << " klu rshunt=1e12\n\n";
     out << ".control\n";
     out << "set num_threads=1\n";
