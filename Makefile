@@ -4,8 +4,11 @@ CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -Werror=return-type
 BUILD    := build
 BIN      := $(BUILD)/bin
 
-model_src  := $(wildcard model/*.cpp)
-model_obj  := $(patsubst model/%.cpp,$(BUILD)/obj/%.o,$(model_src))
+# model/: channel, link model and fit; measure/: waveform reading, measurements and deck writing
+lib_src    := $(wildcard model/*.cpp measure/*.cpp)
+lib_obj    := $(patsubst %.cpp,$(BUILD)/obj/%.o,$(lib_src))
+headers    := $(wildcard model/*.hpp measure/*.hpp)
+includes   := -Imodel -Imeasure
 tools      := $(patsubst tools/%.cpp,$(BIN)/%,$(wildcard tools/*.cpp))
 tests      := $(patsubst tests/%.cpp,$(BIN)/%,$(wildcard tests/test_*.cpp))
 channel    := $(BUILD)/model/channel.spice
@@ -13,21 +16,21 @@ channel    := $(BUILD)/model/channel.spice
 .PHONY: all test lane check plots eye clean
 all: $(tools) $(tests) $(channel)
 
-$(BUILD)/obj/%.o: model/%.cpp $(wildcard model/*.hpp)
+$(BUILD)/obj/%.o: %.cpp $(headers)
 	@mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) -Imodel -c $< -o $@
+	$(CXX) $(CXXFLAGS) $(includes) -c $< -o $@
 
-$(BUILD)/libsnelim.a: $(model_obj)
+$(BUILD)/libsnelim.a: $(lib_obj)
 	@mkdir -p $(@D)
 	rm -f $@ && ar rcs $@ $^
 
 $(BIN)/%: tools/%.cpp $(BUILD)/libsnelim.a
 	@mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) -Imodel $< $(BUILD)/libsnelim.a -o $@
+	$(CXX) $(CXXFLAGS) $(includes) $< $(BUILD)/libsnelim.a -o $@
 
-$(BIN)/test_%: tests/test_%.cpp $(BUILD)/libsnelim.a
+$(BIN)/test_%: tests/test_%.cpp tests/check.hpp $(BUILD)/libsnelim.a
 	@mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) -Imodel $< $(BUILD)/libsnelim.a -o $@
+	$(CXX) $(CXXFLAGS) $(includes) $< $(BUILD)/libsnelim.a -o $@
 
 $(channel): $(BIN)/snelim_channel
 	@mkdir -p $(@D)

@@ -1,3 +1,4 @@
+#include "check.hpp"
 #include "channel.hpp"
 #include "fft.hpp"
 
@@ -12,21 +13,9 @@
 #include <vector>
 
 using namespace snelim;
+using namespace snelim::testing;
 
 namespace {
-
-int passed = 0, failed = 0;
-
-void expect(bool ok, const std::string& name, const std::string& detail = "")
-{
-    if (ok) {
-        ++passed;
-        std::cout << "ok    " << name << "\n";
-    } else {
-        ++failed;
-        std::cout << "FAIL  " << name << (detail.empty() ? "" : "  (" + detail + ")") << "\n";
-    }
-}
 
 std::string show(double x)
 {
@@ -109,7 +98,7 @@ int run_tool(const std::string& tool, const std::string& arguments)
 
 }  // namespace
 
-int main(int, char** argv)
+void run_checks(const std::string& program)
 {
     // FFT round trip and a single tone
     {
@@ -118,13 +107,13 @@ int main(int, char** argv)
             x[n] = std::cos(2.0 * M_PI * 5.0 * double(n) / 64.0);
         std::vector<cplx> y = x;
         fft(y);
-        expect(std::abs(y[5] - 32.0) < 1e-9 && std::abs(y[59] - 32.0) < 1e-9 && std::abs(y[6]) < 1e-9,
+        check(std::abs(y[5] - 32.0) < 1e-9 && std::abs(y[59] - 32.0) < 1e-9 && std::abs(y[6]) < 1e-9,
                "fft of a cosine has two lines of N/2");
         fft(y, true);
         double error = 0.0;
         for (std::size_t n = 0; n < x.size(); ++n)
             error = std::max(error, std::abs(y[n] - x[n]));
-        expect(error < 1e-12, "fft round trip", show(error));
+        check(error < 1e-12, "fft round trip", show(error));
     }
 
     // lossless matched line
@@ -138,9 +127,9 @@ int main(int, char** argv)
             worst_gain = std::max(worst_gain, std::abs(std::abs(s21(m, 50.0)) - 1.0));
             worst_s11 = std::max(worst_s11, std::abs(s11(m, 50.0)));
         }
-        expect(worst_delay < 1e-4, "lossless line delay is length sqrt(eps) / c", show(worst_delay));
-        expect(worst_gain < 1e-9, "lossless matched line has |S21| = 1", show(worst_gain));
-        expect(worst_s11 < 1e-9, "matched line has no reflection", show(worst_s11));
+        check(worst_delay < 1e-4, "lossless line delay is length sqrt(eps) / c", show(worst_delay));
+        check(worst_gain < 1e-9, "lossless matched line has |S21| = 1", show(worst_gain));
+        check(worst_s11 < 1e-9, "matched line has no reflection", show(worst_s11));
 
         Channel bare = unfitted_channel();
         bare.flex.length = 0.0;
@@ -154,7 +143,7 @@ int main(int, char** argv)
         const double crossing = (double(n) + (0.5 * bit.amplitude - wave.v[n]) / (wave.v[n + 1] - wave.v[n])) * wave.dt;
         const double arrival = crossing - bit.start - 0.5 * bit.ramp();
         const double height = wave.at(bit.start + 0.5 * bit.ramp() + 0.5 * bit.width + expected_delay);
-        expect(std::abs(height - bit.amplitude) < 0.002 * bit.amplitude && std::abs(arrival - expected_delay) < 0.5e-12,
+        check(std::abs(height - bit.amplitude) < 0.002 * bit.amplitude && std::abs(arrival - expected_delay) < 0.5e-12,
                "bit through a lossless line keeps its height and is delayed",
                show(height * 1e3) + " mV, edge after " + show(arrival * 1e12) + " ps");
     }
@@ -165,11 +154,11 @@ int main(int, char** argv)
         flex.r_dc = flex.r_skin = flex.tan_delta = 0.0;
         const cplx gamma = (input_impedance(line_abcd(flex, 3e9, 5e9), flex.z0) - 50.0) /
                            (input_impedance(line_abcd(flex, 3e9, 5e9), flex.z0) + 50.0);
-        expect(std::abs(gamma - (-1.0 / 9.0)) < 1e-6, "80 ohm joint reflects -0.111 from 100 ohm", show(gamma.real()));
+        check(std::abs(gamma - (-1.0 / 9.0)) < 1e-6, "80 ohm joint reflects -0.111 from 100 ohm", show(gamma.real()));
 
         const double quarter_wave = speed_of_light / (4.0 * flex.length * std::sqrt(flex.eps_eff));
         const double peak = std::abs(s11(line_abcd(flex, quarter_wave, 5e9), 50.0));
-        expect(std::abs(peak - 2.0 / 9.0 / (1.0 + 1.0 / 81.0)) < 1e-6,
+        check(std::abs(peak - 2.0 / 9.0 / (1.0 + 1.0 / 81.0)) < 1e-6,
                "80 ohm joint peaks at 2 gamma / (1 + gamma^2) a quarter wave long", show(peak));
     }
 
@@ -178,53 +167,53 @@ int main(int, char** argv)
     const double z = channel.z_port;
     {
         const double loss = -db(s21(channel_abcd(channel, 5e9, Ends::bare), z));
-        expect(std::abs(loss - 4.0) <= 0.05, "fitted channel loses 4.0 dB at 5 GHz", show(loss));
-        expect(std::abs(skin_dielectric_ratio(channel.stripline, 5e9) - 1.0) < 1e-3,
+        check(std::abs(loss - 4.0) <= 0.05, "fitted channel loses 4.0 dB at 5 GHz", show(loss));
+        check(std::abs(skin_dielectric_ratio(channel.stripline, 5e9) - 1.0) < 1e-3,
                "skin and dielectric attenuate alike at 5 GHz");
         double worst = -1e9;
         for (double f = 1e9; f <= 20e9; f += 100e6)
             worst = std::max(worst, db(s11(line_abcd(channel.stripline, f, channel.f_ref), z)));
-        expect(worst < -20.0, "stripline alone is matched to 100 ohm within -20 dB", show(worst) + " dB");
+        check(worst < -20.0, "stripline alone is matched to 100 ohm within -20 dB", show(worst) + " dB");
 
         const auto failures = guard_failures(channel);
-        expect(failures.empty(), "fitted channel passes the guards", join(failures));
+        check(failures.empty(), "fitted channel passes the guards", join(failures));
 
         Channel longer = channel;
         longer.stripline.length *= 2.0;
         longer.flex.length *= 2.0;
-        expect(!guard_failures(longer).empty(), "guards catch a doubled length");
+        check(!guard_failures(longer).empty(), "guards catch a doubled length");
         Channel shorter = channel;
         shorter.stripline.length /= 2.0;
         shorter.flex.length /= 2.0;
-        expect(!guard_failures(shorter).empty(), "guards catch a halved length");
+        check(!guard_failures(shorter).empty(), "guards catch a halved length");
         Channel flipped = channel;
         flipped.stripline.r_skin = -flipped.stripline.r_skin;
-        expect(!guard_failures(flipped).empty(), "guards catch a sign error in the skin term");
+        check(!guard_failures(flipped).empty(), "guards catch a sign error in the skin term");
     }
 
     // ladder
     const Ladder ladder = build_ladder(channel);
     {
-        expect(ladder.stripline.skin.max_error < 0.03, "skin fit within 3 % over 0.1 to 20 GHz",
+        check(ladder.stripline.skin.max_error < 0.03, "skin fit within 3 % over 0.1 to 20 GHz",
                show(ladder.stripline.skin.max_error));
-        expect(ladder.stripline.dielectric.max_error < 0.02, "dielectric fit within 2 % over 0.1 to 20 GHz",
+        check(ladder.stripline.dielectric.max_error < 0.02, "dielectric fit within 2 % over 0.1 to 20 GHz",
                show(ladder.stripline.dielectric.max_error));
         const double section = flight_time(channel.stripline) / ladder.stripline.sections;
         const double flex_section = flight_time(channel.flex) / ladder.flex.sections;
-        expect(section <= 2.5e-12 && flex_section <= 2.5e-12, "sections are at most 2.5 ps long",
+        check(section <= 2.5e-12 && flex_section <= 2.5e-12, "sections are at most 2.5 ps long",
                show(section * 1e12) + " ps");
 
         double worst = 0.0;
         for (double f = 10e6; f <= 20e9 + 1.0; f += 10e6)
             worst = std::max(worst, std::abs(db(s21(ladder_abcd(ladder, f, Ends::both_pads), z)) -
                                              db(s21(channel_abcd(channel, f, Ends::both_pads), z))));
-        expect(worst < 0.2, "ladder follows the model within 0.2 dB to 20 GHz", show(worst) + " dB");
+        check(worst < 0.2, "ladder follows the model within 0.2 dB to 20 GHz", show(worst) + " dB");
 
         const Bit bit;
         const Cursors model = cursors(pulse_response(network(channel, Ends::both_pads), z, z, bit), 100e-12);
         const Cursors lumped = cursors(
             pulse_response([&](double f) { return ladder_abcd(ladder, f, Ends::both_pads); }, z, z, bit), 100e-12);
-        expect(std::abs(lumped.main / model.main - 1.0) < 0.01, "ladder bit response peak within 1 % of the model",
+        check(std::abs(lumped.main / model.main - 1.0) < 0.01, "ladder bit response peak within 1 % of the model",
                show(lumped.main * 1e3) + " mV against " + show(model.main * 1e3) + " mV");
     }
 
@@ -258,32 +247,36 @@ int main(int, char** argv)
             if (a == "rxp" || b == "rxp")
                 c_rx += value;
         }
-        expect(header && end, "subcircuit has the agreed ports");
-        expect(only_rlc, "subcircuit holds only R, L and C elements");
-        expect(c_src >= 200e-15 && c_rx < 50e-15, "source end carries the 200 fF load and the receive end none",
+        check(header && end, "subcircuit has the agreed ports");
+        check(only_rlc, "subcircuit holds only R, L and C elements");
+        check(c_src >= 200e-15 && c_rx < 50e-15, "source end carries the 200 fF load and the receive end none",
                show(c_src * 1e15) + " fF and " + show(c_rx * 1e15) + " fF");
     }
 
     // tool options
     {
-        std::string tool = argv[0];
+        std::string tool = program;
         const auto slash = tool.rfind('/');
         tool = (slash == std::string::npos ? std::string(".") : tool.substr(0, slash)) + "/snelim_channel";
         const std::string output = "test_channel_subckt.spice";
 
-        expect(run_tool(tool, "") > 0, "tool without options exits non-zero");
-        expect(run_tool(tool, "--bogus") > 0, "tool with an unknown option exits non-zero");
-        expect(run_tool(tool, "--subckt") > 0, "tool with a missing file name exits non-zero");
-        expect(run_tool(tool, "--table --report") > 0, "tool with an option in place of a file exits non-zero");
+        check(run_tool(tool, "") > 0, "tool without options exits non-zero");
+        check(run_tool(tool, "--bogus") > 0, "tool with an unknown option exits non-zero");
+        check(run_tool(tool, "--subckt") > 0, "tool with a missing file name exits non-zero");
+        check(run_tool(tool, "--table --report") > 0, "tool with an option in place of a file exits non-zero");
         std::remove(output.c_str());
         const int status = run_tool(tool, "--subckt " + output);
         std::ifstream written(output);
         std::string first;
         std::getline(written, first);
-        expect(status == 0 && first == "* snelim_channel", "tool writes the subcircuit", "status " + show(status));
+        check(status == 0 && first == "* snelim_channel", "tool writes the subcircuit", "status " + show(status));
         std::remove(output.c_str());
     }
 
-    std::cout << passed << " passed, " << failed << " failed\n";
-    return failed == 0 ? 0 : 1;
+}
+
+int main(int, char** argv)
+{
+    const std::string program = argv[0];
+    return run_tests([&] { run_checks(program); });
 }

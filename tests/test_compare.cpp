@@ -1,4 +1,5 @@
 // Bit map, tree model and word comparison on synthetic captures.
+#include "check.hpp"
 #include "bitmap.hpp"
 #include "compare.hpp"
 #include "prbs.hpp"
@@ -10,20 +11,9 @@
 #include <string>
 
 using namespace snelim;
+using namespace snelim::testing;
 
 namespace {
-
-int passed = 0, failed = 0;
-
-void check(bool ok, const std::string& name)
-{
-    if (ok) {
-        ++passed;
-    } else {
-        ++failed;
-        std::cout << "FAIL " << name << '\n';
-    }
-}
 
 ClockEdges regular_clock(int cycles)
 {
@@ -166,12 +156,5 @@ void run_checks()
 
 int main()
 {
-    try {
-        run_checks();
-    } catch (const std::exception& failure) {
-        ++failed;
-        std::cout << "FAIL unexpected exception: " << failure.what() << '\n';
-    }
-    std::cout << passed << " passed, " << failed << " failed\n";
-    return failed ? 1 : 0;
+    return run_tests(run_checks);
 }

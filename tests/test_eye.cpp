@@ -1,4 +1,5 @@
 // Eye fold, correlation delay and waveform reading on signals with a known answer.
+#include "check.hpp"
 #include "eye.hpp"
 #include "prbs.hpp"
 #include "wave.hpp"
@@ -10,32 +11,9 @@
 #include <string>
 
 using namespace snelim;
+using namespace snelim::testing;
 
 namespace {
-
-int passed = 0, failed = 0;
-
-void check(bool ok, const std::string& name)
-{
-    if (ok) {
-        ++passed;
-    } else {
-        ++failed;
-        std::cout << "FAIL " << name << '\n';
-    }
-}
-
-template <typename Action>
-void check_throws(Action action, const std::string& name)
-{
-    bool threw = false;
-    try {
-        action();
-    } catch (const std::exception&) {
-        threw = true;
-    }
-    check(threw, name);
-}
 
 const double ui = 100e-12;
 const double delay = 230e-12;
@@ -160,12 +138,5 @@ void run_checks()
 
 int main()
 {
-    try {
-        run_checks();
-    } catch (const std::exception& failure) {
-        ++failed;
-        std::cout << "FAIL unexpected exception: " << failure.what() << '\n';
-    }
-    std::cout << passed << " passed, " << failed << " failed\n";
-    return failed ? 1 : 0;
+    return run_tests(run_checks);
 }

@@ -1,4 +1,5 @@
 // PRBS7 generator against x^7 + x^6 + 1.
+#include "check.hpp"
 #include "prbs.hpp"
 
 #include <iostream>
@@ -6,20 +7,9 @@
 #include <string>
 
 using namespace snelim;
+using namespace snelim::testing;
 
 namespace {
-
-int passed = 0, failed = 0;
-
-void check(bool ok, const std::string& name)
-{
-    if (ok) {
-        ++passed;
-    } else {
-        ++failed;
-        std::cout << "FAIL " << name << '\n';
-    }
-}
 
 int longest_run(const std::vector<int>& bits, int value)
 {
@@ -75,12 +65,5 @@ void run_checks()
 
 int main()
 {
-    try {
-        run_checks();
-    } catch (const std::exception& failure) {
-        ++failed;
-        std::cout << "FAIL unexpected exception: " << failure.what() << '\n';
-    }
-    std::cout << passed << " passed, " << failed << " failed\n";
-    return failed ? 1 : 0;
+    return run_tests(run_checks);
 }

@@ -1,4 +1,5 @@
 // Netlist expansion and device stress on a small hand-made deck.
+#include "check.hpp"
 #include "stress.hpp"
 
 #include <algorithm>
@@ -8,32 +9,9 @@
 #include <string>
 
 using namespace snelim;
+using namespace snelim::testing;
 
 namespace {
-
-int passed = 0, failed = 0;
-
-void check(bool ok, const std::string& name)
-{
-    if (ok) {
-        ++passed;
-    } else {
-        ++failed;
-        std::cout << "FAIL " << name << '\n';
-    }
-}
-
-template <typename Action>
-void check_throws(Action action, const std::string& name)
-{
-    bool threw = false;
-    try {
-        action();
-    } catch (const std::exception&) {
-        threw = true;
-    }
-    check(threw, name);
-}
 
 bool near(double value, double target)
 {
@@ -87,12 +65,5 @@ void run_checks()
 
 int main()
 {
-    try {
-        run_checks();
-    } catch (const std::exception& failure) {
-        ++failed;
-        std::cout << "FAIL unexpected exception: " << failure.what() << '\n';
-    }
-    std::cout << passed << " passed, " << failed << " failed\n";
-    return failed ? 1 : 0;
+    return run_tests(run_checks);
 }
