@@ -1,0 +1,56 @@
+// Link model parameters at one corner, as fitted from the block decks
+#pragma once
+
+#include <array>
+#include <string>
+#include <vector>
+
+namespace snelim {
+
+constexpr int interpolator_codes = 64;
+
+struct LinkParams {
+    std::string corner;
+
+    // receiver input, differential, as the channel's load
+    double input_resistance = 100.0;     // ohm
+    double input_capacitance = 100e-15;  // F
+
+    // pad to the first limiting stage
+    double front_gain = 1.0;             // V/V at 100 MHz
+    std::vector<double> front_poles;     // Hz, real
+    std::vector<double> front_zeros;     // Hz, real
+
+    // static limiter, differential in to differential out
+    std::vector<double> limiter_in;      // V, rising
+    std::vector<double> limiter_out;     // V
+
+    // limiter to the loaded samplers
+    std::vector<double> output_poles;    // Hz, real
+    double output_delay = 0.0;           // s, pad to latch input besides the poles
+
+    // decision
+    double data_latch_offset = 0.0;      // V at the latch input
+    double edge_latch_offset = 0.0;      // V at the latch input
+
+    // sampling instants of each code, modulo the 200 ps clock period, against the rising I clock at the
+    // bench source, as seen at the latch input
+    std::array<double, interpolator_codes> data_instant{};  // s
+    std::array<double, interpolator_codes> edge_instant{};  // s
+
+    // offset DAC, input-referred
+    double dac_volts_per_code = 0.5e-3;  // V a code, signed
+    int dac_zero_code = 32;
+    double input_offset = 0.0;           // V, untrimmed, input-referred
+
+    // noise
+    double input_noise_rms = 0.0;        // V, input-referred
+    double baseline_shift = 0.0;         // V at the latch input after a 31-bit run, self-heating
+};
+
+// Plain text, one "key = value [value ...]" a line, '#' starts a comment. Every key must be present
+// exactly once and every value finite.
+void write_params(const LinkParams& params, const std::string& path, const std::string& written_by);
+LinkParams read_params(const std::string& path);
+
+}
