@@ -63,3 +63,35 @@ plots: all
 eye_data := $(BUILD)/signoff/snelim.sim.lane/spec/lane/typ/latch_eye.dat
 eye: $(eye_data)
 	gnuplot -e "data='$(eye_data)'; output='doc/img/eye_typ.png'" tools/plot_eye.gp
+
+# Logic: lint, synthesis that fails on any latch, testbenches and the reset test
+rtl_src := $(wildcard rtl/*.sv)
+rtl_dir := $(BUILD)/rtl
+
+.PHONY: rtl rtl-lint rtl-synth rtl-test rtl-reset
+rtl: rtl-lint rtl-synth
+
+rtl-lint:
+	verilator --lint-only -Wall -Irtl --top-module snelim_logic $(rtl_src)
+
+# An incomplete always_comb comes out of read_slang as a combinational loop and not as a latch cell,
+# so the loop check of check -assert is part of the latch test.
+rtl_synth_script := read_slang -I rtl --top snelim_logic $(rtl_src); synth -top snelim_logic; \
+    check -assert; select -assert-none t:$$_DLATCH* t:$$*latch*; stat; write_verilog -noattr $(rtl_dir)/snelim_logic.v
+
+# Yosys puts its temporary files under TMPDIR, so keep that path short.
+rtl-synth:
+	@mkdir -p $(rtl_dir)
+	TMPDIR=/tmp yosys -q -l $(rtl_dir)/yosys.log -p '$(rtl_synth_script)'
+	@grep -E '^ +[0-9]+ +cells$$' $(rtl_dir)/yosys.log | tail -1 | sed 's/^ */snelim_logic: /; s/$$/, no latch/'
+
+$(rtl_dir)/pi_table: tests/rtl/pi_table.cpp $(BUILD)/libsnelim.a
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $(includes) $< $(BUILD)/libsnelim.a -o $@
+
+rtl-test: $(rtl_dir)/pi_table
+	$(rtl_dir)/pi_table > $(rtl_dir)/pi_lines.hex
+	sh tests/rtl/run_tests.sh $(rtl_dir)
+
+rtl-reset:
+	sh tests/rtl/reset.sh

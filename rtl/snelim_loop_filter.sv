@@ -25,9 +25,11 @@ module snelim_loop_filter (
     logic [15:0] phase;
 
     // direction: +1 when the edge clock is early, -1 when late
-    logic signed [13:0] direction_step, integral_sum, integral_next, proportional, step_sum, step;
+    logic signed [13:0] integral_wide, direction_step, integral_sum, integral_next, proportional, step_sum, step;
     logic [15:0] phase_next;
     logic [5:0]  target, difference;
+
+    assign integral_wide = {{2{integral[11]}}, integral};
 
     always_comb begin
         if (early > late)
@@ -37,7 +39,7 @@ module snelim_loop_filter (
         else
             direction_step = 14'sd0;
 
-        integral_sum = $signed({{2{integral[11]}}, integral}) + direction_step * $signed({6'd0, int_gain});
+        integral_sum = integral_wide + direction_step * $signed({6'd0, int_gain});
         if (integral_sum > INTEGRAL_LIMIT)
             integral_next = INTEGRAL_LIMIT;
         else if (integral_sum < -INTEGRAL_LIMIT)

@@ -45,7 +45,11 @@ module snelim_registers (
     `include "snelim_regs.svh"
 
     logic        sync_lost_seen;
-    logic [15:0] read_value;
+    logic [15:0] read_value, integral_read, errors_low, errors_high;
+
+    assign integral_read = {{4{integral[11]}}, integral};
+    assign errors_low    = error_count[15:0];
+    assign errors_high   = error_count[31:16];
 
     // writes
     always_ff @(posedge wclk or negedge reset_n)
@@ -109,7 +113,7 @@ module snelim_registers (
             REG_PI_CODE:        read_value = {2'd0, edge_code, 2'd0, data_code};
             REG_PROP_GAIN:      read_value = {12'd0, prop_gain};
             REG_INT_GAIN:       read_value = {8'd0, int_gain};
-            REG_INTEGRAL:       read_value = {{4{integral[11]}}, integral};
+            REG_INTEGRAL:       read_value = integral_read;
             REG_TRIM_WORDS:     read_value = trim_words;
             REG_SETTLE_WORDS:   read_value = {8'd0, settle_words};
             REG_TRIM_TIMEOUT:   read_value = trim_timeout;
@@ -118,8 +122,8 @@ module snelim_registers (
             REG_LOCK_WINDOW:    read_value = lock_window;
             REG_CHECKER:        read_value = {14'd0, checker_select};
             REG_SYNC_ERRORS:    read_value = {9'd0, sync_errors};
-            REG_ERROR_COUNT_LO: read_value = error_count[15:0];
-            REG_ERROR_COUNT_HI: read_value = error_count[31:16];
+            REG_ERROR_COUNT_LO: read_value = errors_low;
+            REG_ERROR_COUNT_HI: read_value = errors_high;
             REG_TRACK_EDGES:    read_value = track_edges;
             REG_TRACK_DEADBAND: read_value = track_deadband;
             REG_TRIM_CODE:      read_value = {10'd0, trim_result};
