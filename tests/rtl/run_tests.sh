@@ -30,6 +30,7 @@ run() {
 run pi_decoder tests/rtl/pi_decoder_tb.sv rtl/snelim_pi_decoder.sv
 run prbs_checker tests/rtl/prbs_checker_tb.sv rtl/snelim_prbs_checker.sv
 run phase_detector tests/rtl/phase_detector_tb.sv rtl/snelim_phase_detector.sv rtl/snelim_loop_filter.sv
+run bring_up tests/rtl/bring_up_tb.sv rtl/*.sv
 
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]
