@@ -293,3 +293,21 @@ iterations for the same 3 ns at fast, and whole-lane runs with it went about twi
 the slow one stopped at 32.4 ns with "timestep too small" in the input follower ``xqfp`` of ``rx_input``, the
 node that stopped the 10 ps runs; the typical and fast ones were stopped at 26.5 and 16.6 ns when that was seen.
 The lane keeps gear integration, and its fast corner stays on the pending list.
+
+Logic
+-----
+
+The first latch check of ``make rtl`` looked for latch cells after synthesis and passed a test module with an
+incomplete ``always_comb``. ``read_slang`` turns that block into a multiplexer that feeds its own input, so no
+latch cell appears and Yosys only warns of a logic loop. The synthesis now also runs ``check -assert``, which fails
+on the loop, and it still fails on an ``always_latch``.
+
+In Icarus 13, ``$countones(a ^ b)`` on two 18-bit vectors that differ in one bit returned 7, which made the decoder
+testbench report a step of several lines where one line had moved. The testbench counts the changed lines in a
+loop of its own.
+
+The first bring-up testbench modelled a line that ignores ``quiet`` as bare data with no offset, and the trim then
+ended with cause "trim range" instead of "line not quiet". A line with data still carries the offset on top of
+its swing, so the density is one-sided at the ends of the DAC range and near 50 % only between. With that model
+the trim ends with "line not quiet" as it should. A line of noise with no data also balances the early and late
+votes, so it passes LOCK and ends in a PRBS time-out. The lock time-out case therefore uses a line stuck low.

@@ -115,7 +115,8 @@ These cases were found by reading the plan and the specification, with no simula
        same edge after its clock tree can take the new word. No input delay was set for the flow.
      - ``cmos_demux14`` loads on the rising ``wclk``, which ``cmos_div4`` makes on the falling 1.25 GHz clock, and
        the logic captures ``d`` and ``e`` on the falling ``wclk`` with input delays measured on the lane.
-     - not yet covered: the logic and the flow are not built (pending ``logic-capture``)
+     - the logic captures ``d`` and ``e`` on the falling ``wclk``; the input delays come with the flow, which is not
+       built (pending ``flow``)
 
 Review of the changed plan
 --------------------------
@@ -161,8 +162,9 @@ the changed plan, with single-device ngspice runs to settle numbers.
        that of code 17, a transient of two codes.
      - The logic moves the unit line on one ``wclk`` edge and the sign on the next, in the order that keeps the
        sign's phase at zero current while it flips.
-     - ``pi`` bench ``step_codes`` shows the excursion today; the sequencing is not built with the logic
-       (pending ``logic``)
+     - decoder testbench of ``make rtl-test``, every step through the 64 codes both ways with one line moving a
+       ``wclk`` and each sign flipping with no current in its phase; ``pi`` bench ``step_codes`` still steps all
+       lines at once
    * - V4
      - low
      - A DAC step of 0.5 mV at the input is 1 mV at the input stage's output, which is 2.5 to 10 uA into its

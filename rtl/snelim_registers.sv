@@ -49,7 +49,13 @@ module snelim_registers (
 
     assign integral_read = {{4{integral[11]}}, integral};
     assign errors_low    = error_count[15:0];
-    assign errors_high   = error_count[31:16];
+
+    // Reading the low half holds the high half, so that the two halves belong to one count.
+    always_ff @(posedge wclk or negedge reset_n)
+        if (!reset_n)
+            errors_high <= '0;
+        else if (reg_addr == REG_ERROR_COUNT_LO)
+            errors_high <= error_count[31:16];
 
     // writes
     always_ff @(posedge wclk or negedge reset_n)

@@ -1,0 +1,317 @@
+Logic
+=====
+
+The logic ``snelim_logic`` runs on ``wclk`` (312.5 MHz) from the lane. It brings the slice up in three steps
+(offset trim with the line quiet, clock recovery, PRBS check) and then keeps the clock and the offset tracked
+while the 64-bit words go out to the module. The RTL lives in ``rtl/``, one module a file, and the register map
+is ``rtl/snelim_regs.svh``.
+
+The lane loads ``d`` and ``e`` just after the rising ``wclk``, so we capture them on the falling edge, half a
+period later. Everything after the capture runs on the rising ``wclk``. The 2:1 stage puts two lane words into
+one 64-bit word every second ``wclk`` and asserts ``word_strobe`` for one ``wclk`` with each new word. Bit 0 is
+the first in time, and ``e[k]`` lies between ``d[k-1]`` and ``d[k]`` as the bit map of the demultiplexer tree
+gives it. The start phase of the 2:1 stage, like the start state of the dividers, only rotates the stream, which
+the self-synchronising checkers do not notice.
+
+Reset ``rst_n`` is asynchronous and released through two flip-flops on ``wclk``. Every register has a reset value,
+so no output is unknown after reset.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 60
+
+   * - Port
+     - Dir
+     - Meaning
+   * - ``wclk``
+     - in
+     - word clock from the lane, 312.5 MHz
+   * - ``rst_n``
+     - in
+     - asynchronous reset, active low
+   * - ``d[31:0]``, ``e[31:0]``
+     - in
+     - lane data and edge words, captured on the falling ``wclk``
+   * - ``dac[5:0]``
+     - out
+     - offset DAC code, registered
+   * - ``pid_sign[1:0]``, ``pid_unit[15:0]``
+     - out
+     - data interpolator lines, registered
+   * - ``pie_sign[1:0]``, ``pie_unit[15:0]``
+     - out
+     - edge interpolator lines (data code + 16), registered
+   * - ``quiet``
+     - out
+     - asks the module to hold the line quiet, asserted in TRIM
+   * - ``word[63:0]``, ``word_strobe``
+     - out
+     - data word, bit 0 first, and its strobe for one ``wclk``
+   * - ``reg_addr[5:0]``, ``reg_wdata[15:0]``, ``reg_we``
+     - in
+     - register bus, written on the rising ``wclk`` while ``reg_we`` is high
+   * - ``reg_rdata[15:0]``
+     - out
+     - register at ``reg_addr`` of the previous rising ``wclk``
+   * - ``locked``
+     - out
+     - sequencer in RUN
+   * - ``fail``
+     - out
+     - sequencer in FAIL, cause in ``FAIL_CAUSE``
+
+Bring-up
+--------
+
+After reset the sequencer waits 16 words in RESET and goes to TRIM, as long as ``CONTROL.run`` is set (it is at
+reset). TRIM asserts ``quiet`` and runs the offset trim. LOCK lets the loop pull in and ends after two lock windows
+in a row in which the early and late votes balance. CHECK waits for the PRBS checker to synchronise, and is left
+out when the checker is off. RUN asserts ``locked``. TRIM, LOCK and CHECK each run under their own time-out in
+words, and on a time-out or a failed trim the sequencer goes to FAIL, asserts ``fail`` and keeps the cause. Only
+a restart (``CONTROL.restart``) or a reset leaves FAIL.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 24 56
+
+   * - Cause
+     - Name
+     - Set when
+   * - 1
+     - trim range
+     - both ends of the DAC range leave the data samples on the same side of 50 %
+   * - 2
+     - line not quiet
+     - the codes three either side of the trim result do not both read one-sided
+   * - 3
+     - trim time-out
+     - TRIM lasts ``TRIM_TIMEOUT`` words
+   * - 4
+     - lock time-out
+     - LOCK lasts ``LOCK_TIMEOUT`` words
+   * - 5
+     - PRBS time-out
+     - CHECK lasts ``PRBS_TIMEOUT`` words
+
+A lock window is good when it holds at least 8 votes a word and the difference between late and early votes is at
+most a quarter of all votes. A line of pure noise also balances the votes, so it passes LOCK and is caught by
+CHECK. With the checker off, such a line would reach RUN.
+
+Offset trim
+-----------
+
+One measurement sets the DAC code, waits ``SETTLE_WORDS`` words for the DAC and the lane, and counts the ones in
+the data samples over ``TRIM_WORDS`` words. The density is high when the count is above ``TRIM_WORDS`` times 32,
+and one-sided when it is below an eighth or above seven eighths of the samples.
+
+We measure code 0 and code 63 first. If both read on the same side, the offset is beyond the DAC range. Otherwise
+the side of code 0 gives the DAC polarity (``STATUS.polarity`` is set when the density falls as the code rises),
+and a bisection narrows the bracket to two neighbouring codes, of which we keep the one whose count is nearer to
+50 %. Last, we measure three codes below and three codes above the result. On a quiet line the lower one reads
+one-sided on the side of code 0 and the upper one on the other side. With data on the line both read near 50 %,
+and the trim ends with cause "line not quiet". A trim takes 10 measurements, about 740 words with the reset values.
+
+Clock recovery
+--------------
+
+The phase detector votes on the 64 edges of each word. Where ``d[k-1]`` and ``d[k]`` differ, ``e[k] = d[k]`` says the
+edge clock is late and ``e[k] = d[k-1]`` says it is early. Edge 0 looks back to bit 63 of the word before.
+
+The loop filter takes the majority of the votes as one step a word. A late majority moves the phase down (earlier),
+an early one up. The phase accumulator holds the code with 6 integer and 10 fractional bits. Each word it moves by
+the proportional step (``PROP_GAIN`` sixteenths of a code, 5 at reset) plus the integral register, which gains or
+loses ``INT_GAIN`` units of 1/1024 code a word with every step and is clamped to 1023 units. The sum is clamped
+to one code a word. The interpolator code follows the rounded phase by one step a word at most, the shorter way
+round, and the edge code is the data code plus 16. A 200 ppm offset needs an integral of about 420 units.
+
+Each decoder turns its code into two sign lines and a 16-line thermometer exactly as the lane decks do (sign0 is
++I, sign1 is +Q, unit j on Q when set, filling in even quadrants and emptying in odd ones). At a quadrant boundary
+both a unit line and a sign line change. The decoder moves the unit line on one ``wclk`` and the sign on the
+next, and a sign flips only while its own phase carries no current: sign0 with the thermometer all on Q, sign1
+with it all on I. From 15 to 16, for example, unit 15 goes high first and sign0 flips one ``wclk`` later. From 16
+to 15 sign0 flips first.
+
+The loop latency from the rising ``wclk`` that loads the second lane word of a pair to new lines at the logic
+outputs is 4 ``wclk`` (capture, 2:1, detector, filter, decoder), and ``pi`` adds one more when it registers the
+lines. From 16 to 15 and the like, the unit line that moves the phase comes one ``wclk`` later. Counting the time
+from sample to load in the demultiplexer tree (about 1.3 ``wclk`` for the first bit of a pair), the settled
+interpolator follows its edge sample after 5.3 to 7.3 ``wclk``, or 2.7 to 3.7 words.
+
+Offset tracking
+---------------
+
+In RUN the trim is kept over temperature from the edge samples at transitions. With the edge clock on the
+crossings, their ones density leans towards the sign of the residual offset. A window closes after
+``TRACK_EDGES`` transitions and holds the ones minus the zeros among them. The first window after RUN starts is
+kept as the reference, because the edge samplers have offsets of their own and the trim belongs to the data
+samplers. Every later window that leans more than ``TRACK_DEADBAND`` away from the reference steps the DAC one
+code back, in the direction given by the trim polarity. Tracking is off while ``CONTROL.track`` is clear or the
+DAC code is overridden.
+
+PRBS checkers
+-------------
+
+``CHECKER`` selects PRBS7 (x^7 + x^6 + 1), PRBS31 (x^31 + x^28 + 1) or neither. Out of sync, each bit is predicted
+from the bits received before it. Four clean words in a row that are not all zero bring the checker into sync,
+so a line stuck at zero never synchronises. In sync, the prediction runs on its own history, so every wrong bit is
+counted once in ``ERROR_COUNT`` (32 bits, saturating). A word with at least ``SYNC_ERRORS`` errors drops the sync
+and sets ``STATUS.sync_lost``. The sequencer stays in RUN when the sync is lost.
+
+Registers
+---------
+
+The bus has 6-bit word addresses and 16-bit data. A write takes effect on the rising ``wclk`` with ``reg_we``
+high. ``reg_rdata`` shows the register at the address of the previous rising ``wclk``, so a read needs the address
+held for one ``wclk``. Unused bits read 0, and addresses not listed read 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 18 10 10 54
+
+   * - Addr
+     - Name
+     - Bits
+     - Reset
+     - Meaning
+   * - 0x00
+     - STATUS
+     - 8:0
+     - 0
+     - read only: [2:0] state (0 RESET, 1 TRIM, 2 LOCK, 3 CHECK, 4 RUN, 5 FAIL), [3] locked, [4] fail,
+       [5] quiet, [6] PRBS sync, [7] DAC polarity, [8] sync lost since the error count was cleared
+   * - 0x01
+     - FAIL_CAUSE
+     - 2:0
+     - 0
+     - read only: cause of FAIL, 0 when none
+   * - 0x02
+     - CONTROL
+     - 5:0
+     - 0x0005
+     - [0] run, [1] restart (write 1, reads 0), [2] track, [3] DAC override, [4] code override, [5] loop hold
+   * - 0x03
+     - DAC_SET
+     - 5:0
+     - 32
+     - DAC code used while ``CONTROL[3]`` is set
+   * - 0x04
+     - PI_SET
+     - 5:0
+     - 0
+     - data code approached one step a word while ``CONTROL[4]`` is set
+   * - 0x05
+     - DAC_CODE
+     - 5:0
+     - 32
+     - read only: code on ``dac``
+   * - 0x06
+     - PI_CODE
+     - 13:0
+     - 0x1000
+     - read only: [5:0] data code, [13:8] edge code
+   * - 0x07
+     - PROP_GAIN
+     - 3:0
+     - 5
+     - proportional step, 1/16 code a word
+   * - 0x08
+     - INT_GAIN
+     - 7:0
+     - 2
+     - integral gain, 1/1024 code a word added each word
+   * - 0x09
+     - INTEGRAL
+     - 15:0
+     - 0
+     - read only: integral register, signed, 1/1024 code a word
+   * - 0x0a
+     - TRIM_WORDS
+     - 15:0
+     - 64
+     - words counted in one trim measurement
+   * - 0x0b
+     - SETTLE_WORDS
+     - 7:0
+     - 8
+     - words waited after each trim code change
+   * - 0x0c
+     - TRIM_TIMEOUT
+     - 15:0
+     - 2048
+     - words allowed in TRIM
+   * - 0x0d
+     - LOCK_TIMEOUT
+     - 15:0
+     - 8192
+     - words allowed in LOCK
+   * - 0x0e
+     - PRBS_TIMEOUT
+     - 15:0
+     - 1024
+     - words allowed in CHECK
+   * - 0x0f
+     - LOCK_WINDOW
+     - 15:0
+     - 128
+     - words in one lock window
+   * - 0x10
+     - CHECKER
+     - 1:0
+     - 1
+     - 0 off, 1 PRBS7, 2 PRBS31, 3 off
+   * - 0x11
+     - SYNC_ERRORS
+     - 6:0
+     - 8
+     - errors in one word that drop the sync
+   * - 0x12
+     - ERROR_COUNT_LO
+     - 15:0
+     - 0
+     - error count, low half; a write clears the count and ``STATUS[8]``
+   * - 0x13
+     - ERROR_COUNT_HI
+     - 15:0
+     - 0
+     - read only: error count, high half, as held by the last read of the low half
+   * - 0x14
+     - TRACK_EDGES
+     - 15:0
+     - 4096
+     - transitions in one tracking window
+   * - 0x15
+     - TRACK_DEADBAND
+     - 15:0
+     - 128
+     - lean of a window beyond the reference, in ones minus zeros, before the DAC steps
+   * - 0x16
+     - TRIM_CODE
+     - 5:0
+     - 32
+     - read only: code found by the last trim
+   * - 0x17
+     - VOTES
+     - 14:0
+     - 0
+     - read only: [6:0] late and [14:8] early votes of the last word
+
+A read of ``ERROR_COUNT_LO`` holds the high half for the next read of ``ERROR_COUNT_HI``, so the two halves belong
+to one count. Read the low half first.
+
+Checks
+------
+
+``make rtl`` lints the whole of ``rtl/`` with Verilator (``-Wall``) and synthesises it with Yosys. The synthesis
+fails on any latch cell and on any combinational loop, because ``read_slang`` turns an incomplete
+``always_comb`` into a loop and not into a latch. ``make rtl-test`` runs the Icarus testbenches in ``tests/rtl/``
+and prints the checks passed and failed. The decoder testbench takes its table from the same code that writes
+the lane decks, and checks every step up and down through all 64 codes, with one line moving on each ``wclk``
+and each sign flipping only with no current in its phase. The bring-up testbench drives the whole logic from a
+behavioural lane (PRBS7 and PRBS31, either DAC polarity, 0.1 code of drift a word) and reaches every FAIL cause
+but the trim time-out. It judges the RTL and not the lane, which the logic bench on the link model does.
+
+The reset bench (``reset``) runs ``tests/rtl/reset_tb.sv`` in Icarus and prints ``unknown_outputs``, the number of
+output ports with any x or z bit after reset is released and 64 ``wclk`` have run with random ``d`` and ``e``.
