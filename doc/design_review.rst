@@ -163,8 +163,8 @@ the changed plan, with single-device ngspice runs to settle numbers.
      - The logic moves the unit line on one ``wclk`` edge and the sign on the next, in the order that keeps the
        sign's phase at zero current while it flips.
      - decoder testbench of ``make rtl-test``, every step through the 64 codes both ways with one line moving a
-       ``wclk`` and each sign flipping with no current in its phase; ``pi`` bench ``step_codes`` still steps all
-       lines at once
+       ``wclk`` and each sign flipping with no current in its phase; the ``pi`` bench (``step_codes``) still moves
+       the sign and the unit line on the same ``wclk`` edge
    * - V4
      - low
      - A DAC step of 0.5 mV at the input is 1 mV at the input stage's output, which is 2.5 to 10 uA into its
