@@ -310,8 +310,8 @@ fails on any latch cell and on any combinational loop, because ``read_slang`` tu
 and prints the checks passed and failed. The decoder testbench takes its table from the same code that writes
 the lane decks, and checks every step up and down through all 64 codes, with one line moving on each ``wclk``
 and each sign flipping only with no current in its phase. The bring-up testbench drives the whole logic from a
-behavioural lane (PRBS7 and PRBS31, either DAC polarity, 0.1 code of drift a word) and reaches every FAIL cause
-but the trim time-out. It judges the RTL and not the lane, which the logic bench on the link model does.
+behavioural lane (PRBS7 and PRBS31, either DAC polarity, a drift of 0.1 code a word and one of 200 ppm, and an
+offset that moves by 4 codes in RUN) and reaches every FAIL cause but the trim time-out. It judges the RTL and not the lane, which the logic bench on the link model does.
 
 The reset bench (``reset``) runs ``tests/rtl/reset_tb.sv`` in Icarus and prints ``unknown_outputs``, the number of
 output ports with any x or z bit after reset is released and 64 ``wclk`` have run with random ``d`` and ``e``.

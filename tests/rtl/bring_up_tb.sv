@@ -237,6 +237,19 @@ module bring_up_tb;
         read_register(REG_ERROR_COUNT_LO, errors_low);
         check(locked && errors_low == 0, $sformatf("PRBS31 after restart: locked %0d, %0d errors", locked, errors_low));
 
+        // 200 ppm, 0.41 code a word, held by the integral path
+        prbs31 = 1'b0;
+        drift  = 0.205;
+        bring_up("200 ppm", 7.3, 1, words);
+        wait_words(1000);
+        write_register(REG_ERROR_COUNT_LO, 16'd0);
+        wait_words(1000);
+        read_register(REG_ERROR_COUNT_LO, errors_low);
+        read_register(REG_INTEGRAL, value);
+        check(locked && errors_low == 0, $sformatf("200 ppm: locked %0d, %0d errors in 1000 words", locked, errors_low));
+        check($signed(value) > 380 && $signed(value) < 460, $sformatf("200 ppm: integral %0d, 420 expected", $signed(value)));
+        drift = 0.05;
+
         // offset beyond the DAC range
         prbs31 = 1'b0;
         bring_up("beyond range", 40.0, 1, words);
