@@ -11,7 +11,7 @@ module snelim_phase_detector (
     output logic [6:0]  transitions,
     output logic [6:0]  edge_ones
 );
-    // e[k] lies between d[k-1] and d[k]; edge 0 looks back to the last bit of the previous word
+    // e[k] lies between d[k-1] and d[k], and edge 0 looks back to bit 63 of the previous word
     logic        last_bit;
     logic [64:0] data_history;
     logic [6:0]  late_sum, early_sum, transition_sum, ones_sum;

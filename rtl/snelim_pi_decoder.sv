@@ -8,7 +8,7 @@ module snelim_pi_decoder #(
     output logic [1:0]  sign,
     output logic [15:0] unit
 );
-    // sign[0] is +I, sign[1] is +Q, unit j on Q when set; filling in even quadrants, emptying in odd ones
+    // sign[0] is +I, sign[1] is +Q, unit j on Q when set, filling in even quadrants and emptying in odd ones
     function automatic logic [1:0] sign_lines(input logic [1:0] quadrant);
         return {quadrant == 2'd0 || quadrant == 2'd1, quadrant == 2'd0 || quadrant == 2'd3};
     endfunction

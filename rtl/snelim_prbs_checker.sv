@@ -26,7 +26,8 @@ module snelim_prbs_checker (
     logic [32:0] count_sum;
     logic [1:0]  clean_words, last_select;
 
-    // x^7 + x^6 + 1: b[n] = b[n-7] ^ b[n-6]; x^31 + x^28 + 1: b[n] = b[n-31] ^ b[n-28]
+    // b[n] = b[n-7] ^ b[n-6] for x^7 + x^6 + 1
+    // b[n] = b[n-31] ^ b[n-28] for x^31 + x^28 + 1
     always_comb begin
         stream        = {64'd0, history};
         predicted     = '0;

@@ -1,5 +1,5 @@
 // Bring-up sequencer: RESET, TRIM, LOCK, CHECK, RUN, FAIL.
-// Every phase but RUN and FAIL runs under its own time-out in words. LOCK ends after two windows in a row
+// TRIM, LOCK and CHECK each run under a time-out in words. LOCK ends after two windows in a row
 // whose early and late votes balance, CHECK when the PRBS checker synchronises, and FAIL holds its cause
 // until a restart.
 module snelim_sequencer (
