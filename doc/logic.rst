@@ -148,7 +148,10 @@ crossings, their ones density leans towards the sign of the residual offset. A w
 ``TRACK_EDGES`` transitions and holds the ones minus the zeros among them. The first window after RUN starts is
 kept as the reference, because the edge samplers have offsets of their own and the trim belongs to the data
 samplers. Every later window that leans more than ``TRACK_DEADBAND`` away from the reference steps the DAC one
-code back, in the direction given by the trim polarity. Tracking is off while ``CONTROL.track`` is clear or the
+code back, in the direction given by the trim polarity. With 4096 transitions a window the balance of a
+centred edge clock has a standard deviation of 64, so the reset deadband of 256 gives a false step about once in
+15,000 windows. One DAC code of residual offset (0.5 mV, about 0.01 UI of crossing shift against 0.012 UI rms of
+random jitter and noise in the timing budget) moves the balance by about 2,800. Tracking is off while ``CONTROL.track`` is clear or the
 DAC code is overridden.
 
 PRBS checkers
@@ -285,7 +288,7 @@ held for one ``wclk``. Unused bits read 0, and addresses not listed read 0.
    * - 0x15
      - TRACK_DEADBAND
      - 15:0
-     - 128
+     - 256
      - lean of a window beyond the reference, in ones minus zeros, before the DAC steps
    * - 0x16
      - TRIM_CODE

@@ -72,6 +72,6 @@ localparam logic [15:0] RESET_LOCK_WINDOW    = 16'd128;
 localparam logic [15:0] RESET_CHECKER        = 16'd1;
 localparam logic [15:0] RESET_SYNC_ERRORS    = 16'd8;
 localparam logic [15:0] RESET_TRACK_EDGES    = 16'd4096;
-localparam logic [15:0] RESET_TRACK_DEADBAND = 16'd128;
+localparam logic [15:0] RESET_TRACK_DEADBAND = 16'd256;
 
 /* verilator lint_on UNUSEDPARAM */
