@@ -112,7 +112,8 @@ the side of code 0 gives the DAC polarity (``STATUS.polarity`` is set when the d
 and a bisection narrows the bracket to two neighbouring codes, of which we keep the one whose count is nearer to
 50 %. Last, we measure three codes below and three codes above the result. On a quiet line the lower one reads
 one-sided on the side of code 0 and the upper one on the other side. With data on the line both read near 50 %,
-and the trim ends with cause "line not quiet". A trim takes 10 measurements, about 740 words with the reset values.
+and the trim ends with cause "line not quiet". A trim takes at most 10 measurements, about 740 words with the
+reset values.
 
 Clock recovery
 --------------
