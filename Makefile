@@ -51,6 +51,7 @@ lane: all
 # The pending list is printed first, so that it shows whatever the sign-off run ends with.
 check: all
 	@$(MAKE) --no-print-directory test
+	@$(MAKE) --no-print-directory rtl rtl-test
 	@echo "== signoff/pending"; cat signoff/pending
 	@set -e; for config in $(configs); do signoff run $$config; done
 
