@@ -123,6 +123,26 @@ void run_checks()
     planted[5].edge[open_edge] ^= 1;
     Alignment one_edge = compare_words(planted, edges, pattern, 11, 37);
     check(one_edge.edge_errors == 1 && one_edge.data_errors == 0, "edge error counted only between equal bits");
+
+    // an error in the first or the last compared bit is counted and changes no compared bit
+    const std::vector<ModelWord> sent_model = tree_words(DividerState::from_number(11), 220);
+    auto plant_at = [&](long sample) {
+        std::vector<CapturedWord> flipped = words;
+        for (std::size_t w = 0; w < sent_model.size(); ++w)
+            for (int i = 0; i < word_bits; ++i)
+                if (sent_model[w].data[i] == sample)
+                    flipped[w].data[i] ^= 1;
+        return best_alignment(flipped, edges, pattern, 37);
+    };
+    for (long sample : {found.data.front().sample, found.data.back().sample}) {
+        Alignment planted_found = plant_at(sample);
+        std::string where = "sample " + std::to_string(sample);
+        check(planted_found.data_errors == 1 && planted_found.edge_errors == 0, "planted error counted at " + where,
+              std::to_string(planted_found.data_errors) + " data errors in state " +
+                  std::to_string(planted_found.state));
+        check(planted_found.data_bits == found.data_bits && planted_found.edge_bits == found.edge_bits,
+              "planted error at " + where + " keeps the compared bits");
+    }
     check(one_edge.errors() == one_edge.data_errors + one_edge.edge_errors, "errors sum");
 
     // swapped streams and inverted data cannot be aligned away
