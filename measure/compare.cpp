@@ -2,7 +2,7 @@
 
 #include "prbs.hpp"
 
-#include <cmath>
+#include <algorithm>
 #include <cstdlib>
 #include <stdexcept>
 
@@ -24,9 +24,12 @@ const ModelWord* matching_word(const std::vector<ModelWord>& words, const ClockE
     return match;
 }
 
-double error_rate(const Alignment& alignment)
+bool complete(const ModelWord& word)
 {
-    return static_cast<double>(alignment.errors()) / (alignment.data_bits + alignment.edge_bits);
+    for (int i = 0; i < word_bits; ++i)
+        if (word.data[i] < 0 || word.edge[i] < 1)
+            return false;
+    return true;
 }
 
 int circular_distance(int a, int b, int period)
@@ -35,47 +38,69 @@ int circular_distance(int a, int b, int period)
     return distance < period - distance ? distance : period - distance;
 }
 
-Alignment compare_model(const std::vector<CapturedWord>& captured, const ClockEdges& edges,
-                        const std::vector<int>& pattern, const std::vector<ModelWord>& model, int state, int offset)
+using StateModels = std::vector<std::vector<ModelWord>>;
+
+StateModels state_models(const ClockEdges& edges)
+{
+    if (edges.rising.empty() || edges.falling.size() != edges.rising.size())
+        throw std::invalid_argument("compare: data clock edges missing");
+    StateModels models;
+    for (int state = 0; state < divider_states; ++state)
+        models.push_back(tree_words(DividerState::from_number(state), static_cast<int>(edges.rising.size())));
+    return models;
+}
+
+// Only words that every divider state maps onto a complete model word are compared.
+// A state whose model starts a word later would otherwise compare fewer bits, and
+// an error in the words it skips would let it win the search.
+std::vector<bool> common_words(const std::vector<CapturedWord>& captured, const ClockEdges& edges,
+                               const StateModels& models)
+{
+    std::vector<bool> compared;
+    for (const CapturedWord& word : captured) {
+        bool everywhere = true;
+        for (const std::vector<ModelWord>& model : models) {
+            const ModelWord* expected = matching_word(model, edges, word.load_time);
+            everywhere = everywhere && expected && complete(*expected);
+        }
+        compared.push_back(everywhere);
+    }
+    return compared;
+}
+
+Alignment compare_model(const std::vector<CapturedWord>& captured, const std::vector<bool>& compared,
+                        const ClockEdges& edges, const std::vector<int>& pattern,
+                        const std::vector<ModelWord>& model, int state, int offset)
 {
     Alignment result;
     result.state = state;
     result.offset = offset;
-    for (const CapturedWord& word : captured) {
-        const ModelWord* expected = matching_word(model, edges, word.load_time);
-        if (!expected)
+    for (std::size_t w = 0; w < captured.size(); ++w) {
+        if (!compared[w])
             continue;
+        const CapturedWord& word = captured[w];
+        const ModelWord* expected = matching_word(model, edges, word.load_time);
         for (int i = 0; i < word_bits; ++i) {
             int n = expected->data[i];
-            if (n >= 0) {
-                int value = pattern_bit(pattern, n + offset);
-                ++result.data_bits;
-                if (word.data[i] != value)
-                    ++result.data_errors;
-                long sent = (n + offset) % static_cast<long>(pattern.size());
-                result.data.push_back({n, sent, value});
-            }
+            int value = pattern_bit(pattern, n + offset);
+            ++result.data_bits;
+            if (word.data[i] != value)
+                ++result.data_errors;
+            long sent = (n + offset) % static_cast<long>(pattern.size());
+            result.data.push_back({n, sent, value});
 
+            // an edge sample is only known between two equal bits
             n = expected->edge[i];
-            if (n >= 1) {
-                int before = pattern_bit(pattern, n + offset - 1);
-                int after = pattern_bit(pattern, n + offset);
-                if (before == after) {
-                    ++result.edge_bits;
-                    if (word.edge[i] != after)
-                        ++result.edge_errors;
-                }
+            int before = pattern_bit(pattern, n + offset - 1);
+            int after = pattern_bit(pattern, n + offset);
+            if (before == after) {
+                ++result.edge_bits;
+                if (word.edge[i] != after)
+                    ++result.edge_errors;
             }
         }
     }
     return result;
-}
-
-std::vector<ModelWord> state_model(const ClockEdges& edges, int state)
-{
-    if (edges.rising.empty() || edges.falling.size() != edges.rising.size())
-        throw std::invalid_argument("compare: data clock edges missing");
-    return tree_words(DividerState::from_number(state), static_cast<int>(edges.rising.size()));
 }
 
 }
@@ -83,33 +108,33 @@ std::vector<ModelWord> state_model(const ClockEdges& edges, int state)
 Alignment compare_words(const std::vector<CapturedWord>& captured, const ClockEdges& edges,
                         const std::vector<int>& pattern, int state, int offset)
 {
-    return compare_model(captured, edges, pattern, state_model(edges, state), state, offset);
+    StateModels models = state_models(edges);
+    std::vector<bool> compared = common_words(captured, edges, models);
+    return compare_model(captured, compared, edges, pattern, models.at(static_cast<std::size_t>(state)), state, offset);
 }
 
 Alignment best_alignment(const std::vector<CapturedWord>& captured, const ClockEdges& edges,
                          const std::vector<int>& pattern, int preferred_offset)
 {
     const int period = static_cast<int>(pattern.size());
+    StateModels models = state_models(edges);
+    std::vector<bool> compared = common_words(captured, edges, models);
+    if (std::find(compared.begin(), compared.end(), true) == compared.end())
+        throw std::runtime_error("compare: no captured word is mapped completely by every divider state");
+
     Alignment best;
     for (int state = 0; state < divider_states; ++state) {
-        std::vector<ModelWord> model = state_model(edges, state);
         for (int offset = 0; offset < period; ++offset) {
-            Alignment candidate = compare_model(captured, edges, pattern, model, state, offset);
-            if (candidate.data_bits == 0)
-                continue;
-            // rates, not counts, because the states cover slightly different bits at the window ends
-            double rate = error_rate(candidate);
-            double best_rate = best.state < 0 ? 2.0 : error_rate(best);
-            bool better = rate < best_rate - 1e-12;
-            if (!better && std::fabs(rate - best_rate) <= 1e-12)
+            Alignment candidate = compare_model(captured, compared, edges, pattern,
+                                                models[static_cast<std::size_t>(state)], state, offset);
+            bool better = best.state < 0 || candidate.errors() < best.errors();
+            if (!better && candidate.errors() == best.errors())
                 better = circular_distance(candidate.offset, preferred_offset, period) <
                          circular_distance(best.offset, preferred_offset, period);
             if (better)
                 best = std::move(candidate);
         }
     }
-    if (best.state < 0)
-        throw std::runtime_error("compare: no captured word overlaps the model");
     return best;
 }
 

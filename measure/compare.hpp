@@ -43,11 +43,13 @@ struct Alignment {
 };
 
 // Compare captured words against the model for one divider state and PRBS offset.
-// Sample n of the model is expected to hold sent bit n + offset of the pattern.
+// Sample n of the model is expected to hold sent bit n + offset of the pattern. Only
+// the captured words that every divider state maps onto a complete model word are
+// compared, so every state and offset sees the same bits.
 Alignment compare_words(const std::vector<CapturedWord>& captured, const ClockEdges& edges,
                         const std::vector<int>& pattern, int state, int offset);
 
-// Search every divider state and offset for the lowest error rate. Every divider state
+// Search every divider state and offset for the fewest errors. Every divider state
 // only moves the word boundary by two bits, so states tie in pairs with offsets; ties
 // go to the offset nearest preferred_offset (the one the measured latency gives),
 // then to the lower state.
