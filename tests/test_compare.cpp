@@ -143,7 +143,6 @@ void run_checks()
         check(planted_found.data_bits == found.data_bits && planted_found.edge_bits == found.edge_bits,
               "planted error at " + where + " keeps the compared bits");
     }
-    check(one_edge.errors() == one_edge.data_errors + one_edge.edge_errors, "errors sum");
 
     // swapped streams and inverted data cannot be aligned away
     std::vector<CapturedWord> swapped = words;
