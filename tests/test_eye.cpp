@@ -50,6 +50,30 @@ std::vector<EyeBit> bit_centres(const std::vector<int>& pattern, int first, int 
     return bits;
 }
 
+// Pulls the waveform to -100 mV over 15 ps around the given time.
+void add_dip(std::vector<double>& time, std::vector<double>& values, double centre)
+{
+    const double outer = 8e-12, inner = 7e-12;
+    std::vector<double> new_time, new_values;
+    std::size_t i = 0;
+    for (; i < time.size() && time[i] < centre - outer; ++i) {
+        new_time.push_back(time[i]);
+        new_values.push_back(values[i]);
+    }
+    for (double offset : {-outer, -inner, inner, outer}) {
+        new_time.push_back(centre + offset);
+        new_values.push_back(std::fabs(offset) == outer ? interpolate(time, values, centre + offset) : -0.1);
+    }
+    for (; i < time.size(); ++i) {
+        if (time[i] <= centre + outer)
+            continue;
+        new_time.push_back(time[i]);
+        new_values.push_back(values[i]);
+    }
+    time = new_time;
+    values = new_values;
+}
+
 bool near(double value, double target, double tolerance)
 {
     return std::fabs(value - target) <= tolerance;
@@ -76,6 +100,11 @@ void run_checks()
         bit.centre -= 30e-12;
     Eye recentred = fold_eye(time, values, early, ui, 1e-12);
     check(near(recentred.width, 0.90, 0.015) && near(recentred.height, 0.300, 1e-3), "fold recentres a late guess");
+    for (EyeBit& bit : early)
+        bit.centre -= 15e-12;
+    Eye edge_cut = fold_eye(time, values, early, ui, 1e-12);
+    check(near(edge_cut.width, 0.90, 0.015), "eye across the window edge read whole, got " +
+                                                 std::to_string(edge_cut.width));
 
     // swapped bit values shut the eye
     std::vector<EyeBit> swapped = bits;
@@ -112,6 +141,24 @@ void run_checks()
         v = -v;
     Correlation flipped = correlation_delay(time, inverted, pattern, 0.0, ui, 2e-9, 35e-9, 0.0, 2e-9, 1e-12);
     check(-flipped.trough > flipped.peak, "inverted waveform shows as a trough");
+
+    // a clean eye split by a 15 ps dip is as wide as its longer half
+    std::vector<EyeBit> clean_bits = bit_centres(pattern, 20, 300);
+    int dip_bit = 150;
+    while (!pattern_bit(pattern, dip_bit))
+        ++dip_bit;
+    double dip_centre = delay + (dip_bit + 0.5) * ui;
+    for (double dip_offset : {0.0, -15e-12, 15e-12}) {
+        std::vector<double> dip_time = time, dip_values = values;
+        add_dip(dip_time, dip_values, dip_centre + dip_offset);
+        Eye split = fold_eye(dip_time, dip_values, clean_bits, ui, 1e-12);
+        double expected = 0.5 + std::fabs(dip_offset) / ui - 0.075;
+        check(near(split.width, expected, 0.015),
+              "dip at " + std::to_string(std::lround(dip_offset * 1e12)) + " ps leaves " + std::to_string(expected) +
+                  " UI, got " + std::to_string(split.width));
+    }
+    Eye clean = fold_eye(time, values, clean_bits, ui, 1e-12);
+    check(near(clean.width, 1.0, 0.015), "eye without a dip is 1 UI wide, got " + std::to_string(clean.width));
 
     // reading tables
     Wave wave = Wave::read("tests/cases/wave_small.dat");
