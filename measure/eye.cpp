@@ -13,6 +13,27 @@ namespace snelim {
 
 namespace {
 
+struct Level {
+    double ones_min = std::numeric_limits<double>::infinity();
+    double zeros_max = -std::numeric_limits<double>::infinity();
+
+    bool open() const { return ones_min > 0 && zeros_max < 0; }
+};
+
+Level level_at(const std::vector<double>& time, const std::vector<double>& values, const std::vector<EyeBit>& bits,
+               double phase)
+{
+    Level level;
+    for (const EyeBit& bit : bits) {
+        double v = interpolate(time, values, bit.centre + phase);
+        if (bit.value)
+            level.ones_min = std::min(level.ones_min, v);
+        else
+            level.zeros_max = std::max(level.zeros_max, v);
+    }
+    return level;
+}
+
 Eye fold_once(const std::vector<double>& time, const std::vector<double>& values, const std::vector<EyeBit>& bits,
               double ui, double step, double shift)
 {
@@ -22,41 +43,47 @@ Eye fold_once(const std::vector<double>& time, const std::vector<double>& values
 
     Eye eye;
     eye.height = -std::numeric_limits<double>::infinity();
-    int open = 0;
+    std::vector<bool> open;
     for (int i = 0; i < points; ++i) {
         double phase = shift - 0.5 * ui + (i + 0.5) * step;
-        double ones_min = std::numeric_limits<double>::infinity();
-        double zeros_max = -std::numeric_limits<double>::infinity();
-        for (const EyeBit& bit : bits) {
-            double v = interpolate(time, values, bit.centre + phase);
-            if (bit.value)
-                ones_min = std::min(ones_min, v);
-            else
-                zeros_max = std::max(zeros_max, v);
-        }
+        Level level = level_at(time, values, bits, phase);
         eye.phase.push_back(phase);
-        eye.ones_min.push_back(ones_min);
-        eye.zeros_max.push_back(zeros_max);
-        if (ones_min > 0 && zeros_max < 0)
-            ++open;
-        if (ones_min - zeros_max > eye.height) {
-            eye.height = ones_min - zeros_max;
+        eye.ones_min.push_back(level.ones_min);
+        eye.zeros_max.push_back(level.zeros_max);
+        open.push_back(level.open());
+        if (level.ones_min - level.zeros_max > eye.height) {
+            eye.height = level.ones_min - level.zeros_max;
             eye.best_phase = phase;
         }
     }
-    eye.width = static_cast<double>(open) / points;
 
-    // middle of the longest open run, or the best phase when the eye is shut
+    // Longest open run. A run that reaches an end of the window is followed past it,
+    // because the window need not sit on the eye yet and would otherwise cut it short.
     eye.centre_shift = eye.best_phase;
-    int run = 0, longest = 0;
-    for (int i = 0; i < points; ++i) {
-        bool is_open = eye.ones_min[i] > 0 && eye.zeros_max[i] < 0;
-        run = is_open ? run + 1 : 0;
+    int longest = 0;
+    for (int i = 0; i < points;) {
+        if (!open[static_cast<std::size_t>(i)]) {
+            ++i;
+            continue;
+        }
+        int end = i;
+        while (end < points && open[static_cast<std::size_t>(end)])
+            ++end;
+        auto open_at = [&](double phase) { return level_at(time, values, bits, phase).open(); };
+        int before = 0, after = 0;
+        while (i == 0 && end + before < points && open_at(eye.phase.front() - (before + 1) * step))
+            ++before;
+        while (end == points && end - i + before + after < points && open_at(eye.phase.back() + (after + 1) * step))
+            ++after;
+        int run = end - i + before + after;
         if (run > longest) {
             longest = run;
-            eye.centre_shift = 0.5 * (eye.phase[i] + eye.phase[i - run + 1]);
+            eye.centre_shift = 0.5 * (eye.phase[static_cast<std::size_t>(i)] - before * step +
+                                      eye.phase[static_cast<std::size_t>(end - 1)] + after * step);
         }
+        i = end;
     }
+    eye.width = static_cast<double>(longest) / points;
     return eye;
 }
 

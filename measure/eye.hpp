@@ -12,7 +12,7 @@ struct EyeBit {
 
 struct Eye {
     double height = 0;        // V, at the best phase
-    double width = 0;         // UI, open at the zero threshold
+    double width = 0;         // UI, longest open run at the zero threshold
     double best_phase = 0;    // s, from the bit centres as given
     double centre_shift = 0;  // s, middle of the open region from the bit centres as given
     std::vector<double> phase;
