@@ -96,6 +96,42 @@ int run_tool(const std::string& tool, const std::string& arguments)
     return WEXITSTATUS(status);
 }
 
+struct CheckRun {
+    int status = -1;
+    std::string output;
+};
+
+// Runs the ladder check with a stand-in for ngspice. The stand-in runs ngspice once,
+// keeps its tables in clean/ and hands every later run a copy, damaged by the given
+// shell lines, so that each damaged case costs no simulation.
+CheckRun check_with_tables(const std::string& tool, const std::string& folder, const std::string& name,
+                           const std::string& damage)
+{
+    const std::string script = folder + "/" + name + ".sh";
+    std::ofstream out(script);
+    out << "set -e\n"
+        << "if [ ! -f '" << folder << "/clean/tran.dat' ]; then\n"
+        << "    ngspice \"$@\"\n"
+        << "    mkdir -p '" << folder << "/clean'\n"
+        << "    cp ac.dat tran.dat '" << folder << "/clean/'\n"
+        << "fi\n"
+        << "cp '" << folder << "/clean/ac.dat' '" << folder << "/clean/tran.dat' .\n"
+        << damage << "\n";
+    out.close();
+
+    const std::string log = folder + "/" + name + ".log";
+    const std::string command = "NGSPICE='sh " + script + "' " + tool + " --check --workdir '" + folder + "/" + name +
+                                "' > '" + log + "' 2>&1";
+    CheckRun run;
+    const int status = std::system(command.c_str());
+    run.status = status != -1 && WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+    std::ifstream in(log);
+    std::stringstream text;
+    text << in.rdbuf();
+    run.output = text.str();
+    return run;
+}
+
 }  // namespace
 
 void run_checks(const std::string& program)
@@ -271,6 +307,29 @@ void run_checks(const std::string& program)
         std::getline(written, first);
         check(status == 0 && first == "* snelim_channel", "tool writes the subcircuit", "status " + show(status));
         std::remove(output.c_str());
+    }
+
+    // ladder check on damaged ngspice tables
+    {
+        const auto slash = program.rfind('/');
+        std::string folder = (slash == std::string::npos ? std::string(".") : program.substr(0, slash)) +
+                             "/../test_channel_check";
+        std::system(("rm -rf '" + folder + "' && mkdir -p '" + folder + "'").c_str());
+        char* absolute = realpath(folder.c_str(), nullptr);
+        check(absolute != nullptr, "work folder for the damaged tables", folder);
+        if (absolute) {
+            folder = absolute;
+            std::free(absolute);
+            const std::string tool = folder + "/../bin/snelim_channel";
+
+            CheckRun clean = check_with_tables(tool, folder, "clean_copy", "");
+            check(clean.status == 0, "ladder check passes on an undamaged copy", clean.output);
+
+            CheckRun early = check_with_tables(tool, folder, "early_stop",
+                                               "head -n 5001 tran.dat > cut.dat && mv cut.dat tran.dat");
+            check(early.status != 0 && early.output.find("transient ends at 2.5") != std::string::npos,
+                  "transient stopped at 2.5 of 3 ns fails", early.output);
+        }
     }
 
 }
