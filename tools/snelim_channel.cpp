@@ -20,6 +20,7 @@ using namespace snelim;
 namespace {
 
 const double ui = 100e-12;
+const double tran_step = 0.5e-12;
 
 void usage(std::ostream& out)
 {
@@ -167,7 +168,7 @@ std::string check_deck(const Bit& bit, double c_pad, double stop)
         << "ac lin 200 0.1G 20G\n"
         << "let s21 = v(rxp) - v(rxn)\n"
         << "wrdata ac.dat s21\n"
-        << "tran 0.5p " << stop << " 0 0.5p\n"
+        << "tran " << tran_step << " " << stop << " 0 " << tran_step << "\n"
         << "linearize v(rxp) v(rxn)\n"
         << "let vd = v(rxp) - v(rxn)\n"
         << "wrdata tran.dat vd\n"
@@ -214,6 +215,14 @@ int run_check(const Channel& channel, const Ladder& ladder, std::string workdir)
     const auto tran = read_columns(workdir + "/tran.dat");
     if (ac.size() < 200 || tran.size() < 100) {
         std::cerr << "snelim_channel: ngspice wrote no usable data in " << workdir << "\n";
+        return 1;
+    }
+
+    // Past its last sample the waveform holds its last value, so a run that stopped
+    // early would still look like the model's tail.
+    if (tran.back()[0] < stop - tran_step) {
+        std::cerr << "snelim_channel: transient ends at " << tran.back()[0] * 1e9 << " ns of " << stop * 1e9
+                  << " ns, see " << workdir << "/check.log\n";
         return 1;
     }
 
