@@ -329,6 +329,19 @@ void run_checks(const std::string& program)
                                                "head -n 5001 tran.dat > cut.dat && mv cut.dat tran.dat");
             check(early.status != 0 && early.output.find("transient ends at 2.5") != std::string::npos,
                   "transient stopped at 2.5 of 3 ns fails", early.output);
+
+            const std::vector<std::vector<std::string>> damaged = {
+                {"nan_ac", "awk 'NR == 100 { $2 = \"nan\" } 1' ac.dat > edit.dat && mv edit.dat ac.dat", "ac.dat row 100"},
+                {"nan_tran", "awk 'NR == 3000 { $2 = \"nan\" } 1' tran.dat > edit.dat && mv edit.dat tran.dat",
+                 "tran.dat row 3000"},
+                {"short_row", "awk 'NR == 120 { $0 = $1 \" \" $2 } 1' ac.dat > edit.dat && mv edit.dat ac.dat",
+                 "ac.dat row 120"},
+            };
+            for (const auto& test_case : damaged) {
+                CheckRun run = check_with_tables(tool, folder, test_case[0], test_case[1]);
+                check(run.status != 0 && run.output.find(test_case[2]) != std::string::npos,
+                      test_case[0] + " fails at " + test_case[2], run.output);
+            }
         }
     }
 
