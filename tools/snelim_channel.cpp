@@ -9,6 +9,7 @@
 #include <iomanip>
 #include <iostream>
 #include <sstream>
+#include <stdexcept>
 #include <string>
 #include <sys/stat.h>
 #include <sys/wait.h>
@@ -125,19 +126,33 @@ std::string pulse_table(const Channel& channel)
 }
 
 // Ladder check in ngspice
-std::vector<std::vector<double>> read_columns(const std::string& path)
+// Rows of an ngspice wrdata table, each exactly width numbers. Throws on anything else.
+std::vector<std::vector<double>> read_columns(const std::string& path, std::size_t width)
 {
-    std::vector<std::vector<double>> rows;
     std::ifstream in(path);
+    if (!in)
+        throw std::runtime_error("cannot open " + path);
+    const std::string name = path.substr(path.rfind('/') + 1);
+    std::vector<std::vector<double>> rows;
     std::string text;
-    while (std::getline(in, text)) {
+    for (int line = 1; std::getline(in, text); ++line) {
         std::istringstream fields(text);
         std::vector<double> row;
-        double x;
-        while (fields >> x)
+        std::string field;
+        while (fields >> field) {
+            errno = 0;
+            char* end = nullptr;
+            const double x = std::strtod(field.c_str(), &end);
+            if (errno != 0 || *end != '\0' || !std::isfinite(x))
+                throw std::runtime_error(name + " row " + std::to_string(line) + ": bad number '" + field + "'");
             row.push_back(x);
-        if (!row.empty())
-            rows.push_back(row);
+        }
+        if (row.empty())
+            continue;
+        if (row.size() != width)
+            throw std::runtime_error(name + " row " + std::to_string(line) + ": " + std::to_string(row.size()) +
+                                     " fields, expected " + std::to_string(width));
+        rows.push_back(row);
     }
     return rows;
 }
@@ -211,8 +226,14 @@ int run_check(const Channel& channel, const Ladder& ladder, std::string workdir)
         return 1;
     }
 
-    const auto ac = read_columns(workdir + "/ac.dat");
-    const auto tran = read_columns(workdir + "/tran.dat");
+    std::vector<std::vector<double>> ac, tran;
+    try {
+        ac = read_columns(workdir + "/ac.dat", 3);
+        tran = read_columns(workdir + "/tran.dat", 2);
+    } catch (const std::runtime_error& failure) {
+        std::cerr << "snelim_channel: " << failure.what() << ", in " << workdir << "\n";
+        return 1;
+    }
     if (ac.size() < 200 || tran.size() < 100) {
         std::cerr << "snelim_channel: ngspice wrote no usable data in " << workdir << "\n";
         return 1;
