@@ -173,6 +173,7 @@ void run_checks()
     // missing or garbled input
     check_throws([] { Wave::read("tests/cases/no_such_file.dat"); }, "missing table throws");
     check_throws([] { Wave::read("tests/cases/wave_truncated.dat"); }, "truncated table throws");
+    check_throws([] { Wave::read("tests/cases/wave_cut_field.dat"); }, "table cut inside its last field throws");
     check_throws([] { Wave::read("tests/cases/wave_nan.dat"); }, "NaN in table throws");
     check_throws([] { Wave::read("tests/cases/wave_header_only.dat"); }, "table without rows throws");
     check_throws([&] { wave.column("v(xrx.ckdp)"); }, "missing column throws");
