@@ -43,6 +43,11 @@ Wave Wave::read(const std::string& path)
     std::size_t row = 1;
     while (std::getline(file, line)) {
         ++row;
+
+        // A table still being written, or cut, ends inside a field that reads as a number.
+        if (file.eof() && !line.empty())
+            throw std::runtime_error(path + " row " + std::to_string(row) + ": last line has no newline");
+
         std::istringstream fields(line);
         std::vector<double> values;
         std::string field;
