@@ -52,6 +52,8 @@ void run_checks()
 
     // missing or garbled input
     check_throws([] { kit_devices("tests/cases/no_such_deck.sp"); }, "missing deck throws");
+    check_throws([] { kit_devices("tests/cases/stress_lib_cell.sp"); }, "cell loaded through .lib throws");
+    check_throws([] { kit_devices("tests/cases/stress_hv.sp"); }, "sg13_hv device throws");
     check_throws([] { read_operating_point("tests/cases/no_such_op.op.txt"); }, "missing operating point throws");
     check_throws([&] { device_stress(devices, read_operating_point("tests/cases/stress_op_missing.op.txt")); },
                  "node without a voltage throws");
