@@ -186,6 +186,17 @@ bool is_low_voltage_mos(const std::string& model)
     return model == "sg13_lv_nmos" || model == "sg13_lv_pmos";
 }
 
+// Kit resistors, capacitors and ESD diodes come from its .lib sections and have no
+// VCE or VDS figure, so they are the only subcircuits that may stay unread.
+bool is_kit_passive(const std::string& model)
+{
+    static const std::set<std::string> passives = {
+        "rppd", "rsil", "rhigh", "rparasitic", "cap_cmim", "cap_rfcmim", "cparasitic",
+        "diodevdd_2kv", "diodevss_2kv", "diodevdd_4kv", "diodevss_4kv",
+    };
+    return passives.count(model) > 0;
+}
+
 void expand(const Parsed& parsed, const Instance& instance, const std::string& prefix,
             const std::vector<std::string>& actual, std::vector<Device>& devices, int depth)
 {
@@ -198,8 +209,12 @@ void expand(const Parsed& parsed, const Instance& instance, const std::string& p
         return;
     }
     auto found = parsed.subckts.find(instance.subckt);
-    if (found == parsed.subckts.end())
-        return;
+    if (found == parsed.subckts.end()) {
+        if (is_kit_passive(instance.subckt))
+            return;
+        throw std::runtime_error("netlist: " + path + " uses subcircuit " + instance.subckt +
+                                 ", which is neither read nor a kit passive");
+    }
     const Subckt& definition = found->second;
     if (definition.ports.size() != actual.size())
         throw std::runtime_error("netlist: " + path + " connects " + std::to_string(actual.size()) + " nodes to " +

@@ -15,7 +15,8 @@ struct Device {
 
 // Kit npn13G2 and sg13_lv devices of a deck, found by expanding its subcircuits.
 // Includes are searched from the working folder first and then from the including
-// file's folder, as ngspice does. .lib sections are the kit's and are not read.
+// file's folder, as ngspice does. .lib sections are the kit's and are not read, so an
+// instance of any other unread subcircuit than a kit passive throws.
 std::vector<Device> kit_devices(const std::string& deck_path);
 
 // Node voltages from an ascii ngspice rawfile: the operating point, or the last point of a transient.
