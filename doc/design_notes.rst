@@ -293,3 +293,83 @@ iterations for the same 3 ns at fast, and whole-lane runs with it went about twi
 the slow one stopped at 32.4 ns with "timestep too small" in the input follower ``xqfp`` of ``rx_input``, the
 node that stopped the 10 ps runs; the typical and fast ones were stopped at 26.5 and 16.6 ns when that was seen.
 The lane keeps gear integration, and its fast corner stays on the pending list.
+
+Measurement code
+----------------
+
+The word comparison ranked the divider states and offsets by error rate, and the
+states do not all cover the same captured words: a state whose model starts a word
+later leaves the first word or two out. A single flipped bit there made that state
+win with no error, so the error vanished from ``bit_errors``. We now fix the
+compared words first, as the captured words that every one of the 16 divider states
+maps onto a complete model word, and rank the candidates by error count over those
+words only. The cost is up to a word at each end of the window. On a synthetic
+capture of 160 data clock cycles (the 32 ns that a 400-bit lane has after its 8 ns
+settle), the common words hold 224 bits in most divider states and load delays, and
+at least 256 only from 176 cycles on. The lane therefore needs at least 432 bits to
+keep the 254 compared bits of its row.
+
+The eye width counted every open phase of the fold. A narrow closure inside the eye
+was then lost: a clean eye with one 15 ps dip at its centre read 0.56 UI where
+neither half is wider than 0.42 UI. The width is now the longest open run. A run
+that reaches an end of the one-UI window is followed past it, phase by phase, since
+the window is only centred on the eye after a pass or two. We do not wrap the run
+round to the other end of the window, because the phases there belong to the
+neighbouring bit while the fold still labels them with this one.
+
+The ladder check of ``snelim_channel`` read its ngspice tables with ``>>``. A
+``nan`` ended the row early, and the row was then read past its end with the check
+still passing. A transient that stopped early passed too, since the waveform holds
+its last value beyond its last sample and the pulse tail there is near zero. Every
+field is now read with ``strtod``, a non-finite value or a row of the wrong width
+fails the check, and the transient must reach its stop time within one 0.5 ps step.
+
+``Wave::read`` took a table cut inside its last field as a shorter number
+(``-9.000`` for ``-9.0000000000e-03``). A last line without a newline now fails,
+because ngspice always ends ``wrdata`` tables with one.
+
+The stress parser skipped an instance whose subcircuit it had not read, for example
+a cell loaded through ``.lib``, and the worst VCE then came from the devices that
+were left. Only the kit's resistors, capacitors and ESD diodes (``rppd``, ``rsil``,
+``rhigh``, ``rparasitic``, ``cap_cmim``, ``cap_rfcmim``, ``cparasitic`` and the
+``diodevdd``/``diodevss`` clamps) may now stay unread, and any other unread
+subcircuit is an error. The lane deck gives the same 3,932 kit devices as before.
+
+Planted termination fault
+-------------------------
+
+The first circuit fault was meant to be one termination resistor of ``rx_term``
+drawn twice as long. The ``rl`` bench does not catch it, because an ``rppd`` at
+w = 4.1 um carries about 16 ohm of head resistance, so l = 1 um gives about
+82 ohm rather than 100 ohm. The schematic runs of ``signoff sim signoff/snelim.toml
+rl`` on patched copies gave these return losses (the row asks for 10 dB):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - typ
+     - slow
+     - fast
+   * - as designed
+     - 22.68 dB
+     - 21.35 dB
+     - 22.60 dB
+   * - ``XRp`` at l = 1 um
+     - 13.49 dB
+     - 12.10 dB
+     - 15.21 dB
+   * - ``XRp`` and ``XRn`` at l = 1 um
+     - 11.85 dB
+     - 10.68 dB
+     - 13.25 dB
+   * - ``XRp`` and ``XRn`` at l = 5 um
+     - 2.56 dB
+     - 2.30 dB
+     - 2.85 dB
+
+An 80 ohm termination still meets the row, so this is no escape of the bench. The
+fault kept is a dropped decimal point, l = 5u typed for 0.5u in ``XRp`` and copied
+to ``XRn``. We plant it in both resistors because the bench's ``zd`` divides the
+differential voltage by the current into the positive pad, which is exact for equal
+halves only and overstates the mismatch of a single wrong resistor.
