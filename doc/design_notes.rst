@@ -333,15 +333,16 @@ a cell loaded through ``.lib``, and the worst VCE then came from the devices tha
 were left. Only the kit's resistors, capacitors and ESD diodes (``rppd``, ``rsil``,
 ``rhigh``, ``rparasitic``, ``cap_cmim``, ``cap_rfcmim``, ``cparasitic`` and the
 ``diodevdd``/``diodevss`` clamps) may now stay unread, and any other unread
-subcircuit is an error. The lane deck gives the same 3,932 kit devices as before.
+subcircuit is an error. A lane deck written by ``snelim_lane --deck-only`` gives
+the same 3,932 kit devices before and after the change.
 
 Planted termination fault
 -------------------------
 
 The first circuit fault was meant to be one termination resistor of ``rx_term``
 drawn twice as long. The ``rl`` bench does not catch it, because an ``rppd`` at
-w = 4.1 um carries about 16 ohm of head resistance, so l = 1 um gives about
-82 ohm rather than 100 ohm. The schematic runs of ``signoff sim signoff/snelim.toml
+w = 4.1 um carries about 17 ohm of head resistance, so doubling l raises a side
+from 48.7 ohm to about 80 ohm and not to 97 ohm. The schematic runs of ``signoff sim signoff/snelim.toml
 rl`` on patched copies gave these return losses (the row asks for 10 dB):
 
 .. list-table::
