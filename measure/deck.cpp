@@ -67,30 +67,38 @@ double clock_coefficient(int n)
     return 2.0 * sum / steps / std::tanh(clock_shape);
 }
 
-// A 5 GHz clock of 0.6 Vpp from vcc - 0.7 to vcc - 0.1 whose first rising crossing is at
-// delay + 18.75 ps, the middle of a 37.5 ps ramp. It is a chain of SIN sources, one for each odd
-// harmonic, because ngspice puts a breakpoint at every corner of a PULSE source and, after each,
-// cuts the step to a tenth of the distance to the next. Four PULSE clocks put 40 corners into every
-// nanosecond and held the whole lane near 3 ps a step. A SIN source sets no breakpoint.
-std::string clock_source(const std::string& name, const std::string& node, double delay, bool inverted)
+}
+
+// A square wave of odd harmonics up to the seventh, each a SIN source in series from the node
+// `from`, whose first rising crossing of `middle` is at `crossing`. ngspice puts a breakpoint at every
+// corner of a PULSE source and, after each, cuts the step to a tenth of the distance to the next.
+// Four PULSE clocks put 40 corners into every nanosecond and held the whole lane near 3 ps a step.
+// A SIN source sets no breakpoint.
+std::string square_source(const std::string& name, const std::string& node, const std::string& from,
+                          double middle, double half_swing, double period, double crossing, bool inverted)
 {
     std::ostringstream line;
     line.precision(6);
-    const double frequency = 1.0 / clock_period;
-    const double crossing = delay + 0.5 * clock_ramp;
-    std::string from = "vcc_rail";
+    const double frequency = 1.0 / period;
+    std::string below = from;
     for (int n = 1; n <= clock_harmonics; n += 2) {
-        double amplitude = clock_half_swing * clock_coefficient(n);
+        double amplitude = half_swing * clock_coefficient(n);
         double phase = std::fmod(-360.0 * n * frequency * crossing + (inverted ? 180.0 : 0.0), 360.0);
-        std::string to = n == clock_harmonics ? node + "_th" : node + "_h" + std::to_string(n);
-        line << name << '_' << n << ' ' << to << ' ' << from << " SIN(" << (n == 1 ? -0.4 : 0.0) << ' ' << amplitude
-             << ' ' << n * frequency << " 0 0 " << phase << ")\n";
-        from = to;
+        std::string to = n == clock_harmonics ? node : node + "_h" + std::to_string(n);
+        line << name << '_' << n << ' ' << to << ' ' << below << " SIN(" << (n == 1 ? middle : 0.0) << ' '
+             << amplitude << ' ' << n * frequency << " 0 0 " << phase << ")\n";
+        below = to;
     }
-    line << 'R' << name.substr(1) << ' ' << node << "_th " << node << " 50\n";
     return line.str();
 }
 
+// A 5 GHz clock of 0.6 Vpp from vcc - 0.7 to vcc - 0.1 behind 50 ohm, whose first rising crossing
+// is at delay + 18.75 ps, the middle of a 37.5 ps ramp.
+std::string clock_source(const std::string& name, const std::string& node, double delay, bool inverted)
+{
+    std::string line = square_source(name, node + "_th", "vcc_rail", -0.4, clock_half_swing, clock_period,
+                                     delay + 0.5 * clock_ramp, inverted);
+    return line + 'R' + name.substr(1) + ' ' + node + "_th " + node + " 50\n";
 }
 
 PiLines pi_lines(int code)

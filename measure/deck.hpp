@@ -66,6 +66,13 @@ std::string data(int i);
 std::string edge(int i);
 }
 
+// Square wave from SIN harmonics, hung from the node `from` with its middle level `middle` above it.
+std::string square_source(const std::string& name, const std::string& node, const std::string& from,
+                          double middle, double half_swing, double period, double crossing, bool inverted);
+// The bench's 5 GHz clock behind 50 ohm, from the vcc_rail node, first rising crossing at delay + 18.75 ps.
+std::string clock_source(const std::string& name, const std::string& node, double delay, bool inverted);
+constexpr double clock_first_crossing = 18.75e-12;
+
 // Sent levels: bit m of the pattern occupies [m ui, (m + 1) ui) at the source.
 std::string lane_deck(const LaneDeck& deck, const std::vector<int>& sent);
 

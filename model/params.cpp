@@ -91,11 +91,14 @@ void write_params(const LinkParams& p, const std::string& path, const std::strin
     out << "limiter_in = " << join(p.limiter_in) << '\n';
     out << "limiter_out = " << join(p.limiter_out) << '\n';
     out << "output_poles = " << join(p.output_poles) << '\n';
+    out << "output_zeros = " << join(p.output_zeros) << '\n';
     out << "output_delay = " << p.output_delay << '\n';
     out << "data_latch_offset = " << p.data_latch_offset << '\n';
     out << "edge_latch_offset = " << p.edge_latch_offset << '\n';
     out << "data_instant = " << join(as_vector(p.data_instant)) << '\n';
     out << "edge_instant = " << join(as_vector(p.edge_instant)) << '\n';
+    out << "data_falling_instant = " << join(as_vector(p.data_falling_instant)) << '\n';
+    out << "edge_falling_instant = " << join(as_vector(p.edge_falling_instant)) << '\n';
     out << "dac_volts_per_code = " << p.dac_volts_per_code << '\n';
     out << "dac_zero_code = " << p.dac_zero_code << '\n';
     out << "input_offset = " << p.input_offset << '\n';
@@ -144,11 +147,14 @@ LinkParams read_params(const std::string& path)
     p.limiter_in = list(fields, "limiter_in", false);
     p.limiter_out = list(fields, "limiter_out", false);
     p.output_poles = list(fields, "output_poles", true);
+    p.output_zeros = list(fields, "output_zeros", true);
     p.output_delay = scalar(fields, "output_delay");
     p.data_latch_offset = scalar(fields, "data_latch_offset");
     p.edge_latch_offset = scalar(fields, "edge_latch_offset");
     p.data_instant = table<interpolator_codes>(fields, "data_instant");
     p.edge_instant = table<interpolator_codes>(fields, "edge_instant");
+    p.data_falling_instant = table<interpolator_codes>(fields, "data_falling_instant");
+    p.edge_falling_instant = table<interpolator_codes>(fields, "edge_falling_instant");
     p.dac_volts_per_code = scalar(fields, "dac_volts_per_code");
     p.dac_zero_code = static_cast<int>(scalar(fields, "dac_zero_code"));
     p.input_offset = scalar(fields, "input_offset");
@@ -160,7 +166,7 @@ LinkParams read_params(const std::string& path)
     for (std::size_t i = 1; i < p.limiter_in.size(); ++i)
         if (p.limiter_in[i] <= p.limiter_in[i - 1])
             throw std::runtime_error("limiter input points must rise");
-    if (fields.size() != 19)
+    if (fields.size() != 22)
         throw std::runtime_error(path + ": unknown key among " + std::to_string(fields.size()) + " keys");
     return p;
 }

@@ -27,6 +27,7 @@ struct LinkParams {
 
     // limiter to the loaded samplers
     std::vector<double> output_poles;    // Hz, real
+    std::vector<double> output_zeros;    // Hz, real, fewer than the poles
     double output_delay = 0.0;           // s, pad to latch input besides the poles
 
     // decision
@@ -34,14 +35,18 @@ struct LinkParams {
     double edge_latch_offset = 0.0;      // V at the latch input
 
     // sampling instants of each code, modulo the 200 ps clock period, against the rising I clock at the
-    // bench source, as seen at the latch input
-    std::array<double, interpolator_codes> data_instant{};  // s
-    std::array<double, interpolator_codes> edge_instant{};  // s
+    // bench source, as seen at the latch input: D0 and E90 on the rising data and edge clocks, D180 and
+    // E270 on the falling ones
+    std::array<double, interpolator_codes> data_instant{};          // s
+    std::array<double, interpolator_codes> edge_instant{};          // s
+    std::array<double, interpolator_codes> data_falling_instant{};  // s
+    std::array<double, interpolator_codes> edge_falling_instant{};  // s
 
-    // offset DAC, input-referred
+    // offset DAC, input-referred: the front end acts as if input_offset + (code - dac_zero_code) *
+    // dac_volts_per_code were added to the pad voltage
     double dac_volts_per_code = 0.5e-3;  // V a code, signed
     int dac_zero_code = 32;
-    double input_offset = 0.0;           // V, untrimmed, input-referred
+    double input_offset = 0.0;           // V at dac_zero_code
 
     // noise
     double input_noise_rms = 0.0;        // V, input-referred

@@ -2,13 +2,13 @@
 #include "bitmap.hpp"
 #include "compare.hpp"
 #include "deck.hpp"
+#include "devices.hpp"
 #include "energy.hpp"
 #include "eye.hpp"
 #include "prbs.hpp"
 #include "stress.hpp"
 #include "wave.hpp"
 
-#include <cctype>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -119,38 +119,6 @@ Options parse(int argc, char** argv)
     if (options.bits < 200 || options.bits > 5000)
         throw std::runtime_error("--bits must lie in 200..5000");
     return options;
-}
-
-// The cells with self-heating switched off in every npn13G2, through the kit's own instance switch.
-// ngspice's VBIC thermal node turned NaN between 8 and 13 ns in every whole-lane run that kept it,
-// with either solver, integration method or step limit, while the block benches run with it.
-std::string without_self_heating(const std::string& cells, const std::string& copy)
-{
-    std::ifstream in(cells);
-    if (!in)
-        throw std::runtime_error("cannot read the cell netlist " + cells);
-    std::ofstream out(copy);
-    std::string line;
-    int changed = 0;
-    while (std::getline(in, line)) {
-        std::string lower = line;
-        for (char& c : lower)
-            c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-        if (!lower.empty() && lower[0] == 'x' && lower.find("npn13g2") != std::string::npos &&
-            lower.find("selft") == std::string::npos) {
-            std::size_t comment = line.find_first_of(";$");
-            std::string device = comment == std::string::npos ? line : line.substr(0, comment);
-            std::string rest = comment == std::string::npos ? "" : " " + line.substr(comment);
-            line = device + " selft=0" + rest;
-            ++changed;
-        }
-        out << line << '\n';
-    }
-    if (!out)
-        throw std::runtime_error("cannot write " + copy);
-    if (changed == 0)
-        throw std::runtime_error("no npn13G2 instance found in " + cells);
-    return copy;
 }
 
 // rx_bias alone at this corner: the levels that the lane's bias net starts from.

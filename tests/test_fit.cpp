@@ -1,0 +1,234 @@
+// Fit parts on inputs with a known answer, and garbled inputs that must fail.
+#include "check.hpp"
+#include "fit.hpp"
+
+#include <cmath>
+#include <complex>
+#include <cstdio>
+#include <fstream>
+#include <string>
+#include <vector>
+
+using namespace snelim;
+using namespace snelim::testing;
+
+namespace {
+
+const double pi = 3.14159265358979323846;
+
+std::string write_case(const std::string& name, const std::string& text)
+{
+    std::string path = "build/test_fit_" + name;
+    std::ofstream(path) << text;
+    return path;
+}
+
+bool near(double value, double expected, double tolerance)
+{
+    return std::fabs(value - expected) <= tolerance;
+}
+
+Response synthetic(double gain, std::vector<double> poles, std::vector<double> zeros, double delay)
+{
+    PoleFit truth;
+    truth.gain = gain;
+    truth.poles = poles;
+    truth.zeros = zeros;
+    truth.delay = delay;
+    Response r;
+    for (double f = 100e6; f < 100e9; f *= std::pow(10.0, 1.0 / 40)) {
+        r.frequency.push_back(f);
+        r.value.push_back(evaluate(truth, f));
+    }
+    return r;
+}
+
+void tables()
+{
+    const std::string good = " frequency a_re a_im\n 1e6 1.0 -0.5\n 2e6 0.9 -0.6\n 3e6 0.8 -0.7\n";
+    Table table = read_table(write_case("good.dat", good), {"a_re", "a_im"});
+    check(table.rows() == 3 && near(table.column("a_im")[2], -0.7, 1e-12), "table: values read");
+    check(table.names[0] == "frequency", "table: scale first");
+
+    check_throws([] { read_table(write_case("nan.dat", " v-sweep la\n 0 1\n 1 nan\n 2 3\n"), {}); }, "table: nan");
+    check_throws([] { read_table(write_case("cut.dat", " v-sweep la\n 0 1\n 1 2\n 2 -9.000"), {}); },
+                 "table: last line cut");
+    check_throws([] { read_table(write_case("short.dat", " v-sweep la pad\n 0 1 2\n 1 2\n 2 3 4\n"), {}); },
+                 "table: short row");
+    check_throws([] { read_table(write_case("missing.dat", " v-sweep la\n 0 1\n 1 2\n"), {"pad"}); },
+                 "table: missing column");
+    check_throws([] { read_table(write_case("backwards.dat", " time la\n 0 1\n 2 2\n 1 3\n"), {}); },
+                 "table: scale runs backwards");
+    check_throws([] { read_table("build/test_fit_absent.dat", {}); }, "table: absent file");
+    check_throws([] { read_table(write_case("empty.dat", ""), {}); }, "table: empty file");
+
+    std::string log = write_case("tagged.log", "junk\nfit_dac 0 1.5e-3\nOSDI warning\nfit_dac 1 2.5e-3\n");
+    auto rows = read_tagged(log, "fit_dac", 2);
+    check(rows.size() == 2 && near(rows[1][1], 2.5e-3, 1e-15), "tagged: rows read");
+    check(read_tagged(log, "fit_noise", 1).empty(), "tagged: absent tag gives no rows");
+    check_throws([] { read_tagged(write_case("tag_short.log", "fit_dac 3\n"), "fit_dac", 2); }, "tagged: short row");
+    check_throws([] { read_tagged(write_case("tag_nan.log", "fit_dac 3 nan\n"), "fit_dac", 2); }, "tagged: nan");
+}
+
+void pole_fits()
+{
+    Response two = synthetic(-30, {8e9, 20e9}, {}, 5e-12);
+    PoleFit fit = fit_poles(two, 2, 0, 60e9);
+    check(fit.poles.size() == 2 && near(fit.poles[0], 8e9, 0.08e9) && near(fit.poles[1], 20e9, 0.2e9),
+          "poles: two real poles found", std::to_string(fit.poles[0]) + " " + std::to_string(fit.poles[1]));
+    check(near(fit.delay, 5e-12, 0.1e-12), "poles: delay found", std::to_string(fit.delay));
+    check(near(fit.gain, -30, 0.1), "poles: inverted gain keeps its sign", std::to_string(fit.gain));
+
+    Response zero = synthetic(10, {6e9, 15e9, 40e9}, {12e9}, 0);
+    PoleFit with_zero = fit_lowest_order(zero, 4, 60e9, 0.01);
+    check(with_zero.poles.size() == 3 && with_zero.zeros.size() == 1, "poles: order with one zero",
+          std::to_string(with_zero.poles.size()) + " poles");
+    check(with_zero.zeros.size() == 1 && near(with_zero.zeros[0], 12e9, 0.5e9), "poles: zero found");
+    check(near(bandwidth(synthetic(1, {10e9}, {}, 0)), 10e9, 0.05e9), "bandwidth of one pole");
+
+    Response garbled = two;
+    garbled.value[10] = std::complex<double>(NAN, 0);
+    check_throws([&] { fit_poles(garbled, 2, 0, 60e9); }, "poles: nan in the response");
+    Response unordered = two;
+    std::swap(unordered.frequency[3], unordered.frequency[4]);
+    check_throws([&] { fit_poles(unordered, 2, 0, 60e9); }, "poles: frequency not rising");
+}
+
+void filters()
+{
+    const double dt = 0.05e-12, pole = 10e9;
+    std::vector<double> step(8000, 1.0);
+    step[0] = 0;
+    std::vector<double> out = filter(step, dt, {pole}, {});
+    double tau = 1 / (2 * pi * pole);
+    std::size_t at_tau = static_cast<std::size_t>(tau / dt);
+    check(near(out[at_tau], 1 - std::exp(-1.0), 0.005), "filter: one pole at its time constant",
+          std::to_string(out[at_tau]));
+    check(near(out.back(), 1, 1e-6), "filter: unity dc gain");
+
+    std::vector<double> x = {-1, 0, 1}, y = {-0.3, 0, 0.3};
+    check(near(table_lookup(x, y, 0.5), 0.15, 1e-12) && near(table_lookup(x, y, 5), 0.3, 1e-12),
+          "lookup: inside and clamped");
+}
+
+void decisions()
+{
+    const double instant = 7e-12;
+    std::vector<DecisionSample> samples;
+    for (double offset = -40e-12; offset < 40e-12; offset += 0.37e-12)
+        samples.push_back({offset, offset < instant});
+    Decision decision = decision_instant(samples, 1e-12);
+    check(near(decision.instant, instant, 0.4e-12), "decision: instant found", std::to_string(decision.instant));
+
+    std::vector<DecisionSample> reversed = samples;
+    for (auto& sample : reversed)
+        sample.after = !sample.after;
+    check_throws([&] { decision_instant(reversed, 1e-12); }, "decision: swapped sides fail");
+
+    std::vector<DecisionSample> stray = samples;
+    stray.push_back({-30e-12, false});
+    check_throws([&] { decision_instant(stray, 3e-12); }, "decision: a stray sample far from the instant fails");
+    std::vector<DecisionSample> close = samples;
+    close.push_back({instant + 0.8e-12, true});
+    Decision blurred = decision_instant(close, 3e-12);
+    check(blurred.wrong == 1 && near(blurred.spread, 0.8e-12, 0.4e-12), "decision: a close stray sample is counted");
+
+    std::vector<DecisionSample> late;
+    for (double offset = -40e-12; offset < 40e-12; offset += 0.37e-12)
+        late.push_back({offset, offset < -20e-12});
+    check(near(decision_instant(late, 1e-12).instant, -20e-12, 0.4e-12), "decision: early instant found");
+    check_throws([] { decision_instant({{1e-12, true}, {2e-12, false}}, 1e-12); }, "decision: too few samples");
+}
+
+void instants()
+{
+    const double period = 200e-12, reference = 18.75e-12;
+    // two windows of 1 ns, the second near the period boundary
+    std::vector<double> crossings;
+    for (int k = 0; k < 5; ++k)
+        crossings.push_back(3e-9 + reference + 30e-12 + k * period);
+    for (int k = 0; k < 5; ++k)
+        crossings.push_back(4e-9 + reference + 199.5e-12 + k * period + (k % 2 ? 0.2e-12 : -0.2e-12));
+    auto found = window_instants(crossings, 3e-9, 1e-9, 2, 0, reference, period);
+    check(found.size() == 2 && near(found[0], 30e-12, 1e-15), "windows: instant against the reference");
+    check(found.size() == 2 && near(found[1], 199.54e-12, 0.1e-12), "windows: mean across the period boundary",
+          std::to_string(found[1]));
+    std::vector<double> unsettled = crossings;
+    unsettled[1] += 3e-12;
+    check_throws([&] { window_instants(unsettled, 3e-9, 1e-9, 2, 0, reference, period); },
+                 "windows: unsettled crossings fail");
+    check_throws([&] { window_instants(crossings, 3e-9, 1e-9, 3, 0, reference, period); },
+                 "windows: an empty window fails");
+
+    std::vector<double> rising(64), falling(64);
+    for (int c = 0; c < 64; ++c) {
+        rising[c] = std::fmod(150e-12 + c * period / 64, period);
+        falling[c] = std::fmod(150e-12 + (64 - c) * period / 64, period);
+    }
+    bool passed_up = true, passed_down = true;
+    try {
+        check_code_instants(rising, period, "rising");
+    } catch (...) {
+        passed_up = false;
+    }
+    try {
+        check_code_instants(falling, period, "falling");
+    } catch (...) {
+        passed_down = false;
+    }
+    check(passed_up && passed_down, "codes: monotonic tables either way pass");
+    std::vector<double> swapped = rising;
+    std::swap(swapped[20], swapped[21]);
+    check_throws([&] { check_code_instants(swapped, period, "swapped"); }, "codes: two swapped codes fail");
+    std::vector<double> doubled = rising;
+    for (int c = 0; c < 64; ++c)
+        doubled[c] = std::fmod(2 * rising[c], period);
+    check_throws([&] { check_code_instants(doubled, period, "doubled"); }, "codes: two periods fail");
+    check_throws([&] { check_code_instants(std::vector<double>(63, 0.0), period, "short"); }, "codes: 63 codes fail");
+}
+
+void dac_and_stages()
+{
+    std::vector<double> volts(64), inverted(64);
+    for (int c = 0; c < 64; ++c) {
+        volts[c] = 0.5e-3 * (c - 31.5) + 1e-3;
+        inverted[c] = -0.7e-3 * (c - 31.5);
+    }
+    DacFit dac = fit_dac(volts, 32);
+    check(near(dac.volts_per_code, 0.5e-3, 1e-9) && near(dac.at_zero_code, 1.25e-3, 1e-9), "dac: slope and offset");
+    check(near(fit_dac(inverted, 32).volts_per_code, -0.7e-3, 1e-9), "dac: negative sign kept");
+    std::vector<double> kink = volts;
+    kink[40] = kink[38];
+    check_throws([&] { fit_dac(kink, 32); }, "dac: non-monotonic sweep fails");
+    check_throws([&] { fit_dac(std::vector<double>(volts.begin(), volts.end() - 1), 32); }, "dac: 63 codes fail");
+
+    // stage 0 linear with gain 3, stage 1 a mild tanh, stage 2 a hard one
+    std::vector<double> input, linear, soft, hard;
+    for (double x = -0.1; x <= 0.1001; x += 0.001) {
+        input.push_back(x);
+        linear.push_back(3 * x);
+        soft.push_back(0.3 * std::tanh(5 * x / 0.3));
+        hard.push_back(0.3 * std::tanh(100 * x / 0.3));
+    }
+    std::vector<SmallSignal> small = {small_signal(input, linear), small_signal(input, soft), small_signal(input, hard)};
+    check(near(small[0].slope, 3, 1e-9) && near(small[0].centre, 0, 1e-12), "stages: small signal of a line");
+    check(first_limiting_stage(input, {linear, soft, hard}, small, 0.02, 0.9) == 2, "stages: third stage limits");
+    check(first_limiting_stage(input, {linear, hard, soft}, {small[0], small[2], small[1]}, 0.02, 0.9) == 1,
+          "stages: second stage limits when it comes first");
+    check(first_limiting_stage(input, {linear}, {small[0]}, 0.02, 0.9) == -1, "stages: none limits");
+    check_throws([&] { first_limiting_stage(input, {linear}, {small[0]}, 0.5, 0.9); }, "stages: sweep too narrow");
+}
+
+}
+
+int main()
+{
+    return run_tests([] {
+        tables();
+        pole_fits();
+        filters();
+        decisions();
+        instants();
+        dac_and_stages();
+    });
+}
