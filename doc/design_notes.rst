@@ -293,3 +293,44 @@ iterations for the same 3 ns at fast, and whole-lane runs with it went about twi
 the slow one stopped at 32.4 ns with "timestep too small" in the input follower ``xqfp`` of ``rx_input``, the
 node that stopped the 10 ps runs; the typical and fast ones were stopped at 26.5 and 16.6 ns when that was seen.
 The lane keeps gear integration, and its fast corner stays on the pending list.
+
+Link model fit
+--------------
+
+The fit (``build/bin/snelim_fit``, bench ``fit``) runs four small decks at the corner and one clock-path deck,
+all on the cells with self-heating off, as the lane sees them. Five things in it did not go as planned.
+
+The code reaches the sampler clocks late. With the interpolator register clocked once a nanosecond, a new code
+moved the data clock crossing only 0.4 to 0.7 ns after its word clock edge, and a one-code step was still 0.4 ps
+short 0.68 ns after the edge at typical. The register itself is a plain positive-edge flip-flop, so the delay is
+in the steered currents of ``pi`` settling. The deck takes each code's crossing only from 0.6 ns into its
+window. This costs nothing in the lane, where the code moves at most once a 3.2 ns word.
+
+The clock path creeps after a start from zero. Under ``uic`` with the 200 ps supply ramp, code 0 read 2.9 ps
+late at 3 ns, and the error fell by about half every nanosecond. An ``.ic`` on the mirror gate of ``rx_bias``
+did not change it. An ``.ic`` of 2.2 V on the cascode base ``cb`` inside each ``pi`` made the first time point
+fail (singular matrix in ``clk_rx``), because the supplies start at zero. The deck now opens its first code
+window at 8 ns and closes with code 0 again, which must agree with the first window within 0.5 ps.
+
+The clock-path deck is over its budget. Two interpolators carry 580 sg13_lv devices between them, and a
+nanosecond of the deck costs about 8 CPU seconds at typical (gear, KLU, 5 ps step limit, as the lane). Trapezoidal
+integration or a 10 ps limit saved 15 to 25 %, but a 10 ps limit moved crossings by up to 0.85 ps against the
+5 ps run and 20 ps by up to 5 ps, so the lane's settings stay. At one code a nanosecond the 73 ns deck needs
+about 10 CPU minutes a corner, against 6 for the whole model bench.
+
+The DAC code sweep was slow with the chain in place. With the saturated chain and the tracking latches on the
+front end, 64 operating points took about 55 CPU seconds at typical, and one dc sweep of the code about 35. The
+sweep now runs as a dc sweep of a code source (the six lines are B sources of it) on the front end with the
+first gain cell as its only load, in 4 to 6 s, and gives the same slope to six digits.
+
+The split node folds back. At typical the second gain cell is the first stage that loses more than 10 % of its
+small-signal swing at 20 mV on the pad, so the static limiter runs from ``s1`` to the latch input. Beyond about
+40 mV on the pad ``s1`` itself falls again as its own stage saturates, so the limiter table keeps only the part
+of the sweep where ``s1`` rises. The latch input also eases back by about 5 mV under heavy overdrive, which the
+table keeps.
+
+The front end is noisier than its budget. ``.noise`` of the front end and chain at typical, with the source
+resistors noiseless and the latch input as the output, integrates to 0.71 mV rms referred to the pad from 10 MHz
+to 100 GHz, against the 0.35 mV of the link budget. The chain is much faster than planned (24.9 GHz from pad to
+latch input with the lane's wire loads, against 9.6 GHz typical design), so its noise bandwidth is too. The fit
+passes the figure on to the jitter run as it is.

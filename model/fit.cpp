@@ -713,9 +713,9 @@ std::string front_deck(const FitSetup& setup)
     out << "op\n";
 
     out << "\n* small signal\nac dec 40 10e6 100e9\n" << stage_vectors();
-    out << "let src = (v(srcp) - v(rxp)) / 50\n";
+    out << "let src = (v(srcp) - v(rxp)) / 50\nlet rx = v(rxp) - v(rxn)\n";
     std::string columns;
-    for (std::string node : {"pad", "in", "s1", "s2", "s3", "s4", "la", "src"}) {
+    for (std::string node : {"pad", "in", "s1", "s2", "s3", "s4", "la", "src", "rx"}) {
         out << "let " << node << "_re = real(" << node << ")\nlet " << node << "_im = imag(" << node << ")\n";
         columns += " " + node + "_re " + node + "_im";
     }
@@ -1065,9 +1065,9 @@ FitResult run_fit(const FitSetup& setup)
     for (double f : output_fit.zeros)
         require(f > 0.2e9 && f < 500e9, "output zero at " + std::to_string(f / 1e9) + " GHz");
 
-    // receiver input admittance from the source current
+    // differential input admittance at the bond pads, from the source current
     {
-        Response admittance = response(ac, "src", "pad");
+        Response admittance = response(ac, "src", "rx");
         std::size_t low = 0, at_5ghz = 0;
         for (std::size_t i = 0; i < admittance.frequency.size(); ++i) {
             if (std::fabs(std::log(admittance.frequency[i] / 100e6)) <
@@ -1081,6 +1081,8 @@ FitResult run_fit(const FitSetup& setup)
         p.input_capacitance = admittance.value[at_5ghz].imag() / (2 * pi * admittance.frequency[at_5ghz]);
         require(p.input_resistance > 70 && p.input_resistance < 130, "input resistance");
         require(p.input_capacitance > 10e-15 && p.input_capacitance < 500e-15, "input capacitance");
+        figure("input_resistance_ohm", p.input_resistance);
+        figure("input_capacitance_ff", p.input_capacitance * 1e15);
     }
 
     // static limiter from the split node to the latch input, wide sweep with the fine one inside

@@ -12,9 +12,9 @@ constexpr int interpolator_codes = 64;
 struct LinkParams {
     std::string corner;
 
-    // receiver input, differential, as the channel's load
-    double input_resistance = 100.0;     // ohm
-    double input_capacitance = 100e-15;  // F
+    // receiver input at the bond pads, differential (half the capacitance of one side), as the channel's load
+    double input_resistance = 100.0;     // ohm, at 100 MHz
+    double input_capacitance = 100e-15;  // F, at 5 GHz
 
     // pad to the first limiting stage
     double front_gain = 1.0;             // V/V at 100 MHz

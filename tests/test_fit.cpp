@@ -1,6 +1,7 @@
 // Fit parts on inputs with a known answer, and garbled inputs that must fail.
 #include "check.hpp"
 #include "fit.hpp"
+#include "params.hpp"
 
 #include <cmath>
 #include <complex>
@@ -85,6 +86,16 @@ void pole_fits()
           std::to_string(with_zero.poles.size()) + " poles");
     check(with_zero.zeros.size() == 1 && near(with_zero.zeros[0], 12e9, 0.5e9), "poles: zero found");
     check(near(bandwidth(synthetic(1, {10e9}, {}, 0)), 10e9, 0.05e9), "bandwidth of one pole");
+    check(near(falls_to(synthetic(1, {10e9}, {}, 0), 0.316), 30e9, 1.8e9), "one pole falls 10 dB near 3 times its corner");
+
+    Table ratio;
+    ratio.names = {"frequency", "a_re", "a_im", "b_re", "b_im"};
+    ratio.columns = {{1e9, 2e9}, {2, 0}, {0, 2}, {1, 0}, {0, 0}};
+    check_throws([&] { response(ratio, "a", "b"); }, "response: zero denominator");
+    ratio.columns[3] = {1, 1};
+    ratio.columns[4] = {0, 1};
+    Response quotient = response(ratio, "a", "b");
+    check(near(quotient.value[1].real(), 1, 1e-12) && near(quotient.value[1].imag(), 1, 1e-12), "response: complex quotient");
 
     Response garbled = two;
     garbled.value[10] = std::complex<double>(NAN, 0);
@@ -219,6 +230,41 @@ void dac_and_stages()
     check_throws([&] { first_limiting_stage(input, {linear}, {small[0]}, 0.5, 0.9); }, "stages: sweep too narrow");
 }
 
+void parameter_file()
+{
+    LinkParams p;
+    p.corner = "typ";
+    p.front_poles = {5e9, 50e9};
+    p.limiter_in = {-0.1, 0, 0.1};
+    p.limiter_out = {-0.3, 0, 0.3};
+    p.output_poles = {30e9};
+    for (int c = 0; c < 64; ++c) {
+        p.data_instant[c] = c * 3.125e-12;
+        p.edge_falling_instant[c] = 1e-10 + c * 1e-12;
+    }
+    p.dac_volts_per_code = -0.49e-3;
+    const std::string path = "build/test_fit_params.txt";
+    write_params(p, path, "test_fit");
+    LinkParams back = read_params(path);
+    check(back.front_poles.size() == 2 && back.output_zeros.empty() && near(back.edge_falling_instant[63], 1.63e-10, 1e-20) &&
+              near(back.dac_volts_per_code, -0.49e-3, 1e-15),
+          "parameters: round trip");
+
+    std::ifstream in(path);
+    std::string text((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
+    auto without = [&](const std::string& key) {
+        std::size_t at = text.find("\n" + key + " =");
+        return text.substr(0, at + 1) + text.substr(text.find('\n', at + 1) + 1);
+    };
+    check_throws([&] { read_params(write_case("params_missing.txt", without("data_falling_instant"))); },
+                 "parameters: missing key");
+    check_throws([&] { read_params(write_case("params_twice.txt", text + "output_zeros = 1e9\n")); },
+                 "parameters: repeated key");
+    std::string garbled = text;
+    garbled.replace(garbled.find("output_delay = 0"), 16, "output_delay = nan");
+    check_throws([&] { read_params(write_case("params_nan.txt", garbled)); }, "parameters: nan");
+}
+
 }
 
 int main()
@@ -230,5 +276,6 @@ int main()
         decisions();
         instants();
         dac_and_stages();
+        parameter_file();
     });
 }
