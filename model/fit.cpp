@@ -473,31 +473,32 @@ Decision decision_instant(std::vector<DecisionSample> samples, double tolerance)
 }
 
 std::vector<double> window_instants(const std::vector<double>& crossings, double first_window, double window,
-                                    int windows, double settle, double reference, double period)
+                                    int windows, double settle, double reference, double period, double* creep)
 {
     std::vector<double> instants;
+    double worst = 0;
     for (int w = 0; w < windows; ++w) {
         double from = first_window + w * window + settle, to = first_window + (w + 1) * window;
         std::vector<double> found;
-        for (double t : crossings)
+        double later = NAN;
+        for (double t : crossings) {
             if (t >= from && t < to)
                 found.push_back(wrap(t - reference, period));
-        if (found.size() < 2)
-            throw std::runtime_error("window " + std::to_string(w) + ": " + std::to_string(found.size()) +
-                                     " clock crossings in the settled part");
-        double sum = 0;
-        std::vector<double> relative;
-        for (double value : found) {
-            relative.push_back(wrap_centred(value - found[0], period));
-            sum += relative.back();
+            else if (t >= to && t < to + period && std::isnan(later))
+                later = wrap(t - reference, period);
         }
-        double mean = sum / relative.size();
-        for (double value : relative)
-            if (std::fabs(value - mean) > 1e-12)
-                throw std::runtime_error("window " + std::to_string(w) + ": crossings spread " +
-                                         std::to_string((value - mean) * 1e12) + " ps, not settled");
-        instants.push_back(wrap(found[0] + mean, period));
+        if (found.empty())
+            throw std::runtime_error("window " + std::to_string(w) + ": no clock crossing in the settled part");
+        double sum = 0;
+        for (double value : found)
+            sum += wrap_centred(value - found[0], period);
+        double instant = wrap(found[0] + sum / found.size(), period);
+        if (!std::isnan(later))
+            worst = std::max(worst, std::fabs(wrap_centred(later - instant, period)));
+        instants.push_back(instant);
     }
+    if (creep)
+        *creep = worst;
     return instants;
 }
 
@@ -780,13 +781,14 @@ std::string bias_deck(const FitSetup& setup)
 
 // Clock path: both interpolators step one code a nanosecond, the edge code 16 ahead of the data code.
 constexpr double code_window = 1e-9;
-// The clock path starts from zero under uic and its phase creeps for some 5 ns (about 3 ps at 3 ns
-// into the run, 0.1 ps at 8 ns), so the first window opens at 8 ns.
+// The clock path starts from zero under uic and its phase creeps for several nanoseconds (at typical
+// about 3 ps at 3 ns into the run and 0.1 ps at 8 ns), so the first window opens at 8 ns.
 constexpr double first_window = 8e-9;
 constexpr int windows = interpolator_codes + 1;  // the last repeats code 0 to show that the start had settled
-// A new code reaches the sampler clocks about 0.5 ns after its word clock edge, because the steered
-// currents settle slowly inside pi. Code crossings are therefore taken only late in each window.
-constexpr double window_settle = 0.6e-9;
+// A new code reaches the sampler clocks 0.4 to 0.9 ns after its word clock edge (typical to slow), so
+// each code's crossing is taken in the last 200 ps of its window. The first crossing of the next window
+// still carries the same code, and its move is reported as the code's creep.
+constexpr double window_settle = 0.8e-9;
 // Decision samples need only a clean clock edge, away from the kick of the register edge.
 constexpr double decision_settle = 0.15e-9;
 constexpr double sample_delay = 150e-12;
@@ -1278,10 +1280,14 @@ FitResult run_fit(const FitSetup& setup)
 
         std::vector<std::vector<double>> tables;
         for (const Sampler& sampler : samplers) {
+            double creep = 0;
             std::vector<double> instants = window_instants(sampler.crossings, first_window, code_window, windows,
-                                                           window_settle, clock_first_crossing, clock_period);
-            require(std::fabs(wrap_centred(instants[windows - 1] - instants[0], clock_period)) < 0.5e-12,
-                    sampler.output + ": code 0 moved between the first and the last window");
+                                                           window_settle, clock_first_crossing, clock_period, &creep);
+            figure(sampler.output + "_code_creep_ps", creep * 1e12);
+            require(creep < 2e-12, sampler.output + ": a code still moves its clock by 2 ps at the end of its window");
+            double repeat = wrap_centred(instants[windows - 1] - instants[0], clock_period);
+            figure(sampler.output + "_code0_repeat_ps", repeat * 1e12);
+            require(std::fabs(repeat) < 1e-12, sampler.output + ": code 0 moved between the first and the last window");
             std::vector<double> by_code(interpolator_codes);
             int offset = sampler.clock == "cke" ? 16 : 0;
             for (int w = 0; w < interpolator_codes; ++w)

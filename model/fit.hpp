@@ -67,9 +67,11 @@ struct Decision {
 // Fails if a sample farther than tolerance from the instant took the wrong side.
 Decision decision_instant(std::vector<DecisionSample> samples, double tolerance);
 
-// Mean crossing instant in each settled window, modulo the period and against the reference.
+// Mean crossing instant in the settled part of each window, modulo the period and against the reference.
+// creep receives the largest move from a window's instant to the first crossing after the window.
 std::vector<double> window_instants(const std::vector<double>& crossings, double first_window, double window,
-                                    int windows, double settle, double reference, double period);
+                                    int windows, double settle, double reference, double period,
+                                    double* creep = nullptr);
 // Instants of the 64 codes must move one way, by a small step each, and round exactly one period.
 void check_code_instants(const std::vector<double>& instants, double period, const std::string& name);
 

@@ -160,15 +160,18 @@ void instants()
         crossings.push_back(3e-9 + reference + 30e-12 + k * period);
     for (int k = 0; k < 5; ++k)
         crossings.push_back(4e-9 + reference + 199.5e-12 + k * period + (k % 2 ? 0.2e-12 : -0.2e-12));
-    auto found = window_instants(crossings, 3e-9, 1e-9, 2, 0, reference, period);
+    double creep = 0;
+    auto found = window_instants(crossings, 3e-9, 1e-9, 2, 0.5e-9, reference, period, &creep);
     check(found.size() == 2 && near(found[0], 30e-12, 1e-15), "windows: instant against the reference");
-    check(found.size() == 2 && near(found[1], 199.54e-12, 0.1e-12), "windows: mean across the period boundary",
-          std::to_string(found[1]));
-    std::vector<double> unsettled = crossings;
-    unsettled[1] += 3e-12;
-    check_throws([&] { window_instants(unsettled, 3e-9, 1e-9, 2, 0, reference, period); },
-                 "windows: unsettled crossings fail");
-    check_throws([&] { window_instants(crossings, 3e-9, 1e-9, 3, 0, reference, period); },
+    check(found.size() == 2 && near(found[1], 199.5e-12, 0.05e-12), "windows: mean across the period boundary",
+          std::to_string(found[1] * 1e12));
+    check(near(creep, 0.2e-12, 0.05e-12), "windows: creep to the first crossing after the window",
+          std::to_string(creep * 1e12));
+    std::vector<double> moving = crossings;
+    moving[9] += 3e-12;
+    window_instants(moving, 3e-9, 1e-9, 2, 0.5e-9, reference, period, &creep);
+    check(near(creep, 2.8e-12, 0.05e-12), "windows: a late move shows as creep", std::to_string(creep * 1e12));
+    check_throws([&] { window_instants(crossings, 3e-9, 1e-9, 3, 0.5e-9, reference, period); },
                  "windows: an empty window fails");
 
     std::vector<double> rising(64), falling(64);
