@@ -980,7 +980,7 @@ FitResult run_fit(const FitSetup& setup)
         bias_rows[0][2] <= 0 || bias_rows[0][2] > 1.5)
         throw std::runtime_error("rx_bias operating point not printed once or out of range");
 
-    // the clock deck runs beside the two front-end decks
+    // the clock deck runs beside the front-end decks
     if (!setup.reuse) {
         for (std::string table : {"front_ac.dat", "front_dc.dat", "front_fine.dat", "front_dac.dat", "step.dat"})
             std::remove((setup.dir + "/" + table).c_str());
