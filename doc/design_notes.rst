@@ -319,7 +319,7 @@ The clock-path deck is over its budget. Two interpolators carry 580 sg13_lv devi
 nanosecond of the deck costs about 8 CPU seconds at typical (gear, KLU, 5 ps step limit, as the lane). Trapezoidal
 integration or a 10 ps limit saved 15 to 25 %, but a 10 ps limit moved crossings by up to 0.85 ps against the
 5 ps run and 20 ps by up to 5 ps, so the lane's settings stay. At one code a nanosecond the 73 ns deck needs
-about 10 CPU minutes a corner, against 6 for the whole model bench.
+9 to 11 CPU minutes at typical and slow and 17 at fast, against 6 for the whole model bench.
 
 The DAC code sweep was slow with the chain in place. With the saturated chain and the tracking latches on the
 front end, 64 operating points took about 55 CPU seconds at typical, and one dc sweep of the code about 35. The
