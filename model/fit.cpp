@@ -1187,6 +1187,20 @@ FitResult run_fit(const FitSetup& setup)
         for (double& f : p.output_zeros)
             f *= scale;
         p.output_delay = 0.5 * ((rise.middle - model_rise.middle) + (fall.middle - model_fall.middle));
+        {
+            std::vector<double> poles = p.output_poles, zeros = p.output_zeros;
+            std::vector<double> wave = filter(front_wave, dt, poles, zeros);
+            double sum = 0;
+            int count = 0;
+            for (double t = step_rise - 100e-12; t < step_stop - p.output_delay; t += 1e-12, ++count) {
+                double difference = interpolate(grid_time, wave, t) - interpolate(time, measured, t + p.output_delay);
+                sum += difference * difference;
+            }
+            double error = std::sqrt(sum / count);
+            figure("step_model_error_mv", error * 1e3);
+            require(error < 0.1 * (p.limiter_out.back() - p.limiter_out.front()), "modelled step off by " +
+                                                                                   std::to_string(error * 1e3) + " mV rms");
+        }
         figure("output_pole_scale", scale);
         figure("latch_edge_ps", target * 1e12);
         figure("output_delay_ps", p.output_delay * 1e12);
