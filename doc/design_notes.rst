@@ -298,7 +298,8 @@ Link model fit
 --------------
 
 The fit (``build/bin/snelim_fit``, bench ``fit``) runs four small decks at the corner and one clock-path deck,
-all on the cells with self-heating off, as the lane sees them. Five things in it did not go as planned.
+all on the cells with self-heating off, as the lane sees them. The notes below are what we met while building
+it, in the fit and in the circuits it measures.
 
 The code reaches the sampler clocks late. With the interpolator register clocked once a nanosecond, a new code
 moved the data clock crossing 0.4 to 0.7 ns after its word clock edge at typical and 0.7 to 0.9 ns at slow. The
@@ -317,23 +318,24 @@ slow).
 
 The clock-path deck is over its budget. Two interpolators carry 580 sg13_lv devices between them, and a
 nanosecond of the deck costs about 8 CPU seconds at typical (gear, KLU, 5 ps step limit, as the lane). Trapezoidal
-integration or a 10 ps limit saved 15 to 25 %, but a 10 ps limit moved crossings by up to 0.85 ps against the
-5 ps run and 20 ps by up to 5 ps, so the lane's settings stay. At one code a nanosecond the 73 ns deck needs
-9 to 11 CPU minutes at typical and slow and 17 at fast, against 6 for the whole model bench.
+integration or a 10 ps limit saved 15 to 25 %, but in trapezoidal runs a 10 ps limit moved crossings by up to
+0.85 ps against a 5 ps limit, and 20 ps by up to 5 ps, so the lane's settings stay. At one code a nanosecond the 73 ns deck took
+7 to 11 CPU minutes at typical and slow, depending on the load of the machine, and 17 at fast, against 6 for
+the whole model bench.
 
 The DAC code sweep was slow with the chain in place. With the saturated chain and the tracking latches on the
 front end, 64 operating points took about 55 CPU seconds at typical, and one dc sweep of the code about 35. The
 sweep now runs as a dc sweep of a code source (the six lines are B sources of it) on the front end with the
-first gain cell as its only load, in 4 to 6 s, and gives the same slope to six digits.
+first gain cell as its only load, in 5 to 11 s, and gives the same slope to six digits.
 
 The split node folds back. At typical the second gain cell is the first stage that loses more than 10 % of its
 small-signal swing at 20 mV on the pad, so the static limiter runs from ``s1`` to the latch input. Beyond about
-40 mV on the pad ``s1`` itself falls again as its own stage saturates, so the limiter table keeps only the part
+65 mV on the pad ``s1`` itself falls again as its own stage saturates, so the limiter table keeps only the part
 of the sweep where ``s1`` rises. The latch input also eases back by about 5 mV under heavy overdrive, which the
 table keeps.
 
-The front end is noisier than its budget. ``.noise`` of the front end and chain at typical, with the source
-resistors noiseless and the latch input as the output, integrates to 0.71 mV rms referred to the pad from 10 MHz
-to 100 GHz, against the 0.35 mV of the link budget. The chain is much faster than planned (24.9 GHz from pad to
+The front end is noisier than its budget. ``.noise`` of the front end and chain, with the source resistors
+noiseless and the latch input as the output, integrates to 0.71, 0.74 and 0.75 mV rms referred to the pad from
+10 MHz to 100 GHz at typical, slow and fast, against the 0.35 mV of the link budget. The chain is much faster than planned (24.9 GHz from pad to
 latch input with the lane's wire loads, against 9.6 GHz typical design), so its noise bandwidth is too. The fit
 passes the figure on to the jitter run as it is.
