@@ -63,3 +63,41 @@ plots: all
 eye_data := $(BUILD)/signoff/snelim.sim.lane/spec/lane/typ/latch_eye.dat
 eye: $(eye_data)
 	gnuplot -e "data='$(eye_data)'; output='doc/img/eye_typ.png'" tools/plot_eye.gp
+
+# Logic around the link model: the Verilated rtl/ linked with the model and its harness
+VERILATOR      ?= verilator
+verilator_root := $(shell $(VERILATOR) --getenv VERILATOR_ROOT 2>/dev/null)
+verilated      := $(BUILD)/verilated
+rtl_src        := $(wildcard rtl/*.sv rtl/*.svh)
+logic_lib      := $(verilated)/libVsnelim_logic.a $(verilated)/libverilated.a
+harness_obj    := $(patsubst %.cpp,$(BUILD)/obj/%.o,$(wildcard harness/*.cpp))
+harness_flags  := -Iharness -I$(verilated) -I$(verilator_root)/include -I$(verilator_root)/include/vltstd
+
+$(verilated)/Vsnelim_logic.mk: $(rtl_src)
+	@mkdir -p $(@D)
+	$(VERILATOR) --cc -O2 --Mdir $(verilated) -Irtl --top-module snelim_logic $(filter %.sv,$(rtl_src))
+
+$(logic_lib): $(verilated)/Vsnelim_logic.mk
+	$(MAKE) -C $(verilated) -f Vsnelim_logic.mk OPT_FAST=-O2 libVsnelim_logic.a libverilated.a
+
+$(BUILD)/obj/harness/%.o: harness/%.cpp harness/logic.hpp harness/runs.hpp $(headers) $(logic_lib)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $(includes) $(harness_flags) -c $< -o $@
+
+logic_tools := $(BIN)/snelim_model $(BIN)/snelim_logic_bench
+$(logic_tools): $(BIN)/%: tools/%.cpp $(harness_obj) $(BUILD)/libsnelim.a $(logic_lib)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $(includes) $(harness_flags) $< $(harness_obj) $(BUILD)/libsnelim.a $(logic_lib) -pthread -o $@
+
+model_params ?= tests/cases/link_params_dev.txt
+
+model: all
+	@mkdir -p $(BUILD)/model_run
+	$(BIN)/snelim_model --params $(model_params) --out $(BUILD)/model_run
+
+plots: model_plots
+model_plots: model
+	@mkdir -p doc/img
+	gnuplot -e "datafile='$(BUILD)/model_run/training.dat'; outfile='doc/img/training_trace.png'" tools/plot_training.gp
+	gnuplot -e "datafile='$(BUILD)/model_run/bathtub.dat'; outfile='doc/img/bathtub.png'" tools/plot_bathtub.gp
+.PHONY: model model_plots

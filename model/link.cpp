@@ -262,6 +262,14 @@ void LinkModel::extend_grid(double until)
             y -= droop * baseline_;
         }
 
+        if (keep_samples_ && !grid_.empty() && (x > 0) != (grid_.back() > 0)) {
+            slope_sum_ += std::fabs(x - grid_.back()) / dt_;
+            ++slope_count_;
+        }
+        if (keep_latch_) {
+            latch_time.push_back(t + params_.output_delay);
+            latch_value.push_back(y);
+        }
         grid_.push_back(x);
         latch_grid_.push_back(y);
     }
@@ -274,6 +282,13 @@ void LinkModel::extend_grid(double until)
         latch_grid_.erase(latch_grid_.begin(), latch_grid_.begin() + drop);
         grid_start_ += double(drop) * dt_;
     }
+}
+
+double LinkModel::crossing_slope() const
+{
+    if (slope_count_ == 0)
+        throw std::runtime_error("no crossing of the limiter input was seen");
+    return slope_sum_ / double(slope_count_) / params_.front_gain;
 }
 
 double LinkModel::latch_input(double t) const

@@ -107,6 +107,7 @@ public:
     void set_codes(const LinkCodes& codes) { codes_ = codes; }
     void set_quiet(bool quiet) { quiet_ = quiet; }
     void keep_samples(bool keep) { keep_samples_ = keep; }
+    void keep_latch(bool keep) { keep_latch_ = keep; }
 
     // Runs the lane up to the next load of the word registers and returns that word.
     LaneWord next_word();
@@ -119,6 +120,11 @@ public:
     double phase() const { return phase_; }
 
     std::vector<DataSample> samples;
+    std::vector<double> latch_time;
+    std::vector<double> latch_value;
+
+    // zero crossings of the limiter input while samples are kept, input-referred
+    double crossing_slope() const;
 
     const LinkParams& params() const { return params_; }
     double step_final() const { return step_final_; }
@@ -176,6 +182,9 @@ private:
     std::mt19937_64 random_;
     std::normal_distribution<double> gauss_{0.0, 1.0};
     bool keep_samples_ = false;
+    bool keep_latch_ = false;
+    double slope_sum_ = 0;
+    long slope_count_ = 0;
 
     // samples by index, and the word map
     std::vector<uint8_t> data_;

@@ -1,0 +1,67 @@
+// Training, eye and jitter runs of the logic on the link model
+#pragma once
+
+#include "logic.hpp"
+
+#include <string>
+#include <vector>
+
+namespace snelim {
+
+struct Training {
+    bool reached_run = false;
+    long words = 0;          // reset to RUN
+    State state = State::reset;
+    Cause cause = Cause::none;
+    int dac = -1;
+    int data_code = -1;      // circular mean over the words checked in RUN
+    long checked_bits = 0;
+    uint32_t errors = 0;
+    std::vector<TracePoint> trace;
+};
+
+// Resets the logic, runs it to RUN (or FAIL, or max_words) and checks the PRBS over check_words.
+Training train(LinkBench& bench, long max_words, long check_words);
+
+struct EyeResult {
+    double height = 0;   // V
+    double width = 0;    // UI
+};
+
+// Latch-input eye with fixed codes, no noise or jitter, PRBS7, folded around the data instants
+EyeResult model_eye(const LinkParams& params, const Channel& channel, const LinkCodes& codes);
+
+struct JitterTerms {
+    double random_jitter = 0;     // UI rms
+    double noise_jitter = 0;      // UI rms
+    double sigma = 0;             // UI rms, both
+    double residual_offset = 0;   // UI
+    double crossing_slope = 0;    // V/s, input-referred
+};
+
+struct JitterResult {
+    Training training;
+    JitterTerms terms;
+    double ber_estimate = 0;
+    double worst_bit_ber = 0;
+    double least_margin = 0;      // UI, either side, before the offset term
+    double dither = 0;            // UI, peak
+    double tracking_error = 0;    // UI, peak
+    long bits = 0;
+    uint32_t errors = 0;
+    std::vector<double> bathtub_phase;  // UI from the sampling instants
+    std::vector<double> bathtub_ber;
+};
+
+// BER of one data sample, both sides of its eye, with the offset term taken off each margin
+double sample_ber(const DataSample& sample, double sigma, double offset);
+
+JitterTerms jitter_terms(const LinkParams& params, double random_jitter, double crossing_slope);
+
+// Trains with the stimulus, then keeps every data sample over the given words in RUN.
+JitterResult jitter_run(const LinkParams& params, const Channel& channel, const Stimulus& stimulus, long words);
+
+void write_training_trace(const std::string& path, const std::vector<TracePoint>& trace);
+void write_bathtub(const std::string& path, const JitterResult& result);
+
+}
