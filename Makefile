@@ -71,7 +71,7 @@ verilated      := $(BUILD)/verilated
 rtl_src        := $(wildcard rtl/*.sv rtl/*.svh)
 logic_lib      := $(verilated)/libVsnelim_logic.a $(verilated)/libverilated.a
 harness_obj    := $(patsubst %.cpp,$(BUILD)/obj/%.o,$(wildcard harness/*.cpp))
-harness_flags  := -Iharness -I$(verilated) -I$(verilator_root)/include -I$(verilator_root)/include/vltstd
+harness_flags  := -Iharness -I$(verilated) -isystem $(verilator_root)/include -isystem $(verilator_root)/include/vltstd
 
 $(verilated)/Vsnelim_logic.mk: $(rtl_src)
 	@mkdir -p $(@D)

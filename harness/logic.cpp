@@ -91,7 +91,10 @@ void LinkBench::reset()
     logic_->eval();
     for (int k = 0; k < 4; ++k)
         clock(true);
-    clock(false);
+
+    // the logic releases its own reset two wclk edges later, and ignores the bus until then
+    for (int k = 0; k < 3; ++k)
+        clock(false);
 }
 
 void LinkBench::step() { clock(false); }

@@ -99,16 +99,6 @@ EyeResult model_eye(const LinkParams& params, const Channel& channel, const Link
     return {eye.height, eye.width};
 }
 
-double sample_ber(const DataSample& sample, double sigma, double offset)
-{
-    double ber = 0;
-    if (sample.left >= 0)
-        ber += gaussian_tail(sample.left - offset, sigma);
-    if (sample.right >= 0)
-        ber += gaussian_tail(sample.right - offset, sigma);
-    return std::min(ber, 1.0);
-}
-
 JitterTerms jitter_terms(const LinkParams& params, double random_jitter, double crossing_slope)
 {
     if (!(crossing_slope > 0))

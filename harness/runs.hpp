@@ -53,9 +53,6 @@ struct JitterResult {
     std::vector<double> bathtub_ber;
 };
 
-// BER of one data sample, both sides of its eye, with the offset term taken off each margin
-double sample_ber(const DataSample& sample, double sigma, double offset);
-
 JitterTerms jitter_terms(const LinkParams& params, double random_jitter, double crossing_slope);
 
 // Trains with the stimulus, then keeps every data sample over the given words in RUN.

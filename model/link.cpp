@@ -113,6 +113,16 @@ double gaussian_tail(double margin, double sigma)
     return 0.5 * std::erfc(margin / (sigma * std::sqrt(2.0)));
 }
 
+double sample_ber(const DataSample& sample, double sigma, double offset)
+{
+    double ber = 0;
+    if (sample.left >= 0)
+        ber += gaussian_tail(sample.left - offset, sigma);
+    if (sample.right >= 0)
+        ber += gaussian_tail(sample.right - offset, sigma);
+    return std::min(ber, 1.0);
+}
+
 PatternSource::PatternSource(Pattern pattern)
     : pattern_(pattern), state_(pattern == Pattern::prbs7 ? 0x7fu : 0x7fffffffu)
 {
@@ -282,6 +292,19 @@ void LinkModel::extend_grid(double until)
         latch_grid_.erase(latch_grid_.begin(), latch_grid_.begin() + drop);
         grid_start_ += double(drop) * dt_;
     }
+}
+
+void LinkModel::set_drift(double volts_per_second, double start, double stop)
+{
+    stimulus_.offset_drift = volts_per_second;
+    stimulus_.drift_start = start;
+    stimulus_.drift_stop = stop;
+}
+
+double LinkModel::trimmed_offset() const
+{
+    double gain = params_.front_gain * limiter_slope(params_, 0.0);
+    return offset_at(now()) + params_.data_latch_offset / gain;
 }
 
 double LinkModel::crossing_slope() const

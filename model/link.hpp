@@ -99,6 +99,9 @@ struct DataSample {
     int value;
 };
 
+// BER of one data sample, both sides of its eye, with the offset term taken off each margin
+double sample_ber(const DataSample& sample, double sigma, double offset);
+
 class LinkModel {
 public:
     LinkModel(const LinkParams& params, const Channel& channel, const Stimulus& stimulus);
@@ -108,6 +111,10 @@ public:
     void set_quiet(bool quiet) { quiet_ = quiet; }
     void keep_samples(bool keep) { keep_samples_ = keep; }
     void keep_latch(bool keep) { keep_latch_ = keep; }
+    void set_drift(double volts_per_second, double start, double stop);
+
+    // Input-referred offset left at the data samplers, the latch offset included
+    double trimmed_offset() const;
 
     // Runs the lane up to the next load of the word registers and returns that word.
     LaneWord next_word();

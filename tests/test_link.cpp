@@ -1,0 +1,196 @@
+// Pure parts of the link model against known answers
+#include "check.hpp"
+#include "deck.hpp"
+#include "link.hpp"
+#include "prbs.hpp"
+
+#include <cmath>
+#include <string>
+
+using namespace snelim;
+using namespace snelim::testing;
+
+namespace {
+
+const double pi = 3.14159265358979323846;
+
+bool near(double value, double expected, double tolerance)
+{
+    return std::fabs(value - expected) <= tolerance;
+}
+
+std::string text(double value)
+{
+    return std::to_string(value);
+}
+
+PiLineState state_of(const PiLines& lines)
+{
+    PiLineState state{lines.sign0, lines.sign1, 0};
+    for (int j = 0; j < 16; ++j)
+        if (lines.unit[j])
+            state.unit |= uint16_t(1u << j);
+    return state;
+}
+
+LinkParams small_params()
+{
+    LinkParams p;
+    p.corner = "typ";
+    p.front_gain = 20;
+    p.front_poles = {20e9};
+    p.limiter_in = {-0.2, -0.05, 0.0, 0.1, 0.3};
+    p.limiter_out = {-0.3, -0.2, 0.0, 0.25, 0.3};
+    p.output_poles = {25e9};
+    p.output_delay = 10e-12;
+    for (int c = 0; c < interpolator_codes; ++c) {
+        p.data_instant[c] = std::fmod(20e-12 + c * 3.125e-12, clock_period);
+        p.edge_instant[c] = p.data_instant[c];
+    }
+    p.dac_volts_per_code = 0.5e-3;
+    p.dac_zero_code = 32;
+    p.input_noise_rms = 0;
+    return p;
+}
+
+// Word of data samples from a quiet line, after the tree has filled
+uint32_t quiet_word(const LinkParams& p, int dac)
+{
+    Stimulus stimulus;
+    stimulus.noise = false;
+    LinkModel model(p, nominal_channel(), stimulus);
+    model.set_quiet(true);
+    LinkCodes codes;
+    codes.dac = dac;
+    model.set_codes(codes);
+    LaneWord word;
+    for (int k = 0; k < 8; ++k)
+        word = model.next_word();
+    return word.d;
+}
+
+}
+
+void run_checks()
+{
+    // pole: a unit step held from the first grid point
+    {
+        const double f = 10e9, tau = 1 / (2 * pi * f), dt = tau / 100;
+        Pole pole(f, dt);
+        pole.reset(0.0);
+        double first = pole.step(1.0);
+        double expected_first = 1 - tau / dt * (1 - std::exp(-dt / tau));
+        check(near(first, expected_first, 1e-12), "pole: ramp over the first step", text(first));
+        double y = first;
+        for (int n = 2; n <= 101; ++n)
+            y = pole.step(1.0);
+        double expected = 1 - (1 - expected_first) * std::exp(-100 * dt / tau);
+        check(near(y, expected, 1e-12), "pole: step response one tau after the ramp", text(y));
+        check(near(y, 1 - std::exp(-1.0), 0.01), "pole: 63 % at one time constant", text(y));
+        check_throws([] { Pole bad(0.0, 1e-12); }, "pole: zero frequency refused");
+    }
+
+    // limiter table, unequal segments either side of zero
+    {
+        LinkParams p = small_params();
+        check(near(limiter(p, 0.05), 0.125, 1e-12), "limiter: positive segment", text(limiter(p, 0.05)));
+        check(near(limiter(p, -0.025), -0.1, 1e-12), "limiter: negative segment", text(limiter(p, -0.025)));
+        check(near(limiter(p, 0.2), 0.275, 1e-12), "limiter: outer segment", text(limiter(p, 0.2)));
+        check(near(limiter(p, 1.0), 0.3, 1e-12) && near(limiter(p, -1.0), -0.3, 1e-12), "limiter: held past the table");
+        check(near(limiter_slope(p, 0.05), 2.5, 1e-12) && near(limiter_slope(p, -0.01), 4.0, 1e-12),
+              "limiter: small-signal slope on each side");
+        check(limiter_slope(p, 0.5) == 0.0, "limiter: no slope past the table");
+    }
+
+    // front section: gain at low frequency and one pole
+    {
+        LinkParams p = small_params();
+        check(near(std::abs(front_transfer(p, 1e3)), 20, 1e-6), "front: low-frequency gain");
+        check(near(std::abs(front_transfer(p, 20e9)), 20 / std::sqrt(2.0), 1e-9), "front: -3 dB at the pole");
+        p.front_zeros = {20e9};
+        check(near(std::abs(front_transfer(p, 7e9)), 20, 1e-9), "front: a zero cancels its pole");
+    }
+
+    // decision sign and DAC sign on a quiet line: the DAC moves the input by 0.5 mV a code
+    {
+        LinkParams p = small_params();
+        p.input_offset = 3e-3;
+        check(quiet_word(p, 32) == 0xffffffffu, "decision: positive offset reads ones");
+        check(quiet_word(p, 24) == 0u, "decision: DAC 8 codes down takes 4 mV off");
+        check(quiet_word(p, 27) == 0xffffffffu, "decision: DAC 5 codes down leaves 0.5 mV");
+        p.dac_volts_per_code = -0.5e-3;
+        check(quiet_word(p, 24) == 0xffffffffu, "decision: negative DAC sign adds the offset");
+        check(quiet_word(p, 40) == 0u, "decision: negative DAC sign cancels upwards");
+        p.dac_volts_per_code = 0.5e-3;
+        p.input_offset = 0;
+        p.data_latch_offset = -1e-3;
+        check(quiet_word(p, 32) == 0u, "decision: negative latch offset reads zeros");
+        p.data_latch_offset = 1e-3;
+        check(quiet_word(p, 32) == 0xffffffffu, "decision: positive latch offset reads ones");
+    }
+
+    // interpolator lines back to codes
+    {
+        bool every_code = true;
+        for (int code = 0; code < pi_codes; ++code)
+            every_code = every_code && pi_code(state_of(pi_lines(code))) == code;
+        check(every_code, "pi_code: inverse of pi_lines over all 64 codes");
+
+        // the unit line moves a wclk before the sign at a quadrant boundary
+        for (int code : {15, 31, 47, 63}) {
+            int next = (code + 1) % pi_codes;
+            PiLineState half = state_of(pi_lines(next));
+            PiLineState before = state_of(pi_lines(code));
+            half.sign0 = before.sign0;
+            half.sign1 = before.sign1;
+            check(pi_code(half) == next, "pi_code: unit moved before the sign, " + std::to_string(code) + " to " +
+                                             std::to_string(next), text(pi_code(half)));
+        }
+        PiLineState swapped = state_of(pi_lines(20));
+        std::swap(swapped.sign0, swapped.sign1);
+        check(pi_code(swapped) != 20, "pi_code: swapped sign lines read another code");
+        check_throws([] { pi_code({true, true, 0x0005}); }, "pi_code: a gap in the thermometer is refused");
+    }
+
+    // Gaussian tails of known margins
+    {
+        check(near(gaussian_tail(0, 1), 0.5, 1e-15), "tail: zero margin");
+        check(near(gaussian_tail(7, 1) / 1.279812543885835e-12, 1, 1e-9), "tail: 7 sigma",
+              text(gaussian_tail(7, 1)));
+        check(near(gaussian_tail(0.14, 0.02) / 1.279812543885835e-12, 1, 1e-9), "tail: 7 sigma in other units");
+        check_throws([] { gaussian_tail(1, 0); }, "tail: zero sigma refused");
+
+        DataSample sample{0, 0.14, 0.30, 0, 1};
+        double one_way = sample_ber(sample, 0.02, 0);
+        std::swap(sample.left, sample.right);
+        double other_way = sample_ber(sample, 0.02, 0);
+        check(near(one_way / 1.279812543885835e-12, 1, 1e-6) && one_way == other_way,
+              "sample_ber: the nearer edge dominates whichever side it is on", text(one_way));
+        DataSample one_sided{0, -1, 0.16, 0, 1};
+        check(near(sample_ber(one_sided, 0.02, 0.02) / 1.279812543885835e-12 - 1, 0, 1e-6),
+              "sample_ber: the offset comes off the margin, a missing edge adds nothing");
+    }
+
+    // streaming patterns against their recurrences
+    {
+        PatternSource seven(Pattern::prbs7);
+        std::vector<int> reference = prbs7(300), streamed;
+        for (int n = 0; n < 300; ++n)
+            streamed.push_back(seven.next());
+        check(streamed == reference, "pattern: PRBS7 as the lane deck sends it");
+
+        PatternSource thirty_one(Pattern::prbs31);
+        std::vector<int> bits;
+        for (int n = 0; n < 400; ++n)
+            bits.push_back(thirty_one.next());
+        bool recurrence = true;
+        for (int n = 31; n < 400; ++n)
+            recurrence = recurrence && bits[n] == (bits[n - 31] ^ bits[n - 28]);
+        check(recurrence, "pattern: PRBS31 follows x^31 + x^28 + 1");
+    }
+}
+
+int main()
+{
+    return run_tests(run_checks);
+}
