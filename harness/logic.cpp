@@ -70,8 +70,11 @@ void LinkBench::clock(bool reset_low)
     model.set_codes(codes_);
     model.set_quiet(logic_->quiet);
     logic_->rst_n = !reset_low;
+    const bool status_read = logic_->reg_addr == registers::status;
     logic_->wclk = 1;
     logic_->eval();
+    if (status_read)
+        status_ = logic_->reg_rdata;
 
     logic_->d = word.d;
     logic_->e = word.e;
@@ -81,7 +84,7 @@ void LinkBench::clock(bool reset_low)
     logic_->reg_addr = registers::status;
 
     if (keep_trace)
-        trace.push_back({words_, codes_.dac, codes_.data, codes_.edge, State(logic_->reg_rdata & 7)});
+        trace.push_back({words_, codes_.dac, codes_.data, codes_.edge, State(status_ & 7)});
     ++words_;
 }
 
@@ -109,7 +112,7 @@ bool LinkBench::run_until(State target, long max_words)
 {
     for (long k = 0; k < max_words; ++k) {
         clock(false);
-        State now = State(logic_->reg_rdata & 7);
+        State now = State(status_ & 7);
         if (now == target)
             return true;
         if (now == State::fail)

@@ -80,6 +80,7 @@ private:
     std::unique_ptr<Vsnelim_logic> logic_;
     LinkCodes codes_;
     long words_ = 0;
+    uint16_t status_ = 0;
 };
 
 }
