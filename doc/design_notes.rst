@@ -293,3 +293,20 @@ iterations for the same 3 ns at fast, and whole-lane runs with it went about twi
 the slow one stopped at 32.4 ns with "timestep too small" in the input follower ``xqfp`` of ``rx_input``, the
 node that stopped the 10 ps runs; the typical and fast ones were stopped at 26.5 and 16.6 ns when that was seen.
 The lane keeps gear integration, and its fast corner stays on the pending list.
+
+Link model
+----------
+
+The link model adds every transition of the source as a step through the channel and the front section, so
+it needs the step response to settle. With the receiver's input admittance as the load, the channel's step
+response does not settle to 1e-4 of its final value within the 8 ns that the FFT gives. The pad sees 0.494 of
+the open-circuit source at dc but 0.476 at 100 MHz, because the line's dc resistance gives way to its skin
+resistance between about 1 MHz and 100 MHz, and that 3.5 % creeps in over microseconds. We cut the step
+response where it stays within 0.2 % of its value at 8 ns (about 5.7 ns) and take that value as final. The
+slow tail is left out, which moves the pad by well under 1 % of the swing and is the channel's own baseline
+wander on long PRBS31 runs.
+
+The first register write of the logic bench (PRBS31 selected in the checker register) was lost, and the case
+ended in FAIL with cause PRBS time-out. The logic releases its internal reset two `wclk` edges after `rst_n`
+and ignores the bus until then, while the harness wrote on the first edge after `rst_n` rose. The harness now
+runs three words after the release before it hands the bench the bus.
