@@ -307,6 +307,6 @@ slow tail is left out, which moves the pad by well under 1 % of the swing and is
 wander on long PRBS31 runs.
 
 The first register write of the logic bench (PRBS31 selected in the checker register) was lost, and the case
-ended in FAIL with cause PRBS time-out. The logic releases its internal reset two `wclk` edges after `rst_n`
-and ignores the bus until then, while the harness wrote on the first edge after `rst_n` rose. The harness now
+ended in FAIL with cause PRBS time-out. The logic releases its internal reset two ``wclk`` edges after ``rst_n``
+and ignores the bus until then, while the harness wrote on the first edge after ``rst_n`` rose. The harness now
 runs three words after the release before it hands the bench the bus.
