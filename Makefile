@@ -101,7 +101,7 @@ VERILATOR      ?= verilator
 verilator_root := $(shell $(VERILATOR) --getenv VERILATOR_ROOT 2>/dev/null)
 verilated      := $(BUILD)/verilated
 verilated_src  := $(wildcard rtl/*.sv rtl/*.svh)
-logic_lib      := $(verilated)/libVsnelim_logic.a $(verilated)/libverilated.a
+logic_lib      := $(verilated)/Vsnelim_logic__ALL.a $(verilated)/libverilated.a
 harness_obj    := $(patsubst %.cpp,$(BUILD)/obj/%.o,$(wildcard harness/*.cpp))
 harness_flags  := -Iharness -I$(verilated) -isystem $(verilator_root)/include -isystem $(verilator_root)/include/vltstd
 
@@ -110,7 +110,7 @@ $(verilated)/Vsnelim_logic.mk: $(verilated_src)
 	$(VERILATOR) --cc -O2 --Mdir $(verilated) -Irtl --top-module snelim_logic $(filter %.sv,$(verilated_src))
 
 $(logic_lib): $(verilated)/Vsnelim_logic.mk
-	$(MAKE) -C $(verilated) -f Vsnelim_logic.mk OPT_FAST=-O2 libVsnelim_logic.a libverilated.a
+	$(MAKE) -C $(verilated) -f Vsnelim_logic.mk OPT_FAST=-O2
 
 $(BUILD)/obj/harness/%.o: harness/%.cpp harness/logic.hpp harness/runs.hpp $(headers) $(logic_lib)
 	@mkdir -p $(@D)
