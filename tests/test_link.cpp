@@ -69,6 +69,30 @@ uint32_t quiet_word(const LinkParams& p, int dac)
     return word.d;
 }
 
+// Whether the data words of a PRBS7 line, bit 0 first, follow x^7 + x^6 + 1
+bool words_follow_prbs7(const LinkParams& p, int code, bool reversed)
+{
+    Stimulus stimulus;
+    stimulus.noise = false;
+    LinkModel model(p, nominal_channel(), stimulus);
+    LinkCodes codes;
+    codes.data = code;
+    codes.edge = (code + 16) % interpolator_codes;
+    model.set_codes(codes);
+    std::vector<int> bits;
+    for (int k = 0; k < 16; ++k) {
+        LaneWord word = model.next_word();
+        if (k < 6)
+            continue;
+        for (int i = 0; i < word_bits; ++i)
+            bits.push_back((word.d >> (reversed ? word_bits - 1 - i : i)) & 1);
+    }
+    for (std::size_t n = 7; n < bits.size(); ++n)
+        if (bits[n] != (bits[n - 7] ^ bits[n - 6]))
+            return false;
+    return true;
+}
+
 }
 
 void run_checks()
@@ -127,6 +151,29 @@ void run_checks()
         check(quiet_word(p, 32) == 0u, "decision: negative latch offset reads zeros");
         p.data_latch_offset = 1e-3;
         check(quiet_word(p, 32) == 0xffffffffu, "decision: positive latch offset reads ones");
+    }
+
+    // word bits in time order, bit 0 first, over an open part of the eye
+    {
+        LinkParams p = small_params();
+        int in_order = 0, reversed = 0;
+        for (int code = 0; code < interpolator_codes; ++code) {
+            in_order += words_follow_prbs7(p, code, false);
+            reversed += words_follow_prbs7(p, code, true);
+        }
+        check(in_order >= 24, "words: PRBS7 in time order at most codes", text(in_order));
+        check(reversed == 0, "words: never in reversed order", text(reversed));
+
+        Stimulus stimulus;
+        LinkModel model(p, nominal_channel(), stimulus);
+        LinkCodes codes;
+        codes.dac = 64;
+        model.set_codes(codes);
+        check_throws([&] { model.next_word(); }, "codes: a DAC code past 63 is refused");
+        codes.dac = 32;
+        codes.data = -1;
+        model.set_codes(codes);
+        check_throws([&] { model.next_word(); }, "codes: a negative interpolator code is refused");
     }
 
     // interpolator lines back to codes
