@@ -391,6 +391,10 @@ void LinkModel::apply_codes()
     else
         phase_ += wrap(data[codes_.data] - data[active_.data], -0.5 * clock_period, clock_period);
     edge_delay_ = wrap(params_.edge_instant[codes_.edge] - data[codes_.data], 0.0, clock_period);
+
+    // The falling clocks are taken half a period after the rising ones.
+    data_falling_delay_ = 0.5 * clock_period;
+    edge_falling_delay_ = edge_delay_ + 0.5 * clock_period;
     active_ = codes_;
     codes_applied_ = true;
 }
@@ -399,8 +403,9 @@ void LinkModel::run_cycle()
 {
     const double rising = double(cycle_) * clock_period + phase_;
     const double edge = rising + edge_delay_;
+    const double last = rising + std::max({edge_delay_, data_falling_delay_, edge_falling_delay_});
     const double margin = 4 * link_unit_interval + 6 * stimulus_.random_jitter;
-    extend_grid(std::max(rising, edge) + link_unit_interval - params_.output_delay + margin);
+    extend_grid(last - params_.output_delay + margin);
 
     const std::size_t needed = static_cast<std::size_t>(2 * cycle_ + 3);
     if (data_.size() < needed) {
@@ -408,9 +413,9 @@ void LinkModel::run_cycle()
         edge_.resize(needed, 0);
     }
     data_[2 * cycle_] = decide(rising, params_.data_latch_offset, true);
-    data_[2 * cycle_ + 1] = decide(rising + link_unit_interval, params_.data_latch_offset, true);
+    data_[2 * cycle_ + 1] = decide(rising + data_falling_delay_, params_.data_latch_offset, true);
     edge_[2 * cycle_ + 1] = decide(edge, params_.edge_latch_offset, false);
-    edge_[2 * cycle_ + 2] = decide(edge + link_unit_interval, params_.edge_latch_offset, false);
+    edge_[2 * cycle_ + 2] = decide(rising + edge_falling_delay_, params_.edge_latch_offset, false);
     ++cycle_;
 }
 

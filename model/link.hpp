@@ -184,6 +184,8 @@ private:
     bool codes_applied_ = false;
     double phase_ = 0;
     double edge_delay_ = 0;
+    double data_falling_delay_ = 0;
+    double edge_falling_delay_ = 0;
     long cycle_ = 0;
     long words_ = 0;
     std::mt19937_64 random_;
