@@ -237,13 +237,12 @@ double LinkModel::offset_at(double t) const
 
 void LinkModel::extend_grid(double until)
 {
-    const double window = window_;
     const double droop = params_.baseline_shift / (1.0 - std::exp(-3.0));
 
     while (grid_.empty() || now() < until) {
         const double t = grid_start_ + double(grid_.size()) * dt_;
         send_bits(t);
-        while (!transitions_.empty() && t - transitions_.front().time >= window) {
+        while (!transitions_.empty() && t - transitions_.front().time >= window_) {
             settled_ += transitions_.front().change * step_final_;
             transitions_.pop_front();
         }
