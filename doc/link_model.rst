@@ -1,0 +1,162 @@
+Link model
+==========
+
+The link model is a bit-by-bit simulation of the receive slice at 10 GBd in C++. It runs around the Verilated
+logic one ``wclk`` period at a time: it hands the logic a lane word (``d``, ``e``), and it takes back the DAC
+code, the interpolator lines and ``quiet``. We use it to train the logic (the codes that the transistor lane
+then runs with), to estimate the BER under jitter, and as the plant of the logic bench. The model is in
+``model/link.cpp``, the harness around the logic in ``harness/``, and the two programs are
+``tools/snelim_model.cpp`` and ``tools/snelim_logic_bench.cpp``. Every number it uses comes from the parameter
+file of one corner (``read_params``), apart from the channel, which is the project's own RLGC model.
+
+Signal path
+-----------
+
+The source sends each bit as a level of +1 or −1, where 1 is half the 40 mVppd launch. While the logic asserts
+``quiet`` the level is 0. We add every change of level as a step through the channel and the front section. The
+step response comes from one FFT at 0.5 ps: the bench source (50 Ω a side, 30 ps edges, 200 fF at the source
+end), the line, the receiver's input resistance and capacitance from the parameter file as the load, and the
+front section's gain, poles and zeros. On top of that the front section sees the input-referred offset,
+
+``front_gain * (input_offset + (dac - dac_zero_code) * dac_volts_per_code)``
+
+so a positive ``dac_volts_per_code`` raises the input as the code rises. The sum goes through the static
+limiter table (held at its end values outside the table), then through the output poles, each a first-order
+lag that is exact for an input that is linear between grid points, and is finally delayed by
+``output_delay``. The grid is 1/32 UI (3.125 ps), and the latch input between grid points is interpolated
+linearly.
+
+A sampler decides on the sign of the latch input plus its own latch offset. Input noise is drawn for every
+decision and reaches the latch through the local small-signal gain (``front_gain`` times the limiter's slope
+at that instant), so a quiet line gives the trim a smooth ones density while a limited bit hardly notices it.
+
+Clocks and words
+----------------
+
+The rising data clock of cycle k is placed at k times 200 ps plus a phase, which starts at ``data_instant`` of
+the first code. After that every code change moves the phase by the difference of the two table entries,
+taken the short way round, so a step from 63 to 0 moves the clock by one code and the phase is never wrapped.
+E90 follows the data clock by ``edge_instant`` of the edge code less ``data_instant`` of the data code, and the
+falling samplers D180 and E270 follow the rising ones by half a period.
+
+Samples are numbered as in ``tree_words``: data 2k and 2k+1 in cycle k, edge 2k+1 and 2k+2. The word map is
+read once from ``tree_words`` for the chosen divider state and is then periodic, 32 samples and 16 data clock
+cycles a word. Bit 0 of each lane word is the earliest in time.
+
+One ``wclk`` period of the harness goes as follows:
+
+1. The model samples every cycle up to the load of the next word, with the codes registered at the last rising
+   ``wclk``, and returns that word.
+2. The harness reads ``dac``, ``pid_*``, ``pie_*`` and ``quiet`` from the logic. These are the lines that the
+   lane registers on the coming rising edge, and they hold until the one after. The interpolator lines are
+   decoded back to codes (``pi_code``), and a half-way state at a quadrant boundary (unit line moved, sign not
+   yet) reads as the new code, because the sign it still holds carries no current.
+3. The rising ``wclk`` is applied to the logic, then ``d`` and ``e`` and the falling edge, on which the logic
+   captures them.
+
+Register accesses take one ``wclk`` each, with the lane running meanwhile. The harness waits three words after
+releasing ``rst_n`` before it uses the bus, because the logic releases its own reset two edges later.
+
+Training and the latch-input eye
+--------------------------------
+
+Training resets the logic on a PRBS7 line with noise, runs it to RUN (at most 20,000 words), clears the error
+count and checks 256 more words. The program prints the DAC code and the circular mean of the data code over
+those words as ``trained_dac`` and ``trained_data_code``.
+
+The latch-input eye is then folded from a run at exactly these codes, without noise or jitter, over about 400
+PRBS7 bits once the tree has filled, with the same folding code as the transistor lane.
+
+Jitter run
+----------
+
+The jitter run trains and then runs 1,600 words (5.12 µs, just over five periods of the sinusoid) in RUN with
+the logic tracking:
+
+* the source runs 200 ppm fast and carries 0.4 UIpp of sinusoidal jitter at 1 MHz;
+* every sampling instant gets 0.01 UI rms of random jitter, drawn with a fixed seed.
+
+For every data sample we keep the instant without the random jitter, and the zero crossings of the noise-free
+latch input (latch offset included) on either side within one UI. The margins to these two edges of the bit's
+own eye, less the residual offset term, go into a Gaussian tail each, and a side with no crossing adds nothing.
+The Gaussian holds the random jitter and the noise jitter, which is ``input_noise_rms`` over the mean slope of
+the limiter input at its zero crossings, referred to the pad. The residual offset term is half a DAC step over
+the same slope. ``ber_estimate`` is the mean over every data sample.
+
+The dither is the largest distance of the data clock phase from its own 16-word average, and the tracking error
+is the largest 40 ns average of the sampling instant against the centres of the eyes. The bathtub repeats the
+estimate with every instant moved by the same amount, from −0.5 to 0.5 UI.
+
+.. list-table:: Figures of ``snelim_model``
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Meaning
+   * - ``trained_dac``, ``trained_data_code``
+     - codes that training settles on
+   * - ``training_words``, ``training_prbs_errors``
+     - words from reset to RUN, and PRBS7 errors over the 256 words after it
+   * - ``model_eye_height_mv``, ``model_eye_width_ui``
+     - latch-input eye at the trained codes
+   * - ``ber_estimate``, ``worst_bit_ber``
+     - mean and largest estimate over the jitter run's data samples
+   * - ``least_margin_ui``
+     - smallest distance from a sampling instant to an edge of its eye
+   * - ``dither_ui``, ``tracking_error_ui``
+     - loop terms, as above
+   * - ``random_jitter_ui``, ``noise_jitter_ui``, ``gaussian_sigma_ui``
+     - rms terms of the Gaussian, and their sum
+   * - ``residual_offset_ui``, ``crossing_slope_mv_per_ps``
+     - offset term and the input-referred slope behind it
+   * - ``jitter_bits``, ``jitter_prbs_errors``
+     - data samples kept, and the checker's error count over them
+
+``make model`` runs the program on ``model_params`` (the hand-made file by default) and leaves the training
+trace and the bathtub in ``build/model_run``, and ``make plots`` draws them.
+
+Logic bench
+-----------
+
+The logic bench (bench ``logic``) runs the Verilated logic on the model with one parameter file of the typical
+corner. Each case is judged on what the logic and the model report, and a case that misses is listed by name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 40 34
+
+   * - Case
+     - Line
+     - Passes when
+   * - ``prbs7_bring_up``
+     - PRBS7 with noise
+     - RUN and locked, no error in 256 words, DAC within 2 codes of the offset's null
+   * - ``prbs31``
+     - PRBS31, checker set to PRBS31 during RESET
+     - RUN, no error in 256 words, checker still PRBS31
+   * - ``ppm200_sj_1mhz``
+     - PRBS7, 200 ppm and 0.4 UIpp at 1 MHz
+     - as bring-up, then locked with no error for 5 µs
+   * - ``offset_beyond_trim_range``
+     - input offset 24 mV against the 16 mV trim
+     - FAIL with cause trim range
+   * - ``line_not_quiet``
+     - data keeps running while ``quiet`` is asserted
+     - FAIL with cause line not quiet
+   * - ``offset_drift_0_to_100c``
+     - the offset moves by 2 mV over 20 µs in RUN
+     - residual offset within 1 mV once the drift ends, no error, still RUN
+
+The 2 mV drift is what a 4 mV VBE offset trimmed at one end of the temperature range leaves at the other. It
+runs far faster than any temperature change, to keep the case short, so it is a harder test of the tracking
+than the part will meet.
+
+Limits of the model
+-------------------
+
+* The channel's step response is cut where it stays within 0.2 % of its value at 8 ns. The skin-effect tail
+  after that (a few percent of the pad swing over microseconds) is left out.
+* Self-heating droop (``baseline_shift``) is a first-order average of the latch input's sign with a time
+  constant of 31/3 UI, scaled so that a 31-bit run gives the fitted shift.
+* Noise is drawn at the decisions only, so it does not pass through the output section's poles.
+* Random jitter sits on the sampling instants, not on the source edges.
