@@ -150,11 +150,13 @@ LinkModel::LinkModel(const LinkParams& params, const Channel& channel, const Sti
     // 40 mVppd with 30 ps edges, and a level step of one is half of it.
     const std::size_t points = 1u << 15;
     step_dt_ = 0.5e-12;
+    // Time zero of the step is the 50 % point of the source edge, put on a sample of the FFT.
+    const double zero_time = 120e-12;
     Bit bit;
     bit.amplitude = 0.02;
-    bit.start = 100e-12;
     bit.width = 8e-9;
     const double ramp = bit.ramp();
+    bit.start = zero_time - 0.5 * ramp;
     const double centre = bit.start + 0.5 * ramp + 0.5 * bit.width;
     const double df = 1.0 / (step_dt_ * double(points));
     const double z_side = params.input_resistance / 2;
@@ -175,8 +177,7 @@ LinkModel::LinkModel(const LinkParams& params, const Channel& channel, const Sti
     spectrum[points / 2] = spectrum[points / 2].real();
     fft(spectrum, true);
 
-    // time zero of the step is the 50 % point of the source edge
-    const std::size_t first = static_cast<std::size_t>(std::lround((bit.start + 0.5 * ramp) / step_dt_));
+    const std::size_t first = static_cast<std::size_t>(std::lround(zero_time / step_dt_));
     const std::size_t last = static_cast<std::size_t>((bit.start + bit.width - 100e-12) / step_dt_);
     for (std::size_t n = first; n < last; ++n)
         step_.push_back(spectrum[n].real() / step_dt_);

@@ -93,6 +93,19 @@ bool words_follow_prbs7(const LinkParams& p, int code, bool reversed)
     return true;
 }
 
+// Model with a plain wire for an amplifier, so the latch input is the pad voltage
+LinkParams wire_params()
+{
+    LinkParams p = small_params();
+    p.front_gain = 1;
+    p.front_poles.clear();
+    p.limiter_in = {-1, 0, 1};
+    p.limiter_out = {-1, 0, 1};
+    p.output_poles.clear();
+    p.output_delay = 0;
+    return p;
+}
+
 }
 
 void run_checks()
@@ -112,6 +125,57 @@ void run_checks()
         check(near(y, expected, 1e-12), "pole: step response one tau after the ramp", text(y));
         check(near(y, 1 - std::exp(-1.0), 0.01), "pole: 63 % at one time constant", text(y));
         check_throws([] { Pole bad(0.0, 1e-12); }, "pole: zero frequency refused");
+    }
+
+    // pad voltage against the channel model's own bit response, summed over PRBS7
+    {
+        LinkParams p = wire_params();
+        Channel channel = nominal_channel();
+        Stimulus stimulus;
+        stimulus.noise = false;
+        LinkModel model(p, channel, stimulus);
+        model.keep_latch(true);
+        for (int k = 0; k < 12; ++k)
+            model.next_word();
+
+        const double c_side = 2 * p.input_capacitance, z_side = p.input_resistance / 2;
+        Network network = [&](double f) {
+            return channel_abcd(channel, f, Ends::source_pad) * shunt(cplx(0, 2 * pi * f * c_side));
+        };
+        Bit bit;
+        bit.amplitude = 0.04;
+        bit.width = link_unit_interval;
+        bit.start = 0;
+        Waveform pulse = pulse_response(network, channel.z_port, z_side, bit);
+        const double dc = 2 * 0.02 * std::abs(voltage_transfer(network(1e3), channel.z_port, z_side));
+        std::vector<int> bits = prbs7(400);
+
+        // The model takes the step's value at 8 ns as final and drops the tail after about 5.7 ns,
+        // which leaves a constant and some 0.2 mV of pattern-dependent error.
+        std::vector<double> difference;
+        double swing = 0;
+        for (std::size_t i = 0; i < model.latch_time.size(); i += 7) {
+            double t = model.latch_time[i];
+            if (t < 20e-9)
+                continue;
+            double v = -dc;
+            for (int n = 0; n * link_unit_interval < t && n < 400; ++n) {
+                double age = t - n * link_unit_interval + 0.5 * bit.ramp();
+                if (age < 12e-9)
+                    v += bits[n] * pulse.at(age);
+            }
+            difference.push_back(model.latch_value[i] - v);
+            swing = std::max(swing, std::fabs(v));
+        }
+        double mean = 0, worst = 0;
+        for (double value : difference)
+            mean += value / double(difference.size());
+        for (double value : difference)
+            worst = std::max(worst, std::fabs(value - mean));
+        check(swing > 0.015 && swing < 0.025, "pad: swing near half of 40 mVppd", text(swing));
+        check(std::fabs(mean) < 0.5e-3, "pad: level within 0.5 mV of the channel's dc", text(mean * 1e3) + " mV");
+        check(worst < 0.3e-3, "pad: steps of the model follow the channel's bit response within 0.3 mV",
+              text(worst * 1e3) + " mV");
     }
 
     // limiter table, unequal segments either side of zero
