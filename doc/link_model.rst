@@ -105,6 +105,8 @@ estimate with every instant moved by the same amount, from −0.5 to 0.5 UI.
      - smallest distance from a sampling instant to an edge of its eye
    * - ``dither_ui``, ``tracking_error_ui``
      - loop terms, as above
+   * - ``centre_offset_ui``
+     - mean of the sampling instants against the eye centres over the whole run
    * - ``random_jitter_ui``, ``noise_jitter_ui``, ``gaussian_sigma_ui``
      - rms terms of the Gaussian, and their sum
    * - ``residual_offset_ui``, ``crossing_slope_mv_per_ps``

@@ -31,6 +31,25 @@ int mean_code(const std::vector<int>& codes)
     return int(((mean % interpolator_codes) + interpolator_codes) % interpolator_codes);
 }
 
+// centred moving average over the values whose times lie within half_width either side
+std::vector<double> smooth_in_time(const std::vector<double>& times, const std::vector<double>& values,
+                                   double half_width)
+{
+    std::vector<double> prefix(values.size() + 1, 0.0);
+    for (std::size_t i = 0; i < values.size(); ++i)
+        prefix[i + 1] = prefix[i] + values[i];
+    std::vector<double> result(values.size());
+    std::size_t low = 0, high = 0;
+    for (std::size_t i = 0; i < values.size(); ++i) {
+        while (times[low] < times[i] - half_width)
+            ++low;
+        while (high < values.size() && times[high] <= times[i] + half_width)
+            ++high;
+        result[i] = (prefix[high] - prefix[low]) / double(high - low);
+    }
+    return result;
+}
+
 // centred moving average over half_width points either side
 std::vector<double> smooth(const std::vector<double>& values, std::size_t half_width)
 {
@@ -64,7 +83,8 @@ Training train(LinkBench& bench, long max_words, long check_words)
         }
         result.errors = bench.error_count();
         result.checked_bits = 64 * (check_words / 2);
-        result.data_code = mean_code(codes);
+        if (!codes.empty())
+            result.data_code = mean_code(codes);
         result.dac = bench.codes().dac;
     }
     result.state = bench.state();
@@ -140,7 +160,7 @@ JitterResult jitter_run(const LinkParams& params, const Channel& channel, const 
     const double offset = result.terms.residual_offset * link_unit_interval;
     double sum = 0;
     result.least_margin = 1.0;
-    std::vector<double> error;
+    std::vector<double> error, error_time;
     for (const DataSample& sample : samples) {
         double ber = sample_ber(sample, sigma, offset);
         sum += ber;
@@ -148,8 +168,10 @@ JitterResult jitter_run(const LinkParams& params, const Channel& channel, const 
         for (double margin : {sample.left, sample.right})
             if (margin >= 0)
                 result.least_margin = std::min(result.least_margin, margin / link_unit_interval);
-        if (sample.left >= 0 && sample.right >= 0)
+        if (sample.left >= 0 && sample.right >= 0) {
             error.push_back((sample.instant - sample.centre) / link_unit_interval);
+            error_time.push_back(sample.instant);
+        }
     }
     result.ber_estimate = sum / double(samples.size());
 
@@ -158,7 +180,9 @@ JitterResult jitter_run(const LinkParams& params, const Channel& channel, const 
     std::vector<double> phase_average = smooth(phase_codes, 8);
     for (std::size_t k = 0; k < phase_codes.size(); ++k)
         result.dither = std::max(result.dither, std::fabs(phase_codes[k] - phase_average[k]) * code_ui);
-    std::vector<double> error_average = smooth(error, 200);
+    for (double value : error)
+        result.centre_offset += value / double(error.size());
+    std::vector<double> error_average = smooth_in_time(error_time, error, 20e-9);
     for (double value : error_average)
         result.tracking_error = std::max(result.tracking_error, std::fabs(value));
 

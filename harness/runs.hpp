@@ -47,6 +47,7 @@ struct JitterResult {
     double least_margin = 0;      // UI, either side, before the offset term
     double dither = 0;            // UI, peak
     double tracking_error = 0;    // UI, peak
+    double centre_offset = 0;     // UI, mean of the sampling instants against the eye centres
     long bits = 0;
     uint32_t errors = 0;
     std::vector<double> bathtub_phase;  // UI from the sampling instants

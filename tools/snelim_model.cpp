@@ -98,6 +98,7 @@ int main(int argc, char** argv)
         figure("least_margin_ui", run.least_margin);
         figure("dither_ui", run.dither);
         figure("tracking_error_ui", run.tracking_error);
+        figure("centre_offset_ui", run.centre_offset);
         figure("random_jitter_ui", run.terms.random_jitter);
         figure("noise_jitter_ui", run.terms.noise_jitter);
         figure("gaussian_sigma_ui", run.terms.sigma);
