@@ -109,7 +109,8 @@ $(verilated)/Vsnelim_logic.mk: $(verilated_src)
 	@mkdir -p $(@D)
 	$(VERILATOR) --cc -O2 --Mdir $(verilated) -Irtl --top-module snelim_logic $(filter %.sv,$(verilated_src))
 
-$(logic_lib): $(verilated)/Vsnelim_logic.mk
+# One recipe makes both libraries, so they are a grouped target; two parallel runs of it left an empty libverilated.a.
+$(logic_lib) &: $(verilated)/Vsnelim_logic.mk
 	$(MAKE) -C $(verilated) -f Vsnelim_logic.mk OPT_FAST=-O2
 
 $(BUILD)/obj/harness/%.o: harness/%.cpp harness/logic.hpp harness/runs.hpp $(headers) $(logic_lib)
