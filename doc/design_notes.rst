@@ -328,3 +328,8 @@ The first register write of the logic bench (PRBS31 selected in the checker regi
 ended in FAIL with cause PRBS time-out. The logic releases its internal reset two ``wclk`` edges after ``rst_n``
 and ignores the bus until then, while the harness wrote on the first edge after ``rst_n`` rose. The harness now
 runs three words after the release before it hands the bench the bus.
+
+A parallel build (``make -j2``) now and then linked the model programs against an empty ``libverilated.a``.
+Both Verilated libraries came from one recipe listed for two targets, so make could run that recipe twice at
+the same time, and the two runs of Verilator's own makefile overwrote each other's archive. The two libraries
+are now one grouped target.
