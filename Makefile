@@ -96,3 +96,42 @@ rtl-test: $(rtl_dir)/pi_table
 
 rtl-reset:
 	sh tests/rtl/reset.sh
+
+# Logic around the link model: the Verilated rtl/ linked with the model and its harness
+VERILATOR      ?= verilator
+verilator_root := $(shell $(VERILATOR) --getenv VERILATOR_ROOT 2>/dev/null)
+verilated      := $(BUILD)/verilated
+verilated_src  := $(wildcard rtl/*.sv rtl/*.svh)
+logic_lib      := $(verilated)/Vsnelim_logic__ALL.a $(verilated)/libverilated.a
+harness_obj    := $(patsubst %.cpp,$(BUILD)/obj/%.o,$(wildcard harness/*.cpp))
+harness_flags  := -Iharness -I$(verilated) -isystem $(verilator_root)/include -isystem $(verilator_root)/include/vltstd
+
+$(verilated)/Vsnelim_logic.mk: $(verilated_src)
+	@mkdir -p $(@D)
+	$(VERILATOR) --cc -O2 --Mdir $(verilated) -Irtl --top-module snelim_logic $(filter %.sv,$(verilated_src))
+
+# One recipe makes both libraries, so they are a grouped target; two parallel runs of it left an empty libverilated.a.
+$(logic_lib) &: $(verilated)/Vsnelim_logic.mk
+	$(MAKE) -C $(verilated) -f Vsnelim_logic.mk OPT_FAST=-O2
+
+$(BUILD)/obj/harness/%.o: harness/%.cpp harness/logic.hpp harness/runs.hpp $(headers) $(logic_lib)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $(includes) $(harness_flags) -c $< -o $@
+
+logic_tools := $(BIN)/snelim_model $(BIN)/snelim_logic_bench
+$(logic_tools): $(BIN)/%: tools/%.cpp $(harness_obj) $(BUILD)/libsnelim.a $(logic_lib)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $(includes) $(harness_flags) $< $(harness_obj) $(BUILD)/libsnelim.a $(logic_lib) -pthread -o $@
+
+model_params ?= tests/cases/link_params_dev.txt
+
+model: all
+	@mkdir -p $(BUILD)/model_run
+	$(BIN)/snelim_model --params $(model_params) --out $(BUILD)/model_run
+
+plots: model_plots
+model_plots: model
+	@mkdir -p doc/img
+	gnuplot -e "datafile='$(BUILD)/model_run/training.dat'; outfile='doc/img/training_trace.png'" tools/plot_training.gp
+	gnuplot -e "datafile='$(BUILD)/model_run/bathtub.dat'; outfile='doc/img/bathtub.png'" tools/plot_bathtub.gp
+.PHONY: model model_plots

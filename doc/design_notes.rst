@@ -438,3 +438,25 @@ noiseless and the latch input as the output, integrates to 0.71, 0.74 and 0.75 m
 10 MHz to 100 GHz at typical, slow and fast, against the 0.35 mV of the link budget. The chain is much faster than planned (24.9 GHz from pad to
 latch input with the lane's wire loads, against 9.6 GHz typical design), so its noise bandwidth is too. The fit
 passes the figure on to the jitter run as it is.
+
+Link model
+----------
+
+The link model adds every transition of the source as a step through the channel and the front section, so
+it needs the step response to settle. With the receiver's input admittance as the load, the channel's step
+response does not settle to 1e-4 of its final value within the 8 ns that the FFT gives. The pad sees 0.494 of
+the open-circuit source at dc but 0.476 at 100 MHz, because the line's dc resistance gives way to its skin
+resistance between about 1 MHz and 100 MHz, and that 3.5 % creeps in over microseconds. We cut the step
+response where it stays within 0.2 % of its value at 8 ns (about 5.7 ns) and take that value as final. The
+slow tail is left out, which moves the pad by well under 1 % of the swing and is the channel's own baseline
+wander on long PRBS31 runs.
+
+The first register write of the logic bench (PRBS31 selected in the checker register) was lost, and the case
+ended in FAIL with cause PRBS time-out. The logic releases its internal reset two ``wclk`` edges after ``rst_n``
+and ignores the bus until then, while the harness wrote on the first edge after ``rst_n`` rose. The harness now
+runs three words after the release before it hands the bench the bus.
+
+A parallel build (``make -j2``) now and then linked the model programs against an empty ``libverilated.a``.
+Both Verilated libraries came from one recipe listed for two targets, so make could run that recipe twice at
+the same time, and the two runs of Verilator's own makefile overwrote each other's archive. The two libraries
+are now one grouped target.
