@@ -123,7 +123,7 @@ $(logic_tools): $(BIN)/%: tools/%.cpp $(harness_obj) $(BUILD)/libsnelim.a $(logi
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) $(includes) $(harness_flags) $< $(harness_obj) $(BUILD)/libsnelim.a $(logic_lib) -pthread -o $@
 
-model_params ?= tests/cases/link_params_dev.txt
+model_params ?= tests/cases/link_params_typ.txt
 
 model: all
 	@mkdir -p $(BUILD)/model_run

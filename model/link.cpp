@@ -190,8 +190,15 @@ LinkModel::LinkModel(const LinkParams& params, const Channel& channel, const Sti
         throw std::runtime_error("link step response does not settle within 6 ns");
     window_ = double(step_.size() - 1) * step_dt_;
 
-    for (double pole : params.output_poles)
-        output_poles_.emplace_back(pole, dt_);
+    // Zero k sits on the section of pole k, (1 + s / wz) / (1 + s / wp).
+    if (params.output_zeros.size() > params.output_poles.size())
+        throw std::runtime_error("output section has more zeros than poles");
+    for (std::size_t k = 0; k < params.output_poles.size(); ++k) {
+        output_poles_.emplace_back(params.output_poles[k], dt_);
+        output_zero_gain_.push_back(k < params.output_zeros.size()
+                                        ? params.output_poles[k] / params.output_zeros[k]
+                                        : 0.0);
+    }
 
     // word map, periodic once the tree is full
     std::vector<ModelWord> words = tree_words(stimulus.dividers, 16 * 8);
@@ -265,8 +272,10 @@ void LinkModel::extend_grid(double until)
         if (grid_.empty())
             for (Pole& pole : output_poles_)
                 pole.reset(y);
-        for (Pole& pole : output_poles_)
-            y = pole.step(y);
+        for (std::size_t k = 0; k < output_poles_.size(); ++k) {
+            double lag = output_poles_[k].step(y);
+            y = output_zero_gain_[k] > 0 ? lag + output_zero_gain_[k] * (y - lag) : lag;
+        }
         if (droop != 0) {
             baseline_ = baseline_decay_ * baseline_ + (1 - baseline_decay_) * (y > 0 ? 1.0 : -1.0);
             y -= droop * baseline_;
@@ -392,9 +401,8 @@ void LinkModel::apply_codes()
         phase_ += wrap(data[codes_.data] - data[active_.data], -0.5 * clock_period, clock_period);
     edge_delay_ = wrap(params_.edge_instant[codes_.edge] - data[codes_.data], 0.0, clock_period);
 
-    // The falling clocks are taken half a period after the rising ones.
-    data_falling_delay_ = 0.5 * clock_period;
-    edge_falling_delay_ = edge_delay_ + 0.5 * clock_period;
+    data_falling_delay_ = wrap(params_.data_falling_instant[codes_.data] - data[codes_.data], 0.0, clock_period);
+    edge_falling_delay_ = wrap(params_.edge_falling_instant[codes_.edge] - data[codes_.data], 0.0, clock_period);
     active_ = codes_;
     codes_applied_ = true;
 }

@@ -175,6 +175,7 @@ private:
     std::vector<double> grid_;
     std::vector<double> latch_grid_;
     std::vector<Pole> output_poles_;
+    std::vector<double> output_zero_gain_;  // f_pole / f_zero of the zero paired with each pole, 0 for none
     double baseline_ = 0;
     double baseline_decay_;
 
