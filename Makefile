@@ -114,7 +114,7 @@ $(verilated)/Vsnelim_logic.mk: $(verilated_src)
 $(logic_lib) &: $(verilated)/Vsnelim_logic.mk
 	$(MAKE) -C $(verilated) -f Vsnelim_logic.mk OPT_FAST=-O2
 
-$(BUILD)/obj/harness/%.o: harness/%.cpp harness/logic.hpp harness/runs.hpp $(headers) $(logic_lib)
+$(BUILD)/obj/harness/%.o: harness/%.cpp $(wildcard harness/*.hpp) $(headers) $(logic_lib)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) $(includes) $(harness_flags) -c $< -o $@
 

@@ -1,0 +1,119 @@
+#include "model_bench.hpp"
+
+#include "channel.hpp"
+#include "devices.hpp"
+#include "fit.hpp"
+
+#include <cstdio>
+#include <cstdlib>
+#include <ctime>
+#include <stdexcept>
+
+namespace snelim {
+
+namespace {
+
+void figure(const char* name, double value)
+{
+    std::printf("%s = %.6g\n", name, value);
+}
+
+std::string environment(const char* name)
+{
+    const char* value = std::getenv(name);
+    if (!value || !*value)
+        throw std::runtime_error(std::string("environment variable ") + name + " is not set");
+    return value;
+}
+
+}
+
+ModelBench run_model(const LinkParams& params, const std::string& out_dir)
+{
+    ModelBench result;
+    result.params = params;
+    const Channel channel = nominal_channel();
+    std::clock_t start = std::clock();
+
+    // training
+    Stimulus plain;
+    LinkBench bench(params, channel, plain);
+    result.training = train(bench, 20000, 256);
+    const Training& training = result.training;
+    std::printf("training ends in %s after %ld words", state_name(training.state), training.words);
+    if (training.state == State::fail)
+        std::printf(", cause %s", cause_name(training.cause));
+    std::printf("\n");
+    std::fflush(stdout);
+    if (!training.reached_run)
+        throw std::runtime_error("training did not reach RUN");
+    figure("trained_dac", training.dac);
+    figure("trained_data_code", training.data_code);
+    figure("training_words", training.words);
+    figure("training_prbs_errors", training.errors);
+    figure("training_bits_checked", training.checked_bits);
+    if (!out_dir.empty())
+        write_training_trace(out_dir + "/training.dat", training.trace);
+
+    // latch-input eye at the trained codes
+    LinkCodes codes;
+    codes.dac = training.dac;
+    codes.data = training.data_code;
+    codes.edge = (training.data_code + 16) % interpolator_codes;
+    result.eye = model_eye(params, channel, codes);
+    figure("model_eye_height_mv", result.eye.height * 1e3);
+    figure("model_eye_width_ui", result.eye.width);
+
+    // jitter run, five periods of the sinusoid
+    Stimulus jitter;
+    jitter.frequency_offset = 200e-6;
+    jitter.sine_jitter_pp = 0.4 * link_unit_interval;
+    jitter.sine_frequency = 1e6;
+    jitter.random_jitter = 0.01 * link_unit_interval;
+    jitter.seed = 7;
+    const long words = 1600;
+    result.jitter = jitter_run(params, channel, jitter, words);
+    const JitterResult& run = result.jitter;
+    if (!run.training.reached_run)
+        throw std::runtime_error(std::string("jitter run: training ended in ") + state_name(run.training.state));
+    figure("ber_estimate", run.ber_estimate);
+    figure("worst_bit_ber", run.worst_bit_ber);
+    figure("least_margin_ui", run.least_margin);
+    figure("dither_ui", run.dither);
+    figure("tracking_error_ui", run.tracking_error);
+    figure("centre_offset_ui", run.centre_offset);
+    figure("random_jitter_ui", run.terms.random_jitter);
+    figure("noise_jitter_ui", run.terms.noise_jitter);
+    figure("gaussian_sigma_ui", run.terms.sigma);
+    figure("residual_offset_ui", run.terms.residual_offset);
+    figure("crossing_slope_mv_per_ps", run.terms.crossing_slope * 1e-9);
+    figure("jitter_bits", run.bits);
+    figure("jitter_prbs_errors", run.errors);
+    figure("jitter_run_us", double(words) * 32 * link_unit_interval * 1e6);
+    if (!out_dir.empty())
+        write_bathtub(out_dir + "/bathtub.dat", run);
+
+    figure("model_cpu_s", double(std::clock() - start) / CLOCKS_PER_SEC);
+    std::fflush(stdout);
+    return result;
+}
+
+ModelBench run_model_bench(const std::string& root)
+{
+    FitSetup setup;
+    setup.root = root;
+    setup.dir = environment("SIGNOFF_DIR");
+    setup.corner = environment("SIGNOFF_CORNER");
+    setup.header = environment("SIGNOFF_HEADER");
+    setup.cells = without_self_heating(environment("SIGNOFF_NETLIST"), setup.dir + "/cells_fit.spice");
+    setup.vdd = std::stod(environment("SIGNOFF_VDD"));
+
+    FitResult fit = run_fit(setup);
+    const std::string path = setup.dir + "/link_params.txt";
+    write_params(fit.params, path, "build/bin/snelim_lane under signoff at corner " + setup.corner);
+    std::printf("link parameters written to %s\n", path.c_str());
+    std::fflush(stdout);
+    return run_model(read_params(path), setup.dir);
+}
+
+}

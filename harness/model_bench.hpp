@@ -1,0 +1,27 @@
+// Model bench: fit at the corner, training on the Verilated logic, eye and jitter run
+#pragma once
+
+#include "params.hpp"
+#include "runs.hpp"
+
+#include <string>
+
+namespace snelim {
+
+struct ModelBench {
+    LinkParams params;
+    Training training;
+    EyeResult eye;
+    JitterResult jitter;
+};
+
+// Runs training, the eye at the trained codes and the jitter run on one parameter set, and prints their
+// figures. Throws when the training or the jitter run does not reach RUN. With an out folder the training
+// trace and the bathtub are written there.
+ModelBench run_model(const LinkParams& params, const std::string& out_dir);
+
+// Fits the corner that signoff names in the environment (SIGNOFF_DIR, _CORNER, _HEADER, _NETLIST, _VDD)
+// from the block decks, writes link_params.txt in SIGNOFF_DIR and runs the model on it.
+ModelBench run_model_bench(const std::string& root);
+
+}
