@@ -254,7 +254,7 @@ double bandwidth(const Response& response)
     throw std::runtime_error("bandwidth: the response never falls 3 dB");
 }
 
-std::complex<double> evaluate(const PoleFit& fit, double frequency)
+std::complex<double> evaluate(const RationalFit& fit, double frequency)
 {
     std::complex<double> value = fit.gain * std::exp(std::complex<double>(0, -2 * pi * frequency * fit.delay));
     for (double p : fit.poles)
@@ -264,7 +264,7 @@ std::complex<double> evaluate(const PoleFit& fit, double frequency)
     return value;
 }
 
-PoleFit fit_poles(const Response& response, int poles, int zeros, double top_frequency)
+RationalFit fit_poles(const Response& response, int poles, int zeros, double top_frequency)
 {
     if (poles < 1 || zeros < 0 || zeros > poles)
         throw std::invalid_argument("fit_poles: bad order");
@@ -297,7 +297,7 @@ PoleFit fit_poles(const Response& response, int poles, int zeros, double top_fre
 
     double corner = std::min(bandwidth(response), top_frequency);
     auto unpack = [&](const std::vector<double>& x) {
-        PoleFit fit;
+        RationalFit fit;
         fit.gain = gain;
         for (int i = 0; i < poles; ++i)
             fit.poles.push_back(std::exp(x[i]));
@@ -307,7 +307,7 @@ PoleFit fit_poles(const Response& response, int poles, int zeros, double top_fre
         return fit;
     };
     auto cost = [&](const std::vector<double>& x) {
-        PoleFit fit = unpack(x);
+        RationalFit fit = unpack(x);
         double sum = 0;
         for (std::size_t i = 0; i < frequency.size(); ++i) {
             double f = frequency[i];
@@ -355,20 +355,20 @@ PoleFit fit_poles(const Response& response, int poles, int zeros, double top_fre
             best = x;
         }
     }
-    PoleFit fit = unpack(best);
+    RationalFit fit = unpack(best);
     std::sort(fit.poles.begin(), fit.poles.end());
     std::sort(fit.zeros.begin(), fit.zeros.end());
     fit.error = std::sqrt(best_cost);
     return fit;
 }
 
-PoleFit fit_lowest_order(const Response& response, int most_poles, double top_frequency, double tolerance)
+RationalFit fit_lowest_order(const Response& response, int most_poles, double top_frequency, double tolerance)
 {
-    PoleFit best;
+    RationalFit best;
     best.error = INFINITY;
     for (int poles = 1; poles <= most_poles; ++poles)
         for (int zeros = 0; zeros <= std::min(2, poles - 1); ++zeros) {
-            PoleFit fit = fit_poles(response, poles, zeros, top_frequency);
+            RationalFit fit = fit_poles(response, poles, zeros, top_frequency);
             if (fit.error <= tolerance)
                 return fit;
             if (fit.error < best.error)
@@ -1045,8 +1045,8 @@ FitResult run_fit(const FitSetup& setup)
     figure("chain_gain_db", 20 * std::log10(std::abs(all.value[0])));
 
     // fitted down to 10 dB below the low-frequency gain
-    PoleFit front_fit = fit_lowest_order(front, 5, std::min(falls_to(front, 0.316), 60e9), 0.03);
-    PoleFit output_fit = fit_lowest_order(output, 6, std::min(falls_to(output, 0.316), 60e9), 0.03);
+    RationalFit front_fit = fit_lowest_order(front, 5, std::min(falls_to(front, 0.316), 60e9), 0.03);
+    RationalFit output_fit = fit_lowest_order(output, 6, std::min(falls_to(output, 0.316), 60e9), 0.03);
     p.front_gain = front_fit.gain;
     p.front_poles = front_fit.poles;
     p.front_zeros = front_fit.zeros;

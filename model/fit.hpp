@@ -33,17 +33,17 @@ double bandwidth(const Response& response);
 double falls_to(const Response& response, double ratio);
 
 // G (1 + jf/z) ... / (1 + jf/p) ... exp(-j 2 pi f delay), real poles and zeros in Hz
-struct PoleFit {
+struct RationalFit {
     double gain = 0;
     std::vector<double> poles;
     std::vector<double> zeros;
     double delay = 0;
     double error = 0;  // rms of the complex log error: nepers and radians
 };
-std::complex<double> evaluate(const PoleFit& fit, double frequency);
-PoleFit fit_poles(const Response& response, int poles, int zeros, double top_frequency);
+std::complex<double> evaluate(const RationalFit& fit, double frequency);
+RationalFit fit_poles(const Response& response, int poles, int zeros, double top_frequency);
 // Lowest order, poles first, whose error is within tolerance up to top_frequency.
-PoleFit fit_lowest_order(const Response& response, int most_poles, double top_frequency, double tolerance);
+RationalFit fit_lowest_order(const Response& response, int most_poles, double top_frequency, double tolerance);
 
 // Unity-gain cascade of real poles, with the zeros paired to the last poles, on a uniform time step.
 std::vector<double> filter(const std::vector<double>& input, double step, const std::vector<double>& poles,

@@ -31,7 +31,7 @@ bool near(double value, double expected, double tolerance)
 
 Response synthetic(double gain, std::vector<double> poles, std::vector<double> zeros, double delay)
 {
-    PoleFit truth;
+    RationalFit truth;
     truth.gain = gain;
     truth.poles = poles;
     truth.zeros = zeros;
@@ -74,14 +74,14 @@ void tables()
 void pole_fits()
 {
     Response two = synthetic(-30, {8e9, 20e9}, {}, 5e-12);
-    PoleFit fit = fit_poles(two, 2, 0, 60e9);
+    RationalFit fit = fit_poles(two, 2, 0, 60e9);
     check(fit.poles.size() == 2 && near(fit.poles[0], 8e9, 0.08e9) && near(fit.poles[1], 20e9, 0.2e9),
           "poles: two real poles found", std::to_string(fit.poles[0]) + " " + std::to_string(fit.poles[1]));
     check(near(fit.delay, 5e-12, 0.1e-12), "poles: delay found", std::to_string(fit.delay));
     check(near(fit.gain, -30, 0.1), "poles: inverted gain keeps its sign", std::to_string(fit.gain));
 
     Response zero = synthetic(10, {6e9, 15e9, 40e9}, {12e9}, 0);
-    PoleFit with_zero = fit_lowest_order(zero, 4, 60e9, 0.01);
+    RationalFit with_zero = fit_lowest_order(zero, 4, 60e9, 0.01);
     check(with_zero.poles.size() == 3 && with_zero.zeros.size() == 1, "poles: order with one zero",
           std::to_string(with_zero.poles.size()) + " poles");
     check(with_zero.zeros.size() == 1 && near(with_zero.zeros[0], 12e9, 0.5e9), "poles: zero found");
