@@ -63,3 +63,22 @@ plots: all
 eye_data := $(BUILD)/signoff/snelim.sim.lane/spec/lane/typ/latch_eye.dat
 eye: $(eye_data)
 	gnuplot -e "data='$(eye_data)'; output='doc/img/eye_typ.png'" tools/plot_eye.gp
+
+# Crossed corners, outside CI
+# One ngspice run at a time. Each run leaves its log and CPU seconds in build/corners, and a missed
+# row or a failed run makes the target fail once every run has been made. doc/corners.rst records them.
+crossed_config  := signoff/crossed/crossed.toml
+crossed_corners := typ slow_cold fast_hot_low slow_fast_passives fast_slow_passives typ_fast_passives typ_slow_passives
+crossed_benches := rl chain chain_baseline clock demux
+
+.PHONY: corners
+corners: SHELL := /bin/bash
+corners:
+	@mkdir -p $(BUILD)/corners
+	@failed=0; TIMEFORMAT='cpu_s %U'; \
+	for bench in $(crossed_benches); do for corner in $(crossed_corners); do \
+	  log=$(BUILD)/corners/$$bench.$$corner.log; \
+	  { time signoff sim $(crossed_config) $$bench --corner $$corner > $$log 2>&1 ; } 2>> $$log || failed=1; \
+	  echo "== $$bench $$corner"; grep -h "^row\|^cpu_s\|error" $$log || true; \
+	done; done; \
+	exit $$failed
