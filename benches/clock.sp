@@ -93,6 +93,9 @@ xdiv2a ckdn ckdp c2p c2n vcc 0 bias cml_div2
 xwire_c2p c2p 0 cparasitic c=25f
 xwire_c2n c2n 0 cparasitic c=25f
 
+* integration as in the lane and the sampler-to-word deck
+.options method=gear rshunt=1e12
+
 .control
 set num_threads=1
 save v(ckip) v(ckin) v(ip) v(in) v(pdp) v(pdn) v(ckdp) v(ckdn) v(c2p) v(c2n) v(wclk)

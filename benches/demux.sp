@@ -188,6 +188,10 @@ xlw13 w13 0 cparasitic c=5f
 xlw14 w14 0 cparasitic c=5f
 xlw15 w15 0 cparasitic c=5f
 
+* The fast corner at 100 C stopped with "timestep too small" in a follower (xcv_11.xq4 with
+* self-heating, xbufd.xq1 without). Gear integration and 1 pS from every node, as in the lane, carry it.
+.options method=gear rshunt=1e12
+
 .control
 set num_threads=1
 save v(dp) v(dn) v(ckdp) v(ckdn) v(d0p) v(d0n) v(c2p) v(c2n) v(c4p) v(c4n) v(ck) v(wclk) v(vdd) v(vcc)
@@ -198,14 +202,14 @@ tran 5p 24n uic
 * D0 bits sent, one each rising ckd from 100 ps
 compose sent values 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1
 
-* words at four falling wclk edges from 9 ns, where the logic takes them
+* words at four falling wclk edges from 11 ns, where the logic takes them
 let vhalf = v(vdd)[length(v(vdd)) - 1]/2
 let words = 4
 let captured = vector(16*words)*0
 let n = 0
 while n lt words
   let k = n + 1
-  meas tran tword when v(wclk)=$&vhalf fall=$&k from=9n
+  meas tran tword when v(wclk)=$&vhalf fall=$&k from=11n
   foreach m 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     meas tran level find v(w$m) at=$&tword
     if level gt vhalf
@@ -246,7 +250,7 @@ let hold1 = 1
 let edges1 = 0
 let r = 1
 while r le 30
-  meas tran tc when c2=0 rise=$&r from=9n
+  meas tran tc when c2=0 rise=$&r from=11n
   let tlate = tc + 150p
   meas tran before find q0l1 at=$&tc
   meas tran after find q0l1 at=$&tlate
@@ -263,7 +267,7 @@ let hold2 = 1
 let edges2 = 0
 let r = 1
 while r le 15
-  meas tran tc when c4=0 rise=$&r from=9n
+  meas tran tc when c4=0 rise=$&r from=11n
   let tlate = tc + 300p
   meas tran before find q0l2 at=$&tc
   meas tran after find q0l2 at=$&tlate
