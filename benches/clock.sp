@@ -7,22 +7,23 @@ Iref vdd iref 100u
 xbias iref bias vcc vdd 0 rx_bias
 
 * I and Q clocks, 50 ohm Thevenin, 0.6 Vpp from vcc - 0.7 to vcc - 0.1, 29 ps edges, as in the
-* interpolator bench. I crosses rising at 118.75 ps and Q 50 ps later.
+* interpolator bench. I crosses rising at 118.75 ps and Q 50 ps later. The sources stand on vcc, as the
+* terminated clock lines do, so nothing drives a base above an unpowered collector during the ramp.
 .param a1=0.355748 a3=0.0711362 a5=0.0198421 a7=0.00575312
 .param ti=118.75p tq=168.75p
-VIp1 sip1 0 SIN({vcc-0.4} {a1} 5e9 0 0 {-360*5e9*ti})
+VIp1 sip1 vcc SIN(-0.4 {a1} 5e9 0 0 {-360*5e9*ti})
 VIp3 sip3 sip1 SIN(0 {a3} 15e9 0 0 {-3*360*5e9*ti})
 VIp5 sip5 sip3 SIN(0 {a5} 25e9 0 0 {-5*360*5e9*ti})
 VIp7 sip sip5 SIN(0 {a7} 35e9 0 0 {-7*360*5e9*ti})
-VIn1 sin1 0 SIN({vcc-0.4} {a1} 5e9 0 0 {180-360*5e9*ti})
+VIn1 sin1 vcc SIN(-0.4 {a1} 5e9 0 0 {180-360*5e9*ti})
 VIn3 sin3 sin1 SIN(0 {a3} 15e9 0 0 {180-3*360*5e9*ti})
 VIn5 sin5 sin3 SIN(0 {a5} 25e9 0 0 {180-5*360*5e9*ti})
 VIn7 sin sin5 SIN(0 {a7} 35e9 0 0 {180-7*360*5e9*ti})
-VQp1 sqp1 0 SIN({vcc-0.4} {a1} 5e9 0 0 {-360*5e9*tq})
+VQp1 sqp1 vcc SIN(-0.4 {a1} 5e9 0 0 {-360*5e9*tq})
 VQp3 sqp3 sqp1 SIN(0 {a3} 15e9 0 0 {-3*360*5e9*tq})
 VQp5 sqp5 sqp3 SIN(0 {a5} 25e9 0 0 {-5*360*5e9*tq})
 VQp7 sqp sqp5 SIN(0 {a7} 35e9 0 0 {-7*360*5e9*tq})
-VQn1 sqn1 0 SIN({vcc-0.4} {a1} 5e9 0 0 {180-360*5e9*tq})
+VQn1 sqn1 vcc SIN(-0.4 {a1} 5e9 0 0 {180-360*5e9*tq})
 VQn3 sqn3 sqn1 SIN(0 {a3} 15e9 0 0 {180-3*360*5e9*tq})
 VQn5 sqn5 sqn3 SIN(0 {a5} 25e9 0 0 {180-5*360*5e9*tq})
 VQn7 sqn sqn5 SIN(0 {a7} 35e9 0 0 {180-7*360*5e9*tq})
@@ -35,7 +36,8 @@ RQn sqn ckqn 50
 Vw wclk 0 PULSE(0 {vdd} 0.975n 50p 50p 0.75n 1.6n)
 
 * Codes 0, 8, 16 ... 56 and 0 again, loaded at 4.2 ns and every 1.6 ns after, the lines moving
-* 0.6 ns ahead of their edge. Units 0 to 7 and 8 to 15 move together, so two sources serve them.
+* 0.6 ns ahead of their edge. The last code stands from 17 ns to the end. Units 0 to 7 and 8 to 15
+* move together, so two sources serve them.
 Vs0 ls0 0 PWL(0 {vdd} 6.80n {vdd} 6.85n 0 13.20n 0 13.25n {vdd})
 Vs1 ls1 0 PWL(0 {vdd} 10.00n {vdd} 10.05n 0 16.40n 0 16.45n {vdd})
 Vlow lulow 0 PWL(0 0 5.20n 0 5.25n {vdd} 10.00n {vdd} 10.05n 0 11.60n 0 11.65n {vdd} 16.40n {vdd}
@@ -75,8 +77,8 @@ xwire_ckdp ckdp 0 cparasitic c=30f
 xwire_ckdn ckdn 0 cparasitic c=30f
 
 * data clock load: the twelve latches of the sampler bank and the first divider
-Vhp hp 0 {vcc-0.05}
-Vhn hn 0 {vcc-0.35}
+Vhp hp vcc -0.05
+Vhn hn vcc -0.35
 xl1 hp hn ckdn ckdp l1p l1n vcc 0 bias cml_latch units=10
 xl2 hp hn ckdp ckdn l2p l2n vcc 0 bias cml_latch units=10
 xl3 hp hn ckdn ckdp l3p l3n vcc 0 bias cml_latch units=10
@@ -99,7 +101,7 @@ xwire_c2n c2n 0 cparasitic c=25f
 .control
 set num_threads=1
 save v(ckip) v(ckin) v(ip) v(in) v(pdp) v(pdn) v(ckdp) v(ckdn) v(c2p) v(c2n) v(wclk)
-tran 5p 18.8n uic
+tran 5p 22.4n uic
 let iclock = v(ckip) - v(ckin)
 let ckd = v(ckdp) - v(ckdn)
 
@@ -140,18 +142,25 @@ echo "spacing_ui = $&spacing_ui"
 echo "code_slope_ps = $&slope_ps"
 echo "repeat_ps = $&repeat_ps"
 
-* data clock edges in 29 divider cycles, which must be 58
+* data clock edges in ten divider cycles with the code standing still, which must be 20
 let c2 = v(c2p) - v(c2n)
-meas tran tfirst when c2=0 rise=1 from=5n
-meas tran tlast when c2=0 rise=30 from=5n
 let above = ckd gt 0
 let points = length(above)
 let rising = (above[1, points - 1] - above[0, points - 2]) gt 0
 let later = time[1, points - 1]
+meas tran tfirst when c2=0 rise=1 from=17.6n
+meas tran tlast when c2=0 rise=11 from=17.6n
 let window = (later gt tfirst)*(later le tlast)
-let ckd_edges = mean(rising*window)*(points - 1)
-let divider_ratio = ckd_edges/29
+let divider_ratio = mean(rising*window)*(points - 1)/10
 echo "divider_ratio = $&divider_ratio"
+
+* The same over 24 cycles while the code jumps 8 steps a word, a 25 ps phase step that the logic never
+* makes. It is printed as a margin and holds no row.
+meas tran tfirst when c2=0 rise=1 from=5n
+meas tran tlast when c2=0 rise=25 from=5n
+let window = (later gt tfirst)*(later le tlast)
+let divider_ratio_jumps = mean(rising*window)*(points - 1)/24
+echo "divider_ratio_jumps = $&divider_ratio_jumps"
 
 * swing and edges at the interpolator input and at the latches
 let ckq = v(ip) - v(in)

@@ -10,14 +10,15 @@ xbias iref bias vcc vdd 0 rx_bias
 
 * 5 GHz data clock as the interpolator drives it: 94 ohm a side, 96 fF across, 0.3 V swing below vcc,
 * 29 ps edges. The sum of odd harmonics is tanh(2.4 sin x) / tanh(2.4) as in the interpolator bench,
-* and ckd rises at 100 ps and every 200 ps after.
+* and ckd rises at 100 ps and every 200 ps after. Every bench source stands on vcc, as the lines that it
+* stands for do, so nothing drives a base above an unpowered collector during the ramp.
 .param a1=0.177874 a3=0.0355681 a5=0.00992105 a7=0.00287656
 .param tck=100p
-VKp1 skp1 0 SIN({vcc-0.15} {a1} 5e9 0 0 {-360*5e9*tck})
+VKp1 skp1 vcc SIN(-0.15 {a1} 5e9 0 0 {-360*5e9*tck})
 VKp3 skp3 skp1 SIN(0 {a3} 15e9 0 0 {-3*360*5e9*tck})
 VKp5 skp5 skp3 SIN(0 {a5} 25e9 0 0 {-5*360*5e9*tck})
 VKp7 skp skp5 SIN(0 {a7} 35e9 0 0 {-7*360*5e9*tck})
-VKn1 skn1 0 SIN({vcc-0.15} {a1} 5e9 0 0 {180-360*5e9*tck})
+VKn1 skn1 vcc SIN(-0.15 {a1} 5e9 0 0 {180-360*5e9*tck})
 VKn3 skn3 skn1 SIN(0 {a3} 15e9 0 0 {180-3*360*5e9*tck})
 VKn5 skn5 skn3 SIN(0 {a5} 25e9 0 0 {180-5*360*5e9*tck})
 VKn7 skn skn5 SIN(0 {a7} 35e9 0 0 {180-7*360*5e9*tck})
@@ -32,8 +33,8 @@ xwire_ckdn ckdn 0 cparasitic c=30f
 
 * PRBS7 at 10 GBd as the driver delivers it: 65 ohm a side, 125 mVpp a side (the 250 mV eye of the
 * specification), 30 ps edges, bit centres 25 ps after the rising ckd
-.param dhi={vcc-0.0875} dlo={vcc-0.2125}
-Vdp dsp 0 PWL(0 {dlo} 0.66n {dlo} 0.69n {dhi} 0.76n {dhi} 0.79n {dlo} 1.26n {dlo} 1.29n {dhi} 1.46n {dhi}
+.param dhi=-0.0875 dlo=-0.2125
+Vdp dsp vcc PWL(0 {dlo} 0.66n {dlo} 0.69n {dhi} 0.76n {dhi} 0.79n {dlo} 1.26n {dlo} 1.29n {dhi} 1.46n {dhi}
 + 1.49n {dlo} 1.86n {dlo} 1.89n {dhi} 1.96n {dhi} 1.99n {dlo} 2.06n {dlo} 2.09n {dhi} 2.16n {dhi}
 + 2.19n {dlo} 2.46n {dlo} 2.49n {dhi} 2.86n {dhi} 2.89n {dlo} 3.06n {dlo} 3.09n {dhi} 3.16n {dhi}
 + 3.19n {dlo} 3.46n {dlo} 3.49n {dhi} 3.56n {dhi} 3.59n {dlo} 3.66n {dlo} 3.69n {dhi} 3.86n {dhi}
@@ -67,7 +68,7 @@ Vdp dsp 0 PWL(0 {dlo} 0.66n {dlo} 0.69n {dhi} 0.76n {dhi} 0.79n {dlo} 1.26n {dlo
 + {dlo} 22.89n {dhi} 23.16n {dhi} 23.19n {dlo} 23.26n {dlo} 23.29n {dhi} 23.56n {dhi} 23.59n
 + {dlo} 23.76n {dlo} 23.79n {dhi} 23.96n {dhi} 23.99n {dlo}
 + )
-Vdn dsn 0 PWL(0 {dhi} 0.66n {dhi} 0.69n {dlo} 0.76n {dlo} 0.79n {dhi} 1.26n {dhi} 1.29n {dlo} 1.46n {dlo}
+Vdn dsn vcc PWL(0 {dhi} 0.66n {dhi} 0.69n {dlo} 0.76n {dlo} 0.79n {dhi} 1.26n {dhi} 1.29n {dlo} 1.46n {dlo}
 + 1.49n {dhi} 1.86n {dhi} 1.89n {dlo} 1.96n {dlo} 1.99n {dhi} 2.06n {dhi} 2.09n {dlo} 2.16n {dlo}
 + 2.19n {dhi} 2.46n {dhi} 2.49n {dlo} 2.86n {dlo} 2.89n {dhi} 3.06n {dhi} 3.09n {dlo} 3.16n {dlo}
 + 3.19n {dhi} 3.46n {dhi} 3.49n {dlo} 3.56n {dlo} 3.59n {dhi} 3.66n {dhi} 3.69n {dlo} 3.86n {dlo}
@@ -115,8 +116,8 @@ xw_d0p d0p 0 cparasitic c=10f
 xw_d0n d0n 0 cparasitic c=10f
 
 * the other eleven latches on ckd, holding a static input
-Vhp hp 0 {vcc-0.05}
-Vhn hn 0 {vcc-0.35}
+Vhp hp vcc -0.05
+Vhn hn vcc -0.35
 xl1 hp hn ckdp ckdn l1p l1n vcc 0 bias cml_latch units=10
 xl2 hp hn ckdn ckdp l2p l2n vcc 0 bias cml_latch units=10
 xl3 hp hn ckdp ckdn l3p l3n vcc 0 bias cml_latch units=10
