@@ -293,3 +293,44 @@ iterations for the same 3 ns at fast, and whole-lane runs with it went about twi
 the slow one stopped at 32.4 ns with "timestep too small" in the input follower ``xqfp`` of ``rx_input``, the
 node that stopped the 10 ps runs; the typical and fast ones were stopped at 26.5 and 16.6 ns when that was seen.
 The lane keeps gear integration, and its fast corner stays on the pending list.
+
+Crossed corners
+---------------
+
+These notes come from the crossed-corner runs of ``signoff/crossed/crossed.toml`` (``make corners``), which are
+not part of CI.
+
+The chain's gain follows gm times R. At ``slow_fast_passives`` (ss MOS, slow HBTs, resistors 10 % low, 100 C,
+both supplies low) the chain bench gives 23.7 dB and 6.86 GHz from pad to sampler, against 45.0 dB and 22.1 GHz
+at typical and the 36 dB of the budget. An ac run at 100 MHz gives each ch_cell 1.66 there against 2.70 at
+typical, with no device saturated and every sink in its range. Every stage's gain is a transconductance into a
+resistor, and the tails are copies of the fixed 100 uA at ``iref``, so the gain falls with 1/T and with the sheet
+resistance, stage after stage. The locked slow corner pairs 100 C with resistors 10 % high, which hides most of it
+(35.7 dB). At ``fast_slow_passives`` the same chain gives 60.1 dB. We have not mended it. The usual cure is a
+tail current that tracks VT/R, made in ``rx_bias`` from a PTAT current over an rppd resistor, and that changes
+the bias scheme of every block, so it waits for a review of its own. The rows stand in ``signoff/pending``.
+
+The first ``demux`` runs stopped with "timestep too small" in npn followers: ``xcv_11.xq4`` of a converter at
+``fast_hot_low`` (6.6 ns, and ``xbufd.xq1`` at 7.8 ns in a copy with self-heating off), at ``fast_slow_passives``
+during the supply ramp, and at ``typ_slow_passives`` at 21.2 ns. Two things changed. The deck now uses gear
+integration and ``rshunt=1e12`` as the lane does, with which a copy of the ``fast_hot_low`` run went through. The
+bench sources also stood on ground at ``vcc`` minus a few hundred mV from time zero, while VCC waits 0.5 ns for
+VDD, so they drove sampler and buffer bases far above collectors that were still at zero. They now stand on
+``vcc``, as the lines that they stand for do, and the clock deck got the same change after its
+``slow_fast_passives`` run stopped on its first step in ``xclki.xq1``.
+
+With ss models, fast resistors and 100 C the first word that the ``demux`` deck compared, at 9 ns, held four
+wrong bits and the next three none, so the start had not settled. The deck now compares from 11 ns, and the same
+corner then gives 0 errors in 64 bits.
+
+The clock deck steps the data code by 8 a word, a 25 ps phase jump that the logic never makes (it moves one code
+a word). At ``slow_fast_passives`` the first divider took two short cycles (245 and 295 ps against 400) right
+after such jumps, at no other corner. The deck therefore counts the divider ratio over ten cycles with the code
+standing still, which gives exactly 2 there, and prints the ratio over the jumps (1.958) as a margin figure.
+
+With self-heating on, the chain's gain is not flat to dc. At typical it is 41.1 dB at 1 MHz, 42.3 dB at 10 MHz
+and 45.0 dB at 100 MHz and 1 GHz (``chain_baseline``), and a copy of the same run with ``selft=0`` in every
+npn13G2 stays within 0.11 dB from 1 MHz to 1 GHz. Over a 31-bit run of ones the latch-input level rises 5.5 mV
+from the third bit to the last with self-heating and 2.0 mV without, which is 0.0017 UI at the measured crossing
+slope. It falls outside the 6.9 mV bound at ``slow_cold`` (7.6 mV) and ``slow_fast_passives`` (7.7 mV), which
+are listed in ``signoff/pending``.
