@@ -142,9 +142,97 @@ RESULTS_TABLE
 Findings
 --------
 
-FINDINGS
+The front end holds its return loss at every crossing (21.4 dB or better), and the termination moves with the
+resistors, from 46.2 ohm with bcs to 53.3 ohm with wcs.
+
+The chain is where the crossings bite. Its gain is a product of gm and R in every stage, with tails copied from
+the fixed 100 uA at ``iref``, so it falls with temperature and with the sheet resistance. At
+``slow_fast_passives`` it gives 23.7 dB and 6.86 GHz, below the budget's 36 dB and the specification's 7 GHz
+(which the specification sets at the slow corner). At ``fast_slow_passives`` it gives 60.1 dB. The locked slow
+corner hides most of this because it pairs 100 C with high resistors. The cure, a tail current that tracks VT/R,
+changes the bias of every block and is not made. The rows stand in ``signoff/pending``, and the design notes
+give the figures. Note that the lane was not run at any crossing, so whether 23.7 dB still carries PRBS7 through
+the channel is not known.
+
+The clock path works at every crossing that ran to its end. INL over eight codes stays below 0.01 UI, the
+spacing error below 0.021 UI, and the edges into the interpolators stay at 58 ps or more. At
+``slow_fast_passives`` the first divider took two short cycles right after the deck's 8-code jumps (a 25 ps
+phase step that the logic never makes). With the code standing still it divides by exactly 2 there too.
+
+The sampler and the back end carry every bit at every crossing that ran to its end. The q0 hand-off hold of
+design review item L7 is 13.2 to 17.2 ps in the first 1:2 stage and 23.5 to 30.4 ps in the second, so it clears
+twice a 5 ps skew allowance everywhere, with the least margin at the fast corners.
+
+Both corners with high resistors stopped with "timestep too small" in an npn follower: the ``demux`` deck in
+``xcv_11.xq4`` (a converter's follower) at ``fast_slow_passives`` (2.5 ns) and ``typ_slow_passives`` (22.0 ns),
+and the ``clock`` deck in ``xdiv2a.xqf2`` at ``fast_slow_passives`` (11.3 ns). Just before the stop every node of
+the converter is in its normal range and the step is at its 5 ps limit, and a copy of the ``fast_slow_passives``
+run with ``selft=0`` in every npn13G2 passes the point. This is the failure of ngspice's VBIC thermal node that
+the lane met, and these cases stay listed as runs that gave no value.
 
 Self-heating and the baseline
 -----------------------------
 
-BASELINE
+The block decks run with the kit's self-heating on, and the lane switches it off in its own copy of the cells.
+``benches/chain_baseline.sp`` measures what that leaves out. It is the chain bench driven by the real bench
+source (50 ohm and 200 fF a side, 30 ps edges, 40 mVppd into a matched load, no channel), which sits at its
+common mode until 0.2 ns so that the operating point and the thermal nodes start balanced. Then come 51 bits of
+PRBS7 and a run of 31 ones. ``baseline_shift_mv`` is the differential latch-input level at the centre of the last
+bit of the run minus the level at the centre of its third bit, both taken one pad-to-latch delay after the
+bit centre at the pad. By the third bit the fast response has settled (the chain has 16 GHz or more), so the
+difference is the slow part alone. The bench also prints the level of an isolated one before the run
+(``run_to_isolated_mv``), which mixes in the inter-symbol interference and reads about 50 mV, and the crossing
+slope out of the run, with which it gives the shift in UI.
+
+The bound comes from the timing budget of the architecture. Baseline wander has no line there, and the items
+that it has sum to 0.272 UI against the 0.275 UI half eye of the limit. The 0.003 UI that is left, over the
+lowest crossing slope of the three locked corners (23 mV/ps at slow), is 6.9 mV, and the shift may take either
+sign. The project row ``chain_baseline_shift`` in ``signoff/snelim.toml`` holds it at every locked corner, and the
+crossed configuration repeats it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Corner
+     - Gain at 1 MHz
+     - Gain at 10 MHz
+     - Gain at 100 MHz
+     - Gain at 1 GHz
+     - Baseline shift
+     - In UI
+   * - typical
+     - 41.1 dB
+     - 42.3 dB
+     - 45.0 dB
+     - 45.0 dB
+     - 5.52 mV
+     - 0.0017
+   * - slow
+     - 32.7 dB
+     - 33.6 dB
+     - 35.7 dB
+     - 35.6 dB
+     - 4.31 mV
+     - 0.0019
+   * - fast
+     - 46.8 dB
+     - 48.1 dB
+     - 51.3 dB
+     - 51.3 dB
+     - 4.35 mV
+     - 0.0010
+   * - typical, ``selft=0`` copy
+     - 45.6 dB
+     - 45.6 dB
+     - 45.6 dB
+     - 45.4 dB
+     - 1.96 mV
+     - 0.0006
+
+The locked corners come from ``signoff sim signoff/snelim.toml chain_baseline --corner CORNER``. The last line
+is a copy of the typical run, made by hand from the deck and cells that signoff wrote, with ``selft=0`` added to
+every npn13G2 instance. So the gain is not flat down to dc with self-heating on. It falls 3.0 to 4.5 dB from
+100 MHz to 1 MHz (at typical 2.7 dB of it between 100 and 10 MHz), while the latch-input level over a 31-bit run
+moves by only 4 to 8 mV and rises rather than droops. At the crossings the shift reaches 7.6 mV at ``slow_cold`` and
+7.7 mV at ``slow_fast_passives``, beyond the bound, and those rows stand in ``signoff/pending``.
