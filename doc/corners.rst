@@ -137,7 +137,220 @@ CORNER``. Pass and fail are against the rows of ``signoff/crossed/crossed.toml``
 loss, bandwidth and INL numbers, and the architecture's budgets for gain (36 dB), spacing error (0.09 UI),
 interpolator input edges (50 ps), hand-off hold and the baseline shift bound given below.
 
-RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 14 20 46 10 10
+
+   * - Bench
+     - Corner
+     - Figures
+     - Verdict
+     - CPU s
+   * - ``rl``
+     - ``typ``
+     - ``return_loss_db`` 22.7, ``term_ohm`` 49.9, ``worst_vce_v`` 0.99
+     - pass
+     - 3
+   * - ``rl``
+     - ``slow_cold``
+     - ``return_loss_db`` 21.4, ``term_ohm`` 53.3, ``worst_vce_v`` 1.01
+     - pass
+     - 3
+   * - ``rl``
+     - ``fast_hot_low``
+     - ``return_loss_db`` 21.9, ``term_ohm`` 46.2, ``worst_vce_v`` 0.911
+     - pass
+     - 3
+   * - ``rl``
+     - ``slow_fast_passives``
+     - ``return_loss_db`` 21.9, ``term_ohm`` 46.2, ``worst_vce_v`` 0.922
+     - pass
+     - 3
+   * - ``rl``
+     - ``fast_slow_passives``
+     - ``return_loss_db`` 21.5, ``term_ohm`` 53.3, ``worst_vce_v`` 1.04
+     - pass
+     - 2
+   * - ``rl``
+     - ``typ_fast_passives``
+     - ``return_loss_db`` 22.4, ``term_ohm`` 46.7, ``worst_vce_v`` 0.978
+     - pass
+     - 3
+   * - ``rl``
+     - ``typ_slow_passives``
+     - ``return_loss_db`` 21.5, ``term_ohm`` 53.1, ``worst_vce_v`` 1.00
+     - pass
+     - 2
+   * - ``chain``
+     - ``typ``
+     - ``gain_db`` 45.0, ``bandwidth_ghz`` 22.1, ``worst_vce_v`` 1.16, ``worst_vds_v`` 0.686
+     - pass
+     - 4
+   * - ``chain``
+     - ``slow_cold``
+     - ``gain_db`` 42.5, ``bandwidth_ghz`` 16.0, ``worst_vce_v`` 1.19, ``worst_vds_v`` 0.568
+     - pass
+     - 3
+   * - ``chain``
+     - ``fast_hot_low``
+     - ``gain_db`` 38.6, ``bandwidth_ghz`` 19.4, ``worst_vce_v`` 1.06, ``worst_vds_v`` 0.704
+     - pass
+     - 5
+   * - ``chain``
+     - ``slow_fast_passives``
+     - ``gain_db`` 23.7, ``bandwidth_ghz`` 6.86, ``worst_vce_v`` 1.08, ``worst_vds_v`` 0.736
+     - fail: chain_bandwidth, chain_gain
+     - 5
+   * - ``chain``
+     - ``fast_slow_passives``
+     - ``gain_db`` 60.1, ``bandwidth_ghz`` 42.8, ``worst_vce_v`` 1.20, ``worst_vds_v`` 0.731
+     - pass
+     - 4
+   * - ``chain``
+     - ``typ_fast_passives``
+     - ``gain_db`` 39.4, ``bandwidth_ghz`` 17.5, ``worst_vce_v`` 1.15, ``worst_vds_v`` 0.741
+     - pass
+     - 3
+   * - ``chain``
+     - ``typ_slow_passives``
+     - ``gain_db`` 49.6, ``bandwidth_ghz`` 24.6, ``worst_vce_v`` 1.16, ``worst_vds_v`` 0.663
+     - pass
+     - 4
+   * - ``chain_baseline``
+     - ``typ``
+     - ``baseline_shift_mv`` 5.52, ``baseline_shift_ui`` 0.00166, ``gain_1mhz_db`` 41.1, ``gain_100mhz_db`` 45.0
+     - pass
+     - 18
+   * - ``chain_baseline``
+     - ``slow_cold``
+     - ``baseline_shift_mv`` 7.60, ``baseline_shift_ui`` 0.00302, ``gain_1mhz_db`` 38.9, ``gain_100mhz_db`` 42.5
+     - fail: chain_baseline_shift
+     - 15
+   * - ``chain_baseline``
+     - ``fast_hot_low``
+     - ``baseline_shift_mv`` 4.42, ``baseline_shift_ui`` 0.00143, ``gain_1mhz_db`` 34.8, ``gain_100mhz_db`` 38.6
+     - pass
+     - 22
+   * - ``chain_baseline``
+     - ``slow_fast_passives``
+     - ``baseline_shift_mv`` 7.70, ``baseline_shift_ui`` 0.00832, ``gain_1mhz_db`` 20.3, ``gain_100mhz_db`` 23.7
+     - fail: chain_baseline_shift
+     - 20
+   * - ``chain_baseline``
+     - ``fast_slow_passives``
+     - ``baseline_shift_mv`` 1.44, ``baseline_shift_ui`` 0.000282, ``gain_1mhz_db`` 56.0, ``gain_100mhz_db`` 60.1
+     - pass
+     - 19
+   * - ``chain_baseline``
+     - ``typ_fast_passives``
+     - ``baseline_shift_mv`` 6.68, ``baseline_shift_ui`` 0.00253, ``gain_1mhz_db`` 35.3, ``gain_100mhz_db`` 39.4
+     - pass
+     - 17
+   * - ``chain_baseline``
+     - ``typ_slow_passives``
+     - ``baseline_shift_mv`` 3.62, ``baseline_shift_ui`` 0.00101, ``gain_1mhz_db`` 46.0, ``gain_100mhz_db`` 49.6
+     - pass
+     - 19
+   * - ``clock``
+     - ``typ``
+     - ``inl_ui`` 0.00748, ``spacing_ui`` 0.00946, ``divider_ratio`` 2.00, ``divider_ratio_jumps`` 2.00, ``clock_edge_ps`` 61.5, ``ckd_swing_mv`` 272
+     - pass
+     - 113
+   * - ``clock``
+     - ``slow_cold``
+     - ``inl_ui`` 0.00637, ``spacing_ui`` 0.0133, ``divider_ratio`` 2.00, ``divider_ratio_jumps`` 2.00, ``clock_edge_ps`` 65.1, ``ckd_swing_mv`` 235
+     - pass
+     - 112
+   * - ``clock``
+     - ``fast_hot_low``
+     - ``inl_ui`` 0.00922, ``spacing_ui`` 0.0112, ``divider_ratio`` 2.00, ``divider_ratio_jumps`` 2.00, ``clock_edge_ps`` 58.5, ``ckd_swing_mv`` 272
+     - pass
+     - 107
+   * - ``clock``
+     - ``slow_fast_passives``
+     - ``inl_ui`` 0.00912, ``spacing_ui`` 0.0204, ``divider_ratio`` 2.00, ``divider_ratio_jumps`` 1.96, ``clock_edge_ps`` 59.5, ``ckd_swing_mv`` 213
+     - pass
+     - 104
+   * - ``clock``
+     - ``fast_slow_passives``
+     - run stopped: timestep too small at 11.3 ns in ``xdiv2a.xqf2``
+     - fail (run)
+     - 70
+   * - ``clock``
+     - ``typ_fast_passives``
+     - ``inl_ui`` 0.0071, ``spacing_ui`` 0.0093, ``divider_ratio`` 2.00, ``divider_ratio_jumps`` 2.00, ``clock_edge_ps`` 58.4, ``ckd_swing_mv`` 258
+     - pass
+     - 96
+   * - ``clock``
+     - ``typ_slow_passives``
+     - ``inl_ui`` 0.00703, ``spacing_ui`` 0.00975, ``divider_ratio`` 2.00, ``divider_ratio_jumps`` 2.00, ``clock_edge_ps`` 64.7, ``ckd_swing_mv`` 280
+     - pass
+     - 105
+   * - ``demux``
+     - ``typ``
+     - ``bit_errors`` 0, ``bits_compared`` 64.0, ``alias_errors`` 27.0, ``q0_hold_2g5_ps`` 14.6, ``q0_hold_1g25_ps`` 25.6
+     - pass
+     - 415
+   * - ``demux``
+     - ``slow_cold``
+     - ``bit_errors`` 0, ``bits_compared`` 64.0, ``alias_errors`` 27.0, ``q0_hold_2g5_ps`` 17.5, ``q0_hold_1g25_ps`` 30.0
+     - pass
+     - 386
+   * - ``demux``
+     - ``fast_hot_low``
+     - ``bit_errors`` 0, ``bits_compared`` 64.0, ``alias_errors`` 27.0, ``q0_hold_2g5_ps`` 13.2, ``q0_hold_1g25_ps`` 23.5
+     - pass
+     - 394
+   * - ``demux``
+     - ``slow_fast_passives``
+     - ``bit_errors`` 0, ``bits_compared`` 64.0, ``alias_errors`` 27.0, ``q0_hold_2g5_ps`` 17.1, ``q0_hold_1g25_ps`` 30.3
+     - pass
+     - 380
+   * - ``demux``
+     - ``fast_slow_passives``
+     - run stopped: timestep too small at 2.53 ns in ``xcv_11.xq4``
+     - fail (run)
+     - 74
+   * - ``demux``
+     - ``typ_fast_passives``
+     - ``bit_errors`` 0, ``bits_compared`` 64.0, ``alias_errors`` 27.0, ``q0_hold_2g5_ps`` 13.9, ``q0_hold_1g25_ps`` 24.3
+     - pass
+     - 348
+   * - ``demux``
+     - ``typ_slow_passives``
+     - run stopped: timestep too small at 22 ns in ``xcv_11.xq4``
+     - fail (run)
+     - 382
+
+The figures are named as the benches print them. ``baseline_shift_ui`` is the shift over the crossing slope,
+``divider_ratio_jumps`` the divider ratio while the code jumps 8 steps a word, and ``alias_errors`` the errors at
+the best wrong alignment. CPU seconds are for one ngspice run on a shared machine.
+
+The three runs that stopped were repeated by hand from the deck and cells that signoff wrote, with the corner's
+model sections swapped in and ``selft=0`` added to every npn13G2 instance, as the lane does. These are not the
+block-deck conditions, so they do not meet the rows, but they show that the circuits work there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 50 14
+
+   * - Bench
+     - Corner
+     - Figures, self-heating off
+     - CPU s
+   * - ``demux``
+     - ``fast_slow_passives``
+     - ``bit_errors`` 0 of 64, ``alias_errors`` 27, ``q0_hold_2g5_ps`` 12.4, ``q0_hold_1g25_ps`` 22.4
+     - 385
+   * - ``demux``
+     - ``typ_slow_passives``
+     - ``bit_errors`` 0 of 64, ``alias_errors`` 27, ``q0_hold_2g5_ps`` 15.2, ``q0_hold_1g25_ps`` 27.1
+     - 386
+   * - ``clock``
+     - ``fast_slow_passives``
+     - ``inl_ui`` 0.0096, ``spacing_ui`` 0.0061, ``divider_ratio`` 2, ``divider_ratio_jumps`` 2,
+       ``clock_edge_ps`` 64.4, ``ckd_swing_mv`` 332
+     - 96
 
 Findings
 --------
@@ -160,7 +373,7 @@ spacing error below 0.021 UI, and the edges into the interpolators stay at 58 ps
 phase step that the logic never makes). With the code standing still it divides by exactly 2 there too.
 
 The sampler and the back end carry every bit at every crossing that ran to its end. The q0 hand-off hold of
-design review item L7 is 13.2 to 17.2 ps in the first 1:2 stage and 23.5 to 30.4 ps in the second, so it clears
+design review item L7 is 13.2 to 17.5 ps in the first 1:2 stage and 23.5 to 30.3 ps in the second, so it clears
 twice a 5 ps skew allowance everywhere, with the least margin at the fast corners.
 
 Both corners with high resistors stopped with "timestep too small" in an npn follower: the ``demux`` deck in
