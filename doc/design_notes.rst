@@ -319,6 +319,13 @@ VDD, so they drove sampler and buffer bases far above collectors that were still
 ``vcc``, as the lines that they stand for do, and the clock deck got the same change after its
 ``slow_fast_passives`` run stopped on its first step in ``xclki.xq1``.
 
+That cured ``fast_hot_low`` and ``slow_fast_passives`` but not the two corners with high resistors. The
+``demux`` deck still stops in ``xcv_11.xq4`` at ``fast_slow_passives`` (2.5 ns) and ``typ_slow_passives``
+(22.0 ns), and the clock deck in the divider follower ``xdiv2a.xqf2`` at ``fast_slow_passives`` (11.3 ns). At the
+stop every node of the converter is in its normal range (VBE 0.78 V, VCE 0.92 V) and the step had been at its
+5 ps limit, so nothing rings. Copies of all three runs with ``selft=0`` in every npn13G2 run to the end with no
+bit error, so we take it for the VBIC thermal-node failure that the lane met, and the three cases stay listed.
+
 With ss models, fast resistors and 100 C the first word that the ``demux`` deck compared, at 9 ns, held four
 wrong bits and the next three none, so the start had not settled. The deck now compares from 11 ns, and the same
 corner then gives 0 errors in 64 bits.
