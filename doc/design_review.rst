@@ -179,3 +179,84 @@ follower sink drains between 0.38 and 0.91 V over corners with the rppd drop; DA
 latch tail drain at 0.40 V with the slow models at 0 C; tails running 4 to 20 % above their nominal current from
 the unit's output conductance, which moves the energy estimate from 22.6 to about 24 pJ/bit; and start-up of the
 bias net in about 130 ns.
+
+Review of the first lane
+------------------------
+
+The first transistor lane was read as a whole: cell netlists, lane deck, the latch-input eyes at typical and slow,
+a transient of the chain at slow with a clean input, and the run times. The new parts of the plan (logic, model,
+benches and their budget) were then read by one reviewer who saw only the specification, the changed plan and the
+measured figures. No limit of the specification was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 32 20
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+LANE_ROWS_HERE
+
+Measurement code
+----------------
+
+The lane's measurement code was read by one more reviewer, who reproduced each fault with a small program. Each
+fix came with a test that failed before it (the test and the fix are separate commits).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 32 20
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - M1
+     - high
+     - The alignment search kept the candidate with the lowest error rate. A candidate that drops the first word or
+       two ties with the true one only when there is no error, so one flipped bit in the first two captured words
+       vanished and the lane still reported 0 errors.
+     - The compared words are fixed first, as those that every divider state maps completely, and the candidates
+       are ranked by error count over them. The lane simulates enough bits to keep 254 compared.
+     - ``tests/test_compare.cpp``, an error planted in the first and in the last compared bit
+   * - M2
+     - high
+     - The eye width counted every open phase. A clean eye with a 15 ps dip at its centre read 0.56 UI while its
+       longest open run is 0.42 UI.
+     - The width is the longest contiguous open run, followed past the ends of the one-UI window.
+     - ``tests/test_eye.cpp``, split eye with the dip at the centre and 15 ps either side
+   * - M3
+     - medium
+     - The worst VCE and VDS came from one instant of a running lane, the last point of a 5 ns power-up, and the
+       reader did not check the point count.
+     - The figures are the maxima over a window of at least one ``wclk`` period after the settle instant, from the
+       same run as the bits, and the reader checks the point count against the header.
+     - MEASURE_M3
+   * - M4
+     - medium
+     - ``snelim_channel --check`` accepted a ladder transient that stopped early.
+     - The check fails unless the transient reaches its stop time within one step.
+     - ``tests/test_channel.cpp``, a transient cut at 2.5 of 3 ns through a stand-in for ngspice
+   * - M5
+     - medium
+     - A ``nan`` field in an ngspice table ended the row early, and the row was then read past its end.
+     - Every field is parsed with ``strtod``, and non-finite values and rows of the wrong width fail.
+     - ``tests/test_channel.cpp``, ``nan`` fields and a short row
+   * - M6
+     - medium
+     - ``Wave::read`` accepted a table cut inside its last field.
+     - A last line without a newline fails.
+     - ``tests/test_eye.cpp``, ``tests/cases/wave_cut_field.dat``
+   * - M7
+     - low
+     - The stress parser silently dropped an instance whose subcircuit it had not parsed.
+     - An unread subcircuit fails unless it is one of the kit's resistors, capacitors or ESD clamps.
+     - ``tests/test_stress.cpp``, a cell loaded through ``.lib`` and an ``sg13_hv_nmos``
+   * - M8
+     - low
+     - A test check restated the definition of the error count and could not fail.
+     - Replaced by the planted-error test of M1.
+     - ``tests/test_compare.cpp``
