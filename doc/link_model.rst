@@ -83,9 +83,18 @@ The Gaussian holds the random jitter and the noise jitter, which is ``input_nois
 the limiter input at its zero crossings, referred to the pad. The residual offset term is half a DAC step over
 the same slope. ``ber_estimate`` is the mean over every data sample.
 
-The dither is the largest distance of the data clock phase from its own 16-word average, and the tracking error
-is the largest 40 ns average of the sampling instant against the centres of the eyes. The bathtub repeats the
-estimate with every instant moved by the same amount, from −0.5 to 0.5 UI.
+The error of a sampling instant is its distance from the centre of its own eye. Its mean over the run is the
+centre offset, which comes from the spacing between the data and edge interpolators and is budgeted with that
+spacing, so the loop figures are taken about it. The tracking error is the largest 40 ns average of the error,
+and the loop error the largest average over one ``wclk`` (3.2 ns), which keeps the dither in. Both averages are
+there to take out the data-dependent spread of the crossings. The loop error is the figure for the timing
+budget's item on loop dither and tracking error (0.09 UI), because the largest dither and the largest tracking
+error need not fall on the same word. The bathtub repeats the estimate with every instant moved by the same
+amount, from −0.5 to 0.5 UI.
+
+The dither is measured apart from the jitter run. A second training on a line without frequency offset or
+jitter (noise stays on) is followed by 1,600 words in RUN, and ``dither_ui`` is the largest distance of the data
+clock phase from its mean over them. For example, at the typical parameters a peak of 1.85 codes gives 0.058 UI.
 
 .. list-table:: Figures of ``snelim_model``
    :header-rows: 1
@@ -103,8 +112,10 @@ estimate with every instant moved by the same amount, from −0.5 to 0.5 UI.
      - mean and largest estimate over the jitter run's data samples
    * - ``least_margin_ui``
      - smallest distance from a sampling instant to an edge of its eye
-   * - ``dither_ui``, ``tracking_error_ui``
-     - loop terms, as above
+   * - ``dither_ui``
+     - peak of the data clock phase about its mean on a clean line
+   * - ``tracking_error_ui``, ``loop_error_ui``
+     - peaks of the sampling error about the centre offset in the jitter run, averaged over 40 ns and one ``wclk``
    * - ``centre_offset_ui``
      - mean of the sampling instants against the eye centres over the whole run
    * - ``random_jitter_ui``, ``noise_jitter_ui``, ``gaussian_sigma_ui``

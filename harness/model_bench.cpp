@@ -64,6 +64,9 @@ ModelBench run_model(const LinkParams& params, const std::string& out_dir)
     figure("model_eye_height_mv", result.eye.height * 1e3);
     figure("model_eye_width_ui", result.eye.width);
 
+    // dither on a clean line
+    result.dither = dither_run(params, channel, 1600);
+
     // jitter run, five periods of the sinusoid
     Stimulus jitter;
     jitter.frequency_offset = 200e-6;
@@ -79,8 +82,9 @@ ModelBench run_model(const LinkParams& params, const std::string& out_dir)
     figure("ber_estimate", run.ber_estimate);
     figure("worst_bit_ber", run.worst_bit_ber);
     figure("least_margin_ui", run.least_margin);
-    figure("dither_ui", run.dither);
+    figure("dither_ui", result.dither);
     figure("tracking_error_ui", run.tracking_error);
+    figure("loop_error_ui", run.loop_error);
     figure("centre_offset_ui", run.centre_offset);
     figure("random_jitter_ui", run.terms.random_jitter);
     figure("noise_jitter_ui", run.terms.noise_jitter);

@@ -12,6 +12,7 @@ struct ModelBench {
     LinkParams params;
     Training training;
     EyeResult eye;
+    double dither = 0;  // UI, peak
     JitterResult jitter;
 };
 

@@ -1,6 +1,7 @@
 #include "runs.hpp"
 
 #include "eye.hpp"
+#include "loop_error.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -11,8 +12,6 @@
 namespace snelim {
 
 namespace {
-
-constexpr double code_ui = 2.0 / interpolator_codes;
 
 // unwrapped circular mean of codes, rounded back into 0..63
 int mean_code(const std::vector<int>& codes)
@@ -29,40 +28,6 @@ int mean_code(const std::vector<int>& codes)
     }
     long mean = std::lround(sum / double(codes.size()));
     return int(((mean % interpolator_codes) + interpolator_codes) % interpolator_codes);
-}
-
-// centred moving average over the values whose times lie within half_width either side
-std::vector<double> smooth_in_time(const std::vector<double>& times, const std::vector<double>& values,
-                                   double half_width)
-{
-    std::vector<double> prefix(values.size() + 1, 0.0);
-    for (std::size_t i = 0; i < values.size(); ++i)
-        prefix[i + 1] = prefix[i] + values[i];
-    std::vector<double> result(values.size());
-    std::size_t low = 0, high = 0;
-    for (std::size_t i = 0; i < values.size(); ++i) {
-        while (times[low] < times[i] - half_width)
-            ++low;
-        while (high < values.size() && times[high] <= times[i] + half_width)
-            ++high;
-        result[i] = (prefix[high] - prefix[low]) / double(high - low);
-    }
-    return result;
-}
-
-// centred moving average over half_width points either side
-std::vector<double> smooth(const std::vector<double>& values, std::size_t half_width)
-{
-    std::vector<double> prefix(values.size() + 1, 0.0);
-    for (std::size_t i = 0; i < values.size(); ++i)
-        prefix[i + 1] = prefix[i] + values[i];
-    std::vector<double> result(values.size());
-    for (std::size_t i = 0; i < values.size(); ++i) {
-        std::size_t low = i > half_width ? i - half_width : 0;
-        std::size_t high = std::min(values.size(), i + half_width + 1);
-        result[i] = (prefix[high] - prefix[low]) / double(high - low);
-    }
-    return result;
 }
 
 }
@@ -143,11 +108,7 @@ JitterResult jitter_run(const LinkParams& params, const Channel& channel, const 
     bench.keep_trace = false;
     bench.write(registers::error_count_low, 0);
     bench.model.keep_samples(true);
-    std::vector<double> phase_codes;
-    for (long k = 0; k < words; ++k) {
-        bench.step();
-        phase_codes.push_back(bench.model.phase() / clock_period * interpolator_codes);
-    }
+    bench.run(words);
     result.errors = bench.error_count();
     bench.model.keep_samples(false);
 
@@ -175,16 +136,12 @@ JitterResult jitter_run(const LinkParams& params, const Channel& channel, const 
     }
     result.ber_estimate = sum / double(samples.size());
 
-    // Dither is the code's swing about its own 16-word average, and the tracking error the
-    // sampling instant's 40 ns average against the eye centres.
-    std::vector<double> phase_average = smooth(phase_codes, 8);
-    for (std::size_t k = 0; k < phase_codes.size(); ++k)
-        result.dither = std::max(result.dither, std::fabs(phase_codes[k] - phase_average[k]) * code_ui);
-    for (double value : error)
-        result.centre_offset += value / double(error.size());
-    std::vector<double> error_average = smooth_in_time(error_time, error, 20e-9);
-    for (double value : error_average)
-        result.tracking_error = std::max(result.tracking_error, std::fabs(value));
+    // Averaged over 40 ns for the tracking error and over one wclk for the whole loop error, so that
+    // the data-dependent crossings drop out while the dither stays in the latter.
+    LoopError loop = loop_error(error_time, error, 20e-9, 1.6e-9);
+    result.centre_offset = loop.offset;
+    result.tracking_error = loop.tracking;
+    result.loop_error = loop.total;
 
     // bathtub over the sampling phase
     for (int k = -50; k <= 50; ++k) {
@@ -202,6 +159,24 @@ JitterResult jitter_run(const LinkParams& params, const Channel& channel, const 
         result.bathtub_ber.push_back(total / double(samples.size()));
     }
     return result;
+}
+
+double dither_run(const LinkParams& params, const Channel& channel, long words)
+{
+    Stimulus stimulus;
+    stimulus.seed = 7;
+    LinkBench bench(params, channel, stimulus);
+    Training training = train(bench, 20000, 64);
+    if (!training.reached_run)
+        throw std::runtime_error(std::string("dither run: training ended in ") + state_name(training.state));
+
+    bench.keep_trace = false;
+    std::vector<double> phase_ui;
+    for (long k = 0; k < words; ++k) {
+        bench.step();
+        phase_ui.push_back(bench.model.phase() / link_unit_interval);
+    }
+    return peak_excursion(phase_ui);
 }
 
 void write_training_trace(const std::string& path, const std::vector<TracePoint>& trace)

@@ -45,8 +45,8 @@ struct JitterResult {
     double ber_estimate = 0;
     double worst_bit_ber = 0;
     double least_margin = 0;      // UI, either side, before the offset term
-    double dither = 0;            // UI, peak
-    double tracking_error = 0;    // UI, peak
+    double tracking_error = 0;    // UI, peak of the 40 ns average about the centre offset
+    double loop_error = 0;        // UI, peak of the one-wclk average about the centre offset
     double centre_offset = 0;     // UI, mean of the sampling instants against the eye centres
     long bits = 0;
     uint32_t errors = 0;
@@ -58,6 +58,10 @@ JitterTerms jitter_terms(const LinkParams& params, double random_jitter, double 
 
 // Trains with the stimulus, then keeps every data sample over the given words in RUN.
 JitterResult jitter_run(const LinkParams& params, const Channel& channel, const Stimulus& stimulus, long words);
+
+// Trains on a line without frequency offset or jitter and returns the largest distance of the data clock
+// phase from its mean over the given words in RUN, in UI.
+double dither_run(const LinkParams& params, const Channel& channel, long words);
 
 void write_training_trace(const std::string& path, const std::vector<TracePoint>& trace);
 void write_bathtub(const std::string& path, const JitterResult& result);
