@@ -508,3 +508,33 @@ npn13G2 stays within 0.11 dB from 1 MHz to 1 GHz. Over a 31-bit run of ones the 
 from the third bit to the last with self-heating and 2.0 mV without, which is 0.0017 UI at the measured crossing
 slope. It falls outside the 6.9 mV bound at ``slow_cold`` (7.6 mV) and ``slow_fast_passives`` (7.7 mV), which
 are listed in ``signoff/pending``.
+
+Clock recovery loop on the jitter run
+-------------------------------------
+
+The model's jitter run gave a dither of 0.049 UI and a tracking error of 0.12 UI at typical, together well over
+the 0.09 UI that the timing budget allows the loop, while the BER estimate still cleared 1e-12 by far. Two
+things were wrong. The first was in the measurement. The tracking error was the largest 40 ns average of the
+sampling instant against the eye centres, so it held the 0.035 UI mean offset that comes from the spacing
+between the data and edge interpolators, which the budget counts as an item of its own. The dither was the
+distance of the code from a 16-wclk moving average in the same run, which folds part of the slewing into it
+and leaves out whatever limit cycle is longer than the window. The harness now takes the tracking error about
+the run's mean, adds ``loop_error_ui`` (the same error averaged over one ``wclk``, which keeps the dither in)
+and measures the dither on a clean line of its own.
+
+With the figures mended the plan's loop still missed at typical: 0.058 UI of dither, 0.085 UI of tracking error
+and a loop error of 0.104 UI (0.090 UI at slow). No gain pair helped. Over ``PROP_GAIN`` 3 to 8 and ``INT_GAIN``
+2 to 48, with the 64-bit votes, the loop error at typical stayed between 0.092 and 0.19 UI. A small proportional
+step cannot follow the 1 MHz sinusoid, whose slope needs 0.26 code a word against 0.31 from a step of 5/16, and a
+larger one or a faster integral raises the limit cycle. The dither comes in whole codes (0.023, 0.058 and 0.091
+UI), because the code follows the rounded phase. The cause is the loop delay. The votes waited for the 2:1 stage
+and the loop moved only every second ``wclk``, which put 5.3 to 7.3 ``wclk`` between an edge sample and the
+settled interpolator. Removing only the interpolator's own register (one ``wclk``) in a copy of the harness left
+0.094 to 0.099 UI.
+
+The loop now has a detector of its own on each 32-bit lane word, fed straight from the capture registers, and the
+filter moves every ``wclk`` with a step of ``PROP_GAIN`` thirty-seconds of a code. The rate of 5/16 code a 64-bit
+word is unchanged, and the latency is 4.3 to 5.3 ``wclk``. The 64-bit detector still feeds the lock windows and
+the offset tracking. On the model this gives a dither of 0.023 UI and a loop error of 0.079 UI at typical, and
+0.045 UI and 0.068 UI at slow. Note that the integral register now counts per lane word, so 200 ppm reads about
+210 units.

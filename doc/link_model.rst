@@ -94,7 +94,7 @@ amount, from −0.5 to 0.5 UI.
 
 The dither is measured apart from the jitter run. A second training on a line without frequency offset or
 jitter (noise stays on) is followed by 1,600 words in RUN, and ``dither_ui`` is the largest distance of the data
-clock phase from its mean over them. For example, at the typical parameters a peak of 1.85 codes gives 0.058 UI.
+clock phase from its mean over them. For example, a dither of 0.023 UI at the typical parameters is a peak of 0.73 codes.
 
 .. list-table:: Figures of ``snelim_model``
    :header-rows: 1

@@ -118,15 +118,19 @@ reset values.
 Clock recovery
 --------------
 
-The phase detector votes on the 64 edges of each word. Where ``d[k-1]`` and ``d[k]`` differ, ``e[k] = d[k]`` says the
-edge clock is late and ``e[k] = d[k-1]`` says it is early. Edge 0 looks back to bit 63 of the word before.
+The phase detector votes on the edges of a word. Where ``d[k-1]`` and ``d[k]`` differ, ``e[k] = d[k]`` says the
+edge clock is late and ``e[k] = d[k-1]`` says it is early. The first edge looks back to the last bit of the word
+before. The logic has two detectors. The loop's own detector votes on each 32-bit lane word straight from the capture,
+so it skips the 2:1 stage and the loop moves every ``wclk``. The other votes on the 64 edges of each packed word
+and feeds the lock windows, the offset tracking and ``VOTES``.
 
-The loop filter takes the majority of the votes as one step a word. A late majority moves the phase down (earlier),
-an early one up. The phase accumulator holds the code with 6 integer and 10 fractional bits. Each word it moves by
-the proportional step (``PROP_GAIN`` sixteenths of a code, 5 at reset) plus the integral register, which gains or
-loses ``INT_GAIN`` units of 1/1024 code a word with every step and is clamped to 1023 units. The sum is clamped
-to one code a word. The interpolator code follows the rounded phase by one step a word at most, the shorter way
-round, and the edge code is the data code plus 16. A 200 ppm offset needs an integral of about 420 units.
+The loop filter takes the majority of the votes as one step a lane word. A late majority moves the phase down
+(earlier), an early one up. The phase accumulator holds the code with 6 integer and 10 fractional bits. Each lane
+word it moves by the proportional step (``PROP_GAIN`` thirty-seconds of a code, 5 at reset, which is 5/16 code a
+64-bit word) plus the integral register, which gains or loses ``INT_GAIN`` units of 1/1024 code with every step
+and is clamped to 1023 units. The sum is clamped to one code. The interpolator code follows the rounded phase by
+one step a lane word at most, the shorter way round, and the edge code is the data code plus 16. A 200 ppm
+offset needs an integral of about 210 units (0.205 code a lane word).
 
 Each decoder turns its code into two sign lines and a 16-line thermometer exactly as the lane decks do (sign0 is
 +I, sign1 is +Q, unit j on Q when set, filling in even quadrants and emptying in odd ones). At a quadrant boundary
@@ -135,11 +139,13 @@ next, and a sign flips only while its own phase carries no current: sign0 with t
 with it all on I. From 15 to 16, for example, unit 15 goes high first and sign0 flips one ``wclk`` later. From 16
 to 15 sign0 flips first.
 
-The loop latency from the rising ``wclk`` that loads the second lane word of a pair to new lines at the logic
-outputs is 4 ``wclk`` (capture, 2:1, detector, filter, decoder), and ``pi`` adds one more when it registers the
-lines. From 16 to 15 and the like, the unit line that moves the phase comes one ``wclk`` later. Counting the time
-from sample to load in the demultiplexer tree (about 1.3 ``wclk`` for the first bit of a pair), the settled
-interpolator follows its edge sample after 5.3 to 7.3 ``wclk``, or 2.7 to 3.7 words.
+The loop latency from the rising ``wclk`` that loads a lane word to new lines at the logic outputs is 3 ``wclk``
+(capture, detector, filter, decoder), and ``pi`` adds one more when it registers the lines. From 16 to 15 and the
+like, the unit line that moves the phase comes one ``wclk`` later. Counting the time from sample to load in the
+demultiplexer tree (about 1.3 ``wclk`` for the first bit of a lane word), the settled interpolator follows its
+edge sample after 4.3 to 5.3 ``wclk``, or 2.2 to 2.7 64-bit words. With the 64-bit votes the loop took 5.3 to
+7.3 ``wclk`` and moved every second ``wclk``, and on the link model its dither and tracking error came to 0.104 UI
+at typical, over the timing budget's 0.09 UI.
 
 Offset tracking
 ---------------
@@ -220,17 +226,17 @@ held for one ``wclk``. Unused bits read 0, and addresses not listed read 0.
      - PROP_GAIN
      - 3:0
      - 5
-     - proportional step, 1/16 code a word
+     - proportional step, 1/32 code a lane word
    * - 0x08
      - INT_GAIN
      - 7:0
      - 2
-     - integral gain, 1/1024 code a word added each word
+     - integral gain, 1/1024 code a lane word added each lane word
    * - 0x09
      - INTEGRAL
      - 15:0
      - 0
-     - read only: integral register, signed, 1/1024 code a word
+     - read only: integral register, signed, 1/1024 code a lane word
    * - 0x0a
      - TRIM_WORDS
      - 15:0

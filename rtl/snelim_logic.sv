@@ -129,10 +129,24 @@ module snelim_logic (
         .votes_valid, .late, .early, .transitions, .edge_ones
     );
 
+    // The loop votes on each lane word straight from the capture, a wclk earlier than the 2:1 stage and
+    // twice as often, because the 64-bit votes left too much loop delay for the 1 MHz jitter.
+    logic       loop_votes_valid;
+    logic [6:0] loop_late, loop_early;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [6:0] loop_transitions, loop_edge_ones;
+    /* verilator lint_on UNUSEDSIGNAL */
+
+    snelim_phase_detector #(.WIDTH(32)) loop_detector (
+        .wclk, .reset_n, .word_strobe(1'b1), .word_data(lane_data), .word_edge(lane_edge),
+        .votes_valid(loop_votes_valid), .late(loop_late), .early(loop_early),
+        .transitions(loop_transitions), .edge_ones(loop_edge_ones)
+    );
+
     snelim_loop_filter loop_filter (
         .wclk, .reset_n, .clear(loop_clear), .enable(loop_enable),
         .override(control[CONTROL_PI_OVERRIDE]), .override_code(pi_set),
-        .votes_valid, .late, .early, .prop_gain, .int_gain,
+        .votes_valid(loop_votes_valid), .late(loop_late), .early(loop_early), .prop_gain, .int_gain,
         .code(data_code), .integral
     );
 

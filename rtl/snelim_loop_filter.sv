@@ -1,7 +1,7 @@
 // Second-order loop filter for the bang-bang detector.
-// Each word the majority of the votes gives a direction, which adds the proportional step and feeds the
-// integral register. The phase accumulator holds the code with 10 fractional bits, and the interpolator
-// code follows its rounded value by at most one step a word.
+// Each lane word the majority of the votes gives a direction, which adds the proportional step
+// (PROP_GAIN thirty-seconds of a code) and feeds the integral register. The phase accumulator holds the
+// code with 10 fractional bits, and the interpolator code follows its rounded value by at most one step a lane word.
 module snelim_loop_filter (
     input  logic               wclk,
     input  logic               reset_n,
@@ -47,7 +47,7 @@ module snelim_loop_filter (
         else
             integral_next = integral_sum;
 
-        proportional = direction_step * $signed({4'd0, prop_gain, 6'd0});
+        proportional = direction_step * $signed({5'd0, prop_gain, 5'd0});
         step_sum     = proportional + integral_next;
         if (step_sum > STEP_LIMIT)
             step = STEP_LIMIT;
@@ -80,7 +80,7 @@ module snelim_loop_filter (
                 integral <= 12'(integral_next);
             end
 
-            // one code a word at most, the shorter way round
+            // one code a lane word at most, the shorter way round
             if (difference != 6'd0)
                 code <= difference[5] ? code - 6'd1 : code + 6'd1;
         end

@@ -1,20 +1,22 @@
-// Alexander phase detector over the 64 edges of a word
-module snelim_phase_detector (
-    input  logic        wclk,
-    input  logic        reset_n,
-    input  logic        word_strobe,
-    input  logic [63:0] word_data,
-    input  logic [63:0] word_edge,
-    output logic        votes_valid,
-    output logic [6:0]  late,
-    output logic [6:0]  early,
-    output logic [6:0]  transitions,
-    output logic [6:0]  edge_ones
+// Alexander phase detector over the edges of a word
+module snelim_phase_detector #(
+    parameter int WIDTH = 64
+) (
+    input  logic             wclk,
+    input  logic             reset_n,
+    input  logic             word_strobe,
+    input  logic [WIDTH-1:0] word_data,
+    input  logic [WIDTH-1:0] word_edge,
+    output logic             votes_valid,
+    output logic [6:0]       late,
+    output logic [6:0]       early,
+    output logic [6:0]       transitions,
+    output logic [6:0]       edge_ones
 );
-    // e[k] lies between d[k-1] and d[k], and edge 0 looks back to bit 63 of the previous word
-    logic        last_bit;
-    logic [64:0] data_history;
-    logic [6:0]  late_sum, early_sum, transition_sum, ones_sum;
+    // e[k] lies between d[k-1] and d[k], and edge 0 looks back to the last bit of the previous word
+    logic           last_bit;
+    logic [WIDTH:0] data_history;
+    logic [6:0]     late_sum, early_sum, transition_sum, ones_sum;
 
     assign data_history = {word_data, last_bit};
 
@@ -23,7 +25,7 @@ module snelim_phase_detector (
         early_sum      = '0;
         transition_sum = '0;
         ones_sum       = '0;
-        for (int k = 0; k < 64; k++) begin
+        for (int k = 0; k < WIDTH; k++) begin
             if (data_history[k] != data_history[k + 1]) begin
                 transition_sum = transition_sum + 7'd1;
                 if (word_edge[k] == data_history[k + 1])
@@ -47,7 +49,7 @@ module snelim_phase_detector (
         end else begin
             votes_valid <= word_strobe;
             if (word_strobe) begin
-                last_bit    <= word_data[63];
+                last_bit    <= word_data[WIDTH-1];
                 late        <= late_sum;
                 early       <= early_sum;
                 transitions <= transition_sum;

@@ -237,7 +237,7 @@ module bring_up_tb;
         read_register(REG_ERROR_COUNT_LO, errors_low);
         check(locked && errors_low == 0, $sformatf("PRBS31 after restart: locked %0d, %0d errors", locked, errors_low));
 
-        // 200 ppm, 0.41 code a word, held by the integral path
+        // 200 ppm, 0.205 code a lane word, held by the integral path
         prbs31 = 1'b0;
         drift  = 0.205;
         bring_up("200 ppm", 7.3, 1, words);
@@ -247,7 +247,7 @@ module bring_up_tb;
         read_register(REG_ERROR_COUNT_LO, errors_low);
         read_register(REG_INTEGRAL, value);
         check(locked && errors_low == 0, $sformatf("200 ppm: locked %0d, %0d errors in 1000 words", locked, errors_low));
-        check($signed(value) > 380 && $signed(value) < 460, $sformatf("200 ppm: integral %0d, 420 expected", $signed(value)));
+        check($signed(value) > 190 && $signed(value) < 230, $sformatf("200 ppm: integral %0d, 210 expected", $signed(value)));
         drift = 0.05;
 
         // offset beyond the DAC range
