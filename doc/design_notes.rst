@@ -524,13 +524,13 @@ and measures the dither on a clean line of its own.
 
 With the figures mended the plan's loop still missed at typical: 0.058 UI of dither, 0.085 UI of tracking error
 and a loop error of 0.104 UI (0.090 UI at slow). No gain pair helped. Over ``PROP_GAIN`` 3 to 8 and ``INT_GAIN``
-2 to 48, with the 64-bit votes, the loop error at typical stayed between 0.092 and 0.19 UI. A small proportional
+2 to 48, with the 64-bit votes and one seed each, the loop error at typical stayed between 0.092 and 0.19 UI. A small proportional
 step cannot follow the 1 MHz sinusoid, whose slope needs 0.26 code a word against 0.31 from a step of 5/16, and a
 larger one or a faster integral raises the limit cycle. The dither comes in whole codes (0.023, 0.058 and 0.091
 UI), because the code follows the rounded phase. The cause is the loop delay. The votes waited for the 2:1 stage
 and the loop moved only every second ``wclk``, which put 5.3 to 7.3 ``wclk`` between an edge sample and the
 settled interpolator. Removing only the interpolator's own register (one ``wclk``) in a copy of the harness left
-0.094 to 0.099 UI.
+0.093 to 0.104 UI.
 
 The loop now has a detector of its own on each 32-bit lane word, fed straight from the capture registers, and the
 filter moves every ``wclk`` with a step of ``PROP_GAIN`` thirty-seconds of a code. The rate of 5/16 code a 64-bit
