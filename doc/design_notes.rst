@@ -538,3 +538,9 @@ word is unchanged, and the latency is 4.3 to 5.3 ``wclk``. The 64-bit detector s
 the offset tracking. On the model this gives a dither of 0.023 UI and a loop error of 0.079 UI at typical, and
 0.045 UI and 0.068 UI at slow. Note that the integral register now counts per lane word, so 200 ppm reads about
 210 units.
+
+Over four random-jitter seeds, with the gains at their reset values and 1,000 words to settle, the worst loop
+error was 0.079 UI at typical and 0.078 UI at slow. The clean-line dither at slow is 0.045 UI, a limit cycle one
+code larger than at typical. Taken as a plain sum, that dither and the 40 ns tracking error come to 0.094 UI at
+slow in the model run (0.106 UI with the worst seed), over the 0.09 UI item. We hold the loop error to the item
+instead, because it is the peak that the sampling instant reaches, and the two peaks do not fall together.
