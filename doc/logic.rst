@@ -128,7 +128,7 @@ The loop filter takes the majority of the votes as one step a lane word. A late 
 (earlier), an early one up. The phase accumulator holds the code with 6 integer and 10 fractional bits. Each lane
 word it moves by the proportional step (``PROP_GAIN`` thirty-seconds of a code, 5 at reset, which is 5/16 code a
 64-bit word) plus the integral register, which gains or loses ``INT_GAIN`` units of 1/1024 code with every step
-and is clamped to 1023 units. The sum is clamped to one code. The interpolator code follows the rounded phase by
+and is clamped to 320 units (5/16 code a lane word, 305 ppm). The sum is clamped to one code. The interpolator code follows the rounded phase by
 one step a lane word at most, the shorter way round, and the edge code is the data code plus 16. A 200 ppm
 offset needs an integral of about 210 units (0.205 code a lane word).
 

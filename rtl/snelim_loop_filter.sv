@@ -18,7 +18,9 @@ module snelim_loop_filter (
     output logic signed [11:0] integral
 );
     localparam int FRACTION = 10;
-    localparam logic signed [13:0] INTEGRAL_LIMIT = 14'sd1023;
+    // 5/16 code a lane word (305 ppm): with the 5/32 proportional step a boundary step is never followed by
+    // another the same way on the next wclk, and a dead line cannot wind the loop far off frequency.
+    localparam logic signed [13:0] INTEGRAL_LIMIT = 14'sd320;
     localparam logic signed [13:0] STEP_LIMIT     = 14'sd1024;
 
     // phase in codes, 6.10 bits, wrapping once a period
