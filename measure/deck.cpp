@@ -1,5 +1,6 @@
 #include "deck.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -10,8 +11,8 @@ namespace snelim {
 
 namespace {
 
-constexpr double data_ramp = 37.5e-12;  // 30 ps from 10 to 90 %
-constexpr double data_swing = 0.02;     // open circuit, each side
+constexpr double data_edge = 30e-12;  // 10 to 90 %
+constexpr double data_swing = 0.02;   // open circuit, each side
 constexpr double clock_period = 200e-12;
 constexpr double clock_ramp = 37.5e-12;
 constexpr double clock_half_swing = 0.3;
@@ -34,20 +35,27 @@ std::string level(bool high)
     return high ? "vdd_rail" : "0";
 }
 
-// Bit m of the pattern occupies [m ui, (m + 1) ui), with 37.5 ps linear edges centred on the bit
-// boundaries.
+std::string seconds(double t)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.6e", t);
+    return text;
+}
+
+// Bit m of the pattern occupies [m ui, (m + 1) ui). Each change of level is a tanh edge centred on
+// the bit boundary, 30 ps from 10 to 90 %. A B source of a smooth function of time sets no breakpoint,
+// while a PWL source put two into every edge and cut the step after each.
 std::string data_source(const std::string& name, const std::string& node, const std::vector<int>& sent, int sign)
 {
+    const double rate = 2.0 * std::atanh(0.8) / data_edge;
     std::ostringstream line;
-    auto value = [&](int bit) { return (bit ? sign : -sign) * data_swing; };
-    line << name << ' ' << node << " dcm PWL(0 " << value(sent[0]);
+    line << name << ' ' << node << " dcm V = " << sign * data_swing << " * (" << (sent[0] ? 1 : -1);
     int column = 0;
     for (std::size_t m = 1; m < sent.size(); ++m) {
         if (sent[m] == sent[m - 1])
             continue;
         double edge = static_cast<double>(m) * unit_interval;
-        line << ' ' << picoseconds(edge - 0.5 * data_ramp) << ' ' << value(sent[m - 1]) << ' '
-             << picoseconds(edge + 0.5 * data_ramp) << ' ' << value(sent[m]);
+        line << (sent[m] ? " + " : " - ") << "(1 + tanh((time - " << seconds(edge) << ") * " << seconds(rate) << "))";
         if (++column % 4 == 0)
             line << "\n+";
     }
@@ -152,7 +160,9 @@ std::string edge(int i)
 }
 }
 
-std::string lane_deck(const LaneDeck& deck, const std::vector<int>& sent)
+namespace {
+
+void write_circuit(std::ostringstream& out, const LaneDeck& deck, const std::vector<int>& sent)
 {
     if (deck.dac < 0 || deck.dac >= 64)
         throw std::out_of_range("DAC code " + std::to_string(deck.dac) + " outside 0..63");
@@ -160,9 +170,7 @@ std::string lane_deck(const LaneDeck& deck, const std::vector<int>& sent)
         throw std::invalid_argument("deck: too few sent bits");
     PiLines data_lines = pi_lines(deck.pi_code);
     PiLines edge_lines = pi_lines(edge_code(deck.pi_code));
-    const double stop = deck.bits * unit_interval;
 
-    std::ostringstream out;
     out << "* snelim lane, PRBS7 at 10 GBd\n";
     out << ".include " << deck.header << '\n';
     out << ".include " << deck.cells << '\n';
@@ -173,16 +181,16 @@ std::string lane_deck(const LaneDeck& deck, const std::vector<int>& sent)
     // once it sits past about the hundredth node of an instance line, which cut the
     // lane's vcc and vdd ports loose. The rails therefore carry their own names.
     out << "* supplies and bias\n";
-    out << "Vcc vcc_rail 0 PWL(0 0 " << picoseconds(deck.supply_ramp) << " {vcc})\n";
     out << "Vdd vdd_rail 0 PWL(0 0 " << picoseconds(deck.supply_ramp) << " {vdd})\n";
+    out << "Vcc vcc_rail 0 PWL(0 0 " << picoseconds(0.5 * deck.supply_ramp) << " 0 "
+        << picoseconds(1.5 * deck.supply_ramp) << " {vcc})\n";
     out << "Iref vdd_rail iref 100u\n\n";
 
-    out << "* data source, 50 ohm a side, common mode vcc - 20 mV open circuit\n"
-           "* Sources hang from the vcc rail so that they ramp up with it.\n";
+    out << "* data source, 50 ohm a side, common mode vcc - 20 mV open circuit\n";
     out << "Vdcm dcm vcc_rail -0.02\n";
     std::vector<int> bits(sent.begin(), sent.begin() + deck.bits);
-    out << data_source("Vdatp", "srcp_th", bits, +1);
-    out << data_source("Vdatn", "srcn_th", bits, -1);
+    out << data_source("Bdatp", "srcp_th", bits, +1);
+    out << data_source("Bdatn", "srcn_th", bits, -1);
     out << "Rsrcp srcp_th srcp 50\nRsrcn srcn_th srcn 50\n";
     out << "Xchannel srcp srcn rxp rxn 0 snelim_channel\n\n";
 
@@ -218,45 +226,73 @@ std::string lane_deck(const LaneDeck& deck, const std::vector<int>& sent)
         out << "XCe" << i << " e" << i << " 0 cparasitic c=5f\n";
     out << "XCwclk wclk 0 cparasitic c=20f\n\n";
 
-    // The whole lane has no dc operating point that ngspice finds, so it powers up from zero
-    // under uic. The bias net starts at the level that rx_bias alone settles to, because the
-    // 100 uA reference would take some 100 ns to charge the gates of every tail.
-    out << "* bias net starts settled\n";
-    for (const auto& [net, level] : deck.bias_start)
-        out << ".ic v(" << net << ")=" << level << '\n';
-    out << '\n';
+    // The lane powers up from zero, where full logic levels would forward-bias junctions while the
+    // rails are still low, so a 100 mV imbalance decides which way each divider regenerates.
     if (deck.initial_state) {
-        out << "* dividers start away from their power-up state\n";
+        out << "* dividers lean away from their own start state\n";
         for (const auto& [net, level] : deck.start_state)
             out << ".ic v(" << net << ")=" << level << '\n';
         out << '\n';
     }
 
-    // A conductance of 1 pS from every node to ground, 1 pA a volt. With a 10 ps step limit the typical
-    // and slow lanes stopped at 9 and 14 ns with "timestep too small" in the input follower, and a rerun
-    // of the typical case to 9.5 ns with the shunt went past that point. The lane went back to the 5 ps
-    // limit, which alone also passed that point; every whole-lane run on record has the shunt, so it
-    // stays until a run without it is recorded.
+    // The bias net starts at the level of rx_bias alone at the corner. The npn bases of rx_input
+    // cannot start at their levels, because with the rails still at zero that forward-biases them
+    // and the first time point fails.
+    out << "* bias net starts settled\n";
+    for (const auto& [net, level] : deck.bias_start)
+        out << ".ic v(" << net << ")=" << level << '\n';
+    out << '\n';
+
+    // A conductance of 1 pS from every node to ground, 1 pA a volt. Every whole-lane run on record
+    // has it, and it gives the dynamic nodes of the CMOS side a dc path.
     out << ".options method=" << deck.method << " klu rshunt=1e12\n\n";
-    out << ".control\n";
-    out << "set num_threads=1\n";
-    out << "tran 1p " << picoseconds(deck.stress_time) << ' ' << picoseconds(deck.stress_time - 10e-12) << ' '
-        << picoseconds(deck.max_step) << " uic\n";
-    out << "set filetype=ascii\n";
-    out << "write " << deck.operating_point << '\n';
+}
+
+}
+
+std::string lane_deck(const LaneDeck& deck, const std::vector<int>& sent)
+{
+    const double stop = deck.bits * unit_interval;
+    std::ostringstream out;
+    write_circuit(out, deck, sent);
+
     std::ostringstream kept;
     kept << vectors::latch_p << ' ' << vectors::latch_n << ' ' << vectors::clock_p << ' ' << vectors::clock_n << ' '
-         << vectors::word_clock;
+         << vectors::word_clock << ' ' << vectors::bias;
     for (int i = 0; i < 32; ++i)
         kept << ' ' << vectors::data(i);
     for (int i = 0; i < 32; ++i)
         kept << ' ' << vectors::edge(i);
     kept << ' ' << vectors::vcc_current << ' ' << vectors::vdd_current;
-    out << "destroy all\n";
+
+    out << ".control\n";
+    out << "set num_threads=1\n";
     out << "save " << kept.str() << '\n';
+    for (std::size_t n = 0; n < deck.stress_nodes.size(); n += 8) {
+        out << "save";
+        for (std::size_t k = n; k < std::min(n + 8, deck.stress_nodes.size()); ++k)
+            out << " v(" << deck.stress_nodes[k] << ')';
+        out << '\n';
+    }
     out << "tran 1p " << picoseconds(stop) << " 0 " << picoseconds(deck.max_step) << " uic\n";
+    out << "rusage all\n";
     out << "set wr_singlescale\nset wr_vecnames\n";
     out << "wrdata " << deck.waveforms << ' ' << kept.str() << '\n';
+
+    // Node voltages over the last part of the run for the stress figures, copied into a plot of their own.
+    if (!deck.stress_nodes.empty()) {
+        out << "let window = time ge " << seconds(stop - deck.stress_span) << '\n';
+        out << "let last = length(time) - 1\n";
+        out << "let first = length(time) - mean(window) * length(time)\n";
+        out << "setplot new\n";
+        out << "let t = tran1.time[tran1.first,tran1.last]\n";
+        for (std::size_t n = 0; n < deck.stress_nodes.size(); ++n)
+            out << "let n" << n << " = tran1.v(" << deck.stress_nodes[n] << ")[tran1.first,tran1.last]\n";
+        // ngspice 45 silently wrote nothing when the write line named some 2,000 vectors, so the
+        // whole plot is written.
+        out << "setscale t\nset filetype=ascii\n";
+        out << "write " << deck.stress_window << '\n';
+    }
     out << "quit\n.endc\n.end\n";
     return out.str();
 }

@@ -32,21 +32,22 @@ struct LaneDeck {
     std::string cells;
     std::string lane_top;
     std::string channel;
-    std::string operating_point;
     std::string waveforms;
+    std::string stress_window;
     int dac = 32;
     int pi_code = 0;
     int bits = 400;
     std::string method = "gear";
     double max_step = 5e-12;
-    bool initial_state = true;
-    double supply_ramp = 200e-12;
-    // settled nodes of the lane for the stress figures: the last point of a short power-up run
-    double stress_time = 5e-9;
+    // last part of the run whose node voltages are written for the stress figures
+    double stress_span = 3.6e-9;
+    std::vector<std::string> stress_nodes;
     std::vector<std::pair<std::string, std::string>> bias_start;
-    // Divider state nets and a small start imbalance. The lane powers up from zero, so a level
-    // near the final one would forward-bias junctions while the rails are still low. 100 mV
-    // decides which way each divider regenerates as the supplies ramp.
+    bool initial_state = true;
+    // VDD and iref come up first, VCC from half of this time on
+    double supply_ramp = 200e-12;
+    // Divider state nets and a start imbalance that sets each divider one state away from the
+    // one it takes by itself.
     std::vector<std::pair<std::string, std::string>> start_state{
         {"xrx.xdiv2a.m1p", "0"}, {"xrx.xdiv2a.m1n", "0.1"}, {"xrx.xdiv2a.m2p", "0.1"}, {"xrx.xdiv2a.m2n", "0"},
         {"xrx.xdiv2b.m1p", "0.1"}, {"xrx.xdiv2b.m1n", "0"}, {"xrx.xdiv2b.m2p", "0"}, {"xrx.xdiv2b.m2n", "0.1"},
@@ -62,6 +63,7 @@ const std::string clock_n = "v(xrx.ckdn)";
 const std::string word_clock = "v(wclk)";
 const std::string vcc_current = "i(vcc)";
 const std::string vdd_current = "i(vdd)";
+const std::string bias = "v(xrx.bias)";
 std::string data(int i);
 std::string edge(int i);
 }

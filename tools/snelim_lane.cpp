@@ -5,9 +5,12 @@
 #include "energy.hpp"
 #include "eye.hpp"
 #include "prbs.hpp"
+#include "settle.hpp"
 #include "stress.hpp"
 #include "wave.hpp"
+#include "window.hpp"
 
+#include <algorithm>
 #include <cctype>
 #include <cmath>
 #include <cstdio>
@@ -18,6 +21,9 @@
 #include <stdexcept>
 #include <map>
 #include <string>
+#include <set>
+#include <sys/stat.h>
+#include <sys/wait.h>
 #include <unistd.h>
 #include <vector>
 
@@ -32,15 +38,14 @@ struct Options {
     std::string codes;
     int pi_code = -1;
     int dac = -1;
-    int bits = 400;
-    double settle = 8e-9;
+    int bits = 440;
+    int runs = 1;
     LaneDeck deck;
 };
 
 const char* usage =
-    "usage: snelim_lane [--deck-only] [--codes FILE] [--pi-code N] [--dac N] [--bits N] [--keep]\n"
-    "                   [--reuse] [--settle-ns T] [--method gear|trap] [--no-ic]\n"
-    "                   [--ic NET=LEVEL,...]\n";
+    "usage: snelim_lane [--deck-only] [--codes FILE] [--pi-code N] [--dac N] [--bits N] [--runs N]\n"
+    "                   [--keep] [--reuse] [--method gear|trap] [--no-ic] [--ic NET=LEVEL,...]\n";
 
 std::string environment(const char* name)
 {
@@ -95,8 +100,8 @@ Options parse(int argc, char** argv)
             options.dac = integer(value());
         else if (arg == "--bits")
             options.bits = integer(value());
-        else if (arg == "--settle-ns")
-            options.settle = std::stod(value()) * 1e-9;
+        else if (arg == "--runs")
+            options.runs = integer(value());
         else if (arg == "--method")
             options.deck.method = value();
         else if (arg == "--ic") {
@@ -116,8 +121,10 @@ Options parse(int argc, char** argv)
     }
     if (options.deck.method != "gear" && options.deck.method != "trap")
         throw std::runtime_error("method must be gear or trap");
-    if (options.bits < 200 || options.bits > 5000)
-        throw std::runtime_error("--bits must lie in 200..5000");
+    if (options.bits < 100 || options.bits > 5000)
+        throw std::runtime_error("--bits must lie in 100..5000");
+    if (options.runs < 1 || options.runs > 3)
+        throw std::runtime_error("--runs must lie in 1..3");
     return options;
 }
 
@@ -159,13 +166,17 @@ std::vector<std::pair<std::string, std::string>> bias_operating_point(const std:
 {
     const std::string deck_path = dir + "/bias_op.sp";
     const std::string log_path = dir + "/bias_op.log";
+    const std::vector<std::pair<std::string, std::string>> nodes{{"v(iref)", "iref"}, {"v(bias)", "xrx.bias"}};
     {
         std::ofstream deck(deck_path);
         deck << "* rx_bias operating point\n"
              << ".include " << header << "\n.include " << cells << "\n"
              << "Vcc vcc 0 {vcc}\nVdd vdd 0 {vdd}\nIref vdd iref 100u\n"
              << "Xbias iref bias vcc vdd 0 rx_bias\n"
-             << ".control\nset num_threads=1\nop\nprint v(iref) v(bias)\nquit\n.endc\n.end\n";
+             << ".control\nset num_threads=1\nop\nprint";
+        for (const auto& [printed, net] : nodes)
+            deck << ' ' << printed;
+        deck << "\nquit\n.endc\n.end\n";
         if (!deck)
             throw std::runtime_error("cannot write " + deck_path);
     }
@@ -179,18 +190,26 @@ std::vector<std::pair<std::string, std::string>> bias_operating_point(const std:
     while (std::getline(log, line)) {
         std::istringstream words(line);
         std::string name, equals, value;
-        if (words >> name >> equals >> value && equals == "=" && (name == "v(iref)" || name == "v(bias)")) {
-            char* end = nullptr;
-            double number = std::strtod(value.c_str(), &end);
-            if (*end != '\0' || !std::isfinite(number) || number <= 0 || number > 1.5)
-                throw std::runtime_error("bias operating point: bad value " + line);
-            found[name] = value;
-        }
+        if (!(words >> name >> equals >> value) || equals != "=")
+            continue;
+        for (const auto& [printed, net] : nodes)
+            if (name == printed) {
+                char* end = nullptr;
+                double number = std::strtod(value.c_str(), &end);
+                if (*end != '\0' || !std::isfinite(number) || number <= 0 || number > 3)
+                    throw std::runtime_error("bias operating point: bad value " + line);
+                found[net] = value;
+            }
     }
-    if (found.size() != 2)
-        throw std::runtime_error("bias operating point: v(iref) and v(bias) not both printed, see " + log_path);
-    return {{"iref", found["v(iref)"]}, {"xrx.bias", found["v(bias)"]}};
+    if (found.size() != nodes.size())
+        throw std::runtime_error("bias operating point: not every level printed, see " + log_path);
+    return {found.begin(), found.end()};
 }
+
+// The lane counts as settled once the window averages of the bias net and of the latch-input
+// common mode stay within a millivolt of their values at the end of the run.
+constexpr double settle_tolerance = 1e-3;
+constexpr double settle_window = 0.4e-9;
 
 void figure(const char* name, double value)
 {
@@ -267,6 +286,115 @@ long nearest_congruent(double target, long residue, long period)
     return best;
 }
 
+struct RunCost {
+    double cpu_seconds = 0;
+    long points = 0;
+    long iterations = 0;
+};
+
+// ngspice's rusage lines in a run log.
+RunCost run_cost(const std::string& log_path)
+{
+    std::ifstream log(log_path);
+    RunCost cost;
+    bool time = false, points = false, iterations = false;
+    std::string line;
+    while (std::getline(log, line)) {
+        std::size_t equals = line.find(" = ");
+        if (equals == std::string::npos)
+            continue;
+        std::string key = line.substr(0, equals);
+        std::string value = line.substr(equals + 3);
+        if (key == "Total analysis time (seconds)")
+            cost.cpu_seconds = std::stod(value), time = true;
+        else if (key == "Transient timepoints")
+            cost.points = std::stol(value), points = true;
+        else if (key == "Transient iterations")
+            cost.iterations = std::stol(value), iterations = true;
+    }
+    if (!time || !points || !iterations)
+        throw std::runtime_error("no rusage figures in " + log_path);
+    return cost;
+}
+
+// ngspice 45 exits with status 0 after an aborted transient, so the log is read as well.
+void check_log(const std::string& log_path)
+{
+    std::ifstream log(log_path);
+    if (!log)
+        throw std::runtime_error("no ngspice log " + log_path);
+    std::string line;
+    while (std::getline(log, line))
+        if (line.find("aborted") != std::string::npos || line.find("Timestep too small") != std::string::npos ||
+            line.find("Error") != std::string::npos)
+            throw std::runtime_error("ngspice failed (" + line + "), see " + log_path);
+}
+
+// One ngspice process a run, side by side, each in its own folder.
+std::vector<int> run_side_by_side(const std::vector<std::string>& commands)
+{
+    std::vector<pid_t> children;
+    for (const std::string& command : commands) {
+        pid_t child = fork();
+        if (child < 0)
+            throw std::runtime_error("cannot start ngspice");
+        if (child == 0) {
+            execl("/bin/sh", "sh", "-c", command.c_str(), static_cast<char*>(nullptr));
+            _exit(127);
+        }
+        children.push_back(child);
+    }
+    std::vector<int> status;
+    for (pid_t child : children) {
+        int code = 0;
+        if (waitpid(child, &code, 0) < 0)
+            throw std::runtime_error("lost an ngspice process");
+        status.push_back(WIFEXITED(code) ? WEXITSTATUS(code) : 128);
+    }
+    return status;
+}
+
+// Earliest and latest change of any d or e output after each rising wclk, up to the next one.
+std::pair<double, double> output_change_window(const Wave& wave, double from, double vdd)
+{
+    const std::vector<double>& clock = wave.column(vectors::word_clock);
+    std::vector<double> rising = crossings(wave.time(), clock, 0.5 * vdd, +1, from, wave.stop());
+    if (rising.size() < 2)
+        throw std::runtime_error("fewer than two rising wclk edges after the settle instant");
+    double earliest = 1, latest = -1;
+    for (int i = 0; i < word_bits; ++i)
+        for (const std::string& name : {vectors::data(i), vectors::edge(i)}) {
+            const std::vector<double>& output = wave.column(name);
+            for (std::size_t k = 0; k + 1 < rising.size(); ++k)
+                for (int direction : {+1, -1})
+                    for (double change : crossings(wave.time(), output, 0.5 * vdd, direction, rising[k], rising[k + 1])) {
+                        earliest = std::min(earliest, change - rising[k]);
+                        latest = std::max(latest, change - rising[k]);
+                    }
+        }
+    if (latest < 0)
+        throw std::runtime_error("no d or e output changed after the settle instant");
+    return {earliest, latest};
+}
+
+struct LaneRun {
+    std::string dir;
+    int first_bit = 0;
+    Wave wave;
+    RunCost cost;
+    double settle = 0;
+    std::string last_moving;
+    std::vector<double> latch;
+    Correlation delay;
+    Alignment alignment;
+    ClockEdges edges;
+    std::vector<CapturedWord> words;
+    std::vector<EyeBit> eye_bits;
+    double sampling_offset = 0;
+    double window_start = 0;
+    double window_stop = 0;
+};
+
 int run(const Options& options)
 {
     std::string root;
@@ -296,8 +424,6 @@ int run(const Options& options)
     deck.cells = without_self_heating(environment("SIGNOFF_NETLIST"), dir + "/cells_lane.spice");
     deck.lane_top = root + "/netlist/snelim_rx.spice";
     deck.channel = root + "/build/model/channel.spice";
-    deck.operating_point = dir + "/lane_op.raw";
-    deck.waveforms = dir + "/lane_tran.dat";
     deck.dac = dac;
     deck.pi_code = pi_code;
     deck.bits = options.bits;
@@ -308,16 +434,53 @@ int run(const Options& options)
         deck.bias_start = {{"iref", "0.44"}, {"xrx.bias", "0.44"}};
 
     std::vector<int> pattern = prbs7(prbs7_period);
-    std::vector<int> sent = prbs7(static_cast<std::size_t>(options.bits));
-    const std::string deck_path = dir + "/lane.sp";
-    if (!options.reuse) {
-        std::ofstream file(deck_path);
-        file << lane_deck(deck, sent);
+
+    // Nodes of every kit device, for the stress figures. The device list comes from a deck
+    // without them, which holds the same circuit.
+    const std::string devices_path = dir + "/lane_devices.sp";
+    {
+        std::ofstream file(devices_path);
+        file << lane_deck(deck, prbs7(static_cast<std::size_t>(options.bits)));
         if (!file)
-            throw std::runtime_error("cannot write " + deck_path);
+            throw std::runtime_error("cannot write " + devices_path);
+    }
+    std::vector<Device> devices = kit_devices(devices_path);
+    {
+        std::set<std::string> nodes;
+        for (const Device& device : devices)
+            for (std::size_t k : {0, 2})
+                if (device.nodes.size() > k && device.nodes[k] != "0")
+                    nodes.insert(device.nodes[k]);
+        deck.stress_nodes.assign(nodes.begin(), nodes.end());
+    }
+
+    // Each run sends PRBS7 from its own first bit, a third of the pattern apart.
+    std::vector<LaneRun> runs(static_cast<std::size_t>(options.runs));
+    std::vector<std::string> commands;
+    for (int k = 0; k < options.runs; ++k) {
+        LaneRun& lane = runs[k];
+        lane.dir = dir + "/run" + std::to_string(k + 1);
+        lane.first_bit = k * (prbs7_period / 3);
+        mkdir(lane.dir.c_str(), 0755);
+        std::vector<int> sent;
+        for (int m = 0; m < options.bits; ++m)
+            sent.push_back(pattern_bit(pattern, lane.first_bit + m));
+        LaneDeck run_deck = deck;
+        run_deck.waveforms = lane.dir + "/lane_tran.dat";
+        run_deck.stress_window = lane.dir + "/stress_window.raw";
+        const std::string deck_path = lane.dir + "/lane.sp";
+        if (!options.reuse) {
+            std::ofstream file(deck_path);
+            file << lane_deck(run_deck, sent);
+            if (!file)
+                throw std::runtime_error("cannot write " + deck_path);
+            std::remove(run_deck.waveforms.c_str());
+            std::remove(run_deck.stress_window.c_str());
+        }
+        commands.push_back("cd '" + lane.dir + "' && ngspice -b lane.sp > lane.log 2>&1");
     }
     if (options.deck_only) {
-        std::cout << "deck written to " << deck_path << '\n';
+        std::cout << "decks written to " << dir << "/run1 to run" << options.runs << '\n';
         return 0;
     }
 
@@ -326,84 +489,206 @@ int run(const Options& options)
 
     // simulation
     if (!options.reuse) {
-        std::remove(deck.waveforms.c_str());
-        std::remove(deck.operating_point.c_str());
-        std::string command = "ngspice -b '" + deck_path + "' > '" + dir + "/lane.log' 2>&1";
-        int status = std::system(command.c_str());
-        if (status != 0)
-            throw std::runtime_error("ngspice failed, see " + dir + "/lane.log");
+        std::vector<int> status = run_side_by_side(commands);
+        for (int k = 0; k < options.runs; ++k)
+            if (status[k] != 0)
+                throw std::runtime_error("ngspice failed, see " + runs[k].dir + "/lane.log");
     }
-    Wave wave = Wave::read(deck.waveforms);
-    const double stop = options.bits * unit_interval;
-    if (wave.stop() < stop * 0.999)
-        throw std::runtime_error("transient ended at " + std::to_string(wave.stop() * 1e9) + " ns of " +
-                                 std::to_string(stop * 1e9) + " ns");
+    for (const LaneRun& lane : runs)
+        check_log(lane.dir + "/lane.log");
+
+    double cpu_seconds = 0, longest = 0;
+    long points = 0, iterations = 0;
+    double simulated = 0;
+    for (LaneRun& lane : runs) {
+        lane.cost = run_cost(lane.dir + "/lane.log");
+        cpu_seconds += lane.cost.cpu_seconds;
+        longest = std::max(longest, lane.cost.cpu_seconds);
+        points += lane.cost.points;
+        iterations += lane.cost.iterations;
+        simulated += options.bits * unit_interval;
+    }
+    figure("ngspice_cpu_minutes", cpu_seconds / 60);
+    figure("longest_run_cpu_minutes", longest / 60);
+    figure("time_points", static_cast<double>(points));
+    figure("iterations_per_point", static_cast<double>(iterations) / points);
+    figure("cpu_s_per_ns", cpu_seconds / (simulated * 1e9));
+
+    // settling
+    double settle_latest = 0;
+    for (LaneRun& lane : runs) {
+        lane.wave = Wave::read(lane.dir + "/lane_tran.dat");
+        const double stop = options.bits * unit_interval;
+        if (lane.wave.stop() < stop * 0.999)
+            throw std::runtime_error("transient in " + lane.dir + " ended at " + std::to_string(lane.wave.stop() * 1e9) +
+                                     " ns of " + std::to_string(stop * 1e9) + " ns");
+        lane.latch = lane.wave.difference(vectors::latch_p, vectors::latch_n);
+        std::vector<double> latch_level;
+        const std::vector<double>& p = lane.wave.column(vectors::latch_p);
+        const std::vector<double>& n = lane.wave.column(vectors::latch_n);
+        for (std::size_t i = 0; i < p.size(); ++i)
+            latch_level.push_back(0.5 * (p[i] + n[i]));
+        Settling settling = settle_instant(lane.wave.time(),
+                                           {{"bias net", &lane.wave.column(vectors::bias), settle_tolerance},
+                                            {"latch-input level", &latch_level, settle_tolerance}},
+                                           settle_window);
+        lane.settle = settling.instant;
+        lane.last_moving = settling.last_moving;
+
+        // The interpolator registers take their codes at the first rising wclk, so the clocks
+        // are in place only from the second one on.
+        std::vector<double> word_clock = crossings(lane.wave.time(), lane.wave.column(vectors::word_clock), 0.5 * vdd,
+                                                   +1, lane.wave.start(), lane.wave.stop());
+        if (word_clock.size() < 2)
+            throw std::runtime_error(lane.dir + ": fewer than two rising wclk edges in the run");
+        if (word_clock[1] > lane.settle) {
+            lane.settle = word_clock[1];
+            lane.last_moving = "interpolator code";
+        }
+        settle_latest = std::max(settle_latest, lane.settle);
+    }
+    figure("settle_ns", settle_latest * 1e9);
 
     // comparison
-    ClockEdges edges = data_clock(wave, options.settle);
-    std::vector<CapturedWord> words = captured_words(wave, options.settle, vdd);
-    std::vector<double> latch = wave.difference(vectors::latch_p, vectors::latch_n);
-    Correlation delay = correlation_delay(wave.time(), latch, pattern, 0.0, unit_interval, options.settle, wave.stop(),
-                                          0.0, 4e-9, 1e-12);
-    if (-delay.trough > delay.peak)
-        std::cout << "latch input looks inverted against the sent data\n";
-    long first_bit = static_cast<long>(std::floor((edges.rising[0] - delay.delay) / unit_interval));
-    int preferred = static_cast<int>(((first_bit % prbs7_period) + prbs7_period) % prbs7_period);
-    Alignment alignment = best_alignment(words, edges, pattern, preferred);
-
-    figure("bit_errors", alignment.errors());
-    figure("bits_compared", alignment.data_bits);
-    figure("data_errors", alignment.data_errors);
-    figure("edge_errors", alignment.edge_errors);
-    figure("edge_bits_compared", alignment.edge_bits);
-    figure("divider_state", alignment.state);
+    int bits_compared = 0, data_errors = 0, edge_errors = 0, edge_bits = 0;
+    for (LaneRun& lane : runs) {
+        const Wave& wave = lane.wave;
+        lane.edges = data_clock(wave, lane.settle);
+        lane.words = captured_words(wave, lane.settle, vdd);
+        lane.delay = correlation_delay(wave.time(), lane.latch, pattern, lane.first_bit * -unit_interval, unit_interval,
+                                       lane.settle, wave.stop(), 0.0, 4e-9, 1e-12);
+        if (-lane.delay.trough > lane.delay.peak)
+            std::cout << lane.dir << ": latch input looks inverted against the sent data\n";
+        long first_bit =
+            static_cast<long>(std::floor((lane.edges.rising[0] - lane.delay.delay) / unit_interval)) + lane.first_bit;
+        int preferred = static_cast<int>(((first_bit % prbs7_period) + prbs7_period) % prbs7_period);
+        lane.alignment = best_alignment(lane.words, lane.edges, pattern, preferred);
+        bits_compared += lane.alignment.data_bits;
+        data_errors += lane.alignment.data_errors;
+        edge_errors += lane.alignment.edge_errors;
+        edge_bits += lane.alignment.edge_bits;
+        std::cout << lane.dir << ": PRBS7 from bit " << lane.first_bit << ", settled at " << lane.settle * 1e9
+                  << " ns (" << lane.last_moving << " last), divider state " << lane.alignment.state << ", "
+                  << lane.alignment.data_bits << " bits with " << lane.alignment.errors() << " errors, "
+                  << lane.cost.points << " points, " << lane.cost.iterations << " iterations, "
+                  << lane.cost.cpu_seconds << " s\n";
+    }
+    figure("bit_errors", data_errors + edge_errors);
+    figure("bits_compared", bits_compared);
+    figure("data_errors", data_errors);
+    figure("edge_errors", edge_errors);
+    figure("edge_bits_compared", edge_bits);
+    figure("divider_state", runs[0].alignment.state);
     std::fflush(stdout);
 
-    // latch-input eye
-    std::vector<EyeBit> bits;
-    double sampling_offset = 0, window_start = wave.stop(), window_stop = wave.start();
-    for (const ComparedBit& bit : alignment.data) {
-        double sample_time = edges.sample_time(bit.sample);
-        long m = nearest_congruent((sample_time - delay.delay) / unit_interval - 0.5, bit.sent, prbs7_period);
-        double centre = delay.delay + (m + 0.5) * unit_interval;
-        bits.push_back({centre, bit.value});
-        sampling_offset += sample_time - centre;
-        window_start = std::min(window_start, sample_time);
-        window_stop = std::max(window_stop, sample_time);
+    // Latch-input eye over the bits of every run. The runs are laid end to end on one time
+    // axis, a microsecond apart, so that one fold takes them all.
+    std::vector<double> eye_time, eye_latch;
+    std::vector<EyeBit> eye_bits;
+    double sampling_offset = 0;
+    for (std::size_t k = 0; k < runs.size(); ++k) {
+        LaneRun& lane = runs[k];
+        const double shift = static_cast<double>(k) * 1e-6;
+        lane.window_start = lane.wave.stop();
+        lane.window_stop = lane.wave.start();
+        for (const ComparedBit& bit : lane.alignment.data) {
+            double sample_time = lane.edges.sample_time(bit.sample);
+            long m = nearest_congruent((sample_time - lane.delay.delay) / unit_interval - 0.5 + lane.first_bit, bit.sent,
+                                       prbs7_period) - lane.first_bit;
+            double centre = lane.delay.delay + (m + 0.5) * unit_interval;
+            eye_bits.push_back({centre + shift, bit.value});
+            sampling_offset += sample_time - centre;
+            lane.window_start = std::min(lane.window_start, sample_time);
+            lane.window_stop = std::max(lane.window_stop, sample_time);
+        }
+        for (std::size_t i = 0; i < lane.wave.time().size(); ++i) {
+            eye_time.push_back(lane.wave.time()[i] + shift);
+            eye_latch.push_back(lane.latch[i]);
+        }
     }
-    Eye eye = fold_eye(wave.time(), latch, bits, unit_interval, 1e-12);
-    sampling_offset = (sampling_offset / bits.size() - eye.centre_shift) / unit_interval;
-    for (EyeBit& bit : bits)
+    if (eye_bits.empty())
+        throw std::runtime_error("no data bit compared");
+    Eye eye = fold_eye(eye_time, eye_latch, eye_bits, unit_interval, 1e-12);
+    sampling_offset = (sampling_offset / eye_bits.size() - eye.centre_shift) / unit_interval;
+    for (EyeBit& bit : eye_bits)
         bit.centre += eye.centre_shift;
-    write_eye_traces(dir + "/latch_eye.dat", wave.time(), latch, bits, unit_interval, 1e-12);
-
+    write_eye_traces(dir + "/latch_eye.dat", eye_time, eye_latch, eye_bits, unit_interval, 1e-12);
     figure("latch_eye_height_mv", eye.height * 1e3);
     figure("latch_eye_width_ui", eye.width);
     figure("sampling_offset_ui", sampling_offset);
 
-    // energy
-    Energy energy = supply_energy(wave.time(), wave.column(vectors::vcc_current), wave.column(vectors::vdd_current),
-                                  vcc, vdd, window_start, window_stop, bit_rate);
-    figure("energy_pj_per_bit", energy.pj_per_bit);
-    figure("vcc_ma", energy.vcc_ma);
-    figure("vdd_ma", energy.vdd_ma);
+    // energy, weighted by the length of each run's window
+    double charge_span = 0, vcc_ma = 0, vdd_ma = 0;
+    for (const LaneRun& lane : runs) {
+        Energy part = supply_energy(lane.wave.time(), lane.wave.column(vectors::vcc_current),
+                                    lane.wave.column(vectors::vdd_current), vcc, vdd, lane.window_start,
+                                    lane.window_stop, bit_rate);
+        double span = lane.window_stop - lane.window_start;
+        vcc_ma += part.vcc_ma * span;
+        vdd_ma += part.vdd_ma * span;
+        charge_span += span;
+    }
+    vcc_ma /= charge_span;
+    vdd_ma /= charge_span;
+    double power_mw = vcc_ma * vcc + vdd_ma * vdd;
+    figure("energy_pj_per_bit", power_mw * 1e-3 / bit_rate * 1e12);
+    figure("vcc_ma", vcc_ma);
+    figure("vdd_ma", vdd_ma);
     std::fflush(stdout);
 
-    // device stress at the operating point
-    Stress stress = device_stress(kit_devices(deck_path), read_operating_point(deck.operating_point));
+    // device stress, the worst point of the last part of every run
+    Stress stress;
+    stress.worst_vce = stress.worst_vds = -1;
+    long stress_points = 0;
+    for (const LaneRun& lane : runs) {
+        NodeWindow window = read_node_window(lane.dir + "/stress_window.raw", deck.stress_nodes);
+        if (window.time.front() < lane.settle)
+            throw std::runtime_error(lane.dir + ": the stress window starts before the lane settles");
+        if (window.time.back() - window.time.front() < 3.2e-9)
+            throw std::runtime_error(lane.dir + ": the stress window is shorter than one wclk period");
+        std::map<std::string, double> voltages;
+        for (const std::vector<double>& point : window.voltage) {
+            for (std::size_t n = 0; n < deck.stress_nodes.size(); ++n)
+                voltages[deck.stress_nodes[n]] = point[n];
+            Stress at = device_stress(devices, voltages);
+            if (at.worst_vce > stress.worst_vce)
+                stress.worst_vce = at.worst_vce, stress.vce_device = at.vce_device;
+            if (at.worst_vds > stress.worst_vds)
+                stress.worst_vds = at.worst_vds, stress.vds_device = at.vds_device;
+            stress.bipolar_count = at.bipolar_count;
+            stress.mos_count = at.mos_count;
+        }
+        stress_points += static_cast<long>(window.time.size());
+    }
     figure("worst_vce_v", stress.worst_vce);
     figure("worst_vds_v", stress.worst_vds);
     std::cout << "highest VCE in " << stress.vce_device << " and highest VDS in " << stress.vds_device << " of "
-              << stress.bipolar_count << " npn and " << stress.mos_count << " MOS devices\n";
-    std::cout << "compared " << words.size() << " words from " << window_start * 1e9 << " ns to "
-              << window_stop * 1e9 << " ns, latch input " << delay.delay * 1e12 << " ps behind the source\n";
+              << stress.bipolar_count << " npn and " << stress.mos_count << " MOS devices over " << stress_points
+              << " points\n";
+
+    // output change window after the rising wclk
+    double change_min = 1, change_max = -1;
+    for (const LaneRun& lane : runs) {
+        auto [earliest, latest] = output_change_window(lane.wave, lane.settle, vdd);
+        change_min = std::min(change_min, earliest);
+        change_max = std::max(change_max, latest);
+    }
+    figure("dout_change_min_ns", change_min * 1e9);
+    figure("dout_change_max_ns", change_max * 1e9);
+
+    for (const LaneRun& lane : runs)
+        std::cout << lane.dir << ": compared from " << lane.window_start * 1e9 << " ns to " << lane.window_stop * 1e9
+                  << " ns, latch input " << lane.delay.delay * 1e12 << " ps behind the source\n";
 
     if (!options.keep)
-        std::remove(deck.waveforms.c_str());
+        for (const LaneRun& lane : runs) {
+            std::remove((lane.dir + "/lane_tran.dat").c_str());
+            std::remove((lane.dir + "/stress_window.raw").c_str());
+        }
 
     // fewer edge samples would hide an edge clock a bit away from its place
-    if (alignment.edge_bits < 100) {
-        std::cerr << "Error: only " << alignment.edge_bits << " edge bits compared, 100 needed\n";
+    if (edge_bits < 100) {
+        std::cerr << "Error: only " << edge_bits << " edge bits compared, 100 needed\n";
         return 1;
     }
     return 0;
