@@ -293,3 +293,114 @@ iterations for the same 3 ns at fast, and whole-lane runs with it went about twi
 the slow one stopped at 32.4 ns with "timestep too small" in the input follower ``xqfp`` of ``rx_input``, the
 node that stopped the 10 ps runs; the typical and fast ones were stopped at 26.5 and 16.6 ns when that was seen.
 The lane keeps gear integration, and its fast corner stays on the pending list.
+
+Lane start and cost
+-------------------
+
+We tried to start the lane from a solved state before giving up on it for now. With the rails at their dc values
+and self-heating off, a plain ``op`` of the whole lane failed at every corner: the direct Newton iteration, dynamic
+and true gmin stepping, source stepping and then the transient operating point all failed at fast after 150 s of
+CPU, with singular matrices reported at the sinks behind the interpolator sign switches (``xpid.t2``,
+``xpid.t9``) and in ``xclki``. Note that ``.ic`` is used only by the operating point of a transient, so the
+next attempt ran ``tran`` without ``uic`` and held the 36 register flip-flops of both interpolators (q, qb and
+the internal nodes x, y and z at the levels of their codes) and the divider state nets at full levels. The direct
+iteration still failed, and gmin stepping had not finished after more than 4 minutes of CPU at slow, typical
+and fast, when the runs were stopped.
+
+The transient operating point of ngspice (``optran 0 0 0 5p 4n 0``) did converge at slow, after 176 s of CPU,
+but the bias net ended at 0.346 V and kept rising by about 2.7 mV every 100 ps in the transient that followed, so
+it starts no closer than the power-up. With 10 ps and 50 ps steps it failed (timestep too small, singular matrix
+at the tail resistor of ``xclki``). A power-up with the clocks and the data standing still, meant to give every
+node a first guess for the operating point, had not finished 3 ns after more than 3 minutes of CPU at slow, and
+we did not follow it further.
+
+The lane therefore still powers up from zero under ``uic``. VDD comes up in 200 ps with ``iref`` already on, and
+VCC ramps from 100 to 300 ps, so the sinks are biased before their drains can rise. The bias net starts at the
+level of ``rx_bias`` alone at the corner. We also tried to start the DAC cascode base (``db``, 22 kohm into
+0.15 pF) and the cascode base (``cb``) of ``rx_input`` at their block operating points, but with the rails still at
+zero these levels forward-bias the npn bases and the first time point failed in ``xqfp``, so they start at zero.
+
+Bits, the eye and the energy are taken only after the settle instant, which the lane program finds from the run
+itself and prints as ``settle_ns``. The bias net and the latch-input common mode are averaged over 0.4 ns windows,
+and each has settled from the first window after which every window stays within 1 mV of the last one. A trace
+that still moves by more than 1 mV between the last two windows, or that has not settled five windows before the
+end, fails the run. Because the interpolator registers load their codes on the first rising ``wclk``, the settle
+instant is never earlier than the second one.
+
+The data source is now a B source, a sum of tanh edges on the bit boundaries with 30 ps from 10 to 90 % and the
+levels of the old PWL source, behind the same 50 ohm. It sets no breakpoints. On 2 ns from the power-up at fast
+(one ngspice run, ``rusage``), the lane took 500 time points, 3,632 Newton iterations (7.3 a point) and 184 s
+with the PWL source, and 457 points, 1,712 iterations (3.7 a point) and 91 s with the new deck. The typical
+corner took 457 points, 1,563 iterations (3.4 a point) and 86 s.
+
+The stress figures now come from the same run as the bits. The deck copies the voltage of every collector,
+emitter, drain and source node (about 2,000 nodes) over the last 3.6 ns of the run into a plot of its own and
+writes it as a rawfile, and the program takes the worst VCE and VDS over every point, after checking the point
+count against the header and that the window starts after the settle instant. A ``write`` line that named each of
+the 2,000 vectors wrote nothing and gave no message in ngspice 45, so the whole plot is written instead.
+
+Fast-corner iterations
+~~~~~~~~~~~~~~~~~~~~~~
+
+To find where the fast corner spent its extra Newton iterations, we removed block groups from the old deck
+(PWL data) and ran 2 ns at fast under ``uic``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lane contents
+     - Time points
+     - Iterations
+     - Iterations a point
+     - CPU s
+   * - whole lane
+     - 500
+     - 3,632
+     - 7.3
+     - 184
+   * - without the CMOS side (typical corner)
+     - 475
+     - 1,650
+     - 3.5
+     - 32
+   * - without the CMOS side
+     - 467
+     - 1,693
+     - 3.6
+     - 32
+   * - ``cml2cmos`` units, no ``cmos_demux14`` and no ``cmos_div4``
+     - 468
+     - 1,695
+     - 3.6
+     - 51
+   * - clock converter and ``cmos_div4`` only
+     - 467
+     - 1,703
+     - 3.6
+     - 49
+   * - one ``cmos_demux14`` bank and its converter
+     - 486
+     - 2,530
+     - 5.2
+     - 50
+   * - the same bank without its output register
+     - 480
+     - 2,255
+     - 4.7
+     - 48
+   * - the same bank without keepers
+     - 175
+     - 10,676
+     - stopped at 0.12 ns
+     - 
+   * - whole lane, data as the new B source
+     - 448
+     - 1,698
+     - 3.8
+     - 85
+
+The CMOS side costs five sixths of the CPU time, and the extra iterations at fast arise in the pass-gate
+flip-flops of ``cmos_demux14``. Without their keepers the run stopped at 0.12 ns (timestep too small). The cause
+is the PWL data source: with only the data source replaced by the B source, the same deck took 3.8 iterations a
+point and 85 s. Every PWL corner is a breakpoint, after which ngspice cuts the step and restarts at first order,
+and at fast the flip-flops then need about twice as many iterations to converge. No cell was changed for it.
