@@ -186,7 +186,8 @@ void write_circuit(std::ostringstream& out, const LaneDeck& deck, const std::vec
         << picoseconds(1.5 * deck.supply_ramp) << " {vcc})\n";
     out << "Iref vdd_rail iref 100u\n\n";
 
-    out << "* data source, 50 ohm a side, common mode vcc - 20 mV open circuit\n";
+    out << "* data source, 50 ohm a side, common mode vcc - 20 mV open circuit\n"
+           "* Sources hang from the vcc rail so that they ramp up with it.\n";
     out << "Vdcm dcm vcc_rail -0.02\n";
     std::vector<int> bits(sent.begin(), sent.begin() + deck.bits);
     out << data_source("Bdatp", "srcp_th", bits, +1);
@@ -243,8 +244,11 @@ void write_circuit(std::ostringstream& out, const LaneDeck& deck, const std::vec
         out << ".ic v(" << net << ")=" << level << '\n';
     out << '\n';
 
-    // A conductance of 1 pS from every node to ground, 1 pA a volt. Every whole-lane run on record
-    // has it, and it gives the dynamic nodes of the CMOS side a dc path.
+    // A conductance of 1 pS from every node to ground, 1 pA a volt. With a 10 ps step limit the typical
+    // and slow lanes stopped at 9 and 14 ns with "timestep too small" in the input follower, and a rerun
+    // of the typical case to 9.5 ns with the shunt went past that point. The lane went back to the 5 ps
+    // limit, which alone also passed that point; every whole-lane run on record has the shunt, so it
+    // stays until a run without it is recorded.
     out << ".options method=" << deck.method << " klu rshunt=1e12\n\n";
 }
 
