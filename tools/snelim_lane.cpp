@@ -38,7 +38,7 @@ struct Options {
     std::string codes;
     int pi_code = -1;
     int dac = -1;
-    int bits = 440;
+    int bits = 500;
     int runs = 1;
     LaneDeck deck;
 };
