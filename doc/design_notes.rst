@@ -328,10 +328,11 @@ end, fails the run. Because the interpolator registers load their codes on the f
 instant is never earlier than the second one.
 
 The data source is now a B source, a sum of tanh edges on the bit boundaries with 30 ps from 10 to 90 % and the
-levels of the old PWL source, behind the same 50 ohm. It sets no breakpoints. On 2 ns from the power-up at fast
-(one ngspice run, ``rusage``), the lane took 500 time points, 3,632 Newton iterations (7.3 a point) and 184 s
-with the PWL source, and 457 points, 1,712 iterations (3.7 a point) and 91 s with the new deck. The typical
-corner took 457 points, 1,563 iterations (3.4 a point) and 86 s.
+levels of the old PWL source, behind the same 50 ohm. It sets no breakpoints. On the first 2 ns at fast (one
+ngspice run, ``rusage``) the lane took 500 time points, 3,632 Newton iterations (7.3 a point) and 184 s with the
+PWL source, and 448 points, 1,698 iterations and 85 s with only the data source changed. The new deck took 457
+points and 1,712 iterations at fast and 457 points and 1,563 iterations at typical over the same 2 ns. These
+first nanoseconds hold little switching in the CMOS side, though, and whole runs cost far more (see below).
 
 The stress figures now come from the same run as the bits. The deck copies the voltage of every collector,
 emitter, drain and source node (about 2,000 nodes) over the last 3.6 ns of the run into a plot of its own and
@@ -400,7 +401,49 @@ To find where the fast corner spent its extra Newton iterations, we removed bloc
      - 85
 
 The CMOS side costs five sixths of the CPU time, and the extra iterations at fast arise in the pass-gate
-flip-flops of ``cmos_demux14``. Without their keepers the run stopped at 0.12 ns (timestep too small). The cause
-is the PWL data source: with only the data source replaced by the B source, the same deck took 3.8 iterations a
-point and 85 s. Every PWL corner is a breakpoint, after which ngspice cuts the step and restarts at first order,
-and at fast the flip-flops then need about twice as many iterations to converge. No cell was changed for it.
+flip-flops of ``cmos_demux14``. Without their keepers the run stopped at 0.12 ns (timestep too small). With
+the PWL corners gone the first 2 ns at fast look like typical, but over three whole 18 ns runs at fast the lane
+still took 8.8 iterations a point (about 4,300 points and 37,000 to 39,000 iterations a run), so the excess
+comes back once the banks switch at full rate. It is not removed, and no cell was changed for it.
+
+Whole runs
+~~~~~~~~~~
+
+These runs use the new deck, the uic power-up and one ngspice thread a run. CPU times are ngspice's own
+``Total analysis time``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Simulated
+     - Time points
+     - Iterations a point
+     - CPU
+     - Settle instant
+   * - slow, one run of 440 bits (``signoff sim signoff/snelim.toml lane --corner slow``)
+     - 44 ns
+     - 8,855
+     - 4.1
+     - 29.7 min (40.5 s a ns)
+     - 18.4 ns
+   * - fast, three runs of 180 bits side by side
+     - 3 x 18 ns
+     - 12,940
+     - 8.8
+     - 82.6 min, 28.5 min the longest (91.8 s a ns)
+     - 13.6 ns
+
+The slow run compared 201 bits and 95 edge bits with no error from 18.5 ns on, so it failed the 100 edge bits
+that the program asks for. Its settled latch-input eye was 499 mV high and 0.88 UI wide, the energy 19.7 pJ/bit
+(79.0 mA from VCC and 8.1 mA from VDD), the worst VCE 1.221 V (``xdiv2b.xqf2``) and the worst VDS 1.308 V
+(``xpid.xrs1.xm5``, a stacked device of a register flip-flop, above the 1.14 V VDD of the corner). The d and e
+outputs changed between 0.127 and 0.200 ns after the rising ``wclk``. The lane now sends 500 bits.
+
+The late settle comes from the bias net. In the fast runs it started at 0.407 V, the level of ``rx_bias`` alone,
+and its average over 0.4 to 0.8 ns was 0.28 V, because the twenty-unit diode of ``rx_bias`` drains the net while VDD is still low
+and the internal gate nodes of every tail start at zero. It then rose with a time constant of a few
+nanoseconds and was within 1 mV of its final 0.407 V only at about 13 ns, and the latch-input common mode
+followed it. A run side by side therefore pays this settle again, and three runs of 180 bits at fast left only
+21 data clock cycles after it, fewer than the 40 that the program needs, so the program stopped without
+comparing. The split pays off only once the start costs little.
