@@ -444,6 +444,12 @@ The late settle comes from the bias net. In the fast runs it started at 0.407 V,
 and its average over 0.4 to 0.8 ns was 0.28 V, because the twenty-unit diode of ``rx_bias`` drains the net while VDD is still low
 and the internal gate nodes of every tail start at zero. It then rose with a time constant of a few
 nanoseconds and was within 1 mV of its final 0.407 V only at about 13 ns, and the latch-input common mode
-followed it. A run side by side therefore pays this settle again, and three runs of 180 bits at fast left only
+followed it. Bringing VDD up before the run starts did not help. On 2 ns at fast with VDD at its dc value from time zero and
+VCC ramped over 0 to 200 ps or 300 to 500 ps, the bias net averaged 0.277 to 0.282 V over 0.4 to 0.8 ns, as with
+the present ramps, so the drop comes from the gates of the tails and not from the supply order. A run side by
+side therefore pays this settle again, and three runs of 180 bits at fast left only
 21 data clock cycles after it, fewer than the 40 that the program needs, so the program stopped without
 comparing. The split pays off only once the start costs little.
+
+Self-heating stays off in the lane (``selft=0`` in the lane program's copy of the cells). With the start still a
+power-up under ``uic``, the lane was not run again with it on.
