@@ -444,7 +444,12 @@ The late settle comes from the bias net. In the fast runs it started at 0.407 V,
 and its average over 0.4 to 0.8 ns was 0.28 V, because the twenty-unit diode of ``rx_bias`` drains the net while VDD is still low
 and the internal gate nodes of every tail start at zero. It then rose with a time constant of a few
 nanoseconds and was within 1 mV of its final 0.407 V only at about 13 ns, and the latch-input common mode
-followed it. Bringing VDD up before the run starts did not help. On 2 ns at fast with VDD at its dc value from time zero and
+followed it. The internal gate nodes cannot be started from the deck. A single sg13_lv NMOS (m=100) whose gate net started at
+0.4 V under ``uic`` read 0.149 V at the first point and 0.028 V ten points later. Its internal gate node is named
+``n.xm1.nsg13_lv_nmos#GP``, but ngspice lower-cases the ``.ic`` line and then reports "IC on non-existent node"
+and ignores it.
+
+Bringing VDD up before the run starts did not help. On 2 ns at fast with VDD at its dc value from time zero and
 VCC ramped over 0 to 200 ps or 300 to 500 ps, the bias net averaged 0.277 to 0.282 V over 0.4 to 0.8 ns, as with
 the present ramps, so the drop comes from the gates of the tails and not from the supply order. A run side by
 side therefore pays this settle again, and three runs of 180 bits at fast left only
