@@ -298,10 +298,10 @@ Lane start and cost
 -------------------
 
 We tried to start the lane from a solved state before giving up on it for now. With the rails at their dc values
-and self-heating off, a plain ``op`` of the whole lane failed at every corner: the direct Newton iteration, dynamic
-and true gmin stepping, source stepping and then the transient operating point all failed at fast after 150 s of
-CPU, with singular matrices reported at the sinks behind the interpolator sign switches (``xpid.t2``,
-``xpid.t9``) and in ``xclki``. Note that ``.ic`` is used only by the operating point of a transient, so the
+and self-heating off, a plain ``op`` of the whole lane failed at fast: the direct Newton iteration, dynamic and
+true gmin stepping, source stepping and then the transient operating point all failed after 150 s of CPU. At slow
+and typical the gmin stepping had not ended when the runs were stopped. Singular matrices were reported at the
+sinks behind the interpolator sign switches (``xpid.t2``, ``xpid.t9``) and in ``xclki``. Note that ``.ic`` is used only by the operating point of a transient, so the
 next attempt ran ``tran`` without ``uic`` and held the 36 register flip-flops of both interpolators (q, qb and
 the internal nodes x, y and z at the levels of their codes) and the divider state nets at full levels. The direct
 iteration still failed, and gmin stepping had not finished after more than 4 minutes of CPU at slow, typical
