@@ -427,6 +427,12 @@ These runs use the new deck, the uic power-up and one ngspice thread a run. CPU 
      - 4.1
      - 29.7 min (40.5 s a ns)
      - 18.4 ns
+   * - slow, one run of 500 bits (the same command)
+     - 50 ns
+     - 10,055
+     - 4.2
+     - 29.9 min (35.9 s a ns)
+     - 18.8 ns
    * - fast, three runs of 180 bits side by side
      - 3 x 18 ns
      - 12,940
@@ -438,7 +444,9 @@ The slow run compared 201 bits and 95 edge bits with no error from 18.5 ns on, s
 that the program asks for. Its settled latch-input eye was 499 mV high and 0.88 UI wide, the energy 19.7 pJ/bit
 (79.0 mA from VCC and 8.1 mA from VDD), the worst VCE 1.221 V (``xdiv2b.xqf2``) and the worst VDS 1.308 V
 (``xpid.xrs1.xm5``, a stacked device of a register flip-flop, above the 1.14 V VDD of the corner). The d and e
-outputs changed between 0.127 and 0.200 ns after the rising ``wclk``. The lane now sends 500 bits.
+outputs changed between 0.127 and 0.200 ns after the rising ``wclk``. The lane now sends 500 bits, and the slow run
+of 500 bits compared 261 bits and 129 edge bits with no error from 18.9 ns on, with the same eye (499 mV,
+0.88 UI), energy and stress figures. Its bench took 30.3 minutes from start to end.
 
 The late settle comes from the bias net. In the fast runs it started at 0.407 V, the level of ``rx_bias`` alone,
 and its average over 0.4 to 0.8 ns was 0.28 V, because the twenty-unit diode of ``rx_bias`` drains the net while VDD is still low
