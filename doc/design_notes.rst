@@ -544,3 +544,176 @@ error was 0.079 UI at typical and 0.078 UI at slow. The clean-line dither at slo
 code larger than at typical. Taken as a plain sum, that dither and the 40 ns tracking error come to 0.094 UI at
 slow in the model run (0.106 UI with the worst seed), over the 0.09 UI item. We hold the loop error to the item
 instead, because it is the peak that the sampling instant reaches, and the two peaks do not fall together.
+
+Lane start and cost
+-------------------
+
+We tried to start the lane from a solved state before giving up on it for now. With the rails at their dc values
+and self-heating off, a plain ``op`` of the whole lane failed at fast: the direct Newton iteration, dynamic and
+true gmin stepping, source stepping and then the transient operating point all failed after 150 s of CPU. At slow
+and typical the gmin stepping had not ended when the runs were stopped. Singular matrices were reported at the
+sinks behind the interpolator sign switches (``xpid.t2``, ``xpid.t9``) and in ``xclki``. Note that ``.ic`` is used only by the operating point of a transient, so the
+next attempt ran ``tran`` without ``uic`` and held the 36 register flip-flops of both interpolators (q, qb and
+the internal nodes x, y and z at the levels of their codes) and the divider state nets at full levels. The direct
+iteration still failed, and gmin stepping had not finished after more than 4 minutes of CPU at slow, typical
+and fast, when the runs were stopped.
+
+The transient operating point of ngspice (``optran 0 0 0 5p 4n 0``) did converge at slow, after 176 s of CPU,
+but the bias net ended at 0.346 V and kept rising by about 2.7 mV every 100 ps in the transient that followed, so
+it starts no closer than the power-up. With 10 ps and 50 ps steps it failed (timestep too small, singular matrix
+at the tail resistor of ``xclki``). A power-up with the clocks and the data standing still, meant to give every
+node a first guess for the operating point, had not finished 3 ns after more than 3 minutes of CPU at slow, and
+we did not follow it further.
+
+The lane therefore still powers up from zero under ``uic``. VDD comes up in 200 ps with ``iref`` already on, and
+VCC ramps from 100 to 300 ps, so the sinks are biased before their drains can rise. The bias net starts at the
+level of ``rx_bias`` alone at the corner. We also tried to start the DAC cascode base (``db``, 22 kohm into
+0.15 pF) and the cascode base (``cb``) of ``rx_input`` at their block operating points, but with the rails still at
+zero these levels forward-bias the npn bases and the first time point failed in ``xqfp``, so they start at zero.
+
+Bits, the eye and the energy are taken only after the settle instant, which the lane program finds from the run
+itself and prints as ``settle_ns``. The bias net and the latch-input common mode are averaged over 0.4 ns windows,
+and each has settled from the first window after which every window stays within 1 mV of the last one. A trace
+that still moves by more than 1 mV between the last two windows, or that has not settled five windows before the
+end, fails the run. Because the interpolator registers load their codes on the first rising ``wclk``, the settle
+instant is never earlier than the second one.
+
+The data source is now a B source, a sum of tanh edges on the bit boundaries with 30 ps from 10 to 90 % and the
+levels of the old PWL source, behind the same 50 ohm. It sets no breakpoints. On the first 2 ns at fast (one
+ngspice run, ``rusage``) the lane took 500 time points, 3,632 Newton iterations (7.3 a point) and 184 s with the
+PWL source, and 448 points, 1,698 iterations and 85 s with only the data source changed. The new deck took 457
+points and 1,712 iterations at fast and 457 points and 1,563 iterations at typical over the same 2 ns. These
+first nanoseconds hold little switching in the CMOS side, though, and whole runs cost far more (see below).
+
+The stress figures now come from the same run as the bits. The deck copies the voltage of every collector,
+emitter, drain and source node (about 2,000 nodes) over the last 3.6 ns of the run into a plot of its own and
+writes it as a rawfile, and the program takes the worst VCE and VDS over every point, after checking the point
+count against the header and that the window starts after the settle instant. A ``write`` line that named each of
+the 2,000 vectors wrote nothing and gave no message in ngspice 45, so the whole plot is written instead.
+
+Fast-corner iterations
+~~~~~~~~~~~~~~~~~~~~~~
+
+To find where the fast corner spent its extra Newton iterations, we removed block groups from the old deck
+(PWL data) and ran 2 ns at fast under ``uic``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lane contents
+     - Time points
+     - Iterations
+     - Iterations a point
+     - CPU s
+   * - whole lane
+     - 500
+     - 3,632
+     - 7.3
+     - 184
+   * - without the CMOS side (typical corner)
+     - 475
+     - 1,650
+     - 3.5
+     - 32
+   * - without the CMOS side
+     - 467
+     - 1,693
+     - 3.6
+     - 32
+   * - ``cml2cmos`` units, no ``cmos_demux14`` and no ``cmos_div4``
+     - 468
+     - 1,695
+     - 3.6
+     - 51
+   * - clock converter and ``cmos_div4`` only
+     - 467
+     - 1,703
+     - 3.6
+     - 49
+   * - one ``cmos_demux14`` bank and its converter
+     - 486
+     - 2,530
+     - 5.2
+     - 50
+   * - the same bank without its output register
+     - 480
+     - 2,255
+     - 4.7
+     - 48
+   * - the same bank without keepers
+     - 175
+     - 10,676
+     - stopped at 0.12 ns
+     - 
+   * - whole lane, data as the new B source
+     - 448
+     - 1,698
+     - 3.8
+     - 85
+
+The CMOS side costs five sixths of the CPU time, and the extra iterations at fast arise in the pass-gate
+flip-flops of ``cmos_demux14``. Without their keepers the run stopped at 0.12 ns (timestep too small). With
+the PWL corners gone the first 2 ns at fast look like typical, but over three whole 18 ns runs at fast the lane
+still took 8.8 iterations a point (about 4,300 points and 37,000 to 39,000 iterations a run), so the excess
+comes back once the banks switch at full rate. It is not removed, and no cell was changed for it.
+
+Whole runs
+~~~~~~~~~~
+
+These runs use the new deck, the uic power-up and one ngspice thread a run. CPU times are ngspice's own
+``Total analysis time``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Simulated
+     - Time points
+     - Iterations a point
+     - CPU
+     - Settle instant
+   * - slow, one run of 440 bits (``signoff sim signoff/snelim.toml lane --corner slow``)
+     - 44 ns
+     - 8,855
+     - 4.1
+     - 29.7 min (40.5 s a ns)
+     - 18.4 ns
+   * - slow, one run of 500 bits (the same command)
+     - 50 ns
+     - 10,055
+     - 4.2
+     - 29.9 min (35.9 s a ns)
+     - 18.8 ns
+   * - fast, three runs of 180 bits side by side
+     - 3 x 18 ns
+     - 12,940
+     - 8.8
+     - 82.6 min, 28.5 min the longest (91.8 s a ns)
+     - 13.6 ns
+
+The slow run compared 201 bits and 95 edge bits with no error from 18.5 ns on, so it failed the 100 edge bits
+that the program asks for. Its settled latch-input eye was 499 mV high and 0.88 UI wide, the energy 19.7 pJ/bit
+(79.0 mA from VCC and 8.1 mA from VDD), the worst VCE 1.221 V (``xdiv2b.xqf2``) and the worst VDS 1.308 V
+(``xpid.xrs1.xm5``, a stacked device of a register flip-flop, above the 1.14 V VDD of the corner). The d and e
+outputs changed between 0.127 and 0.200 ns after the rising ``wclk``. The lane now sends 500 bits, and the slow run
+of 500 bits compared 261 bits and 129 edge bits with no error from 18.9 ns on, with the same eye (499 mV,
+0.88 UI), energy and stress figures. Its bench took 30.3 minutes from start to end.
+
+The late settle comes from the bias net. In the fast runs it started at 0.407 V, the level of ``rx_bias`` alone,
+and its average over 0.4 to 0.8 ns was 0.28 V, because the twenty-unit diode of ``rx_bias`` drains the net while VDD is still low
+and the internal gate nodes of every tail start at zero. It then rose with a time constant of a few
+nanoseconds and was within 1 mV of its final 0.407 V only at about 13 ns, and the latch-input common mode
+followed it. The internal gate nodes cannot be started from the deck. A single sg13_lv NMOS (m=100) whose gate net started at
+0.4 V under ``uic`` read 0.149 V at the first point and 0.028 V ten points later. Its internal gate node is named
+``n.xm1.nsg13_lv_nmos#GP``, but ngspice lower-cases the ``.ic`` line and then reports "IC on non-existent node"
+and ignores it.
+
+Bringing VDD up before the run starts did not help. On 2 ns at fast with VDD at its dc value from time zero and
+VCC ramped over 0 to 200 ps or 300 to 500 ps, the bias net averaged 0.277 to 0.282 V over 0.4 to 0.8 ns, as with
+the present ramps, so the drop comes from the gates of the tails and not from the supply order. A run side by
+side therefore pays this settle again, and three runs of 180 bits at fast left only
+21 data clock cycles after it, fewer than the 40 that the program needs, so the program stopped without
+comparing. The split pays off only once the start costs little.
+
+Self-heating stays off in the lane (``selft=0`` in the lane program's copy of the cells). With the start still a
+power-up under ``uic``, the lane was not run again with it on.
