@@ -118,7 +118,7 @@ $(BUILD)/obj/harness/%.o: harness/%.cpp $(wildcard harness/*.hpp) $(headers) $(l
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) $(includes) $(harness_flags) -c $< -o $@
 
-logic_tools := $(BIN)/snelim_model $(BIN)/snelim_logic_bench
+logic_tools := $(BIN)/snelim_model $(BIN)/snelim_logic_bench $(BIN)/snelim_lane
 $(logic_tools): $(BIN)/%: tools/%.cpp $(harness_obj) $(BUILD)/libsnelim.a $(logic_lib)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) $(includes) $(harness_flags) $< $(harness_obj) $(BUILD)/libsnelim.a $(logic_lib) -pthread -o $@

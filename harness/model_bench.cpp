@@ -45,8 +45,15 @@ ModelBench run_model(const LinkParams& params, const std::string& out_dir)
         std::printf(", cause %s", cause_name(training.cause));
     std::printf("\n");
     std::fflush(stdout);
-    if (!training.reached_run)
-        throw std::runtime_error("training did not reach RUN");
+
+    // A link that does not train carries no data, and its rows must fail rather than go unmeasured.
+    if (!training.reached_run) {
+        std::printf("the logic did not reach RUN on the model, so the link carries no data\n");
+        figure("ber_estimate", 0.5);
+        figure("loop_error_ui", 0.5);
+        std::fflush(stdout);
+        return result;
+    }
     figure("trained_dac", training.dac);
     figure("trained_data_code", training.data_code);
     figure("training_words", training.words);
@@ -113,6 +120,10 @@ ModelBench run_model_bench(const std::string& root)
     setup.vdd = std::stod(environment("SIGNOFF_VDD"));
 
     FitResult fit = run_fit(setup);
+    double fit_cpu = 0;
+    for (const auto& [deck, seconds] : fit.cpu_seconds)
+        fit_cpu += seconds;
+    figure("fit_cpu_minutes", fit_cpu / 60);
     const std::string path = setup.dir + "/link_params.txt";
     write_params(fit.params, path, "build/bin/snelim_lane under signoff at corner " + setup.corner);
     std::printf("link parameters written to %s\n", path.c_str());

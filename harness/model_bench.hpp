@@ -17,7 +17,8 @@ struct ModelBench {
 };
 
 // Runs training, the eye at the trained codes and the jitter run on one parameter set, and prints their
-// figures. Throws when the training or the jitter run does not reach RUN. With an out folder the training
+// figures. When the training does not reach RUN the BER estimate and the loop error are printed as 0.5 and
+// nothing more is run; a jitter run that does not reach RUN throws. With an out folder the training
 // trace and the bathtub are written there.
 ModelBench run_model(const LinkParams& params, const std::string& out_dir);
 

@@ -129,34 +129,6 @@ int edge_code(int data_code)
     return (data_code + 16) % pi_codes;
 }
 
-LaneCodes read_codes(const std::string& path)
-{
-    std::ifstream file(path);
-    if (!file)
-        throw std::runtime_error("cannot open code file " + path);
-    LaneCodes codes;
-    std::string line;
-    while (std::getline(file, line)) {
-        line = line.substr(0, line.find('#'));
-        std::size_t equals = line.find('=');
-        if (equals == std::string::npos)
-            continue;
-        std::istringstream key_field(line.substr(0, equals));
-        std::istringstream value_field(line.substr(equals + 1));
-        std::string key;
-        int value;
-        std::string rest;
-        key_field >> key;
-        if (!(value_field >> value) || (value_field >> rest))
-            throw std::runtime_error(path + ": bad value in '" + line + "'");
-        if (key == "dac")
-            codes.dac = value;
-        else if (key == "pi_code")
-            codes.pi_code = value;
-    }
-    return codes;
-}
-
 namespace vectors {
 std::string data(int i)
 {

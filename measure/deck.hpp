@@ -20,13 +20,6 @@ struct PiLines {
 PiLines pi_lines(int code);
 int edge_code(int data_code);
 
-struct LaneCodes {
-    int dac = -1;
-    int pi_code = -1;
-};
-// Reads "dac = N" and "pi_code = N" lines; '#' starts a comment.
-LaneCodes read_codes(const std::string& path);
-
 struct LaneDeck {
     std::string header;
     std::string cells;

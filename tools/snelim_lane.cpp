@@ -4,6 +4,7 @@
 #include "deck.hpp"
 #include "devices.hpp"
 #include "energy.hpp"
+#include "model_bench.hpp"
 #include "eye.hpp"
 #include "prbs.hpp"
 #include "settle.hpp"
@@ -35,7 +36,7 @@ struct Options {
     bool deck_only = false;
     bool keep = false;
     bool reuse = false;
-    std::string codes;
+    bool model_only = false;
     int pi_code = -1;
     int dac = -1;
     int bits = 500;
@@ -44,7 +45,7 @@ struct Options {
 };
 
 const char* usage =
-    "usage: snelim_lane [--deck-only] [--codes FILE] [--pi-code N] [--dac N] [--bits N] [--runs N]\n"
+    "usage: snelim_lane [--model-only] [--deck-only] [--pi-code N] [--dac N] [--bits N] [--runs N]\n"
     "                   [--keep] [--reuse] [--method gear|trap] [--no-ic] [--ic NET=LEVEL,...]\n";
 
 std::string environment(const char* name)
@@ -92,8 +93,8 @@ Options parse(int argc, char** argv)
             options.reuse = true;
         else if (arg == "--no-ic")
             options.deck.initial_state = false;
-        else if (arg == "--codes")
-            options.codes = value();
+        else if (arg == "--model-only")
+            options.model_only = true;
         else if (arg == "--pi-code")
             options.pi_code = integer(value());
         else if (arg == "--dac")
@@ -374,16 +375,22 @@ int run(const Options& options)
     }
     const std::string dir = environment("SIGNOFF_DIR");
 
-    // codes
+    // codes trained by the logic on the link model, fitted at this corner
     int dac = options.dac, pi_code = options.pi_code;
-    if (dac < 0 || pi_code < 0) {
-        LaneCodes codes = read_codes(options.codes.empty() ? root + "/benches/lane_codes.txt" : options.codes);
+    double model_eye_mv = -1;
+    if (dac < 0 || pi_code < 0 || options.model_only) {
+        ModelBench model = run_model_bench(root);
+        if (options.model_only)
+            return 0;
+        if (!model.training.reached_run)
+            throw std::runtime_error("the logic did not train on the model, so the lane has no codes to run");
         if (dac < 0)
-            dac = codes.dac;
+            dac = model.training.dac;
         if (pi_code < 0)
-            pi_code = codes.pi_code;
-        if (dac < 0 || pi_code < 0)
-            throw std::runtime_error("code file gives no dac or no pi_code");
+            pi_code = model.training.data_code;
+        model_eye_mv = model.eye.height * 1e3;
+        std::printf("lane runs with the trained codes: dac %d, data code %d\n", dac, pi_code);
+        std::fflush(stdout);
     }
 
     // deck
@@ -584,6 +591,8 @@ int run(const Options& options)
     figure("latch_eye_height_mv", eye.height * 1e3);
     figure("latch_eye_width_ui", eye.width);
     figure("sampling_offset_ui", sampling_offset);
+    if (model_eye_mv > 0)
+        figure("model_eye_error_pct", 100 * std::fabs(model_eye_mv - eye.height * 1e3) / (eye.height * 1e3));
 
     // energy, weighted by the length of each run's window
     double charge_span = 0, vcc_ma = 0, vdd_ma = 0;

@@ -25,7 +25,7 @@ double minutes_between(fs::file_time_type start, fs::file_time_type end)
     return std::chrono::duration<double>(end - start).count() / 60.0;
 }
 
-// "cpu_minutes = X" as printed by the lane program for its own ngspice runs
+// "fit_cpu_minutes = X" and "ngspice_cpu_minutes = X" as printed by the lane program for its ngspice runs
 double printed_cpu(const fs::path& log)
 {
     std::ifstream in(log);
@@ -35,8 +35,9 @@ double printed_cpu(const fs::path& log)
         std::istringstream words(line);
         std::string name, equals;
         double number;
-        if (words >> name >> equals >> number && name == "cpu_minutes" && equals == "=")
-            value = number;
+        if (words >> name >> equals >> number && equals == "=" &&
+            (name == "fit_cpu_minutes" || name == "ngspice_cpu_minutes"))
+            value = std::max(value, 0.0) + number;
     }
     return value;
 }
