@@ -16,11 +16,13 @@ Rsp srcp rxp 50
 Rsn srcn rxn 50
 
 * front end, offset trim at code 32
+* wclk is held high. With the clock stopped there, the register's floating nodes settle by leakage
+* to q = d in the kit's models, so the operating point sees the code on the lines (read back below).
 xpadp rxp padp vcc 0 rx_esd_pad
 xpadn rxn padn vcc 0 rx_esd_pad
 xterm padp padn vcc 0 rx_term
 xinput padp padn inp inn idacp idacn vcc vdd 0 bias rx_input
-xdac 0 0 0 0 0 vdd idacp idacn vdd 0 bias offset_dac
+xdac 0 0 0 0 0 vdd vdd idacp idacn vdd 0 bias offset_dac
 xwire_inp inp 0 cparasitic c=8f
 xwire_inn inn 0 cparasitic c=8f
 xwire_dacp idacp 0 cparasitic c=10f
@@ -47,6 +49,8 @@ let chain_icc_ma = -i(vccl)*1000
 let total_icc_ma = -(i(vcc)+i(vccl))*1000
 echo "chain_icc_ma = $&chain_icc_ma"
 echo "total_icc_ma = $&total_icc_ma"
+let dac_code = (v(xdac.c0) gt 0.6) + 2*(v(xdac.c1) gt 0.6) + 4*(v(xdac.c2) gt 0.6) + 8*(v(xdac.c3) gt 0.6) + 16*(v(xdac.c4) gt 0.6) + 32*(v(xdac.c5) gt 0.6)
+echo "dac_code = $&dac_code"
 
 * device stress in the chain
 * Only the chain's own devices are listed. The front end and the samplers report theirs in their own benches.

@@ -11,11 +11,13 @@ Rsp sp padp 50
 Rsn sn padn 50
 
 * front end, offset DAC at code 32
+* wclk is held high. With the clock stopped there, the register's floating nodes settle by leakage
+* to q = d in the kit's models, so the operating point sees the code on the lines (read back below).
 Xpadp padp corep vcc 0 rx_esd_pad
 Xpadn padn coren vcc 0 rx_esd_pad
 Xterm corep coren vcc 0 rx_term
 Xin corep coren outp outn idacp idacn vcc vdd 0 bias rx_input
-Xdac 0 0 0 0 0 vdd idacp idacn vdd 0 bias offset_dac
+Xdac 0 0 0 0 0 vdd vdd idacp idacn vdd 0 bias offset_dac
 Xbias iref bias vcc vdd 0 rx_bias
 
 * first gain cell input and its wire
@@ -72,17 +74,19 @@ let vds[24] = abs(v(idacn) - v(xdac.t3))
 let vds[25] = abs(v(idacn) - v(xdac.t4))
 let vds[26] = abs(v(idacn) - v(xdac.t5))
 let vds[27] = abs(v(idacn) - v(xdac.t6))
-let vds[28] = v(xdac.codeb0)
-let vds[29] = v(xdac.codeb5)
-let vds[30] = v(vdd) - v(xdac.codeb0)
-let vds[31] = v(vdd) - v(xdac.codeb5)
-let vds[32] = v(xdac.codeb1)
-let vds[33] = v(xdac.codeb2)
-let vds[34] = v(xdac.codeb3)
-let vds[35] = v(xdac.codeb4)
+let vds[28] = v(xdac.c0b)
+let vds[29] = v(xdac.c5b)
+let vds[30] = v(vdd) - v(xdac.c0b)
+let vds[31] = v(vdd) - v(xdac.c5b)
+let vds[32] = v(xdac.c1b)
+let vds[33] = v(xdac.c2b)
+let vds[34] = v(xdac.c3b)
+let vds[35] = v(xdac.c4b)
 let worst_vds = vecmax(vds)
 echo "worst_vce_v = $&worst_vce"
 echo "worst_vds_v = $&worst_vds"
+let dac_code = (v(xdac.c0) gt 0.6) + 2*(v(xdac.c1) gt 0.6) + 4*(v(xdac.c2) gt 0.6) + 8*(v(xdac.c3) gt 0.6) + 16*(v(xdac.c4) gt 0.6) + 32*(v(xdac.c5) gt 0.6)
+echo "dac_code = $&dac_code"
 
 * differential impedance and return loss
 ac dec 200 50e6 10e9

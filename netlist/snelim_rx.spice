@@ -18,7 +18,7 @@ xterm padp padn vcc vss rx_term
 * input stage, offset trim, bias
 xbias iref bias vcc vdd vss rx_bias
 xinput padp padn inp inn idacp idacn vcc vdd vss bias rx_input
-xdac dac0 dac1 dac2 dac3 dac4 dac5 idacp idacn vdd vss bias offset_dac
+xdac dac0 dac1 dac2 dac3 dac4 dac5 wclk idacp idacn vdd vss bias offset_dac
 xwire_inp inp vss cparasitic c=8f
 xwire_inn inn vss cparasitic c=8f
 xwire_dacp idacp vss cparasitic c=10f
