@@ -293,3 +293,32 @@ iterations for the same 3 ns at fast, and whole-lane runs with it went about twi
 the slow one stopped at 32.4 ns with "timestep too small" in the input follower ``xqfp`` of ``rx_input``, the
 node that stopped the 10 ps runs; the typical and fast ones were stopped at 26.5 and 16.6 ns when that was seen.
 The lane keeps gear integration, and its fast corner stays on the pending list.
+
+Offset trim and its bench
+-------------------------
+
+offset_dac now takes its six code lines in one bank on wclk, with the flip-flop that pi uses (now the
+leaf cell pi_dff). Its state is dynamic, which bites every dc bench. With wclk held high, an operating
+point finds q = d through leakage, at tt, ss and ff and at 0, 27 and 100 C (all 64 codes checked). With
+wclk held low every line reads 0. The chain and rl benches therefore hold wclk high and print the code
+they read back (``dac_code``); their typical figures did not move, apart from the chain bandwidth
+(22.141 to 22.167 GHz).
+
+The offset bench is not finished. We met three problems, none of them solved yet:
+
+- A fresh operating point of the trimmed path (1654 equations) takes 640 to 815 Newton iterations of
+  gmin stepping, 1.3 to 2.4 s, and the kit load adds 1.3 s. Plain Newton from zero does not converge.
+- Changing the code inside a dc sweep that is paused after each point (``stop`` and ``resume``) does not
+  converge from the last solution, even one code at a time, because the register's floating nodes must
+  flip through subthreshold leakage. ngspice then falls back to gmin stepping, so a code costs as much as
+  a fresh operating point. Input steps of 0.1 mV converge, but each resume still costs about 80 ms.
+- Node sets written from one mismatch sample cut an operating point to 10 iterations for that sample,
+  but cost more than none on a sample whose offset has the other sign, because the chain is limited the
+  other way. Averaged p and n node sets did not help either. The first point of a dc sweep sometimes
+  fails where an ``op`` at the same input converges.
+
+A binary search with 6 codes, two null searches and the two cross-temperature trims come to some 20
+fresh operating points, about a minute a sample against the 3 s that 20 samples in 1 CPU minute allow.
+The kit's models do show mismatch under ``samples``: the HBT area carries a 10 % sigma and the MOS and
+resistor libraries switch to their mismatch sections, and the summed sampler output at code 32 has
+opposite signs for seeds 1 and 5.
