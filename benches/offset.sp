@@ -23,15 +23,32 @@ xterm padp padn vcc 0 rx_term
 xinput padp padn inp inn idacp idacn vcc vdd 0 bias rx_input
 xdac code0 code1 code2 code3 code4 code5 vdd idacp idacn vdd 0 bias offset_dac
 
-* code lines, code 32 to start
+* code lines
 * wclk is held high, where the register's floating nodes settle by leakage to q = d. Every
-* evaluation reads the registered lines back, because mismatch could move that balance.
-Vc0 code0 0 0
-Vc1 code1 0 0
-Vc2 code2 0 0
-Vc3 code3 0 0
-Vc4 code4 0 0
-Vc5 code5 0 {vdd}
+* operating point reads the registered lines back, because mismatch could move that balance.
+.param code=32
+Vc0 code0 0 {vdd * (floor(code / 1) - 2 * floor(code / 2))}
+Vc1 code1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+Vc2 code2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+Vc3 code3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
+Vc4 code4 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
+Vc5 code5 0 {vdd * (floor(code / 32) - 2 * floor(code / 64))}
+
+* register start state
+* Without these node sets the operating point of some mismatch samples fails every stepping method,
+* because the register's floating nodes give Newton almost nothing to hold on to.
+.nodeset v(xdac.xr0.x) = {vdd * (1 - (floor(code / 1) - 2 * floor(code / 2)))} v(xdac.xr0.y) = {vdd * (floor(code / 1) - 2 * floor(code / 2))}
+.nodeset v(xdac.xr0.z) = {vdd * (1 - (floor(code / 1) - 2 * floor(code / 2)))} v(xdac.c0) = {vdd * (floor(code / 1) - 2 * floor(code / 2))} v(xdac.c0b) = {vdd * (1 - (floor(code / 1) - 2 * floor(code / 2)))}
+.nodeset v(xdac.xr1.x) = {vdd * (1 - (floor(code / 2) - 2 * floor(code / 4)))} v(xdac.xr1.y) = {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+.nodeset v(xdac.xr1.z) = {vdd * (1 - (floor(code / 2) - 2 * floor(code / 4)))} v(xdac.c1) = {vdd * (floor(code / 2) - 2 * floor(code / 4))} v(xdac.c1b) = {vdd * (1 - (floor(code / 2) - 2 * floor(code / 4)))}
+.nodeset v(xdac.xr2.x) = {vdd * (1 - (floor(code / 4) - 2 * floor(code / 8)))} v(xdac.xr2.y) = {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+.nodeset v(xdac.xr2.z) = {vdd * (1 - (floor(code / 4) - 2 * floor(code / 8)))} v(xdac.c2) = {vdd * (floor(code / 4) - 2 * floor(code / 8))} v(xdac.c2b) = {vdd * (1 - (floor(code / 4) - 2 * floor(code / 8)))}
+.nodeset v(xdac.xr3.x) = {vdd * (1 - (floor(code / 8) - 2 * floor(code / 16)))} v(xdac.xr3.y) = {vdd * (floor(code / 8) - 2 * floor(code / 16))}
+.nodeset v(xdac.xr3.z) = {vdd * (1 - (floor(code / 8) - 2 * floor(code / 16)))} v(xdac.c3) = {vdd * (floor(code / 8) - 2 * floor(code / 16))} v(xdac.c3b) = {vdd * (1 - (floor(code / 8) - 2 * floor(code / 16)))}
+.nodeset v(xdac.xr4.x) = {vdd * (1 - (floor(code / 16) - 2 * floor(code / 32)))} v(xdac.xr4.y) = {vdd * (floor(code / 16) - 2 * floor(code / 32))}
+.nodeset v(xdac.xr4.z) = {vdd * (1 - (floor(code / 16) - 2 * floor(code / 32)))} v(xdac.c4) = {vdd * (floor(code / 16) - 2 * floor(code / 32))} v(xdac.c4b) = {vdd * (1 - (floor(code / 16) - 2 * floor(code / 32)))}
+.nodeset v(xdac.xr5.x) = {vdd * (1 - (floor(code / 32) - 2 * floor(code / 64)))} v(xdac.xr5.y) = {vdd * (floor(code / 32) - 2 * floor(code / 64))}
+.nodeset v(xdac.xr5.z) = {vdd * (1 - (floor(code / 32) - 2 * floor(code / 64)))} v(xdac.c5) = {vdd * (floor(code / 32) - 2 * floor(code / 64))} v(xdac.c5b) = {vdd * (1 - (floor(code / 32) - 2 * floor(code / 64)))}
 
 * sweep counter
 Vstep step 0 0
@@ -50,101 +67,161 @@ xe90 lap lan ckp ckn e90p e90n vcc 0 bias cml_latch units=10
 xe270 lap lan ckp ckn e270p e270n vcc 0 bias cml_latch units=10
 Bsum sum 0 v = v(d0p) - v(d0n) + v(d180p) - v(d180n)
 
-* Each code needs a fresh operating point. With the code lines changed, a dc point that starts from
-* the last solution does not converge, because the register's floating nodes have to flip through
-* leakage, and ngspice falls back to gmin stepping anyway (about 2 s a point).
+* Each code is a fresh operating point (3 to 6 s) after alterparam and reset. Inside a paused dc
+* sweep a code change does not converge from the last solution, because the register's floating
+* nodes must flip through leakage. Input steps of 0.4 mV do converge in a few iterations, so each
+* null is found by ramping the input one resumed point at a time.
 .options noopiter
 
 .control
 set num_threads=1
-save v(vdd) v(padp) v(padn) v(sum)
+save v(step) v(padp) v(padn) v(sum)
 save v(xdac.c0) v(xdac.c1) v(xdac.c2) v(xdac.c3) v(xdac.c4) v(xdac.c5)
-op
-let vdd_level = v(vdd)
-set vdd_level = "$&vdd_level"
-destroy all
 set lines_wrong = 0
-
-* binary search on the sign of the decision, input quiet
-let found = 0
-let bit = 32
-while bit ge 1
-  let trial = found + bit
-  let rest = trial
-  foreach line vc0 vc1 vc2 vc3 vc4 vc5
-    let level = $vdd_level * (rest - 2 * floor(rest / 2))
-    alter $line dc = $&level
-    let rest = floor(rest / 2)
-  end
-  op
-  let read = (v(xdac.c0) gt 0.6) + 2 * (v(xdac.c1) gt 0.6) + 4 * (v(xdac.c2) gt 0.6)
-  let read = read + 8 * (v(xdac.c3) gt 0.6) + 16 * (v(xdac.c4) gt 0.6) + 32 * (v(xdac.c5) gt 0.6)
-  let decision = v(sum)
-  set read = "$&read"
-  set decision = "$&decision"
-  destroy all
-  if $read ne trial
-    set lines_wrong = 1
-  end
-  if $decision lt 0
-    let found = trial
-  end
-  let bit = bit / 2
-end
-set trim_code = "$&found"
-
-* input offset at code 32, then at the code found
-* The input ramps from zero until the summed output changes sign, and the pad voltage is
-* interpolated there. A ramp that reaches 25 mV at the pad without a sign change voids the run.
+set ramp_failed = 0
 set offsets = ( )
-foreach code 32 $trim_code
-  let rest = $code
-  foreach line vc0 vc1 vc2 vc3 vc4 vc5
-    let level = $vdd_level * (rest - 2 * floor(rest / 2))
-    alter $line dc = $&level
-    let rest = floor(rest / 2)
+let ramp_step = 4e-4
+let design_step_mv = 0.5
+
+* jobs
+* Each entry is ten times the temperature plus the kind: 3 measures the offset at the code held,
+* 1 searches the code with the input quiet. So: untrimmed offset, trim and trimmed offset at 27 C,
+* trim at 0 C, offset at 100 C with that code, trim at 100 C, offset at 0 C with that code.
+set code = 32
+set searches = 0
+set code_list = ( )
+foreach job 273 271 273 1 1003 1001 3
+  let kind = $job - 10 * floor($job / 10)
+  let temperature = floor($job / 10)
+  set kind = "$&kind"
+  set temperature = "$&temperature"
+
+  * codes to visit
+  * The first search starts where the untrimmed offset and the design step of the DAC put the null,
+  * a later one at the code held, and each walks one code at a time to the sign change. Of the two
+  * codes either side of the change, the one with the smaller summed output is kept, which is where
+  * the ones density is nearer 50 %.
+  let trial = $code
+  if ($kind eq 1) and ($searches eq 0)
+    let trial = 32 - floor($offsets[1] / design_step_mv + 0.5)
+    if trial lt 0
+      let trial = 0
+    end
+    if trial gt 63
+      let trial = 63
+    end
   end
-  alter vin dc = 0
-  op
-  let read = (v(xdac.c0) gt 0.6) + 2 * (v(xdac.c1) gt 0.6) + 4 * (v(xdac.c2) gt 0.6)
-  let read = read + 8 * (v(xdac.c3) gt 0.6) + 16 * (v(xdac.c4) gt 0.6) + 32 * (v(xdac.c5) gt 0.6)
-  let decision = v(sum)
-  set read = "$&read"
-  set decision = "$&decision"
-  destroy all
-  if $read ne $code
-    set lines_wrong = 1
+  let found = -1
+  let direction = 0
+  let previous_code = -1
+  let previous_sum = 0
+  while found lt 0
+    set trial = "$&trial"
+    alterparam code = $trial
+    reset
+    option temp = $temperature
+    destroy all
+    delete all
+    stop when v(step) gt -1
+    dc vstep 0 100000 1
+    resume
+    let last = length(v(step)) - 1
+    let read = (v(xdac.c0)[last] gt 0.6) + 2 * (v(xdac.c1)[last] gt 0.6) + 4 * (v(xdac.c2)[last] gt 0.6)
+    let read = read + 8 * (v(xdac.c3)[last] gt 0.6) + 16 * (v(xdac.c4)[last] gt 0.6) + 32 * (v(xdac.c5)[last] gt 0.6)
+    if read ne $trial
+      set lines_wrong = 1
+    end
+    let now = v(sum)[last]
+    set now = "$&now"
+    if $kind eq 3
+      let found = $trial
+    else
+      if direction eq 0
+        let direction = 1
+        if $now gt 0
+          let direction = -1
+        end
+      else
+        if $now * previous_sum le 0
+          let found = $trial
+          if abs(previous_sum) lt abs($now)
+            let found = previous_code
+          end
+        end
+      end
+      let previous_code = $trial
+      let previous_sum = $now
+      let trial = $trial + direction
+      if (found lt 0) and ((trial lt 0) or (trial gt 63))
+        let found = previous_code
+      end
+    end
   end
-  if $decision lt 0
-    stop when v(sum) gt 0
-    dc vin 0 0.05 2e-4
-  else
-    stop when v(sum) lt 0
-    dc vin 0 -0.05 -2e-4
+  set code = "$&found"
+  if $kind eq 1
+    set code_list = ( $code_list $code )
+    let count = $searches + 1
+    set searches = "$&count"
   end
-  delete all
-  let pad = v(padp) - v(padn)
-  meas dc null find pad when sum=0
-  let offset_mv = -1000 * null
-  set offsets = ( $offsets $&offset_mv )
-  destroy all
+
+  * input offset at the code held
+  * A search can end on the code before the last one visited, so the path is solved again there.
+  * The input ramps from zero until the summed output changes sign, and the pad voltage is
+  * interpolated between the last two points. The ramp gives up at 30 mV at the pad.
+  if $kind eq 3
+    let start = $now
+    let rate = ramp_step
+    if start gt 0
+      let rate = -ramp_step
+    end
+    let x = 0
+    let points = 0
+    let going = 1
+    while going
+      let x = x + rate
+      alter vin dc = $&x
+      resume
+      let points = points + 1
+      let last = length(v(step)) - 1
+      if v(sum)[last] * start le 0
+        let going = 0
+        let before = last - 1
+        let pad_end = v(padp)[last] - v(padn)[last]
+        let pad_before = v(padp)[before] - v(padn)[before]
+        let null = pad_before + (pad_end - pad_before) * v(sum)[before] / (v(sum)[before] - v(sum)[last])
+        let offset_mv = -1000 * null
+        set offsets = ( $offsets $&offset_mv )
+      end
+      if points ge 150
+        let going = 0
+        set ramp_failed = 1
+      end
+    end
+    alter vin dc = 0
+  end
 end
 
 * figures
-* A run whose lines did not hold the code prints no figure.
-if $lines_wrong eq 1
-  echo "offset bench: the DAC lines did not hold the code"
+* A run whose lines did not hold the code, or whose ramp found no sign change, prints no figure.
+if ($lines_wrong eq 1) or ($ramp_failed eq 1)
+  echo "offset bench: lines wrong $lines_wrong, ramp failed $ramp_failed"
 else
   let untrimmed_mv = $offsets[1]
   let trimmed_mv = abs($offsets[2])
-  let step_mv = 0
-  if $trim_code ne 32
-    let step_mv = ($offsets[2] - $offsets[1]) / ($trim_code - 32)
+  let trimmed_hot_mv = abs($offsets[3])
+  let trimmed_cold_mv = abs($offsets[4])
+  let dac_step_mv = 0
+  if $code_list[1] ne 32
+    let dac_step_mv = ($offsets[2] - $offsets[1]) / ($code_list[1] - 32)
   end
   echo "untrimmed_mv = $&untrimmed_mv"
   echo "trimmed_mv = $&trimmed_mv"
-  echo "trim_code = $trim_code"
-  echo "dac_step_mv = $&step_mv"
+  echo "trimmed_hot_mv = $&trimmed_hot_mv"
+  echo "trimmed_cold_mv = $&trimmed_cold_mv"
+  echo "trim_code = $code_list[1]"
+  echo "cold_code = $code_list[2]"
+  echo "hot_code = $code_list[3]"
+  echo "dac_step_mv = $&dac_step_mv"
 end
 .endc
 .end

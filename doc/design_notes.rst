@@ -299,26 +299,40 @@ Offset trim and its bench
 
 offset_dac now takes its six code lines in one bank on wclk, with the flip-flop that pi uses (now the
 leaf cell pi_dff). Its state is dynamic, which bites every dc bench. With wclk held high, an operating
-point finds q = d through leakage, at tt, ss and ff and at 0, 27 and 100 C (all 64 codes checked). With
-wclk held low every line reads 0. The chain and rl benches therefore hold wclk high and print the code
-they read back (``dac_code``); their typical figures did not move, apart from the chain bandwidth
-(22.141 to 22.167 GHz).
+point finds q = d through leakage, at tt, ss and ff and at 0, 27 and 100 C (all 64 codes checked on the
+nominal models). With wclk held low every line reads 0. The chain and rl benches therefore hold wclk
+high and print the code they read back (``dac_code``). Their typical figures did not move, apart from
+the chain bandwidth (22.141 to 22.167 GHz).
 
-The offset bench is not finished. We met three problems, none of them solved yet:
+The register also makes the operating point fragile under mismatch. For seeds 2 and 3 the trimmed path
+failed gmin and source stepping with the registered DAC, and converged in 500 to 900 iterations with the
+former static code inverters. Node sets on the register's inner nodes, written from the code
+(``x``, ``y``, ``z`` and both outputs), made all three seeds converge, in 1200 to 2900 iterations (3 to
+6 s). Turning HBT self-heating off did not help. In a 20-sample run two operating points still failed
+every stepping method, and in one sample a registered line did not follow its input through leakage,
+which the bench's read-back caught. Those runs print no figure.
 
-- A fresh operating point of the trimmed path (1654 equations) takes 640 to 815 Newton iterations of
-  gmin stepping, 1.3 to 2.4 s, and the kit load adds 1.3 s. Plain Newton from zero does not converge.
-- Changing the code inside a dc sweep that is paused after each point (``stop`` and ``resume``) does not
-  converge from the last solution, even one code at a time, because the register's floating nodes must
-  flip through subthreshold leakage. ngspice then falls back to gmin stepping, so a code costs as much as
-  a fresh operating point. Input steps of 0.1 mV converge, but each resume still costs about 80 ms.
-- Node sets written from one mismatch sample cut an operating point to 10 iterations for that sample,
-  but cost more than none on a sample whose offset has the other sign, because the chain is limited the
-  other way. Averaged p and n node sets did not help either. The first point of a dc sweep sometimes
-  fails where an ``op`` at the same input converges.
+The offset bench is costly for these reasons:
 
-A binary search with 6 codes, two null searches and the two cross-temperature trims come to some 20
-fresh operating points, about a minute a sample against the 3 s that 20 samples in 1 CPU minute allow.
-The kit's models do show mismatch under ``samples``: the HBT area carries a 10 % sigma and the MOS and
-resistor libraries switch to their mismatch sections, and the summed sampler output at code 32 has
-opposite signs for seeds 1 and 5.
+- A fresh operating point of the trimmed path (1654 equations) takes over a thousand Newton iterations
+  of gmin stepping, and loading the kit adds 1.3 s. Plain Newton from zero does not converge.
+- A code change inside a paused dc sweep (``stop`` and ``resume``) does not converge from the last
+  solution, even one code at a time or with the lines ramped in 0.1 V steps, because the register's
+  floating nodes must flip through subthreshold leakage. So every code and every temperature is a fresh
+  operating point after ``alterparam`` and ``reset`` (``option temp`` must follow the reset, which
+  restores the corner temperature). Input steps of 0.4 mV converge in a few iterations, and a resume
+  costs nothing extra, so each null is found by ramping the input inside the paused sweep.
+- Node sets for the whole path written from one mismatch sample cut the operating point to 10 iterations
+  for that sample, but cost more than none on a sample whose offset has the other sign, because the
+  chain is then limited the other way. Averaged p and n node sets did not help either.
+
+To keep the codes few, the first search starts at the code that the untrimmed offset and the design step
+of 0.5 mV predict, and each search walks one code at a time to the sign change. A sample takes about
+60 s with both cross-temperature trims, against the 3 s that 20 samples in 1 CPU minute allow.
+
+Trim range too small for the kit's mismatch. The untrimmed offset of the 27 C run has a sigma of about
+10 mV (17 samples), where the budget assumed about 4 mV, and one sample sits at +28 mV, beyond the
++-16 mV that 64 codes of 0.5 mV reach. It trims to 12.5 mV at code 0. The kit's npn13G2 carries a
+10 % sigma on emitter area for every device whatever its Nx, so each pair adds about 3.7 mV of VBE
+mismatch, and larger emitters would not help in simulation. The fix is open: a wider range, from a
+seventh bit or a larger unit at a coarser step.
