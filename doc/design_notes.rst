@@ -328,7 +328,13 @@ The offset bench is costly for these reasons:
 
 To keep the codes few, the first search starts at the code that the untrimmed offset and the design step
 of 0.5 mV predict, and each search walks one code at a time to the sign change. A sample takes about
-60 s with both cross-temperature trims, against the 3 s that 20 samples in 1 CPU minute allow.
+100 s with both cross-temperature trims (30 s without), against the 3 s that 20 samples in 1 CPU
+minute allow.
+
+A trim made at one end of the temperature range does not hold at the other. Of the first seven samples
+whose offset lies within the trim range, two leave more than 2 mV after the move (4.5 mV at 100 C with
+the 0 C code, 2.9 mV at 0 C with the 100 C code), and the code moves by up to 4 steps. The offset tracking
+in the logic must cover this.
 
 Trim range too small for the kit's mismatch. The untrimmed offset of the 27 C run has a sigma of about
 10 mV (17 samples), where the budget assumed about 4 mV, and one sample sits at +28 mV, beyond the
