@@ -333,7 +333,8 @@ minute allow.
 
 A trim made at one end of the temperature range does not hold at the other. Of the first seven samples
 whose offset lies within the trim range, two leave more than 2 mV after the move (4.5 mV at 100 C with
-the 0 C code, 2.9 mV at 0 C with the 100 C code), and the code moves by up to 4 steps. The offset tracking
+the 0 C code, 2.9 mV at 0 C with the 100 C code). The code moves by up to 6 steps between 0 and 100 C,
+and in two samples the 100 C trim ends at code 0 or 63. The offset tracking
 in the logic must cover this.
 
 Trim range too small for the kit's mismatch. The untrimmed offset of the 27 C run has a sigma of about
