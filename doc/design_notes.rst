@@ -717,3 +717,53 @@ comparing. The split pays off only once the start costs little.
 
 Self-heating stays off in the lane (``selft=0`` in the lane program's copy of the cells). With the start still a
 power-up under ``uic``, the lane was not run again with it on.
+
+Offset trim and its bench
+-------------------------
+
+offset_dac now takes its six code lines in one bank on wclk, with the flip-flop that pi uses (now the
+leaf cell pi_dff). Its state is dynamic, which bites every dc bench. With wclk held high, an operating
+point finds q = d through leakage, at tt, ss and ff and at 0, 27 and 100 C (all 64 codes checked on the
+nominal models). With wclk held low every line reads 0. The chain and rl benches therefore hold wclk
+high and print the code they read back (``dac_code``). Their typical figures did not move, apart from
+the chain bandwidth (22.141 to 22.167 GHz).
+
+The register also makes the operating point fragile under mismatch. For seeds 2 and 3 the trimmed path
+failed gmin and source stepping with the registered DAC, and converged in 500 to 900 iterations with the
+former static code inverters. Node sets on the register's inner nodes, written from the code
+(``x``, ``y``, ``z`` and both outputs), made all three seeds converge, in 1200 to 2900 iterations (3 to
+6 s). Turning HBT self-heating off did not help. In a 20-sample run two operating points still failed
+every stepping method, and in one sample a registered line did not follow its input through leakage,
+which the bench's read-back caught. Those runs print no figure.
+
+The offset bench is costly for these reasons:
+
+- A fresh operating point of the trimmed path (1654 equations) takes over a thousand Newton iterations
+  of gmin stepping, and loading the kit adds 1.3 s. Plain Newton from zero does not converge.
+- A code change inside a paused dc sweep (``stop`` and ``resume``) does not converge from the last
+  solution, even one code at a time or with the lines ramped in 0.1 V steps, because the register's
+  floating nodes must flip through subthreshold leakage. So every code and every temperature is a fresh
+  operating point after ``alterparam`` and ``reset`` (``option temp`` must follow the reset, which
+  restores the corner temperature). Input steps of 0.4 mV converge in a few iterations, and a resume
+  costs nothing extra, so each null is found by ramping the input inside the paused sweep.
+- Node sets for the whole path written from one mismatch sample cut the operating point to 10 iterations
+  for that sample, but cost more than none on a sample whose offset has the other sign, because the
+  chain is then limited the other way. Averaged p and n node sets did not help either.
+
+To keep the codes few, the first search starts at the code that the untrimmed offset and the design step
+of 0.5 mV predict, and each search walks one code at a time to the sign change. A sample takes about
+100 s with both cross-temperature trims (30 s without), against the 3 s that 20 samples in 1 CPU
+minute allow.
+
+A trim made at one end of the temperature range does not hold at the other. Of the first seven samples
+whose offset lies within the trim range, two leave more than 2 mV after the move (4.5 mV at 100 C with
+the 0 C code, 2.9 mV at 0 C with the 100 C code). The code moves by up to 6 steps between 0 and 100 C,
+and in two samples the 100 C trim ends at code 0 or 63. The offset tracking
+in the logic must cover this.
+
+Trim range too small for the kit's mismatch. The untrimmed offset of the 27 C run has a sigma of about
+10 mV (17 samples), where the budget assumed about 4 mV, and one sample sits at +28 mV, beyond the
++-16 mV that 64 codes of 0.5 mV reach. It trims to 12.5 mV at code 0. The kit's npn13G2 carries a
+10 % sigma on emitter area for every device whatever its Nx, so each pair adds about 3.7 mV of VBE
+mismatch, and larger emitters would not help in simulation. The fix is open: a wider range, from a
+seventh bit or a larger unit at a coarser step.
