@@ -57,7 +57,7 @@ xpadp rxp padp vcc 0 rx_esd_pad
 xpadn rxn padn vcc 0 rx_esd_pad
 xterm padp padn vcc 0 rx_term
 xinput padp padn inp inn idacp idacn vcc vdd 0 bias rx_input
-xdac 0 0 0 0 0 vdd idacp idacn vdd 0 bias offset_dac
+xdac 0 0 0 0 0 vdd vdd idacp idacn vdd 0 bias offset_dac
 xwire_inp inp 0 cparasitic c=8f
 xwire_inn inn 0 cparasitic c=8f
 xwire_dacp idacp 0 cparasitic c=10f

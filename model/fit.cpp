@@ -676,9 +676,9 @@ std::string front_circuit(const FitSetup& setup, const std::string& title, const
     out << "* front end, DAC at code 32\n"
            "xpadp rxp padp vcc 0 rx_esd_pad\nxpadn rxn padn vcc 0 rx_esd_pad\nxterm padp padn vcc 0 rx_term\n"
            "xinput padp padn inp inn idacp idacn vcc vdd 0 bias rx_input\n"
-           "xdac c0 c1 c2 c3 c4 c5 idacp idacn vdd 0 bias offset_dac\n";
-    out << "* DAC lines from one code source, so that a dc sweep steps the code\n";
-    out << "Vcode code 0 32\n";
+           "xdac c0 c1 c2 c3 c4 c5 vdd idacp idacn vdd 0 bias offset_dac\n";
+    out << "* DAC lines from one code source, taken by the register with wclk held high\n";
+    out << ".param dac_code=32\nVcode code 0 {dac_code}\n";
     for (int b = 0; b < 6; ++b)
         out << "Bc" << b << " c" << b << " 0 V = {vdd} * (floor((v(code) + 0.5) / " << (1 << b)
             << ") - 2 * floor((v(code) + 0.5) / " << (2 << b) << "))\n";
@@ -740,14 +740,18 @@ std::string front_deck(const FitSetup& setup)
 }
 
 // The saturated chain and latches slow every dc point down several times, so the code sweep runs
-// on the front end with the first gain cell alone as its load.
+// on the front end with the first gain cell alone as its load. The DAC's register holds its state
+// on dynamic nodes that a dc sweep cannot move, so every code is a fresh operating point, in which
+// leakage with wclk held high brings each line to its input.
 std::string dac_deck(const FitSetup& setup)
 {
     std::ostringstream out;
     out << front_circuit(setup, "link fit: DAC code sweep of the front end", "Vd dd 0 dc 0\n", false);
-    out << ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n";
-    out << "dc vcode 0 63 1\nlet in = v(inp) - v(inn)\n";
-    out << "wrdata " << setup.dir << "/front_dac.dat in\n";
+    out << ".control\nset num_threads=1\n";
+    out << "let code = 0\nwhile code lt 64\n"
+           "  alterparam dac_code = $&code\n  reset\n  op\n"
+           "  let in = v(inp) - v(inn)\n  echo \"fit_dac $&code $&in\"\n"
+           "  let code = code + 1\nend\n";
     out << "quit\n.endc\n.end\n";
     return out.str();
 }
@@ -982,7 +986,7 @@ FitResult run_fit(const FitSetup& setup)
 
     // the clock deck runs beside the front-end decks
     if (!setup.reuse) {
-        for (std::string table : {"front_ac.dat", "front_dc.dat", "front_fine.dat", "front_dac.dat", "step.dat"})
+        for (std::string table : {"front_ac.dat", "front_dc.dat", "front_fine.dat", "step.dat"})
             std::remove((setup.dir + "/" + table).c_str());
         Run clock_run;
         if (!setup.reuse_clock) {
@@ -1221,13 +1225,13 @@ FitResult run_fit(const FitSetup& setup)
 
     // offset DAC, input-referred through the input stage's dc gain in the fine sweep
     {
-        Table sweep_table = read_table(setup.dir + "/front_dac.dat", {"in"});
-        require(sweep_table.rows() == 64, "DAC sweep holds " + std::to_string(sweep_table.rows()) + " codes");
+        auto sweep = read_tagged(setup.dir + "/fit_dac.log", "fit_dac", 2);
+        require(sweep.size() == 64, "DAC sweep holds " + std::to_string(sweep.size()) + " codes");
         double input_gain = (fine.stages[0].back() - fine.stages[0].front()) / (fine.pad.back() - fine.pad.front());
         std::vector<double> volts;
         for (int code = 0; code < 64; ++code) {
-            require(std::fabs(sweep_table.columns[0][code] - code) < 1e-6, "DAC sweep codes out of order");
-            volts.push_back(sweep_table.column("in")[code] / input_gain);
+            require(std::fabs(sweep[code][0] - code) < 1e-6, "DAC sweep codes out of order");
+            volts.push_back(sweep[code][1] / input_gain);
         }
         DacFit dac = fit_dac(volts, p.dac_zero_code);
         p.dac_volts_per_code = dac.volts_per_code;
