@@ -679,6 +679,16 @@ std::string front_circuit(const FitSetup& setup, const std::string& title, const
            "xdac c0 c1 c2 c3 c4 c5 vdd idacp idacn vdd 0 bias offset_dac\n";
     out << "* DAC lines from one code source, taken by the register with wclk held high\n";
     out << ".param dac_code=32\nVcode code 0 {dac_code}\n";
+    // The register's dynamic nodes get node sets at the code's levels, without which a fresh operating
+    // point can end in NaN.
+    for (int b = 0; b < 6; ++b) {
+        const std::string bit = "(floor(dac_code / " + std::to_string(1 << b) + ") - 2 * floor(dac_code / " +
+                                std::to_string(2 << b) + "))";
+        const std::string high = "{vdd * " + bit + "}", low = "{vdd * (1 - " + bit + ")}";
+        const std::string flop = "xdac.xr" + std::to_string(b) + ".";
+        out << ".nodeset v(" << flop << "x) = " << low << " v(" << flop << "y) = " << high << " v(" << flop
+            << "z) = " << low << " v(xdac.c" << b << ") = " << high << " v(xdac.c" << b << "b) = " << low << '\n';
+    }
     for (int b = 0; b < 6; ++b)
         out << "Bc" << b << " c" << b << " 0 V = {vdd} * (floor((v(code) + 0.5) / " << (1 << b)
             << ") - 2 * floor((v(code) + 0.5) / " << (2 << b) << "))\n";
