@@ -89,8 +89,10 @@ let dac_code = (v(xdac.c0) gt 0.6) + 2*(v(xdac.c1) gt 0.6) + 4*(v(xdac.c2) gt 0.
 echo "dac_code = $&dac_code"
 
 * differential impedance and return loss
+* The differential current is half the difference of the two pad currents, so an unequal pair of
+* halves reads as it is and not through the positive side alone.
 ac dec 200 50e6 10e9
-let zd = (v(padp) - v(padn)) / ((v(sp) - v(padp)) / 50)
+let zd = (v(padp) - v(padn)) / (((v(sp) - v(padp)) - (v(sn) - v(padn))) / 100)
 let rl = -db((zd - 100) / (zd + 100))
 let above = real(frequency) gt 5.001e9
 let worst_band = vecmin(rl + 1000 * above)
@@ -102,7 +104,7 @@ echo "term_ohm = $&term"
 
 * capacitance a side at 1 GHz
 ac lin 1 1e9 1e9
-let zd = (v(padp) - v(padn)) / ((v(sp) - v(padp)) / 50)
+let zd = (v(padp) - v(padn)) / (((v(sp) - v(padp)) - (v(sn) - v(padn))) / 100)
 let cap = 1e15 * 2 * imag(1 / zd) / (2 * pi * real(frequency))
 echo "pad_cap_ff = $&cap"
 .endc

@@ -389,9 +389,11 @@ rl`` on patched copies gave these return losses (the row asks for 10 dB):
 
 An 80 ohm termination still meets the row, so this is no escape of the bench. The
 fault kept is a dropped decimal point, l = 5u typed for 0.5u in ``XRp`` and copied
-to ``XRn``. We plant it in both resistors because the bench's ``zd`` divides the
+to ``XRn``. We planted it in both resistors because the bench's ``zd`` then divided the
 differential voltage by the current into the positive pad, which is exact for equal
-halves only and overstates the mismatch of a single wrong resistor.
+halves only and overstates the mismatch of a single wrong resistor. The bench now takes
+the differential current as half the difference of the two pad currents, which gives the
+same figures for the balanced design (22.68 dB at typical) and 2.56 dB with the fault.
 
 Link model fit
 --------------
