@@ -197,7 +197,64 @@ measured figures. No limit of the specification was changed.
      - Failing case
      - Fix
      - Covered by
-LANE_ROWS_HERE
+   * - L1
+     - high
+     - The lane cost 7 to 21 CPU seconds a bit (45, 68 and about 140 CPU minutes at slow, typical and fast), the
+       fast lane was cut at its time limit, and CI already took 96 of its 120 minutes.
+     - The data source is a smooth B source behind the real 50 ohm and 200 fF, so it sets no breakpoints; the
+       stress figures come from the same run as the bits; the lane prints its own CPU time, time points and
+       iterations. The solved start and runs side by side did not pay yet (see L2).
+     - lane figures ``ngspice_cpu_minutes`` and ``iterations_per_point``, the CPU table in the README; not met:
+       the fast lane still needs about 9 iterations a time point (pending ``lane-budget``, rows ``prbs`` and
+       ``prbs_bits``)
+   * - L2
+     - high
+     - The lane powered up from zero under ``uic`` and compared bits from 8 ns, while the latch-input level was
+       still rising until about 16 ns at slow. The 235 mV slow eye was the start, not the design.
+     - VDD and ``iref`` come up ahead of VCC, and bits, eye and energy are taken only after the settle instant,
+       which the lane finds from the bias net and the latch-input level and prints as ``settle_ns``. No
+       operating point of the whole lane converged (gmin and source stepping, transient operating point, node
+       sets on every register), so the lane still powers up under ``uic``.
+     - lane ``settle_ns``, row ``latch_eye_height`` (499 mV at slow on the schematic)
+   * - L3
+     - high
+     - One trim at bring-up does not hold from 0 to 100 C, because the VBE part of the offset follows absolute
+       temperature and the DAC current does not.
+     - The logic tracks the offset in RUN from the edge samples at transitions and steps the DAC a code at a
+       time. The offset bench also trims at one end of the range and measures at the other.
+     - logic bench case ``offset_drift_0_to_100c``; project rows ``offset_trimmed_hot`` and
+       ``offset_trimmed_cold``, which measure a one-time trim and miss (pending), so the tracking is needed
+   * - L4
+     - medium
+     - Self-heating was on in the block decks and off in the lane, and with it on the chain's gain rises about
+       3 dB from 1 to 100 MHz, while the README claimed a gain flat to dc.
+     - Fit and lane take their cells through one function that switches self-heating off. A chain bench with
+       self-heating on and a 31-bit run prints the baseline shift, and the README states the measured gain.
+     - project row ``chain_baseline_shift`` (5.5 mV at typical); self-heating in the lane is not retried while
+       its start is a power-up
+   * - L5
+     - medium
+     - A trim on a line that is not quiet reported success, up to 11 mV off.
+     - After the search the logic reads the density three codes either side and fails with cause "line not
+       quiet" unless it is one-sided both ways.
+     - logic bench case ``line_not_quiet``
+   * - L6
+     - low
+     - The chain limits softly, so part of the channel's ISI reaches the samplers.
+     - The fit takes the model's static limiter from dc sweeps of every stage, so the model limits as softly.
+     - row ``model_eye_agreement``
+   * - L7
+     - low
+     - In ``cml_demux12`` the q0 hand-off has only a latch's clock-to-output of hold, below 25 % of a bit.
+     - The 25 % rule holds between clock domains; inside one domain the hold must be at least twice the local
+       clock skew.
+     - crossed-corner ``demux`` deck, q0 hold 13 to 18 ps at 2.5 GHz and 23 to 30 ps at 1.25 GHz
+       (``doc/corners.rst``)
+   * - L8
+     - low
+     - The power table gave ``rx_bias`` 0.2 mA of VDD, but its twenty-unit driver draws 2 mA.
+     - The measured VDD current stands in the README.
+     - lane ``vdd_ma``
 
 Measurement code
 ----------------
@@ -234,7 +291,7 @@ fix came with a test that failed before it (the test and the fix are separate co
        reader did not check the point count.
      - The figures are the maxima over a window of at least one ``wclk`` period after the settle instant, from the
        same run as the bits, and the reader checks the point count against the header.
-     - MEASURE_M3
+     - lane ``worst_vce_v`` and ``worst_vds_v``; the window reader is tested in ``tests/test_lane.cpp``
    * - M4
      - medium
      - ``snelim_channel --check`` accepted a ladder transient that stopped early.
@@ -260,3 +317,55 @@ fix came with a test that failed before it (the test and the fix are separate co
      - A test check restated the definition of the error count and could not fail.
      - Replaced by the planted-error test of M1.
      - ``tests/test_compare.cpp``
+
+Review of the changed loop
+--------------------------
+
+On the link model the planned loop, whose detector voted on 64-bit words and whose filter moved every second
+``wclk``, left a sampling error of 0.104 UI at typical against the timing budget's 0.09 UI. The loop now votes on
+every 32-bit lane word and moves every ``wclk`` with half the step, which gives 0.079 UI. The changed plan was read
+by one reviewer who saw only the specification and the changed plan and worked with hand arithmetic and a
+behavioural loop model of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 32 20
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - medium
+     - With the gains now per lane word, a proportional gain left at the old 5/16 code acts every ``wclk`` and
+       gives 0.10 UI of error. Gain and integral then sum above half a code a ``wclk``, and two boundary steps
+       the same way can follow each other.
+     - The register map gives the gains in their new units (``PROP_GAIN`` in 1/32 code a lane word, reset 5),
+       and the decoder moves one line a ``wclk`` whatever the code does (C3). No write limit was added.
+     - register map in ``doc/logic.rst``; logic bench at the reset gains
+   * - C2
+     - medium
+     - The integral had no clamp below one code a ``wclk``, so a dead line could wind it to about 1500 ppm.
+     - The integral is clamped at 5/16 code a lane word (305 ppm) and cleared in RESET.
+     - ``make rtl-test`` (200 ppm bring-up), logic bench; the model's jitter run gives the same loop error
+   * - C3
+     - medium
+     - At a quadrant boundary the code can now step back on the next ``wclk`` while the sign flip of the first
+       step is still due, which a decoder that schedules both steps would turn into a two-code excursion.
+     - The decoder works on its own registered lines: each ``wclk`` it moves either the unit line or the sign
+       toward the code, and flips a sign only while its side carries no current, so a step back simply drops the
+       pending flip.
+     - decoder testbench for every single step both ways; not yet covered: no case reverses the code on the
+       next ``wclk`` at a boundary
+   * - C4
+     - low
+     - A sentence of the old plan still says the code moves at most one step a word.
+     - The logic document says one step a lane word.
+     - ``doc/logic.rst``
+   * - C5
+     - low
+     - The loop row averages the sampling error over one ``wclk``, which hides up to about 0.008 UI that single
+       bits see.
+     - Not changed. The BER estimate is taken bit by bit and is unaffected.
+     - row ``loop_error``; ``jitter_ber``
