@@ -398,7 +398,7 @@ same figures for the balanced design (22.68 dB at typical) and 2.56 dB with the 
 Link model fit
 --------------
 
-The fit (``build/bin/snelim_fit``, bench ``fit``) runs four small decks at the corner and one clock-path deck,
+The fit (first ``build/bin/snelim_fit`` and bench ``fit``, now part of the benches ``model`` and ``lane``) runs four small decks at the corner and one clock-path deck,
 all on the cells with self-heating off, as the lane sees them. The notes below are what we met while building
 it, in the fit and in the circuits it measures.
 

@@ -5,8 +5,11 @@ The link model is a bit-by-bit simulation of the receive slice at 10 GBd in C++.
 logic one ``wclk`` period at a time: it hands the logic a lane word (``d``, ``e``), and it takes back the DAC
 code, the interpolator lines and ``quiet``. We use it to train the logic (the codes that the transistor lane
 then runs with), to estimate the BER under jitter, and as the plant of the logic bench. The model is in
-``model/link.cpp``, the harness around the logic in ``harness/``, and the two programs are
-``tools/snelim_model.cpp`` and ``tools/snelim_logic_bench.cpp``. Every number it uses comes from the parameter
+``model/link.cpp``, the harness around the logic in ``harness/``. The sign-off benches ``model`` and ``lane`` are
+one program, ``tools/snelim_lane.cpp``: with ``--model-only`` it fits the corner from block decks
+(``model/fit.cpp``), trains and runs the jitter run, and without it it goes on to the transistor lane with the
+trained codes. ``tools/snelim_model.cpp`` runs the model alone on a parameter file, and
+``tools/snelim_logic_bench.cpp`` is the logic bench. Every number it uses comes from the parameter
 file of one corner (``read_params``), apart from the channel, which is the project's own RLGC model.
 
 Signal path
@@ -37,7 +40,8 @@ The rising data clock of cycle k is placed at k times 200 ps plus a phase, which
 the first code. After that every code change moves the phase by the difference of the two table entries,
 taken the short way round, so a step from 63 to 0 moves the clock by one code and the phase is never wrapped.
 E90 follows the data clock by ``edge_instant`` of the edge code less ``data_instant`` of the data code, and the
-falling samplers D180 and E270 follow the rising ones by half a period.
+falling samplers D180 and E270 follow at ``data_falling_instant`` and ``edge_falling_instant`` of their codes,
+which the fit measures on the falling clocks.
 
 Samples are numbered as in ``tree_words``: data 2k and 2k+1 in cycle k, edge 2k+1 and 2k+2. The word map is
 read once from ``tree_words`` for the chosen divider state and is then periodic, 32 samples and 16 data clock
@@ -125,7 +129,7 @@ clock phase from its mean over them. For example, a dither of 0.023 UI at the ty
    * - ``jitter_bits``, ``jitter_prbs_errors``
      - data samples kept, and the checker's error count over them
 
-``make model`` runs the program on ``model_params`` (the hand-made file by default) and leaves the training
+``make model`` runs the program on ``model_params`` (the committed typical file by default) and leaves the training
 trace and the bathtub in ``build/model_run``, and ``make plots`` draws them.
 
 Logic bench
