@@ -25,8 +25,8 @@ front section's gain, poles and zeros. On top of that the front section sees the
 
 so a positive ``dac_volts_per_code`` raises the input as the code rises. The sum goes through the static
 limiter table (held at its end values outside the table), then through the output poles, each a first-order
-lag that is exact for an input that is linear between grid points, and is finally delayed by
-``output_delay``. The grid is 1/32 UI (3.125 ps), and the latch input between grid points is interpolated
+lag that is exact for an input that is linear between grid points (output zero k turns the section of pole k
+into (1 + s/wz)/(1 + s/wp)), and is finally delayed by ``output_delay``. The grid is 1/32 UI (3.125 ps), and the latch input between grid points is interpolated
 linearly.
 
 A sampler decides on the sign of the latch input plus its own latch offset. Input noise is drawn for every
