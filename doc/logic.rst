@@ -16,52 +16,7 @@ the self-synchronising checkers do not notice.
 Reset ``rst_n`` is asynchronous and released through two flip-flops on ``wclk``. Every register has a reset value,
 so no output is unknown after reset.
 
-Ports
------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 22 8 60
-
-   * - Port
-     - Dir
-     - Meaning
-   * - ``wclk``
-     - in
-     - word clock from the lane, 312.5 MHz
-   * - ``rst_n``
-     - in
-     - asynchronous reset, active low
-   * - ``d[31:0]``, ``e[31:0]``
-     - in
-     - lane data and edge words, captured on the falling ``wclk``
-   * - ``dac[5:0]``
-     - out
-     - offset DAC code, registered
-   * - ``pid_sign[1:0]``, ``pid_unit[15:0]``
-     - out
-     - data interpolator lines, registered
-   * - ``pie_sign[1:0]``, ``pie_unit[15:0]``
-     - out
-     - edge interpolator lines (data code + 16), registered
-   * - ``quiet``
-     - out
-     - asks the module to hold the line quiet, asserted in TRIM
-   * - ``word[63:0]``, ``word_strobe``
-     - out
-     - data word, bit 0 first, and its strobe for one ``wclk``
-   * - ``reg_addr[5:0]``, ``reg_wdata[15:0]``, ``reg_we``
-     - in
-     - register bus, written on the rising ``wclk`` while ``reg_we`` is high
-   * - ``reg_rdata[15:0]``
-     - out
-     - register at ``reg_addr`` of the previous rising ``wclk``
-   * - ``locked``
-     - out
-     - sequencer in RUN
-   * - ``fail``
-     - out
-     - sequencer in FAIL, cause in ``FAIL_CAUSE``
+The ports and the register map of the logic are in the datasheet, ``doc/datasheet.rst``.
 
 Bring-up
 --------
@@ -169,147 +124,6 @@ from the bits received before it. Four clean words in a row that are not all zer
 so a line stuck at zero never synchronises. In sync, the prediction runs on its own history, so every wrong bit is
 counted once in ``ERROR_COUNT`` (32 bits, saturating). A word with at least ``SYNC_ERRORS`` errors drops the sync
 and sets ``STATUS.sync_lost``. The sequencer stays in RUN when the sync is lost.
-
-Registers
----------
-
-The bus has 6-bit word addresses and 16-bit data. A write takes effect on the rising ``wclk`` with ``reg_we``
-high. ``reg_rdata`` shows the register at the address of the previous rising ``wclk``, so a read needs the address
-held for one ``wclk``. Unused bits read 0, and addresses not listed read 0.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 8 18 10 10 54
-
-   * - Addr
-     - Name
-     - Bits
-     - Reset
-     - Meaning
-   * - 0x00
-     - STATUS
-     - 8:0
-     - 0
-     - read only: [2:0] state (0 RESET, 1 TRIM, 2 LOCK, 3 CHECK, 4 RUN, 5 FAIL), [3] locked, [4] fail,
-       [5] quiet, [6] PRBS sync, [7] DAC polarity, [8] sync lost since the error count was cleared
-   * - 0x01
-     - FAIL_CAUSE
-     - 2:0
-     - 0
-     - read only: cause of FAIL, 0 when none
-   * - 0x02
-     - CONTROL
-     - 5:0
-     - 0x0005
-     - [0] run, [1] restart (write 1, reads 0), [2] track, [3] DAC override, [4] code override, [5] loop hold
-   * - 0x03
-     - DAC_SET
-     - 5:0
-     - 32
-     - DAC code used while ``CONTROL[3]`` is set
-   * - 0x04
-     - PI_SET
-     - 5:0
-     - 0
-     - data code approached one step a word while ``CONTROL[4]`` is set
-   * - 0x05
-     - DAC_CODE
-     - 5:0
-     - 32
-     - read only: code on ``dac``
-   * - 0x06
-     - PI_CODE
-     - 13:0
-     - 0x1000
-     - read only: [5:0] data code, [13:8] edge code
-   * - 0x07
-     - PROP_GAIN
-     - 3:0
-     - 5
-     - proportional step, 1/32 code a lane word
-   * - 0x08
-     - INT_GAIN
-     - 7:0
-     - 2
-     - integral gain, 1/1024 code a lane word added each lane word
-   * - 0x09
-     - INTEGRAL
-     - 15:0
-     - 0
-     - read only: integral register, signed, 1/1024 code a lane word
-   * - 0x0a
-     - TRIM_WORDS
-     - 15:0
-     - 64
-     - words counted in one trim measurement
-   * - 0x0b
-     - SETTLE_WORDS
-     - 7:0
-     - 8
-     - words waited after each trim code change
-   * - 0x0c
-     - TRIM_TIMEOUT
-     - 15:0
-     - 2048
-     - words allowed in TRIM
-   * - 0x0d
-     - LOCK_TIMEOUT
-     - 15:0
-     - 8192
-     - words allowed in LOCK
-   * - 0x0e
-     - PRBS_TIMEOUT
-     - 15:0
-     - 1024
-     - words allowed in CHECK
-   * - 0x0f
-     - LOCK_WINDOW
-     - 15:0
-     - 128
-     - words in one lock window
-   * - 0x10
-     - CHECKER
-     - 1:0
-     - 1
-     - 0 off, 1 PRBS7, 2 PRBS31, 3 off
-   * - 0x11
-     - SYNC_ERRORS
-     - 6:0
-     - 8
-     - errors in one word that drop the sync
-   * - 0x12
-     - ERROR_COUNT_LO
-     - 15:0
-     - 0
-     - error count, low half; a write clears the count and ``STATUS[8]``
-   * - 0x13
-     - ERROR_COUNT_HI
-     - 15:0
-     - 0
-     - read only: error count, high half, as held by the last read of the low half
-   * - 0x14
-     - TRACK_EDGES
-     - 15:0
-     - 4096
-     - transitions in one tracking window
-   * - 0x15
-     - TRACK_DEADBAND
-     - 15:0
-     - 256
-     - lean of a window beyond the reference, in ones minus zeros, before the DAC steps
-   * - 0x16
-     - TRIM_CODE
-     - 5:0
-     - 32
-     - read only: code found by the last trim
-   * - 0x17
-     - VOTES
-     - 14:0
-     - 0
-     - read only: [6:0] late and [14:8] early votes of the last word
-
-A read of ``ERROR_COUNT_LO`` holds the high half for the next read of ``ERROR_COUNT_HI``, so the two halves belong
-to one count. Read the low half first.
 
 Checks
 ------
