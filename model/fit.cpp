@@ -757,10 +757,11 @@ std::string dac_deck(const FitSetup& setup)
 {
     std::ostringstream out;
     out << front_circuit(setup, "link fit: DAC code sweep of the front end", "Vd dd 0 dc 0\n", false);
+    // The values go to a file of their own, because ngspice's notes can land inside an echoed line of the log.
     out << ".control\nset num_threads=1\n";
     out << "let code = 0\nwhile code lt 64\n"
            "  alterparam dac_code = $&code\n  reset\n  op\n"
-           "  let in = v(inp) - v(inn)\n  echo \"fit_dac $&code $&in\"\n"
+           "  let in = v(inp) - v(inn)\n  echo \"fit_dac $&code $&in\" >> " << setup.dir << "/front_dac.txt\n"
            "  let code = code + 1\nend\n";
     out << "quit\n.endc\n.end\n";
     return out.str();
@@ -996,7 +997,7 @@ FitResult run_fit(const FitSetup& setup)
 
     // the clock deck runs beside the front-end decks
     if (!setup.reuse) {
-        for (std::string table : {"front_ac.dat", "front_dc.dat", "front_fine.dat", "step.dat"})
+        for (std::string table : {"front_ac.dat", "front_dc.dat", "front_fine.dat", "front_dac.txt", "step.dat"})
             std::remove((setup.dir + "/" + table).c_str());
         Run clock_run;
         if (!setup.reuse_clock) {
@@ -1235,7 +1236,7 @@ FitResult run_fit(const FitSetup& setup)
 
     // offset DAC, input-referred through the input stage's dc gain in the fine sweep
     {
-        auto sweep = read_tagged(setup.dir + "/fit_dac.log", "fit_dac", 2);
+        auto sweep = read_tagged(setup.dir + "/front_dac.txt", "fit_dac", 2);
         require(sweep.size() == 64, "DAC sweep holds " + std::to_string(sweep.size()) + " codes");
         double input_gain = (fine.stages[0].back() - fine.stages[0].front()) / (fine.pad.back() - fine.pad.front());
         std::vector<double> volts;
