@@ -525,6 +525,6 @@ The fault was therefore moved to the Q sign switches (XMqp, XMqn), which carry a
 accepted the tables and the model gave 7.7e-13 against 1.2e-77 on the clean slow tables, which still passes the
 row. At m=1 the fast fit accepted the tables with a largest spacing error of 31 ps, and the model gave
 1.2e-4 with a least margin of 0.0014 UI and 43 PRBS errors in the jitter run. At typical the m=1 fit stopped
-earlier, with "decision instant: a sample 3.110089 ps from the instant took the wrong side", and the code steps
-of that run reach 12.6 to 12.8 ps, so the step bound would have stopped it too. The fault is kept at m=1 and is
-caught only at the fast corner.
+earlier, with "decision instant: a sample 3.110089 ps from the instant took the wrong side". Its clock table
+also holds code steps of 12.6 to 12.8 ps, so the step bound would have stopped it as well. The fault is kept
+at m=1 and is caught only at the fast corner.
