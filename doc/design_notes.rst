@@ -513,18 +513,19 @@ Interpolator fault
 ------------------
 
 The planted fault for the row ``jitter_ber`` was first one sink of ``pi`` at the wrong size, unit 1 at m=20
-instead of m=2. At typical the fit stopped with "d0 instants: code 1 to 2 steps 13.300342 ps", past its bound
-of four code steps (12.5 ps). In that run the spacing from a data code to its edge code (the data code plus 16),
-48 ps on the clean circuit, ran from 31 to 65 ps. Laid onto the committed typical tables, the same bend gave a
+instead of m=2. At typical the fit stopped with "d0 instants: code 1 to 2 steps 13.300342 ps", past its bound of
+four code steps (12.5 ps). In that run the spacing from a data code to its edge code (the data code plus 16), 48
+ps on the clean circuit, ran from 31 to 65 ps. Laid onto the committed typical tables, the same bend gave a
 ``ber_estimate`` of 6.6e-34 in ``snelim_model``, with a least margin of 0.20 UI. One heavy unit bends the table
 by about the size of its own step, so a unit slip large enough to reach the row is already past the step bound.
 
-The spacing stays put for any slip that treats I and Q alike. The tangent weights are symmetric, so an odd
-quadrant empties in the same order as an even one fills, and the edge code sees the same bend as its data code.
-The fault was therefore moved to the Q sign switches (XMqp, XMqn), which carry all 32 units. At m=2 the slow fit
-accepted the tables and the model gave 7.7e-13 against 1.2e-77 on the clean slow tables, which still passes the
-row. At m=1 the fast fit accepted the tables with a largest spacing error of 31 ps, and the model gave
-1.2e-4 with a least margin of 0.0014 UI and 43 PRBS errors in the jitter run. At typical the m=1 fit stopped
-earlier, with "decision instant: a sample 3.110089 ps from the instant took the wrong side". Its clock table
-also holds code steps of 12.6 to 12.8 ps, so the step bound would have stopped it as well. The fault is kept
-at m=1 and is caught only at the fast corner.
+The spacing moves only where the bend of a quadrant is not symmetric. The tangent weights are symmetric (unit j
+equals unit 15 - j), so an odd quadrant empties in the same order as an even one fills, and an edge code sees the
+same bend as its data code. One wrong unit breaks that symmetry, but only by about its own step. A slip that
+treats I and Q differently bends the whole quadrant instead, so the fault was moved to the Q sign switches (XMqp,
+XMqn), which carry all 32 units. At m=2 the slow fit accepted the tables and the model gave 7.7e-13 against
+1.2e-77 on the clean slow tables, which still passes the row. At m=1 the fast fit accepted the tables with a
+largest spacing error of 31 ps, and the model gave 1.2e-4 with a least margin of 0.0014 UI and 43 PRBS errors in
+the jitter run. At typical the m=1 fit stopped earlier, with "decision instant: a sample 3.110089 ps from the
+instant took the wrong side". Its clock table also holds code steps of 12.6 to 12.8 ps, so the step bound would
+have stopped it as well. The fault is kept at m=1 and is caught only at the fast corner.
