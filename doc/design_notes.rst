@@ -526,7 +526,8 @@ treats I and Q differently bends the whole quadrant instead, so the fault was mo
 XMqn), which carry all 32 units. At m=2 the slow fit accepted the tables and the model gave 7.7e-13 against
 1.2e-77 on the clean slow tables, which still passes the row. At m=1 the fast fit accepted the tables with a
 largest spacing error of 31 ps, and the model gave 1.2e-4 with a least margin of 0.0014 UI and 43 PRBS errors in
-the jitter run. At typical and slow the m=1 fit stopped earlier, on its decision-instant bound ("a sample
-3.110089 ps from the instant took the wrong side" at typical, -22.712828 ps at slow). Their clock tables also
-hold code steps of 12.6 to 12.8 ps at typical and up to 21.5 ps at slow, so the step bound would have stopped
-them as well. The fault is kept at m=1 and is caught only at the fast corner.
+the jitter run, against 1.3e-86 and 0.34 UI on the clean fast tables. At typical and slow the m=1 fit stopped
+earlier, on its decision-instant bound ("a sample 3.110089 ps from the instant took the wrong side" at typical,
+-22.712828 ps at slow). Their clock tables also hold code steps of 12.6 to 12.8 ps at typical and up to 21.5 ps
+at slow, so the step bound would have stopped them as well. The fault is kept at m=1 and is caught only at the
+fast corner.
