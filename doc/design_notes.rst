@@ -790,5 +790,6 @@ largest spacing error of 31 ps, and the model gave 1.2e-4 with a least margin of
 the jitter run, against 1.3e-86 and 0.34 UI on the clean fast tables. At typical and slow the m=1 fit stopped
 earlier, on its decision-instant bound ("a sample 3.110089 ps from the instant took the wrong side" at typical,
 -22.712828 ps at slow). Their clock tables also hold code steps of 12.6 to 12.8 ps at typical and up to 21.5 ps
-at slow, so the step bound would have stopped them as well. The fault is kept at m=1 and is caught only at the
-fast corner.
+at slow, so the step bound would have stopped them as well. The patch is kept at m=1. It is not listed as a fault
+entry yet, because at typical and slow the bench stops instead of measuring the row, and the three extra model
+runs of the fault check would not fit in CI's time today.
