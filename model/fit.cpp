@@ -14,6 +14,7 @@
 #include <functional>
 #include <map>
 #include <numeric>
+#include <set>
 #include <sstream>
 #include <stdexcept>
 #include <sys/resource.h>
@@ -525,34 +526,69 @@ void check_code_instants(const std::vector<double>& instants, double period, con
         throw std::runtime_error(name + ": the codes do not round one period");
 }
 
-DacFit fit_dac(const std::vector<double>& volts, int zero_code)
+DacFit fit_dac(const std::vector<int>& codes, const std::vector<double>& volts, int zero_code)
 {
-    const int n = static_cast<int>(volts.size());
-    if (n != 64)
-        throw std::runtime_error("DAC sweep needs 64 codes, has " + std::to_string(n));
-    double mean_code = 31.5, mean_volts = 0;
-    for (double v : volts) {
-        if (!std::isfinite(v))
+    const std::size_t n = codes.size();
+    if (n != volts.size())
+        throw std::runtime_error("DAC sweep: codes and values differ in number");
+    if (n < 48 || codes.front() > 8 || codes.back() < 55)
+        throw std::runtime_error("DAC sweep needs at least 48 solved codes over 8 to 55, has " + std::to_string(n));
+    double mean_code = 0, mean_volts = 0;
+    for (std::size_t i = 0; i < n; ++i) {
+        if (!std::isfinite(volts[i]))
             throw std::runtime_error("DAC sweep: value not finite");
-        mean_volts += v / n;
+        if (i > 0 && codes[i] <= codes[i - 1])
+            throw std::runtime_error("DAC sweep codes out of order");
+        mean_code += double(codes[i]) / n;
+        mean_volts += volts[i] / n;
     }
     double sxy = 0, sxx = 0;
-    for (int c = 0; c < n; ++c) {
-        sxy += (c - mean_code) * (volts[c] - mean_volts);
-        sxx += (c - mean_code) * (c - mean_code);
+    for (std::size_t i = 0; i < n; ++i) {
+        sxy += (codes[i] - mean_code) * (volts[i] - mean_volts);
+        sxx += (codes[i] - mean_code) * (codes[i] - mean_code);
     }
     DacFit fit;
     fit.volts_per_code = sxy / sxx;
     if (fit.volts_per_code == 0)
         throw std::runtime_error("DAC sweep: no slope");
     fit.at_zero_code = mean_volts + fit.volts_per_code * (zero_code - mean_code);
-    for (int c = 0; c < n; ++c) {
-        double line = mean_volts + fit.volts_per_code * (c - mean_code);
-        fit.worst_deviation = std::max(fit.worst_deviation, std::fabs((volts[c] - line) / fit.volts_per_code));
-        if (c > 0 && (volts[c] - volts[c - 1]) * fit.volts_per_code <= 0)
-            throw std::runtime_error("DAC sweep not monotonic at code " + std::to_string(c));
+    for (std::size_t i = 0; i < n; ++i) {
+        double line = mean_volts + fit.volts_per_code * (codes[i] - mean_code);
+        fit.worst_deviation = std::max(fit.worst_deviation, std::fabs((volts[i] - line) / fit.volts_per_code));
+        if (i > 0 && (volts[i] - volts[i - 1]) * fit.volts_per_code <= 0)
+            throw std::runtime_error("DAC sweep not monotonic at code " + std::to_string(codes[i]));
     }
     return fit;
+}
+
+DacSweep read_dac_sweep(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw std::runtime_error("cannot open DAC sweep " + path);
+    DacSweep sweep;
+    std::set<std::string> plots;
+    std::string line;
+    int lines = 0;
+    while (std::getline(file, line)) {
+        std::istringstream words(line);
+        std::string tag, code_text, value_text, plot;
+        if (!(words >> tag) || tag != "fit_dac")
+            throw std::runtime_error(path + ": unexpected line '" + line + "'");
+        ++lines;
+        // A failed operating point leaves the plot of an earlier code current, or no value at all.
+        if (!(words >> code_text >> value_text >> plot) || !plots.insert(plot).second)
+            continue;
+        char* end = nullptr;
+        double value = std::strtod(value_text.c_str(), &end);
+        if (*end != '\0' || !std::isfinite(value))
+            continue;
+        sweep.codes.push_back(static_cast<int>(parse_number(code_text, path)));
+        sweep.volts.push_back(value);
+    }
+    if (lines != 64)
+        throw std::runtime_error(path + ": the sweep wrote " + std::to_string(lines) + " of 64 codes");
+    return sweep;
 }
 
 SmallSignal small_signal(const std::vector<double>& input, const std::vector<double>& output)
@@ -628,7 +664,9 @@ Run start_ngspice(const FitSetup& setup, const std::string& name, const std::str
     return run;
 }
 
-void finish(Run& run, const FitSetup& setup)
+// A run whose deck marks every point it solved (the DAC sweep) may carry ngspice's errors for the points
+// it could not solve; every other run must be clean.
+void finish(Run& run, const FitSetup& setup, bool judges_own_points = false)
 {
     int status = 0;
     struct rusage usage {};
@@ -637,6 +675,8 @@ void finish(Run& run, const FitSetup& setup)
     run.cpu = usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
     if (!WIFEXITED(status) || WEXITSTATUS(status) != 0)
         throw std::runtime_error("ngspice failed on " + run.name + ", see " + setup.dir + "/" + run.name + ".log");
+    if (judges_own_points)
+        return;
     std::ifstream log(setup.dir + "/" + run.name + ".log");
     std::string line;
     while (std::getline(log, line)) {
@@ -758,11 +798,17 @@ std::string dac_deck(const FitSetup& setup)
     std::ostringstream out;
     out << front_circuit(setup, "link fit: DAC code sweep of the front end", "Vd dd 0 dc 0\n", false);
     // The values go to a file of their own, because ngspice's notes can land inside an echoed line of the log.
+    // Each line carries the name of the plot it was read from, so a code whose operating point failed (and
+    // left the previous plot current) can be told apart.
     out << ".control\nset num_threads=1\n";
-    out << "let code = 0\nwhile code lt 64\n"
-           "  alterparam dac_code = $&code\n  reset\n  op\n"
-           "  let in = v(inp) - v(inn)\n  echo \"fit_dac $&code $&in\" >> " << setup.dir << "/front_dac.txt\n"
-           "  let code = code + 1\nend\n";
+    // The code is a shell variable of the loop and not a vector, so that a failed point, whose plot holds
+    // no vectors, cannot end the sweep.
+    out << "foreach code";
+    for (int code = 0; code < 64; ++code)
+        out << ' ' << code;
+    out << "\n  alterparam dac_code = $code\n  reset\n  op\n"
+           "  let in = v(inp) - v(inn)\n  echo \"fit_dac $code $&in $curplot\" >> " << setup.dir << "/front_dac.txt\n"
+           "end\n";
     out << "quit\n.endc\n.end\n";
     return out.str();
 }
@@ -1015,7 +1061,7 @@ FitResult run_fit(const FitSetup& setup)
         finish(step_run, setup);
         account(step_run);
         Run dac_run = start_ngspice(setup, "fit_dac", dac_deck(setup));
-        finish(dac_run, setup);
+        finish(dac_run, setup, true);
         account(dac_run);
         if (!setup.reuse_clock) {
             if (setup.parallel >= 2)
@@ -1236,15 +1282,12 @@ FitResult run_fit(const FitSetup& setup)
 
     // offset DAC, input-referred through the input stage's dc gain in the fine sweep
     {
-        auto sweep = read_tagged(setup.dir + "/front_dac.txt", "fit_dac", 2);
-        require(sweep.size() == 64, "DAC sweep holds " + std::to_string(sweep.size()) + " codes");
+        DacSweep sweep = read_dac_sweep(setup.dir + "/front_dac.txt");
+        figure("dac_codes_solved", static_cast<double>(sweep.codes.size()));
         double input_gain = (fine.stages[0].back() - fine.stages[0].front()) / (fine.pad.back() - fine.pad.front());
-        std::vector<double> volts;
-        for (int code = 0; code < 64; ++code) {
-            require(std::fabs(sweep[code][0] - code) < 1e-6, "DAC sweep codes out of order");
-            volts.push_back(sweep[code][1] / input_gain);
-        }
-        DacFit dac = fit_dac(volts, p.dac_zero_code);
+        for (double& v : sweep.volts)
+            v /= input_gain;
+        DacFit dac = fit_dac(sweep.codes, sweep.volts, p.dac_zero_code);
         p.dac_volts_per_code = dac.volts_per_code;
         p.input_offset = dac.at_zero_code;
         figure("dac_mv_per_code", dac.volts_per_code * 1e3);

@@ -80,7 +80,16 @@ struct DacFit {
     double at_zero_code = 0;
     double worst_deviation = 0;  // from the straight line, in codes
 };
-DacFit fit_dac(const std::vector<double>& volts, int zero_code);
+// Straight line through the solved codes of a sweep, rising in code
+DacFit fit_dac(const std::vector<int>& codes, const std::vector<double>& volts, int zero_code);
+
+struct DacSweep {
+    std::vector<int> codes;
+    std::vector<double> volts;
+};
+// Lines "fit_dac CODE VALUE PLOT", one a code. A code whose plot repeats an earlier one, or whose value
+// is missing, was not solved and is left out.
+DacSweep read_dac_sweep(const std::string& path);
 
 struct SmallSignal {
     double centre = 0;  // input where the output crosses zero

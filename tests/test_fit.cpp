@@ -203,18 +203,58 @@ void instants()
 
 void dac_and_stages()
 {
+    std::vector<int> codes(64);
     std::vector<double> volts(64), inverted(64);
     for (int c = 0; c < 64; ++c) {
+        codes[c] = c;
         volts[c] = 0.5e-3 * (c - 31.5) + 1e-3;
         inverted[c] = -0.7e-3 * (c - 31.5);
     }
-    DacFit dac = fit_dac(volts, 32);
+    DacFit dac = fit_dac(codes, volts, 32);
     check(near(dac.volts_per_code, 0.5e-3, 1e-9) && near(dac.at_zero_code, 1.25e-3, 1e-9), "dac: slope and offset");
-    check(near(fit_dac(inverted, 32).volts_per_code, -0.7e-3, 1e-9), "dac: negative sign kept");
+    check(near(fit_dac(codes, inverted, 32).volts_per_code, -0.7e-3, 1e-9), "dac: negative sign kept");
     std::vector<double> kink = volts;
     kink[40] = kink[38];
-    check_throws([&] { fit_dac(kink, 32); }, "dac: non-monotonic sweep fails");
-    check_throws([&] { fit_dac(std::vector<double>(volts.begin(), volts.end() - 1), 32); }, "dac: 63 codes fail");
+    check_throws([&] { fit_dac(codes, kink, 32); }, "dac: non-monotonic sweep fails");
+    std::vector<int> few(codes.begin(), codes.begin() + 47);
+    check_throws([&] { fit_dac(few, std::vector<double>(volts.begin(), volts.begin() + 47), 32); },
+                 "dac: 47 codes fail");
+    std::vector<int> missing_top(codes.begin(), codes.end() - 1);
+    DacFit partial = fit_dac(missing_top, std::vector<double>(volts.begin(), volts.end() - 1), 32);
+    check(near(partial.volts_per_code, 0.5e-3, 1e-9) && near(partial.at_zero_code, 1.25e-3, 1e-9),
+          "dac: a missing top code keeps slope and offset");
+
+    // sweep file: a repeated plot and a missing value are codes not solved
+    {
+        const std::string path = "test_fit_dac_sweep.txt";
+        {
+            std::ofstream file(path);
+            for (int c = 0; c < 64; ++c) {
+                if (c == 63)
+                    file << "fit_dac 63 0.031 op63\n";  // plot of code 62 again
+                else if (c == 10)
+                    file << "fit_dac 10\n";
+                else
+                    file << "fit_dac " << c << ' ' << 0.5e-3 * (c - 32) << " op" << c + 1 << '\n';
+            }
+        }
+        DacSweep sweep = read_dac_sweep(path);
+        check(sweep.codes.size() == 62 && sweep.codes.back() == 62 && sweep.codes[10] == 11,
+              "dac sweep: failed codes left out");
+        {
+            std::ofstream file(path);
+            file << "fit_dac 0 0.001 op1\n";
+        }
+        check_throws([&] { read_dac_sweep(path); }, "dac sweep: a short file fails");
+        {
+            std::ofstream file(path);
+            for (int c = 0; c < 64; ++c)
+                file << (c == 5 ? "garbage\n" : "fit_dac " + std::to_string(c) + " 0.001 op" + std::to_string(c + 1) + "\n");
+        }
+        check_throws([&] { read_dac_sweep(path); }, "dac sweep: a garbled line fails");
+        std::remove(path.c_str());
+        check_throws([&] { read_dac_sweep(path); }, "dac sweep: a missing file fails");
+    }
 
     // stage 0 linear with gain 3, stage 1 a mild tanh, stage 2 a hard one
     std::vector<double> input, linear, soft, hard;
