@@ -793,3 +793,25 @@ earlier, on its decision-instant bound ("a sample 3.110089 ps from the instant t
 at slow, so the step bound would have stopped them as well. The patch is kept at m=1. It is not listed as a fault
 entry yet, because at typical and slow the bench stops instead of measuring the row, and the three extra model
 runs of the fault check would not fit in CI's time today.
+
+Registered DAC in the block decks
+---------------------------------
+
+Once ``offset_dac`` took its code lines through ``pi_dff`` flip-flops on ``wclk``, every dc analysis of a deck
+with the DAC had to find the state of their dynamic nodes. The fit's DAC sweep (a dc sweep of the code) no longer
+moved the DAC at all, because a register with its clock standing still does not pass a new code. The sweep is now
+a fresh operating point for each code with ``wclk`` held high, where leakage carries each line to its input, and
+node sets at the code's levels on the flip-flop nodes. At typical the 64 points take about 100 CPU seconds. Without
+the node sets the point for code 29 ended in NaN at typical. At slow the point for code 63 still fails every
+stepping method, so the sweep now tells a failed point by the plot it was read from (a failed ``op`` leaves no
+vectors in its new plot), leaves it out and fits the line through the others, at least 48 of them from code 8 to
+55. The code runs as a shell variable of a ``foreach`` loop, because a vector counter lives in the current plot
+and is lost with a failed point.
+
+The values were first echoed into the deck's log, and in the fast run a note of ngspice's ("Note: Starting dynamic
+gmin stepping") landed inside an echoed line, which the reader then rejected. They now go to a file of their own.
+
+In the ``chain`` bench at slow and 0 C the operating point converged, but the ``ac`` analysis that follows makes
+its own and failed ("timestep too small" in ``xinput.xqfp``), so ``chain_bandwidth_cold`` gave no figure in the
+first sign-off run with the registered DAC. The ``chain``, ``chain_baseline`` and ``rl`` benches now give the
+register's nodes node sets at code 32, which brought the figure back to 16.0 GHz.

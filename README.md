@@ -6,74 +6,118 @@ interpolators, and hands 64-bit words to the module logic at 156.25 MHz. The sig
 2.5 V supply (VCC). Bias, control, the CMOS demultiplexer and the logic are sg13_lv CMOS on 1.2 V (VDD).
 
 What sets the design apart is the chain from pad to sampler. It is dc-coupled end to end, with no inductor and no
-offset-cancellation loop. The input stage subtracts a current set by a 6-bit DAC, and the offset is trimmed against
-the data samplers themselves while the input is quiet. The gain is flat down to dc, so long runs of PRBS31 see no
-baseline wander, and one trim cancels the offset of every stage, samplers included.
+offset-cancellation loop. The input stage subtracts a current set by a 6-bit DAC, and the logic trims the offset
+against the data samplers themselves while the input is quiet, then keeps tracking it from the edge samples, so
+one trim cancels the offset of every stage, samplers included. With the kit's self-heating on, the chain's gain
+falls by 3 to 4.5 dB from 100 MHz down to 1 MHz (45.0 to 41.1 dB at typical), and a 31-bit run of PRBS31 moves
+the latch-input level by 5.5 mV at typical (0.0017 UI over the crossing slope), which the row
+`chain_baseline_shift` holds. With self-heating off the gain is flat within 0.11 dB from 1 MHz to 1 GHz.
 
 ```
  rxp/rxn -> rx_esd_pad -> rx_term (50 ohm rppd to VCC) -> rx_input -> 4 x ch_cell -> la_driver -> sampler_bank
                                           ^                                          D0 D180 | E90 E270, retimed
-                                     offset_dac <- dac[5:0]                                     |
+                                     offset_dac <- dac[5:0], on wclk                            |
  clki, clkq 5 GHz -> clk_rx -> pi (data code) -> clk_buf -> data clock   4 x cml_demux12 at 2.5 GHz
                            -> pi (edge code) -> clk_buf -> edge clock    8 x cml_demux12 at 1.25 GHz
  data clock -> cml_div2 -> cml_div2 -> cml2cmos -> cmos_div4 -> wclk     16 x cml2cmos, 16 x cmos_demux14
                                                                         -> d[31:0], e[31:0] at 312.5 MHz
+ d, e -> snelim_logic (rtl/): capture on the falling wclk, trim, CDR, PRBS checkers, registers, 2:1
+      -> word[63:0] at 156.25 MHz;  dac[5:0], pid/pie lines back to the lane
 ```
 
 ## Status
 
-This is the first lane on transistors. Every block of the data path is a first-cut transistor netlist of the
-kit's devices, and the lane carries PRBS7 from the bench source through the channel, the pads and the whole
-chain to the 32-bit CMOS output at the typical and slow corners with no bit error. The fast-corner lane does not
-finish inside the bench's time limit (see below). Nothing is drawn yet, and the logic and the link model are not
-built. Every unmet row and every part not built is listed in
+Every block of the data path is a transistor netlist of the kit's devices, and the logic is synthesisable
+SystemVerilog. The lane is trained by its own logic: at each corner the bench `model` fits the bit-by-bit link
+model from block decks, runs the Verilated logic on it through trim, lock and PRBS check, and the bench `lane`
+then runs the whole transistor lane with exactly the codes the logic settled on. The lane carries PRBS7 with no
+error at typical and slow. The fast-corner lane still needs about 9 Newton iterations a time point and does not
+finish inside its bench limit, and nothing is drawn yet. Every unmet row and every part not built is listed in
 `signoff/pending`, which `make check` prints.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn), from the run named in its row. Typical is tt,
-27 C, VCC 2.5 V, VDD 1.2 V; slow is ss with the worst-case passives and HBT, 100 C, 2.375 V and 1.14 V; fast is ff
-with the best-case passives and HBT, 0 C, 2.625 V and 1.26 V.
+Each figure names the run that made it and is marked S (schematic) or M (link model); nothing is extracted yet.
+The typical and fast figures of the benches lane, model, rl, chain_baseline, pi, offset, logic and reset come
+from the sign-off run of `.ci/run` at commit 43cfadc; the slow lane and model figures from
+`signoff sim signoff/snelim.toml lane --corner slow` at commit 6e12e1a; the chain figures from
+`signoff sim signoff/snelim.toml chain --corner CORNER` at commit 6e12e1a. The interpolator INL at typical (*)
+comes from `signoff sim signoff/snelim.toml pi --corner typ` on the first lane, whose `pi` is unchanged. Typical is tt, 27 C, VCC 2.5 V, VDD 1.2 V; slow is ss with the worst-case passives and HBT, 100 C,
+2.375 V and 1.14 V; fast is ff with the best-case passives and HBT, 0 C, 2.625 V and 1.26 V.
 
-| Figure | Typical | Slow | Fast | Limit | Run |
+| Figure | Typical | Slow | Fast | Limit | Mark, run |
 |---|---|---|---|---|---|
-| Bit errors, data and edge | 0 | 0 | 0 * | 0 | `signoff sim signoff/snelim.toml lane --corner CORNER` |
-| Data bits compared | 259 | 265 | 277 * | at least 254 | same |
-| Edge bits compared, edge errors | 127, 0 | 129, 0 | 135, 0 * | | same |
-| Latch-input eye height | 400 mV | 235 mV | 520 mV * | 250 mV at slow, extracted | same |
-| Latch-input eye width | 0.88 UI | 0.80 UI | 0.90 UI * | 0.55 UI at slow, extracted | same |
-| Energy, both supplies | 22.6 pJ/bit (86.4 mA VCC, 8.7 mA VDD) | 19.2 pJ/bit | 27.0 pJ/bit (98.2 mA VCC, 9.5 mA VDD) * | 30 pJ/bit at typical | same |
-| Worst npn VCE, sg13_lv VDS (settled) | 1.21 V, 1.35 V | 1.03 V, 1.43 V | 1.25 V, 1.43 V * | | same |
-| Interpolator INL (worst of nominal and 5 ps Q skew) | 0.037 UI | 0.034 UI | | 0.1 UI at slow | `signoff sim signoff/snelim.toml pi --corner CORNER` |
-| Interpolator DNL | 0.030 UI | 0.018 UI | | | same |
-| Data-to-edge spacing error (5 ps Q skew) | 0.051 UI | 0.051 UI | | | same |
-| Largest phase step at a quadrant boundary | 1.25 codes, no divider slip | 1.54 codes, no divider slip | | | same |
-| Gain, pad to latch input | 45.0 dB | 35.7 dB | 51.3 dB | | `signoff sim signoff/snelim.toml chain --corner CORNER` |
-| Bandwidth, pad to latch input | 22.1 GHz | 11.5 GHz (16.0 GHz at 0 C) | 38.3 GHz | 7 GHz at slow, extracted | same |
-| Differential return loss, 50 MHz to 5 GHz | 22.7 dB | 21.4 dB | 22.6 dB | 10 dB, extracted | `signoff sim signoff/snelim.toml rl --corner CORNER` |
+| Bit errors, data and edge | 0 | SLOW_ERR | does not finish | 0 | S, lane |
+| Data bits compared | 256 | SLOW_BITS | | at least 254 | S, lane |
+| Edge bits compared | 127 | SLOW_EDGE | | | S, lane |
+| Settle instant | 16.0 ns | SLOW_SETTLE | | | S, lane |
+| Latch-input eye height | 543 mV | SLOW_EYEH | | 250 mV at slow, extracted | S, lane |
+| Latch-input eye width | 0.90 UI | SLOW_EYEW | | 0.55 UI at slow, extracted | S, lane |
+| Sampling instant from the eye centre | 0.21 UI | SLOW_SOFF | | | S, lane |
+| Energy, both supplies | 22.9 pJ/bit (87.4 mA VCC, 8.8 mA VDD) | SLOW_ENERGY | | 30 pJ/bit at typical | S, lane |
+| Worst npn VCE, sg13_lv VDS (settled) | 1.29 V, 1.39 V | SLOW_STRESS | | | S, lane |
+| `d`, `e` change after the rising `wclk` | 0.088 to 0.140 ns | SLOW_DOUT | | | S, lane |
+| Trained DAC code, data code | 32, 54 | SLOW_CODES | 32, 53 | | M, model |
+| Model latch-input eye, error against the lane | 573 mV, 5.6 % | SLOW_MEYE | 640 mV | 20 % | M, model and lane |
+| BER estimate, 200 ppm, 0.4 UIpp at 1 MHz | 6.2e-106 | SLOW_BER | 2.8e-99 | 1e-12 | M, model |
+| Loop error (one-`wclk` peak about its mean) | 0.079 UI | SLOW_LOOP | 0.088 UI | 0.09 UI | M, model |
+| Input noise, fitted from `.noise` | 0.71 mV rms | SLOW_NOISE | 0.75 mV rms | 0.35 mV budget | S, model fit |
+| Interpolator INL | 0.037 UI * | 0.034 UI | | 0.1 UI at slow | S, pi |
+| Bandwidth, pad to latch input | 22.2 GHz | 11.5 GHz (16.0 GHz at 0 C) | 38.2 GHz | 7 GHz at slow, extracted | S, chain |
+| Differential return loss, 50 MHz to 5 GHz | 22.7 dB | 21.4 dB | 22.6 dB | 10 dB, extracted | S, rl |
+| Baseline shift after a 31-bit run, self-heating on | 5.5 mV | 4.3 mV | 4.3 mV | 6.9 mV (project row) | S, chain_baseline |
+| Input-referred offset, 17 of 20 samples | untrimmed sigma 10.3 mV; trimmed 0.30 mV or less in 16, 12.5 mV in the one beyond the trim range | | | 2 mV trimmed | S, offset |
+| Offset trimmed at 0 C and read at 100 C, and the reverse | 4.5 mV and 3.0 mV worst within the trim range | | | 2 mV (project rows) | S, offset |
+| Logic bench | 0 failures in 6 cases | | | 0 failures, 4 cases | M, logic |
+| Outputs unknown after reset (Icarus) | 0 | | | 0 | reset |
 
-The lane runs with fixed codes: DAC code 32 (no trim) and data interpolator code 16, with the edge interpolator
-at code 32. The data code was chosen from a recorded pair of typical runs (see `doc/design_notes.rst`). The codes
-that the logic finds on the link model will replace them once the logic and the model exist. A short transistor
-run proves no low error rate, and ngspice's devices are silent in a transient, so the bit counts above are counts
-of bits simulated, not a bit error rate. The lane runs its HBTs with the kit's self-heating switched off, because
-ngspice's HBT model produced a NaN in every whole-lane run with it on (`doc/design_notes.rst`).
+A short transistor run proves no low error rate, and ngspice's devices are silent in a transient, so the lane's
+counts are bits simulated and not an error rate. The BER is an estimate of the link model with 0.01 UI rms random
+jitter, the input noise from `.noise` and a residual offset of half a DAC step. The lane runs its HBTs with the
+kit's self-heating switched off, as does the fit of the model (`doc/design_notes.rst`, "Lane integration").
 
-A lane takes about 45 CPU minutes at slow and 68 at typical with three lanes and the interpolator bench running
-at once. At the fast corner ngspice needs about 8.4 Newton iterations a time point against 4.4 at typical, so
-that lane needs some 140 minutes and is stopped at the bench's 95-minute limit, which keeps a CI run inside its
-two hours. Its rows `prbs` and `prbs_bits` stay on the pending list. The fast figures marked * come from the same
-bench command at the fast corner whose ngspice run was taken out of the wrapper's process group and let run to its
-end (136 minutes), then analysed by `build/bin/snelim_lane --reuse`; the sign-off run cannot give them.
+The training trace of the typical model (`make plots`, from `tests/cases/link_params_typ.txt`, which the fit wrote
+at typical): the sequencer trims the DAC with the line quiet, locks the data interpolator code and checks PRBS7.
 
-The latch-input eye of the typical lane run (schematic, `signoff sim signoff/snelim.toml lane --corner typ`,
-drawn by `tools/plot_eye.gp` from the run's `latch_eye.dat`, one trace for each compared data bit):
+![Training trace, typical corner, link model](doc/img/training_trace.png)
+
+The bathtub of the jitter run on the same model, 200 ppm with 0.4 UIpp at 1 MHz and 0.01 UI rms random jitter:
+
+![Bathtub, typical corner, link model](doc/img/bathtub.png)
+
+The latch-input eye of the typical lane in the sign-off run at commit 43cfadc (schematic, trained codes, one trace
+for each compared data bit after the settle instant; `tools/plot_eye.gp` draws any lane run's `latch_eye.dat`):
 
 ![Latch-input eye, typical corner](doc/img/eye_typ.png)
 
-The same for the slow corner, where the row asks for 250 mV on the extracted amplifier:
+## Bench cost
 
-![Latch-input eye, slow corner](doc/img/eye_slow.png)
+The table gives each bench's time from one run of `.ci/run` on this machine (8 cores) at commit 43cfadc, read
+from the run folders by `build/bin/snelim_runtimes`, which CI prints at its end. Every ngspice run there has one
+thread, but two other ngspice runs shared the machine, so a minute from start to end is at least a CPU minute.
+The lane and model benches also print the CPU time of their own ngspice runs. In that run the slow corner's fit
+stopped in its DAC sweep on a code whose operating point failed, which has been fixed since, so the slow model
+and lane figures come from the separate run `signoff sim signoff/snelim.toml lane --corner slow` named in the
+last column. It is a benchmark, not a test.
+
+| Bench | Corner | Minutes, start to end | ngspice CPU minutes | Budget, CPU minutes | Note |
+|---|---|---|---|---|---|
+| lane (fit, training, lane) | typical | 52.0 | 11.7 fit, 37.0 lane | 45, 20 the longest run | over budget |
+| lane | slow | SLOW_LANE_MIN | SLOW_LANE_CPU | 45, 20 | over budget, separate run |
+| lane | fast | stopped at the 70-minute limit | 17.7 fit | 45, 20 | does not finish |
+| model (fit, training, jitter run) | typical | 11.4 | 11.0 fit | 6 | over budget |
+| model | slow | SLOW_MODEL_MIN | SLOW_MODEL_CPU | 6 | over budget, separate run |
+| model | fast | 16.3 | 16.7 fit | 6 | over budget |
+| pi | slow | 27.2 | | 15 | over budget |
+| rl | each corner | 0.1 to 0.2 | | 1 | |
+| chain | slow, slow at 0 C | 0.4, 2.3 | | 1 | |
+| chain_baseline | each corner | 0.6 to 0.7 | | 1 | |
+| offset | 20 samples at typical | 71.3 in all, 8 at a time | | 1 | over budget |
+| logic | once | 0.2 | | 3 | |
+| reset | once | below 0.1 | | 1 | |
+
+The whole run took 75 minutes: about 5 for the build and tests, 70 for the sign-off benches (set by the fast lane's
+limit) and under one for the two fault checks.
 
 ## Channel
 
@@ -88,17 +132,23 @@ loss against an inverse FFT of the model's own S21. No compliance with any stand
 
 | Command | What it does |
 |---|---|
-| `make` | builds the C++ model, the lane program and the tests, and writes the channel ladder |
-| `make lane` | runs the transistor lane at the typical corner and prints its figures |
-| `make check` | builds everything, runs the tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
-| `make plots` | redraws the channel loss plot (needs gnuplot) |
+| `make` | builds the model, the Verilated logic, the lane program and the tests, and writes the channel ladder |
+| `make check` | builds everything, runs the tests, lints and synthesises the logic, runs its testbenches, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/` |
+| `make lane` | runs the bench `lane` at the typical corner (fit, training, transistor lane) and prints its figures |
+| `make rtl`, `make rtl-test` | Verilator lint and Yosys synthesis of the logic with no latch; its Icarus testbenches |
+| `make model`, `make plots` | the link model on the committed typical parameters; the plots above (needs gnuplot) |
+| `make corners` | the crossed corners, outside CI (`doc/corners.rst`) |
 
 The project needs `signoff`, the sign-off command of this workplace, to judge its rows. Only a last line of
-SIGNOFF PASS is signed off. The run is meant to end SIGNOFF OPEN today, with every row that fails on the pending
-list.
-It also needs ngspice 45 with the OSDI models of the IHP SG13G2 kit under `$PDK_ROOT`, g++ and make.
+SIGNOFF PASS is signed off. The run ends SIGNOFF OPEN today, with every row that fails on the pending list.
+It also needs ngspice 45 with the OSDI models of the IHP SG13G2 kit under `$PDK_ROOT`, g++, make, Verilator,
+Icarus Verilog and Yosys with `read_slang`; `.ci/run` installs g++ and make and checks for the rest.
 
 ## Documents
 
-- `doc/design_review.rst`: the faults found in the plan before design work, their fixes and what covers them.
+- `doc/datasheet.rst`: pins, operating conditions, register map and performance for a user of the IP.
+- `doc/logic.rst`: the logic, its bring-up sequence, clock recovery and registers.
+- `doc/link_model.rst`: the link model, its fit and the logic bench.
+- `doc/corners.rst`: the crossed corners and what they found.
+- `doc/design_review.rst`: the faults found in the plan and the first lane, their fixes and what covers them.
 - `doc/design_notes.rst`: the design failures met while building the blocks, with cause and fix.
