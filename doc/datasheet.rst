@@ -279,7 +279,10 @@ Performance
 
 Typical is tt, 27 C, VCC 2.5 V, VDD 1.2 V; slow is ss with worst-case passives and HBT, 100 C, 2.375 V and
 1.14 V; fast is ff with best-case passives and HBT, 0 C, 2.625 V and 1.26 V. The lane runs PRBS7 at 10 GBd,
-40 mVppd launched into the channel, with DAC code 32 and data interpolator code 16.
+40 mVppd launched into the channel, with the codes that the logic found on the link model at the same corner.
+Typical and fast figures come from the sign-off run at commit 43cfadc, slow lane and model figures from
+``signoff sim signoff/snelim.toml lane --corner slow`` at commit 6e12e1a, and chain figures from
+``signoff sim signoff/snelim.toml chain --corner CORNER`` at the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -287,43 +290,57 @@ Typical is tt, 27 C, VCC 2.5 V, VDD 1.2 V; slow is ss with worst-case passives a
    * - Figure
      - Value
      - Limit
-     - Source and run
+     - Source
    * - Bit errors (data and edge)
-     - 0 of 259 data and 127 edge bits typical, 0 of 265 and 129 slow; 0 of 277 and 135 fast, from a run past the bench limit (see the README)
+     - 0 of 256 data and 127 edge bits typical; SLOW_DS; the fast lane does not finish in its bench limit
      - 0
-     - S, ``signoff sim signoff/snelim.toml lane --corner CORNER``
-   * - Latch-input eye height
-     - 400 mV typical, 235 mV slow
-     - 250 mV at slow, extracted
-     - S, same runs
-   * - Latch-input eye width
-     - 0.88 UI typical, 0.80 UI slow
-     - 0.55 UI at slow, extracted
-     - S, same runs
+     - S, bench ``lane``
+   * - Latch-input eye
+     - 543 mV and 0.90 UI typical; SLOW_EYE_DS
+     - 250 mV and 0.55 UI at slow, extracted
+     - S, bench ``lane``
    * - Energy, both supplies
-     - 22.6 pJ/bit typical (86.4 mA VCC, 8.7 mA VDD), 19.2 pJ/bit slow
+     - 22.9 pJ/bit typical (87.4 mA VCC, 8.8 mA VDD); SLOW_EN_DS
      - 30 pJ/bit at typical
-     - S, same runs
-   * - Interpolator INL (worst of nominal and 5 ps Q skew)
-     - 0.037 UI typical, 0.034 UI slow
+     - S, bench ``lane``
+   * - Trained codes (DAC, data interpolator)
+     - 32 and 54 typical, 32 and 55 slow, 32 and 53 fast
+     -
+     - M, bench ``model``
+   * - BER estimate, 200 ppm and 0.4 UIpp at 1 MHz, 0.01 UI rms random jitter
+     - 6.2e-106 typical, 2.1e-90 slow, 2.8e-99 fast
+     - 1e-12
+     - M, bench ``model``
+   * - Loop error (peak sampling error about its mean, one ``wclk`` average)
+     - 0.079 UI typical, 0.068 UI slow, 0.088 UI fast
+     - 0.09 UI
+     - M, bench ``model``
+   * - Interpolator INL
+     - 0.034 UI slow (0.037 UI typical on the first lane)
      - 0.1 UI at slow
-     - S, ``signoff sim signoff/snelim.toml pi --corner typ`` and ``slow``
-   * - Data-to-edge spacing error (5 ps Q skew)
-     - 0.051 UI typical and slow
-     -
-     - S, same runs
-   * - Gain, pad to latch input
-     - 45.0 dB typical, 35.7 dB slow, 51.3 dB fast
-     -
-     - S, ``signoff sim signoff/snelim.toml chain --corner CORNER``
+     - S, bench ``pi``
    * - Bandwidth, pad to latch input
-     - 22.1 GHz typical, 11.5 GHz slow (16.0 GHz slow at 0 C), 38.3 GHz fast
+     - 22.2 GHz typical, 11.5 GHz slow (16.0 GHz slow at 0 C), 38.2 GHz fast
      - 7 GHz at slow, extracted
-     - S, same runs
+     - S, bench ``chain``
    * - Differential return loss, 50 MHz to 5 GHz
      - 22.7 dB typical, 21.4 dB slow, 22.6 dB fast
      - 10 dB, extracted
-     - S, ``signoff sim signoff/snelim.toml rl --corner CORNER``
+     - S, bench ``rl``
+   * - Input-referred offset (17 of 20 mismatch samples gave a figure)
+     - untrimmed sigma 10.3 mV; trimmed 0.30 mV or less in 16 samples, 12.5 mV in the one beyond the +-16 mV
+       trim range
+     - 2 mV trimmed
+     - S, bench ``offset``
+   * - Baseline shift after a 31-bit run, self-heating on
+     - 5.5 mV typical, 4.3 mV slow and fast
+     - 6.9 mV (project row)
+     - S, bench ``chain_baseline``
+   * - ``d``, ``e`` change after the rising ``wclk``
+     - 0.088 to 0.140 ns typical; SLOW_DOUT_DS
+     -
+     - S, bench ``lane``
 
 The counts are bits simulated, not a bit error rate: a short transient with silent devices proves no low error
-rate.
+rate. The BER is an estimate of the link model with the random jitter above, the input noise fitted from
+``.noise`` and a residual offset of half a DAC step.
