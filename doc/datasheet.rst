@@ -292,15 +292,15 @@ Typical and fast figures come from the sign-off run at commit 43cfadc, slow lane
      - Limit
      - Source
    * - Bit errors (data and edge)
-     - 0 of 256 data and 127 edge bits typical; SLOW_DS; the fast lane does not finish in its bench limit
+     - 0 of 256 data and 127 edge bits typical; 0 of 224 data and 113 edge bits slow (the row asks for 254); the fast lane does not finish in its bench limit
      - 0
      - S, bench ``lane``
    * - Latch-input eye
-     - 543 mV and 0.90 UI typical; SLOW_EYE_DS
+     - 543 mV and 0.90 UI typical; 503 mV and 0.88 UI slow
      - 250 mV and 0.55 UI at slow, extracted
      - S, bench ``lane``
    * - Energy, both supplies
-     - 22.9 pJ/bit typical (87.4 mA VCC, 8.8 mA VDD); SLOW_EN_DS
+     - 22.9 pJ/bit typical (87.4 mA VCC, 8.8 mA VDD); 19.7 pJ/bit slow
      - 30 pJ/bit at typical
      - S, bench ``lane``
    * - Trained codes (DAC, data interpolator)
@@ -337,7 +337,7 @@ Typical and fast figures come from the sign-off run at commit 43cfadc, slow lane
      - 6.9 mV (project row)
      - S, bench ``chain_baseline``
    * - ``d``, ``e`` change after the rising ``wclk``
-     - 0.088 to 0.140 ns typical; SLOW_DOUT_DS
+     - 0.088 to 0.140 ns typical; 0.127 to 0.200 ns_DS
      -
      - S, bench ``lane``
 

@@ -47,21 +47,21 @@ comes from `signoff sim signoff/snelim.toml pi --corner typ` on the first lane, 
 
 | Figure | Typical | Slow | Fast | Limit | Mark, run |
 |---|---|---|---|---|---|
-| Bit errors, data and edge | 0 | SLOW_ERR | does not finish | 0 | S, lane |
-| Data bits compared | 256 | SLOW_BITS | | at least 254 | S, lane |
-| Edge bits compared | 127 | SLOW_EDGE | | | S, lane |
-| Settle instant | 16.0 ns | SLOW_SETTLE | | | S, lane |
-| Latch-input eye height | 543 mV | SLOW_EYEH | | 250 mV at slow, extracted | S, lane |
-| Latch-input eye width | 0.90 UI | SLOW_EYEW | | 0.55 UI at slow, extracted | S, lane |
-| Sampling instant from the eye centre | 0.21 UI | SLOW_SOFF | | | S, lane |
-| Energy, both supplies | 22.9 pJ/bit (87.4 mA VCC, 8.8 mA VDD) | SLOW_ENERGY | | 30 pJ/bit at typical | S, lane |
-| Worst npn VCE, sg13_lv VDS (settled) | 1.29 V, 1.39 V | SLOW_STRESS | | | S, lane |
-| `d`, `e` change after the rising `wclk` | 0.088 to 0.140 ns | SLOW_DOUT | | | S, lane |
-| Trained DAC code, data code | 32, 54 | SLOW_CODES | 32, 53 | | M, model |
-| Model latch-input eye, error against the lane | 573 mV, 5.6 % | SLOW_MEYE | 640 mV | 20 % | M, model and lane |
-| BER estimate, 200 ppm, 0.4 UIpp at 1 MHz | 6.2e-106 | SLOW_BER | 2.8e-99 | 1e-12 | M, model |
-| Loop error (one-`wclk` peak about its mean) | 0.079 UI | SLOW_LOOP | 0.088 UI | 0.09 UI | M, model |
-| Input noise, fitted from `.noise` | 0.71 mV rms | SLOW_NOISE | 0.75 mV rms | 0.35 mV budget | S, model fit |
+| Bit errors, data and edge | 0 | 0 | does not finish | 0 | S, lane |
+| Data bits compared | 256 | 224 (below the row) | | at least 254 | S, lane |
+| Edge bits compared | 127 | 113 | | | S, lane |
+| Settle instant | 16.0 ns | 18.8 ns | | | S, lane |
+| Latch-input eye height | 543 mV | 503 mV | | 250 mV at slow, extracted | S, lane |
+| Latch-input eye width | 0.90 UI | 0.88 UI | | 0.55 UI at slow, extracted | S, lane |
+| Sampling instant from the eye centre | 0.21 UI | 0.21 UI | | | S, lane |
+| Energy, both supplies | 22.9 pJ/bit (87.4 mA VCC, 8.8 mA VDD) | 19.7 pJ/bit (79.1 mA VCC, 8.1 mA VDD) | | 30 pJ/bit at typical | S, lane |
+| Worst npn VCE, sg13_lv VDS (settled) | 1.29 V, 1.39 V | 1.23 V, 1.32 V | | | S, lane |
+| `d`, `e` change after the rising `wclk` | 0.088 to 0.140 ns | 0.127 to 0.200 ns | | | S, lane |
+| Trained DAC code, data code | 32, 54 | 32, 55 | 32, 53 | | M, model |
+| Model latch-input eye, error against the lane | 573 mV, 5.6 % | 488 mV, 3.1 % | 640 mV | 20 % | M, model and lane |
+| BER estimate, 200 ppm, 0.4 UIpp at 1 MHz | 6.2e-106 | 2.1e-90 | 2.8e-99 | 1e-12 | M, model |
+| Loop error (one-`wclk` peak about its mean) | 0.079 UI | 0.068 UI | 0.088 UI | 0.09 UI | M, model |
+| Input noise, fitted from `.noise` | 0.71 mV rms | 0.74 mV rms | 0.75 mV rms | 0.35 mV budget | S, model fit |
 | Interpolator INL | 0.037 UI * | 0.034 UI | | 0.1 UI at slow | S, pi |
 | Bandwidth, pad to latch input | 22.2 GHz | 11.5 GHz (16.0 GHz at 0 C) | 38.2 GHz | 7 GHz at slow, extracted | S, chain |
 | Differential return loss, 50 MHz to 5 GHz | 22.7 dB | 21.4 dB | 22.6 dB | 10 dB, extracted | S, rl |
@@ -94,8 +94,9 @@ for each compared data bit after the settle instant; `tools/plot_eye.gp` draws a
 
 The table gives each bench's time from one run of `.ci/run` on this machine (8 cores) at commit 43cfadc, read
 from the run folders by `build/bin/snelim_runtimes`, which CI prints at its end. Every ngspice run there has one
-thread, but two other ngspice runs shared the machine, so a minute from start to end is at least a CPU minute.
-The lane and model benches also print the CPU time of their own ngspice runs. In that run the slow corner's fit
+thread and two other ngspice runs shared the machine, so for a deck a minute from start to end is at least a CPU
+minute. The lane and model benches run two ngspice processes at once during the fit, and they print the CPU time of
+their own ngspice runs, which is the figure to compare with the budget. In that run the slow corner's fit
 stopped in its DAC sweep on a code whose operating point failed, which has been fixed since, so the slow model
 and lane figures come from the separate run `signoff sim signoff/snelim.toml lane --corner slow` named in the
 last column. It is a benchmark, not a test.
@@ -103,10 +104,10 @@ last column. It is a benchmark, not a test.
 | Bench | Corner | Minutes, start to end | ngspice CPU minutes | Budget, CPU minutes | Note |
 |---|---|---|---|---|---|
 | lane (fit, training, lane) | typical | 52.0 | 11.7 fit, 37.0 lane | 45, 20 the longest run | over budget |
-| lane | slow | SLOW_LANE_MIN | SLOW_LANE_CPU | 45, 20 | over budget, separate run |
+| lane | slow | 35.8 (separate run) | 10.4 fit, 28.2 lane | 45, 20 | over budget, separate run |
 | lane | fast | stopped at the 70-minute limit | 17.7 fit | 45, 20 | does not finish |
 | model (fit, training, jitter run) | typical | 11.4 | 11.0 fit | 6 | over budget |
-| model | slow | SLOW_MODEL_MIN | SLOW_MODEL_CPU | 6 | over budget, separate run |
+| model | slow | in the lane run | 10.4 fit | 6 | over budget, separate run |
 | model | fast | 16.3 | 16.7 fit | 6 | over budget |
 | pi | slow | 27.2 | | 15 | over budget |
 | rl | each corner | 0.1 to 0.2 | | 1 | |
