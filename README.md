@@ -31,7 +31,7 @@ Every block of the data path is a transistor netlist of the kit's devices, and t
 SystemVerilog. The lane is trained by its own logic: at each corner the bench `model` fits the bit-by-bit link
 model from block decks, runs the Verilated logic on it through trim, lock and PRBS check, and the bench `lane`
 then runs the whole transistor lane with exactly the codes the logic settled on. The lane carries PRBS7 with no
-error at typical and slow. The fast-corner lane still needs about 9 Newton iterations a time point and does not
+error at typical and slow, where it compares 224 bits, one word short of the row. The fast-corner lane still needs about 9 Newton iterations a time point and does not
 finish inside its bench limit, and nothing is drawn yet. Every unmet row and every part not built is listed in
 `signoff/pending`, which `make check` prints.
 
