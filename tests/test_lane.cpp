@@ -6,6 +6,8 @@
 #include "window.hpp"
 
 #include <cmath>
+#include <cstdio>
+#include <fstream>
 #include <string>
 #include <vector>
 
@@ -13,6 +15,21 @@ using namespace snelim;
 using namespace snelim::testing;
 
 namespace {
+
+// A three-point ngspice rawfile of two node voltages, written for the reader's tests
+std::string node_rawfile(const std::string& second_name, const std::string& points, const std::string& last_value)
+{
+    return "Title: node window\nDate: none\nPlotname: unknown\nFlags: real\nNo. Variables: 3\n"
+           "No. Points: " + points + "\nVariables:\n\t0\tt\ttime\n\t1\tn0\tvoltage\n\t2\t" + second_name +
+           "\tvoltage\nValues:\n 0\t1.0e-09\n\t2.5\n\t0.4\n 1\t2.0e-09\n\t2.4\n\t" + last_value +
+           "\n 2\t3.0e-09\n\t2.3\n\t0.6\n";
+}
+
+void write_file(const std::string& path, const std::string& text)
+{
+    std::ofstream out(path);
+    out << text;
+}
 
 std::vector<double> exponential(const std::vector<double>& time, double start, double final_value, double tau)
 {
@@ -58,15 +75,23 @@ void run_checks()
     check_throws([&] { settle_instant(time, {{"short", &short_trace, 1e-3}}, 0.4e-9); }, "mismatched trace throws");
 
     // node window
-    NodeWindow window = read_node_window("tests/cases/window/good.raw", {"xq1.c", "xq1.e"});
+    const std::string good = "test_lane_good.raw", short_file = "test_lane_short.raw", nan_file = "test_lane_nan.raw",
+                      named = "test_lane_named.raw";
+    write_file(good, node_rawfile("n1", "3", "0.5"));
+    write_file(short_file, node_rawfile("n1", "4", "0.5"));
+    write_file(nan_file, node_rawfile("n1", "3", "nan"));
+    write_file(named, node_rawfile("v(xq1.c)", "3", "0.5"));
+    NodeWindow window = read_node_window(good, {"xq1.c", "xq1.e"});
     check(window.time.size() == 3 && window.voltage.size() == 3, "three points read");
     check(window.voltage[1][0] == 2.4 && window.voltage[1][1] == 0.5, "columns go to their nodes");
     check(window.time.back() == 3.0e-9, "time read");
-    check_throws([] { read_node_window("tests/cases/window/short.raw", {"a", "b"}); }, "fewer points than the header throws");
-    check_throws([] { read_node_window("tests/cases/window/nan.raw", {"a", "b"}); }, "NaN throws");
-    check_throws([] { read_node_window("tests/cases/window/named.raw", {"a", "b"}); }, "unknown vector name throws");
-    check_throws([] { read_node_window("tests/cases/window/good.raw", {"a", "b", "c"}); }, "node count mismatch throws");
-    check_throws([] { read_node_window("tests/cases/window/missing.raw", {"a", "b"}); }, "missing file throws");
+    check_throws([&] { read_node_window(short_file, {"a", "b"}); }, "fewer points than the header throws");
+    check_throws([&] { read_node_window(nan_file, {"a", "b"}); }, "NaN throws");
+    check_throws([&] { read_node_window(named, {"a", "b"}); }, "unknown vector name throws");
+    check_throws([&] { read_node_window(good, {"a", "b", "c"}); }, "node count mismatch throws");
+    for (const std::string& path : {good, short_file, nan_file, named})
+        std::remove(path.c_str());
+    check_throws([&] { read_node_window(good, {"a", "b"}); }, "missing file throws");
 
     // deck: smooth data source
     LaneDeck deck;
