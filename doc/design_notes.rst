@@ -815,3 +815,23 @@ In the ``chain`` bench at slow and 0 C the operating point converged, but the ``
 its own and failed ("timestep too small" in ``xinput.xqfp``), so ``chain_bandwidth_cold`` gave no figure in the
 first sign-off run with the registered DAC. The ``chain``, ``chain_baseline`` and ``rl`` benches now give the
 register's nodes node sets at code 32, which brought the figure back to 16.0 GHz.
+
+Sampling offset of the trained code
+-----------------------------------
+
+The typical lane of the sign-off run sampled 0.21 UI from the centre of its latch-input eye with the trained data
+code 54. We folded the latch input and the data clock of a typical lane run at the same codes (32 and 54,
+``signoff sim signoff/snelim.toml lane --corner typ``, 16 to 50 ns). The transistor eye centre sat at 20.5 ps
+modulo 100 ps, within about 3 ps of where the model had put it, but the rising ``ckdp`` crossing sat at
+42.3 ps modulo 200 ps, where the fit's table for code 54 gave 23.6 ps (its 19.7 ps instant less the -3.8 ps
+decision instant). The difference, 18.7 ps, is the first crossing of the bench's clock source (18.75 ps), from
+which the fit had measured every clock instant, while the model's data runs on the sources' own time axis. Every
+sampling instant of the model was therefore 18.75 ps early.
+
+The fit now takes the instants on the sources' time axis. At typical (``signoff sim signoff/snelim.toml model
+--corner typ``) the code-0 instant moved from 51.2 to 70.0 ps, and the logic trained to data code 15, which
+samples the rising half 100 ps from where code 48 would (the loop may lock either way round). Eye, BER and loop
+figures of the model did not change beyond their noise (573.8 mV, 2.2e-98, 0.076 UI). The committed typical
+parameter file was written again by that run, and the logic bench gives 0 failures in 6 cases on it. Note that
+the lane's ``sampling_offset_ui`` takes the data clock's zero crossing as the sampling instant, so it still holds
+the sampler's own decision instant (-3.8 ps, about 0.04 UI, at typical).

@@ -39,7 +39,7 @@ First review
        misses the absolute clock delay (0.25 to 0.35 UI). The DAC slope and sign were not fitted either.
      - The model fits the absolute sampling instant of every code from a clock-path deck with the loaded
        sampler bank, and the DAC slope and sign from a code sweep.
-     - not yet covered: the model and its fit are not built
+     - lane, ``sampling_offset_ui`` against the transistor eye centre; ``test_fit`` on a DAC sweep of either sign
    * - R4
      - medium
      - A latch cannot retime E90 onto the rising data clock, and a latch on D180 has almost no hold time, so
@@ -73,12 +73,13 @@ First review
      - A whole-code proportional step with four words of latency gives a limit cycle of four codes.
      - Phase accumulator with three fractional bits, proportional step 5/16 code a word, integral path for
        200 ppm, latency at most four words.
-     - not yet covered: the logic and the model are not built
+     - model bench, ``dither_ui``, ``tracking_error_ui`` and row ``loop_error``; logic bench, case
+       ``ppm200_sj_1mhz``
    * - R9
      - medium
      - The timing budget summed to 0.2825 UI against 0.275 UI and left out noise jitter and residual offset.
      - Budget rewritten to 0.272 UI. The model's jitter estimate adds noise jitter and half a DAC step.
-     - not yet covered: the model and its jitter run are not built
+     - model bench, row ``jitter_ber`` with ``noise_jitter_ui`` and ``residual_offset_ui`` printed
 
 Second review
 -------------

@@ -66,7 +66,6 @@ std::string square_source(const std::string& name, const std::string& node, cons
                           double middle, double half_swing, double period, double crossing, bool inverted);
 // The bench's 5 GHz clock behind 50 ohm, from the vcc_rail node, first rising crossing at delay + 18.75 ps.
 std::string clock_source(const std::string& name, const std::string& node, double delay, bool inverted);
-constexpr double clock_first_crossing = 18.75e-12;
 
 // Sent levels: bit m of the pattern occupies [m ui, (m + 1) ui) at the source.
 std::string lane_deck(const LaneDeck& deck, const std::vector<int>& sent);

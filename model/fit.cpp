@@ -1353,8 +1353,10 @@ FitResult run_fit(const FitSetup& setup)
         std::vector<std::vector<double>> tables;
         for (const Sampler& sampler : samplers) {
             double creep = 0;
+            // Instants stay on the sources' own time axis, as the model's data does. Taken from the clock's
+            // first crossing instead, they put every sampling instant 18.75 ps early in the model.
             std::vector<double> instants = window_instants(sampler.crossings, first_window, code_window, windows,
-                                                           window_settle, clock_first_crossing, clock_period, &creep);
+                                                           window_settle, 0.0, clock_period, &creep);
             figure(sampler.output + "_code_creep_ps", creep * 1e12);
             require(creep < 2e-12, sampler.output + ": a code still moves its clock by 2 ps at the end of its window");
             double repeat = wrap_centred(instants[windows - 1] - instants[0], clock_period);
