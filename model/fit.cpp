@@ -17,6 +17,8 @@
 #include <set>
 #include <sstream>
 #include <stdexcept>
+#include <csignal>
+#include <ctime>
 #include <sys/resource.h>
 #include <sys/wait.h>
 #include <unistd.h>
@@ -561,7 +563,7 @@ DacFit fit_dac(const std::vector<int>& codes, const std::vector<double>& volts, 
     return fit;
 }
 
-DacSweep read_dac_sweep(const std::string& path)
+DacSweep read_dac_sweep(const std::string& path, std::size_t expected)
 {
     std::ifstream file(path);
     if (!file)
@@ -586,9 +588,74 @@ DacSweep read_dac_sweep(const std::string& path)
         sweep.codes.push_back(static_cast<int>(parse_number(code_text, path)));
         sweep.volts.push_back(value);
     }
-    if (lines != 64)
-        throw std::runtime_error(path + ": the sweep wrote " + std::to_string(lines) + " of 64 codes");
+    if (static_cast<std::size_t>(lines) != expected)
+        throw std::runtime_error(path + ": the sweep wrote " + std::to_string(lines) + " of " +
+                                 std::to_string(expected) + " codes");
     return sweep;
+}
+
+DacBits fit_dac_bits(const DacSweep& sweep)
+{
+    const int unknowns = dac_bits + 1;
+    const std::size_t n = sweep.codes.size();
+    if (n != sweep.volts.size())
+        throw std::runtime_error("DAC bits: codes and values differ in number");
+    if (n < static_cast<std::size_t>(unknowns + 1))
+        throw std::runtime_error("DAC bits: " + std::to_string(n) + " solved codes, needs at least " +
+                                 std::to_string(unknowns + 1));
+    auto row = [](int code) {
+        std::vector<double> r(dac_bits + 1, 1.0);
+        for (int b = 0; b < dac_bits; ++b)
+            r[b + 1] = (code >> b) & 1;
+        return r;
+    };
+
+    // normal equations, solved with partial pivoting
+    std::vector<std::vector<double>> a(unknowns, std::vector<double>(unknowns + 1, 0.0));
+    for (std::size_t i = 0; i < n; ++i) {
+        if (sweep.codes[i] < 0 || sweep.codes[i] >= 64 || !std::isfinite(sweep.volts[i]))
+            throw std::runtime_error("DAC bits: bad code or value");
+        std::vector<double> r = row(sweep.codes[i]);
+        for (int j = 0; j < unknowns; ++j) {
+            for (int k = 0; k < unknowns; ++k)
+                a[j][k] += r[j] * r[k];
+            a[j][unknowns] += r[j] * sweep.volts[i];
+        }
+    }
+    for (int column = 0; column < unknowns; ++column) {
+        int pivot = column;
+        for (int j = column + 1; j < unknowns; ++j)
+            if (std::fabs(a[j][column]) > std::fabs(a[pivot][column]))
+                pivot = j;
+        // The matrix holds counts of codes, so a weight that no solved code fixes leaves a pivot near zero.
+        if (std::fabs(a[pivot][column]) < 1e-6)
+            throw std::runtime_error("DAC bits: the solved codes do not fix the weight of bit " +
+                                     std::to_string(column - 1));
+        std::swap(a[pivot], a[column]);
+        for (int j = 0; j < unknowns; ++j) {
+            if (j == column)
+                continue;
+            double factor = a[j][column] / a[column][column];
+            for (int k = column; k <= unknowns; ++k)
+                a[j][k] -= factor * a[column][k];
+        }
+    }
+    DacBits bits;
+    bits.offset = a[0][unknowns] / a[0][0];
+    for (int b = 0; b < dac_bits; ++b)
+        bits.weights.push_back(a[b + 1][unknowns] / a[b + 1][b + 1]);
+    auto value = [&](int code) {
+        double v = bits.offset;
+        for (int b = 0; b < dac_bits; ++b)
+            if ((code >> b) & 1)
+                v += bits.weights[b];
+        return v;
+    };
+    for (std::size_t i = 0; i < n; ++i)
+        bits.worst_residual = std::max(bits.worst_residual, std::fabs(sweep.volts[i] - value(sweep.codes[i])));
+    for (int code = 0; code < (1 << dac_bits); ++code)
+        bits.transfer.push_back(value(code));
+    return bits;
 }
 
 SmallSignal small_signal(const std::vector<double>& input, const std::vector<double>& output)
@@ -630,9 +697,22 @@ namespace {
 
 struct Run {
     std::string name;
+    std::string deck;
+    bool judges_own_points = false;
     pid_t pid = -1;
+    double started = 0;
+    double wall = 0;
     double cpu = 0;
 };
+
+Run deck_run(const std::string& name, const std::string& deck, bool judges_own_points = false)
+{
+    Run run;
+    run.name = name;
+    run.deck = deck;
+    run.judges_own_points = judges_own_points;
+    return run;
+}
 
 void write_text(const std::string& path, const std::string& text)
 {
@@ -642,16 +722,22 @@ void write_text(const std::string& path, const std::string& text)
         throw std::runtime_error("cannot write " + path);
 }
 
-Run start_ngspice(const FitSetup& setup, const std::string& name, const std::string& deck)
+double now()
 {
-    const std::string deck_path = setup.dir + "/" + name + ".sp";
-    const std::string log_path = setup.dir + "/" + name + ".log";
-    write_text(deck_path, deck);
-    Run run;
-    run.name = name;
+    struct timespec clock {};
+    clock_gettime(CLOCK_MONOTONIC, &clock);
+    return clock.tv_sec + 1e-9 * clock.tv_nsec;
+}
+
+void start_ngspice(const FitSetup& setup, Run& run)
+{
+    const std::string deck_path = setup.dir + "/" + run.name + ".sp";
+    const std::string log_path = setup.dir + "/" + run.name + ".log";
+    write_text(deck_path, run.deck);
+    run.started = now();
     run.pid = fork();
     if (run.pid < 0)
-        throw std::runtime_error("cannot start ngspice for " + name);
+        throw std::runtime_error("cannot start ngspice for " + run.name);
     if (run.pid == 0) {
         int log = open(log_path.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
         if (log < 0 || chdir(setup.dir.c_str()) != 0)
@@ -661,31 +747,68 @@ Run start_ngspice(const FitSetup& setup, const std::string& name, const std::str
         execlp("ngspice", "ngspice", "-b", deck_path.c_str(), static_cast<char*>(nullptr));
         _exit(127);
     }
-    return run;
 }
 
 // A run whose deck marks every point it solved (the DAC sweep) may carry ngspice's errors for the points
 // it could not solve; every other run must be clean.
-void finish(Run& run, const FitSetup& setup, bool judges_own_points = false)
+std::string judge(const Run& run, const FitSetup& setup, int status)
 {
-    int status = 0;
-    struct rusage usage {};
-    if (wait4(run.pid, &status, 0, &usage) != run.pid)
-        throw std::runtime_error("lost the ngspice run " + run.name);
-    run.cpu = usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
     if (!WIFEXITED(status) || WEXITSTATUS(status) != 0)
-        throw std::runtime_error("ngspice failed on " + run.name + ", see " + setup.dir + "/" + run.name + ".log");
-    if (judges_own_points)
-        return;
+        return "ngspice failed on " + run.name + ", see " + setup.dir + "/" + run.name + ".log";
+    if (run.judges_own_points)
+        return "";
     std::ifstream log(setup.dir + "/" + run.name + ".log");
+    if (!log)
+        return "no log of " + run.name;
     std::string line;
     while (std::getline(log, line)) {
         std::string lower = lowercase(line);
-        if (lower.find("error") != std::string::npos && lower.find("error(s)") == std::string::npos)
-            throw std::runtime_error(run.name + ": ngspice reported '" + line + "'");
-        if (lower.find("timestep too small") != std::string::npos || lower.find("aborted") != std::string::npos)
-            throw std::runtime_error(run.name + ": ngspice reported '" + line + "'");
+        if ((lower.find("error") != std::string::npos && lower.find("error(s)") == std::string::npos) ||
+            lower.find("timestep too small") != std::string::npos || lower.find("aborted") != std::string::npos)
+            return run.name + ": ngspice reported '" + line + "'";
     }
+    return "";
+}
+
+// Runs the decks in order, at most `parallel` at once. After the first failure no deck is started,
+// the running ones are stopped, and the failure is thrown once all have ended.
+void run_decks(const FitSetup& setup, std::vector<Run>& runs)
+{
+    std::map<pid_t, Run*> running;
+    std::string failure;
+    std::size_t next = 0;
+    while (true) {
+        while (failure.empty() && next < runs.size() && static_cast<int>(running.size()) < std::max(1, setup.parallel)) {
+            start_ngspice(setup, runs[next]);
+            running[runs[next].pid] = &runs[next];
+            ++next;
+        }
+        if (running.empty())
+            break;
+        int status = 0;
+        struct rusage usage {};
+        pid_t pid = wait4(-1, &status, 0, &usage);
+        if (pid < 0) {
+            if (errno == EINTR)
+                continue;
+            throw std::runtime_error("lost the ngspice runs of the fit");
+        }
+        auto found = running.find(pid);
+        if (found == running.end())
+            continue;
+        Run& run = *found->second;
+        running.erase(found);
+        run.wall = now() - run.started;
+        run.cpu = usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+        std::string problem = judge(run, setup, status);
+        if (!problem.empty() && failure.empty()) {
+            failure = problem;
+            for (const auto& [other, _] : running)
+                kill(other, SIGTERM);
+        }
+    }
+    if (!failure.empty())
+        throw std::runtime_error(failure);
 }
 
 std::string preamble(const FitSetup& setup, const std::string& title, const std::string& parent)
@@ -789,6 +912,9 @@ std::string front_deck(const FitSetup& setup)
     return out.str();
 }
 
+// Each bit alone, all bits, and a few codes between as a check on the sum of the bits
+const std::vector<int> dac_sweep_codes = {0, 1, 2, 4, 8, 16, 21, 31, 32, 42, 62, 63};
+
 // The saturated chain and latches slow every dc point down several times, so the code sweep runs
 // on the front end with the first gain cell alone as its load. The DAC's register holds its state
 // on dynamic nodes that a dc sweep cannot move, so every code is a fresh operating point, in which
@@ -804,7 +930,7 @@ std::string dac_deck(const FitSetup& setup)
     // The code is a shell variable of the loop and not a vector, so that a failed point, whose plot holds
     // no vectors, cannot end the sweep.
     out << "foreach code";
-    for (int code = 0; code < 64; ++code)
+    for (int code : dac_sweep_codes)
         out << ' ' << code;
     out << "\n  alterparam dac_code = $code\n  reset\n  op\n"
            "  let in = v(inp) - v(inn)\n  echo \"fit_dac $code $&in $curplot\" >> " << setup.dir << "/front_dac.txt\n"
@@ -841,11 +967,17 @@ std::string bias_deck(const FitSetup& setup)
 }
 
 // Clock path: both interpolators step one code a nanosecond, the edge code 16 ahead of the data code.
+// The 64 codes are split over four decks that run side by side, each with its own start. Deck k steps
+// the data code from 16k to 16k + 16, so its last code is the first code of the next deck (code 64 is 0).
+constexpr int clock_decks = 4;
+constexpr int codes_per_deck = interpolator_codes / clock_decks;
+constexpr int windows = codes_per_deck + 1;
 constexpr double code_window = 1e-9;
-// The clock path starts from zero under uic and its phase creeps for several nanoseconds (at typical
-// about 3 ps at 3 ns into the run and 0.1 ps at 8 ns), so the first window opens at 8 ns.
-constexpr double first_window = 8e-9;
-constexpr int windows = interpolator_codes + 1;  // the last repeats code 0 to show that the start had settled
+// Each deck starts from zero under uic, and its clock phase creeps while the bias net of rx_bias comes
+// back up from the drop at the start. With the reference current pulled to its operating point over the
+// first nanosecond (see clock_deck), the last crossing of a window at 4 ns reads about 0.35 ps late at
+// typical, and of the next window 0.15 ps, so the first window opens at 4 ns.
+constexpr double first_window = 4e-9;
 // A new code reaches the sampler clocks 0.4 to 0.9 ns after its word clock edge (typical to slow), so
 // each code's crossing is taken in the last 200 ps of its window. The first crossing of the next window
 // still carries the same code, and its move is reported as the code's creep.
@@ -854,12 +986,12 @@ constexpr double window_settle = 0.8e-9;
 constexpr double decision_settle = 0.15e-9;
 constexpr double sample_delay = 150e-12;
 // The latch-input data is a square wave 1.5 ps a cycle slower than the clocks, so its edges slide
-// past every sampler's decision instant several times during the run.
+// past every sampler's decision instant during each deck.
 constexpr double data_period = 201.5e-12;
 
-int data_code(int w)
+int data_code(int deck, int w)
 {
-    return w % interpolator_codes;
+    return (deck * codes_per_deck + w) % interpolator_codes;
 }
 
 std::string line_source(const std::string& name, const std::string& node, const std::vector<bool>& levels,
@@ -881,12 +1013,12 @@ std::string line_source(const std::string& name, const std::string& node, const 
     return out.str();
 }
 
-std::string interpolator_lines(const std::string& prefix, int offset, double vdd, std::string& ports)
+std::string interpolator_lines(const std::string& prefix, int deck, int offset, double vdd, std::string& ports)
 {
     std::ostringstream out;
     std::vector<std::vector<bool>> levels(18, std::vector<bool>(windows));
     for (int w = 0; w < windows; ++w) {
-        PiLines lines = pi_lines((data_code(w) + offset) % interpolator_codes);
+        PiLines lines = pi_lines((data_code(deck, w) + offset) % interpolator_codes);
         levels[0][w] = lines.sign0;
         levels[1][w] = lines.sign1;
         for (int j = 0; j < 16; ++j)
@@ -904,12 +1036,33 @@ std::string interpolator_lines(const std::string& prefix, int offset, double vdd
 const double clock_stop = first_window + windows * code_window;
 constexpr double clock_step = 5e-12;
 
-std::string clock_deck(const FitSetup& setup, const std::vector<std::pair<std::string, double>>& bias)
+std::string clock_name(int deck)
 {
+    return "fit_clock" + std::to_string(deck + 1);
+}
+
+std::string clock_table(int deck)
+{
+    return "clock" + std::to_string(deck + 1) + ".dat";
+}
+
+std::string clock_deck(const FitSetup& setup, const std::vector<std::pair<std::string, double>>& bias, int deck)
+{
+    double reference_level = 0;
+    for (const auto& [net, value] : bias)
+        if (net == "iref")
+            reference_level = value;
+    if (!(reference_level > 0))
+        throw std::runtime_error("clock deck: no operating point of the reference node");
     std::ostringstream out;
-    out << preamble(setup, "link fit: clock path into the sampler bank, codes stepped", "sampler_bank.spice");
+    out << preamble(setup, "link fit: clock path into the sampler bank, codes " + std::to_string(data_code(deck, 0)) +
+                               " to " + std::to_string(deck * codes_per_deck + codes_per_deck),
+                    "sampler_bank.spice");
+    // Over the first nanosecond the reference source also pulls its node toward the operating point, and
+    // after that it is a plain 100 uA. Without the pull the bias net comes up about 2 ns later.
     out << "* supplies and bias\nVcc vcc_rail 0 PWL(0 0 200p {vcc})\nVdd vdd_rail 0 PWL(0 0 200p {vdd})\n"
-           "Iref vdd_rail iref 100u\nxbias iref bias vcc_rail vdd_rail 0 rx_bias\n\n";
+        << "Biref vdd_rail iref I = 100u + 5m * (" << reference_level << " - v(iref)) * max(0, 1 - time / 1n)\n"
+        << "xbias iref bias vcc_rail vdd_rail 0 rx_bias\n\n";
     out << "* quadrature clocks, Q lags I by 50 ps\n";
     out << clock_source("Vclkip", "clkip", 0, false) << clock_source("Vclkin", "clkin", 0, true);
     out << clock_source("Vclkqp", "clkqp", 50e-12, false) << clock_source("Vclkqn", "clkqn", 50e-12, true);
@@ -921,8 +1074,8 @@ std::string clock_deck(const FitSetup& setup, const std::vector<std::pair<std::s
     out << "\n* word clock, rising every nanosecond from 1 ns\nVwclk wclk 0 PULSE(0 {vdd} 0.975n 50p 50p 450p 1n)\n";
     out << "\n* interpolator lines, one code a window, changed mid-window\n";
     std::string data_ports, edge_ports;
-    out << interpolator_lines("pid", 0, setup.vdd, data_ports);
-    out << interpolator_lines("pie", 16, setup.vdd, edge_ports);
+    out << interpolator_lines("pid", deck, 0, setup.vdd, data_ports);
+    out << interpolator_lines("pie", deck, 16, setup.vdd, edge_ports);
 
     out << "\n* interpolators and clock buffers\n";
     out << "xpid ckip ckin ckqp ckqn" << data_ports << "\n+ wclk pdp pdn vcc_rail vdd_rail 0 bias pi\n";
@@ -958,7 +1111,7 @@ std::string clock_deck(const FitSetup& setup, const std::vector<std::pair<std::s
     out << "let ckd = v(ckdp) - v(ckdn)\nlet cke = v(ckep) - v(cken)\nlet lat = v(lap) - v(lan)\n"
            "let d0 = v(d0p) - v(d0n)\nlet d180 = v(xsamp.d180sp) - v(xsamp.d180sn)\n"
            "let e90 = v(xsamp.e90sp) - v(xsamp.e90sn)\nlet e270 = v(xsamp.e270sp) - v(xsamp.e270sn)\n";
-    out << "wrdata " << setup.dir << "/clock.dat ckd cke lat d0 d180 e90 e270\n";
+    out << "wrdata " << setup.dir << "/" << clock_table(deck) << " ckd cke lat d0 d180 e90 e270\n";
     out << "quit\n.endc\n.end\n";
     return out.str();
 }
@@ -1025,49 +1178,47 @@ FitResult run_fit(const FitSetup& setup)
         std::fflush(stdout);
     };
 
-    // bias first: the clock deck starts from it
+    // bias first: the clock decks start from it
     auto account = [&](const Run& run) {
         result.cpu_seconds.push_back({run.name, run.cpu});
         std::printf("cpu_%s_s = %.4g\n", run.name.c_str(), run.cpu);
+        std::printf("wall_%s_s = %.4g\n", run.name.c_str(), run.wall);
         std::fflush(stdout);
     };
     if (!setup.reuse) {
-        Run bias_run = start_ngspice(setup, "fit_bias", bias_deck(setup));
-        finish(bias_run, setup);
-        account(bias_run);
+        std::vector<Run> runs = {deck_run("fit_bias", bias_deck(setup))};
+        run_decks(setup, runs);
+        account(runs[0]);
     }
     auto bias_rows = read_tagged(setup.dir + "/fit_bias.log", "fit_bias", 3);
     if (bias_rows.size() != 1 || bias_rows[0][0] <= 0 || bias_rows[0][1] <= 0 || bias_rows[0][1] > 1.5 ||
         bias_rows[0][2] <= 0 || bias_rows[0][2] > 1.5)
         throw std::runtime_error("rx_bias operating point not printed once or out of range");
 
-    // the clock deck runs beside the front-end decks
+    // the clock decks first, as the longest runs
     if (!setup.reuse) {
+        std::vector<Run> runs;
+        if (!setup.reuse_clock)
+            for (int deck = 0; deck < clock_decks; ++deck) {
+                std::remove((setup.dir + "/" + clock_table(deck)).c_str());
+                runs.push_back(deck_run(clock_name(deck),
+                                        clock_deck(setup,
+                                                   {{"iref", bias_rows[0][0]}, {"bias", bias_rows[0][1]},
+                                                    {"xbias.mir", bias_rows[0][2]}},
+                                                   deck)));
+            }
         for (std::string table : {"front_ac.dat", "front_dc.dat", "front_fine.dat", "front_dac.txt", "step.dat"})
             std::remove((setup.dir + "/" + table).c_str());
-        Run clock_run;
-        if (!setup.reuse_clock) {
-            std::remove((setup.dir + "/clock.dat").c_str());
-            clock_run = start_ngspice(setup, "fit_clock",
-                                      clock_deck(setup, {{"iref", bias_rows[0][0]}, {"bias", bias_rows[0][1]},
-                                                         {"xbias.mir", bias_rows[0][2]}}));
-            if (setup.parallel < 2)
-                finish(clock_run, setup);
+        runs.push_back(deck_run("fit_front", front_deck(setup)));
+        runs.push_back(deck_run("fit_step", step_deck(setup)));
+        runs.push_back(deck_run("fit_dac", dac_deck(setup), true));
+        run_decks(setup, runs);
+        double longest = 0;
+        for (const Run& run : runs) {
+            account(run);
+            longest = std::max(longest, run.wall);
         }
-        Run front_run = start_ngspice(setup, "fit_front", front_deck(setup));
-        finish(front_run, setup);
-        account(front_run);
-        Run step_run = start_ngspice(setup, "fit_step", step_deck(setup));
-        finish(step_run, setup);
-        account(step_run);
-        Run dac_run = start_ngspice(setup, "fit_dac", dac_deck(setup));
-        finish(dac_run, setup, true);
-        account(dac_run);
-        if (!setup.reuse_clock) {
-            if (setup.parallel >= 2)
-                finish(clock_run, setup);
-            account(clock_run);
-        }
+        figure("fit_longest_run_s", longest);
     }
 
     // small signal
@@ -1282,12 +1433,17 @@ FitResult run_fit(const FitSetup& setup)
 
     // offset DAC, input-referred through the input stage's dc gain in the fine sweep
     {
-        DacSweep sweep = read_dac_sweep(setup.dir + "/front_dac.txt");
+        DacSweep sweep = read_dac_sweep(setup.dir + "/front_dac.txt", dac_sweep_codes.size());
         figure("dac_codes_solved", static_cast<double>(sweep.codes.size()));
         double input_gain = (fine.stages[0].back() - fine.stages[0].front()) / (fine.pad.back() - fine.pad.front());
         for (double& v : sweep.volts)
             v /= input_gain;
-        DacFit dac = fit_dac(sweep.codes, sweep.volts, p.dac_zero_code);
+        DacBits bits = fit_dac_bits(sweep);
+        std::vector<int> codes(bits.transfer.size());
+        std::iota(codes.begin(), codes.end(), 0);
+        DacFit dac = fit_dac(codes, bits.transfer, p.dac_zero_code);
+        figure("dac_bit_residual_codes", bits.worst_residual / std::fabs(dac.volts_per_code));
+        require(bits.worst_residual < 0.25 * std::fabs(dac.volts_per_code), "DAC codes are not the sum of their bits");
         p.dac_volts_per_code = dac.volts_per_code;
         p.input_offset = dac.at_zero_code;
         figure("dac_mv_per_code", dac.volts_per_code * 1e3);
@@ -1302,68 +1458,87 @@ FitResult run_fit(const FitSetup& setup)
 
     // sampling instants
     {
-        Table clock = read_table(setup.dir + "/clock.dat", {"ckd", "cke", "lat", "d0", "d180", "e90", "e270"});
-        const auto& time = clock.columns[0];
-        require(time.back() > clock_stop * 0.999, "clock transient ended early");
-        const auto& lat = clock.column("lat");
-        std::vector<double> data_rising = crossings(time, lat, 0, +1, first_window, clock_stop);
-        std::vector<double> data_falling = crossings(time, lat, 0, -1, first_window, clock_stop);
-        std::vector<std::pair<double, int>> data_edges;
-        for (double t : data_rising)
-            data_edges.push_back({t, +1});
-        for (double t : data_falling)
-            data_edges.push_back({t, -1});
-        std::sort(data_edges.begin(), data_edges.end());
-
         struct Sampler {
             std::string clock;
             int edge;
             std::string output;
             double decision = 0;
-            std::vector<double> crossings;
+            std::vector<std::vector<double>> crossings;  // one list a deck
         };
         std::vector<Sampler> samplers = {
             {"ckd", +1, "d0", 0, {}}, {"ckd", -1, "d180", 0, {}}, {"cke", +1, "e90", 0, {}}, {"cke", -1, "e270", 0, {}}};
-        for (Sampler& sampler : samplers) {
-            sampler.crossings = crossings(time, clock.column(sampler.clock), 0, sampler.edge, first_window, clock_stop);
-            const auto& output = clock.column(sampler.output);
-            std::vector<DecisionSample> samples;
-            for (double t : sampler.crossings) {
-                double in_window = std::fmod(t - first_window, code_window);
-                if (in_window < decision_settle || t + sample_delay > clock_stop)
-                    continue;
-                auto next = std::lower_bound(data_edges.begin(), data_edges.end(), std::make_pair(t, 0));
-                const std::pair<double, int>* nearest = nullptr;
-                if (next != data_edges.end())
-                    nearest = &*next;
-                if (next != data_edges.begin() && (!nearest || t - (next - 1)->first < nearest->first - t))
-                    nearest = &*(next - 1);
-                if (!nearest || std::fabs(nearest->first - t) > 45e-12)
-                    continue;
-                double taken = interpolate(time, output, t + sample_delay);
-                samples.push_back({nearest->first - t, (taken > 0) == (nearest->second > 0)});
+        std::vector<std::vector<DecisionSample>> samples(samplers.size());
+
+        for (int deck = 0; deck < clock_decks; ++deck) {
+            Table clock = read_table(setup.dir + "/" + clock_table(deck), {"ckd", "cke", "lat", "d0", "d180", "e90", "e270"});
+            const auto& time = clock.columns[0];
+            require(time.back() > clock_stop * 0.999, clock_table(deck) + ": transient ended early");
+            const auto& lat = clock.column("lat");
+            std::vector<std::pair<double, int>> data_edges;
+            for (double t : crossings(time, lat, 0, +1, first_window, clock_stop))
+                data_edges.push_back({t, +1});
+            for (double t : crossings(time, lat, 0, -1, first_window, clock_stop))
+                data_edges.push_back({t, -1});
+            std::sort(data_edges.begin(), data_edges.end());
+
+            for (std::size_t k = 0; k < samplers.size(); ++k) {
+                Sampler& sampler = samplers[k];
+                sampler.crossings.push_back(
+                    crossings(time, clock.column(sampler.clock), 0, sampler.edge, first_window, clock_stop));
+                const auto& output = clock.column(sampler.output);
+                for (double t : sampler.crossings.back()) {
+                    double in_window = std::fmod(t - first_window, code_window);
+                    if (in_window < decision_settle || t + sample_delay > clock_stop)
+                        continue;
+                    auto next = std::lower_bound(data_edges.begin(), data_edges.end(), std::make_pair(t, 0));
+                    const std::pair<double, int>* nearest = nullptr;
+                    if (next != data_edges.end())
+                        nearest = &*next;
+                    if (next != data_edges.begin() && (!nearest || t - (next - 1)->first < nearest->first - t))
+                        nearest = &*(next - 1);
+                    if (!nearest || std::fabs(nearest->first - t) > 45e-12)
+                        continue;
+                    double taken = interpolate(time, output, t + sample_delay);
+                    samples[k].push_back({nearest->first - t, (taken > 0) == (nearest->second > 0)});
+                }
             }
-            Decision decision = decision_instant(samples, 3e-12);
-            sampler.decision = decision.instant;
-            figure(sampler.output + "_decision_ps", decision.instant * 1e12);
-            figure(sampler.output + "_decision_spread_ps", decision.spread * 1e12);
-            require(std::fabs(decision.instant) < 40e-12, sampler.output + " decision instant");
+        }
+        for (std::size_t k = 0; k < samplers.size(); ++k) {
+            Decision decision = decision_instant(samples[k], 3e-12);
+            samplers[k].decision = decision.instant;
+            figure(samplers[k].output + "_decision_ps", decision.instant * 1e12);
+            figure(samplers[k].output + "_decision_spread_ps", decision.spread * 1e12);
+            require(std::fabs(decision.instant) < 40e-12, samplers[k].output + " decision instant");
         }
 
+        // Each code is taken from the deck that steps to it, so every window is a whole window after its
+        // deck's start. A deck's first window repeats the last code of the deck before and must agree with it.
         std::vector<std::vector<double>> tables;
         for (const Sampler& sampler : samplers) {
-            double creep = 0;
-            std::vector<double> instants = window_instants(sampler.crossings, first_window, code_window, windows,
-                                                           window_settle, clock_first_crossing, clock_period, &creep);
+            double creep = 0, seam = 0;
+            std::vector<std::vector<double>> instants;
+            for (int deck = 0; deck < clock_decks; ++deck) {
+                double deck_creep = 0;
+                instants.push_back(window_instants(sampler.crossings[deck], first_window, code_window, windows,
+                                                   window_settle, clock_first_crossing, clock_period, &deck_creep));
+                creep = std::max(creep, deck_creep);
+            }
+            for (int deck = 0; deck < clock_decks; ++deck) {
+                double apart = wrap_centred(instants[deck][0] - instants[(deck + clock_decks - 1) % clock_decks][windows - 1],
+                                            clock_period);
+                if (std::fabs(apart) > std::fabs(seam))
+                    seam = apart;
+            }
             figure(sampler.output + "_code_creep_ps", creep * 1e12);
             require(creep < 2e-12, sampler.output + ": a code still moves its clock by 2 ps at the end of its window");
-            double repeat = wrap_centred(instants[windows - 1] - instants[0], clock_period);
-            figure(sampler.output + "_code0_repeat_ps", repeat * 1e12);
-            require(std::fabs(repeat) < 1e-12, sampler.output + ": code 0 moved between the first and the last window");
+            figure(sampler.output + "_deck_seam_ps", seam * 1e12);
+            require(std::fabs(seam) < 1e-12, sampler.output + ": a deck's first code moved against the deck before");
             std::vector<double> by_code(interpolator_codes);
             int offset = sampler.clock == "cke" ? 16 : 0;
-            for (int w = 0; w < interpolator_codes; ++w)
-                by_code[(data_code(w) + offset) % interpolator_codes] = wrap(instants[w] + sampler.decision, clock_period);
+            for (int deck = 0; deck < clock_decks; ++deck)
+                for (int w = 1; w < windows; ++w)
+                    by_code[(data_code(deck, w) + offset) % interpolator_codes] =
+                        wrap(instants[deck][w] + sampler.decision, clock_period);
             check_code_instants(by_code, clock_period, sampler.output + " instants");
             tables.push_back(by_code);
         }

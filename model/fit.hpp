@@ -87,9 +87,20 @@ struct DacSweep {
     std::vector<int> codes;
     std::vector<double> volts;
 };
-// Lines "fit_dac CODE VALUE PLOT", one a code. A code whose plot repeats an earlier one, or whose value
-// is missing, was not solved and is left out.
-DacSweep read_dac_sweep(const std::string& path);
+// Lines "fit_dac CODE VALUE PLOT", one for each of `lines` codes. A code whose plot repeats an earlier one,
+// or whose value is missing, was not solved and is left out.
+DacSweep read_dac_sweep(const std::string& path, std::size_t lines);
+
+// The DAC is binary weighted, so a few codes give every code: an offset and one weight a bit.
+constexpr int dac_bits = 6;
+struct DacBits {
+    double offset = 0;
+    std::vector<double> weights;   // bit 0 first
+    double worst_residual = 0;     // of a solved code against offset and weights, in volts
+    std::vector<double> transfer;  // all 64 codes from offset and weights
+};
+// Least squares over the solved codes; fails unless they outnumber the unknowns and fix every weight.
+DacBits fit_dac_bits(const DacSweep& sweep);
 
 struct SmallSignal {
     double centre = 0;  // input where the output crosses zero
@@ -111,7 +122,7 @@ struct FitSetup {
     std::string header;
     std::string cells;  // already without self-heating
     double vdd = 1.2;
-    int parallel = 2;
+    int parallel = 2;  // ngspice runs at once
     bool reuse = false;        // fit the tables that a previous run left in dir
     bool reuse_clock = false;  // run the front-end decks again but keep the clock-path table
 };

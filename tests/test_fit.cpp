@@ -4,11 +4,15 @@
 #include "params.hpp"
 
 #include <cmath>
+#include <cstdlib>
 #include <complex>
 #include <cstdio>
 #include <fstream>
 #include <string>
 #include <vector>
+#include <stdexcept>
+#include <sys/stat.h>
+#include <unistd.h>
 
 using namespace snelim;
 using namespace snelim::testing;
@@ -238,22 +242,76 @@ void dac_and_stages()
                     file << "fit_dac " << c << ' ' << 0.5e-3 * (c - 32) << " op" << c + 1 << '\n';
             }
         }
-        DacSweep sweep = read_dac_sweep(path);
+        DacSweep sweep = read_dac_sweep(path, 64);
         check(sweep.codes.size() == 62 && sweep.codes.back() == 62 && sweep.codes[10] == 11,
               "dac sweep: failed codes left out");
         {
             std::ofstream file(path);
             file << "fit_dac 0 0.001 op1\n";
         }
-        check_throws([&] { read_dac_sweep(path); }, "dac sweep: a short file fails");
+        check_throws([&] { read_dac_sweep(path, 64); }, "dac sweep: a short file fails");
         {
             std::ofstream file(path);
             for (int c = 0; c < 64; ++c)
                 file << (c == 5 ? "garbage\n" : "fit_dac " + std::to_string(c) + " 0.001 op" + std::to_string(c + 1) + "\n");
         }
-        check_throws([&] { read_dac_sweep(path); }, "dac sweep: a garbled line fails");
+        check_throws([&] { read_dac_sweep(path, 64); }, "dac sweep: a garbled line fails");
         std::remove(path.c_str());
-        check_throws([&] { read_dac_sweep(path); }, "dac sweep: a missing file fails");
+        check_throws([&] { read_dac_sweep(path, 64); }, "dac sweep: a missing file fails");
+    }
+
+    // bit weights: a binary DAC with a heavy bit 3 and a light bit 5, read on each bit alone and a few more
+    {
+        const std::vector<double> weights = {0.5e-3, 1.0e-3, 2.0e-3, 4.6e-3, 8.0e-3, 15.0e-3};
+        auto dac_value = [&](int code) {
+            double v = -16e-3;
+            for (int b = 0; b < 6; ++b)
+                if ((code >> b) & 1)
+                    v += weights[b];
+            return v;
+        };
+        DacSweep sweep;
+        for (int code : {0, 1, 2, 4, 8, 16, 21, 31, 32, 42, 62, 63}) {
+            sweep.codes.push_back(code);
+            sweep.volts.push_back(dac_value(code));
+        }
+        DacBits bits = fit_dac_bits(sweep);
+        check(near(bits.offset, -16e-3, 1e-12) && near(bits.weights[3], 4.6e-3, 1e-12) &&
+                  near(bits.weights[5], 15.0e-3, 1e-12) && bits.worst_residual < 1e-12,
+              "dac bits: offset and weights");
+        check(bits.transfer.size() == 64 && near(bits.transfer[43], dac_value(43), 1e-12) &&
+                  near(bits.transfer[30], dac_value(30), 1e-12),
+              "dac bits: codes never swept");
+        // bit 5 a code light: 31 to 32 falls, which the line fit through all codes rejects
+        std::vector<int> all(64);
+        for (int c = 0; c < 64; ++c)
+            all[c] = c;
+        check_throws([&] { fit_dac(all, bits.transfer, 32); }, "dac bits: a light top bit fails as non-monotonic");
+
+        DacSweep inverted = sweep;
+        for (double& v : inverted.volts)
+            v = -v;
+        check(near(fit_dac_bits(inverted).weights[0], -0.5e-3, 1e-12), "dac bits: negative sign kept");
+
+        DacSweep bent = sweep;
+        bent.volts[7] += 0.3e-3;  // code 31 off the sum of its bits
+        check(fit_dac_bits(bent).worst_residual > 0.1e-3, "dac bits: a code off the sum of its bits shows");
+
+        DacSweep no_bit4;
+        for (std::size_t i = 0; i < sweep.codes.size(); ++i)
+            if (!((sweep.codes[i] >> 4) & 1)) {
+                no_bit4.codes.push_back(sweep.codes[i]);
+                no_bit4.volts.push_back(sweep.volts[i]);
+            }
+        check_throws([&] { fit_dac_bits(no_bit4); }, "dac bits: a bit that no code sets fails");
+        DacSweep seven;
+        seven.codes = {0, 1, 2, 4, 8, 16, 32};
+        for (int code : seven.codes)
+            seven.volts.push_back(dac_value(code));
+        check_throws([&] { fit_dac_bits(seven); }, "dac bits: as many codes as unknowns fail");
+        DacSweep garbled = sweep;
+        garbled.volts[3] = NAN;
+        check_throws([&] { fit_dac_bits(garbled); }, "dac bits: nan fails");
     }
 
     // stage 0 linear with gain 3, stage 1 a mild tanh, stage 2 a hard one
@@ -308,6 +366,45 @@ void parameter_file()
     check_throws([&] { read_params(write_case("params_nan.txt", garbled)); }, "parameters: nan");
 }
 
+// The decks run under a stand-in for ngspice that answers the bias deck and fails on one clock deck.
+void failing_deck()
+{
+    mkdir("build/test_fit_bin", 0755);
+    mkdir("build/test_fit_runs", 0755);
+    {
+        std::ofstream script("build/test_fit_bin/ngspice");
+        script << "#!/bin/sh\n"
+                  "case \"$2\" in\n"
+                  "  *fit_bias*) echo 'fit_bias 0.44 0.44 0.44' ;;\n"
+                  "  *fit_clock3*) exit 1 ;;\n"
+                  "esac\n"
+                  "exit 0\n";
+    }
+    chmod("build/test_fit_bin/ngspice", 0755);
+    const char* old_path = std::getenv("PATH");
+    // absolute, because each run starts in its own folder
+    char here[4096];
+    if (!getcwd(here, sizeof here))
+        throw std::runtime_error("no working directory");
+    std::string path = std::string(here) + "/build/test_fit_bin:" + (old_path ? old_path : "");
+    setenv("PATH", path.c_str(), 1);
+
+    FitSetup setup;
+    setup.corner = "typ";
+    setup.root = ".";
+    setup.dir = "build/test_fit_runs";
+    setup.header = "header.spice";
+    setup.cells = "cells.spice";
+    std::string message;
+    try {
+        run_fit(setup);
+    } catch (const std::exception& failure) {
+        message = failure.what();
+    }
+    check(message.find("fit_clock3") != std::string::npos, "runs: a failed clock deck stops the fit by name", message);
+    setenv("PATH", old_path ? old_path : "", 1);
+}
+
 }
 
 int main()
@@ -320,5 +417,6 @@ int main()
         instants();
         dac_and_stages();
         parameter_file();
+        failing_deck();
     });
 }
