@@ -815,3 +815,44 @@ In the ``chain`` bench at slow and 0 C the operating point converged, but the ``
 its own and failed ("timestep too small" in ``xinput.xqfp``), so ``chain_bandwidth_cold`` gave no figure in the
 first sign-off run with the registered DAC. The ``chain``, ``chain_baseline`` and ``rl`` benches now give the
 register's nodes node sets at code 32, which brought the figure back to 16.0 GHz.
+
+Cost of the fit
+---------------
+
+The clock-path deck of the fit is now four decks of 16 codes that run side by side, each with its own start.
+Deck k steps the data code from 16k to 16k + 16, so its first window repeats the last code of the deck before
+(deck 1 repeats code 0 from the end of deck 4). Each code's instant comes from a window at least one whole
+window after its deck's start, and the first window of every deck must agree with the same code at the end of
+the deck before within 1 ps (``*_deck_seam_ps``), which takes over from the repeat of code 0 at the end of the
+single deck.
+
+The start creep comes from the bias net. Under ``uic`` the internal gate nodes of the tails start at zero and
+pull the bias net from its ``.ic`` of 0.44 V down to an average of about 0.05 V over the first 200 ps, as in the
+lane. The net then comes back with a time constant near 1.5 ns, and the reference node ``iref`` of ``rx_bias``,
+with the gates of 21 reference units on a 100 uA source, comes back as slowly. At typical, with code 0 held, the
+data clock crossing read 7.3 ps late at 3.1 ns, 1.6 ps at 4.9 ns and 0.3 ps at 6.9 ns. We now drive the reference as a B source
+that adds 5 mS times the distance of ``iref`` from its operating point (from the bias deck), faded to zero over
+the first nanosecond, and the source is a plain 100 uA after that. It is a stimulus outside the IP. With it the
+last crossing of a window read 0.8 ps late at 3.9 ns, 0.35 ps at 4.9 ns and 0.15 ps at 5.9 ns, so the first
+window opens at 4 ns. A deck is then 21 ns long.
+
+A start from an operating point did not work. With supplies at their dc values, ``wclk`` held high and node
+sets on the register nodes of both interpolators, direct Newton, dynamic and true gmin stepping, source stepping
+and ngspice's transient operating point all failed, also with the clocks moved so that the operating point saw
+I low and Q high away from their edges, and also without the sampler bank and divider. The transient operating
+point alone (``optran 0 0 0 50p 20n 0``) ran for over four CPU minutes without finishing, and with a 200 ps
+supply ramp (``optran 0 0 0 50p 12n 200p``) its first point failed.
+
+The window cannot be shorter. In the single deck at typical, the crossing 0.45 to 0.6 ns after a code's
+``wclk`` edge was still up to 4 ps from the last crossing of the window, and the one at 0.65 to 0.8 ns up to 0.5 ps.
+At 5 ps steps and about 4.4 Newton iterations a point, a nanosecond of the clock path costs about 7.7 CPU
+seconds at typical, so the 64 code windows alone cost about 8 CPU minutes, over the 6 that the architecture
+gives the whole model bench. The split adds four starts of 4 ns and four repeated windows, 84 ns in all against
+73 ns for the single deck.
+
+The DAC sweep now solves 12 codes instead of 64: each bit alone, all bits, and codes 21, 31, 42 and 62. The DAC
+is binary weighted, so a least-squares fit of an offset and six bit weights gives all 64 codes, and the slope,
+the offset at code 32, the worst deviation from the line and the monotonic check are taken over those as before.
+A solved code that is more than a quarter of a code off the sum of its bits fails the fit. On the 64-code sweep
+of the single-deck run at typical, the codes sat within 0.018 codes of the sum of their bits, and the 64 codes
+rebuilt from the 12 were within 0.024 codes of the sweep.

@@ -984,6 +984,9 @@ constexpr double first_window = 4e-9;
 constexpr double window_settle = 0.8e-9;
 // Decision samples need only a clean clock edge, away from the kick of the register edge.
 constexpr double decision_settle = 0.15e-9;
+// The sampler's decision moves with the bias net more than the clock crossing does (samples up to 3.6 ps
+// on the wrong side in the first window at typical), so decision samples start two windows later.
+constexpr double decision_start = first_window + 2 * code_window;
 constexpr double sample_delay = 150e-12;
 // The latch-input data is a square wave 1.5 ps a cycle slower than the clocks, so its edges slide
 // past every sampler's decision instant during each deck.
@@ -1488,7 +1491,7 @@ FitResult run_fit(const FitSetup& setup)
                 const auto& output = clock.column(sampler.output);
                 for (double t : sampler.crossings.back()) {
                     double in_window = std::fmod(t - first_window, code_window);
-                    if (in_window < decision_settle || t + sample_delay > clock_stop)
+                    if (t < decision_start || in_window < decision_settle || t + sample_delay > clock_stop)
                         continue;
                     auto next = std::lower_bound(data_edges.begin(), data_edges.end(), std::make_pair(t, 0));
                     const std::pair<double, int>* nearest = nullptr;
