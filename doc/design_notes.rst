@@ -856,3 +856,14 @@ the offset at code 32, the worst deviation from the line and the monotonic check
 A solved code that is more than a quarter of a code off the sum of its bits fails the fit. On the 64-code sweep
 of the single-deck run at typical, the codes sat within 0.018 codes of the sum of their bits, and the 64 codes
 rebuilt from the 12 were within 0.024 codes of the sweep.
+
+The decision instants moved with the split. In the first typical run of the four decks, d0 took four samples
+1.1 to 3.6 ps on the wrong side of its instant, all in the first window of a deck, and the fit stopped on its
+3 ps bound. The sampler's decision moves with the bias net more than the clock crossing does, so decision samples
+now start two windows into each deck, while code instants still start at the second window. The instants also
+depend on the code by about 2 ps, because the clock edge out of ``pi`` changes with the code. In the single deck
+at typical the boundary for e90 lay between -2.9 and -1.4 ps in the pass of the data edges at codes 17 to 20, and
+between -5.1 and -3.4 ps in the pass at codes 41 to 44. The data edges of the split decks pass the instants at
+other codes (25 to 28 and 57 to 60 for d0), so the fitted instants moved by -1.0, -2.2, -0.5 and -0.5 ps for d0,
+d180, e90 and e270 against the single deck, and with them the absolute tables. Code for code, after that offset,
+the tables agree within 0.23 ps on the rising clocks and 0.59 ps on the falling ones.

@@ -975,9 +975,10 @@ constexpr int windows = codes_per_deck + 1;
 constexpr double code_window = 1e-9;
 // Each deck starts from zero under uic, and its clock phase creeps while the bias net of rx_bias comes
 // back up from the drop at the start. With the reference current pulled to its operating point over the
-// first nanosecond (see clock_deck), the last crossing of a window at 4 ns reads about 0.35 ps late at
-// typical, and of the next window 0.15 ps, so the first window opens at 4 ns.
-constexpr double first_window = 4e-9;
+// first nanosecond (see clock_deck), a first window at 4 ns read up to 0.47 ps off the same code at the end
+// of the deck before at typical and 1.3 ps at slow, where the net settles with about 2.6 ns. The first
+// window opens at 6 ns.
+constexpr double first_window = 6e-9;
 // A new code reaches the sampler clocks 0.4 to 0.9 ns after its word clock edge (typical to slow), so
 // each code's crossing is taken in the last 200 ps of its window. The first crossing of the next window
 // still carries the same code, and its move is reported as the code's creep.
@@ -989,7 +990,7 @@ constexpr double decision_settle = 0.15e-9;
 constexpr double decision_start = first_window + 2 * code_window;
 constexpr double sample_delay = 150e-12;
 // The latch-input data is a square wave 1.5 ps a cycle slower than the clocks, so its edges slide
-// past every sampler's decision instant during each deck.
+// past every sampler's decision instant over the four decks.
 constexpr double data_period = 201.5e-12;
 
 int data_code(int deck, int w)
