@@ -833,8 +833,11 @@ with the gates of 21 reference units on a 100 uA source, comes back as slowly. A
 data clock crossing read 7.3 ps late at 3.1 ns, 1.6 ps at 4.9 ns and 0.3 ps at 6.9 ns. We now drive the reference as a B source
 that adds 5 mS times the distance of ``iref`` from its operating point (from the bias deck), faded to zero over
 the first nanosecond, and the source is a plain 100 uA after that. It is a stimulus outside the IP. With it the
-last crossing of a window read 0.8 ps late at 3.9 ns, 0.35 ps at 4.9 ns and 0.15 ps at 5.9 ns, so the first
-window opens at 4 ns. A deck is then 21 ns long.
+last crossing of a window read 0.8 ps late at 3.9 ns, 0.35 ps at 4.9 ns and 0.15 ps at 5.9 ns. With the first
+window at 4 ns, the first windows agreed with the decks before within 0.47 ps at typical and 0.26 ps at fast,
+but at slow d0 read 1.32 ps off and the fit stopped on its 1 ps bound. At 6 ns the slow decks agree within
+0.67 ps, so the bias net settles there with about 3 ns. The first window now opens at 6 ns, and a deck is 23 ns
+long.
 
 A start from an operating point did not work. With supplies at their dc values, ``wclk`` held high and node
 sets on the register nodes of both interpolators, direct Newton, dynamic and true gmin stepping, source stepping
@@ -845,9 +848,9 @@ supply ramp (``optran 0 0 0 50p 12n 200p``) its first point failed.
 
 The window cannot be shorter. In the single deck at typical, the crossing 0.45 to 0.6 ns after a code's
 ``wclk`` edge was still up to 4 ps from the last crossing of the window, and the one at 0.65 to 0.8 ns up to 0.5 ps.
-At 5 ps steps and about 4.4 Newton iterations a point, a nanosecond of the clock path costs about 7.7 CPU
-seconds at typical, so the 64 code windows alone cost about 8 CPU minutes, over the 6 that the architecture
-gives the whole model bench. The split adds four starts of 4 ns and four repeated windows, 84 ns in all against
+At 5 ps steps and about 4.4 Newton iterations a point, a nanosecond of the clock path costs 7 to 8 CPU
+seconds at typical, depending on the load of the machine, so the 64 code windows alone cost about 8 CPU minutes,
+over the 6 that the architecture gives the whole model bench. The split adds four starts of 6 ns and four repeated windows, 92 ns in all against
 73 ns for the single deck.
 
 The DAC sweep now solves 12 codes instead of 64: each bit alone, all bits, and codes 21, 31, 42 and 62. The DAC
@@ -857,13 +860,16 @@ A solved code that is more than a quarter of a code off the sum of its bits fail
 of the single-deck run at typical, the codes sat within 0.018 codes of the sum of their bits, and the 64 codes
 rebuilt from the 12 were within 0.024 codes of the sweep.
 
-The decision instants moved with the split. In the first typical run of the four decks, d0 took four samples
-1.1 to 3.6 ps on the wrong side of its instant, all in the first window of a deck, and the fit stopped on its
-3 ps bound. The sampler's decision moves with the bias net more than the clock crossing does, so decision samples
-now start two windows into each deck, while code instants still start at the second window. The instants also
-depend on the code by about 2 ps, because the clock edge out of ``pi`` changes with the code. In the single deck
-at typical the boundary for e90 lay between -2.9 and -1.4 ps in the pass of the data edges at codes 17 to 20, and
-between -5.1 and -3.4 ps in the pass at codes 41 to 44. The data edges of the split decks pass the instants at
-other codes (25 to 28 and 57 to 60 for d0), so the fitted instants moved by -1.0, -2.2, -0.5 and -0.5 ps for d0,
-d180, e90 and e270 against the single deck, and with them the absolute tables. Code for code, after that offset,
-the tables agree within 0.23 ps on the rising clocks and 0.59 ps on the falling ones.
+The decision instants moved with the split. In the first typical run of the four decks (first window at 4 ns),
+d0 took four samples 1.1 to 3.6 ps on the wrong side of its instant, all in the first window of a deck, and the
+fit stopped on its 3 ps bound. The sampler's decision moves with the bias net more than the clock crossing does,
+so decision samples now start two windows into each deck, while code instants start at the second window. The
+instants also depend on the code by about 2 ps, likely because the clock edge out of ``pi`` changes with the code. In
+the single deck at typical the boundary for e90 lay between -2.9 and -1.4 ps in the pass of the data edges at
+codes 17 to 20, and between -5.1 and -3.4 ps in the pass at codes 41 to 44. The data edges of the split decks
+pass the instants at other codes, so at typical the fitted instants moved by +0.49, -0.75, -0.38 and -0.42 ps
+for d0, d180, e90 and e270, and the four tables by their mean, and code for code, after that offset, by at most
+0.26, 0.30, 0.67 and 0.37 ps. The trained codes stayed (DAC 32, data code 54), while ``dither_ui`` went from
+0.023 to 0.037 UI and ``loop_error_ui`` from 0.079 to 0.085 UI. The old tables moved by the same four means
+alone gave 0.038 and 0.074 UI, so the dither follows the offsets between the four tables, and the loop error
+moves by about 0.006 UI with sub-picosecond changes from code to code.

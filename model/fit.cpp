@@ -976,8 +976,8 @@ constexpr double code_window = 1e-9;
 // Each deck starts from zero under uic, and its clock phase creeps while the bias net of rx_bias comes
 // back up from the drop at the start. With the reference current pulled to its operating point over the
 // first nanosecond (see clock_deck), a first window at 4 ns read up to 0.47 ps off the same code at the end
-// of the deck before at typical and 1.3 ps at slow, where the net settles with about 2.6 ns. The first
-// window opens at 6 ns.
+// of the deck before at typical, but 1.32 ps at slow, where the net settles more slowly (0.67 ps at 6 ns).
+// The first window opens at 6 ns.
 constexpr double first_window = 6e-9;
 // A new code reaches the sampler clocks 0.4 to 0.9 ns after its word clock edge (typical to slow), so
 // each code's crossing is taken in the last 200 ps of its window. The first crossing of the next window
