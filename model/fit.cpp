@@ -1090,9 +1090,14 @@ std::string clock_deck(const FitSetup& setup, const std::vector<std::pair<std::s
     for (std::string node : {"ckdp", "ckdn", "ckep", "cken"})
         out << "xwire_" << node << ' ' << node << " 0 cparasitic c=30f\n";
 
+    // The data runs as if all decks were one run with its windows from 8 ns on, so that a deck's first window
+    // and the same code at the end of the deck before see the data at the same phase. The sampler bank
+    // couples the data back into its clocks by up to about 1 ps.
+    const double data_advance = (deck * codes_per_deck) * code_window + 8e-9 - first_window;
+    const double data_crossing = 40e-12 - std::fmod(data_advance, data_period);
     out << "\n* latch-input data, CML level, edges sliding past the clocks\n";
-    out << square_source("Vlap", "lap", "vcc_rail", -0.15, 0.15, data_period, 40e-12, false);
-    out << square_source("Vlan", "lan", "vcc_rail", -0.15, 0.15, data_period, 40e-12, true);
+    out << square_source("Vlap", "lap", "vcc_rail", -0.15, 0.15, data_period, data_crossing, false);
+    out << square_source("Vlan", "lan", "vcc_rail", -0.15, 0.15, data_period, data_crossing, true);
 
     out << "\n* sampler bank and first divider as the data clock load\n"
            "xsamp lap lan ckdp ckdn ckep cken d0p d0n d180p d180n e90p e90n e270p e270n vcc_rail 0 bias sampler_bank\n"
