@@ -864,12 +864,19 @@ The decision instants moved with the split. In the first typical run of the four
 d0 took four samples 1.1 to 3.6 ps on the wrong side of its instant, all in the first window of a deck, and the
 fit stopped on its 3 ps bound. The sampler's decision moves with the bias net more than the clock crossing does,
 so decision samples now start two windows into each deck, while code instants start at the second window. The
-instants also depend on the code by about 2 ps, likely because the clock edge out of ``pi`` changes with the code. In
-the single deck at typical the boundary for e90 lay between -2.9 and -1.4 ps in the pass of the data edges at
-codes 17 to 20, and between -5.1 and -3.4 ps in the pass at codes 41 to 44. The data edges of the split decks
-pass the instants at other codes, so at typical the fitted instants moved by +0.49, -0.75, -0.38 and -0.42 ps
-for d0, d180, e90 and e270, and the four tables by their mean, and code for code, after that offset, by at most
-0.26, 0.30, 0.67 and 0.37 ps. The trained codes stayed (DAC 32, data code 54), while ``dither_ui`` went from
-0.023 to 0.037 UI and ``loop_error_ui`` from 0.079 to 0.085 UI. The old tables moved by the same four means
-alone gave 0.038 and 0.074 UI, so the dither follows the offsets between the four tables, and the loop error
-moves by about 0.006 UI with sub-picosecond changes from code to code.
+instants also depend on the code by about 2 ps, likely because the clock edge out of ``pi`` changes with the code.
+In the single deck at typical the boundary for e90 lay between -2.9 and -1.4 ps in the pass of the data edges at
+codes 17 to 20, and between -5.1 and -3.4 ps in the pass at codes 41 to 44. With the same data in every deck, the
+edges passed the instants at other codes, and at typical the fitted instants moved by +0.49, -0.75, -0.38 and
+-0.42 ps for d0, d180, e90 and e270. ``dither_ui`` then went from 0.023 to 0.037 UI, and the old tables moved by
+the same four offsets gave 0.038 UI, so the model's dither follows the offsets between the four tables.
+
+The same data also broke the seam check at fast (d180 1.22 ps with the first window at 6 ns, 0.26 ps at 4 ns),
+because the sampler bank couples the data back into its clocks, and a deck's first window and the end of the deck
+before saw the data at different phases. Each deck's data now starts at the phase that one continuous run with
+its windows from 8 ns on would have at that deck's first code. At typical the decision instants then came within
+0.035 ps of the single deck, the four tables within 0.16, 0.26, 0.52 and 0.31 ps, and ``dither_ui`` and
+``loop_error_ui`` within 0.001 UI. At fast d0, d180 and e90 came within 0.03 ps and e270 moved by 1.46 ps. The
+seams still hold more than the start. A code that has just been stepped to is not quite settled at the end of its
+window (``*_code_creep_ps``, up to 1.2 ps at fast), while a deck's first code has been held since the start, and
+the seams reached 0.82 ps at typical (d180) and 0.92 ps at fast (d0) against the 1 ps bound.
