@@ -1091,8 +1091,8 @@ std::string clock_deck(const FitSetup& setup, const std::vector<std::pair<std::s
         out << "xwire_" << node << ' ' << node << " 0 cparasitic c=30f\n";
 
     // The data runs as if all decks were one run with its windows from 8 ns on, so that a deck's first window
-    // and the same code at the end of the deck before see the data at the same phase. The sampler bank
-    // couples the data back into its clocks by up to about 1 ps.
+    // and the same code at the end of the deck before see the data at the same phase, because the sampler
+    // bank couples the data back into its clocks.
     const double data_advance = (deck * codes_per_deck) * code_window + 8e-9 - first_window;
     const double data_crossing = 40e-12 - std::fmod(data_advance, data_period);
     out << "\n* latch-input data, CML level, edges sliding past the clocks\n";
