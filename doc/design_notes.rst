@@ -851,7 +851,9 @@ The window cannot be shorter. In the single deck at typical, the crossing 0.45 t
 At 5 ps steps and about 4.4 Newton iterations a point, a nanosecond of the clock path costs 7 to 8 CPU
 seconds at typical, depending on the load of the machine, so the 64 code windows alone cost about 8 CPU minutes,
 over the 6 that the architecture gives the whole model bench. The split adds four starts of 6 ns and four repeated windows, 92 ns in all against
-73 ns for the single deck.
+73 ns for the single deck. In the last runs on the shared machine a 23 ns deck took 3.1 to 3.3 minutes at
+typical and 2.6 to 3.1 at slow, but 4.4 to 5.2 at fast, where a nanosecond costs 12 to 14 CPU seconds. Only a
+shorter start would bring the fast decks under 4 minutes without more decks and more CPU time.
 
 The DAC sweep now solves 12 codes instead of 64: each bit alone, all bits, and codes 21, 31, 42 and 62. The DAC
 is binary weighted, so a least-squares fit of an offset and six bit weights gives all 64 codes, and the slope,
