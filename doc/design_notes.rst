@@ -835,3 +835,70 @@ figures of the model did not change beyond their noise (573.8 mV, 2.2e-98, 0.076
 parameter file was written again by that run, and the logic bench gives 0 failures in 6 cases on it. Note that
 the lane's ``sampling_offset_ui`` takes the data clock's zero crossing as the sampling instant, so it still holds
 the sampler's own decision instant (-3.8 ps, about 0.04 UI, at typical).
+
+Cost of the fit
+---------------
+
+The clock-path deck of the fit is now four decks of 16 codes that run side by side, each with its own start.
+Deck k steps the data code from 16k to 16k + 16, so its first window repeats the last code of the deck before
+(deck 1 repeats code 0 from the end of deck 4). Each code's instant comes from a window at least one whole
+window after its deck's start, and the first window of every deck must agree with the same code at the end of
+the deck before within 1 ps (``*_deck_seam_ps``), which takes over from the repeat of code 0 at the end of the
+single deck.
+
+The start creep comes from the bias net. Under ``uic`` the internal gate nodes of the tails start at zero and
+pull the bias net from its ``.ic`` of 0.44 V down to an average of about 0.05 V over the first 200 ps, as in the
+lane. The net then comes back with a time constant near 1.5 ns, and the reference node ``iref`` of ``rx_bias``,
+with the gates of 21 reference units on a 100 uA source, comes back as slowly. At typical, with code 0 held, the
+data clock crossing read 7.3 ps late at 3.1 ns, 1.6 ps at 4.9 ns and 0.3 ps at 6.9 ns. We now drive the reference as a B source
+that adds 5 mS times the distance of ``iref`` from its operating point (from the bias deck), faded to zero over
+the first nanosecond, and the source is a plain 100 uA after that. It is a stimulus outside the IP. With it the
+last crossing of a window read 0.8 ps late at 3.9 ns, 0.35 ps at 4.9 ns and 0.15 ps at 5.9 ns. With the first
+window at 4 ns, the first windows agreed with the decks before within 0.47 ps at typical and 0.26 ps at fast,
+but at slow d0 read 1.32 ps off and the fit stopped on its 1 ps bound. At 6 ns the slow decks agree within
+0.67 ps, so the bias net settles there with about 3 ns. The first window now opens at 6 ns, and a deck is 23 ns
+long.
+
+A start from an operating point did not work. With supplies at their dc values, ``wclk`` held high and node
+sets on the register nodes of both interpolators, direct Newton, dynamic and true gmin stepping, source stepping
+and ngspice's transient operating point all failed, also with the clocks moved so that the operating point saw
+I low and Q high away from their edges, and also without the sampler bank and divider. The transient operating
+point alone (``optran 0 0 0 50p 20n 0``) ran for over four CPU minutes without finishing, and with a 200 ps
+supply ramp (``optran 0 0 0 50p 12n 200p``) its first point failed.
+
+The window cannot be shorter. In the single deck at typical, the crossing 0.45 to 0.6 ns after a code's
+``wclk`` edge was still up to 4 ps from the last crossing of the window, and the one at 0.65 to 0.8 ns up to 0.5 ps.
+At 5 ps steps and about 4.4 Newton iterations a point, a nanosecond of the clock path costs 7 to 8 CPU
+seconds at typical, depending on the load of the machine, so the 64 code windows alone cost about 8 CPU minutes,
+over the 6 that the architecture gives the whole model bench. The split adds four starts of 6 ns and four repeated windows, 92 ns in all against
+73 ns for the single deck. In the last runs on the shared machine a 23 ns deck took 3.1 to 3.3 minutes at
+typical and 2.6 to 3.1 at slow, but 4.4 to 5.2 at fast, where a nanosecond costs 12 to 14 CPU seconds. Only a
+shorter start would bring the fast decks under 4 minutes without more decks and more CPU time.
+
+The DAC sweep now solves 12 codes instead of 64: each bit alone, all bits, and codes 21, 31, 42 and 62. The DAC
+is binary weighted, so a least-squares fit of an offset and six bit weights gives all 64 codes, and the slope,
+the offset at code 32, the worst deviation from the line and the monotonic check are taken over those as before.
+A solved code that is more than a quarter of a code off the sum of its bits fails the fit. On the 64-code sweep
+of the single-deck run at typical, the codes sat within 0.018 codes of the sum of their bits, and the 64 codes
+rebuilt from the 12 were within 0.024 codes of the sweep.
+
+The decision instants moved with the split. In the first typical run of the four decks (first window at 4 ns),
+d0 took four samples 1.1 to 3.6 ps on the wrong side of its instant, all in the first window of a deck, and the
+fit stopped on its 3 ps bound. The sampler's decision moves with the bias net more than the clock crossing does,
+so decision samples now start two windows into each deck, while code instants start at the second window. The
+instants also depend on the code by about 2 ps, likely because the clock edge out of ``pi`` changes with the code.
+In the single deck at typical the boundary for e90 lay between -2.9 and -1.4 ps in the pass of the data edges at
+codes 17 to 20, and between -5.1 and -3.4 ps in the pass at codes 41 to 44. With the same data in every deck, the
+edges passed the instants at other codes, and at typical the fitted instants moved by +0.49, -0.75, -0.38 and
+-0.42 ps for d0, d180, e90 and e270. ``dither_ui`` then went from 0.023 to 0.037 UI, and the old tables moved by
+the same four offsets gave 0.038 UI, so the model's dither follows the offsets between the four tables.
+
+The same data also broke the seam check at fast (d180 1.22 ps with the first window at 6 ns, 0.26 ps at 4 ns),
+because the sampler bank couples the data back into its clocks, and a deck's first window and the end of the deck
+before saw the data at different phases. Each deck's data now starts at the phase that one continuous run with
+its windows from 8 ns on would have at that deck's first code. At typical the decision instants then came within
+0.035 ps of the single deck, the four tables within 0.16, 0.26, 0.52 and 0.31 ps, and ``dither_ui`` and
+``loop_error_ui`` within 0.001 UI. At fast d0, d180 and e90 came within 0.03 ps and e270 moved by 1.46 ps. The
+seams still hold more than the start. A code that has just been stepped to is not quite settled at the end of its
+window (``*_code_creep_ps``, up to 1.2 ps at fast), while a deck's first code has been held since the start, and
+the seams reached 0.82 ps at typical (d180) and 0.92 ps at fast (d0) against the 1 ps bound.
