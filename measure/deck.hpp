@@ -31,7 +31,9 @@ struct LaneDeck {
     int pi_code = 0;
     int bits = 400;
     std::string method = "gear";
-    double max_step = 5e-12;
+    // At 5 ps the fast corner (0 C) lost some 100 time points a 10 ns to Newton failures in the HBTs
+    // of the CML side, each a full 100 iterations. At 4 ps nearly all of them go away.
+    double max_step = 4e-12;
     // last part of the run whose node voltages are written for the stress figures
     double stress_span = 3.6e-9;
     std::vector<std::string> stress_nodes;
