@@ -815,3 +815,113 @@ In the ``chain`` bench at slow and 0 C the operating point converged, but the ``
 its own and failed ("timestep too small" in ``xinput.xqfp``), so ``chain_bandwidth_cold`` gave no figure in the
 first sign-off run with the registered DAC. The ``chain``, ``chain_baseline`` and ``rl`` benches now give the
 register's nodes node sets at code 32, which brought the figure back to 16.0 GHz.
+
+Fast-corner time step
+---------------------
+
+The extra Newton iterations of the fast lane do not come from the CMOS side. We took the 16 ``cmos_demux14`` banks
+and their converters out of the lane (``ck``, ``cmos_div4`` and everything in front stayed) and ran 10 ns under
+``uic`` with fixed codes (DAC 32, data code 53 at fast and 54 at typical). The fast run still took 8.1 iterations
+a point, against 4.0 at typical. The other way round, the 16 banks, ``cmos_div4`` and 17 converters driven by
+tanh-shaped CML clock and PRBS sources took 3.4 iterations a point at fast and 3.1 for one bank at typical. The
+banks make each iteration dear (the whole lane costs 3.5 times the lane without them at fast), but they do not
+add iterations.
+
+The excess is made of rejected time points. ngspice 45 lets Newton run to at least 100 iterations at a time point
+whatever ``itl4`` says (``itl4=4`` gave the same counts to the iteration), and a point that fails there is
+thrown away and retried with an eighth of the step. Taking 100 iterations off for each rejected point, every
+fast run below falls to 3.8 to 4.9 iterations a point, which is where typical is. In a copy of the ``demux``
+bench with its CMOS part taken out, the failures come in threes (the step goes from 5 ps down to 10 fs) some 25
+to 45 ps after a ``ckd`` edge, when the latches and the first divider switch.
+
+They come from the npn13G2 devices at 0 C. Runs of 10 ns of the lane without the banks, fast corner unless noted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Time points
+     - Iterations a point
+     - Rejected points
+   * - fast
+     - 2,242
+     - 8.1
+     - 90
+   * - fast at 27 C
+     - 2,097
+     - 5.0
+     - 27
+   * - fast with typical MOS models
+     - 2,117
+     - 6.1
+     - 31
+   * - fast with typical HBT models
+     - 2,084
+     - 5.6
+     - 14
+   * - fast, data source held still
+     - 2,251
+     - 8.2
+     - 77
+   * - fast, ``rx_input`` HBTs at 27 C (``dtemp``)
+     - 2,210
+     - 7.7
+     - 76
+   * - fast, 2.5 ps step limit
+     - 4,040
+     - 4.0
+     - 1
+   * - typical
+     - 2,052
+     - 4.0
+     - 5
+
+In the CML copy of the ``demux`` bench (12 ns) the fast corner took 5.8 iterations a point with 45 rejected
+points, and typical 3.8 with 3. With every MOS device at 27 C (``trise``) the fast run did not change (45
+rejected), and with every HBT at 27 C (``dtemp``) it dropped to 4.0 with 6 rejected. The same copy with step
+limits of 5, 4, 3 and 2.5 ps took 16,971, 14,548, 16,535 and 18,829 iterations and had 45, 9, 0 and 0 rejected
+points. The lane now uses a 4 ps step limit. Over 12 ns of the whole lane (one run each, machine shared with
+other jobs) that gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and step limit
+     - Time points
+     - Iterations a point
+     - Rejected points
+     - CPU s a ns
+   * - fast, 5 ps
+     - 2,648
+     - 7.8
+     - 105
+     - 81.3
+   * - fast, 4 ps
+     - 3,128
+     - 5.7
+     - 33
+     - 64.5
+   * - typical, 5 ps
+     - 2,453
+     - 4.1
+     - 5
+     - 39.4
+   * - typical, 4 ps
+     - 3,046
+     - 3.9
+     - 3
+     - 43.7
+
+So the fast lane still costs about 1.5 times typical, and the 33 points left are failures of the same kind.
+We did not find which term of the HBT model fails at 0 C, and no circuit change was tried for it. The latch and
+divider pairs run with their collector-base junctions forward-biased by up to 0.33 V at fast (``show`` at 8 ns),
+which is a candidate. Several settings did not help on the lane without the banks: ``abstol=1e-10`` (7.3
+iterations a point, 71 rejected), ``vntol=1e-5`` (8.2, 93), ``delmin=1p`` (no change), Sparse instead of KLU
+(8.6, stopped at 9.8 ns with "timestep too small" in ``xinput.xqfp``) and the HBTs of the whole lane at 27 C
+(stopped at 8.3 ns in the same device). Nor did ``gmin=1e-10`` or leaving out ``rshunt`` in the CML copy of the
+``demux`` bench (51 rejected points each).
+
+Note that the ``demux`` bench itself stops at the locked fast corner after 2.3 ns ("timestep too small" in
+``xcv_11.xq4``) with self-heating on, as it does at the crossed corners with fast HBTs at 0 C. A copy with
+``selft=0`` carried its 64 bits with no error at fast (5.2 iterations a point, q0 holds of 11.5 and 20.0 ps) and
+at typical (4.0 iterations a point, 14.2 and 25.1 ps).
