@@ -823,14 +823,14 @@ The extra Newton iterations of the fast lane do not come from the CMOS side. We 
 and their converters out of the lane (``ck``, ``cmos_div4`` and everything in front stayed) and ran 10 ns under
 ``uic`` with fixed codes (DAC 32, data code 53 at fast and 54 at typical). The fast run still took 8.1 iterations
 a point, against 4.0 at typical. The other way round, the 16 banks, ``cmos_div4`` and 17 converters driven by
-tanh-shaped CML clock and PRBS sources took 3.4 iterations a point at fast and 3.1 for one bank at typical. The
-banks make each iteration dear (the whole lane costs 3.5 times the lane without them at fast), but they do not
-add iterations.
+tanh-shaped CML clock and PRBS sources took 3.4 iterations a point at fast, and one bank 3.3 at fast and 3.1 at
+typical. The banks make each iteration dear (the whole lane costs about three times the lane without them at
+fast), but they do not add iterations.
 
 The excess is made of rejected time points. ngspice 45 lets Newton run to at least 100 iterations at a time point
 whatever ``itl4`` says (``itl4=4`` gave the same counts to the iteration), and a point that fails there is
 thrown away and retried with an eighth of the step. Taking 100 iterations off for each rejected point, every
-fast run below falls to 3.8 to 4.9 iterations a point, which is where typical is. In a copy of the ``demux``
+fast run below falls to 3.7 to 4.9 iterations a point, which is where typical is. In a copy of the ``demux``
 bench with its CMOS part taken out, the failures come in threes (the step goes from 5 ps down to 10 fs) some 25
 to 45 ps after a ``ckd`` edge, when the latches and the first divider switch.
 
