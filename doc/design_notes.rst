@@ -925,3 +925,10 @@ Note that the ``demux`` bench itself stops at the locked fast corner after 2.3 n
 ``xcv_11.xq4``) with self-heating on, as it does at the crossed corners with fast HBTs at 0 C. A copy with
 ``selft=0`` carried its 64 bits with no error at fast (5.2 iterations a point, q0 holds of 11.5 and 20.0 ps) and
 at typical (4.0 iterations a point, 14.2 and 25.1 ps).
+
+At the 4 ps limit, 500-bit runs with fixed codes (``signoff sim`` on a scratch copy of the configuration whose lane
+command carries ``--dac 32 --pi-code N``) carried PRBS7 with no error at typical (code 54: 224 data and 111 edge
+bits, eye 545 mV and 0.90 UI, 41.7 CPU minutes, 4.2 iterations a point) and at slow (code 55: 224 and 112 bits,
+510 mV and 0.89 UI, 38.0 CPU minutes, 3.8 iterations a point). The last sign-off figures at 5 ps were 543 mV and
+0.90 UI at typical and 503 mV and 0.88 UI at slow, from other runs. The typical run compared one word fewer than
+the sign-off run (224 against 256 bits, settled at 16.0 ns in both), which we have not explained yet.
