@@ -932,3 +932,5 @@ bits, eye 545 mV and 0.90 UI, 41.7 CPU minutes, 4.2 iterations a point) and at s
 510 mV and 0.89 UI, 38.0 CPU minutes, 3.8 iterations a point). The last sign-off figures at 5 ps were 543 mV and
 0.90 UI at typical and 503 mV and 0.88 UI at slow, from other runs. The typical run compared one word fewer than
 the sign-off run (224 against 256 bits, settled at 16.0 ns in both), which we have not explained yet.
+The fast run of 500 bits (code 53) also ended, for the first time: no error in 256 data and 128 edge bits,
+settled at 14.8 ns, eye 607 mV and 0.90 UI, 27.1 pJ/bit, 54.9 CPU minutes (65.9 s a ns, 5.5 iterations a point).
