@@ -1,5 +1,8 @@
 #include "deck.hpp"
 
+#include <map>
+#include <set>
+
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
@@ -83,7 +86,8 @@ double clock_coefficient(int n)
 // Four PULSE clocks put 40 corners into every nanosecond and held the whole lane near 3 ps a step.
 // A SIN source sets no breakpoint.
 std::string square_source(const std::string& name, const std::string& node, const std::string& from,
-                          double middle, double half_swing, double period, double crossing, bool inverted)
+                          double middle, double half_swing, double period, double crossing, bool inverted,
+                          bool still)
 {
     std::ostringstream line;
     line.precision(6);
@@ -93,8 +97,12 @@ std::string square_source(const std::string& name, const std::string& node, cons
         double amplitude = half_swing * clock_coefficient(n);
         double phase = std::fmod(-360.0 * n * frequency * crossing + (inverted ? 180.0 : 0.0), 360.0);
         std::string to = n == clock_harmonics ? node : node + "_h" + std::to_string(n);
-        line << name << '_' << n << ' ' << to << ' ' << below << " SIN(" << (n == 1 ? middle : 0.0) << ' '
-             << amplitude << ' ' << n * frequency << " 0 0 " << phase << ")\n";
+        double offset = n == 1 ? middle : 0.0;
+        line << name << '_' << n << ' ' << to << ' ' << below;
+        if (still)
+            line << " DC " << offset + amplitude * std::sin(phase * M_PI / 180.0) << '\n';
+        else
+            line << " SIN(" << offset << ' ' << amplitude << ' ' << n * frequency << " 0 0 " << phase << ")\n";
         below = to;
     }
     return line.str();
@@ -102,10 +110,10 @@ std::string square_source(const std::string& name, const std::string& node, cons
 
 // A 5 GHz clock of 0.6 Vpp from vcc - 0.7 to vcc - 0.1 behind 50 ohm, whose first rising crossing
 // is at delay + 18.75 ps, the middle of a 37.5 ps ramp.
-std::string clock_source(const std::string& name, const std::string& node, double delay, bool inverted)
+std::string clock_source(const std::string& name, const std::string& node, double delay, bool inverted, bool still)
 {
     std::string line = square_source(name, node + "_th", "vcc_rail", -0.4, clock_half_swing, clock_period,
-                                     delay + 0.5 * clock_ramp, inverted);
+                                     delay + 0.5 * clock_ramp, inverted, still);
     return line + 'R' + name.substr(1) + ' ' + node + "_th " + node + " 50\n";
 }
 
@@ -142,7 +150,29 @@ std::string edge(int i)
 
 namespace {
 
-void write_circuit(std::ostringstream& out, const LaneDeck& deck, const std::vector<int>& sent)
+enum class Start { power_up, still, solved };
+
+// Register flip-flops of the lane with the code line each takes.
+std::vector<std::pair<std::string, bool>> registers(const LaneDeck& deck)
+{
+    std::vector<std::pair<std::string, bool>> flops;
+    const PiLines data_lines = pi_lines(deck.pi_code);
+    const PiLines edge_lines = pi_lines(edge_code(deck.pi_code));
+    for (const auto& [block, lines] : {std::pair{std::string("xrx.xpid."), &data_lines},
+                                       std::pair{std::string("xrx.xpie."), &edge_lines}}) {
+        flops.push_back({block + "xrs0/" + block + "s0", lines->sign0});
+        flops.push_back({block + "xrs1/" + block + "s1", lines->sign1});
+        for (int j = 0; j < 16; ++j)
+            flops.push_back({block + "xru" + std::to_string(j) + '/' + block + 'u' + std::to_string(j),
+                             lines->unit[j]});
+    }
+    for (int b = 0; b < 6; ++b)
+        flops.push_back({"xrx.xdac.xr" + std::to_string(b) + "/xrx.xdac.c" + std::to_string(b),
+                         ((deck.dac >> b) & 1) != 0});
+    return flops;
+}
+
+void write_circuit(std::ostringstream& out, const LaneDeck& deck, const std::vector<int>& sent, Start start)
 {
     if (deck.dac < 0 || deck.dac >= 64)
         throw std::out_of_range("DAC code " + std::to_string(deck.dac) + " outside 0..63");
@@ -150,8 +180,9 @@ void write_circuit(std::ostringstream& out, const LaneDeck& deck, const std::vec
         throw std::invalid_argument("deck: too few sent bits");
     PiLines data_lines = pi_lines(deck.pi_code);
     PiLines edge_lines = pi_lines(edge_code(deck.pi_code));
+    const bool still = start == Start::still;
 
-    out << "* snelim lane, PRBS7 at 10 GBd\n";
+    out << (still ? "* snelim lane standing still, start levels\n" : "* snelim lane, PRBS7 at 10 GBd\n");
     out << ".include " << deck.header << '\n';
     out << ".include " << deck.cells << '\n';
     out << ".include " << deck.lane_top << '\n';
@@ -161,25 +192,35 @@ void write_circuit(std::ostringstream& out, const LaneDeck& deck, const std::vec
     // once it sits past about the hundredth node of an instance line, which cut the
     // lane's vcc and vdd ports loose. The rails therefore carry their own names.
     out << "* supplies and bias\n";
-    out << "Vdd vdd_rail 0 PWL(0 0 " << picoseconds(deck.supply_ramp) << " {vdd})\n";
-    out << "Vcc vcc_rail 0 PWL(0 0 " << picoseconds(0.5 * deck.supply_ramp) << " 0 "
-        << picoseconds(1.5 * deck.supply_ramp) << " {vcc})\n";
+    // With VDD at its level from t=0 and VCC ramped, the still run stopped at its first time point in
+    // the input follower xqfp at typical, so it ramps both as the power-up does.
+    if (start == Start::solved) {
+        out << "Vdd vdd_rail 0 {vdd}\nVcc vcc_rail 0 {vcc}\n";
+    } else {
+        out << "Vdd vdd_rail 0 PWL(0 0 " << picoseconds(deck.supply_ramp) << " {vdd})\n";
+        out << "Vcc vcc_rail 0 PWL(0 0 " << picoseconds(0.5 * deck.supply_ramp) << " 0 "
+            << picoseconds(1.5 * deck.supply_ramp) << " {vcc})\n";
+    }
     out << "Iref vdd_rail iref 100u\n\n";
 
     out << "* data source, 50 ohm a side, common mode vcc - 20 mV open circuit\n"
            "* Sources hang from the vcc rail so that they ramp up with it.\n";
     out << "Vdcm dcm vcc_rail -0.02\n";
-    std::vector<int> bits(sent.begin(), sent.begin() + deck.bits);
-    out << data_source("Bdatp", "srcp_th", bits, +1);
-    out << data_source("Bdatn", "srcn_th", bits, -1);
+    if (still) {
+        out << "Vdatp srcp_th dcm 0\nVdatn srcn_th dcm 0\n";
+    } else {
+        std::vector<int> bits(sent.begin(), sent.begin() + deck.bits);
+        out << data_source("Bdatp", "srcp_th", bits, +1);
+        out << data_source("Bdatn", "srcn_th", bits, -1);
+    }
     out << "Rsrcp srcp_th srcp 50\nRsrcn srcn_th srcn 50\n";
     out << "Xchannel srcp srcn rxp rxn 0 snelim_channel\n\n";
 
-    out << "* quadrature clocks, Q lags I by 50 ps\n";
-    out << clock_source("Vclkip", "clkip", 0, false);
-    out << clock_source("Vclkin", "clkin", 0, true);
-    out << clock_source("Vclkqp", "clkqp", 50e-12, false);
-    out << clock_source("Vclkqn", "clkqn", 50e-12, true);
+    out << (still ? "* quadrature clocks standing at their levels at t=0\n" : "* quadrature clocks, Q lags I by 50 ps\n");
+    out << clock_source("Vclkip", "clkip", 0, false, still);
+    out << clock_source("Vclkin", "clkin", 0, true, still);
+    out << clock_source("Vclkqp", "clkqp", 50e-12, false, still);
+    out << clock_source("Vclkqn", "clkqn", 50e-12, true, still);
     out << '\n';
 
     out << "* lane, DAC code " << deck.dac << ", data code " << deck.pi_code << ", edge code "
@@ -207,22 +248,36 @@ void write_circuit(std::ostringstream& out, const LaneDeck& deck, const std::vec
         out << "XCe" << i << " e" << i << " 0 cparasitic c=5f\n";
     out << "XCwclk wclk 0 cparasitic c=20f\n\n";
 
-    // The lane powers up from zero, where full logic levels would forward-bias junctions while the
-    // rails are still low, so a 100 mV imbalance decides which way each divider regenerates.
-    if (deck.initial_state) {
-        out << "* dividers lean away from their own start state\n";
-        for (const auto& [net, level] : deck.start_state)
+    if (start == Start::solved) {
+        // Without uic ngspice solves the operating point at t=0 with these nodes held, which sets the
+        // internal nodes of every device (the PSP gate nodes too, which no .ic can name), and then
+        // releases them.
+        out << "* start levels\n";
+        char value[32];
+        for (std::size_t n = 0; n < deck.start_levels.size(); ++n) {
+            std::snprintf(value, sizeof value, "%.9g", deck.start_levels[n].second);
+            out << (n % 4 == 0 ? ".ic" : "") << " v(" << deck.start_levels[n].first << ")=" << value
+                << (n % 4 == 3 || n + 1 == deck.start_levels.size() ? "\n" : "");
+        }
+        out << '\n';
+    } else {
+        // The lane powers up from zero, where full logic levels would forward-bias junctions while the
+        // rails are still low, so a 100 mV imbalance decides which way each divider regenerates.
+        if (deck.initial_state) {
+            out << "* dividers lean away from their own start state\n";
+            for (const auto& [net, level] : deck.start_state)
+                out << ".ic v(" << net << ")=" << level << '\n';
+            out << '\n';
+        }
+
+        // The bias net starts at the level of rx_bias alone at the corner. The npn bases of rx_input
+        // cannot start at their levels, because with the rails still at zero that forward-biases them
+        // and the first time point fails.
+        out << "* bias net starts settled\n";
+        for (const auto& [net, level] : deck.bias_start)
             out << ".ic v(" << net << ")=" << level << '\n';
         out << '\n';
     }
-
-    // The bias net starts at the level of rx_bias alone at the corner. The npn bases of rx_input
-    // cannot start at their levels, because with the rails still at zero that forward-biases them
-    // and the first time point fails.
-    out << "* bias net starts settled\n";
-    for (const auto& [net, level] : deck.bias_start)
-        out << ".ic v(" << net << ")=" << level << '\n';
-    out << '\n';
 
     // A conductance of 1 pS from every node to ground, 1 pA a volt. With a 10 ps step limit the typical
     // and slow lanes stopped at 9 and 14 ns with "timestep too small" in the input follower, and a rerun
@@ -238,7 +293,7 @@ std::string lane_deck(const LaneDeck& deck, const std::vector<int>& sent)
 {
     const double stop = deck.bits * unit_interval;
     std::ostringstream out;
-    write_circuit(out, deck, sent);
+    write_circuit(out, deck, sent, deck.start_levels.empty() ? Start::power_up : Start::solved);
 
     std::ostringstream kept;
     kept << vectors::latch_p << ' ' << vectors::latch_n << ' ' << vectors::clock_p << ' ' << vectors::clock_n << ' '
@@ -248,6 +303,8 @@ std::string lane_deck(const LaneDeck& deck, const std::vector<int>& sent)
     for (int i = 0; i < 32; ++i)
         kept << ' ' << vectors::edge(i);
     kept << ' ' << vectors::vcc_current << ' ' << vectors::vdd_current;
+    for (const auto& [net, level] : register_outputs(deck))
+        kept << " v(" << net << ')';
 
     out << ".control\n";
     out << "set num_threads=1\n";
@@ -258,7 +315,8 @@ std::string lane_deck(const LaneDeck& deck, const std::vector<int>& sent)
             out << " v(" << deck.stress_nodes[k] << ')';
         out << '\n';
     }
-    out << "tran 1p " << picoseconds(stop) << " 0 " << picoseconds(deck.max_step) << " uic\n";
+    out << "tran 1p " << picoseconds(stop) << " 0 " << picoseconds(deck.max_step)
+        << (deck.start_levels.empty() ? " uic\n" : "\n");
     out << "rusage all\n";
     out << "set wr_singlescale\nset wr_vecnames\n";
     out << "wrdata " << deck.waveforms << ' ' << kept.str() << '\n';
@@ -279,6 +337,88 @@ std::string lane_deck(const LaneDeck& deck, const std::vector<int>& sent)
     }
     out << "quit\n.endc\n.end\n";
     return out.str();
+}
+
+std::string still_deck(const LaneDeck& deck)
+{
+    if (deck.still_levels.empty() || deck.still_span <= 1e-9 || deck.still_step <= 0)
+        throw std::invalid_argument("still deck: no rawfile, or no span");
+    std::ostringstream out;
+    write_circuit(out, deck, std::vector<int>(static_cast<std::size_t>(std::max(deck.bits, 2)), 0), Start::still);
+
+    // Only the last points are kept, and all of their vectors are written.
+    out << ".control\nset num_threads=1\n";
+    out << "tran 1p " << picoseconds(deck.still_span) << ' ' << picoseconds(deck.still_span - 4 * deck.still_step)
+        << ' ' << picoseconds(deck.still_step) << " uic\n";
+    out << "rusage all\nset filetype=ascii\nwrite " << deck.still_levels << "\nquit\n.endc\n.end\n";
+    return out.str();
+}
+
+// Each flip-flop holds q = d, with x = p1 = z = not d and qb = not q. With wclk low y is precharged
+// high, and with wclk high it holds d.
+std::vector<std::pair<std::string, double>> register_levels(const LaneDeck& deck, double vdd, bool clock_high)
+{
+    std::vector<std::pair<std::string, double>> levels;
+    for (const auto& [names, high] : registers(deck)) {
+        const std::string flop = names.substr(0, names.find('/')) + '.';
+        const std::string q = names.substr(names.find('/') + 1);
+        const double one = high ? vdd : 0, zero = high ? 0 : vdd;
+        levels.insert(levels.end(), {{flop + "x", zero}, {flop + "p1", zero}, {flop + "y", clock_high ? one : vdd},
+                                     {flop + "z", zero}, {q, one}, {q + 'b', zero}});
+    }
+    return levels;
+}
+
+std::vector<std::pair<std::string, bool>> register_outputs(const LaneDeck& deck)
+{
+    std::vector<std::pair<std::string, bool>> outputs;
+    for (const auto& [names, high] : registers(deck))
+        outputs.push_back({names.substr(names.find('/') + 1), high});
+    return outputs;
+}
+
+// Node levels that the lane starts from: the last point of the still run, on every net of the lane
+// and on the logic outputs. Three kinds of node are left to the operating point. Device-internal
+// nodes cannot be named. Nets inside a kit subcircuit (substrate, thermal and resistor body nodes)
+// follow from their terminals. An npn emitter is left free because ngspice's Newton iteration does not
+// converge on an npn that is off (VBE below about 0.25 V) with all its terminals held, and gmin
+// stepping then takes some 60 more iterations of the whole lane.
+std::vector<std::pair<std::string, double>> start_levels(const std::map<std::string, double>& still,
+                                                         const std::vector<Device>& devices,
+                                                         const std::vector<std::pair<std::string, double>>& given)
+{
+    std::set<std::string> emitters, own_blocks{"xrx"};
+    for (const Device& device : devices) {
+        if (device.model == "npn13g2" && device.nodes.size() > 2)
+            emitters.insert(device.nodes[2]);
+        for (std::size_t dot = device.path.rfind('.'); dot != std::string::npos && dot > 0;
+             dot = device.path.rfind('.', dot - 1))
+            own_blocks.insert(device.path.substr(0, dot));
+    }
+    auto logic_output = [](const std::string& name) {
+        if (name == "wclk" || name == "iref")
+            return true;
+        return name.size() > 1 && (name[0] == 'd' || name[0] == 'e') &&
+               name.find_first_not_of("0123456789", 1) == std::string::npos;
+    };
+
+    std::vector<std::pair<std::string, double>> levels;
+    for (const auto& [name, value] : still) {
+        if (name.find_first_of("()#:") != std::string::npos || emitters.count(name))
+            continue;
+        std::size_t dot = name.rfind('.');
+        if (dot == std::string::npos ? !logic_output(name) : !own_blocks.count(name.substr(0, dot)))
+            continue;
+        levels.push_back({name, value});
+    }
+
+    for (const auto& [net, level] : given) {
+        auto found = std::find_if(levels.begin(), levels.end(), [&](const auto& held) { return held.first == net; });
+        if (found == levels.end())
+            throw std::runtime_error("still run: no level for " + net);
+        found->second = level;
+    }
+    return levels;
 }
 
 }

@@ -1,6 +1,9 @@
 #pragma once
 
+#include "stress.hpp"
+
 #include <array>
+#include <map>
 #include <string>
 #include <utility>
 #include <vector>
@@ -37,6 +40,13 @@ struct LaneDeck {
     std::vector<std::string> stress_nodes;
     std::vector<std::pair<std::string, std::string>> bias_start;
     bool initial_state = true;
+    // Node levels of the solved start. When given, the rails stand at their dc values from t=0 and
+    // ngspice solves the operating point with these nodes held, then releases them.
+    std::vector<std::pair<std::string, double>> start_levels;
+    // still deck: length of the run, its step limit and the rawfile of its last points
+    double still_span = 20e-9;
+    double still_step = 50e-12;
+    std::string still_levels;
     // VDD and iref come up first, VCC from half of this time on
     double supply_ramp = 200e-12;
     // Divider state nets and a start imbalance that sets each divider one state away from the
@@ -62,13 +72,35 @@ std::string edge(int i);
 }
 
 // Square wave from SIN harmonics, hung from the node `from` with its middle level `middle` above it.
+// With still set, each harmonic stands at its level at t=0.
 std::string square_source(const std::string& name, const std::string& node, const std::string& from,
-                          double middle, double half_swing, double period, double crossing, bool inverted);
+                          double middle, double half_swing, double period, double crossing, bool inverted,
+                          bool still = false);
 // The bench's 5 GHz clock behind 50 ohm, from the vcc_rail node, first rising crossing at delay + 18.75 ps.
-std::string clock_source(const std::string& name, const std::string& node, double delay, bool inverted);
+std::string clock_source(const std::string& name, const std::string& node, double delay, bool inverted,
+                         bool still = false);
 constexpr double clock_first_crossing = 18.75e-12;
 
 // Sent levels: bit m of the pattern occupies [m ui, (m + 1) ui) at the source.
 std::string lane_deck(const LaneDeck& deck, const std::vector<int>& sent);
+
+// The lane with its clocks and data standing still at their levels at t=0 (data at zero difference),
+// powered up under uic as the lane itself was. It writes its last points as an ascii rawfile
+// (still_levels), from which the lane's start levels are taken.
+std::string still_deck(const LaneDeck& deck);
+
+// Nodes of the register flip-flops (pi_dff) of both interpolators and the DAC at the levels of their
+// codes, with wclk standing high or low.
+std::vector<std::pair<std::string, double>> register_levels(const LaneDeck& deck, double vdd, bool clock_high);
+
+// Register outputs (q) of both interpolators and the DAC with the level each must hold.
+std::vector<std::pair<std::string, bool>> register_outputs(const LaneDeck& deck);
+
+// Start levels from the still run's node voltages: every net of the lane and the logic outputs,
+// except npn emitters and nets inside kit subcircuits, with the given levels put in their place
+// (the bias nets and the registers).
+std::vector<std::pair<std::string, double>> start_levels(const std::map<std::string, double>& still,
+                                                         const std::vector<Device>& devices,
+                                                         const std::vector<std::pair<std::string, double>>& given);
 
 }

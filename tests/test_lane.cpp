@@ -1,4 +1,4 @@
-// Lane settling, node windows and deck writing.
+// Lane settling, node windows, deck writing and the solved start.
 #include "check.hpp"
 #include "deck.hpp"
 #include "prbs.hpp"
@@ -8,6 +8,8 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <map>
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -37,6 +39,31 @@ std::vector<double> exponential(const std::vector<double>& time, double start, d
     for (double t : time)
         values.push_back(final_value + (start - final_value) * std::exp(-t / tau));
     return values;
+}
+
+// Sum of the DC harmonic levels that a still clock source writes
+double still_level(const std::string& sources)
+{
+    std::istringstream lines(sources);
+    std::string line;
+    double sum = 0;
+    int parts = 0;
+    while (std::getline(lines, line)) {
+        std::size_t dc = line.find(" DC ");
+        if (dc == std::string::npos)
+            continue;
+        sum += std::stod(line.substr(dc + 4));
+        ++parts;
+    }
+    return parts == 4 ? sum : 1e9;
+}
+
+double level_of(const std::vector<std::pair<std::string, double>>& levels, const std::string& node)
+{
+    for (const auto& [name, value] : levels)
+        if (name == node)
+            return value;
+    return -1;
 }
 
 int count(const std::string& text, const std::string& part)
@@ -106,6 +133,74 @@ void run_checks()
     check(count(text, "tanh") == 2 * changes, "one tanh edge a change of level on each side",
           std::to_string(count(text, "tanh")) + " for " + std::to_string(changes));
     check(count(text, ".ic v(xrx.xdiv2a.m1n)=0.1\n") == 1, "divider start state written");
+    check(count(text, " uic\n") == 1, "power-up runs under uic");
+
+    // still deck: clocks and data standing at their levels at t=0
+    deck.still_levels = "still_levels.raw";
+    std::string still = still_deck(deck);
+    check(count(still, "tanh") == 0 && count(still, "SIN(") == 0, "nothing moves in the still deck");
+    check(count(still, " DC ") == 16, "four harmonics of four clocks stand still");
+    check(count(still, "Vdatp srcp_th dcm 0\n") == 1, "data at zero difference");
+    check(count(still, "tran 1p 20000.000p 19800.000p 50.000p uic\n") == 1, "still run keeps its last points",
+          still.substr(still.find("tran ")));
+    check(count(still, "write still_levels.raw\n") == 1, "still run writes its levels");
+    check(count(still, "PWL") == 2, "still run ramps both rails");
+    // The I clock rises through its middle 18.75 ps after t=0, so it starts near its low level.
+    double clock_p = still_level(clock_source("Vclkip", "clkip", 0, false, true));
+    double clock_n = still_level(clock_source("Vclkin", "clkin", 0, true, true));
+    double clock_q = still_level(clock_source("Vclkqp", "clkqp", 50e-12, false, true));
+    check(clock_p > -0.7 && clock_p < -0.55, "I clock starts low", std::to_string(clock_p));
+    check(std::fabs(clock_p + clock_n + 0.8) < 1e-9, "inverted clock mirrors about the middle",
+          std::to_string(clock_n));
+    check(clock_q > -0.71 && clock_q < clock_p, "Q clock starts further from its edge",
+          std::to_string(clock_q));
+    deck.still_levels.clear();
+    check_throws([&] { still_deck(deck); }, "still deck without a rawfile throws");
+
+    // registers at their codes: data code 16 (sign1, every unit), edge code 32 (no unit), DAC 32
+    deck.dac = 32;
+    auto low_clock = register_levels(deck, 1.2, false);
+    auto high_clock = register_levels(deck, 1.2, true);
+    check(low_clock.size() == 6 * 42, "six nodes a flip-flop, 42 flip-flops", std::to_string(low_clock.size()));
+    check(level_of(low_clock, "xrx.xpid.s1") == 1.2 && level_of(low_clock, "xrx.xpid.s0") == 0, "data signs");
+    check(level_of(low_clock, "xrx.xpid.s0b") == 1.2 && level_of(low_clock, "xrx.xpid.xrs0.z") == 1.2,
+          "inverted nodes of a low register");
+    check(level_of(low_clock, "xrx.xpid.u15") == 1.2 && level_of(low_clock, "xrx.xpie.u0") == 0, "unit lines");
+    check(level_of(low_clock, "xrx.xdac.c5") == 1.2 && level_of(low_clock, "xrx.xdac.c4") == 0, "DAC bits");
+    check(level_of(low_clock, "xrx.xpie.xru3.y") == 1.2 && level_of(high_clock, "xrx.xpie.xru3.y") == 0 &&
+              level_of(high_clock, "xrx.xpid.xru3.y") == 1.2,
+          "y precharged with wclk low, holding d with wclk high");
+    auto outputs = register_outputs(deck);
+    check(outputs.size() == 42 && outputs.front().first == "xrx.xpid.s0" && !outputs.front().second,
+          "register outputs with their levels");
+
+    // start levels: lane nets and logic outputs, no emitter, no kit-internal or device-internal node
+    std::vector<Device> devices{{"xrx.xinput.xqfp", "npn13g2", {"vcc_rail", "xrx.padp", "xrx.xinput.fp", "0"}},
+                                {"xrx.xbias.xmref", "sg13_lv_nmos", {"iref", "iref", "0", "0"}}};
+    std::map<std::string, double> levels{{"xrx.bias", 0.43},       {"xrx.xinput.fp", 1.8},
+                                         {"xrx.xinput.cb", 2.2},   {"xrx.xinput.xqfp.s1", 0},
+                                         {"n.xrx.xbias.xmref.nsg13_lv_nmos#gp", 0.4},
+                                         {"i(vcc)", -0.08},        {"d3", 1.2},
+                                         {"e31", 0},               {"dcm", 2.48},
+                                         {"wclk", 0},              {"iref", 0.45},
+                                         {"xrx.xterm.mid", 2.4},   {"xchannel.n1", 2.4},
+                                         {"d3x", 1}};
+    auto held = start_levels(levels, devices, {{"xrx.bias", 0.44}});
+    std::string names;
+    for (const auto& [name, value] : held)
+        names += name + ' ';
+    check(names == "d3 e31 iref wclk xrx.bias xrx.xinput.cb ", "held nodes", names);
+    check(level_of(held, "xrx.bias") == 0.44 && level_of(held, "iref") == 0.45, "given level replaces the still one");
+    check_throws([&] { start_levels(levels, devices, {{"xrx.nothere", 1}}); }, "given net without a level throws");
+
+    // solved start: rails at dc, no uic, every level in an .ic
+    deck.start_levels = {{"xrx.bias", 0.44}, {"d3", 1.2}, {"xrx.xinput.cb", 2.2}, {"iref", 0.45}, {"wclk", 0}};
+    std::string solved = lane_deck(deck, sent);
+    check(count(solved, " uic") == 0 && count(solved, "PWL") == 0, "solved start has no ramp and no uic");
+    check(count(solved, ".ic v(xrx.bias)=0.44 v(d3)=1.2 v(xrx.xinput.cb)=2.2 v(iref)=0.45\n.ic v(wclk)=0\n") == 1,
+          "start levels four to a line");
+    check(count(solved, ".ic v(xrx.xdiv2a") == 0, "no divider imbalance on a solved start");
+    check(count(solved, "v(xrx.xpid.u15)") == 2, "register outputs saved and written");
 }
 
 int main()

@@ -37,6 +37,7 @@ struct Options {
     bool keep = false;
     bool reuse = false;
     bool model_only = false;
+    bool power_up = false;
     int pi_code = -1;
     int dac = -1;
     int bits = 500;
@@ -46,7 +47,7 @@ struct Options {
 
 const char* usage =
     "usage: snelim_lane [--model-only] [--deck-only] [--pi-code N] [--dac N] [--bits N] [--runs N]\n"
-    "                   [--keep] [--reuse] [--method gear|trap] [--no-ic] [--ic NET=LEVEL,...]\n";
+    "                   [--keep] [--reuse] [--method gear|trap] [--no-ic] [--ic NET=LEVEL,...] [--power-up]\n";
 
 std::string environment(const char* name)
 {
@@ -93,6 +94,8 @@ Options parse(int argc, char** argv)
             options.reuse = true;
         else if (arg == "--no-ic")
             options.deck.initial_state = false;
+        else if (arg == "--power-up")
+            options.power_up = true;
         else if (arg == "--model-only")
             options.model_only = true;
         else if (arg == "--pi-code")
@@ -257,6 +260,7 @@ long nearest_congruent(double target, long residue, long period)
 
 struct RunCost {
     double cpu_seconds = 0;
+    double transient_seconds = 0;
     long points = 0;
     long iterations = 0;
 };
@@ -276,6 +280,8 @@ RunCost run_cost(const std::string& log_path)
         std::string value = line.substr(equals + 3);
         if (key == "Total analysis time (seconds)")
             cost.cpu_seconds = std::stod(value), time = true;
+        else if (key == "Transient analysis time")
+            cost.transient_seconds = std::stod(value);
         else if (key == "Transient timepoints")
             cost.points = std::stol(value), points = true;
         else if (key == "Transient iterations")
@@ -429,6 +435,48 @@ int run(const Options& options)
         deck.stress_nodes.assign(nodes.begin(), nodes.end());
     }
 
+    // Start levels from the lane standing still, one run for every lane run: the data source stands at
+    // zero difference, so the first bit of each run is one more data edge.
+    const std::string still_dir = dir + "/still";
+    RunCost still_cost;
+    if (!options.power_up && !options.reuse) {
+        mkdir(still_dir.c_str(), 0755);
+        LaneDeck still = deck;
+        still.still_levels = still_dir + "/still_levels.raw";
+        {
+            std::ofstream file(still_dir + "/still.sp");
+            file << still_deck(still);
+            if (!file)
+                throw std::runtime_error("cannot write " + still_dir + "/still.sp");
+        }
+        if (options.deck_only) {
+            std::cout << "still deck written to " << still_dir << "/still.sp; the lane decks need its levels\n";
+            return 0;
+        }
+        std::remove(still.still_levels.c_str());
+        std::vector<int> status = run_side_by_side({"cd '" + still_dir + "' && ngspice -b still.sp > still.log 2>&1"});
+        if (status[0] != 0)
+            throw std::runtime_error("ngspice failed on the still run, see " + still_dir + "/still.log");
+        check_log(still_dir + "/still.log");
+        still_cost = run_cost(still_dir + "/still.log");
+        // The still run leaves the bias net up to a millivolt short of its level, which rx_bias alone
+        // gives, and its registers have never been clocked, so both are put in.
+        std::map<std::string, double> still_levels = read_operating_point(still.still_levels);
+        const double vdd = std::stod(environment("SIGNOFF_VDD"));
+        if (!still_levels.count("wclk"))
+            throw std::runtime_error("still run: no level for wclk");
+        std::vector<std::pair<std::string, double>> given =
+            register_levels(deck, vdd, still_levels.at("wclk") > 0.5 * vdd);
+        for (const auto& [net, level] : deck.bias_start)
+            given.push_back({net, std::stod(level)});
+        deck.start_levels = start_levels(still_levels, devices, given);
+        if (deck.start_levels.size() < 1000)
+            throw std::runtime_error("still run: only " + std::to_string(deck.start_levels.size()) + " start levels");
+        std::cout << "lane starts from " << deck.start_levels.size() << " node levels of the still run ("
+                  << still_cost.cpu_seconds << " s)\n";
+        std::fflush(stdout);
+    }
+
     // Each run sends PRBS7 from its own first bit, a third of the pattern apart.
     std::vector<LaneRun> runs(static_cast<std::size_t>(options.runs));
     std::vector<std::string> commands;
@@ -472,12 +520,14 @@ int run(const Options& options)
     for (const LaneRun& lane : runs)
         check_log(lane.dir + "/lane.log");
 
-    double cpu_seconds = 0, longest = 0;
+    double cpu_seconds = still_cost.cpu_seconds, longest = 0, transient_seconds = 0, operating_point = 0;
     long points = 0, iterations = 0;
     double simulated = 0;
     for (LaneRun& lane : runs) {
         lane.cost = run_cost(lane.dir + "/lane.log");
         cpu_seconds += lane.cost.cpu_seconds;
+        transient_seconds += lane.cost.transient_seconds;
+        operating_point = std::max(operating_point, lane.cost.cpu_seconds - lane.cost.transient_seconds);
         longest = std::max(longest, lane.cost.cpu_seconds);
         points += lane.cost.points;
         iterations += lane.cost.iterations;
@@ -485,9 +535,11 @@ int run(const Options& options)
     }
     figure("ngspice_cpu_minutes", cpu_seconds / 60);
     figure("longest_run_cpu_minutes", longest / 60);
+    figure("still_run_cpu_s", still_cost.cpu_seconds);
+    figure("operating_point_cpu_s", operating_point);
     figure("time_points", static_cast<double>(points));
     figure("iterations_per_point", static_cast<double>(iterations) / points);
-    figure("cpu_s_per_ns", cpu_seconds / (simulated * 1e9));
+    figure("cpu_s_per_ns", transient_seconds / (simulated * 1e9));
 
     // settling
     double settle_latest = 0;
@@ -510,13 +562,25 @@ int run(const Options& options)
         lane.settle = settling.instant;
         lane.last_moving = settling.last_moving;
 
-        // The interpolator registers take their codes at the first rising wclk, so the clocks
-        // are in place only from the second one on.
+        // The registers of the interpolators and the DAC take their codes at the first rising wclk,
+        // so the clocks are in place only from the second one on, unless every register output
+        // held its code's level over the whole run.
         std::vector<double> word_clock = crossings(lane.wave.time(), lane.wave.column(vectors::word_clock), 0.5 * vdd,
                                                    +1, lane.wave.start(), lane.wave.stop());
         if (word_clock.size() < 2)
             throw std::runtime_error(lane.dir + ": fewer than two rising wclk edges in the run");
-        if (word_clock[1] > lane.settle) {
+        std::string register_slip;
+        for (const auto& [net, high] : register_outputs(deck)) {
+            const std::vector<double>& output = lane.wave.column("v(" + net + ")");
+            for (std::size_t i = 0; i < output.size() && register_slip.empty(); ++i)
+                if ((output[i] > 0.5 * vdd) != high)
+                    register_slip = net + " at " + std::to_string(lane.wave.time()[i] * 1e9) + " ns";
+        }
+        std::cout << lane.dir << ": "
+                  << (register_slip.empty() ? "every register held its code from the start"
+                                            : "register off its code: " + register_slip)
+                  << '\n';
+        if (!register_slip.empty() && word_clock[1] > lane.settle) {
             lane.settle = word_clock[1];
             lane.last_moving = "interpolator code";
         }
