@@ -206,8 +206,11 @@ void write_circuit(std::ostringstream& out, const LaneDeck& deck, const std::vec
     out << "* data source, 50 ohm a side, common mode vcc - 20 mV open circuit\n"
            "* Sources hang from the vcc rail so that they ramp up with it.\n";
     out << "Vdcm dcm vcc_rail -0.02\n";
+    // A still run with the data at zero difference had not reached 20 ns after 400 CPU s, against
+    // 83 s with the first bit held, so the still source holds the first bit.
     if (still) {
-        out << "Vdatp srcp_th dcm 0\nVdatn srcn_th dcm 0\n";
+        out << "Vdatp srcp_th dcm " << (sent[0] ? data_swing : -data_swing) << "\nVdatn srcn_th dcm "
+            << (sent[0] ? -data_swing : data_swing) << '\n';
     } else {
         std::vector<int> bits(sent.begin(), sent.begin() + deck.bits);
         out << data_source("Bdatp", "srcp_th", bits, +1);
@@ -339,12 +342,13 @@ std::string lane_deck(const LaneDeck& deck, const std::vector<int>& sent)
     return out.str();
 }
 
-std::string still_deck(const LaneDeck& deck)
+std::string still_deck(const LaneDeck& deck, int first_bit)
 {
     if (deck.still_levels.empty() || deck.still_span <= 1e-9 || deck.still_step <= 0)
         throw std::invalid_argument("still deck: no rawfile, or no span");
     std::ostringstream out;
-    write_circuit(out, deck, std::vector<int>(static_cast<std::size_t>(std::max(deck.bits, 2)), 0), Start::still);
+    write_circuit(out, deck, std::vector<int>(static_cast<std::size_t>(std::max(deck.bits, 2)), first_bit),
+                  Start::still);
 
     // Only the last points are kept, and all of their vectors are written.
     out << ".control\nset num_threads=1\n";

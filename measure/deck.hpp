@@ -84,10 +84,10 @@ constexpr double clock_first_crossing = 18.75e-12;
 // Sent levels: bit m of the pattern occupies [m ui, (m + 1) ui) at the source.
 std::string lane_deck(const LaneDeck& deck, const std::vector<int>& sent);
 
-// The lane with its clocks and data standing still at their levels at t=0 (data at zero difference),
-// powered up under uic as the lane itself was. It writes its last points as an ascii rawfile
-// (still_levels), from which the lane's start levels are taken.
-std::string still_deck(const LaneDeck& deck);
+// The lane with its clocks standing at their levels at t=0 and the data source at the level of the
+// first bit, powered up under uic as the lane itself was. It writes its last points as an ascii
+// rawfile (still_levels), from which the lane's start levels are taken.
+std::string still_deck(const LaneDeck& deck, int first_bit);
 
 // Nodes of the register flip-flops (pi_dff) of both interpolators and the DAC at the levels of their
 // codes, with wclk standing high or low.

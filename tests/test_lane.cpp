@@ -137,10 +137,11 @@ void run_checks()
 
     // still deck: clocks and data standing at their levels at t=0
     deck.still_levels = "still_levels.raw";
-    std::string still = still_deck(deck);
+    std::string still = still_deck(deck, 1);
     check(count(still, "tanh") == 0 && count(still, "SIN(") == 0, "nothing moves in the still deck");
     check(count(still, " DC ") == 16, "four harmonics of four clocks stand still");
-    check(count(still, "Vdatp srcp_th dcm 0\n") == 1, "data at zero difference");
+    check(count(still, "Vdatp srcp_th dcm 0.02\nVdatn srcn_th dcm -0.02\n") == 1, "data holds a one");
+    check(count(still_deck(deck, 0), "Vdatp srcp_th dcm -0.02\nVdatn srcn_th dcm 0.02\n") == 1, "data holds a zero");
     check(count(still, "tran 1p 20000.000p 19800.000p 50.000p uic\n") == 1, "still run keeps its last points",
           still.substr(still.find("tran ")));
     check(count(still, "write still_levels.raw\n") == 1, "still run writes its levels");
@@ -155,7 +156,7 @@ void run_checks()
     check(clock_q > -0.71 && clock_q < clock_p, "Q clock starts further from its edge",
           std::to_string(clock_q));
     deck.still_levels.clear();
-    check_throws([&] { still_deck(deck); }, "still deck without a rawfile throws");
+    check_throws([&] { still_deck(deck, 1); }, "still deck without a rawfile throws");
 
     // registers at their codes: data code 16 (sign1, every unit), edge code 32 (no unit), DAC 32
     deck.dac = 32;

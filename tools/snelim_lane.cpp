@@ -435,8 +435,8 @@ int run(const Options& options)
         deck.stress_nodes.assign(nodes.begin(), nodes.end());
     }
 
-    // Start levels from the lane standing still, one run for every lane run: the data source stands at
-    // zero difference, so the first bit of each run is one more data edge.
+    // Start levels from the lane standing still, one run for every lane run: the data source holds the
+    // first bit of the first run, so any other run may start with one more data edge.
     const std::string still_dir = dir + "/still";
     RunCost still_cost;
     if (!options.power_up && !options.reuse) {
@@ -445,7 +445,7 @@ int run(const Options& options)
         still.still_levels = still_dir + "/still_levels.raw";
         {
             std::ofstream file(still_dir + "/still.sp");
-            file << still_deck(still);
+            file << still_deck(still, pattern_bit(pattern, 0));
             if (!file)
                 throw std::runtime_error("cannot write " + still_dir + "/still.sp");
         }
