@@ -87,7 +87,7 @@ double clock_coefficient(int n)
 // A SIN source sets no breakpoint.
 std::string square_source(const std::string& name, const std::string& node, const std::string& from,
                           double middle, double half_swing, double period, double crossing, bool inverted,
-                          bool still)
+                          bool still, double still_time)
 {
     std::ostringstream line;
     line.precision(6);
@@ -100,7 +100,9 @@ std::string square_source(const std::string& name, const std::string& node, cons
         double offset = n == 1 ? middle : 0.0;
         line << name << '_' << n << ' ' << to << ' ' << below;
         if (still)
-            line << " DC " << offset + amplitude * std::sin(phase * M_PI / 180.0) << '\n';
+            line << " DC "
+                 << offset + amplitude * std::sin(2 * M_PI * n * frequency * still_time + phase * M_PI / 180.0)
+                 << '\n';
         else
             line << " SIN(" << offset << ' ' << amplitude << ' ' << n * frequency << " 0 0 " << phase << ")\n";
         below = to;
@@ -110,11 +112,48 @@ std::string square_source(const std::string& name, const std::string& node, cons
 
 // A 5 GHz clock of 0.6 Vpp from vcc - 0.7 to vcc - 0.1 behind 50 ohm, whose first rising crossing
 // is at delay + 18.75 ps, the middle of a 37.5 ps ramp.
-std::string clock_source(const std::string& name, const std::string& node, double delay, bool inverted, bool still)
+std::string clock_source(const std::string& name, const std::string& node, double delay, bool inverted, bool still,
+                         double still_time)
 {
     std::string line = square_source(name, node + "_th", "vcc_rail", -0.4, clock_half_swing, clock_period,
-                                     delay + 0.5 * clock_ramp, inverted, still);
+                                     delay + 0.5 * clock_ramp, inverted, still, still_time);
     return line + 'R' + name.substr(1) + ' ' + node + "_th " + node + " 50\n";
+}
+
+// The clocks at t=0 stand just ahead of the I edge. For data codes whose output crosses near t=0 the
+// weighted sum is then near zero, and in a still run at typical with code 54 the data clock stood at
+// 30 to 50 mV while the bias net was low, the dividers did not decide, and 0.6 ns took 89 CPU s.
+double still_clock_time(const LaneDeck& deck)
+{
+    const PiLines lines = pi_lines(deck.pi_code);
+    int filled = 0;
+    for (bool unit : lines.unit)
+        filled += unit;
+    const double on_q = filled / 16.0;
+    auto clock = [](double t, double crossing) {
+        double sum = 0;
+        for (int n = 1; n <= clock_harmonics; n += 2)
+            sum += clock_coefficient(n) * std::sin(2 * M_PI * n * (t - crossing) / clock_period);
+        return sum;
+    };
+    auto output = [&](double t) {
+        return (lines.sign0 ? 1 : -1) * (1 - on_q) * clock(t, 0.5 * clock_ramp) +
+               (lines.sign1 ? 1 : -1) * on_q * clock(t, 50e-12 + 0.5 * clock_ramp);
+    };
+
+    // middle of the half period that holds t=0, so that the clock path stands at the sign it starts with
+    const int steps = 1000;
+    std::vector<double> crossings;
+    for (int step = 0; step < steps && crossings.size() < 2; ++step) {
+        double t0 = step * clock_period / steps, t1 = (step + 1) * clock_period / steps;
+        double v0 = output(t0), v1 = output(t1);
+        if ((v0 < 0) != (v1 < 0))
+            crossings.push_back(t0 + (t1 - t0) * v0 / (v0 - v1));
+    }
+    if (crossings.size() < 2)
+        throw std::logic_error("interpolator sum does not cross twice in a clock period");
+    double middle = 0.5 * (crossings[0] + crossings[1] - clock_period);
+    return middle < 0 ? middle + clock_period : middle;
 }
 
 PiLines pi_lines(int code)
@@ -219,11 +258,16 @@ void write_circuit(std::ostringstream& out, const LaneDeck& deck, const std::vec
     out << "Rsrcp srcp_th srcp 50\nRsrcn srcn_th srcn 50\n";
     out << "Xchannel srcp srcn rxp rxn 0 snelim_channel\n\n";
 
-    out << (still ? "* quadrature clocks standing at their levels at t=0\n" : "* quadrature clocks, Q lags I by 50 ps\n");
-    out << clock_source("Vclkip", "clkip", 0, false, still);
-    out << clock_source("Vclkin", "clkin", 0, true, still);
-    out << clock_source("Vclkqp", "clkqp", 50e-12, false, still);
-    out << clock_source("Vclkqn", "clkqn", 50e-12, true, still);
+    if (still)
+        out << "* quadrature clocks standing at their levels " << picoseconds(still_clock_time(deck))
+            << " after t=0, where the data clock is strongest\n";
+    else
+        out << "* quadrature clocks, Q lags I by 50 ps\n";
+    const double still_time = still ? still_clock_time(deck) : 0;
+    out << clock_source("Vclkip", "clkip", 0, false, still, still_time);
+    out << clock_source("Vclkin", "clkin", 0, true, still, still_time);
+    out << clock_source("Vclkqp", "clkqp", 50e-12, false, still, still_time);
+    out << clock_source("Vclkqn", "clkqn", 50e-12, true, still, still_time);
     out << '\n';
 
     out << "* lane, DAC code " << deck.dac << ", data code " << deck.pi_code << ", edge code "

@@ -72,20 +72,24 @@ std::string edge(int i);
 }
 
 // Square wave from SIN harmonics, hung from the node `from` with its middle level `middle` above it.
-// With still set, each harmonic stands at its level at t=0.
+// With still set, each harmonic stands at its level at the instant still_time.
 std::string square_source(const std::string& name, const std::string& node, const std::string& from,
                           double middle, double half_swing, double period, double crossing, bool inverted,
-                          bool still = false);
+                          bool still = false, double still_time = 0);
 // The bench's 5 GHz clock behind 50 ohm, from the vcc_rail node, first rising crossing at delay + 18.75 ps.
 std::string clock_source(const std::string& name, const std::string& node, double delay, bool inverted,
-                         bool still = false);
+                         bool still = false, double still_time = 0);
+
+// Middle of the half period around t=0 of the data interpolator's ideal output, the weighted sum of
+// the I and Q clocks for the deck's data code, where that output is largest with the sign it has at t=0.
+double still_clock_time(const LaneDeck& deck);
 constexpr double clock_first_crossing = 18.75e-12;
 
 // Sent levels: bit m of the pattern occupies [m ui, (m + 1) ui) at the source.
 std::string lane_deck(const LaneDeck& deck, const std::vector<int>& sent);
 
-// The lane with its clocks standing at their levels at t=0 and the data source at the level of the
-// first bit, powered up under uic as the lane itself was. It writes its last points as an ascii
+// The lane with its clocks standing at their levels at still_clock_time and the data source at the
+// level of the first bit, powered up under uic as the lane itself was. It writes its last points as an ascii
 // rawfile (still_levels), from which the lane's start levels are taken.
 std::string still_deck(const LaneDeck& deck, int first_bit);
 

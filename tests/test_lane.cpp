@@ -158,6 +158,20 @@ void run_checks()
     deck.still_levels.clear();
     check_throws([&] { still_deck(deck, 1); }, "still deck without a rawfile throws");
 
+    // still clocks stand where the data interpolator's output is largest with its sign at t=0: I alone
+    // is lowest 50 ps before its 18.75 ps crossing, Q alone 50 ps later, and their mean 25 ps after I
+    auto stands_at = [](int code) {
+        LaneDeck coded;
+        coded.pi_code = code;
+        return still_clock_time(coded);
+    };
+    check(std::fabs(stands_at(0) - 168.75e-12) < 1e-12, "code 0 stands at the I low", std::to_string(stands_at(0)));
+    check(std::fabs(stands_at(16) - 18.75e-12) < 1e-12, "code 16 stands at the Q high");
+    check(std::fabs(stands_at(8) - 193.75e-12) < 1e-12, "code 8 stands between");
+    check(std::fabs(stands_at(40) - 193.75e-12) < 1e-12, "code 40 is code 8 inverted");
+    check(std::fabs(stands_at(24) - 43.75e-12) < 1e-12, "code 24 stands where code 8 crosses",
+          std::to_string(stands_at(24)));
+
     // registers at their codes: data code 16 (sign1, every unit), edge code 32 (no unit), DAC 32
     deck.dac = 32;
     auto low_clock = register_levels(deck, 1.2, false);
