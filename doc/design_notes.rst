@@ -815,3 +815,81 @@ In the ``chain`` bench at slow and 0 C the operating point converged, but the ``
 its own and failed ("timestep too small" in ``xinput.xqfp``), so ``chain_bandwidth_cold`` gave no figure in the
 first sign-off run with the registered DAC. The ``chain``, ``chain_baseline`` and ``rl`` benches now give the
 register's nodes node sets at code 32, which brought the figure back to 16.0 GHz.
+
+Solved lane start
+-----------------
+
+The lane program can now start the lane from a solved state (``--solved-start``). It is not the default yet,
+because the run that provides the levels is not reliable (see below). The start takes two ngspice runs.
+
+The first, the still run, is the lane with its clocks standing at fixed levels and the data source holding the
+first bit, powered up under ``uic`` with the usual ramps, divider imbalance and bias level. Nothing switches, so
+it may take 50 ps steps, and it runs for 20 ns. Its last points are written as an ascii rawfile. The lane run then
+holds every net of the lane at its still level with ``.ic``, with the rails at their dc values from t=0 and
+without ``uic``. ngspice solves the operating point at t=0 with the held nets fixed, which is local to each device
+and sets the internal nodes that no ``.ic`` can name, the PSP gate nodes among them, and then releases the nets.
+Two groups of levels are replaced. The bias net and ``iref`` take the ``rx_bias`` operating point, since the still
+run ends up to a millivolt short of it. The 42 register flip-flops of both interpolators and the DAC take the
+levels of their codes (x, p1 and z at not d, y precharged with ``wclk`` low or at d with ``wclk`` high, q and qb),
+because the still run never clocks them. Every register output is saved, and when none leaves its code's side of
+VDD/2 during the run, the program drops the rule that the settle instant lies after the second rising ``wclk``,
+since the codes are then in place from t=0. Otherwise the rule stands as before.
+
+Three kinds of node are left to the operating point: device-internal nodes, nets inside kit subcircuits
+(substrate, thermal and resistor body nodes) and npn emitters. Emitters are left free because ngspice's Newton
+iteration does not converge on an npn that is off with all its terminals held. A single ``npn13G2`` with
+collector 2.5 V and base 2.2 V, every terminal held, converged directly for VBE of 0.3 V and above and went to
+gmin stepping for 0.2 V and below, whatever the tolerances. In the lane such devices are the hold pairs of
+latches whose outputs are far apart (``cml_demux12`` at four units). With every net held but the emitters, each
+block converged in 6 to 30 iterations, and so did the whole lane.
+
+Holding is costly in ngspice itself. For every held node and every Newton iteration of the operating point, it
+clears the node's matrix row by looking up each of the circuit's some 22,000 unknowns, so an iteration took
+about 3 s with 3,510 held nodes and 2.3 s with 1,810 (the kit-internal nets no longer held), against 0.03 s in
+the transient. The whole-lane operating point took 24 iterations either way.
+
+Runs by hand at typical, code 54, from the lane program's decks (schematic, self-heating off):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU
+     - Result
+   * - still run, clocks standing at their t=0 levels, data at +20 mV, 20 ns with 50 ps steps
+     - 83 s (slow 80 s, fast 90 s)
+     - bias net 0.44045 V at 20 ns (slow 0.46285 V, fast 0.40741 V), still rising 0.06 mV a ns at typical
+       and 0.27 mV a ns at slow
+   * - lane run from its last point, 3,510 held nets, 4 ns
+     - operating point 91 s, then 44 s a ns (826 points, 4.9 iterations a point)
+     - bias net 0.4406 to 0.4409 V and latch-input level 2.3367 to 2.3379 V in every 0.4 ns window from t=0,
+       so the bias settles in the first window and the level, which moves about 1 mV with the data, at 2.0 ns
+   * - operating point alone with 1,810 held nets
+     - 55 s
+     - converged in 24 iterations
+
+What did not work:
+
+- ``.ic`` on every net with the rails still ramping from zero: the operating point sees the rails at zero and
+  ran for more than 4 minutes without converging.
+- Holding npn emitters as well: the direct iteration failed and gmin stepping needed some 60 more iterations
+  (about 3 minutes for the whole lane at the cost above).
+- Holding only the nets of the lane top (148 after the emitters): the operating point failed dynamic and true
+  gmin stepping after 2,340 iterations and 449 s.
+- Levels from the first 3 ns of the still run with the bias net replaced: on release the bias net fell to
+  0.410 V and rose by about 1.5 mV every 0.2 ns, as slowly as after the power-up.
+- VDD at its dc value from t=0 in the still run (VCC still ramped): it stopped at its first time point with
+  "timestep too small" in ``xinput.xqfp`` at typical.
+- Register levels by ``.ic`` in the still run under the VDD ramp: 0.5 ns took 79 s.
+- The data source at zero difference in the still run, or clocks standing at their t=0 levels for a code
+  whose data clock crosses near t=0 (code 54): the data clock stood at only 30 to 50 mV while the bias net was
+  low, the dividers stayed undecided (c2 and c4 at zero difference, the 100 mV start imbalance gone with the
+  ramp), and the still run became chaotic. Changing the bias start level by 0.5 mV or the data source from a V
+  to a B source turned a run of 30 to 41 s for 3 ns into one of more than 4 minutes. The still run now stands
+  the clocks in the middle of the data clock's half period around t=0, at the sign it has at t=0.
+- With that change the still runs were still slow (more than 7 CPU minutes at typical and fast), and at slow
+  the still run stopped at 1.23 ns with "timestep too small" in ``xinput.xqfp``, the input follower failure
+  that the 5 ps step limit of the lane avoids.
+
+The still run therefore needs a robust way to decide the dividers and a step limit that the input follower
+survives before the solved start can become the default. The lane run from good levels works as intended.

@@ -37,7 +37,7 @@ struct Options {
     bool keep = false;
     bool reuse = false;
     bool model_only = false;
-    bool power_up = false;
+    bool solved_start = false;
     int pi_code = -1;
     int dac = -1;
     int bits = 500;
@@ -47,7 +47,7 @@ struct Options {
 
 const char* usage =
     "usage: snelim_lane [--model-only] [--deck-only] [--pi-code N] [--dac N] [--bits N] [--runs N]\n"
-    "                   [--keep] [--reuse] [--method gear|trap] [--no-ic] [--ic NET=LEVEL,...] [--power-up]\n";
+    "                   [--keep] [--reuse] [--method gear|trap] [--no-ic] [--ic NET=LEVEL,...] [--solved-start]\n";
 
 std::string environment(const char* name)
 {
@@ -94,8 +94,8 @@ Options parse(int argc, char** argv)
             options.reuse = true;
         else if (arg == "--no-ic")
             options.deck.initial_state = false;
-        else if (arg == "--power-up")
-            options.power_up = true;
+        else if (arg == "--solved-start")
+            options.solved_start = true;
         else if (arg == "--model-only")
             options.model_only = true;
         else if (arg == "--pi-code")
@@ -439,7 +439,7 @@ int run(const Options& options)
     // first bit of the first run, so any other run may start with one more data edge.
     const std::string still_dir = dir + "/still";
     RunCost still_cost;
-    if (!options.power_up && !options.reuse) {
+    if (options.solved_start && !options.reuse) {
         mkdir(still_dir.c_str(), 0755);
         LaneDeck still = deck;
         still.still_levels = still_dir + "/still_levels.raw";
