@@ -43,9 +43,11 @@ struct LaneDeck {
     // Node levels of the solved start. When given, the rails stand at their dc values from t=0 and
     // ngspice solves the operating point with these nodes held, then releases them.
     std::vector<std::pair<std::string, double>> start_levels;
-    // still deck: length of the run, its step limit and the rawfile of its last points
+    // still deck: length of the run, its step limit and the rawfile of its last points. With 50 ps
+    // steps the still run stopped in the input follower at slow and wandered with undecided dividers
+    // at typical and fast, so it keeps the lane's own limit.
     double still_span = 20e-9;
-    double still_step = 50e-12;
+    double still_step = 5e-12;
     std::string still_levels;
     // VDD and iref come up first, VCC from half of this time on
     double supply_ramp = 200e-12;

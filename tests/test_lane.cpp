@@ -142,7 +142,7 @@ void run_checks()
     check(count(still, " DC ") == 16, "four harmonics of four clocks stand still");
     check(count(still, "Vdatp srcp_th dcm 0.02\nVdatn srcn_th dcm -0.02\n") == 1, "data holds a one");
     check(count(still_deck(deck, 0), "Vdatp srcp_th dcm -0.02\nVdatn srcn_th dcm 0.02\n") == 1, "data holds a zero");
-    check(count(still, "tran 1p 20000.000p 19800.000p 50.000p uic\n") == 1, "still run keeps its last points",
+    check(count(still, "tran 1p 20000.000p 19980.000p 5.000p uic\n") == 1, "still run keeps its last points",
           still.substr(still.find("tran ")));
     check(count(still, "write still_levels.raw\n") == 1, "still run writes its levels");
     check(count(still, "PWL") == 2, "still run ramps both rails");
