@@ -820,11 +820,13 @@ Solved lane start
 -----------------
 
 The lane program can now start the lane from a solved state (``--solved-start``). It is not the default yet,
-because the run that provides the levels is not reliable (see below). The start takes two ngspice runs.
+because the run that provides the levels costs nearly as much as the power-up it replaces (see below). The start
+takes two ngspice runs.
 
 The first, the still run, is the lane with its clocks standing at fixed levels and the data source holding the
-first bit, powered up under ``uic`` with the usual ramps, divider imbalance and bias level. Nothing switches, so
-it may take 50 ps steps, and it runs for 20 ns. Its last points are written as an ascii rawfile. The lane run then
+first bit, powered up under ``uic`` with the usual ramps, divider imbalance and bias level. It runs for 20 ns with
+the lane's 5 ps step limit, and its last points are written as an ascii rawfile. The clocks stand in the middle
+of the data clock's half period around t=0, at the sign it has at t=0, so that the dividers see a full clock. The lane run then
 holds every net of the lane at its still level with ``.ic``, with the rails at their dc values from t=0 and
 without ``uic``. ngspice solves the operating point at t=0 with the held nets fixed, which is local to each device
 and sets the internal nodes that no ``.ic`` can name, the PSP gate nodes among them, and then releases the nets.
@@ -891,5 +893,9 @@ What did not work:
   the still run stopped at 1.23 ns with "timestep too small" in ``xinput.xqfp``, the input follower failure
   that the 5 ps step limit of the lane avoids.
 
-The still run therefore needs a robust way to decide the dividers and a step limit that the input follower
-survives before the solved start can become the default. The lane run from good levels works as intended.
+With the 5 ps step limit the still run ran through at typical and fast (code 54 and 53, decks written by the
+lane program with ``--deck-only --solved-start``) in 514 and 570 CPU s for 20 ns (4,060 and 4,079 points). Both
+ended with the dividers decided (c2 and c4 at 0.32 to 0.34 V difference), the data clock at 0.28 and 0.30 V and
+the bias net at 0.44046 and 0.40741 V. That is about 26 CPU s a simulated ns, against 36 and 92 for the lane
+itself at typical and fast, so the solved start saves little at typical and about half of the power-up at fast
+(some 630 s with its operating point against some 1,380 s). A cheaper still run is the open part.
