@@ -899,3 +899,13 @@ ended with the dividers decided (c2 and c4 at 0.32 to 0.34 V difference), the da
 the bias net at 0.44046 and 0.40741 V. That is about 26 CPU s a simulated ns, against 36 and 92 for the lane
 itself at typical and fast, so the solved start saves little at typical and about half of the power-up at fast
 (some 630 s with its operating point against some 1,380 s). A cheaper still run is the open part.
+
+Lane runs of 4 ns from the last point of these still runs (1,810 held nets, emitters and kit-internal nets free,
+bias net at its still level, registers not replaced, code 54, run by hand from the lane's power-up deck with the
+rails at dc and without ``uic``) converged in 24 iterations of the operating point at both corners, in 115 s at
+typical and 96 s at fast on a loaded machine, and then took 51 and 79 CPU s a ns. In 0.4 ns windows the bias net
+stayed within 0.6 mV (typical) and 0.4 mV (fast) of its last window from t=0, and the latch-input level within
+1 mV from 2.0 ns at both corners. That level moves by about 1 mV from window to window with the data, which puts
+the settle instant of such a start near 2 ns, while the second rising ``wclk`` falls at about 4.7 ns unless the
+registers start at their codes. The slow still run with 20 ps steps had not reached 20 ns after 18 CPU minutes
+and was stopped.
