@@ -909,3 +909,10 @@ stayed within 0.6 mV (typical) and 0.4 mV (fast) of its last window from t=0, an
 the settle instant of such a start near 2 ns, while the second rising ``wclk`` falls at about 4.7 ns unless the
 registers start at their codes. The slow still run with 20 ps steps had not reached 20 ns after 18 CPU minutes
 and was stopped.
+
+A whole run through the lane program at typical (``signoff sim`` with ``--dac 32 --pi-code 54 --bits 100
+--solved-start``) took 549 CPU s for the still run, held 1,762 nets with the registers at their codes, solved the
+operating point in 43 s and ran 10 ns at 56.8 CPU s a ns (2,087 points, 5.5 iterations a point). It then stopped
+in the settle check: the latch-input level moved by 1.24 mV between its last two 0.4 ns windows (2.33802 V, then
+2.33678 V), so no bit was compared. The level moves by about 1 mV with the data even when settled, so short runs
+can fail this check whatever the start.
