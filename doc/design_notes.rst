@@ -923,6 +923,42 @@ to 45 ps after a ``ckd`` edge, when the latches and the first divider switch.
 
 They come from the npn13G2 devices at 0 C. Runs of 10 ns of the lane without the banks, fast corner unless noted:
 
+Solved lane start
+-----------------
+
+The lane program can now start the lane from a solved state (``--solved-start``). It is not the default yet,
+because the run that provides the levels costs nearly as much as the power-up it replaces (see below). The start
+takes two ngspice runs.
+
+The first, the still run, is the lane with its clocks standing at fixed levels and the data source holding the
+first bit, powered up under ``uic`` with the usual ramps, divider imbalance and bias level. It runs for 20 ns with
+the lane's 5 ps step limit, and its last points are written as an ascii rawfile. The clocks stand in the middle
+of the data clock's half period around t=0, at the sign it has at t=0, so that the dividers see a full clock. The lane run then
+holds every net of the lane at its still level with ``.ic``, with the rails at their dc values from t=0 and
+without ``uic``. ngspice solves the operating point at t=0 with the held nets fixed, which is local to each device
+and sets the internal nodes that no ``.ic`` can name, the PSP gate nodes among them, and then releases the nets.
+Two groups of levels are replaced. The bias net and ``iref`` take the ``rx_bias`` operating point, since the still
+run ends up to a millivolt short of it. The 42 register flip-flops of both interpolators and the DAC take the
+levels of their codes (x, p1 and z at not d, y precharged with ``wclk`` low or at d with ``wclk`` high, q and qb),
+because the still run never clocks them. Every register output is saved, and when none leaves its code's side of
+VDD/2 during the run, the program drops the rule that the settle instant lies after the second rising ``wclk``,
+since the codes are then in place from t=0. Otherwise the rule stands as before.
+
+Three kinds of node are left to the operating point: device-internal nodes, nets inside kit subcircuits
+(substrate, thermal and resistor body nodes) and npn emitters. Emitters are left free because ngspice's Newton
+iteration does not converge on an npn that is off with all its terminals held. A single ``npn13G2`` with
+collector 2.5 V and base 2.2 V, every terminal held, converged directly for VBE of 0.3 V and above and went to
+gmin stepping for 0.2 V and below, whatever the tolerances. In the lane such devices are the hold pairs of
+latches whose outputs are far apart (``cml_demux12`` at four units). With every net held but the emitters, each
+block converged in 6 to 30 iterations, and so did the whole lane.
+
+Holding is costly in ngspice itself. For every held node and every Newton iteration of the operating point, it
+clears the node's matrix row by looking up each of the circuit's some 22,000 unknowns, so an iteration took
+about 3 s with 3,510 held nodes and 2.3 s with 1,810 (the kit-internal nets no longer held), against 0.03 s in
+the transient. The whole-lane operating point took 24 iterations either way.
+
+Runs by hand at typical, code 54, from the lane program's decks (schematic, self-heating off):
+
 .. list-table::
    :header-rows: 1
 
@@ -1021,3 +1057,64 @@ bits, eye 545 mV and 0.90 UI, 41.7 CPU minutes, 4.2 iterations a point) and at s
 the sign-off run (224 against 256 bits, settled at 16.0 ns in both), which we have not explained yet.
 The fast run of 500 bits (code 53) also ended, for the first time: no error in 256 data and 128 edge bits,
 settled at 14.8 ns, eye 607 mV and 0.90 UI, 27.1 pJ/bit, 54.9 CPU minutes (65.9 s a ns, 5.5 iterations a point).
+
+     - CPU
+     - Result
+   * - still run, clocks standing at their t=0 levels, data at +20 mV, 20 ns with 50 ps steps
+     - 83 s (slow 80 s, fast 90 s)
+     - bias net 0.44045 V at 20 ns (slow 0.46285 V, fast 0.40741 V), still rising 0.06 mV a ns at typical
+       and 0.27 mV a ns at slow
+   * - lane run from its last point, 3,510 held nets, 4 ns
+     - operating point 91 s, then 44 s a ns (826 points, 4.9 iterations a point)
+     - bias net 0.4406 to 0.4409 V and latch-input level 2.3367 to 2.3379 V in every 0.4 ns window from t=0,
+       so the bias settles in the first window and the level, which moves about 1 mV with the data, at 2.0 ns
+   * - operating point alone with 1,810 held nets
+     - 55 s
+     - converged in 24 iterations
+
+What did not work:
+
+- ``.ic`` on every net with the rails still ramping from zero: the operating point sees the rails at zero and
+  ran for more than 4 minutes without converging.
+- Holding npn emitters as well: the direct iteration failed and gmin stepping needed some 60 more iterations
+  (about 3 minutes for the whole lane at the cost above).
+- Holding only the nets of the lane top (148 after the emitters): the operating point failed dynamic and true
+  gmin stepping after 2,340 iterations and 449 s.
+- Levels from the first 3 ns of the still run with the bias net replaced: on release the bias net fell to
+  0.410 V and rose by about 1.5 mV every 0.2 ns, as slowly as after the power-up.
+- VDD at its dc value from t=0 in the still run (VCC still ramped): it stopped at its first time point with
+  "timestep too small" in ``xinput.xqfp`` at typical.
+- Register levels by ``.ic`` in the still run under the VDD ramp: 0.5 ns took 79 s.
+- The data source at zero difference in the still run, or clocks standing at their t=0 levels for a code
+  whose data clock crosses near t=0 (code 54): the data clock stood at only 30 to 50 mV while the bias net was
+  low, the dividers stayed undecided (c2 and c4 at zero difference, the 100 mV start imbalance gone with the
+  ramp), and the still run became chaotic. Changing the bias start level by 0.5 mV or the data source from a V
+  to a B source turned a run of 30 to 41 s for 3 ns into one of more than 4 minutes. The still run now stands
+  the clocks in the middle of the data clock's half period around t=0, at the sign it has at t=0.
+- With that change the still runs were still slow (more than 7 CPU minutes at typical and fast), and at slow
+  the still run stopped at 1.23 ns with "timestep too small" in ``xinput.xqfp``, the input follower failure
+  that the 5 ps step limit of the lane avoids.
+
+With the 5 ps step limit the still run ran through at typical and fast (code 54 and 53, decks written by the
+lane program with ``--deck-only --solved-start``) in 514 and 570 CPU s for 20 ns (4,060 and 4,079 points). Both
+ended with the dividers decided (c2 and c4 at 0.32 to 0.34 V difference), the data clock at 0.28 and 0.30 V and
+the bias net at 0.44046 and 0.40741 V. That is about 26 CPU s a simulated ns, against 36 and 92 for the lane
+itself at typical and fast, so the solved start saves little at typical and about half of the power-up at fast
+(some 630 s with its operating point against some 1,380 s). A cheaper still run is the open part.
+
+Lane runs of 4 ns from the last point of these still runs (1,810 held nets, emitters and kit-internal nets free,
+bias net at its still level, registers not replaced, code 54, run by hand from the lane's power-up deck with the
+rails at dc and without ``uic``) converged in 24 iterations of the operating point at both corners, in 115 s at
+typical and 96 s at fast on a loaded machine, and then took 51 and 79 CPU s a ns. In 0.4 ns windows the bias net
+stayed within 0.6 mV (typical) and 0.4 mV (fast) of its last window from t=0, and the latch-input level within
+1 mV from 2.0 ns at both corners. That level moves by about 1 mV from window to window with the data, which puts
+the settle instant of such a start near 2 ns, while the second rising ``wclk`` falls at about 4.7 ns unless the
+registers start at their codes. The slow still run with 20 ps steps had not reached 20 ns after 18 CPU minutes
+and was stopped.
+
+A whole run through the lane program at typical (``signoff sim`` with ``--dac 32 --pi-code 54 --bits 100
+--solved-start``) took 549 CPU s for the still run, held 1,762 nets with the registers at their codes, solved the
+operating point in 43 s and ran 10 ns at 56.8 CPU s a ns (2,087 points, 5.5 iterations a point). It then stopped
+in the settle check: the latch-input level moved by 1.24 mV between its last two 0.4 ns windows (2.33802 V, then
+2.33678 V), so no bit was compared. The level moves by about 1 mV with the data even when settled, so short runs
+can fail this check whatever the start.
