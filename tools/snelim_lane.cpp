@@ -40,7 +40,7 @@ struct Options {
     bool solved_start = false;
     int pi_code = -1;
     int dac = -1;
-    int bits = 500;
+    int bits = 580;
     int runs = 1;
     LaneDeck deck;
 };
