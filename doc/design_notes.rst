@@ -836,6 +836,10 @@ parameter file was written again by that run, and the logic bench gives 0 failur
 the lane's ``sampling_offset_ui`` takes the data clock's zero crossing as the sampling instant, so it still holds
 the sampler's own decision instant (-3.8 ps, about 0.04 UI, at typical).
 
+A short typical lane at the new codes (DAC 32, data code 15, 300 bits, through the lane program with fixed codes
+under ``signoff sim`` at typical) settled at 14.8 ns and compared 64 data bits with no error. Its sampling offset
+was -0.009 UI, its latch-input eye 546 mV and 0.91 UI. The run was too short for the bit rows.
+
 Cost of the fit
 ---------------
 
