@@ -1122,3 +1122,17 @@ operating point in 43 s and ran 10 ns at 56.8 CPU s a ns (2,087 points, 5.5 iter
 in the settle check: the latch-input level moved by 1.24 mV between its last two 0.4 ns windows (2.33802 V, then
 2.33678 V), so no bit was compared. The level moves by about 1 mV with the data even when settled, so short runs
 can fail this check whatever the start.
+
+Settle instant against a wandering level
+----------------------------------------
+
+The typical lane of the sign-off run with 580 bits stopped in its settle check ("latch-input level settles only in
+the last windows of the run"). The bias net had settled by 27 ns, but the latch-input common mode, averaged over
+0.4 ns windows, wandered by about 0.6 mV either way with the data pattern from 17 ns to the end, and its last
+window happened to sit 0.5 mV above the mean. Windows 1.0 to 1.1 mV below that last window then turned up to the
+end of the run. The check now takes the mean of the last five windows as the final value and judges every window
+against it, and a trace still moves when that mean differs by more than the tolerance from the mean of the five
+windows before. The tolerance stays 1 mV. ``test_lane`` holds a settled level with a 0.6 mV wander whose last
+window sits at its top, which failed before the change. Read again with the new check (``snelim_lane --reuse``
+on the run's own waveforms), the same typical run settled at 16.0 ns and compared 320 data and 159 edge bits with
+no error, with a latch-input eye of 548 mV and 0.90 UI and a sampling offset of 0.004 UI.

@@ -15,7 +15,7 @@ Settling settle_instant(const std::vector<double>& time, const std::vector<Settl
     if (time.size() < 2 || window <= 0)
         throw std::invalid_argument("settle: no time span or no window");
     const int windows = static_cast<int>(std::floor((time.back() - time.front()) / window));
-    if (windows < settled_windows + 1)
+    if (windows < 2 * settled_windows)
         throw std::runtime_error("settle: the run holds too few windows of " +
                                  std::to_string(window * 1e9) + " ns");
 
@@ -29,11 +29,16 @@ Settling settle_instant(const std::vector<double>& time, const std::vector<Settl
             double from = time.front() + k * window;
             average.push_back(time_average(time, *trace.values, from, from + window));
         }
-        const double final_value = average.back();
-        if (std::fabs(average[windows - 2] - final_value) > trace.tolerance)
+        // The final value is the mean of the last windows, because the latch-input level wanders by
+        // about half a millivolt with the data even once settled, and a single window may sit at either end.
+        double final_value = 0, before = 0;
+        for (int k = 0; k < settled_windows; ++k) {
+            final_value += average[windows - 1 - k] / settled_windows;
+            before += average[windows - 1 - settled_windows - k] / settled_windows;
+        }
+        if (std::fabs(before - final_value) > trace.tolerance)
             throw std::runtime_error("settle: " + trace.name + " still moves at the end of the run (" +
-                                     std::to_string(average[windows - 2]) + " then " +
-                                     std::to_string(final_value) + ")");
+                                     std::to_string(before) + " then " + std::to_string(final_value) + ")");
         int first = windows - 1;
         while (first > 0 && std::fabs(average[first - 1] - final_value) <= trace.tolerance)
             --first;

@@ -18,8 +18,9 @@ struct Settling {
 
 // Averages each trace over consecutive windows of the given length from the start of the
 // run. A trace has settled from the first window after which every window average stays
-// within its tolerance of the last window's. Throws when a trace still moves between the
-// last two windows or has not settled five windows before the end.
+// within its tolerance of the mean of the last five. Throws when that mean differs from the
+// mean of the five windows before by more than the tolerance, or when the trace has not
+// settled five windows before the end.
 Settling settle_instant(const std::vector<double>& time, const std::vector<SettleTrace>& traces, double window);
 
 }

@@ -98,6 +98,18 @@ void run_checks()
     check_throws([&] { settle_instant(time, {{"creeping", &creeping, 1e-3}}, 0.4e-9); }, "trace still moving throws");
     std::vector<double> late = exponential(time, 0.34, 0.44, 6e-9);
     check_throws([&] { settle_instant(time, {{"late", &late, 1e-3}}, 0.4e-9); }, "trace settling in the last windows throws");
+
+    // settled level with a data wander of up to 0.6 mV, the last window at its top
+    const double wander[] = {-0.5e-3, 0.1e-3, -0.6e-3, 0.3e-3, 0.6e-3};
+    std::vector<double> wandering;
+    for (double t : time) {
+        int window = static_cast<int>(std::floor(t / 0.4e-9 + 1e-9));
+        wandering.push_back(t < 2e-9 ? 0.40 : 0.44 + wander[window % 5]);
+    }
+    Settling wandered = settle_instant(time, {{"wandering", &wandering, 1e-3}}, 0.4e-9);
+    check(std::fabs(wandered.instant - 2e-9) < 1e-12, "a wander of 0.6 mV either way settles where the step ends",
+          std::to_string(wandered.instant * 1e9));
+
     std::vector<double> short_trace(time.size() - 1, 0.0);
     check_throws([&] { settle_instant(time, {{"short", &short_trace, 1e-3}}, 0.4e-9); }, "mismatched trace throws");
 
