@@ -31,39 +31,39 @@ Every block of the data path is a transistor netlist of the kit's devices, and t
 SystemVerilog. The lane is trained by its own logic: at each corner the bench `model` fits the bit-by-bit link
 model from block decks, runs the Verilated logic on it through trim, lock and PRBS check, and the bench `lane`
 then runs the whole transistor lane with exactly the codes the logic settled on. The lane carries PRBS7 with no
-error at typical and slow, where it compares 224 bits, one word short of the row. The fast-corner lane still needs about 9 Newton iterations a time point and does not
-finish inside its bench limit, and nothing is drawn yet. Every unmet row and every part not built is listed in
-`signoff/pending`, which `make check` prints.
+error at typical, slow and fast, and at every corner it samples within 0.04 UI of the centre of its latch-input
+eye. It still costs more than its budget (about 55 to 90 CPU minutes a corner against 45), the loop error at the
+fast corner is 0.095 UI against 0.09, and nothing is drawn yet. Every unmet row and every part not built is listed
+in `signoff/pending`, which `make check` prints.
 
 ## Results
 
 Each figure names the run that made it and is marked S (schematic) or M (link model); nothing is extracted yet.
-The typical and fast figures of the benches lane, model, rl, chain_baseline, pi, offset, logic and reset come
-from the sign-off run of `.ci/run` at commit 43cfadc; the slow lane and model figures from
-`signoff sim signoff/snelim.toml lane --corner slow` at commit 6e12e1a; the chain figures from
-`signoff sim signoff/snelim.toml chain --corner CORNER` at commit 6e12e1a. The interpolator INL at typical (*)
-comes from `signoff sim signoff/snelim.toml pi --corner typ` on the first lane, whose `pi` is unchanged. Typical is tt, 27 C, VCC 2.5 V, VDD 1.2 V; slow is ss with the worst-case passives and HBT, 100 C,
-2.375 V and 1.14 V; fast is ff with the best-case passives and HBT, 0 C, 2.625 V and 1.26 V.
+The figures come from the sign-off run of `.ci/run` on a clean clone at commit 5253d93, except the typical lane:
+that run stopped in its settle check on a wander of the latch-input level, and its figures were read again from
+the same waveforms with the mended check (`snelim_lane --reuse`, commit c84de1e). Typical is tt, 27 C, VCC 2.5 V,
+VDD 1.2 V; slow is ss with the worst-case passives and HBT, 100 C, 2.375 V and 1.14 V; fast is ff with the
+best-case passives and HBT, 0 C, 2.625 V and 1.26 V.
 
 | Figure | Typical | Slow | Fast | Limit | Mark, run |
 |---|---|---|---|---|---|
-| Bit errors, data and edge | 0 | 0 | does not finish | 0 | S, lane |
-| Data bits compared | 256 | 224 (below the row) | | at least 254 | S, lane |
-| Edge bits compared | 127 | 113 | | | S, lane |
-| Settle instant | 16.0 ns | 18.8 ns | | | S, lane |
-| Latch-input eye height | 543 mV | 503 mV | | 250 mV at slow, extracted | S, lane |
-| Latch-input eye width | 0.90 UI | 0.88 UI | | 0.55 UI at slow, extracted | S, lane |
-| Sampling instant from the eye centre | 0.21 UI | 0.21 UI | | | S, lane |
-| Energy, both supplies | 22.9 pJ/bit (87.4 mA VCC, 8.8 mA VDD) | 19.7 pJ/bit (79.1 mA VCC, 8.1 mA VDD) | | 30 pJ/bit at typical | S, lane |
-| Worst npn VCE, sg13_lv VDS (settled) | 1.29 V, 1.39 V | 1.23 V, 1.32 V | | | S, lane |
-| `d`, `e` change after the rising `wclk` | 0.088 to 0.140 ns | 0.127 to 0.200 ns | | | S, lane |
-| Trained DAC code, data code | 32, 54 | 32, 55 | 32, 53 | | M, model |
-| Model latch-input eye, error against the lane | 573 mV, 5.6 % | 488 mV, 3.1 % | 640 mV | 20 % | M, model and lane |
-| BER estimate, 200 ppm, 0.4 UIpp at 1 MHz | 6.2e-106 | 2.1e-90 | 2.8e-99 | 1e-12 | M, model |
-| Loop error (one-`wclk` peak about its mean) | 0.079 UI | 0.068 UI | 0.088 UI | 0.09 UI | M, model |
+| Bit errors, data and edge | 0 | 0 | 0 | 0 | S, lane |
+| Data bits compared | 320 | 320 | 352 | at least 254 | S, lane |
+| Edge bits compared | 159 | 161 | 177 | | S, lane |
+| Settle instant | 16.0 ns | 18.8 ns | 14.8 ns | | S, lane |
+| Latch-input eye height | 548 mV | 505 mV | 609 mV | 250 mV at slow, extracted | S, lane |
+| Latch-input eye width | 0.90 UI | 0.87 UI | 0.92 UI | 0.55 UI at slow, extracted | S, lane |
+| Sampling instant from the eye centre | 0.004 UI | 0.040 UI | 0.012 UI | | S, lane |
+| Energy, both supplies | 22.9 pJ/bit (87.4 mA VCC, 8.7 mA VDD) | 19.7 pJ/bit | 27.1 pJ/bit | 30 pJ/bit at typical | S, lane |
+| Worst npn VCE, sg13_lv VDS (settled) | 1.29 V, 1.39 V | 1.22 V, 1.32 V | 1.32 V, 1.45 V | | S, lane |
+| `d`, `e` change after the rising `wclk` | 0.088 to 0.140 ns | 0.127 to 0.200 ns | 0.063 to 0.099 ns | | S, lane |
+| Trained DAC code, data code | 32, 15 | 32, 17 | 32, 15 | | M, model |
+| Model latch-input eye, error against the lane | 574 mV, 4.8 % * | 488 mV, 3.3 % | 637 mV, 4.7 % | 20 % | M, model and lane |
+| BER estimate, 200 ppm, 0.4 UIpp at 1 MHz | 4.4e-101 | 2.3e-91 | 2.6e-93 | 1e-12 | M, model |
+| Loop error (one-`wclk` peak about its mean) | 0.071 UI | 0.074 UI | 0.095 UI (missed) | 0.09 UI | M, model |
 | Input noise, fitted from `.noise` | 0.71 mV rms | 0.74 mV rms | 0.75 mV rms | 0.35 mV budget | S, model fit |
-| Interpolator INL | 0.037 UI * | 0.034 UI | | 0.1 UI at slow | S, pi |
-| Bandwidth, pad to latch input | 22.2 GHz | 11.5 GHz (16.0 GHz at 0 C) | 38.2 GHz | 7 GHz at slow, extracted | S, chain |
+| Interpolator INL | | 0.034 UI | | 0.1 UI at slow | S, pi |
+| Bandwidth, pad to latch input | 24.9 GHz | 11.5 GHz (16.0 GHz at 0 C) | 41.9 GHz | 7 GHz at slow, extracted | S, chain and model fit |
 | Differential return loss, 50 MHz to 5 GHz | 22.7 dB | 21.4 dB | 22.6 dB | 10 dB, extracted | S, rl |
 | Baseline shift after a 31-bit run, self-heating on | 5.5 mV | 4.3 mV | 4.3 mV | 6.9 mV (project row) | S, chain_baseline |
 | Input-referred offset, 17 of 20 samples | untrimmed sigma 10.3 mV; trimmed 0.30 mV or less in 16, 12.5 mV in the one beyond the trim range | | | 2 mV trimmed | S, offset |
@@ -71,7 +71,9 @@ comes from `signoff sim signoff/snelim.toml pi --corner typ` on the first lane, 
 | Logic bench | 0 failures in 6 cases | | | 0 failures, 4 cases | M, logic |
 | Outputs unknown after reset (Icarus) | 0 | | | 0 | reset |
 
-A short transistor run proves no low error rate, and ngspice's devices are silent in a transient, so the lane's
+(*) The lane read again gave no model figure, so the typical error is taken from the model's 573.8 mV and the
+lane's 547.5 mV. The worst VDS lies above VDD in the register flip-flops at every corner (`signoff/pending`). A
+short transistor run proves no low error rate, and ngspice's devices are silent in a transient, so the lane's
 counts are bits simulated and not an error rate. The BER is an estimate of the link model with 0.01 UI rms random
 jitter, the input noise from `.noise` and a residual offset of half a DAC step. The lane runs its HBTs with the
 kit's self-heating switched off, as does the fit of the model (`doc/design_notes.rst`, "Lane integration").
@@ -85,40 +87,36 @@ The bathtub of the jitter run on the same model, 200 ppm with 0.4 UIpp at 1 MHz 
 
 ![Bathtub, typical corner, link model](doc/img/bathtub.png)
 
-The latch-input eye of the typical lane in the sign-off run at commit 43cfadc (schematic, trained codes, one trace
-for each compared data bit after the settle instant; `tools/plot_eye.gp` draws any lane run's `latch_eye.dat`):
+The latch-input eye of the typical lane of that run (schematic, trained codes, one trace for each compared data bit
+after the settle instant; `tools/plot_eye.gp` draws any lane run's `latch_eye.dat`):
 
 ![Latch-input eye, typical corner](doc/img/eye_typ.png)
 
 ## Bench cost
 
-The table gives each bench's time from one run of `.ci/run` on this machine (8 cores) at commit 43cfadc, read
-from the run folders by `build/bin/snelim_runtimes`, which CI prints at its end. Every ngspice run there has one
-thread and two other ngspice runs shared the machine, so for a deck a minute from start to end is at least a CPU
-minute. The lane and model benches run two ngspice processes at once during the fit, and they print the CPU time of
-their own ngspice runs, which is the figure to compare with the budget. In that run the slow corner's fit
-stopped in its DAC sweep on a code whose operating point failed, which has been fixed since, so the slow model
-and lane figures come from the separate run `signoff sim signoff/snelim.toml lane --corner slow` named in the
-last column. It is a benchmark, not a test.
+The table gives each bench's time from the run of `.ci/run` named above (8 cores, commit 5253d93), read from the
+run folders by `build/bin/snelim_runtimes`, which CI prints at its end. Every ngspice run has one thread. The lane
+and model benches run two ngspice processes at once during the fit and print the CPU time of their own ngspice
+runs, which is the figure to compare with the budget. It is a benchmark, not a test.
 
 | Bench | Corner | Minutes, start to end | ngspice CPU minutes | Budget, CPU minutes | Note |
 |---|---|---|---|---|---|
-| lane (fit, training, lane) | typical | 52.0 | 11.7 fit, 37.0 lane | 45, 20 the longest run | over budget |
-| lane | slow | 35.8 (separate run) | 10.4 fit, 28.2 lane | 45, 20 | over budget, separate run |
-| lane | fast | stopped at the 70-minute limit | 17.7 fit | 45, 20 | does not finish |
-| model (fit, training, jitter run) | typical | 11.4 | 11.0 fit | 6 | over budget |
-| model | slow | in the lane run | 10.4 fit | 6 | over budget, separate run |
-| model | fast | 16.3 | 16.7 fit | 6 | over budget |
-| pi | slow | 27.2 | | 15 | over budget |
-| rl | each corner | 0.1 to 0.2 | | 1 | |
-| chain | slow, slow at 0 C | 0.4, 2.3 | | 1 | |
-| chain_baseline | each corner | 0.6 to 0.7 | | 1 | |
-| offset | 20 samples at typical | 71.3 in all, 8 at a time | | 1 | over budget |
+| lane (fit, training, lane) | typical | 56.5 | 11.7 fit, 46.9 lane | 45, 20 the longest run | over budget |
+| lane | slow | 53.3 | 11.2 fit, 43.6 lane | 45, 20 | over budget |
+| lane | fast | 82.7 | 18.9 fit, 69.7 lane | 45, 20 | over budget, sets the run's length |
+| model (fit, training, jitter run) | typical | 8.6 | 11.7 | 6 | over budget |
+| model | slow | 8.3 | 11.2 | 6 | over budget |
+| model | fast | 11.5 | 18.9 | 6 | over budget |
+| pi | slow | 26.4 | | 15 | over budget |
+| rl | each corner | 0.1 | | 1 | |
+| chain | slow, slow at 0 C | 0.2, 0.1 | | 1 | |
+| chain_baseline | each corner | 0.5 to 0.8 | | 1 | |
+| offset | 20 samples at typical | 57.5 in all, 8 at a time | | 1 | over budget |
 | logic | once | 0.2 | | 3 | |
 | reset | once | below 0.1 | | 1 | |
 
-The whole run took 75 minutes: about 5 for the build and tests, 70 for the sign-off benches (set by the fast lane's
-limit) and under one for the two fault checks.
+The whole run took 88 minutes, against the 60 that the logic and corners work asks for: about 5 for the build
+and tests, 83 for the sign-off benches (set by the fast lane) and under one for the two fault checks.
 
 ## Channel
 
