@@ -280,9 +280,9 @@ Performance
 Typical is tt, 27 C, VCC 2.5 V, VDD 1.2 V; slow is ss with worst-case passives and HBT, 100 C, 2.375 V and
 1.14 V; fast is ff with best-case passives and HBT, 0 C, 2.625 V and 1.26 V. The lane runs PRBS7 at 10 GBd,
 40 mVppd launched into the channel, with the codes that the logic found on the link model at the same corner.
-Typical and fast figures come from the sign-off run at commit 43cfadc, slow lane and model figures from
-``signoff sim signoff/snelim.toml lane --corner slow`` at commit 6e12e1a, and chain figures from
-``signoff sim signoff/snelim.toml chain --corner CORNER`` at the same commit.
+The figures come from the sign-off run of ``.ci/run`` at commit 5253d93. The typical lane figures were read
+again from that run's waveforms with the mended settle check at commit c84de1e (the run itself stopped in the
+check on a wander of the latch-input level).
 
 .. list-table::
    :header-rows: 1
@@ -292,37 +292,41 @@ Typical and fast figures come from the sign-off run at commit 43cfadc, slow lane
      - Limit
      - Source
    * - Bit errors (data and edge)
-     - 0 of 256 data and 127 edge bits typical; 0 of 224 data and 113 edge bits slow (the row asks for 254); the fast lane does not finish in its bench limit
-     - 0
+     - 0 of 320 data and 159 edge bits typical; 0 of 320 and 161 slow; 0 of 352 and 177 fast
+     - 0, at least 254 bits
      - S, bench ``lane``
    * - Latch-input eye
-     - 543 mV and 0.90 UI typical; 503 mV and 0.88 UI slow
+     - 548 mV and 0.90 UI typical; 505 mV and 0.87 UI slow; 609 mV and 0.92 UI fast
      - 250 mV and 0.55 UI at slow, extracted
      - S, bench ``lane``
+   * - Sampling instant against the eye centre
+     - 0.004 UI typical, 0.040 UI slow, 0.012 UI fast
+     -
+     - S, bench ``lane``
    * - Energy, both supplies
-     - 22.9 pJ/bit typical (87.4 mA VCC, 8.8 mA VDD); 19.7 pJ/bit slow
+     - 22.9 pJ/bit typical (87.4 mA VCC, 8.7 mA VDD); 19.7 pJ/bit slow; 27.1 pJ/bit fast
      - 30 pJ/bit at typical
      - S, bench ``lane``
    * - Trained codes (DAC, data interpolator)
-     - 32 and 54 typical, 32 and 55 slow, 32 and 53 fast
+     - 32 and 15 typical, 32 and 17 slow, 32 and 15 fast
      -
      - M, bench ``model``
    * - BER estimate, 200 ppm and 0.4 UIpp at 1 MHz, 0.01 UI rms random jitter
-     - 6.2e-106 typical, 2.1e-90 slow, 2.8e-99 fast
+     - 4.4e-101 typical, 2.3e-91 slow, 2.6e-93 fast
      - 1e-12
      - M, bench ``model``
    * - Loop error (peak sampling error about its mean, one ``wclk`` average)
-     - 0.079 UI typical, 0.068 UI slow, 0.088 UI fast
+     - 0.071 UI typical, 0.074 UI slow, 0.095 UI fast (missed)
      - 0.09 UI
      - M, bench ``model``
    * - Interpolator INL
-     - 0.034 UI slow (0.037 UI typical on the first lane)
+     - 0.034 UI slow
      - 0.1 UI at slow
      - S, bench ``pi``
    * - Bandwidth, pad to latch input
-     - 22.2 GHz typical, 11.5 GHz slow (16.0 GHz slow at 0 C), 38.2 GHz fast
+     - 24.9 GHz typical, 11.5 GHz slow (16.0 GHz slow at 0 C), 41.9 GHz fast
      - 7 GHz at slow, extracted
-     - S, bench ``chain``
+     - S, benches ``chain`` (slow) and ``model`` (fit)
    * - Differential return loss, 50 MHz to 5 GHz
      - 22.7 dB typical, 21.4 dB slow, 22.6 dB fast
      - 10 dB, extracted
@@ -337,7 +341,7 @@ Typical and fast figures come from the sign-off run at commit 43cfadc, slow lane
      - 6.9 mV (project row)
      - S, bench ``chain_baseline``
    * - ``d``, ``e`` change after the rising ``wclk``
-     - 0.088 to 0.140 ns typical; 0.127 to 0.200 ns_DS
+     - 0.088 to 0.140 ns typical; 0.127 to 0.200 ns slow; 0.063 to 0.099 ns fast
      -
      - S, bench ``lane``
 
