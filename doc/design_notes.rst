@@ -1136,3 +1136,20 @@ windows before. The tolerance stays 1 mV. ``test_lane`` holds a settled level wi
 window sits at its top, which failed before the change. Read again with the new check (``snelim_lane --reuse``
 on the run's own waveforms), the same typical run settled at 16.0 ns and compared 320 data and 159 edge bits with
 no error, with a latch-input eye of 548 mV and 0.90 UI and a sampling offset of 0.004 UI.
+
+Sign-off run with the mended fit
+--------------------------------
+
+In the sign-off run of ``.ci/run`` at commit 5253d93 (fit instants on the sources' time axis, four clock decks,
+4 ps step limit, 580 bits, 100-minute bench limit) the fast lane finished for the first time inside the sign-off
+run: 0 errors in 352 data and 177 edge bits, settled at 14.8 ns, eye 609 mV and 0.92 UI, 27.1 pJ/bit, 82.7
+minutes from start to end (69.7 CPU minutes for the lane run at 72 CPU seconds a simulated ns). Slow carried 320
+data and 161 edge bits with no error. The lanes sampled 0.004, 0.040 and 0.012 UI from their eye centres at
+typical, slow and fast, against 0.21 UI before the fit was mended.
+
+The same run missed ``loop_error`` at fast: 0.095 UI against 0.09 (tracking error 0.076 UI, dither 0.031 UI),
+where the earlier fit, which locked at data code 54, had given 0.087 UI. With the instants on the sources' time
+axis the fast logic locks at code 15. The fitted code steps there are 1.9 to 2.9 ps, against 2.4 to 4.2 ps
+around code 54, so each code moves less phase, the loop's gain in phase is lower and it follows the 1 MHz jitter
+less closely. Typical (code 15) gave 0.071 UI and slow (code 17) 0.074 UI. We have not changed the loop or the
+interpolator for it; the row is on the pending list.
