@@ -115,7 +115,7 @@ runs, which is the figure to compare with the budget. It is a benchmark, not a t
 | logic | once | 0.2 | | 3 | |
 | reset | once | below 0.1 | | 1 | |
 
-The whole run took 88 minutes, against the 60 that the logic and corners work asks for: about 5 for the build
+The whole run took 88 minutes, against the 60 it should take on this machine: about 5 for the build
 and tests, 83 for the sign-off benches (set by the fast lane) and under one for the two fault checks.
 
 ## Channel
