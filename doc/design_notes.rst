@@ -1153,3 +1153,6 @@ axis the fast logic locks at code 15. The fitted code steps there are 1.9 to 2.9
 around code 54, so each code moves less phase, the loop's gain in phase is lower and it follows the 1 MHz jitter
 less closely. Typical (code 15) gave 0.071 UI and slow (code 17) 0.074 UI. We have not changed the loop or the
 interpolator for it; the row is on the pending list.
+
+A fresh slow lane with the new check and the codes of the sign-off run (``signoff sim`` with ``--dac 32 --pi-code
+17``) settled at 18.8 ns and compared 320 data and 161 edge bits with no error, as in the sign-off run.
