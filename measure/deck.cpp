@@ -324,6 +324,16 @@ void write_circuit(std::ostringstream& out, const LaneDeck& deck, const std::vec
         for (const auto& [net, level] : deck.bias_start)
             out << ".ic v(" << net << ")=" << level << '\n';
         out << '\n';
+        if (deck.bias_hold > 0) {
+            out << "* start aid of the bench: the reference pin and the bias net held at these levels through\n"
+                << "* 1 ohm until " << picoseconds(deck.bias_hold) << " and released over the next 500 ps; from then on\n"
+                << "* these sources carry no current\n";
+            int n = 0;
+            for (const auto& [net, level] : deck.bias_start)
+                out << "Bhold" << ++n << ' ' << net << " 0 I = (v(" << net << ") - " << level << ") * max(0, min(1, ("
+                    << seconds(deck.bias_hold + 0.5e-9) << " - time) / 500p))\n";
+            out << '\n';
+        }
     }
 
     // A conductance of 1 pS from every node to ground, 1 pA a volt. With a 10 ps step limit the typical

@@ -41,6 +41,10 @@ struct LaneDeck {
     double stress_span = 3.6e-9;
     std::vector<std::string> stress_nodes;
     std::vector<std::pair<std::string, std::string>> bias_start;
+    // Start aid of the bench: the reference pin and the bias net are held at their bias_start levels
+    // through 1 ohm until this instant and released over the next 0.5 ns. Under uic the gates on the
+    // bias net start empty and iref alone charges them, which took 15 to 19 ns. Zero: no hold.
+    double bias_hold = 2e-9;
     bool initial_state = true;
     // Node levels of the solved start. When given, the rails stand at their dc values from t=0 and
     // ngspice solves the operating point with these nodes held, then releases them.

@@ -147,6 +147,17 @@ void run_checks()
     check(count(text, ".ic v(xrx.xdiv2a.m1n)=0.1\n") == 1, "divider start state written");
     check(count(text, " uic\n") == 1, "power-up runs under uic");
 
+    // start aid: reference pin and bias net held, then released
+    deck.bias_start = {{"iref", "0.44054"}, {"xrx.bias", "0.44057"}};
+    text = lane_deck(deck, sent);
+    check(count(text, "Bhold1 iref 0 I = (v(iref) - 0.44054) * max(0, min(1, (2.500000e-09 - time) / 500p))\n") == 1,
+          "reference pin held until 2 ns, free by 2.5 ns");
+    check(count(text, "Bhold2 xrx.bias 0 I = (v(xrx.bias) - 0.44057) * ") == 1, "bias net held at its own level");
+    deck.bias_hold = 0;
+    check(count(lane_deck(deck, sent), "Bhold") == 0, "no hold when it is off");
+    deck.bias_hold = 2e-9;
+    deck.bias_start.clear();
+
     // still deck: clocks and data standing at their levels at t=0
     deck.still_levels = "still_levels.raw";
     std::string still = still_deck(deck, 1);

@@ -40,14 +40,14 @@ struct Options {
     bool solved_start = false;
     int pi_code = -1;
     int dac = -1;
-    int bits = 580;
-    int runs = 1;
+    int bits = 0;  // by corner, below
+    int runs = 0;
     LaneDeck deck;
 };
 
 const char* usage =
     "usage: snelim_lane [--model-only] [--deck-only] [--pi-code N] [--dac N] [--bits N] [--runs N]\n"
-    "                   [--keep] [--reuse] [--method gear|trap] [--no-ic] [--ic NET=LEVEL,...] [--solved-start]\n";
+    "                   [--bias-hold NS] [--keep] [--reuse] [--method gear|trap] [--no-ic] [--ic NET=LEVEL,...] [--solved-start]\n";
 
 std::string environment(const char* name)
 {
@@ -106,6 +106,8 @@ Options parse(int argc, char** argv)
             options.bits = integer(value());
         else if (arg == "--runs")
             options.runs = integer(value());
+        else if (arg == "--bias-hold")
+            options.deck.bias_hold = std::stod(value()) * 1e-9;
         else if (arg == "--method")
             options.deck.method = value();
         else if (arg == "--ic") {
@@ -125,9 +127,9 @@ Options parse(int argc, char** argv)
     }
     if (options.deck.method != "gear" && options.deck.method != "trap")
         throw std::runtime_error("method must be gear or trap");
-    if (options.bits < 100 || options.bits > 5000)
+    if (options.bits != 0 && (options.bits < 100 || options.bits > 5000))
         throw std::runtime_error("--bits must lie in 100..5000");
-    if (options.runs < 1 || options.runs > 3)
+    if (options.runs != 0 && (options.runs < 1 || options.runs > 3))
         throw std::runtime_error("--runs must lie in 1..3");
     return options;
 }
@@ -370,6 +372,8 @@ struct LaneRun {
     double window_stop = 0;
 };
 
+int run(const Options& options, const std::string& root, const std::string& dir);
+
 int run(const Options& options)
 {
     std::string root;
@@ -381,6 +385,21 @@ int run(const Options& options)
     }
     const std::string dir = environment("SIGNOFF_DIR");
 
+    // Runs and bits. With the bias held through power-up the lane settles near 5 ns, and a run loses about
+    // 80 more bits to the channel, the demultiplexer and the word in flight at its end, so 440 bits compare
+    // about nine 32-bit words. A simulated ns costs about 1.5 times as much at fast (its HBTs at 0 C), so
+    // that corner splits its bits over two runs side by side to end inside CI's time.
+    Options given = options;
+    const bool fast = environment("SIGNOFF_CORNER") == "fast";
+    if (given.runs == 0)
+        given.runs = fast ? 2 : 1;
+    if (given.bits == 0)
+        given.bits = given.runs == 1 ? 440 : 310;
+    return run(given, root, dir);
+}
+
+int run(const Options& options, const std::string& root, const std::string& dir)
+{
     // codes trained by the logic on the link model, fitted at this corner
     int dac = options.dac, pi_code = options.pi_code;
     double model_eye_mv = -1;
@@ -477,13 +496,13 @@ int run(const Options& options)
         std::fflush(stdout);
     }
 
-    // Each run sends PRBS7 from its own first bit, a third of the pattern apart.
+    // Each run sends PRBS7 from its own first bit, spread over the pattern.
     std::vector<LaneRun> runs(static_cast<std::size_t>(options.runs));
     std::vector<std::string> commands;
     for (int k = 0; k < options.runs; ++k) {
         LaneRun& lane = runs[k];
         lane.dir = dir + "/run" + std::to_string(k + 1);
-        lane.first_bit = k * (prbs7_period / 3);
+        lane.first_bit = k * (prbs7_period / options.runs);
         mkdir(lane.dir.c_str(), 0755);
         std::vector<int> sent;
         for (int m = 0; m < options.bits; ++m)
@@ -612,6 +631,10 @@ int run(const Options& options)
                   << lane.cost.points << " points, " << lane.cost.iterations << " iterations, "
                   << lane.cost.cpu_seconds << " s\n";
     }
+    for (const LaneRun& lane : runs)
+        if (lane.alignment.data_bits < 85)
+            throw std::runtime_error(lane.dir + ": only " + std::to_string(lane.alignment.data_bits) +
+                                     " data bits compared, 85 needed in every run");
     figure("bit_errors", data_errors + edge_errors);
     figure("bits_compared", bits_compared);
     figure("data_errors", data_errors);
