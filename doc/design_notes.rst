@@ -1156,3 +1156,50 @@ interpolator for it; the row is on the pending list.
 
 A fresh slow lane with the new check and the codes of the sign-off run (``signoff sim`` with ``--dac 32 --pi-code
 17``) settled at 18.8 ns and compared 320 data and 161 edge bits with no error, as in the sign-off run.
+
+Bias held through power-up
+--------------------------
+
+The 15 to 19 ns of power-up came from the reference pin, not from the bias net alone. A deck of ``rx_bias``
+with 900 unit gates on the bias net, run at typical under ``uic`` with the lane's ramps, showed that neither the
+``.ic`` of ``iref`` nor that of ``bias`` survives the first time point (both read about 0 V there); we did not
+find out why. ``iref`` is then charged by its own 100 uA through 21 unit
+gates and reached 0.435 V only at 4 ns, and the twenty-fold copy that charges the bias net followed it. In the
+lane the bias net then rose with a time constant of about 2.4 ns from 0.31 V at 2 ns, and the latch-input level
+followed it.
+
+Holding only the bias net through 10 ohm until 2 ns did not help in the lane (typical, code 15, 160 bits). The
+net stood 10 mV low during the hold and crept up over 10 ns after it, because ``iref`` was still charging. The
+bench now holds both ``iref`` and the bias net at the levels of ``rx_bias`` alone at the corner through 1 ohm
+until 2 ns and releases them linearly by 2.5 ns, after which the hold sources carry no current. Both are
+nets the bench may drive: ``iref`` is the IP's reference pin, and the bias net sits at the operating point of
+its own block. In the same 160-bit runs the bias net was within 0.15 mV of its final 0.4406 V from 0.8 ns on at
+typical, and the latch-input level stood at 2.3373 V, the level the 580-bit sign-off run reached after 16 ns. The
+settle instant is now set by the second rising ``wclk``, which loads the interpolator registers: 4.66 ns at
+typical, 5.54 ns at slow and 4.70 ns at fast. The fast run cost 93 CPU s a simulated ns over its first 16 ns
+(6.8 Newton iterations a point), against 72 over the 58 ns of the sign-off run.
+
+A run still loses about 80 bits beyond its settle instant to the channel, the demultiplexers and the word in
+flight at its end: the 160-bit runs compared one 32-bit word. The lane therefore sends 440 bits in one run at
+typical and slow, and three runs of 260 bits side by side at fast, where a simulated ns costs about 1.5 times as
+much. Every run must compare at least 85 data bits.
+
+The model bench and the lane bench fitted the same blocks at the same corner twice in every sign-off run (11 to
+19 CPU minutes each time). They now share one fit: the first bench to take the lock runs it and leaves the
+parameters and the fit's figures in ``fitcache`` under the run's folder, keyed on the program, the header, the
+set of subcircuits, the parent netlists and the corner's settings, and the other bench reads them and prints
+``fit_cpu_minutes = 0``. ``test_fitcache`` checks that a changed cell, header, parent netlist or supply fits
+again, and that a failed fit leaves nothing behind. The fit now runs its four clock decks in one round, four
+ngspice runs at a time.
+
+Self-heating in the lane with the held start
+--------------------------------------------
+
+With the start no longer a long power-up, the lane was run once more with HBT self-heating on (the cells as
+signoff writes them, ``--self-heating``, 160 bits, DAC code 32, data code 15, under ``signoff sim`` on a scratch
+copy of the configuration). At typical it ran through and settled at 4.66 ns, as without self-heating, at 48.7
+CPU s a simulated ns. At fast it stopped at 0.37 ns with "timestep too small" in ``xrx.xcv_e270_11.xq4``, the
+VBIC instance of an output follower of a ``cml2cmos`` converter, the same device that stops the ``demux`` bench
+at the fast corner with self-heating on. The fit and the lane must use the same device settings, so both keep
+self-heating off (``selft=0`` in their copies of the cells), and ``chain_baseline`` measures its effect on its
+own.

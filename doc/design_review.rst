@@ -231,8 +231,9 @@ measured figures. No limit of the specification was changed.
        3 dB from 1 to 100 MHz, while the README claimed a gain flat to dc.
      - Fit and lane take their cells through one function that switches self-heating off. A chain bench with
        self-heating on and a 31-bit run prints the baseline shift, and the README states the measured gain.
-     - project row ``chain_baseline_shift`` (5.5 mV at typical); self-heating in the lane is not retried while
-       its start is a power-up
+     - project row ``chain_baseline_shift`` (5.5 mV at typical); a lane with self-heating on ran at typical
+       but stopped at 0.37 ns at fast in a ``cml2cmos`` output follower (design notes, "Self-heating in the
+       lane with the held start"), so fit and lane keep it off
    * - L5
      - medium
      - A trim on a line that is not quiet reported success, up to 11 mV off.

@@ -122,7 +122,7 @@ struct FitSetup {
     std::string header;
     std::string cells;  // already without self-heating
     double vdd = 1.2;
-    int parallel = 2;  // ngspice runs at once
+    int parallel = 4;  // ngspice runs at once: the four clock decks in one round
     bool reuse = false;        // fit the tables that a previous run left in dir
     bool reuse_clock = false;  // run the front-end decks again but keep the clock-path table
 };

@@ -38,6 +38,7 @@ struct Options {
     bool reuse = false;
     bool model_only = false;
     bool solved_start = false;
+    bool self_heating = false;
     int pi_code = -1;
     int dac = -1;
     int bits = 0;  // by corner, below
@@ -47,7 +48,8 @@ struct Options {
 
 const char* usage =
     "usage: snelim_lane [--model-only] [--deck-only] [--pi-code N] [--dac N] [--bits N] [--runs N]\n"
-    "                   [--bias-hold NS] [--keep] [--reuse] [--method gear|trap] [--no-ic] [--ic NET=LEVEL,...] [--solved-start]\n";
+    "                   [--bias-hold NS] [--keep] [--reuse] [--method gear|trap] [--no-ic] [--ic NET=LEVEL,...] [--solved-start]\n"
+    "                   [--self-heating]\n";
 
 std::string environment(const char* name)
 {
@@ -96,6 +98,8 @@ Options parse(int argc, char** argv)
             options.deck.initial_state = false;
         else if (arg == "--solved-start")
             options.solved_start = true;
+        else if (arg == "--self-heating")
+            options.self_heating = true;
         else if (arg == "--model-only")
             options.model_only = true;
         else if (arg == "--pi-code")
@@ -387,14 +391,14 @@ int run(const Options& options)
 
     // Runs and bits. With the bias held through power-up the lane settles near 5 ns, and a run loses about
     // 80 more bits to the channel, the demultiplexer and the word in flight at its end, so 440 bits compare
-    // about nine 32-bit words. A simulated ns costs about 1.5 times as much at fast (its HBTs at 0 C), so
-    // that corner splits its bits over two runs side by side to end inside CI's time.
+    // about nine 32-bit words and 260 bits four. A simulated ns costs about 1.5 times as much at fast (its
+    // HBTs at 0 C), so that corner splits its bits over three runs side by side to end inside CI's time.
     Options given = options;
     const bool fast = environment("SIGNOFF_CORNER") == "fast";
     if (given.runs == 0)
-        given.runs = fast ? 2 : 1;
+        given.runs = fast ? 3 : 1;
     if (given.bits == 0)
-        given.bits = given.runs == 1 ? 440 : 310;
+        given.bits = given.runs == 1 ? 440 : 260;
     return run(given, root, dir);
 }
 
@@ -421,7 +425,8 @@ int run(const Options& options, const std::string& root, const std::string& dir)
     // deck
     LaneDeck deck = options.deck;
     deck.header = environment("SIGNOFF_HEADER");
-    deck.cells = without_self_heating(environment("SIGNOFF_NETLIST"), dir + "/cells_lane.spice");
+    deck.cells = options.self_heating ? environment("SIGNOFF_NETLIST")
+                                      : without_self_heating(environment("SIGNOFF_NETLIST"), dir + "/cells_lane.spice");
     deck.lane_top = root + "/netlist/snelim_rx.spice";
     deck.channel = root + "/build/model/channel.spice";
     deck.dac = dac;
