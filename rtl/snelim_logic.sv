@@ -63,6 +63,7 @@ module snelim_logic (
     logic [2:0]  state, fail_cause;
     logic        prbs_sync, sync_lost, polarity;
     logic [5:0]  data_code, edge_code, trim_code, trim_result;
+    logic [5:0]  data_code_next, edge_code_next;
     logic signed [11:0] integral;
     logic [31:0] error_count;
     logic        votes_valid;
@@ -147,17 +148,20 @@ module snelim_logic (
         .wclk, .reset_n, .clear(loop_clear), .enable(loop_enable),
         .override(control[CONTROL_PI_OVERRIDE]), .override_code(pi_set),
         .votes_valid(loop_votes_valid), .late(loop_late), .early(loop_early), .prop_gain, .int_gain,
-        .code(data_code), .integral
+        .code(data_code), .code_next(data_code_next), .integral
     );
 
+    // The decoders register the filter's next code rather than its code register, which takes a wclk
+    // out of the loop delay.
     assign edge_code = data_code + 6'd16;
+    assign edge_code_next = data_code_next + 6'd16;
 
     snelim_pi_decoder #(.RESET_CODE(6'd0)) data_decoder (
-        .wclk, .reset_n, .code(data_code), .sign(pid_sign), .unit(pid_unit)
+        .wclk, .reset_n, .code(data_code_next), .sign(pid_sign), .unit(pid_unit)
     );
 
     snelim_pi_decoder #(.RESET_CODE(6'd16)) edge_decoder (
-        .wclk, .reset_n, .code(edge_code), .sign(pie_sign), .unit(pie_unit)
+        .wclk, .reset_n, .code(edge_code_next), .sign(pie_sign), .unit(pie_unit)
     );
 
     // PRBS check

@@ -2,6 +2,7 @@
 // Each lane word the majority of the votes gives a direction, which adds the proportional step
 // (PROP_GAIN thirty-seconds of a code) and feeds the integral register. The phase accumulator holds the
 // code with 10 fractional bits, and the interpolator code follows its rounded value by at most one step a lane word.
+// The decoders take code_next, so the interpolator lines change on the same wclk edge as the code register.
 module snelim_loop_filter (
     input  logic               wclk,
     input  logic               reset_n,
@@ -15,6 +16,7 @@ module snelim_loop_filter (
     input  logic [3:0]         prop_gain,
     input  logic [7:0]         int_gain,
     output logic [5:0]         code,
+    output logic [5:0]         code_next,
     output logic signed [11:0] integral
 );
     localparam int FRACTION = 10;
@@ -30,6 +32,7 @@ module snelim_loop_filter (
     logic signed [13:0] integral_wide, direction_step, integral_sum, integral_next, proportional, step_sum, step;
     logic [15:0] phase_next;
     logic [5:0]  target, difference;
+    logic        code_move;
 
     assign integral_wide = {{2{integral[11]}}, integral};
 
@@ -66,6 +69,10 @@ module snelim_loop_filter (
         difference = target - code;
     end
 
+    // one code a lane word at most, the shorter way round
+    assign code_move = !clear && votes_valid && (enable || override) && difference != 6'd0;
+    assign code_next = !code_move ? code : difference[5] ? code - 6'd1 : code + 6'd1;
+
     always_ff @(posedge wclk or negedge reset_n)
         if (!reset_n) begin
             phase    <= '0;
@@ -81,9 +88,6 @@ module snelim_loop_filter (
                 phase    <= phase_next;
                 integral <= 12'(integral_next);
             end
-
-            // one code a lane word at most, the shorter way round
-            if (difference != 6'd0)
-                code <= difference[5] ? code - 6'd1 : code + 6'd1;
+            code <= code_next;
         end
 endmodule
