@@ -68,6 +68,18 @@ module bring_up_tb;
             edge_code <= code_of({pie_sign, pie_unit});
     end
 
+    // The decoders register the next code, so the lines must show the filter's code on the same wclk edge.
+    int line_checks = 0, lagging_lines = 0;
+
+    always @(posedge wclk) begin
+        #0.1;
+        if (rst_n && code_of({pid_sign, pid_unit}) >= 0) begin
+            line_checks++;
+            if (code_of({pid_sign, pid_unit}) != int'(logic_under_test.data_code))
+                lagging_lines++;
+        end
+    end
+
     // sent bits
     logic [30:0] state = '1;
     logic        previous_bit = 1'b0;
@@ -241,7 +253,11 @@ module bring_up_tb;
         prbs31 = 1'b0;
         drift  = 0.205;
         bring_up("200 ppm", 7.3, 1, words);
+        line_checks   = 0;
+        lagging_lines = 0;
         wait_words(1000);
+        check(line_checks > 1000 && lagging_lines == 0,
+              $sformatf("200 ppm: lines behind the code register on %0d of %0d edges", lagging_lines, line_checks));
         write_register(REG_ERROR_COUNT_LO, 16'd0);
         wait_words(1000);
         read_register(REG_ERROR_COUNT_LO, errors_low);
