@@ -6,11 +6,13 @@
 
 #include "fitcache.hpp"
 
+#include <algorithm>
 #include <cstdio>
 #include <cstdlib>
 #include <ctime>
 #include <filesystem>
 #include <stdexcept>
+#include <string>
 
 namespace snelim {
 
@@ -29,6 +31,40 @@ std::string environment(const char* name)
     return value;
 }
 
+constexpr long jitter_words = 1600;
+
+}
+
+Stimulus jitter_stimulus(unsigned seed)
+{
+    Stimulus jitter;
+    jitter.frequency_offset = 200e-6;
+    jitter.sine_jitter_pp = 0.4 * link_unit_interval;
+    jitter.sine_frequency = 1e6;
+    jitter.random_jitter = 0.01 * link_unit_interval;
+    jitter.seed = seed;
+    return jitter;
+}
+
+double loop_error_seeds(const LinkParams& params, unsigned first_seed, int count)
+{
+    if (count < 1)
+        throw std::invalid_argument("at least one seed is needed");
+    const Channel channel = nominal_channel();
+    double worst = 0;
+    for (int k = 0; k < count; ++k) {
+        const unsigned seed = first_seed + unsigned(k);
+        JitterResult run = jitter_run(params, channel, jitter_stimulus(seed), jitter_words);
+        if (!run.training.reached_run)
+            throw std::runtime_error("jitter run with seed " + std::to_string(seed) + ": training ended in " +
+                                     state_name(run.training.state));
+        std::printf("seed %u: tracking_error_ui = %.6g, loop_error_ui = %.6g\n", seed, run.tracking_error,
+                    run.loop_error);
+        worst = std::max(worst, run.loop_error);
+    }
+    figure("worst_loop_error_ui", worst);
+    std::fflush(stdout);
+    return worst;
 }
 
 ModelBench run_model(const LinkParams& params, const std::string& out_dir)
@@ -78,14 +114,8 @@ ModelBench run_model(const LinkParams& params, const std::string& out_dir)
     result.dither = dither_run(params, channel, 1600);
 
     // jitter run, five periods of the sinusoid
-    Stimulus jitter;
-    jitter.frequency_offset = 200e-6;
-    jitter.sine_jitter_pp = 0.4 * link_unit_interval;
-    jitter.sine_frequency = 1e6;
-    jitter.random_jitter = 0.01 * link_unit_interval;
-    jitter.seed = 7;
-    const long words = 1600;
-    result.jitter = jitter_run(params, channel, jitter, words);
+    const long words = jitter_words;
+    result.jitter = jitter_run(params, channel, jitter_stimulus(), words);
     const JitterResult& run = result.jitter;
     if (!run.training.reached_run)
         throw std::runtime_error(std::string("jitter run: training ended in ") + state_name(run.training.state));

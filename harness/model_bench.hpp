@@ -16,6 +16,13 @@ struct ModelBench {
     JitterResult jitter;
 };
 
+// Jitter stimulus of the model bench: 200 ppm, 0.4 UIpp at 1 MHz and 0.01 UI rms, the bench's own seed 7
+Stimulus jitter_stimulus(unsigned seed = 7);
+
+// Runs the jitter run with seeds first_seed onwards and prints the loop and tracking error of each, and
+// the worst loop error. Throws when a run does not reach RUN.
+double loop_error_seeds(const LinkParams& params, unsigned first_seed, int count);
+
 // Runs training, the eye at the trained codes and the jitter run on one parameter set, and prints their
 // figures. When the training does not reach RUN the BER estimate and the loop error are printed as 0.5 and
 // nothing more is run; a jitter run that does not reach RUN throws. With an out folder the training
