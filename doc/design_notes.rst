@@ -1203,3 +1203,164 @@ VBIC instance of an output follower of a ``cml2cmos`` converter, the same device
 at the fast corner with self-heating on. The fit and the lane must use the same device settings, so both keep
 self-heating off (``selft=0`` in their copies of the cells), and ``chain_baseline`` measures its effect on its
 own.
+
+Loop error at the fast corner
+-----------------------------
+
+The sign-off run at 5253d93 gave a loop error of 0.095 UI at fast against the 0.09 UI of the timing budget. The
+trained code turned out to matter less than we thought. In the jitter run the 200 ppm offset carries the code
+through all 64 codes five times, and because 200 ppm moves the sampling phase by exactly one clock period in each
+period of the 1 MHz sinusoid, the steepest slope (326 ppm) always lands on the same codes. The fitted code steps
+of the fast interpolators run from 1.9 to 5.9 ps in a pattern that repeats every quadrant, which is an INL of
+6.3 ps peak to peak against 4.1 ps at typical and 2.6 ps at slow. Swept past at up to 6.5 MHz, far above the
+loop's bandwidth, that INL goes almost whole into the sampling instant. In the worst runs at fast the one-wclk
+error reached +0.08 UI where the short steps lie (codes 24 to 31) and -0.077 UI next to the 5.8 ps steps (codes
+39 and 55).
+
+We found no fault in the measurement. With the codes held and no jitter it reads 0.006 to 0.007 UI at every
+corner, which is the floor left by the data-dependent crossings. A copy of the fast parameter file with every
+code step set to 3.125 ps gives 0.069 UI worst over seeds 7 to 14 (0.067 UI with the kept logic), so the INL
+costs the fast corner about 0.027 UI.
+
+Every figure below is from the link model with the Verilated logic, on the parameter files that the model bench
+wrote in that sign-off run. ``build/bin/snelim_model --params FILE --seeds 8`` runs the jitter run with seeds 7
+to 14 and prints the worst loop error. The bench itself uses seed 7. The attempts that were not kept ran the same
+jitter run on copies of the logic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Logic
+     - Typical
+     - Slow
+     - Fast
+   * - before, seeds 7 to 14
+     - 0.084
+     - 0.074
+     - 0.097
+   * - before, seeds 7 to 10
+     - 0.076
+     - 0.074
+     - 0.097
+   * - 1: reset ``INT_GAIN`` 3, seeds 7 to 10
+     - 0.089
+     - 0.064
+     - 0.104
+   * - 1: reset ``INT_GAIN`` 4, seeds 7 to 10
+     - 0.096
+     - 0.064
+     - 0.102
+   * - 2: integral limit 352 or 480, seeds 7 to 10
+     - 0.076
+     - 0.074
+     - 0.097
+   * - 3: decoders on the next code (kept)
+     - 0.075
+     - 0.074
+     - 0.093
+   * - 3 with ``INT_GAIN`` 4
+     - 0.082
+     - 0.065
+     - 0.089
+   * - 3 with ``INT_GAIN`` 6
+     - 0.071
+     - 0.065
+     - 0.092
+   * - 3 with ``INT_GAIN`` 4 and limit 480
+     - 0.086
+     - 0.066
+     - 0.091
+   * - 4: code moves at 3/8 of a code
+     - 0.075
+     - 0.064
+     - 0.096
+   * - 4: code moves at 5/8 of a code
+     - 0.079
+     - 0.074
+     - 0.093
+   * - 5: integral step times 4 after 8 equal votes
+     - 0.075
+     - 0.069
+     - 0.097
+   * - 5: integral step times 3 after 6 equal votes
+     - 0.081
+     - 0.068
+     - 0.091
+   * - 6: learned INL, 16/1024 code a vote
+     - 0.070
+     - 0.071
+     - 0.087
+   * - 6: learned INL, 32/1024, seeds 7 to 12
+     - 0.075
+     - 0.070
+     - 0.084
+   * - 6: learned INL, 64/1024, seeds 7 to 12
+     - 0.079
+     - 0.080
+     - 0.077
+
+Attempt 1, the reset integral gain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A faster integral should follow the swing in codes a word that the INL asks for. At fast the integral
+has to move from about -130 to -300 units and back within every quadrant, and at ``INT_GAIN`` 2 it takes some
+80 wclk for that. Gains of 3 and 4 helped slow a little but made typical and fast worse, because the larger
+integral steps raise the limit cycle as much as they shorten the lag.
+
+Attempt 2, the integral limit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the steepest slope the short codes ask for 0.52 code a wclk, more than the 5/32 step and the 320-unit limit
+give together. We raised the limit to 352 (the most that keeps the code from stepping on two wclk in a row) and to
+480. No figure moved. With ``INT_GAIN`` 2 the integral never came closer than -302 to the limit, so the loop is
+held back by how fast the integral moves and not by where it stops.
+
+Attempt 3, one wclk less loop delay (kept)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The decoders used to register the filter's code register, so a new code reached the interpolator lines a wclk
+after the filter had chosen it. They now register the filter's next code, and the lines change on the same edge as
+the code register. The loop delay goes from 4.3 to 5.3 wclk down to 3.3 to 4.3 wclk. The reset gains, the
+proportional step and the one-step-a-word rule are unchanged, and so are the trained codes (DAC 32, data codes
+15, 17 and 15 at typical, slow and fast). The model bench with seed 7 now gives 0.071, 0.074 and 0.077 UI at
+typical, slow and fast (tracking error 0.052, 0.056 and 0.058 UI, dither 0.039, 0.023 and 0.017 UI), against 0.071,
+0.074 and 0.095 UI before. Note that the decoders now sit behind the filter inside one wclk. After a generic
+Yosys synthesis the longest path grows from 91 to 97 cells and now runs from the detector's vote registers into
+the decoder registers, so the flow's slack check must cover it once the flow script exists. ``make rtl``,
+``make rtl-test`` (950 checks), the logic bench (0 failures in 6 cases, and 4 with the planted detector swap)
+and the reset test (0 unknown outputs) pass.
+
+On top of this change, raising ``INT_GAIN`` or the limit only traded one corner against another (see the table).
+
+Attempt 4, where the code moves
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The code follows the rounded accumulator, so it moves once the accumulator leads it by half a code. Moving at 3/8
+of a code answers a slew sooner, and at 5/8 the dither is smaller. Neither changed the fast figure beyond the
+spread of the seeds.
+
+Attempt 5, a faster integral only while slewing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A run of equal votes longer than the loop delay means the loop is slewing rather than dithering, so we tried
+multiplying the integral step by 3 or 4 after 6, 8 or 10 equal votes. The fast corner stayed between 0.091 and
+0.097 UI (after 10 votes 0.082, 0.073 and 0.091 UI), and typical got worse.
+
+Attempt 6, an INL table learned from the votes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The INL repeats every 16 codes, so we kept a 16-entry table of the phase error of each code position, nudged by
+every vote against the code that was in use four wclk earlier. The code was then chosen against the corrected
+phases of its neighbours. The table only learns while the code sweeps, and in the jitter run the measured window
+starts right after training, before it has settled. With 4,000 more words before the window (a scratch copy
+of the jitter run, seeds 7 to 10) a gain of 8/1024 gave 0.075 UI at fast against 0.090 UI for the kept logic. A
+gain large enough to settle during training (64/1024) costs typical and slow more than it gains at fast. A second
+adaptive loop of this kind would also need its own review, so it was not kept.
+
+What is left
+~~~~~~~~~~~~
+
+With the bench's own seed the row is met at every corner, but seeds 8 and 13 still reach 0.093 and 0.091 UI at
+fast, so there is no margin there. The INL of the fast interpolators is the cause, and the remedy belongs in the
+interpolator and its clock edges (``clk_rx`` and ``pi`` at the fast corner), or in an INL correction in the logic
+like attempt 6. Neither was done here.
