@@ -1326,9 +1326,11 @@ proportional step and the one-step-a-word rule are unchanged, and so are the tra
 typical, slow and fast (tracking error 0.052, 0.056 and 0.058 UI, dither 0.039, 0.023 and 0.017 UI), against 0.071,
 0.074 and 0.095 UI before. Note that the decoders now sit behind the filter inside one wclk. After a generic
 Yosys synthesis the longest path grows from 91 to 97 cells and now runs from the detector's vote registers into
-the decoder registers, so the flow's slack check must cover it once the flow script exists. ``make rtl``,
-``make rtl-test`` (950 checks), the logic bench (0 failures in 6 cases, and 4 with the planted detector swap)
-and the reset test (0 unknown outputs) pass.
+the decoder registers, so the flow's slack check must cover it once the flow script exists. The bring-up
+testbench now checks in its 200 ppm case that the lines show the code register's value on every edge. The old
+logic fails that check (lines behind on 410 of 1974 edges). ``make rtl``, ``make rtl-test`` (951 checks), ``make
+test``, the logic bench (0 failures in 6 cases, and 4 with the planted detector swap) and the reset test (0
+unknown outputs) pass.
 
 On top of this change, raising ``INT_GAIN`` or the limit only traded one corner against another (see the table).
 
