@@ -1304,8 +1304,8 @@ Attempt 1, the reset integral gain
 
 A faster integral should follow the swing in codes a word that the INL asks for. At fast the integral
 has to move from about -130 to -300 units and back within every quadrant, and at ``INT_GAIN`` 2 it takes some
-80 wclk for that. Gains of 3 and 4 helped slow a little but made typical and fast worse, because the larger
-integral steps raise the limit cycle as much as they shorten the lag.
+80 wclk for that. Gains of 3 and 4 helped slow a little but made typical and fast worse. We take it that the
+larger integral steps raise the limit cycle as much as they shorten the lag.
 
 Attempt 2, the integral limit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1338,8 +1338,8 @@ Attempt 4, where the code moves
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The code follows the rounded accumulator, so it moves once the accumulator leads it by half a code. Moving at 3/8
-of a code answers a slew sooner, and at 5/8 the dither is smaller. Neither changed the fast figure beyond the
-spread of the seeds.
+of a code answers a slew sooner, and at 5/8 the code should dither less. Neither changed the fast figure beyond
+the spread of the seeds.
 
 Attempt 5, a faster integral only while slewing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1355,9 +1355,9 @@ The INL repeats every 16 codes, so we kept a 16-entry table of the phase error o
 every vote against the code that was in use four wclk earlier. The code was then chosen against the corrected
 phases of its neighbours. The table only learns while the code sweeps, and in the jitter run the measured window
 starts right after training, before it has settled. With 4,000 more words before the window (a scratch copy
-of the jitter run, seeds 7 to 10) a gain of 8/1024 gave 0.075 UI at fast against 0.090 UI for the kept logic. A
-gain large enough to settle during training (64/1024) costs typical and slow more than it gains at fast. A second
-adaptive loop of this kind would also need its own review, so it was not kept.
+of the jitter run, seeds 7 to 10) a gain of 8/1024 gave 0.075 UI at fast against 0.090 UI for the kept logic.
+Without the wait a larger gain (64/1024) brings fast to 0.077 UI but costs typical and slow more than that. A
+second adaptive loop of this kind would also need verification of its own, so it was not kept.
 
 What is left
 ~~~~~~~~~~~~
