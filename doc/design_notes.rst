@@ -1356,13 +1356,25 @@ every vote against the code that was in use four wclk earlier. The code was then
 phases of its neighbours. The table only learns while the code sweeps, and in the jitter run the measured window
 starts right after training, before it has settled. With 4,000 more words before the window (a scratch copy
 of the jitter run, seeds 7 to 10) a gain of 8/1024 gave 0.075 UI at fast against 0.090 UI for the kept logic.
-Without the wait a larger gain (64/1024) brings fast to 0.077 UI but costs typical and slow more than that. A
-second adaptive loop of this kind would also need verification of its own, so it was not kept.
+Without the wait a larger gain (64/1024) gives 0.079, 0.080 and 0.077 UI at typical, slow and fast (worst over
+seeds 7 to 14), so it meets the row at every corner but costs typical and slow a little.
+
+Because the table changes the loop filter of the plan, the change went to a review against the specification
+and the changed plan before it was adopted. The review ran a bang-bang loop model of its own and found two high
+faults. A vote only tells on which side of the crossing the code sits, so whenever the line does not sweep one way
+(0 ppm, or any offset below the 126 ppm that 0.4 UIpp at 1 MHz slews) the codes at each turning point vote away
+from the centre and their entries run to the one-code limit; in that model the loop error rose from 0.082 to 0.087
+UI to 0.121 to 0.129 UI at 0 ppm with the jitter and no INL. And at 64/1024 a code that is passed in about two
+words takes five correlated dither votes, so the entries wander to the limit even with no INL. It also found that
+a common offset of all 16 entries trades freely against the integral, that the 4 wclk charge delay is shorter
+than the loop delay, and that code override bypasses the table. The table was therefore not kept. Its fixes
+(learn only during a steady one-way sweep, a much smaller step, a zero-mean table, a longer charge delay) are in
+the design review, "Review of the INL table in the loop filter".
 
 What is left
 ~~~~~~~~~~~~
 
-With the bench's own seed the row is met at every corner, but seeds 8 and 13 still reach 0.093 and 0.091 UI at
-fast, so there is no margin there. The INL of the fast interpolators is the cause, and the remedy belongs in the
+With the bench's own seed the row is met at every corner (0.071, 0.074 and 0.077 UI), but over seeds 7 to 14 the
+fast corner still reaches 0.093 UI (typical 0.075, slow 0.074), so there is no margin there. The INL of the fast interpolators is the cause, and the remedy belongs in the
 interpolator and its clock edges (``clk_rx`` and ``pi`` at the fast corner), or in an INL correction in the logic
 like attempt 6. Neither was done here.

@@ -371,3 +371,86 @@ behavioural loop model of its own.
        bits see.
      - Not changed. The BER estimate is taken bit by bit and is unaffected.
      - row ``loop_error``; ``jitter_ber``
+
+Review of the INL table in the loop filter
+------------------------------------------
+
+To bring the loop error at the fast corner under 0.09 UI, two changes to the loop filter were proposed: the
+decoders take the filter's next code (one ``wclk`` less loop delay), and a 16-entry table learned from the
+votes corrects the phase of each code position. The change went to a reviewer who saw only the specification
+and the changed plan. The reviewer worked with a bang-bang loop model of its own, whose loop error without the
+table (0.087 to 0.095 UI) is higher than the link model's, so its figures compare with and without the table
+rather than standing alone. The table was not adopted; the shorter decode was.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 32 20
+
+   * - Id
+     - Severity
+     - Fault
+     - Fix
+     - Covered by
+   * - T1
+     - high
+     - The table learns the loop's own lag whenever the line does not sweep one way. At 0 ppm, or any offset
+       below the 126 ppm that 0.4 UIpp at 1 MHz slews, the codes at each turning point vote away from the centre
+       and their entries run to the one-code limit, and the corrected phases can lose their order. With no INL
+       and 0 ppm plus the jitter, the loop error rose from 0.082 to 0.087 UI to 0.121 to 0.129 UI.
+     - Table not adopted. A later table must learn only during a steady one-way sweep and keep the corrected
+       phases in order.
+     - not kept; ``loop_error`` met by the shorter decode alone
+   * - T2
+     - high
+     - At 64/1024 code a vote the entries take about five correlated dither votes a pass and wander to the limit
+       with no INL: 0.087 to 0.095 UI became 0.102 to 0.103 UI at 200 ppm with the jitter.
+     - Table not adopted; a later one needs a step of 1/64 code or less and a run on the link model at a corner
+       with no INL, with and without it.
+     - not kept
+   * - T3
+     - high at a low integral gain
+     - A common offset of all 16 entries has no restoring force and trades against the integral register.
+     - Table not adopted; a later one must be zero-mean.
+     - not kept
+   * - T4
+     - medium
+     - The one-code limit of each entry is smaller than the INL that the plan's own INL limit allows.
+     - Table not adopted. The INL of the fast interpolators is better cured at its source (``clk_rx`` edges,
+       ``pi`` unit weights).
+     - not kept
+   * - T5
+     - medium
+     - A vote is charged to the code of 4 ``wclk`` earlier, shorter than the loop delay, so at 326 ppm a third to
+       two thirds of the votes land on a neighbouring entry.
+     - Table not adopted.
+     - not kept
+   * - T6
+     - medium
+     - The next-code path now runs from the vote registers through the filter into the decoder registers in one
+       ``wclk`` (about 4 ns in sg13_lv at slow by the reviewer's gate estimate, against 3.2 ns less the derate).
+     - Kept with the shorter decode; the flow's slack check must show it. The table would have lengthened it.
+     - not yet covered: the flow rows are pending
+   * - T7
+     - medium-low
+     - Code override might bypass a decoder fed from the next code.
+     - The override sets the filter's target, and the next code follows it, so the decoders see the override.
+     - ``rtl/snelim_loop_filter.sv``; bring-up testbench check that the lines show the code on every edge
+   * - T8
+     - low
+     - Reset and sequencer states of the table were not defined.
+     - Moot without the table.
+     - not kept
+   * - T9
+     - low
+     - Odd quadrants empty the thermometer, so the unit lines run in reverse order there, and mismatch and I/Q
+       skew do not repeat every 16 codes.
+     - Moot without the table; the data clock's INL stays in the spacing item of the timing budget.
+     - ``pi`` bench ``spacing_ui``
+   * - T10
+     - low
+     - With one step a word and 1.9 ps steps the loop follows only about 298 ppm through runs of short steps.
+     - Not changed. It is part of why the fast corner keeps little margin (0.093 UI over seeds 7 to 14).
+     - ``snelim_model --seeds 8``; pending ``loop-error-margin``
+
+The reviewer found the shorter decode sound on its own (0.093 to 0.089 UI in its model with no INL), and no fault
+in the table's effect on offset tracking, on PRBS31 or on the edge code.
