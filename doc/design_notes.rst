@@ -1378,3 +1378,15 @@ With the bench's own seed the row is met at every corner (0.071, 0.074 and 0.077
 fast corner still reaches 0.093 UI (typical 0.075, slow 0.074), so there is no margin there. The INL of the fast interpolators is the cause, and the remedy belongs in the
 interpolator and its clock edges (``clk_rx`` and ``pi`` at the fast corner), or in an INL correction in the logic
 like attempt 6. Neither was done here.
+
+Sign-off run with the held start
+--------------------------------
+
+The sign-off run of ``.ci/run`` on a clean clone at commit d828e9c took 54.5 minutes (4 for the build and
+tests). Every lane carried PRBS7 with no error: 288 data and 141 edge bits at typical, 288 and 140 at slow and 384
+and 191 at fast (three runs of 128 data bits), settled at 4.66, 5.54 and 4.70 ns, with latch-input eyes of 548,
+505 and 608 mV and the same energy and stress figures as the 580-bit runs before. The fast lane bench took 49.9
+minutes from start to end (fit 18.4 CPU minutes, its three runs 115.9, the longest 40.6) and set the run's
+length. The model benches read the lane benches' fits and took a few seconds each. A run of the same lane code an
+hour earlier took 48.5 minutes, with 94.7 CPU minutes for the fast runs, so the machine's speed varied by about a
+tenth between the two runs.

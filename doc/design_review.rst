@@ -204,10 +204,12 @@ measured figures. No limit of the specification was changed.
        fast lane was cut at its time limit, and CI already took 96 of its 120 minutes.
      - The data source is a smooth B source behind the real 50 ohm and 200 fF, so it sets no breakpoints; the
        stress figures come from the same run as the bits; the lane prints its own CPU time, time points and
-       iterations. The solved start and runs side by side did not pay yet (see L2).
-     - lane figures ``ngspice_cpu_minutes`` and ``iterations_per_point``, the CPU table in the README; not met:
-       the fast lane still needs about 9 iterations a time point (pending ``lane-budget``, rows ``prbs`` and
-       ``prbs_bits``)
+       iterations. With the start fixed (see L2) the lane sends 440 bits in one run at typical and slow and
+       three runs of 260 bits side by side at fast, and the model and lane benches share one fit a corner.
+     - lane figures ``ngspice_cpu_minutes``, ``longest_run_cpu_minutes`` and ``iterations_per_point``, the CPU
+       table in the README: the whole ``.ci/run`` took 54.5 minutes at commit d828e9c. Not met: the lane runs cost
+       38, 36 and 116 CPU minutes at typical, slow and fast in that run, the longest 41 against 20, and the fast
+       corner still needs 7.1 iterations a time point (pending ``lane-budget``)
    * - L2
      - high
      - The lane powered up from zero under ``uic`` and compared bits from 8 ns, while the latch-input level was
@@ -215,8 +217,11 @@ measured figures. No limit of the specification was changed.
      - VDD and ``iref`` come up ahead of VCC, and bits, eye and energy are taken only after the settle instant,
        which the lane finds from the bias net and the latch-input level and prints as ``settle_ns``. No
        operating point of the whole lane converged (gmin and source stepping, transient operating point, node
-       sets on every register), so the lane still powers up under ``uic``.
-     - lane ``settle_ns``, row ``latch_eye_height`` (499 mV at slow on the schematic)
+       sets on every register), so the lane still powers up under ``uic``, but the bench holds ``iref`` and
+       the bias net at the levels of ``rx_bias`` alone for the first 2 ns, and the lane settles by the second
+       rising ``wclk``.
+     - lane ``settle_ns`` (4.7, 5.5 and 4.7 ns at typical, slow and fast), row ``latch_eye_height`` (505 mV at
+       slow on the schematic over 288 compared bits)
    * - L3
      - high
      - One trim at bring-up does not hold from 0 to 100 C, because the VBE part of the offset follows absolute

@@ -28,42 +28,44 @@ the latch-input level by 5.5 mV at typical (0.0017 UI over the crossing slope), 
 ## Status
 
 Every block of the data path is a transistor netlist of the kit's devices, and the logic is synthesisable
-SystemVerilog. The lane is trained by its own logic: at each corner the bench `model` fits the bit-by-bit link
-model from block decks, runs the Verilated logic on it through trim, lock and PRBS check, and the bench `lane`
-then runs the whole transistor lane with exactly the codes the logic settled on. The lane carries PRBS7 with no
-error at typical, slow and fast, and at every corner it samples within 0.04 UI of the centre of its latch-input
-eye. It still costs more than its budget (about 55 to 90 CPU minutes a corner against 45), the loop error at the
-fast corner is 0.095 UI against 0.09, and nothing is drawn yet. Every unmet row and every part not built is listed
-in `signoff/pending`, which `make check` prints.
+SystemVerilog. The lane is trained by its own logic: at each corner the link model is fitted from block decks,
+the Verilated logic runs on it through trim, lock and PRBS check, and the bench `lane` then runs the whole
+transistor lane with exactly the codes the logic settled on (the benches `model` and `lane` share one fit a
+corner). The lane carries PRBS7 with no error at typical, slow and fast, and at every corner it samples within
+0.05 UI of the centre of its latch-input eye. The bench holds the reference pin and the bias net through
+power-up, so the lane settles within 6 ns, and the whole `.ci/run` takes under an hour on 8 cores. Still open:
+the lane costs more CPU than its budget, the loop error at fast meets its row with the bench's seed but reaches
+0.093 UI over other seeds, one of 20 mismatch samples lies beyond the offset trim range, the logic has no flow
+run yet, and nothing is drawn. Every unmet row and every part not built is listed in `signoff/pending`, which
+`make check` prints.
 
 ## Results
 
 Each figure names the run that made it and is marked S (schematic) or M (link model); nothing is extracted yet.
-The figures come from the sign-off run of `.ci/run` on a clean clone at commit 5253d93, except the typical lane:
-that run stopped in its settle check on a wander of the latch-input level, and its figures were read again from
-the same waveforms with the mended check (`snelim_lane --reuse`, commit c84de1e). Typical is tt, 27 C, VCC 2.5 V,
-VDD 1.2 V; slow is ss with the worst-case passives and HBT, 100 C, 2.375 V and 1.14 V; fast is ff with the
-best-case passives and HBT, 0 C, 2.625 V and 1.26 V.
+The figures come from the sign-off run of `.ci/run` on a clean clone at commit d828e9c. Typical is tt, 27 C,
+VCC 2.5 V, VDD 1.2 V; slow is ss with the worst-case passives and HBT, 100 C, 2.375 V and 1.14 V; fast is ff
+with the best-case passives and HBT, 0 C, 2.625 V and 1.26 V.
 
 | Figure | Typical | Slow | Fast | Limit | Mark, run |
 |---|---|---|---|---|---|
 | Bit errors, data and edge | 0 | 0 | 0 | 0 | S, lane |
-| Data bits compared | 320 | 320 | 352 | at least 254 | S, lane |
-| Edge bits compared | 159 | 161 | 177 | | S, lane |
-| Settle instant | 16.0 ns | 18.8 ns | 14.8 ns | | S, lane |
+| Data bits compared | 288 | 288 | 384 (three runs) | at least 254 | S, lane |
+| Edge bits compared | 141 | 140 | 191 | | S, lane |
+| Settle instant | 4.66 ns | 5.54 ns | 4.70 ns | | S, lane |
 | Latch-input eye height | 548 mV | 505 mV | 609 mV | 250 mV at slow, extracted | S, lane |
-| Latch-input eye width | 0.90 UI | 0.87 UI | 0.92 UI | 0.55 UI at slow, extracted | S, lane |
-| Sampling instant from the eye centre | 0.004 UI | 0.040 UI | 0.012 UI | | S, lane |
+| Latch-input eye width | 0.90 UI | 0.88 UI | 0.92 UI | 0.55 UI at slow, extracted | S, lane |
+| Sampling instant from the eye centre | 0.004 UI | 0.050 UI | 0.017 UI | | S, lane |
 | Energy, both supplies | 22.9 pJ/bit (87.4 mA VCC, 8.7 mA VDD) | 19.7 pJ/bit | 27.1 pJ/bit | 30 pJ/bit at typical | S, lane |
 | Worst npn VCE, sg13_lv VDS (settled) | 1.29 V, 1.39 V | 1.22 V, 1.32 V | 1.32 V, 1.45 V | | S, lane |
 | `d`, `e` change after the rising `wclk` | 0.088 to 0.140 ns | 0.127 to 0.200 ns | 0.063 to 0.099 ns | | S, lane |
 | Trained DAC code, data code | 32, 15 | 32, 17 | 32, 15 | | M, model |
-| Model latch-input eye, error against the lane | 574 mV, 4.8 % * | 488 mV, 3.3 % | 637 mV, 4.7 % | 20 % | M, model and lane |
-| BER estimate, 200 ppm, 0.4 UIpp at 1 MHz | 4.4e-101 | 2.3e-91 | 2.6e-93 | 1e-12 | M, model |
-| Loop error (one-`wclk` peak about its mean) | 0.071 UI | 0.074 UI | 0.095 UI (missed) | 0.09 UI | M, model |
+| Model latch-input eye, error against the lane | 574 mV, 4.7 % | 488 mV, 3.4 % | 637 mV, 4.8 % | 20 % | M, model and lane |
+| BER estimate, 200 ppm, 0.4 UIpp at 1 MHz | 4.4e-101 | 1.4e-94 | 3.9e-100 | 1e-12 | M, model |
+| Loop error (one-`wclk` peak about its mean), bench seed | 0.071 UI | 0.074 UI | 0.077 UI | 0.09 UI | M, model |
+| Loop error, worst of seeds 7 to 14 | 0.075 UI | 0.074 UI | 0.093 UI | | M, `snelim_model --seeds 8` |
 | Input noise, fitted from `.noise` | 0.71 mV rms | 0.74 mV rms | 0.75 mV rms | 0.35 mV budget | S, model fit |
 | Interpolator INL | | 0.034 UI | | 0.1 UI at slow | S, pi |
-| Bandwidth, pad to latch input | 24.9 GHz | 11.5 GHz (16.0 GHz at 0 C) | 41.9 GHz | 7 GHz at slow, extracted | S, chain and model fit |
+| Bandwidth, pad to latch input | 24.9 GHz | 11.5 GHz (16.0 GHz at 0 C; 12.5 GHz in the fit) | 41.9 GHz | 7 GHz at slow, extracted | S, chain and model fit |
 | Differential return loss, 50 MHz to 5 GHz | 22.7 dB | 21.4 dB | 22.6 dB | 10 dB, extracted | S, rl |
 | Baseline shift after a 31-bit run, self-heating on | 5.5 mV | 4.3 mV | 4.3 mV | 6.9 mV (project row) | S, chain_baseline |
 | Input-referred offset, 17 of 20 samples | untrimmed sigma 10.3 mV; trimmed 0.30 mV or less in 16, 12.5 mV in the one beyond the trim range | | | 2 mV trimmed | S, offset |
@@ -71,12 +73,12 @@ best-case passives and HBT, 0 C, 2.625 V and 1.26 V.
 | Logic bench | 0 failures in 6 cases | | | 0 failures, 4 cases | M, logic |
 | Outputs unknown after reset (Icarus) | 0 | | | 0 | reset |
 
-(*) The lane read again gave no model figure, so the typical error is taken from the model's 573.8 mV and the
-lane's 547.5 mV. The worst VDS lies above VDD in the register flip-flops at every corner (`signoff/pending`). A
+The worst VDS lies above VDD in the register flip-flops at every corner (`signoff/pending`). A
 short transistor run proves no low error rate, and ngspice's devices are silent in a transient, so the lane's
 counts are bits simulated and not an error rate. The BER is an estimate of the link model with 0.01 UI rms random
 jitter, the input noise from `.noise` and a residual offset of half a DAC step. The lane runs its HBTs with the
-kit's self-heating switched off, as does the fit of the model (`doc/design_notes.rst`, "Lane integration").
+kit's self-heating switched off, as does the fit of the model, because a lane with it on stops at the fast corner
+in a `cml2cmos` output follower (design notes, "Self-heating in the lane with the held start").
 
 The training trace of the typical model (`make plots`, from `tests/cases/link_params_typ.txt`, which the fit wrote
 at typical): the sequencer trims the DAC with the line quiet, locks the data interpolator code and checks PRBS7.
@@ -94,29 +96,31 @@ after the settle instant; `tools/plot_eye.gp` draws any lane run's `latch_eye.da
 
 ## Bench cost
 
-The table gives each bench's time from the run of `.ci/run` named above (8 cores, commit 5253d93), read from the
+The table gives each bench's time from the run of `.ci/run` named above (8 cores, commit d828e9c), read from the
 run folders by `build/bin/snelim_runtimes`, which CI prints at its end. Every ngspice run has one thread. The lane
-and model benches run two ngspice processes at once during the fit and print the CPU time of their own ngspice
-runs, which is the figure to compare with the budget. It is a benchmark, not a test.
+bench prints the CPU time of its own ngspice runs, which is the figure to compare with the budget. The fit runs
+once a corner, in whichever of the lane and model benches starts first (the lane bench in this run), with its four
+clock decks at once. It is a benchmark, not a test.
 
 | Bench | Corner | Minutes, start to end | ngspice CPU minutes | Budget, CPU minutes | Note |
 |---|---|---|---|---|---|
-| lane (fit, training, lane) | typical | 56.5 | 11.7 fit, 46.9 lane | 45, 20 the longest run | over budget |
-| lane | slow | 53.3 | 11.2 fit, 43.6 lane | 45, 20 | over budget |
-| lane | fast | 82.7 | 18.9 fit, 69.7 lane | 45, 20 | over budget, sets the run's length |
-| model (fit, training, jitter run) | typical | 8.6 | 11.7 | 6 | over budget |
-| model | slow | 8.3 | 11.2 | 6 | over budget |
-| model | fast | 11.5 | 18.9 | 6 | over budget |
-| pi | slow | 26.4 | | 15 | over budget |
+| lane (fit, training, lane) | typical | 45.0 | 11.6 fit, 38.1 lane (one run) | 45, 20 the longest run | over budget |
+| lane | slow | 44.0 | 11.1 fit, 36.1 lane (one run) | 45, 20 | over budget |
+| lane | fast | 49.9 | 18.4 fit, 115.9 lane (three runs, the longest 40.6) | 45, 20 | over budget, sets the run's length |
+| model (training, jitter run on the shared fit) | each corner | 0.1 | 0 (fit counted in the lane bench) | 6 | the fit alone is over budget |
+| pi | slow | 29.0 | | 15 | over budget |
 | rl | each corner | 0.1 | | 1 | |
-| chain | slow, slow at 0 C | 0.2, 0.1 | | 1 | |
-| chain_baseline | each corner | 0.5 to 0.8 | | 1 | |
-| offset | 20 samples at typical | 57.5 in all, 8 at a time | | 1 | over budget |
+| chain | slow, slow at 0 C | 0.3, 0.1 | | 1 | |
+| chain_baseline | each corner | 0.5 to 0.6 | | 1 | |
+| offset | 20 samples at typical | 65.1 in all, up to 8 at a time | | 1 | over budget |
 | logic | once | 0.2 | | 3 | |
 | reset | once | below 0.1 | | 1 | |
 
-The whole run took 88 minutes, against the 60 it should take on this machine: about 5 for the build
-and tests, 83 for the sign-off benches (set by the fast lane) and under one for the two fault checks.
+The whole run took 54.5 minutes, against the 60 it should take on this machine: 4 for the build and tests, 50 for
+the sign-off benches (set by the fast lane) and under one for the two fault checks. A run an hour earlier
+at commit 6c0417e, on a branch whose loop filter still held the INL table that was not adopted and whose lane
+runs are the same, took 48.5 minutes (fast lane 43.6 minutes, 94.7 CPU minutes for its three runs). The
+machine's speed varies by about a tenth from run to run, so the margin is small.
 
 ## Channel
 
