@@ -376,7 +376,19 @@ struct LaneRun {
     double window_stop = 0;
 };
 
-int run(const Options& options, const std::string& root, const std::string& dir);
+// Runs and bits by corner, where the command line leaves them open.
+Options with_corner_defaults(Options given)
+{
+    // Runs and bits. With the bias held through power-up the lane settles near 5 ns, and a run loses about
+    // 80 more bits to the channel, the demultiplexer and the word in flight at its end, so 440 bits compare
+    // about nine 32-bit words and 260 bits four. A simulated ns costs about 1.5 times as much at fast (its
+    // HBTs at 0 C), so that corner splits its bits over three runs side by side to end inside CI's time.
+    if (given.runs == 0)
+        given.runs = environment("SIGNOFF_CORNER") == "fast" ? 3 : 1;
+    if (given.bits == 0)
+        given.bits = given.runs == 1 ? 440 : 260;
+    return given;
+}
 
 int run(const Options& options)
 {
@@ -389,21 +401,6 @@ int run(const Options& options)
     }
     const std::string dir = environment("SIGNOFF_DIR");
 
-    // Runs and bits. With the bias held through power-up the lane settles near 5 ns, and a run loses about
-    // 80 more bits to the channel, the demultiplexer and the word in flight at its end, so 440 bits compare
-    // about nine 32-bit words and 260 bits four. A simulated ns costs about 1.5 times as much at fast (its
-    // HBTs at 0 C), so that corner splits its bits over three runs side by side to end inside CI's time.
-    Options given = options;
-    const bool fast = environment("SIGNOFF_CORNER") == "fast";
-    if (given.runs == 0)
-        given.runs = fast ? 3 : 1;
-    if (given.bits == 0)
-        given.bits = given.runs == 1 ? 440 : 260;
-    return run(given, root, dir);
-}
-
-int run(const Options& options, const std::string& root, const std::string& dir)
-{
     // codes trained by the logic on the link model, fitted at this corner
     int dac = options.dac, pi_code = options.pi_code;
     double model_eye_mv = -1;
@@ -768,7 +765,7 @@ int run(const Options& options, const std::string& root, const std::string& dir)
 int main(int argc, char** argv)
 {
     try {
-        return run(parse(argc, argv));
+        return run(with_corner_defaults(parse(argc, argv)));
     } catch (const std::exception& failure) {
         std::cerr << "Error: " << failure.what() << '\n';
         return 1;
