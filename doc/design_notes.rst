@@ -1390,3 +1390,8 @@ minutes from start to end (fit 18.4 CPU minutes, its three runs 115.9, the longe
 length. The model benches read the lane benches' fits and took a few seconds each. A run of the same lane code an
 hour earlier took 48.5 minutes, with 94.7 CPU minutes for the fast runs, so the machine's speed varied by about a
 tenth between the two runs.
+
+The run at commit 566560a, which only moved the lane program's corner defaults into a function of their own,
+gave the same figures bit for bit but took 59.9 minutes: the fast lane took 53.9 minutes from start to end at 93
+CPU seconds a simulated ns, against 73 and 89 in the two runs before. The whole run is now just inside its 60
+minutes, and the fast lane's cost is the next thing to cut.

@@ -33,7 +33,7 @@ the Verilated logic runs on it through trim, lock and PRBS check, and the bench 
 transistor lane with exactly the codes the logic settled on (the benches `model` and `lane` share one fit a
 corner). The lane carries PRBS7 with no error at typical, slow and fast, and at every corner it samples within
 0.05 UI of the centre of its latch-input eye. The bench holds the reference pin and the bias net through
-power-up, so the lane settles within 6 ns, and the whole `.ci/run` takes under an hour on 8 cores. Still open:
+power-up, so the lane settles within 6 ns, and the whole `.ci/run` takes just under an hour on 8 cores. Still open:
 the lane costs more CPU than its budget, the loop error at fast meets its row with the bench's seed but reaches
 0.093 UI over other seeds, one of 20 mismatch samples lies beyond the offset trim range, the logic has no flow
 run yet, and nothing is drawn. Every unmet row and every part not built is listed in `signoff/pending`, which
@@ -96,7 +96,7 @@ after the settle instant; `tools/plot_eye.gp` draws any lane run's `latch_eye.da
 
 ## Bench cost
 
-The table gives each bench's time from the run of `.ci/run` named above (8 cores, commit d828e9c), read from the
+The table gives each bench's time from the run of `.ci/run` at commit 566560a (8 cores; its figures are those named above, bit for bit), read from the
 run folders by `build/bin/snelim_runtimes`, which CI prints at its end. Every ngspice run has one thread. The lane
 bench prints the CPU time of its own ngspice runs, which is the figure to compare with the budget. The fit runs
 once a corner, in whichever of the lane and model benches starts first (the lane bench in this run), with its four
@@ -104,23 +104,24 @@ clock decks at once. It is a benchmark, not a test.
 
 | Bench | Corner | Minutes, start to end | ngspice CPU minutes | Budget, CPU minutes | Note |
 |---|---|---|---|---|---|
-| lane (fit, training, lane) | typical | 45.0 | 11.6 fit, 38.1 lane (one run) | 45, 20 the longest run | over budget |
-| lane | slow | 44.0 | 11.1 fit, 36.1 lane (one run) | 45, 20 | over budget |
-| lane | fast | 49.9 | 18.4 fit, 115.9 lane (three runs, the longest 40.6) | 45, 20 | over budget, sets the run's length |
+| lane (fit, training, lane) | typical | 47.5 | 13.0 fit, 39.5 lane (one run) | 45, 20 the longest run | over budget |
+| lane | slow | 45.5 | 12.6 fit, 37.0 lane (one run) | 45, 20 | over budget |
+| lane | fast | 53.9 | 20.7 fit, 121.5 lane (three runs, the longest 43.6) | 45, 20 | over budget, sets the run's length |
 | model (training, jitter run on the shared fit) | each corner | 0.1 | 0 (fit counted in the lane bench) | 6 | the fit alone is over budget |
-| pi | slow | 29.0 | | 15 | over budget |
+| pi | slow | 29.1 | | 15 | over budget |
 | rl | each corner | 0.1 | | 1 | |
 | chain | slow, slow at 0 C | 0.3, 0.1 | | 1 | |
 | chain_baseline | each corner | 0.5 to 0.6 | | 1 | |
-| offset | 20 samples at typical | 65.1 in all, up to 8 at a time | | 1 | over budget |
+| offset | 20 samples at typical | 78.6 in all, up to 8 at a time | | 1 | over budget |
 | logic | once | 0.2 | | 3 | |
 | reset | once | below 0.1 | | 1 | |
 
-The whole run took 54.5 minutes, against the 60 it should take on this machine: 4 for the build and tests, 50 for
-the sign-off benches (set by the fast lane) and under one for the two fault checks. A run an hour earlier
-at commit 6c0417e, on a branch whose loop filter still held the INL table that was not adopted and whose lane
-runs are the same, took 48.5 minutes (fast lane 43.6 minutes, 94.7 CPU minutes for its three runs). The
-machine's speed varies by about a tenth from run to run, so the margin is small.
+The whole run took 59.9 minutes, against the 60 it should take on this machine: 4 for the build and tests, 55 for
+the sign-off benches (set by the fast lane) and under one for the two fault checks. Three clean-clone runs of
+the same lane code took 48.5 minutes (commit 6c0417e, on a branch whose loop filter still held the INL table
+that was not adopted), 54.5 (d828e9c) and 59.9 (566560a), with identical figures, while the fast lane's CPU
+seconds a simulated ns rose from 73 to 89 and 93. The machine's speed varies that much, so there is no margin
+left, and the fast lane's cost is the next thing to cut (`signoff/pending`, lane-budget).
 
 ## Channel
 
