@@ -6,7 +6,7 @@ module snelim_logic (
     input  logic        rst_n,
     input  logic [31:0] d,
     input  logic [31:0] e,
-    output logic [5:0]  dac,
+    output logic [6:0]  dac,
     output logic [1:0]  pid_sign,
     output logic [15:0] pid_unit,
     output logic [1:0]  pie_sign,
@@ -51,7 +51,8 @@ module snelim_logic (
     // registers
     logic [15:0] control;
     logic        restart, clear_errors;
-    logic [5:0]  dac_set, pi_set;
+    logic [6:0]  dac_set;
+    logic [5:0]  pi_set;
     logic [3:0]  prop_gain;
     logic [7:0]  int_gain;
     logic [15:0] trim_words, trim_timeout, lock_timeout, prbs_timeout, lock_window;
@@ -62,7 +63,8 @@ module snelim_logic (
 
     logic [2:0]  state, fail_cause;
     logic        prbs_sync, sync_lost, polarity;
-    logic [5:0]  data_code, edge_code, trim_code, trim_result;
+    logic [5:0]  data_code, edge_code;
+    logic [6:0]  trim_code, trim_result;
     logic [5:0]  data_code_next, edge_code_next;
     logic signed [11:0] integral;
     logic [31:0] error_count;
@@ -114,15 +116,15 @@ module snelim_logic (
 
     always_ff @(posedge wclk or negedge reset_n)
         if (!reset_n)
-            dac <= 6'd32;
+            dac <= 7'd64;
         else if (control[CONTROL_DAC_OVERRIDE])
             dac <= dac_set;
         else if (state == STATE_TRIM)
             dac <= trim_code;
-        else if (step_up && dac != 6'd63)
-            dac <= dac + 6'd1;
-        else if (step_down && dac != 6'd0)
-            dac <= dac - 6'd1;
+        else if (step_up && dac != 7'd127)
+            dac <= dac + 7'd1;
+        else if (step_down && dac != 7'd0)
+            dac <= dac - 7'd1;
 
     // clock recovery
     snelim_phase_detector phase_detector (

@@ -11,8 +11,8 @@ module snelim_offset_trim (
     input  logic [63:0] word_data,
     input  logic [15:0] trim_words,
     input  logic [7:0]  settle_words,
-    output logic [5:0]  code,
-    output logic [5:0]  result,
+    output logic [6:0]  code,
+    output logic [6:0]  result,
     output logic        polarity,
     output logic        done,
     output logic        range_error,
@@ -30,7 +30,7 @@ module snelim_offset_trim (
     logic        finished;
 
     // bracket of the bisection and its counts
-    logic [5:0]  low_code, high_code, middle;
+    logic [6:0]  low_code, high_code, middle;
     logic [21:0] low_ones, high_ones;
     logic        below_side_ok;
 
@@ -54,7 +54,7 @@ module snelim_offset_trim (
     assign finished       = measuring && word_strobe && words == trim_words;
 
     // new bracket after the measurement at the middle code
-    logic [5:0]  next_low, next_high;
+    logic [6:0]  next_low, next_high;
     logic [21:0] next_low_ones, next_high_ones;
 
     always_comb begin
@@ -69,7 +69,7 @@ module snelim_offset_trim (
             next_high      = code;
             next_high_ones = ones;
         end
-        middle        = 6'(({1'b0, next_low} + {1'b0, next_high}) >> 1);
+        middle        = 7'(({1'b0, next_low} + {1'b0, next_high}) >> 1);
         low_distance  = next_low_ones > half ? next_low_ones - half : half - next_low_ones;
         high_distance = next_high_ones > half ? next_high_ones - half : half - next_high_ones;
     end
@@ -80,8 +80,8 @@ module snelim_offset_trim (
             measuring     <= 1'b0;
             words         <= '0;
             ones          <= '0;
-            code          <= 6'd32;
-            result        <= 6'd32;
+            code          <= 7'd64;
+            result        <= 7'd64;
             polarity      <= 1'b0;
             done          <= 1'b0;
             range_error   <= 1'b0;
@@ -113,7 +113,7 @@ module snelim_offset_trim (
                 step        <= LOW_END;
                 measuring   <= 1'b0;
                 words       <= '0;
-                code        <= 6'd0;
+                code        <= 7'd0;
                 range_error <= 1'b0;
                 quiet_error <= 1'b0;
             end else if (finished) begin
@@ -124,7 +124,7 @@ module snelim_offset_trim (
                         polarity <= high;
                         low_ones <= ones;
                         step     <= HIGH_END;
-                        code     <= 6'd63;
+                        code     <= 7'd127;
                     end
 
                     HIGH_END:
@@ -133,11 +133,11 @@ module snelim_offset_trim (
                             done        <= 1'b1;
                             step        <= IDLE;
                         end else begin
-                            low_code  <= 6'd0;
-                            high_code <= 6'd63;
+                            low_code  <= 7'd0;
+                            high_code <= 7'd127;
                             high_ones <= ones;
                             step      <= BISECT;
-                            code      <= 6'd31;
+                            code      <= 7'd63;
                         end
 
                     BISECT: begin
@@ -145,11 +145,11 @@ module snelim_offset_trim (
                         high_code <= next_high;
                         low_ones  <= next_low_ones;
                         high_ones <= next_high_ones;
-                        if (next_high - next_low == 6'd1) begin
+                        if (next_high - next_low == 7'd1) begin
                             result <= high_distance < low_distance ? next_high : next_low;
                             code   <= high_distance < low_distance
-                                      ? (next_high < 6'd3 ? 6'd0 : next_high - 6'd3)
-                                      : (next_low < 6'd3 ? 6'd0 : next_low - 6'd3);
+                                      ? (next_high < 7'd3 ? 7'd0 : next_high - 7'd3)
+                                      : (next_low < 7'd3 ? 7'd0 : next_low - 7'd3);
                             step   <= BELOW;
                         end else
                             code <= middle;
@@ -157,7 +157,7 @@ module snelim_offset_trim (
 
                     BELOW: begin
                         below_side_ok <= polarity ? high_one_sided : low_one_sided;
-                        code          <= result > 6'd60 ? 6'd63 : result + 6'd3;
+                        code          <= result > 7'd124 ? 7'd127 : result + 7'd3;
                         step          <= ABOVE;
                     end
 

@@ -10,7 +10,7 @@ module snelim_registers (
     output logic [15:0]        control,
     output logic               restart,
     output logic               clear_errors,
-    output logic [5:0]         dac_set,
+    output logic [6:0]         dac_set,
     output logic [5:0]         pi_set,
     output logic [3:0]         prop_gain,
     output logic [7:0]         int_gain,
@@ -33,12 +33,12 @@ module snelim_registers (
     input  logic               prbs_sync,
     input  logic               sync_lost,
     input  logic               polarity,
-    input  logic [5:0]         dac,
+    input  logic [6:0]         dac,
     input  logic [5:0]         data_code,
     input  logic [5:0]         edge_code,
     input  logic signed [11:0] integral,
     input  logic [31:0]        error_count,
-    input  logic [5:0]         trim_result,
+    input  logic [6:0]         trim_result,
     input  logic [6:0]         late,
     input  logic [6:0]         early
 );
@@ -63,7 +63,7 @@ module snelim_registers (
             control        <= RESET_CONTROL;
             restart        <= 1'b0;
             clear_errors   <= 1'b0;
-            dac_set        <= RESET_DAC_SET[5:0];
+            dac_set        <= RESET_DAC_SET[6:0];
             pi_set         <= RESET_PI_SET[5:0];
             prop_gain      <= RESET_PROP_GAIN[3:0];
             int_gain       <= RESET_INT_GAIN[7:0];
@@ -89,7 +89,7 @@ module snelim_registers (
             if (reg_we)
                 case (reg_addr)
                     REG_CONTROL:        control        <= {10'd0, reg_wdata[5:2], 1'b0, reg_wdata[0]};
-                    REG_DAC_SET:        dac_set        <= reg_wdata[5:0];
+                    REG_DAC_SET:        dac_set        <= reg_wdata[6:0];
                     REG_PI_SET:         pi_set         <= reg_wdata[5:0];
                     REG_PROP_GAIN:      prop_gain      <= reg_wdata[3:0];
                     REG_INT_GAIN:       int_gain       <= reg_wdata[7:0];
@@ -113,9 +113,9 @@ module snelim_registers (
             REG_STATUS:         read_value = {7'd0, sync_lost_seen, polarity, prbs_sync, quiet, fail, locked, state};
             REG_FAIL_CAUSE:     read_value = {13'd0, fail_cause};
             REG_CONTROL:        read_value = control;
-            REG_DAC_SET:        read_value = {10'd0, dac_set};
+            REG_DAC_SET:        read_value = {9'd0, dac_set};
             REG_PI_SET:         read_value = {10'd0, pi_set};
-            REG_DAC_CODE:       read_value = {10'd0, dac};
+            REG_DAC_CODE:       read_value = {9'd0, dac};
             REG_PI_CODE:        read_value = {2'd0, edge_code, 2'd0, data_code};
             REG_PROP_GAIN:      read_value = {12'd0, prop_gain};
             REG_INT_GAIN:       read_value = {8'd0, int_gain};
@@ -132,7 +132,7 @@ module snelim_registers (
             REG_ERROR_COUNT_HI: read_value = errors_high;
             REG_TRACK_EDGES:    read_value = track_edges;
             REG_TRACK_DEADBAND: read_value = track_deadband;
-            REG_TRIM_CODE:      read_value = {10'd0, trim_result};
+            REG_TRIM_CODE:      read_value = {9'd0, trim_result};
             REG_VOTES:          read_value = {1'b0, early, 1'b0, late};
             default:            read_value = '0;
         endcase

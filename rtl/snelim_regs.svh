@@ -59,7 +59,7 @@ localparam int CONTROL_LOOP_HOLD    = 5;
 
 // reset values
 localparam logic [15:0] RESET_CONTROL        = 16'h0005;
-localparam logic [15:0] RESET_DAC_SET        = 16'd32;
+localparam logic [15:0] RESET_DAC_SET        = 16'd64;
 localparam logic [15:0] RESET_PI_SET         = 16'd0;
 localparam logic [15:0] RESET_PROP_GAIN      = 16'd5;
 localparam logic [15:0] RESET_INT_GAIN       = 16'd2;

@@ -12,7 +12,7 @@ module bring_up_tb;
     logic [15:0] reg_wdata = '0;
     logic        reg_we = 1'b0;
 
-    logic [5:0]  dac;
+    logic [6:0]  dac;
     logic [1:0]  pid_sign, pie_sign;
     logic [15:0] pid_unit, pie_unit, reg_rdata;
     logic        quiet, word_strobe, locked, fail;
@@ -37,7 +37,7 @@ module bring_up_tb;
     endtask
 
     // lane settings of a case
-    real    offset;          // input offset in DAC codes at code 32
+    real    offset;          // input offset in DAC codes at code 64
     int     dac_sign;        // +1: a higher code lowers the offset
     logic   ignores_quiet;
     logic   dead_line;
@@ -105,7 +105,7 @@ module bring_up_tb;
     // the lane loads a new word just after the rising wclk
     always @(posedge wclk) begin
         #0.2;
-        residual = offset - dac_sign * (int'(dac) - 32);
+        residual = offset - dac_sign * (int'(dac) - 64);
         error = data_code - centre;
         while (error >= 16.0) error -= 32.0;
         while (error < -16.0) error += 32.0;
@@ -195,7 +195,9 @@ module bring_up_tb;
         bring_up("bring-up", 7.3, 1, words);
         check(locked && !fail, "bring-up ends in RUN");
         read_register(REG_TRIM_CODE, value);
-        check(value == 16'd39 || value == 16'd40, $sformatf("bring-up trim code %0d, null at 39.3", value));
+        check(value == 16'd71 || value == 16'd72, $sformatf("bring-up trim code %0d, null at 71.3", value));
+        read_register(REG_DAC_SET, value);
+        check(value == 16'd64, $sformatf("DAC_SET %0d at reset", value));
         read_register(REG_STATUS, value);
         check(value[2:0] == STATE_RUN && value[6] && value[7], $sformatf("bring-up status %04x", value));
         write_register(REG_ERROR_COUNT_LO, 16'd0);
@@ -226,10 +228,30 @@ module bring_up_tb;
               && {pie_sign, pie_unit} == table_lines[36], $sformatf("override: codes %0d and %0d", data_code, edge_code));
         write_register(REG_CONTROL, RESET_CONTROL);
 
+        // the DAC override reaches codes above 63 and reads back
+        write_register(REG_DAC_SET, 16'd100);
+        write_register(REG_CONTROL, RESET_CONTROL | 16'(1 << CONTROL_DAC_OVERRIDE));
+        wait_words(2);
+        read_register(REG_DAC_CODE, value);
+        check(dac == 7'd100 && value == 16'd100, $sformatf("DAC override: code %0d, read back %0d", dac, value));
+        write_register(REG_CONTROL, RESET_CONTROL);
+
+        // nulls near both ends need the top bit set and cleared
+        bring_up("high null", 50.6, 1, words);
+        read_register(REG_TRIM_CODE, value);
+        check(locked && (value == 16'd114 || value == 16'd115), $sformatf("high null: trim code %0d, null at 114.6", value));
+        bring_up("low null", -50.6, 1, words);
+        read_register(REG_TRIM_CODE, value);
+        check(locked && (value == 16'd13 || value == 16'd14), $sformatf("low null: trim code %0d, null at 13.4", value));
+        bring_up("high null, reversed DAC", -50.6, -1, words);
+        read_register(REG_TRIM_CODE, value);
+        check(locked && (value == 16'd114 || value == 16'd115),
+              $sformatf("high null, reversed DAC: trim code %0d, null at 114.6", value));
+
         // the other DAC polarity
         bring_up("reversed DAC", 7.3, -1, words);
         read_register(REG_TRIM_CODE, value);
-        check(locked && (value == 16'd24 || value == 16'd25), $sformatf("reversed DAC: trim code %0d, null at 24.7", value));
+        check(locked && (value == 16'd56 || value == 16'd57), $sformatf("reversed DAC: trim code %0d, null at 56.7", value));
         read_register(REG_STATUS, value);
         check(!value[7], "reversed DAC: polarity bit clear");
 
@@ -268,7 +290,7 @@ module bring_up_tb;
 
         // offset beyond the DAC range
         prbs31 = 1'b0;
-        bring_up("beyond range", 40.0, 1, words);
+        bring_up("beyond range", 72.0, 1, words);
         read_register(REG_FAIL_CAUSE, value);
         check(fail && value == 16'(CAUSE_TRIM_RANGE), $sformatf("beyond range: cause %0d", value));
 

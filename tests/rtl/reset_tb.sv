@@ -8,7 +8,7 @@ module reset_tb;
     logic [15:0] reg_wdata = '0;
     logic        reg_we = 1'b0;
 
-    logic [5:0]  dac;
+    logic [6:0]  dac;
     logic [1:0]  pid_sign, pie_sign;
     logic [15:0] pid_unit, pie_unit, reg_rdata;
     logic        quiet, word_strobe, locked, fail;
