@@ -533,8 +533,11 @@ DacFit fit_dac(const std::vector<int>& codes, const std::vector<double>& volts, 
     const std::size_t n = codes.size();
     if (n != volts.size())
         throw std::runtime_error("DAC sweep: codes and values differ in number");
-    if (n < 48 || codes.front() > 8 || codes.back() < 55)
-        throw std::runtime_error("DAC sweep needs at least 48 solved codes over 8 to 55, has " + std::to_string(n));
+    const int fewest = 3 * dac_codes / 4, margin = dac_codes / 8;
+    if (n < static_cast<std::size_t>(fewest) || codes.front() > margin || codes.back() < dac_codes - 1 - margin)
+        throw std::runtime_error("DAC sweep needs at least " + std::to_string(fewest) + " solved codes over " +
+                                 std::to_string(margin) + " to " + std::to_string(dac_codes - 1 - margin) + ", has " +
+                                 std::to_string(n));
     double mean_code = 0, mean_volts = 0;
     for (std::size_t i = 0; i < n; ++i) {
         if (!std::isfinite(volts[i]))
@@ -613,7 +616,7 @@ DacBits fit_dac_bits(const DacSweep& sweep)
     // normal equations, solved with partial pivoting
     std::vector<std::vector<double>> a(unknowns, std::vector<double>(unknowns + 1, 0.0));
     for (std::size_t i = 0; i < n; ++i) {
-        if (sweep.codes[i] < 0 || sweep.codes[i] >= 64 || !std::isfinite(sweep.volts[i]))
+        if (sweep.codes[i] < 0 || sweep.codes[i] >= dac_codes || !std::isfinite(sweep.volts[i]))
             throw std::runtime_error("DAC bits: bad code or value");
         std::vector<double> r = row(sweep.codes[i]);
         for (int j = 0; j < unknowns; ++j) {
@@ -836,15 +839,18 @@ std::string front_circuit(const FitSetup& setup, const std::string& title, const
            "* The source resistors are noiseless so that .noise sees the receiver alone.\n"
         << source << "Vcm cm 0 {vcc-0.02}\nEsp srcp cm dd 0 0.5\nEsn srcn cm dd 0 -0.5\n"
         << "Rsp srcp rxp 50 noisy=0\nRsn srcn rxn 50 noisy=0\n\n";
-    out << "* front end, DAC at code 32\n"
+    out << "* front end, DAC at code 64\n"
            "xpadp rxp padp vcc 0 rx_esd_pad\nxpadn rxn padn vcc 0 rx_esd_pad\nxterm padp padn vcc 0 rx_term\n"
            "xinput padp padn inp inn idacp idacn vcc vdd 0 bias rx_input\n"
-           "xdac c0 c1 c2 c3 c4 c5 vdd idacp idacn vdd 0 bias offset_dac\n";
+           "xdac";
+    for (int b = 0; b < dac_bits; ++b)
+        out << " c" << b;
+    out << " vdd idacp idacn vdd 0 bias offset_dac\n";
     out << "* DAC lines from one code source, taken by the register with wclk held high\n";
-    out << ".param dac_code=32\nVcode code 0 {dac_code}\n";
+    out << ".param dac_code=64\nVcode code 0 {dac_code}\n";
     // The register's dynamic nodes get node sets at the code's levels, without which a fresh operating
     // point can end in NaN.
-    for (int b = 0; b < 6; ++b) {
+    for (int b = 0; b < dac_bits; ++b) {
         const std::string bit = "(floor(dac_code / " + std::to_string(1 << b) + ") - 2 * floor(dac_code / " +
                                 std::to_string(2 << b) + "))";
         const std::string high = "{vdd * " + bit + "}", low = "{vdd * (1 - " + bit + ")}";
@@ -852,7 +858,7 @@ std::string front_circuit(const FitSetup& setup, const std::string& title, const
         out << ".nodeset v(" << flop << "x) = " << low << " v(" << flop << "y) = " << high << " v(" << flop
             << "z) = " << low << " v(xdac.c" << b << ") = " << high << " v(xdac.c" << b << "b) = " << low << '\n';
     }
-    for (int b = 0; b < 6; ++b)
+    for (int b = 0; b < dac_bits; ++b)
         out << "Bc" << b << " c" << b << " 0 V = {vdd} * (floor((v(code) + 0.5) / " << (1 << b)
             << ") - 2 * floor((v(code) + 0.5) / " << (2 << b) << "))\n";
     out << "xwire_inp inp 0 cparasitic c=8f\nxwire_inn inn 0 cparasitic c=8f\n"
@@ -912,8 +918,11 @@ std::string front_deck(const FitSetup& setup)
     return out.str();
 }
 
-// Each bit alone, all bits, and a few codes between as a check on the sum of the bits
-const std::vector<int> dac_sweep_codes = {0, 1, 2, 4, 8, 16, 21, 31, 32, 42, 62, 63};
+}
+
+// Each bit alone, all bits, both sides of the top bit's carry and the two alternating codes, which leaves
+// four codes over the eight unknowns as a check on the sum of the bits
+const std::vector<int> dac_sweep_codes = {0, 1, 2, 4, 8, 16, 32, 42, 63, 64, 85, 127};
 
 // The saturated chain and latches slow every dc point down several times, so the code sweep runs
 // on the front end with the first gain cell alone as its load. The DAC's register holds its state
@@ -938,6 +947,8 @@ std::string dac_deck(const FitSetup& setup)
     out << "quit\n.endc\n.end\n";
     return out.str();
 }
+
+namespace {
 
 constexpr double step_level = 0.04;   // open circuit, so 20 mV at the pad, as the lane's launch
 constexpr double step_rise = 200e-12;

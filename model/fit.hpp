@@ -80,7 +80,7 @@ struct DacFit {
     double at_zero_code = 0;
     double worst_deviation = 0;  // from the straight line, in codes
 };
-// Straight line through the solved codes of a sweep, rising in code
+// Straight line through the solved codes of a sweep, rising in code, which must cover most of the range
 DacFit fit_dac(const std::vector<int>& codes, const std::vector<double>& volts, int zero_code);
 
 struct DacSweep {
@@ -92,12 +92,13 @@ struct DacSweep {
 DacSweep read_dac_sweep(const std::string& path, std::size_t lines);
 
 // The DAC is binary weighted, so a few codes give every code: an offset and one weight a bit.
-constexpr int dac_bits = 6;
+constexpr int dac_bits = 7;
+static_assert(1 << dac_bits == dac_codes, "one weight for each DAC line");
 struct DacBits {
     double offset = 0;
     std::vector<double> weights;   // bit 0 first
     double worst_residual = 0;     // of a solved code against offset and weights, in volts
-    std::vector<double> transfer;  // all 64 codes from offset and weights
+    std::vector<double> transfer;  // every code from offset and weights
 };
 // Least squares over the solved codes; fails unless they outnumber the unknowns and fix every weight.
 DacBits fit_dac_bits(const DacSweep& sweep);
@@ -126,6 +127,10 @@ struct FitSetup {
     bool reuse = false;        // fit the tables that a previous run left in dir
     bool reuse_clock = false;  // run the front-end decks again but keep the clock-path table
 };
+
+// DAC code sweep of the front end, one fresh operating point a code, and its codes
+extern const std::vector<int> dac_sweep_codes;
+std::string dac_deck(const FitSetup& setup);
 
 struct FitResult {
     LinkParams params;

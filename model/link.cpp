@@ -390,8 +390,8 @@ void LinkModel::apply_codes()
     for (int code : {codes_.data, codes_.edge})
         if (code < 0 || code >= interpolator_codes)
             throw std::out_of_range("interpolator code " + std::to_string(code) + " outside 0..63");
-    if (codes_.dac < 0 || codes_.dac > 63)
-        throw std::out_of_range("DAC code " + std::to_string(codes_.dac) + " outside 0..63");
+    if (codes_.dac < 0 || codes_.dac >= dac_codes)
+        throw std::out_of_range("DAC code " + std::to_string(codes_.dac) + " outside 0.." + std::to_string(dac_codes - 1));
 
     // The data clock phase is kept unwrapped, so a step across the code wrap moves it by one code.
     const auto& data = params_.data_instant;

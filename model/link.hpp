@@ -79,7 +79,7 @@ struct Stimulus {
 };
 
 struct LinkCodes {
-    int dac = 32;
+    int dac = 64;
     int data = 0;
     int edge = 16;
 };

@@ -8,6 +8,7 @@
 namespace snelim {
 
 constexpr int interpolator_codes = 64;
+constexpr int dac_codes = 128;
 
 struct LinkParams {
     std::string corner;
@@ -45,7 +46,7 @@ struct LinkParams {
     // offset DAC, input-referred: the front end acts as if input_offset + (code - dac_zero_code) *
     // dac_volts_per_code were added to the pad voltage
     double dac_volts_per_code = 0.5e-3;  // V a code, signed
-    int dac_zero_code = 32;
+    int dac_zero_code = 64;
     double input_offset = 0.0;           // V at dac_zero_code
 
     // noise

@@ -207,24 +207,27 @@ void instants()
 
 void dac_and_stages()
 {
-    std::vector<int> codes(64);
-    std::vector<double> volts(64), inverted(64);
-    for (int c = 0; c < 64; ++c) {
+    std::vector<int> codes(dac_codes);
+    std::vector<double> volts(dac_codes), inverted(dac_codes);
+    for (int c = 0; c < dac_codes; ++c) {
         codes[c] = c;
-        volts[c] = 0.5e-3 * (c - 31.5) + 1e-3;
-        inverted[c] = -0.7e-3 * (c - 31.5);
+        volts[c] = 0.5e-3 * (c - 63.5) + 1e-3;
+        inverted[c] = -0.7e-3 * (c - 63.5);
     }
-    DacFit dac = fit_dac(codes, volts, 32);
+    DacFit dac = fit_dac(codes, volts, 64);
     check(near(dac.volts_per_code, 0.5e-3, 1e-9) && near(dac.at_zero_code, 1.25e-3, 1e-9), "dac: slope and offset");
-    check(near(fit_dac(codes, inverted, 32).volts_per_code, -0.7e-3, 1e-9), "dac: negative sign kept");
+    check(near(fit_dac(codes, inverted, 64).volts_per_code, -0.7e-3, 1e-9), "dac: negative sign kept");
     std::vector<double> kink = volts;
-    kink[40] = kink[38];
-    check_throws([&] { fit_dac(codes, kink, 32); }, "dac: non-monotonic sweep fails");
-    std::vector<int> few(codes.begin(), codes.begin() + 47);
-    check_throws([&] { fit_dac(few, std::vector<double>(volts.begin(), volts.begin() + 47), 32); },
-                 "dac: 47 codes fail");
+    kink[80] = kink[78];
+    check_throws([&] { fit_dac(codes, kink, 64); }, "dac: non-monotonic sweep fails");
+    std::vector<int> few(codes.begin(), codes.begin() + 95);
+    check_throws([&] { fit_dac(few, std::vector<double>(volts.begin(), volts.begin() + 95), 64); },
+                 "dac: 95 codes fail");
+    std::vector<int> short_top(codes.begin(), codes.begin() + 100);
+    check_throws([&] { fit_dac(short_top, std::vector<double>(volts.begin(), volts.begin() + 100), 64); },
+                 "dac: a sweep that stops at code 99 fails");
     std::vector<int> missing_top(codes.begin(), codes.end() - 1);
-    DacFit partial = fit_dac(missing_top, std::vector<double>(volts.begin(), volts.end() - 1), 32);
+    DacFit partial = fit_dac(missing_top, std::vector<double>(volts.begin(), volts.end() - 1), 64);
     check(near(partial.volts_per_code, 0.5e-3, 1e-9) && near(partial.at_zero_code, 1.25e-3, 1e-9),
           "dac: a missing top code keeps slope and offset");
 
@@ -260,33 +263,33 @@ void dac_and_stages()
         check_throws([&] { read_dac_sweep(path, 64); }, "dac sweep: a missing file fails");
     }
 
-    // bit weights: a binary DAC with a heavy bit 3 and a light bit 5, read on each bit alone and a few more
+    // bit weights: a binary DAC with a heavy bit 3 and a light bit 6, read at the fit's own codes
     {
-        const std::vector<double> weights = {0.5e-3, 1.0e-3, 2.0e-3, 4.6e-3, 8.0e-3, 15.0e-3};
+        const std::vector<double> weights = {0.5e-3, 1.0e-3, 2.0e-3, 4.6e-3, 8.0e-3, 16.0e-3, 31.5e-3};
         auto dac_value = [&](int code) {
-            double v = -16e-3;
-            for (int b = 0; b < 6; ++b)
+            double v = -32e-3;
+            for (int b = 0; b < dac_bits; ++b)
                 if ((code >> b) & 1)
                     v += weights[b];
             return v;
         };
         DacSweep sweep;
-        for (int code : {0, 1, 2, 4, 8, 16, 21, 31, 32, 42, 62, 63}) {
+        for (int code : dac_sweep_codes) {
             sweep.codes.push_back(code);
             sweep.volts.push_back(dac_value(code));
         }
         DacBits bits = fit_dac_bits(sweep);
-        check(near(bits.offset, -16e-3, 1e-12) && near(bits.weights[3], 4.6e-3, 1e-12) &&
-                  near(bits.weights[5], 15.0e-3, 1e-12) && bits.worst_residual < 1e-12,
+        check(bits.weights.size() == 7 && near(bits.offset, -32e-3, 1e-12) && near(bits.weights[3], 4.6e-3, 1e-12) &&
+                  near(bits.weights[6], 31.5e-3, 1e-12) && bits.worst_residual < 1e-12,
               "dac bits: offset and weights");
-        check(bits.transfer.size() == 64 && near(bits.transfer[43], dac_value(43), 1e-12) &&
-                  near(bits.transfer[30], dac_value(30), 1e-12),
+        check(bits.transfer.size() == 128 && near(bits.transfer[43], dac_value(43), 1e-12) &&
+                  near(bits.transfer[30], dac_value(30), 1e-12) && near(bits.transfer[100], dac_value(100), 1e-12),
               "dac bits: codes never swept");
-        // bit 5 a code light: 31 to 32 falls, which the line fit through all codes rejects
-        std::vector<int> all(64);
-        for (int c = 0; c < 64; ++c)
+        // bit 6 a code light: 63 to 64 falls, which the line fit through all codes rejects
+        std::vector<int> all(dac_codes);
+        for (int c = 0; c < dac_codes; ++c)
             all[c] = c;
-        check_throws([&] { fit_dac(all, bits.transfer, 32); }, "dac bits: a light top bit fails as non-monotonic");
+        check_throws([&] { fit_dac(all, bits.transfer, 64); }, "dac bits: a light top bit fails as non-monotonic");
 
         DacSweep inverted = sweep;
         for (double& v : inverted.volts)
@@ -294,7 +297,7 @@ void dac_and_stages()
         check(near(fit_dac_bits(inverted).weights[0], -0.5e-3, 1e-12), "dac bits: negative sign kept");
 
         DacSweep bent = sweep;
-        bent.volts[7] += 0.3e-3;  // code 31 off the sum of its bits
+        bent.volts[7] += 0.3e-3;  // code 42 off the sum of its bits
         check(fit_dac_bits(bent).worst_residual > 0.1e-3, "dac bits: a code off the sum of its bits shows");
 
         DacSweep no_bit4;
@@ -304,14 +307,38 @@ void dac_and_stages()
                 no_bit4.volts.push_back(sweep.volts[i]);
             }
         check_throws([&] { fit_dac_bits(no_bit4); }, "dac bits: a bit that no code sets fails");
-        DacSweep seven;
-        seven.codes = {0, 1, 2, 4, 8, 16, 32};
-        for (int code : seven.codes)
-            seven.volts.push_back(dac_value(code));
-        check_throws([&] { fit_dac_bits(seven); }, "dac bits: as many codes as unknowns fail");
+        DacSweep eight;
+        eight.codes = {0, 1, 2, 4, 8, 16, 32, 64};
+        for (int code : eight.codes)
+            eight.volts.push_back(dac_value(code));
+        check_throws([&] { fit_dac_bits(eight); }, "dac bits: as many codes as unknowns fail");
         DacSweep garbled = sweep;
         garbled.volts[3] = NAN;
         check_throws([&] { fit_dac_bits(garbled); }, "dac bits: nan fails");
+        DacSweep beyond = sweep;
+        beyond.codes.back() = 128;
+        check_throws([&] { fit_dac_bits(beyond); }, "dac bits: a code past 127 fails");
+    }
+
+    // the sweep deck drives the seven lines of offset_dac in port order, bit 6 from the code's top bit
+    {
+        FitSetup setup;
+        setup.root = ".";
+        setup.dir = "build/test_fit_runs";
+        setup.header = "header.spice";
+        setup.cells = "cells.spice";
+        const std::string deck = dac_deck(setup);
+        check(deck.find("\nxdac c0 c1 c2 c3 c4 c5 c6 vdd idacp idacn vdd 0 bias offset_dac\n") != std::string::npos,
+              "dac deck: seven code lines, then wclk held high");
+        check(deck.find("\nBc6 c6 0 V = {vdd} * (floor((v(code) + 0.5) / 64) - 2 * floor((v(code) + 0.5) / 128))\n") !=
+                  std::string::npos,
+              "dac deck: line 6 carries the weight of 64");
+        check(deck.find(".param dac_code=64\n") != std::string::npos, "dac deck: zero code at the start");
+        std::string sweep_line = "\nforeach code";
+        for (int code : dac_sweep_codes)
+            sweep_line += " " + std::to_string(code);
+        check(deck.find(sweep_line + "\n") != std::string::npos && dac_sweep_codes.back() == 127,
+              "dac deck: sweep up to code 127");
     }
 
     // stage 0 linear with gain 3, stage 1 a mild tanh, stage 2 a hard one

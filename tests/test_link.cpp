@@ -48,7 +48,7 @@ LinkParams small_params()
         p.edge_instant[c] = p.data_instant[c];
     }
     p.dac_volts_per_code = 0.5e-3;
-    p.dac_zero_code = 32;
+    p.dac_zero_code = 64;
     p.input_noise_rms = 0;
     return p;
 }
@@ -203,18 +203,33 @@ void run_checks()
     {
         LinkParams p = small_params();
         p.input_offset = 3e-3;
-        check(quiet_word(p, 32) == 0xffffffffu, "decision: positive offset reads ones");
-        check(quiet_word(p, 24) == 0u, "decision: DAC 8 codes down takes 4 mV off");
-        check(quiet_word(p, 27) == 0xffffffffu, "decision: DAC 5 codes down leaves 0.5 mV");
+        check(quiet_word(p, 64) == 0xffffffffu, "decision: positive offset reads ones");
+        check(quiet_word(p, 56) == 0u, "decision: DAC 8 codes down takes 4 mV off");
+        check(quiet_word(p, 59) == 0xffffffffu, "decision: DAC 5 codes down leaves 0.5 mV");
         p.dac_volts_per_code = -0.5e-3;
-        check(quiet_word(p, 24) == 0xffffffffu, "decision: negative DAC sign adds the offset");
-        check(quiet_word(p, 40) == 0u, "decision: negative DAC sign cancels upwards");
+        check(quiet_word(p, 56) == 0xffffffffu, "decision: negative DAC sign adds the offset");
+        check(quiet_word(p, 72) == 0u, "decision: negative DAC sign cancels upwards");
         p.dac_volts_per_code = 0.5e-3;
         p.input_offset = 0;
         p.data_latch_offset = -1e-3;
-        check(quiet_word(p, 32) == 0u, "decision: negative latch offset reads zeros");
+        check(quiet_word(p, 64) == 0u, "decision: negative latch offset reads zeros");
         p.data_latch_offset = 1e-3;
-        check(quiet_word(p, 32) == 0xffffffffu, "decision: positive latch offset reads ones");
+        check(quiet_word(p, 64) == 0xffffffffu, "decision: positive latch offset reads ones");
+    }
+
+    // codes above 63 with the top bit's full weight: 18.2 mV needs 36.4 codes from the zero code
+    {
+        LinkParams p = small_params();
+        p.input_offset = -18.2e-3;
+        check(quiet_word(p, 64) == 0u && quiet_word(p, 100) == 0u, "decision: 36 codes up leave -0.2 mV");
+        check(quiet_word(p, 101) == 0xffffffffu && quiet_word(p, 127) == 0xffffffffu,
+              "decision: 37 codes up give +0.3 mV");
+        p.dac_volts_per_code = -0.5e-3;
+        p.input_offset = 18.2e-3;
+        check(quiet_word(p, 100) == 0xffffffffu && quiet_word(p, 101) == 0u,
+              "decision: negative DAC sign above code 63");
+        p.input_offset = -31.7e-3;
+        check(quiet_word(p, 0) == 0xffffffffu && quiet_word(p, 1) == 0u, "decision: code 0 reaches 32 mV");
     }
 
     // word bits in time order, bit 0 first, over an open part of the eye
@@ -231,10 +246,10 @@ void run_checks()
         Stimulus stimulus;
         LinkModel model(p, nominal_channel(), stimulus);
         LinkCodes codes;
-        codes.dac = 64;
+        codes.dac = 128;
         model.set_codes(codes);
-        check_throws([&] { model.next_word(); }, "codes: a DAC code past 63 is refused");
-        codes.dac = 32;
+        check_throws([&] { model.next_word(); }, "codes: a DAC code past 127 is refused");
+        codes.dac = 64;
         codes.data = -1;
         model.set_codes(codes);
         check_throws([&] { model.next_word(); }, "codes: a negative interpolator code is refused");

@@ -131,7 +131,7 @@ Outcome frequency_offset_with_jitter()
 Outcome offset_beyond_trim_range()
 {
     LinkParams beyond = params;
-    beyond.input_offset = 24e-3;  // the trim reaches 16 mV
+    beyond.input_offset = 40e-3;  // the trim reaches 32 mV
     LinkBench bench(beyond, channel, Stimulus{});
     Training training = train(bench, bring_up_words, 0);
     Outcome outcome;
