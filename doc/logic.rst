@@ -62,12 +62,12 @@ One measurement sets the DAC code, waits ``SETTLE_WORDS`` words for the DAC and 
 the data samples over ``TRIM_WORDS`` words. The density is high when the count is above ``TRIM_WORDS`` times 32,
 and one-sided when it is below an eighth or above seven eighths of the samples.
 
-We measure code 0 and code 63 first. If both read on the same side, the offset is beyond the DAC range. Otherwise
+We measure code 0 and code 127 first. If both read on the same side, the offset is beyond the DAC range. Otherwise
 the side of code 0 gives the DAC polarity (``STATUS.polarity`` is set when the density falls as the code rises),
 and a bisection narrows the bracket to two neighbouring codes, of which we keep the one whose count is nearer to
 50 %. Last, we measure three codes below and three codes above the result. On a quiet line the lower one reads
 one-sided on the side of code 0 and the upper one on the other side. With data on the line both read near 50 %,
-and the trim ends with cause "line not quiet". A trim takes at most 10 measurements, about 740 words with the
+and the trim ends with cause "line not quiet". A trim takes at most 11 measurements, about 810 words with the
 reset values.
 
 Clock recovery
@@ -134,8 +134,8 @@ fails on any latch cell and on any combinational loop, because ``read_slang`` tu
 and prints the checks passed and failed. The decoder testbench takes its table from the same code that writes
 the lane decks, and checks every step up and down through all 64 codes, with one line moving on each ``wclk``
 and each sign flipping only with no current in its phase. The bring-up testbench drives the whole logic from a
-behavioural lane (PRBS7 and PRBS31, either DAC polarity, a drift of 0.1 code a word and one of 200 ppm, and an
-offset that moves by 4 codes in RUN) and reaches every FAIL cause but the trim time-out. It judges the RTL and not the lane, which the logic bench on the link model does.
+behavioural lane (PRBS7 and PRBS31, either DAC polarity, nulls near both ends of the 128 codes, a drift of 0.1 code a word
+and one of 200 ppm, and an offset that moves by 4 codes in RUN) and reaches every FAIL cause but the trim time-out. It judges the RTL and not the lane, which the logic bench on the link model does.
 
 The reset bench (``reset``) runs ``tests/rtl/reset_tb.sv`` in Icarus and prints ``unknown_outputs``, the number of
 output ports with any x or z bit after reset is released and 64 ``wclk`` have run with random ``d`` and ``e``.
