@@ -3,67 +3,68 @@
 .subckt rx_bias iref bias vcc vdd vss
 
 * delta-VBE core
-* Q1 and Q2 run at one current each while Q2 has eight times the emitter area, so R1 carries
-* VT*ln(8)/R1. Both sides use separate instances because the kit draws the area mismatch per
-* instance, and four against 32 keep the ln(8) within about 2.6 % (one sigma).
-XQa1 vb vb vss vss npn13G2 Nx=1 ; 25 uA each, VBE at most 0.79 V at 0 C
-XQa2 vb vb vss vss npn13G2 Nx=1
-XQa3 vb vb vss vss npn13G2 Nx=1
-XQa4 vb vb vss vss npn13G2 Nx=1
-XQb1 pg vb e2 vss npn13G2 Nx=1 ; 3 uA each, eight times the area of the Q1 side
-XQb2 pg vb e2 vss npn13G2 Nx=1
-XQb3 pg vb e2 vss npn13G2 Nx=1
-XQb4 pg vb e2 vss npn13G2 Nx=1
-XQb5 pg vb e2 vss npn13G2 Nx=1
-XQb6 pg vb e2 vss npn13G2 Nx=1
-XQb7 pg vb e2 vss npn13G2 Nx=1
-XQb8 pg vb e2 vss npn13G2 Nx=1
-XQb9 pg vb e2 vss npn13G2 Nx=1
-XQb10 pg vb e2 vss npn13G2 Nx=1
-XQb11 pg vb e2 vss npn13G2 Nx=1
-XQb12 pg vb e2 vss npn13G2 Nx=1
-XQb13 pg vb e2 vss npn13G2 Nx=1
-XQb14 pg vb e2 vss npn13G2 Nx=1
-XQb15 pg vb e2 vss npn13G2 Nx=1
-XQb16 pg vb e2 vss npn13G2 Nx=1
-XQb17 pg vb e2 vss npn13G2 Nx=1
-XQb18 pg vb e2 vss npn13G2 Nx=1
-XQb19 pg vb e2 vss npn13G2 Nx=1
-XQb20 pg vb e2 vss npn13G2 Nx=1
-XQb21 pg vb e2 vss npn13G2 Nx=1
-XQb22 pg vb e2 vss npn13G2 Nx=1
-XQb23 pg vb e2 vss npn13G2 Nx=1
-XQb24 pg vb e2 vss npn13G2 Nx=1
-XQb25 pg vb e2 vss npn13G2 Nx=1
-XQb26 pg vb e2 vss npn13G2 Nx=1
-XQb27 pg vb e2 vss npn13G2 Nx=1
-XQb28 pg vb e2 vss npn13G2 Nx=1
-XQb29 pg vb e2 vss npn13G2 Nx=1
-XQb30 pg vb e2 vss npn13G2 Nx=1
-XQb31 pg vb e2 vss npn13G2 Nx=1
-XQb32 pg vb e2 vss npn13G2 Nx=1
-XR1 e2 vss vss rppd w=2u l=4u b=0 ; sets 100 uA at 27 C
+* Q1 and Q2 carry equal currents while Q2 has eight times the emitter area, so XR1 carries
+* VT*ln(8)/R and every tail then follows VT/R. Both sides are separate instances because the kit
+* draws the area mismatch per instance: four against 32 hold ln(8) to about 2.6 % (one sigma).
+XQa1 vb vb vss vss npn13G2 Nx=4 ; 100 uA, VBE at most 0.83 V at 0 C
+XQa2 vb vb vss vss npn13G2 Nx=4
+XQa3 vb vb vss vss npn13G2 Nx=4
+XQa4 vb vb vss vss npn13G2 Nx=4
+XQb1 pg vb e2 vss npn13G2 Nx=4 ; 12.5 uA, eight times the area of the Q1 side
+XQb2 pg vb e2 vss npn13G2 Nx=4
+XQb3 pg vb e2 vss npn13G2 Nx=4
+XQb4 pg vb e2 vss npn13G2 Nx=4
+XQb5 pg vb e2 vss npn13G2 Nx=4
+XQb6 pg vb e2 vss npn13G2 Nx=4
+XQb7 pg vb e2 vss npn13G2 Nx=4
+XQb8 pg vb e2 vss npn13G2 Nx=4
+XQb9 pg vb e2 vss npn13G2 Nx=4
+XQb10 pg vb e2 vss npn13G2 Nx=4
+XQb11 pg vb e2 vss npn13G2 Nx=4
+XQb12 pg vb e2 vss npn13G2 Nx=4
+XQb13 pg vb e2 vss npn13G2 Nx=4
+XQb14 pg vb e2 vss npn13G2 Nx=4
+XQb15 pg vb e2 vss npn13G2 Nx=4
+XQb16 pg vb e2 vss npn13G2 Nx=4
+XQb17 pg vb e2 vss npn13G2 Nx=4
+XQb18 pg vb e2 vss npn13G2 Nx=4
+XQb19 pg vb e2 vss npn13G2 Nx=4
+XQb20 pg vb e2 vss npn13G2 Nx=4
+XQb21 pg vb e2 vss npn13G2 Nx=4
+XQb22 pg vb e2 vss npn13G2 Nx=4
+XQb23 pg vb e2 vss npn13G2 Nx=4
+XQb24 pg vb e2 vss npn13G2 Nx=4
+XQb25 pg vb e2 vss npn13G2 Nx=4
+XQb26 pg vb e2 vss npn13G2 Nx=4
+XQb27 pg vb e2 vss npn13G2 Nx=4
+XQb28 pg vb e2 vss npn13G2 Nx=4
+XQb29 pg vb e2 vss npn13G2 Nx=4
+XQb30 pg vb e2 vss npn13G2 Nx=4
+XQb31 pg vb e2 vss npn13G2 Nx=4
+XQb32 pg vb e2 vss npn13G2 Nx=4
+XR1 e2 vss vss rppd w=4u l=1.91u b=0 ; 142 ohm puts the copied unit at 100 uA at 27 C
 
 * core mirror
-* The PMOS diode sits on the Q2 collectors, so those collectors stand a VSG below VDD while their
-* bases sit a VBE above ground. At 0 C and VDD 1.14 V that leaves Q2 about 0.3 V forward biased
-* base to collector, which at 3 uA a device draws no measurable collector-base current.
-XMp1 vb pg vdd vdd sg13_lv_pmos w=10u l=1u ng=2 m=4 ; 100 uA, long enough that VSD 0.35 to 0.65 V moves it about 2 %
-XMp2 pg pg vdd vdd sg13_lv_pmos w=10u l=1u ng=2 m=4 ; matched to XMp1
+* The core runs at four units (400 uA a side) so that pg, which also drives the twenty-unit
+* copy, settles in a few ns. The PMOS diode sits on the Q2 collectors, a VSG below VDD, while
+* their bases sit a VBE above ground. At 0 C and VDD 1.14 V that forward-biases Q2 by about
+* 0.25 V base to collector, where its collector-base junction still draws no measurable current.
+XMp1 vb pg vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 m=16 ; four units, VSD down to 0.32 V at 0 C
+XMp2 pg pg vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 m=16 ; matched to XMp1
 
 * start-up
-* iref pulls pg down through XMs until a quarter copy of the core current turns XMx on. XMx then
-* takes the whole of iref, so iref's node sits near ground and XMs adds no current to the core.
-XMk iref iref vss vss sg13_lv_nmos w=2u l=1u ; sets the kick gate near 0.6 V at 100 uA
-XMs pg iref vss vss sg13_lv_nmos w=2u l=1u ; the kick, up to about 100 uA out of pg
-XMp4 k pg vdd vdd sg13_lv_pmos w=10u l=1u ng=2 m=1 ; 25 uA copy of the core
-XMd k k vss vss sg13_lv_nmos w=1u l=1u ; diode holds XMx on
-XMx iref k vss vss sg13_lv_nmos w=10u l=0.5u ng=2 ; twenty times XMd, sinks iref once the core passes about 20 uA
+* iref pulls pg down through XMs until a copy of the core current turns XMx on. XMx then takes
+* the whole of iref, its node falls to about 20 mV, and XMs adds no current to the running core.
+XMk iref iref vss vss sg13_lv_nmos w=2u l=0.5u ; kick gate near 0.65 V at 100 uA
+XMs pg iref vss vss sg13_lv_nmos w=4u l=0.5u ; kick of about 0.2 mA out of pg
+XMp4 k pg vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 m=1 ; 25 uA sense of the core current
+XMd k k vss vss sg13_lv_nmos w=1u l=1u ; holds XMx on while the core runs
+XMx iref k vss vss sg13_lv_nmos w=20u l=0.5u ng=4 ; takes all of iref once the core passes about 10 %
 
 * bias driver
 * The bias net reaches the gates of some 900 tail units, about 20 pF, so the core is copied
-* twenty times into a twenty-unit diode. The net then settles in a few ns after a disturbance.
-XMp3 bias pg vdd vdd sg13_lv_pmos w=10u l=1u ng=2 m=80 ; twenty core units, 2 mA
+* twenty times into a twenty-unit diode. The net settles in a few ns after a disturbance.
+XMp3 bias pg vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 m=80 ; 2 mA, 0.38 V above saturation at 1.36 times the current and VDD 1.14 V
 XMdiode bias bias vss vss sg13_lv_nmos w=10u l=0.5u ng=2 m=20 ; twenty units set the bias at the unit's gate voltage
 XCf bias vss cap_cmim w=35u l=35u ; 1.8 pF holds bias against drain coupling of the tails
 
