@@ -10,27 +10,29 @@ Vsn sn 0 dc {vcc-0.02} ac 0.5 180
 Rsp sp padp 50
 Rsn sn padn 50
 
-* front end, offset DAC at code 32
-* wclk is held high. With the clock stopped there, the register's floating nodes settle by leakage
-* to q = d in the kit's models, so the operating point sees the code on the lines (read back below).
+* front end, offset DAC at code 64
+* wclk is held high, where each register's slave follows its master and the master holds by its
+* keeper. The operating point here always falls back on gmin stepping, whose shunts wipe a static
+* latch, so each master node is held at its code's level through 1 kohm. At the solution the
+* holders carry no current (printed), and the lines are read back below.
 Xpadp padp corep vcc 0 rx_esd_pad
 Xpadn padn coren vcc 0 rx_esd_pad
 Xterm corep coren vcc 0 rx_term
 Xin corep coren outp outn idacp idacn vcc vdd 0 bias rx_input
-Xdac 0 0 0 0 0 vdd vdd idacp idacn vdd 0 bias offset_dac
-* DAC register at code 32. Its flip-flops hold their state on dynamic nodes, so each operating point
-* (the ac analysis makes its own) gets node sets at the code's levels.
-.nodeset v(xdac.xr0.x)={vdd} v(xdac.xr0.y)=0 v(xdac.xr0.z)={vdd} v(xdac.c0)=0 v(xdac.c0b)={vdd}
-.nodeset v(xdac.xr1.x)={vdd} v(xdac.xr1.y)=0 v(xdac.xr1.z)={vdd} v(xdac.c1)=0 v(xdac.c1b)={vdd}
-.nodeset v(xdac.xr2.x)={vdd} v(xdac.xr2.y)=0 v(xdac.xr2.z)={vdd} v(xdac.c2)=0 v(xdac.c2b)={vdd}
-.nodeset v(xdac.xr3.x)={vdd} v(xdac.xr3.y)=0 v(xdac.xr3.z)={vdd} v(xdac.c3)=0 v(xdac.c3b)={vdd}
-.nodeset v(xdac.xr4.x)={vdd} v(xdac.xr4.y)=0 v(xdac.xr4.z)={vdd} v(xdac.c4)=0 v(xdac.c4b)={vdd}
-.nodeset v(xdac.xr5.x)=0 v(xdac.xr5.y)={vdd} v(xdac.xr5.z)=0 v(xdac.c5)={vdd} v(xdac.c5b)=0
+Xdac 0 0 0 0 0 0 vdd vdd idacp idacn vdd 0 bias offset_dac
+Rhold0 xdac.xr0.y 0 1k
+Rhold1 xdac.xr1.y 0 1k
+Rhold2 xdac.xr2.y 0 1k
+Rhold3 xdac.xr3.y 0 1k
+Rhold4 xdac.xr4.y 0 1k
+Rhold5 xdac.xr5.y 0 1k
+Rhold6 xdac.xr6.y vdd 1k
 Xbias iref bias vcc vdd 0 rx_bias
 
-* first gain cell input and its wire
-XCop outp 0 cparasitic c=30f
-XCon outn 0 cparasitic c=30f
+* first gain cell and its wire
+XWop outp 0 cparasitic c=8f
+XWon outn 0 cparasitic c=8f
+Xload outp outn loadp loadn vcc 0 bias ch_cell
 
 .control
 set num_threads=1
@@ -41,8 +43,8 @@ op
 let vce = vector(11)
 let vce[0] = v(vcc) - v(xin.fp)
 let vce[1] = v(vcc) - v(xin.fn)
-let vce[2] = v(xin.cp) - v(xin.ep)
-let vce[3] = v(xin.cn) - v(xin.en)
+let vce[2] = v(xin.cp) - v(xin.e)
+let vce[3] = v(xin.cn) - v(xin.e)
 let vce[4] = v(xin.ln) - v(xin.cp)
 let vce[5] = v(xin.lp) - v(xin.cn)
 let vce[6] = v(xin.cp) - v(idacp)
@@ -52,63 +54,97 @@ let vce[9] = v(vcc) - v(outn)
 let vce[10] = v(xin.db) - v(xin.dx)
 let worst_vce = vecmax(vce)
 
+* cascodes, base to collector
+let vbc = vector(2)
+let vbc[0] = v(xin.cb) - v(xin.ln)
+let vbc[1] = v(xin.cb) - v(xin.lp)
+let worst_vbc = vecmax(vbc)
+
 * sg13_lv drain to source
-let vds = vector(36)
+let vds = vector(23)
 let vds[0] = v(xin.sfp)
 let vds[1] = v(xin.sfn)
-let vds[2] = v(xin.ep)
-let vds[3] = v(xin.en)
-let vds[4] = v(xin.sop)
-let vds[5] = v(xin.son)
-let vds[6] = v(xin.scb)
-let vds[7] = v(iref)
-let vds[8] = v(xdac.t0)
-let vds[9] = v(xdac.t1)
-let vds[10] = v(xdac.t2)
-let vds[11] = v(xdac.t3)
-let vds[12] = v(xdac.t4)
-let vds[13] = v(xdac.t5)
-let vds[14] = v(xdac.t6)
-let vds[15] = abs(v(idacp) - v(xdac.t0))
-let vds[16] = abs(v(idacp) - v(xdac.t1))
-let vds[17] = abs(v(idacp) - v(xdac.t2))
-let vds[18] = abs(v(idacp) - v(xdac.t3))
-let vds[19] = abs(v(idacp) - v(xdac.t4))
-let vds[20] = abs(v(idacp) - v(xdac.t5))
-let vds[21] = abs(v(idacn) - v(xdac.t0))
-let vds[22] = abs(v(idacn) - v(xdac.t1))
-let vds[23] = abs(v(idacn) - v(xdac.t2))
-let vds[24] = abs(v(idacn) - v(xdac.t3))
-let vds[25] = abs(v(idacn) - v(xdac.t4))
-let vds[26] = abs(v(idacn) - v(xdac.t5))
-let vds[27] = abs(v(idacn) - v(xdac.t6))
-let vds[28] = v(xdac.c0b)
-let vds[29] = v(xdac.c5b)
-let vds[30] = v(vdd) - v(xdac.c0b)
-let vds[31] = v(vdd) - v(xdac.c5b)
-let vds[32] = v(xdac.c1b)
-let vds[33] = v(xdac.c2b)
-let vds[34] = v(xdac.c3b)
-let vds[35] = v(xdac.c4b)
+let vds[2] = v(xin.e)
+let vds[3] = v(xin.sop)
+let vds[4] = v(xin.son)
+let vds[5] = v(xin.scb)
+let vds[6] = v(iref)
+let vds[7] = v(xdac.pr)
+let vds[8] = v(vdd) - v(xdac.g)
+let vds[9] = v(xdac.g)
+let vds[10] = v(idacp)
+let vds[11] = v(idacn)
+let vds[12] = v(vdd) - v(idacn)
+let sources = vector(8)
+let k = 0
+foreach bit 0 1 2 3 4 5 6 7
+  let sources[k] = v(xdac.t{$bit})
+  let vds[k + 13] = sources[k]
+  let k = k + 1
+end
+let vds[21] = v(idacp) - vecmin(sources)
+let vds[22] = v(idacn) - vecmin(sources)
 let worst_vds = vecmax(vds)
+
+* lowest sink drain
+let sinks = vector(5)
+let sinks[0] = v(xin.sfp)
+let sinks[1] = v(xin.sfn)
+let sinks[2] = v(xin.e)
+let sinks[3] = v(xin.sop)
+let sinks[4] = v(xin.son)
+let lowest_sink = vecmin(sinks)
+let highest_sink = vecmax(sinks)
+
 echo "worst_vce_v = $&worst_vce"
+echo "worst_cascode_vbc_v = $&worst_vbc"
 echo "worst_vds_v = $&worst_vds"
-let dac_code = (v(xdac.c0) gt 0.6) + 2*(v(xdac.c1) gt 0.6) + 4*(v(xdac.c2) gt 0.6) + 8*(v(xdac.c3) gt 0.6) + 16*(v(xdac.c4) gt 0.6) + 32*(v(xdac.c5) gt 0.6)
+echo "lowest_sink_v = $&lowest_sink"
+echo "highest_sink_v = $&highest_sink"
+let out_cm = (v(outp) + v(outn)) / 2
+let load_cm = (v(loadp) + v(loadn)) / 2
+echo "output_cm_v = $&out_cm"
+echo "chain_cm_v = $&load_cm"
+let dac_code = (v(xdac.c0) gt 0.6) + 2*(v(xdac.c1) gt 0.6) + 4*(v(xdac.c2) gt 0.6) + 8*(v(xdac.c3) gt 0.6)
+let dac_code = dac_code + 16*(v(xdac.c4) gt 0.6) + 32*(v(xdac.c5) gt 0.6) + 64*(v(xdac.c6) gt 0.6)
 echo "dac_code = $&dac_code"
+let hold = vector(7)
+foreach bit 0 1 2 3 4 5
+  let hold[$bit] = abs(v(xdac.xr{$bit}.y))
+end
+let hold[6] = abs(v(vdd) - v(xdac.xr6.y))
+let hold_ua = 1e6 * vecmax(hold) / 1e3
+echo "register_hold_ua = $&hold_ua"
 
 * differential impedance and return loss
 * The differential current is half the difference of the two pad currents, so an unequal pair of
 * halves reads as it is and not through the positive side alone.
-ac dec 200 50e6 10e9
+ac dec 200 50e6 100e9
 let zd = (v(padp) - v(padn)) / (((v(sp) - v(padp)) - (v(sn) - v(padn))) / 100)
 let rl = -db((zd - 100) / (zd + 100))
 let above = real(frequency) gt 5.001e9
+let beyond = real(frequency) gt 10.001e9
 let worst_band = vecmin(rl + 1000 * above)
-let worst_all = vecmin(rl)
+let worst_all = vecmin(rl + 1000 * beyond)
 let term = real(zd[0]) / 2
 echo "return_loss_db = $&worst_band"
 echo "return_loss_10ghz_db = $&worst_all"
 echo "term_ohm = $&term"
+
+* input stage gain and bandwidth, pad to the first cell
+let gain = db((v(outp) - v(outn)) / (v(padp) - v(padn)))
+let gain_low = gain[0]
+let edge = 0
+let k = 0
+while (edge eq 0) and (k lt length(gain) - 1)
+  if gain[k + 1] lt gain_low - 3
+    let edge = real(frequency[k]) + (real(frequency[k + 1]) - real(frequency[k])) * (gain[k] - gain_low + 3) / (gain[k] - gain[k + 1])
+  end
+  let k = k + 1
+end
+let input_bandwidth_ghz = edge / 1e9
+echo "input_gain_db = $&gain_low"
+echo "input_bandwidth_ghz = $&input_bandwidth_ghz"
 
 * capacitance a side at 1 GHz
 ac lin 1 1e9 1e9
