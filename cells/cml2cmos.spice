@@ -20,9 +20,15 @@ XRln vcc cn vss rppd w=0.5u l=6u b=0                $ 3k, 0.3 V swing at 100 uA
 XRe e t vss rppd w=0.5u l=12u b=0                   $ 6k, drops 0.6 V so the tail sees under 1.5 V
 XMt t bias vss vss sg13_lv_nmos w=10u l=0.5u ng=2   $ unit mirror, 100 uA
 
-* followers and divider to 0.85 V
-XQ3 vcc cp fp vss npn13G2 Nx=1                      $ smallest device at 50 uA
-XQ4 vcc cn fn vss npn13G2 Nx=1                      $ smallest device at 50 uA
+* followers, sinks and divider to 0.85 V
+* Each follower carries a unit sink beside its divider. With the divider alone its current fell to
+* about 1 uA on every falling edge, and the HBT's thermal node then stopped the run.
+XQ3 vcc cp fp vss npn13G2 Nx=1                      $ smallest device at 150 uA
+XQ4 vcc cn fn vss npn13G2 Nx=1                      $ smallest device at 150 uA
+XRdp fp dp vss rppd w=0.5u l=16u b=0                $ 8k, 0.8 V keeps the sink drain near 0.4 to 0.9 V
+XRdn fn dn vss rppd w=0.5u l=16u b=0                $ 8k, 0.8 V keeps the sink drain near 0.4 to 0.9 V
+XMdp dp bias vss vss sg13_lv_nmos w=10u l=0.5u ng=2 $ unit mirror, 100 uA
+XMdn dn bias vss vss sg13_lv_nmos w=10u l=0.5u ng=2 $ unit mirror, 100 uA
 XRap fp sp vss rppd w=0.5u l=26u b=0                $ 13.5k, top arm of a 0.55 divider
 XRbp sp vss vss rppd w=0.5u l=32u b=0               $ 16.5k, sets 50 uA with the top arm
 XCap fp sp cap_cmim w=2.5u l=2.5u                   $ 9 fF, matches the gate load below
