@@ -29,8 +29,8 @@ XRb2 vcc m2n vss rppd w=2u l=2.05u b=0     ; 300 ohm, 300 mV swing at 1 mA
 XMb tb bias vss vss sg13_lv_nmos w=10u l=0.5u ng=2 m=10      ; 1 mA tail
 
 * output followers
-XQf1 vcc m2p outp vss npn13G2 Nx=1         ; 1.2 mA, drives the 2.5 GHz clock tree
-XQf2 vcc m2n outn vss npn13G2 Nx=1         ; 1.2 mA, drives the 2.5 GHz clock tree
+XQf1 vcc m2p outp vss npn13G2 Nx=2         ; 1.2 mA into the clock tree, Nx=2 for about 9 K of self-heating
+XQf2 vcc m2n outn vss npn13G2 Nx=2         ; 1.2 mA into the clock tree, Nx=2 for about 9 K of self-heating
 XRf1 outp fp vss rppd w=2u l=4.89u b=0     ; 667 ohm, 0.8 V at 1.2 mA
 XRf2 outn fn vss rppd w=2u l=4.89u b=0     ; 667 ohm, 0.8 V at 1.2 mA
 XMf1 fp bias vss vss sg13_lv_nmos w=10u l=0.5u ng=2 m=12     ; 1.2 mA sink
