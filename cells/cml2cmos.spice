@@ -22,11 +22,11 @@ XMt t bias vss vss sg13_lv_nmos w=10u l=0.5u ng=2   $ unit mirror, 100 uA
 
 * followers, sinks and divider to 0.85 V
 * Each follower carries a unit sink beside its divider. With the divider alone its current fell to
-* about 1 uA on every falling edge, and the HBT's thermal node then stopped the run.
+* a few uA on every falling edge.
 XQ3 vcc cp fp vss npn13G2 Nx=1                      $ smallest device at 150 uA
 XQ4 vcc cn fn vss npn13G2 Nx=1                      $ smallest device at 150 uA
-XRdp fp dp vss rppd w=0.5u l=16u b=0                $ 8k, 0.8 V keeps the sink drain near 0.4 to 0.9 V
-XRdn fn dn vss rppd w=0.5u l=16u b=0                $ 8k, 0.8 V keeps the sink drain near 0.4 to 0.9 V
+XRdp fp dp vss rppd w=0.5u l=16u b=0                $ 8.2k, sink drain 0.4 to 0.85 V settled
+XRdn fn dn vss rppd w=0.5u l=16u b=0                $ 8.2k, sink drain 0.4 to 0.85 V settled
 XMdp dp bias vss vss sg13_lv_nmos w=10u l=0.5u ng=2 $ unit mirror, 100 uA
 XMdn dn bias vss vss sg13_lv_nmos w=10u l=0.5u ng=2 $ unit mirror, 100 uA
 XRap fp sp vss rppd w=0.5u l=26u b=0                $ 13.5k, top arm of a 0.55 divider
