@@ -12,25 +12,34 @@ xbias iref bias vcc vdd 0 rx_bias
 * 100 ohm differential source
 Vsp srcp 0 dc {vcc-0.02} ac 0.5
 Vsn srcn 0 dc {vcc-0.02} ac -0.5
-Rsp srcp rxp 50
-Rsn srcn rxn 50
+* The source resistors are noiseless so that the noise analysis sees the receiver alone.
+Rsp srcp rxp 50 noisy=0
+Rsn srcn rxn 50 noisy=0
 
-* front end, offset trim at code 32
-* wclk is held high. With the clock stopped there, the register's floating nodes settle by leakage
-* to q = d in the kit's models, so the operating point sees the code on the lines (read back below).
+* front end, offset trim at code 64
+* wclk is held high, so each slave follows its master, and the code is read back below.
 xpadp rxp padp vcc 0 rx_esd_pad
 xpadn rxn padn vcc 0 rx_esd_pad
 xterm padp padn vcc 0 rx_term
 xinput padp padn inp inn idacp idacn vcc vdd 0 bias rx_input
-xdac 0 0 0 0 0 vdd vdd idacp idacn vdd 0 bias offset_dac
-* DAC register at code 32. Its flip-flops hold their state on dynamic nodes, so each operating point
-* (the ac analysis makes its own) gets node sets at the code's levels.
+xdac 0 0 0 0 0 0 vdd vdd idacp idacn vdd 0 bias offset_dac
+* Each register's master node is held at its code's level through 1 kohm as well as set there. The
+* operating point can fall back on gmin stepping, whose shunts wipe a static latch, and node sets
+* alone lost bit 6 at 0 C. At the solution the holders carry no current.
 .nodeset v(xdac.xr0.x)={vdd} v(xdac.xr0.y)=0 v(xdac.xr0.z)={vdd} v(xdac.c0)=0 v(xdac.c0b)={vdd}
 .nodeset v(xdac.xr1.x)={vdd} v(xdac.xr1.y)=0 v(xdac.xr1.z)={vdd} v(xdac.c1)=0 v(xdac.c1b)={vdd}
 .nodeset v(xdac.xr2.x)={vdd} v(xdac.xr2.y)=0 v(xdac.xr2.z)={vdd} v(xdac.c2)=0 v(xdac.c2b)={vdd}
 .nodeset v(xdac.xr3.x)={vdd} v(xdac.xr3.y)=0 v(xdac.xr3.z)={vdd} v(xdac.c3)=0 v(xdac.c3b)={vdd}
 .nodeset v(xdac.xr4.x)={vdd} v(xdac.xr4.y)=0 v(xdac.xr4.z)={vdd} v(xdac.c4)=0 v(xdac.c4b)={vdd}
-.nodeset v(xdac.xr5.x)=0 v(xdac.xr5.y)={vdd} v(xdac.xr5.z)=0 v(xdac.c5)={vdd} v(xdac.c5b)=0
+.nodeset v(xdac.xr5.x)={vdd} v(xdac.xr5.y)=0 v(xdac.xr5.z)={vdd} v(xdac.c5)=0 v(xdac.c5b)={vdd}
+.nodeset v(xdac.xr6.x)=0 v(xdac.xr6.y)={vdd} v(xdac.xr6.z)=0 v(xdac.c6)={vdd} v(xdac.c6b)=0
+Rhold0 xdac.xr0.y 0 1k noisy=0
+Rhold1 xdac.xr1.y 0 1k noisy=0
+Rhold2 xdac.xr2.y 0 1k noisy=0
+Rhold3 xdac.xr3.y 0 1k noisy=0
+Rhold4 xdac.xr4.y 0 1k noisy=0
+Rhold5 xdac.xr5.y 0 1k noisy=0
+Rhold6 xdac.xr6.y vdd 1k noisy=0
 xwire_inp inp 0 cparasitic c=8f
 xwire_inn inn 0 cparasitic c=8f
 xwire_dacp idacp 0 cparasitic c=10f
@@ -57,14 +66,22 @@ let chain_icc_ma = -i(vccl)*1000
 let total_icc_ma = -(i(vcc)+i(vccl))*1000
 echo "chain_icc_ma = $&chain_icc_ma"
 echo "total_icc_ma = $&total_icc_ma"
-let dac_code = (v(xdac.c0) gt 0.6) + 2*(v(xdac.c1) gt 0.6) + 4*(v(xdac.c2) gt 0.6) + 8*(v(xdac.c3) gt 0.6) + 16*(v(xdac.c4) gt 0.6) + 32*(v(xdac.c5) gt 0.6)
+let dac_code = (v(xdac.c0) gt 0.6) + 2*(v(xdac.c1) gt 0.6) + 4*(v(xdac.c2) gt 0.6) + 8*(v(xdac.c3) gt 0.6) + 16*(v(xdac.c4) gt 0.6) + 32*(v(xdac.c5) gt 0.6) + 64*(v(xdac.c6) gt 0.6)
 echo "dac_code = $&dac_code"
+let dac_hold_ua = 0
+foreach b 0 1 2 3 4 5
+  let dac_hold_ua = max(dac_hold_ua, abs(v(xdac.xr{$b}.y))*1000)
+end
+let dac_hold_ua = max(dac_hold_ua, abs(v(vdd) - v(xdac.xr6.y))*1000)
+echo "dac_hold_ua = $&dac_hold_ua"
+let bias_core_ua = @n.xbias.xmp2.nsg13_lv_pmos[ids]*1e6
+echo "bias_core_ua = $&bias_core_ua"
 
 * device stress in the chain
 * Only the chain's own devices are listed. The front end and the samplers report theirs in their own benches.
 set npnc = ( c1p c1n xp xn yp yn )
 set npne = ( e1p e1n c1p c1n t2 t2 )
-set sinks = ( e1p e1n d2 dfp dfn )
+set sinks = ( e1p e1n d2 dfp dfn scb )
 let worst_vce_v = 0
 let worst_vds_v = 0
 foreach k 1 2 3 4
@@ -80,7 +97,7 @@ foreach k 1 2 3 4
       let worst_vce_v = vq
     end
   end
-  foreach i 1 2 3 4 5
+  foreach i 1 2 3 4 5 6
     let vm = v(xchain.x{$k}.$sinks[$i])
     if vm > worst_vds_v
       let worst_vds_v = vm
@@ -104,8 +121,26 @@ foreach i 1 2
     let worst_vds_v = vm
   end
 end
+
+* cascode base to collector, positive when forward-biased
+let worst_cascode_vbc_v = -1
+foreach k 1 2 3 4
+  foreach side p n
+    let vq = v(xchain.x{$k}.cb) - v(xchain.x{$k}.x{$side})
+    if vq > worst_cascode_vbc_v
+      let worst_cascode_vbc_v = vq
+    end
+  end
+end
+foreach side p n
+  let vq = v(xchain.x5.cb) - v(la{$side})
+  if vq > worst_cascode_vbc_v
+    let worst_cascode_vbc_v = vq
+  end
+end
 echo "worst_vce_v = $&worst_vce_v"
 echo "worst_vds_v = $&worst_vds_v"
+echo "worst_cascode_vbc_v = $&worst_cascode_vbc_v"
 
 * small-signal response, pad to sampler input
 ac dec 40 10e6 100e9
@@ -124,5 +159,11 @@ echo "gain_db = $&gain_db"
 echo "la_chain_gain_db = $&la_chain_gain_db"
 echo "bandwidth_ghz = $&bandwidth_ghz"
 echo "peaking_db = $&peaking_db"
+let gain_ratio = 10^(gain_db/20)
+
+* noise at the latch input over the band, referred to the pad by the gain at 100 MHz
+noise v(lap,lan) Vsp dec 20 10e6 100e9
+let input_noise_mv = onoise_total/ac1.gain_ratio*1000
+echo "input_noise_mv = $&input_noise_mv"
 .endc
 .end

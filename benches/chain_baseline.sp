@@ -52,20 +52,29 @@ Rsn srcn rxn 50
 Csp rxp 0 200f
 Csn rxn 0 200f
 
-* front end, offset trim at code 32
+* front end, offset trim at code 64
 xpadp rxp padp vcc 0 rx_esd_pad
 xpadn rxn padn vcc 0 rx_esd_pad
 xterm padp padn vcc 0 rx_term
 xinput padp padn inp inn idacp idacn vcc vdd 0 bias rx_input
-xdac 0 0 0 0 0 vdd vdd idacp idacn vdd 0 bias offset_dac
-* DAC register at code 32. Its flip-flops hold their state on dynamic nodes, so each operating point
-* (the ac analysis makes its own) gets node sets at the code's levels.
+xdac 0 0 0 0 0 0 vdd vdd idacp idacn vdd 0 bias offset_dac
+* Each register's master node is held at its code's level through 1 kohm as well as set there. The
+* operating point can fall back on gmin stepping, whose shunts wipe a static latch, and node sets
+* alone lost bit 6 at 0 C. At the solution the holders carry no current.
 .nodeset v(xdac.xr0.x)={vdd} v(xdac.xr0.y)=0 v(xdac.xr0.z)={vdd} v(xdac.c0)=0 v(xdac.c0b)={vdd}
 .nodeset v(xdac.xr1.x)={vdd} v(xdac.xr1.y)=0 v(xdac.xr1.z)={vdd} v(xdac.c1)=0 v(xdac.c1b)={vdd}
 .nodeset v(xdac.xr2.x)={vdd} v(xdac.xr2.y)=0 v(xdac.xr2.z)={vdd} v(xdac.c2)=0 v(xdac.c2b)={vdd}
 .nodeset v(xdac.xr3.x)={vdd} v(xdac.xr3.y)=0 v(xdac.xr3.z)={vdd} v(xdac.c3)=0 v(xdac.c3b)={vdd}
 .nodeset v(xdac.xr4.x)={vdd} v(xdac.xr4.y)=0 v(xdac.xr4.z)={vdd} v(xdac.c4)=0 v(xdac.c4b)={vdd}
-.nodeset v(xdac.xr5.x)=0 v(xdac.xr5.y)={vdd} v(xdac.xr5.z)=0 v(xdac.c5)={vdd} v(xdac.c5b)=0
+.nodeset v(xdac.xr5.x)={vdd} v(xdac.xr5.y)=0 v(xdac.xr5.z)={vdd} v(xdac.c5)=0 v(xdac.c5b)={vdd}
+.nodeset v(xdac.xr6.x)=0 v(xdac.xr6.y)={vdd} v(xdac.xr6.z)=0 v(xdac.c6)={vdd} v(xdac.c6b)=0
+Rhold0 xdac.xr0.y 0 1k noisy=0
+Rhold1 xdac.xr1.y 0 1k noisy=0
+Rhold2 xdac.xr2.y 0 1k noisy=0
+Rhold3 xdac.xr3.y 0 1k noisy=0
+Rhold4 xdac.xr4.y 0 1k noisy=0
+Rhold5 xdac.xr5.y 0 1k noisy=0
+Rhold6 xdac.xr6.y vdd 1k noisy=0
 xwire_inp inp 0 cparasitic c=8f
 xwire_inn inn 0 cparasitic c=8f
 xwire_dacp idacp 0 cparasitic c=10f

@@ -2,39 +2,55 @@
 .subckt ch_cell inp inn outp outn vcc vss bias
 
 * cascode base
-XR5 vcc cb vss rppd w=0.5u l=5.57u b=0 ; 3 k, with XR6 puts cb 0.3 V below vcc at 100 uA
-XR6 cb vss vss rppd w=0.5u l=42.5u b=0 ; 22 k, narrow to keep the divider short
+* The base hangs one unit of the bias current below vcc, so its drop follows the VT/R tails and
+* stays 50 mV below the drop to x at every temperature.
+XR5 vcc cb vss rppd w=0.5u l=5.566u b=0 ; 3 k, 0.3 V at one unit
+XQ9 cb cb cd vss npn13G2 Nx=1 ; one VBE takes most of the rest of the drop
+XR6 cd scb vss rppd w=0.5u l=13.35u b=0 ; 7 k keeps the sink drain between 0.4 and 0.8 V
+XM6 scb bias vss vss sg13_lv_nmos w=10u l=0.5u ng=2 m=1 ; one unit
 XC1 cb vcc cap_cmim w=5u l=5u ; 37 fF holds cb against common-mode steps
 
 * transconductor
-XQ1 c1p inp e1p vss npn13G2 Nx=1 ; 0.4 mA, fT about 220 GHz, light load on the previous cell
-XQ2 c1n inn e1n vss npn13G2 Nx=1 ; 0.4 mA, fT about 220 GHz, light load on the previous cell
-XRE e1p e1n vss rppd w=2u l=0.96u b=0 ; 160 ohm sets about 8 dB with RF
-XM1 e1p bias vss vss sg13_lv_nmos w=10u l=0.5u ng=2 m=4 ; 0.4 mA a side
-XM2 e1n bias vss vss sg13_lv_nmos w=10u l=0.5u ng=2 m=4 ; 0.4 mA a side
-XQ3 xp cb c1p vss npn13G2 Nx=1 ; same density as XQ1
-XQ4 xn cb c1n vss npn13G2 Nx=1 ; same density as XQ2
+XQ1 c1p inp e1p vss npn13G2 Nx=1 ; 0.2 mA, light load on the previous cell
+XQ2 c1n inn e1n vss npn13G2 Nx=1 ; matched to XQ1
+XRE e1p e1n vss rppd w=5u l=0.501u b=0 ; 40 ohm
+XM1 e1p bias vss vss sg13_lv_nmos w=10u l=0.5u ng=2 m=2 ; 0.2 mA a side
+XM2 e1n bias vss vss sg13_lv_nmos w=10u l=0.5u ng=2 m=2 ; matched to XM1
+
+* cascode and bleed
+* Half of the pair current comes from vcc through a diode and 3 k, so RF carries only 0.1 mA and
+* its drop stays small while the pair keeps the gm of 0.2 mA. The diode runs at the cascode's
+* density, which leaves the cascode base drop (0.3 V, VT/R) across the resistor, so the bleed
+* follows the tails over temperature.
+XQBP vcc vcc bpp vss npn13G2 Nx=1 ; 0.1 mA, same density as XQ3
+XQBN vcc vcc bpn vss npn13G2 Nx=1 ; matched to XQBP
+XRBP bpp c1p vss rppd w=0.5u l=5.566u b=0 ; 3 k, 0.1 mA at 0.3 V
+XRBN bpn c1n vss rppd w=0.5u l=5.566u b=0 ; matched to XRBP
+XQ3 xp cb c1p vss npn13G2 Nx=1 ; 0.1 mA
+XQ4 xn cb c1n vss npn13G2 Nx=1 ; matched to XQ3
 
 * transimpedance stage
-* The dc current in RF holds x about 0.5 V above the output. That gives XQ3/XQ4 0.65 V and keeps
-* XQ5/XQ6 below 1.4 V even at 0 C, where two VBE would otherwise stand across them.
-XR1P vcc xp vss rppd w=2u l=3.59u b=0 ; 500 ohm carries the pair and RF currents, 0.9 mA
-XR1N vcc xn vss rppd w=2u l=3.59u b=0 ; 500 ohm carries the pair and RF currents, 0.9 mA
-XQ5 yp xp t2 vss npn13G2 Nx=1 ; 0.5 mA, fT about 245 GHz, small base load on x
-XQ6 yn xn t2 vss npn13G2 Nx=1 ; 0.5 mA, fT about 245 GHz, small base load on x
-XRCP vcc yp vss rppd w=2u l=2.04u b=0 ; 300 ohm, 0.3 V at the full 1 mA
-XRCN vcc yn vss rppd w=2u l=2.04u b=0 ; 300 ohm, 0.3 V at the full 1 mA
-XRT t2 d2 vss rppd w=2u l=3.2u b=0 ; 450 ohm drops 0.45 V so the tail stays near 0.7 V
-XM3 d2 bias vss vss sg13_lv_nmos w=10u l=0.5u ng=2 m=10 ; 1 mA tail
-XRFP outp xp vss rppd w=1u l=3.6u b=0 ; 1 k sets the transimpedance, 0.5 mA dc
-XRFN outn xn vss rppd w=1u l=3.6u b=0 ; 1 k sets the transimpedance, 0.5 mA dc
+XRCP vcc yp vss rppd w=3u l=1.626u b=0 ; 164 ohm, 0.18 V at 1 mA of XQ5 and 0.1 mA of RF
+XRCN vcc yn vss rppd w=3u l=1.626u b=0 ; matched to XRCP
+XRFP yp xp vss rppd w=1u l=2.438u b=0 ; 700 ohm, 70 mV at 0.1 mA
+XRFN yn xn vss rppd w=1u l=2.438u b=0 ; matched to XRFP
+XQ5 yp xp t2 vss npn13G2 Nx=3 ; 1 mA, Nx=3 keeps the emitter resistance off the loop gain
+XQ6 yn xn t2 vss npn13G2 Nx=3 ; matched to XQ5
+XRT t2 d2 vss rppd w=4u l=4.353u b=0 ; 300 ohm drops 0.6 V so the tail sits near 0.75 V
+XM3 d2 bias vss vss sg13_lv_nmos w=10u l=0.5u ng=2 m=20 ; 2 mA tail
+
+* neutralization
+* Each cap runs from the opposite collector to x and cancels most of the Miller charge of
+* XQ5/XQ6 collector to base.
+XCNP yn xp cap_cmim w=1.9u l=1.9u ; 5.7 fF, set for 7.7 GHz from pad to latch at slow
+XCNN yp xn cap_cmim w=1.9u l=1.9u ; matched to XCNP
 
 * output followers
-XQ7 vcc yp outp vss npn13G2 Nx=1 ; 0.2 mA of its own plus 0.5 mA that returns through RF
-XQ8 vcc yn outn vss npn13G2 Nx=1 ; 0.2 mA of its own plus 0.5 mA that returns through RF
-XRSP outp dfp vss rppd w=1.5u l=6.39u b=0 ; 1150 ohm drops 0.8 V at 0.7 mA
-XRSN outn dfn vss rppd w=1.5u l=6.39u b=0 ; 1150 ohm drops 0.8 V at 0.7 mA
-XM4 dfp bias vss vss sg13_lv_nmos w=10u l=0.5u ng=2 m=7 ; 0.7 mA follower sink
-XM5 dfn bias vss vss sg13_lv_nmos w=10u l=0.5u ng=2 m=7 ; 0.7 mA follower sink
+XQ7 vcc yp outp vss npn13G2 Nx=2 ; 0.2 mA, half the density of the input stage followers
+XQ8 vcc yn outn vss npn13G2 Nx=2 ; matched to XQ7
+XRSP outp dfp vss rppd w=1u l=15.2u b=0 ; 4 k drops 0.8 V at 0.2 mA
+XRSN outn dfn vss rppd w=1u l=15.2u b=0 ; matched to XRSP
+XM4 dfp bias vss vss sg13_lv_nmos w=10u l=0.5u ng=2 m=2 ; 0.2 mA follower sink
+XM5 dfn bias vss vss sg13_lv_nmos w=10u l=0.5u ng=2 m=2 ; matched to XM4
 
 .ends ch_cell
