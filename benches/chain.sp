@@ -50,6 +50,10 @@ xchain inp inn lap lan vccl 0 bias la_chain
 xwire_lap lap 0 cparasitic c=30f
 xwire_lan lan 0 cparasitic c=30f
 
+* test currents for the loop gain of the second cell, off until the end
+Ilx xchain.x2.xn xchain.x2.xp dc 0 ac 0
+Ily xchain.x2.yn xchain.x2.yp dc 0 ac 0
+
 * samplers held in track
 * ckp sits 0.3 V above ckn at the clock level, so every master latch tracks lap/lan.
 Vckp ckp 0 {vcc-0.85}
@@ -84,6 +88,7 @@ set npne = ( e1p e1n c1p c1n t2 t2 )
 set sinks = ( e1p e1n d2 dfp dfn scb )
 let worst_vce_v = 0
 let worst_vds_v = 0
+let least_vds_v = 10
 foreach k 1 2 3 4
   foreach i 1 2 3 4 5 6
     let vq = v(xchain.x{$k}.$npnc[$i]) - v(xchain.x{$k}.$npne[$i])
@@ -102,6 +107,9 @@ foreach k 1 2 3 4
     if vm > worst_vds_v
       let worst_vds_v = vm
     end
+    if vm < least_vds_v
+      let least_vds_v = vm
+    end
   end
 end
 set drvc = ( cp cn )
@@ -119,6 +127,9 @@ foreach i 1 2
   let vm = v(xchain.x5.$drve[$i])
   if vm > worst_vds_v
     let worst_vds_v = vm
+  end
+  if vm < least_vds_v
+    let least_vds_v = vm
   end
 end
 
@@ -140,6 +151,7 @@ foreach side p n
 end
 echo "worst_vce_v = $&worst_vce_v"
 echo "worst_vds_v = $&worst_vds_v"
+echo "least_vds_v = $&least_vds_v"
 echo "worst_cascode_vbc_v = $&worst_cascode_vbc_v"
 
 * small-signal response, pad to sampler input
@@ -165,5 +177,28 @@ let gain_ratio = 10^(gain_db/20)
 noise v(lap,lan) Vsp dec 20 10e6 100e9
 let input_noise_mv = onoise_total/ac1.gain_ratio*1000
 echo "input_noise_mv = $&input_noise_mv"
+
+* loop gain of the second cell
+* A differential test current goes into x and then into y at 100 MHz with the input quiet. The two
+* solutions give the half-circuit conductances at x and y and the transconductance of XQ5/XQ6, and
+* the loop gain is that transconductance times the transimpedance from y back to x.
+alter @vsp[acmag] = 0
+alter @vsn[acmag] = 0
+alter @ilx[acmag] = 1
+ac lin 1 100e6 100e6
+let vx1 = (v(xchain.x2.xp) - v(xchain.x2.xn))/2
+let vy1 = (v(xchain.x2.yp) - v(xchain.x2.yn))/2
+alter @ilx[acmag] = 0
+alter @ily[acmag] = 1
+ac lin 1 100e6 100e6
+let vx2 = (v(xchain.x2.xp) - v(xchain.x2.xn))/2
+let vy2 = (v(xchain.x2.yp) - v(xchain.x2.yn))/2
+let det = real(ac2.vx1*vy2 - vx2*ac2.vy1)
+let g_xx = real(vy2)/det
+let g_xy = real(vx2)/det
+let g_yy = real(ac2.vx1)/det
+let gm_tia = g_xy - real(ac2.vy1)/det
+let cell_loop_gain = gm_tia*g_xy/(g_xx*g_yy - g_xy*g_xy)
+echo "cell_loop_gain = $&cell_loop_gain"
 .endc
 .end
