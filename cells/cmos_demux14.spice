@@ -25,16 +25,22 @@ XMhp s q vdd vdd sg13_lv_pmos w=0.15u l=1u          $ keeper, about a tenth of t
 
 * Four flip-flops shift d on the rising ck, and four more copy the shift register on the rising ld,
 * so q0 to q3 hold four consecutive bits (q0 the oldest) for a whole word. ld rises 180 to 330 ps
-* after the falling ck, and the shift outputs move about two gate delays after the rising ck, which
+* after the falling ck, and the shift outputs move about four gate delays after the rising ck, which
 * puts the load edge near the middle of their 800 ps window.
 .subckt cmos_demux14 d ck ld q0 q1 q2 q3 vdd vss
 
 * local clocks
-* ckd trails ckb by one gate, so at the rising ck every master is shut before any slave opens.
-XMc1n ckb ck vss vss sg13_lv_nmos w=0.5u l=0.13u    $ light load on the shared ck
-XMc1p ckb ck vdd vdd sg13_lv_pmos w=1u l=0.13u      $ twice the NMOS for a centred threshold
-XMc2n ckd ckb vss vss sg13_lv_nmos w=1u l=0.13u     $ drives eight pass gates
-XMc2p ckd ckb vdd vdd sg13_lv_pmos w=2u l=0.13u     $ twice the NMOS for a centred threshold
+* Two inverters ahead of ckb hold the shift outputs back by two more gate delays, which the load
+* hold needs at slow devices and 100 C (207 ps without them in the demux bench). ckd trails ckb
+* by one gate, so at the rising ck every master is shut before any slave opens.
+XMc1n ck1 ck vss vss sg13_lv_nmos w=0.5u l=0.13u    $ light load on the shared ck
+XMc1p ck1 ck vdd vdd sg13_lv_pmos w=1u l=0.13u      $ twice the NMOS for a centred threshold
+XMc2n ck2 ck1 vss vss sg13_lv_nmos w=0.5u l=0.13u   $ delay stage
+XMc2p ck2 ck1 vdd vdd sg13_lv_pmos w=1u l=0.13u     $ twice the NMOS for a centred threshold
+XMc3n ckb ck2 vss vss sg13_lv_nmos w=0.5u l=0.13u   $ drives eight pass gates and one inverter
+XMc3p ckb ck2 vdd vdd sg13_lv_pmos w=1u l=0.13u     $ twice the NMOS for a centred threshold
+XMc4n ckd ckb vss vss sg13_lv_nmos w=1u l=0.13u     $ drives eight pass gates
+XMc4p ckd ckb vdd vdd sg13_lv_pmos w=2u l=0.13u     $ twice the NMOS for a centred threshold
 XMl1n ldb ld vss vss sg13_lv_nmos w=0.5u l=0.13u    $ drives four pass gates
 XMl1p ldb ld vdd vdd sg13_lv_pmos w=1u l=0.13u      $ twice the NMOS for a centred threshold
 
