@@ -3,7 +3,7 @@
 .include sampler_bank.spice
 .include cml_demux12.spice
 .subckt snelim_rx rxp rxn clkip clkin clkqp clkqn iref
-+ dac0 dac1 dac2 dac3 dac4 dac5
++ dac0 dac1 dac2 dac3 dac4 dac5 dac6
 + pid_sign0 pid_sign1 pid_unit0 pid_unit1 pid_unit2 pid_unit3 pid_unit4 pid_unit5 pid_unit6 pid_unit7 pid_unit8 pid_unit9 pid_unit10 pid_unit11 pid_unit12 pid_unit13 pid_unit14 pid_unit15
 + pie_sign0 pie_sign1 pie_unit0 pie_unit1 pie_unit2 pie_unit3 pie_unit4 pie_unit5 pie_unit6 pie_unit7 pie_unit8 pie_unit9 pie_unit10 pie_unit11 pie_unit12 pie_unit13 pie_unit14 pie_unit15
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31
@@ -18,7 +18,7 @@ xterm padp padn vcc vss rx_term
 * input stage, offset trim, bias
 xbias iref bias vcc vdd vss rx_bias
 xinput padp padn inp inn idacp idacn vcc vdd vss bias rx_input
-xdac dac0 dac1 dac2 dac3 dac4 dac5 wclk idacp idacn vdd vss bias offset_dac
+xdac dac0 dac1 dac2 dac3 dac4 dac5 dac6 wclk idacp idacn vdd vss bias offset_dac
 xwire_inp inp vss cparasitic c=8f
 xwire_inn inn vss cparasitic c=8f
 xwire_dacp idacp vss cparasitic c=10f

@@ -1,6 +1,7 @@
-// Lane settling, node windows, deck writing and the solved start.
+// Lane settling, node windows and deck writing
 #include "check.hpp"
 #include "deck.hpp"
+#include "latches.hpp"
 #include "prbs.hpp"
 #include "settle.hpp"
 #include "window.hpp"
@@ -8,8 +9,6 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
-#include <map>
-#include <sstream>
 #include <string>
 #include <vector>
 
@@ -41,29 +40,12 @@ std::vector<double> exponential(const std::vector<double>& time, double start, d
     return values;
 }
 
-// Sum of the DC harmonic levels that a still clock source writes
-double still_level(const std::string& sources)
-{
-    std::istringstream lines(sources);
-    std::string line;
-    double sum = 0;
-    int parts = 0;
-    while (std::getline(lines, line)) {
-        std::size_t dc = line.find(" DC ");
-        if (dc == std::string::npos)
-            continue;
-        sum += std::stod(line.substr(dc + 4));
-        ++parts;
-    }
-    return parts == 4 ? sum : 1e9;
-}
-
-double level_of(const std::vector<std::pair<std::string, double>>& levels, const std::string& node)
+std::string level_of(const std::vector<std::pair<std::string, std::string>>& levels, const std::string& node)
 {
     for (const auto& [name, value] : levels)
         if (name == node)
             return value;
-    return -1;
+    return "none";
 }
 
 int count(const std::string& text, const std::string& part)
@@ -132,6 +114,42 @@ void run_checks()
         std::remove(path.c_str());
     check_throws([&] { read_node_window(good, {"a", "b"}); }, "missing file throws");
 
+    // latch states: a CML hold pair, a CMOS latch closed through a switch, two cross-coupled
+    // inverters, and a buffer and a follower that hold no state
+    std::vector<Device> loops{
+        {"x1.xq3", "npn13g2", {"x1.qn", "x1.qp", "x1.hold", "0"}},
+        {"x1.xq4", "npn13g2", {"x1.qp", "x1.qn", "x1.hold", "0"}},
+        {"x1.xq1", "npn13g2", {"x1.qn", "dp", "x1.track", "0"}},
+        {"x1.xqf", "npn13g2", {"vcc", "x1.qp", "out", "0"}},
+        {"x2.xman", "sg13_lv_nmos", {"x2.mb", "x2.m", "0", "0"}},
+        {"x2.xmap", "sg13_lv_pmos", {"x2.mb", "x2.m", "vdd_rail", "vdd_rail"}},
+        {"x2.xmfn", "sg13_lv_nmos", {"x2.mf", "x2.mb", "0", "0"}},
+        {"x2.xmfp", "sg13_lv_pmos", {"x2.mf", "x2.mb", "vdd_rail", "vdd_rail"}},
+        {"x2.xmk", "sg13_lv_nmos", {"x2.mf", "clk", "x2.m", "0"}},
+        {"x3.xa1", "sg13_lv_nmos", {"x3.b", "x3.a", "0", "0"}},
+        {"x3.xa2", "sg13_lv_pmos", {"x3.b", "x3.a", "vdd_rail", "vdd_rail"}},
+        {"x3.xb1", "sg13_lv_nmos", {"x3.a", "x3.b", "0", "0"}},
+        {"x3.xb2", "sg13_lv_pmos", {"x3.a", "x3.b", "vdd_rail", "vdd_rail"}},
+        {"x4.xi1", "sg13_lv_nmos", {"x4.y", "x4.x", "0", "0"}},
+        {"x4.xi2", "sg13_lv_pmos", {"x4.y", "x4.x", "vdd_rail", "vdd_rail"}},
+        {"x4.xj1", "sg13_lv_nmos", {"x4.z", "x4.y", "0", "0"}},
+        {"x4.xj2", "sg13_lv_pmos", {"x4.z", "x4.y", "vdd_rail", "vdd_rail"}}};
+    NodeLevels states = latch_states(loops, {}, "0", "vdd_rail");
+    std::string listed;
+    for (const auto& [node, level] : states)
+        listed += node + '=' + level + ' ';
+    check(listed == "x1.qn={vcc-0.3} x1.qp={vcc} x2.m=0 x2.mb={vdd} x2.mf=0 x3.a=0 x3.b={vdd} ",
+          "one state for each loop and none elsewhere", listed);
+    NodeLevels turned = latch_states(loops, {{"x1.qn", "{vcc}"}, {"x2.mb", "0"}}, "0", "vdd_rail");
+    listed.clear();
+    for (const auto& [node, level] : turned)
+        listed += node + '=' + level + ' ';
+    check(listed == "x1.qp={vcc-0.3} x2.m={vdd} x2.mf={vdd} x3.a=0 x3.b={vdd} ",
+          "a given node turns its loop and is not repeated", listed);
+    NodeLevels torn = latch_states(loops, {{"x2.m", "0"}, {"x2.mf", "{vdd}"}}, "0", "vdd_rail");
+    check(level_of(torn, "x2.mb") == "none", "a loop whose given nodes disagree is left alone");
+    check(latch_states(loops, {}, "0", "vdd").size() == 2, "inverters need both rails");
+
     // deck: smooth data source
     LaneDeck deck;
     deck.bits = 127;
@@ -141,16 +159,16 @@ void run_checks()
     for (std::size_t m = 1; m < sent.size(); ++m)
         changes += sent[m] != sent[m - 1];
     std::string text = lane_deck(deck, sent);
-    check(count(text, "PWL") == 2, "PWL only on the two supplies");
     check(count(text, "tanh") == 2 * changes, "one tanh edge a change of level on each side",
           std::to_string(count(text, "tanh")) + " for " + std::to_string(changes));
-    check(count(text, ".ic v(xrx.xdiv2a.m1n)=0.1\n") == 1, "divider start state written");
-    check(count(text, " uic\n") == 1, "power-up runs under uic");
 
-    // start aid: reference pin and bias net held, then released
-    deck.bias_start = {{"iref", "0.44054"}, {"xrx.bias", "0.44057"}};
+    // power-up: ramped rails under uic, dividers leaning, reference pin and bias net held, then released
+    check(count(text, "PWL") == 2, "PWL only on the two supplies");
+    check(count(text, ".ic v(xrx.xdiv2a.m1n)=0.1\n") == 1, "divider start state written");
+    check(count(text, " uic\n") == 1 && count(text, ".nodeset") == 0, "power-up runs under uic");
+    deck.bias_start = {{"iref", "0.0398"}, {"xrx.bias", "0.44057"}};
     text = lane_deck(deck, sent);
-    check(count(text, "Bhold1 iref 0 I = (v(iref) - 0.44054) * max(0, min(1, (2.500000e-09 - time) / 500p))\n") == 1,
+    check(count(text, "Bhold1 iref 0 I = (v(iref) - 0.0398) * max(0, min(1, (2.500000e-09 - time) / 500p))\n") == 1,
           "reference pin held until 2 ns, free by 2.5 ns");
     check(count(text, "Bhold2 xrx.bias 0 I = (v(xrx.bias) - 0.44057) * ") == 1, "bias net held at its own level");
     deck.bias_hold = 0;
@@ -158,87 +176,77 @@ void run_checks()
     deck.bias_hold = 2e-9;
     deck.bias_start.clear();
 
-    // still deck: clocks and data standing at their levels at t=0
-    deck.still_levels = "still_levels.raw";
-    std::string still = still_deck(deck, 1);
-    check(count(still, "tanh") == 0 && count(still, "SIN(") == 0, "nothing moves in the still deck");
-    check(count(still, " DC ") == 16, "four harmonics of four clocks stand still");
-    check(count(still, "Vdatp srcp_th dcm 0.02\nVdatn srcn_th dcm -0.02\n") == 1, "data holds a one");
-    check(count(still_deck(deck, 0), "Vdatp srcp_th dcm -0.02\nVdatn srcn_th dcm 0.02\n") == 1, "data holds a zero");
-    check(count(still, "tran 1p 20000.000p 19980.000p 5.000p uic\n") == 1, "still run keeps its last points",
-          still.substr(still.find("tran ")));
-    check(count(still, "write still_levels.raw\n") == 1, "still run writes its levels");
-    check(count(still, "PWL") == 2, "still run ramps both rails");
-    // The I clock rises through its middle 18.75 ps after t=0, so it starts near its low level.
-    double clock_p = still_level(clock_source("Vclkip", "clkip", 0, false, true));
-    double clock_n = still_level(clock_source("Vclkin", "clkin", 0, true, true));
-    double clock_q = still_level(clock_source("Vclkqp", "clkqp", 50e-12, false, true));
-    check(clock_p > -0.7 && clock_p < -0.55, "I clock starts low", std::to_string(clock_p));
-    check(std::fabs(clock_p + clock_n + 0.8) < 1e-9, "inverted clock mirrors about the middle",
-          std::to_string(clock_n));
-    check(clock_q > -0.71 && clock_q < clock_p, "Q clock starts further from its edge",
-          std::to_string(clock_q));
-    deck.still_levels.clear();
-    check_throws([&] { still_deck(deck, 1); }, "still deck without a rawfile throws");
+    // operating point: rails at dc, no uic, nothing held, registers and dividers as nodesets
+    LaneDeck solved = deck;
+    solved.operating_point = true;
+    solved.loop_states = {{"xrx.xsamp.d0mn", "{vcc-0.3}"}, {"xrx.xsamp.d0mp", "{vcc}"}};
+    text = lane_deck(solved, sent);
+    check(count(text, "PWL") == 0, "no PWL source");
+    check(count(text, "Vdd vdd_rail 0 {vdd}\nVcc vcc_rail 0 {vcc}\n") == 1, "rails at their dc levels");
+    check(count(text, "uic") == 0 && count(text, ".ic ") == 0 && count(text, "Bhold") == 0, "no uic, .ic or hold");
+    check(count(text, ".nodeset v(xrx.xdiv2a.m1p)={vcc-0.3} v(xrx.xdiv2a.m1n)={vcc}") == 1, "divider state as nodesets");
+    check(count(text, "v(xrx.xdiv4.b)={vdd}") == 1, "word clock divider state");
+    check(count(text, "* latch states\n.nodeset v(xrx.xsamp.d0mn)={vcc-0.3} v(xrx.xsamp.d0mp)={vcc}\n") == 1,
+          "latch states written");
+    solved.divider_nodesets = false;
+    check(count(lane_deck(solved, sent), "xdiv2a.m1p") == 0, "no divider nodesets when they are off");
+    solved.divider_nodesets = true;
 
-    // still clocks stand where the data interpolator's output is largest with its sign at t=0: I alone
-    // is lowest 50 ps before its 18.75 ps crossing, Q alone 50 ps later, and their mean 25 ps after I
-    auto stands_at = [](int code) {
-        LaneDeck coded;
-        coded.pi_code = code;
-        return still_clock_time(coded);
-    };
-    check(std::fabs(stands_at(0) - 168.75e-12) < 1e-12, "code 0 stands at the I low", std::to_string(stands_at(0)));
-    check(std::fabs(stands_at(16) - 18.75e-12) < 1e-12, "code 16 stands at the Q high");
-    check(std::fabs(stands_at(8) - 193.75e-12) < 1e-12, "code 8 stands between");
-    check(std::fabs(stands_at(40) - 193.75e-12) < 1e-12, "code 40 is code 8 inverted");
-    check(std::fabs(stands_at(24) - 43.75e-12) < 1e-12, "code 24 stands where code 8 crosses",
-          std::to_string(stands_at(24)));
+    // seven DAC lines, bit 0 first, and the DAC's own register nodes
+    deck.dac = 64;
+    text = lane_deck(deck, sent);
+    check(count(text, "Xrx rxp rxn clkip clkin clkqp clkqn iref 0 0 0 0 0 0 vdd_rail\n+ ") == 1,
+          "code 64 sets the seventh line alone");
+    deck.dac = 5;
+    check(count(lane_deck(deck, sent), "iref vdd_rail 0 vdd_rail 0 0 0 0\n+ ") == 1, "code 5 sets lines 0 and 2");
+    deck.dac = 127;
+    check(count(lane_deck(deck, sent), "iref vdd_rail vdd_rail vdd_rail vdd_rail vdd_rail vdd_rail vdd_rail\n") == 1,
+          "top code");
+    deck.dac = 128;
+    check_throws([&] { lane_deck(deck, sent); }, "code 128 throws");
+    deck.dac = -1;
+    check_throws([&] { lane_deck(deck, sent); }, "negative code throws");
 
-    // registers at their codes: data code 16 (sign1, every unit), edge code 32 (no unit), DAC 32
-    deck.dac = 32;
-    auto low_clock = register_levels(deck, 1.2, false);
-    auto high_clock = register_levels(deck, 1.2, true);
-    check(low_clock.size() == 6 * 42, "six nodes a flip-flop, 42 flip-flops", std::to_string(low_clock.size()));
-    check(level_of(low_clock, "xrx.xpid.s1") == 1.2 && level_of(low_clock, "xrx.xpid.s0") == 0, "data signs");
-    check(level_of(low_clock, "xrx.xpid.s0b") == 1.2 && level_of(low_clock, "xrx.xpid.xrs0.z") == 1.2,
-          "inverted nodes of a low register");
-    check(level_of(low_clock, "xrx.xpid.u15") == 1.2 && level_of(low_clock, "xrx.xpie.u0") == 0, "unit lines");
-    check(level_of(low_clock, "xrx.xdac.c5") == 1.2 && level_of(low_clock, "xrx.xdac.c4") == 0, "DAC bits");
-    check(level_of(low_clock, "xrx.xpie.xru3.y") == 1.2 && level_of(high_clock, "xrx.xpie.xru3.y") == 0 &&
-              level_of(high_clock, "xrx.xpid.xru3.y") == 1.2,
-          "y precharged with wclk low, holding d with wclk high");
+    // registers at their codes: data code 16 (sign1, every unit), edge code 32 (no unit), DAC 64
+    deck.dac = 64;
+    auto levels = register_levels(deck);
+    check(levels.size() == 5 * 43, "five nodes a flip-flop, 43 flip-flops", std::to_string(levels.size()));
+    check(level_of(levels, "xrx.xpid.s1") == "{vdd}" && level_of(levels, "xrx.xpid.s0") == "0", "data signs");
+    check(level_of(levels, "xrx.xpid.s0b") == "{vdd}" && level_of(levels, "xrx.xpid.xrs0.z") == "{vdd}" &&
+              level_of(levels, "xrx.xpid.xrs0.x") == "{vdd}" && level_of(levels, "xrx.xpid.xrs0.y") == "0",
+          "inner nodes of a low register");
+    check(level_of(levels, "xrx.xpid.xrs1.y") == "{vdd}" && level_of(levels, "xrx.xpid.xrs1.x") == "0",
+          "master of a high register holds its input");
+    check(level_of(levels, "xrx.xpid.u15") == "{vdd}" && level_of(levels, "xrx.xpie.u0") == "0", "unit lines");
+    check(level_of(levels, "xrx.xdac.c6") == "{vdd}" && level_of(levels, "xrx.xdac.c5") == "0" &&
+              level_of(levels, "xrx.xdac.c0") == "0",
+          "DAC bits");
+    solved.dac = 64;
+    check(count(lane_deck(solved, sent), ".nodeset v(xrx.xpid.xrs0.x)={vdd} v(xrx.xpid.xrs0.y)=0") == 1,
+          "register nodesets written");
     auto outputs = register_outputs(deck);
-    check(outputs.size() == 42 && outputs.front().first == "xrx.xpid.s0" && !outputs.front().second,
+    check(outputs.size() == 43 && outputs.front().first == "xrx.xpid.s0" && !outputs.front().second &&
+              outputs.back().first == "xrx.xdac.c6" && outputs.back().second,
           "register outputs with their levels");
+    check(count(text, "v(xrx.xdac.c6)") == 2, "register outputs saved and written");
 
-    // start levels: lane nets and logic outputs, no emitter, no kit-internal or device-internal node
-    std::vector<Device> devices{{"xrx.xinput.xqfp", "npn13g2", {"vcc_rail", "xrx.padp", "xrx.xinput.fp", "0"}},
-                                {"xrx.xbias.xmref", "sg13_lv_nmos", {"iref", "iref", "0", "0"}}};
-    std::map<std::string, double> levels{{"xrx.bias", 0.43},       {"xrx.xinput.fp", 1.8},
-                                         {"xrx.xinput.cb", 2.2},   {"xrx.xinput.xqfp.s1", 0},
-                                         {"n.xrx.xbias.xmref.nsg13_lv_nmos#gp", 0.4},
-                                         {"i(vcc)", -0.08},        {"d3", 1.2},
-                                         {"e31", 0},               {"dcm", 2.48},
-                                         {"wclk", 0},              {"iref", 0.45},
-                                         {"xrx.xterm.mid", 2.4},   {"xchannel.n1", 2.4},
-                                         {"d3x", 1}};
-    auto held = start_levels(levels, devices, {{"xrx.bias", 0.44}});
-    std::string names;
-    for (const auto& [name, value] : held)
-        names += name + ' ';
-    check(names == "d3 e31 iref wclk xrx.bias xrx.xinput.cb ", "held nodes", names);
-    check(level_of(held, "xrx.bias") == 0.44 && level_of(held, "iref") == 0.45, "given level replaces the still one");
-    check_throws([&] { start_levels(levels, devices, {{"xrx.nothere", 1}}); }, "given net without a level throws");
-
-    // solved start: rails at dc, no uic, every level in an .ic
-    deck.start_levels = {{"xrx.bias", 0.44}, {"d3", 1.2}, {"xrx.xinput.cb", 2.2}, {"iref", 0.45}, {"wclk", 0}};
-    std::string solved = lane_deck(deck, sent);
-    check(count(solved, " uic") == 0 && count(solved, "PWL") == 0, "solved start has no ramp and no uic");
-    check(count(solved, ".ic v(xrx.bias)=0.44 v(d3)=1.2 v(xrx.xinput.cb)=2.2 v(iref)=0.45\n.ic v(wclk)=0\n") == 1,
-          "start levels four to a line");
-    check(count(solved, ".ic v(xrx.xdiv2a") == 0, "no divider imbalance on a solved start");
-    check(count(solved, "v(xrx.xpid.u15)") == 2, "register outputs saved and written");
+    // progress: 12.7 ns in steps of 2 ns pauses at 2 to 10 ns, none in the last half step
+    deck.progress = "progress.txt";
+    text = lane_deck(deck, sent);
+    check(count(text, "stop when time > ") == 5 && count(text, "resume\n") == 5, "five pauses",
+          std::to_string(count(text, "resume\n")));
+    check(count(text, "stop when time > 2.000000e-09\ntran 1p 12700.000p 0 4.000p uic\n") == 1,
+          "first pause set before the transient");
+    check(count(text, "echo progress_s = $&progress_time >> progress.txt\nrusage time >> progress.txt\n") == 6,
+          "a report at every pause and at the end");
+    check(text.rfind("resume\n") < text.find("rusage all") && text.find("rusage all") < text.find("wrdata"),
+          "the last resume comes before rusage all and the waveforms");
+    check(count(text, "delete all\n") == 5 && count(text, "stop when time > 1.000000e-08\nresume\n") == 1, "each pause cleared before the next");
+    deck.progress_step = 20e-9;
+    check(count(lane_deck(deck, sent), "resume") == 0, "a step beyond the run pauses nowhere");
+    deck.progress.clear();
+    deck.progress_step = 2e-9;
+    check(count(lane_deck(deck, sent), "progress") == 0, "no progress file, no report");
 }
 
 int main()

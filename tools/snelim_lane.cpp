@@ -6,6 +6,7 @@
 #include "energy.hpp"
 #include "model_bench.hpp"
 #include "eye.hpp"
+#include "latches.hpp"
 #include "prbs.hpp"
 #include "settle.hpp"
 #include "stress.hpp"
@@ -37,19 +38,20 @@ struct Options {
     bool keep = false;
     bool reuse = false;
     bool model_only = false;
-    bool solved_start = false;
     bool self_heating = false;
     int pi_code = -1;
     int dac = -1;
     int bits = 0;  // by corner, below
     int runs = 0;
+    double profile = 0;  // ns
     LaneDeck deck;
 };
 
 const char* usage =
     "usage: snelim_lane [--model-only] [--deck-only] [--pi-code N] [--dac N] [--bits N] [--runs N]\n"
-    "                   [--bias-hold NS] [--keep] [--reuse] [--method gear|trap] [--no-ic] [--ic NET=LEVEL,...] [--solved-start]\n"
-    "                   [--self-heating]\n";
+    "                   [--profile NS] [--keep] [--reuse] [--method gear|trap] [--no-divider-state]\n"
+    "                   [--operating-point] [--bias-hold NS] [--self-heating]\n"
+    "Options in the environment variable SNELIM_LANE_OPTIONS come after those on the command line.\n";
 
 std::string environment(const char* name)
 {
@@ -57,16 +59,6 @@ std::string environment(const char* name)
     if (!value || !*value)
         throw std::runtime_error(std::string("environment variable ") + name + " is not set");
     return value;
-}
-
-std::vector<std::string> split(const std::string& text, char separator)
-{
-    std::vector<std::string> parts;
-    std::istringstream stream(text);
-    std::string part;
-    while (std::getline(stream, part, separator))
-        parts.push_back(part);
-    return parts;
 }
 
 int integer(const std::string& text)
@@ -80,13 +72,22 @@ int integer(const std::string& text)
 
 Options parse(int argc, char** argv)
 {
+    std::vector<std::string> args(argv + 1, argv + argc);
+    if (const char* extra = std::getenv("SNELIM_LANE_OPTIONS")) {
+        std::istringstream words(extra);
+        std::string word;
+        while (words >> word)
+            args.push_back(word);
+        std::cout << "options from SNELIM_LANE_OPTIONS: " << extra << '\n';
+    }
+
     Options options;
-    for (int i = 1; i < argc; ++i) {
-        std::string arg = argv[i];
+    for (std::size_t i = 0; i < args.size(); ++i) {
+        const std::string& arg = args[i];
         auto value = [&]() -> std::string {
-            if (i + 1 >= argc)
+            if (i + 1 >= args.size())
                 throw std::runtime_error(arg + " needs a value");
-            return argv[++i];
+            return args[++i];
         };
         if (arg == "--deck-only")
             options.deck_only = true;
@@ -94,10 +95,12 @@ Options parse(int argc, char** argv)
             options.keep = true;
         else if (arg == "--reuse")
             options.reuse = true;
-        else if (arg == "--no-ic")
-            options.deck.initial_state = false;
-        else if (arg == "--solved-start")
-            options.solved_start = true;
+        else if (arg == "--no-divider-state")
+            options.deck.divider_nodesets = false;
+        else if (arg == "--operating-point")
+            options.deck.operating_point = true;
+        else if (arg == "--bias-hold")
+            options.deck.bias_hold = std::stod(value()) * 1e-9;
         else if (arg == "--self-heating")
             options.self_heating = true;
         else if (arg == "--model-only")
@@ -110,19 +113,11 @@ Options parse(int argc, char** argv)
             options.bits = integer(value());
         else if (arg == "--runs")
             options.runs = integer(value());
-        else if (arg == "--bias-hold")
-            options.deck.bias_hold = std::stod(value()) * 1e-9;
+        else if (arg == "--profile")
+            options.profile = std::stod(value());
         else if (arg == "--method")
             options.deck.method = value();
-        else if (arg == "--ic") {
-            options.deck.start_state.clear();
-            for (const std::string& item : split(value(), ',')) {
-                std::vector<std::string> parts = split(item, '=');
-                if (parts.size() != 2 || parts[0].empty() || parts[1].empty())
-                    throw std::runtime_error("expected NET=LEVEL in " + item);
-                options.deck.start_state.push_back({parts[0], parts[1]});
-            }
-        } else if (arg == "--help" || arg == "-h") {
+        else if (arg == "--help" || arg == "-h") {
             std::cout << usage;
             std::exit(0);
         } else {
@@ -135,6 +130,8 @@ Options parse(int argc, char** argv)
         throw std::runtime_error("--bits must lie in 100..5000");
     if (options.runs != 0 && (options.runs < 1 || options.runs > 3))
         throw std::runtime_error("--runs must lie in 1..3");
+    if (options.profile != 0 && (options.profile < 1 || options.profile > 20))
+        throw std::runtime_error("--profile must lie in 1..20 ns");
     return options;
 }
 
@@ -267,6 +264,9 @@ long nearest_congruent(double target, long residue, long period)
 struct RunCost {
     double cpu_seconds = 0;
     double transient_seconds = 0;
+    double load_seconds = 0;
+    double factor_seconds = 0;
+    double solve_seconds = 0;
     long points = 0;
     long iterations = 0;
 };
@@ -276,7 +276,14 @@ RunCost run_cost(const std::string& log_path)
 {
     std::ifstream log(log_path);
     RunCost cost;
-    bool time = false, points = false, iterations = false;
+    std::map<std::string, double*> seconds{{"Total analysis time (seconds)", &cost.cpu_seconds},
+                                           {"Transient analysis time", &cost.transient_seconds},
+                                           {"Transient load time", &cost.load_seconds},
+                                           {"Transient factor time", &cost.factor_seconds},
+                                           {"Transient solve time", &cost.solve_seconds}};
+    std::map<std::string, long*> counts{{"Transient timepoints", &cost.points},
+                                        {"Transient iterations", &cost.iterations}};
+    std::set<std::string> found;
     std::string line;
     while (std::getline(log, line)) {
         std::size_t equals = line.find(" = ");
@@ -284,16 +291,12 @@ RunCost run_cost(const std::string& log_path)
             continue;
         std::string key = line.substr(0, equals);
         std::string value = line.substr(equals + 3);
-        if (key == "Total analysis time (seconds)")
-            cost.cpu_seconds = std::stod(value), time = true;
-        else if (key == "Transient analysis time")
-            cost.transient_seconds = std::stod(value);
-        else if (key == "Transient timepoints")
-            cost.points = std::stol(value), points = true;
-        else if (key == "Transient iterations")
-            cost.iterations = std::stol(value), iterations = true;
+        if (seconds.count(key))
+            *seconds[key] = std::stod(value), found.insert(key);
+        else if (counts.count(key))
+            *counts[key] = std::stol(value), found.insert(key);
     }
-    if (!time || !points || !iterations)
+    if (found.size() != seconds.size() + counts.size())
         throw std::runtime_error("no rusage figures in " + log_path);
     return cost;
 }
@@ -311,8 +314,50 @@ void check_log(const std::string& log_path)
             throw std::runtime_error("ngspice failed (" + line + "), see " + log_path);
 }
 
-// One ngspice process a run, side by side, each in its own folder.
-std::vector<int> run_side_by_side(const std::vector<std::string>& commands)
+struct Progress {
+    std::string name;
+    std::string file;
+    double stop = 0;
+    std::streamoff read = 0;
+    double simulated = 0;
+};
+
+// New progress lines of a run: "progress_s = T" from the deck, then the CPU seconds from its rusage.
+// A line is printed for each pair, and a half-written pair waits for the next look.
+void report_progress(Progress& run)
+{
+    std::ifstream file(run.file);
+    if (!file)
+        return;
+    file.seekg(run.read);
+    std::string line;
+    std::streamoff at = run.read;
+    double simulated = -1;
+    while (std::getline(file, line)) {
+        if (file.eof())
+            break;
+        at = file.tellg();
+        std::size_t equals = line.find(" = ");
+        if (equals == std::string::npos)
+            continue;
+        const std::string key = line.substr(0, equals);
+        double value = std::strtod(line.c_str() + equals + 3, nullptr);
+        if (key == "progress_s") {
+            simulated = value;
+        } else if (key == "Total analysis time (seconds)" && simulated >= 0) {
+            std::printf("%s: %.1f of %.1f ns, %.1f CPU minutes\n", run.name.c_str(), simulated * 1e9,
+                        run.stop * 1e9, value / 60);
+            std::fflush(stdout);
+            run.simulated = simulated;
+            run.read = at;
+            simulated = -1;
+        }
+    }
+}
+
+// One ngspice process a run, side by side, each in its own folder. While they run, each run's
+// progress file is read every few seconds and every new line is printed.
+std::vector<int> run_side_by_side(const std::vector<std::string>& commands, std::vector<Progress> progress)
 {
     std::vector<pid_t> children;
     for (const std::string& command : commands) {
@@ -325,13 +370,27 @@ std::vector<int> run_side_by_side(const std::vector<std::string>& commands)
         }
         children.push_back(child);
     }
-    std::vector<int> status;
-    for (pid_t child : children) {
-        int code = 0;
-        if (waitpid(child, &code, 0) < 0)
-            throw std::runtime_error("lost an ngspice process");
-        status.push_back(WIFEXITED(code) ? WEXITSTATUS(code) : 128);
+    std::vector<int> status(children.size(), -1);
+    std::size_t running = children.size();
+    while (running > 0) {
+        sleep(2);
+        for (Progress& run : progress)
+            report_progress(run);
+        for (std::size_t k = 0; k < children.size(); ++k) {
+            if (status[k] >= 0)
+                continue;
+            int code = 0;
+            pid_t done = waitpid(children[k], &code, WNOHANG);
+            if (done < 0)
+                throw std::runtime_error("lost an ngspice process");
+            if (done == 0)
+                continue;
+            status[k] = WIFEXITED(code) ? WEXITSTATUS(code) : 128;
+            --running;
+        }
     }
+    for (Progress& run : progress)
+        report_progress(run);
     return status;
 }
 
@@ -364,6 +423,7 @@ struct LaneRun {
     Wave wave;
     RunCost cost;
     double settle = 0;
+    double compare_from = 0;
     std::string last_moving;
     std::vector<double> latch;
     Correlation delay;
@@ -376,18 +436,71 @@ struct LaneRun {
     double window_stop = 0;
 };
 
-// Runs and bits by corner, where the command line leaves them open.
+// Bits that a run loses before its first compared word and after its last, from short runs with the
+// lane starting at its operating point (see the design notes)
+constexpr int lane_fill_bits = 120;
+
+// Compared data bits that every run must reach, by corner.
+int least_bits_a_run(const std::string& corner)
+{
+    return corner == "fast" ? 85 : 127;
+}
+
+// Runs and bits by corner, where the command line leaves them open. Compared bits come in whole
+// 32-bit words, so a run needs four words at typical and slow and three at fast, behind the bits
+// that the channel, the samplers and the demultiplexers take before the first whole word reaches
+// the word clock, and the word in flight at the end.
 Options with_corner_defaults(Options given)
 {
-    // Runs and bits. With the bias held through power-up the lane settles near 5 ns, and a run loses about
-    // 80 more bits to the channel, the demultiplexer and the word in flight at its end, so 440 bits compare
-    // about nine 32-bit words and 260 bits four. A simulated ns costs about 1.5 times as much at fast (its
-    // HBTs at 0 C), so that corner splits its bits over three runs side by side to end inside CI's time.
+    const bool fast = environment("SIGNOFF_CORNER") == "fast";
     if (given.runs == 0)
-        given.runs = environment("SIGNOFF_CORNER") == "fast" ? 3 : 1;
+        given.runs = fast ? 3 : 2;
     if (given.bits == 0)
-        given.bits = given.runs == 1 ? 440 : 260;
+        given.bits = fast ? lane_fill_bits + 3 * word_bits : lane_fill_bits + 4 * word_bits;
     return given;
+}
+
+// A short lane at the given codes whose cost ngspice breaks down by rusage all.
+int profile(const LaneDeck& base, double nanoseconds, const std::string& dir)
+{
+    LaneDeck deck = base;
+    deck.bits = static_cast<int>(std::lround(nanoseconds * 1e-9 / unit_interval));
+    deck.progress_step = 1e-9;
+    const std::string run_dir = dir + "/profile";
+    mkdir(run_dir.c_str(), 0755);
+    deck.waveforms = run_dir + "/lane_tran.dat";
+    deck.stress_window = run_dir + "/stress_window.raw";
+    deck.progress = "progress.txt";
+    {
+        std::ofstream file(run_dir + "/lane.sp");
+        file << lane_deck(deck, prbs7(static_cast<std::size_t>(deck.bits)));
+        if (!file)
+            throw std::runtime_error("cannot write " + run_dir + "/lane.sp");
+    }
+    std::remove((run_dir + "/progress.txt").c_str());
+    std::vector<int> status = run_side_by_side({"cd '" + run_dir + "' && ngspice -b lane.sp > lane.log 2>&1"},
+                                               {{"profile", run_dir + "/progress.txt", deck.bits * unit_interval}});
+    if (status[0] != 0)
+        throw std::runtime_error("ngspice failed, see " + run_dir + "/lane.log");
+    check_log(run_dir + "/lane.log");
+
+    RunCost cost = run_cost(run_dir + "/lane.log");
+    const double simulated_ns = deck.bits * unit_interval * 1e9;
+    figure("profile_ns", simulated_ns);
+    figure("profile_cpu_s", cost.cpu_seconds);
+    figure("profile_operating_point_cpu_s", cost.cpu_seconds - cost.transient_seconds);
+    figure("profile_transient_cpu_s", cost.transient_seconds);
+    figure("profile_load_cpu_s", cost.load_seconds);
+    figure("profile_load_pct", 100 * cost.load_seconds / cost.transient_seconds);
+    figure("profile_factor_cpu_s", cost.factor_seconds);
+    figure("profile_solve_cpu_s", cost.solve_seconds);
+    figure("profile_time_points", static_cast<double>(cost.points));
+    figure("profile_iterations", static_cast<double>(cost.iterations));
+    figure("profile_iterations_per_point", static_cast<double>(cost.iterations) / cost.points);
+    figure("profile_cpu_s_per_ns", cost.transient_seconds / simulated_ns);
+    std::remove(deck.waveforms.c_str());
+    std::remove(deck.stress_window.c_str());
+    return 0;
 }
 
 int run(const Options& options)
@@ -400,9 +513,14 @@ int run(const Options& options)
         root = buffer;
     }
     const std::string dir = environment("SIGNOFF_DIR");
+    const std::string corner = environment("SIGNOFF_CORNER");
 
-    // codes trained by the logic on the link model, fitted at this corner
+    // codes trained by the logic on the link model, fitted at this corner; a profile takes fixed ones
     int dac = options.dac, pi_code = options.pi_code;
+    if (options.profile > 0) {
+        dac = dac < 0 ? 64 : dac;
+        pi_code = pi_code < 0 ? 15 : pi_code;
+    }
     double model_eye_mv = -1;
     if (dac < 0 || pi_code < 0 || options.model_only) {
         ModelBench model = run_model_bench(root);
@@ -430,11 +548,6 @@ int run(const Options& options)
     deck.pi_code = pi_code;
     deck.bits = options.bits;
 
-    if (!options.reuse && !options.deck_only)
-        deck.bias_start = bias_operating_point(dir, deck.header, deck.cells);
-    else
-        deck.bias_start = {{"iref", "0.44"}, {"xrx.bias", "0.44"}};
-
     std::vector<int> pattern = prbs7(prbs7_period);
 
     // Nodes of every kit device, for the stress figures. The device list comes from a deck
@@ -442,7 +555,7 @@ int run(const Options& options)
     const std::string devices_path = dir + "/lane_devices.sp";
     {
         std::ofstream file(devices_path);
-        file << lane_deck(deck, prbs7(static_cast<std::size_t>(options.bits)));
+        file << lane_deck(deck, prbs7(static_cast<std::size_t>(deck.bits)));
         if (!file)
             throw std::runtime_error("cannot write " + devices_path);
     }
@@ -456,51 +569,28 @@ int run(const Options& options)
         deck.stress_nodes.assign(nodes.begin(), nodes.end());
     }
 
-    // Start levels from the lane standing still, one run for every lane run: the data source holds the
-    // first bit of the first run, so any other run may start with one more data edge.
-    const std::string still_dir = dir + "/still";
-    RunCost still_cost;
-    if (options.solved_start && !options.reuse) {
-        mkdir(still_dir.c_str(), 0755);
-        LaneDeck still = deck;
-        still.still_levels = still_dir + "/still_levels.raw";
-        {
-            std::ofstream file(still_dir + "/still.sp");
-            file << still_deck(still, pattern_bit(pattern, 0));
-            if (!file)
-                throw std::runtime_error("cannot write " + still_dir + "/still.sp");
-        }
-        if (options.deck_only) {
-            std::cout << "still deck written to " << still_dir << "/still.sp; the lane decks need its levels\n";
-            return 0;
-        }
-        std::remove(still.still_levels.c_str());
-        std::vector<int> status = run_side_by_side({"cd '" + still_dir + "' && ngspice -b still.sp > still.log 2>&1"});
-        if (status[0] != 0)
-            throw std::runtime_error("ngspice failed on the still run, see " + still_dir + "/still.log");
-        check_log(still_dir + "/still.log");
-        still_cost = run_cost(still_dir + "/still.log");
-        // The still run leaves the bias net up to a millivolt short of its level, which rx_bias alone
-        // gives, and its registers have never been clocked, so both are put in.
-        std::map<std::string, double> still_levels = read_operating_point(still.still_levels);
-        const double vdd = std::stod(environment("SIGNOFF_VDD"));
-        if (!still_levels.count("wclk"))
-            throw std::runtime_error("still run: no level for wclk");
-        std::vector<std::pair<std::string, double>> given =
-            register_levels(deck, vdd, still_levels.at("wclk") > 0.5 * vdd);
-        for (const auto& [net, level] : deck.bias_start)
-            given.push_back({net, std::stod(level)});
-        deck.start_levels = start_levels(still_levels, devices, given);
-        if (deck.start_levels.size() < 1000)
-            throw std::runtime_error("still run: only " + std::to_string(deck.start_levels.size()) + " start levels");
-        std::cout << "lane starts from " << deck.start_levels.size() << " node levels of the still run ("
-                  << still_cost.cpu_seconds << " s)\n";
-        std::fflush(stdout);
+    if (deck.operating_point) {
+        // Every latch that holds at t=0 is bistable at dc, and the operating point of the lane failed gmin
+        // stepping while they started undecided. Each one is pointed to a state.
+        NodeLevels decided = register_levels(deck);
+        if (deck.divider_nodesets)
+            decided.insert(decided.end(), deck.divider_state.begin(), deck.divider_state.end());
+        deck.loop_states = latch_states(devices, decided, "0", "vdd_rail");
+        std::printf("operating point pointed to the codes and to a state of %zu latch nodes\n",
+                    deck.loop_states.size());
+    } else if (!options.reuse && !options.deck_only) {
+        deck.bias_start = bias_operating_point(dir, deck.header, deck.cells);
+    } else {
+        deck.bias_start = {{"iref", "0.04"}, {"xrx.bias", "0.44"}};
     }
+
+    if (options.profile > 0)
+        return profile(deck, options.profile, dir);
 
     // Each run sends PRBS7 from its own first bit, spread over the pattern.
     std::vector<LaneRun> runs(static_cast<std::size_t>(options.runs));
     std::vector<std::string> commands;
+    std::vector<Progress> progress;
     for (int k = 0; k < options.runs; ++k) {
         LaneRun& lane = runs[k];
         lane.dir = dir + "/run" + std::to_string(k + 1);
@@ -512,6 +602,7 @@ int run(const Options& options)
         LaneDeck run_deck = deck;
         run_deck.waveforms = lane.dir + "/lane_tran.dat";
         run_deck.stress_window = lane.dir + "/stress_window.raw";
+        run_deck.progress = "progress.txt";
         const std::string deck_path = lane.dir + "/lane.sp";
         if (!options.reuse) {
             std::ofstream file(deck_path);
@@ -520,8 +611,10 @@ int run(const Options& options)
                 throw std::runtime_error("cannot write " + deck_path);
             std::remove(run_deck.waveforms.c_str());
             std::remove(run_deck.stress_window.c_str());
+            std::remove((lane.dir + "/progress.txt").c_str());
         }
         commands.push_back("cd '" + lane.dir + "' && ngspice -b lane.sp > lane.log 2>&1");
+        progress.push_back({"run" + std::to_string(k + 1), lane.dir + "/progress.txt", options.bits * unit_interval});
     }
     if (options.deck_only) {
         std::cout << "decks written to " << dir << "/run1 to run" << options.runs << '\n';
@@ -533,7 +626,10 @@ int run(const Options& options)
 
     // simulation
     if (!options.reuse) {
-        std::vector<int> status = run_side_by_side(commands);
+        std::printf("%d runs of %d bits side by side, a line every %.0f simulated ns from each\n", options.runs,
+                    options.bits, deck.progress_step * 1e9);
+        std::fflush(stdout);
+        std::vector<int> status = run_side_by_side(commands, progress);
         for (int k = 0; k < options.runs; ++k)
             if (status[k] != 0)
                 throw std::runtime_error("ngspice failed, see " + runs[k].dir + "/lane.log");
@@ -541,7 +637,7 @@ int run(const Options& options)
     for (const LaneRun& lane : runs)
         check_log(lane.dir + "/lane.log");
 
-    double cpu_seconds = still_cost.cpu_seconds, longest = 0, transient_seconds = 0, operating_point = 0;
+    double cpu_seconds = 0, longest = 0, transient_seconds = 0, operating_point = 0;
     long points = 0, iterations = 0;
     double simulated = 0;
     for (LaneRun& lane : runs) {
@@ -556,7 +652,6 @@ int run(const Options& options)
     }
     figure("ngspice_cpu_minutes", cpu_seconds / 60);
     figure("longest_run_cpu_minutes", longest / 60);
-    figure("still_run_cpu_s", still_cost.cpu_seconds);
     figure("operating_point_cpu_s", operating_point);
     figure("time_points", static_cast<double>(points));
     figure("iterations_per_point", static_cast<double>(iterations) / points);
@@ -583,9 +678,8 @@ int run(const Options& options)
         lane.settle = settling.instant;
         lane.last_moving = settling.last_moving;
 
-        // The registers of the interpolators and the DAC take their codes at the first rising wclk,
-        // so the clocks are in place only from the second one on, unless every register output
-        // held its code's level over the whole run.
+        // The operating point puts every register at its code. Should one stand off it, the codes are
+        // in place only from the second rising wclk on, which loads them.
         std::vector<double> word_clock = crossings(lane.wave.time(), lane.wave.column(vectors::word_clock), 0.5 * vdd,
                                                    +1, lane.wave.start(), lane.wave.stop());
         if (word_clock.size() < 2)
@@ -609,16 +703,18 @@ int run(const Options& options)
     }
     figure("settle_ns", settle_latest * 1e9);
 
-    // comparison
+    // Comparison. Up to the latency of the channel and the chain the latch input still shows the
+    // first bit as held through the operating point, so the compared bits start two bits after it.
     int bits_compared = 0, data_errors = 0, edge_errors = 0, edge_bits = 0;
     for (LaneRun& lane : runs) {
         const Wave& wave = lane.wave;
-        lane.edges = data_clock(wave, lane.settle);
-        lane.words = captured_words(wave, lane.settle, vdd);
         lane.delay = correlation_delay(wave.time(), lane.latch, pattern, lane.first_bit * -unit_interval, unit_interval,
                                        lane.settle, wave.stop(), 0.0, 4e-9, 1e-12);
         if (-lane.delay.trough > lane.delay.peak)
             std::cout << lane.dir << ": latch input looks inverted against the sent data\n";
+        lane.compare_from = std::max(lane.settle, lane.delay.delay + 2 * unit_interval);
+        lane.edges = data_clock(wave, lane.compare_from);
+        lane.words = captured_words(wave, lane.compare_from, vdd);
         long first_bit =
             static_cast<long>(std::floor((lane.edges.rising[0] - lane.delay.delay) / unit_interval)) + lane.first_bit;
         int preferred = static_cast<int>(((first_bit % prbs7_period) + prbs7_period) % prbs7_period);
@@ -628,15 +724,11 @@ int run(const Options& options)
         edge_errors += lane.alignment.edge_errors;
         edge_bits += lane.alignment.edge_bits;
         std::cout << lane.dir << ": PRBS7 from bit " << lane.first_bit << ", settled at " << lane.settle * 1e9
-                  << " ns (" << lane.last_moving << " last), divider state " << lane.alignment.state << ", "
-                  << lane.alignment.data_bits << " bits with " << lane.alignment.errors() << " errors, "
-                  << lane.cost.points << " points, " << lane.cost.iterations << " iterations, "
-                  << lane.cost.cpu_seconds << " s\n";
+                  << " ns (" << lane.last_moving << " last), compared from " << lane.compare_from * 1e9
+                  << " ns, divider state " << lane.alignment.state << ", " << lane.alignment.data_bits
+                  << " bits with " << lane.alignment.errors() << " errors, " << lane.cost.points << " points, "
+                  << lane.cost.iterations << " iterations, " << lane.cost.cpu_seconds << " s\n";
     }
-    for (const LaneRun& lane : runs)
-        if (lane.alignment.data_bits < 85)
-            throw std::runtime_error(lane.dir + ": only " + std::to_string(lane.alignment.data_bits) +
-                                     " data bits compared, 85 needed in every run");
     figure("bit_errors", data_errors + edge_errors);
     figure("bits_compared", bits_compared);
     figure("data_errors", data_errors);
@@ -753,11 +845,18 @@ int run(const Options& options)
         }
 
     // fewer edge samples would hide an edge clock a bit away from its place
+    int failed = 0;
     if (edge_bits < 100) {
         std::cerr << "Error: only " << edge_bits << " edge bits compared, 100 needed\n";
-        return 1;
+        failed = 1;
     }
-    return 0;
+    for (const LaneRun& lane : runs)
+        if (lane.alignment.data_bits < least_bits_a_run(corner)) {
+            std::cerr << "Error: " << lane.dir << " compared only " << lane.alignment.data_bits << " data bits, "
+                      << least_bits_a_run(corner) << " needed in every run at this corner\n";
+            failed = 1;
+        }
+    return failed;
 }
 
 }
