@@ -42,7 +42,7 @@ xlatch dp dn bp bn qp qn vcc 0 bias cml_latch units=10
 XMload 0 bias 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 m=730
 
 * disturbance
-* 1 mA for 1 ns into the bias net once it has settled in the right order, about 40 mV on it.
+* 1 pC (1 mA for 1 ns) into the bias net once it has settled in the right order.
 .param tkick=5.05u
 Idist 0 bias PULSE(0 1m {tkick} 100p 100p 1n 1)
 
