@@ -21,34 +21,35 @@ xpadp rxp padp vcc 0 rx_esd_pad
 xpadn rxn padn vcc 0 rx_esd_pad
 xterm padp padn vcc 0 rx_term
 xinput padp padn inp inn idacp idacn vcc vdd 0 bias rx_input
-xdac code0 code1 code2 code3 code4 code5 vdd idacp idacn vdd 0 bias offset_dac
+xdac code0 code1 code2 code3 code4 code5 code6 vdd idacp idacn vdd 0 bias offset_dac
 
-* code lines
-* wclk is held high, where the register's floating nodes settle by leakage to q = d. Every
-* operating point reads the registered lines back, because mismatch could move that balance.
-.param code=32
-Vc0 code0 0 {vdd * (floor(code / 1) - 2 * floor(code / 2))}
-Vc1 code1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
-Vc2 code2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
-Vc3 code3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
-Vc4 code4 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
-Vc5 code5 0 {vdd * (floor(code / 32) - 2 * floor(code / 64))}
-
-* register start state
-* Without these node sets the operating point of some mismatch samples fails every stepping method,
-* because the register's floating nodes give Newton almost nothing to hold on to.
-.nodeset v(xdac.xr0.x) = {vdd * (1 - (floor(code / 1) - 2 * floor(code / 2)))} v(xdac.xr0.y) = {vdd * (floor(code / 1) - 2 * floor(code / 2))}
-.nodeset v(xdac.xr0.z) = {vdd * (1 - (floor(code / 1) - 2 * floor(code / 2)))} v(xdac.c0) = {vdd * (floor(code / 1) - 2 * floor(code / 2))} v(xdac.c0b) = {vdd * (1 - (floor(code / 1) - 2 * floor(code / 2)))}
-.nodeset v(xdac.xr1.x) = {vdd * (1 - (floor(code / 2) - 2 * floor(code / 4)))} v(xdac.xr1.y) = {vdd * (floor(code / 2) - 2 * floor(code / 4))}
-.nodeset v(xdac.xr1.z) = {vdd * (1 - (floor(code / 2) - 2 * floor(code / 4)))} v(xdac.c1) = {vdd * (floor(code / 2) - 2 * floor(code / 4))} v(xdac.c1b) = {vdd * (1 - (floor(code / 2) - 2 * floor(code / 4)))}
-.nodeset v(xdac.xr2.x) = {vdd * (1 - (floor(code / 4) - 2 * floor(code / 8)))} v(xdac.xr2.y) = {vdd * (floor(code / 4) - 2 * floor(code / 8))}
-.nodeset v(xdac.xr2.z) = {vdd * (1 - (floor(code / 4) - 2 * floor(code / 8)))} v(xdac.c2) = {vdd * (floor(code / 4) - 2 * floor(code / 8))} v(xdac.c2b) = {vdd * (1 - (floor(code / 4) - 2 * floor(code / 8)))}
-.nodeset v(xdac.xr3.x) = {vdd * (1 - (floor(code / 8) - 2 * floor(code / 16)))} v(xdac.xr3.y) = {vdd * (floor(code / 8) - 2 * floor(code / 16))}
-.nodeset v(xdac.xr3.z) = {vdd * (1 - (floor(code / 8) - 2 * floor(code / 16)))} v(xdac.c3) = {vdd * (floor(code / 8) - 2 * floor(code / 16))} v(xdac.c3b) = {vdd * (1 - (floor(code / 8) - 2 * floor(code / 16)))}
-.nodeset v(xdac.xr4.x) = {vdd * (1 - (floor(code / 16) - 2 * floor(code / 32)))} v(xdac.xr4.y) = {vdd * (floor(code / 16) - 2 * floor(code / 32))}
-.nodeset v(xdac.xr4.z) = {vdd * (1 - (floor(code / 16) - 2 * floor(code / 32)))} v(xdac.c4) = {vdd * (floor(code / 16) - 2 * floor(code / 32))} v(xdac.c4b) = {vdd * (1 - (floor(code / 16) - 2 * floor(code / 32)))}
-.nodeset v(xdac.xr5.x) = {vdd * (1 - (floor(code / 32) - 2 * floor(code / 64)))} v(xdac.xr5.y) = {vdd * (floor(code / 32) - 2 * floor(code / 64))}
-.nodeset v(xdac.xr5.z) = {vdd * (1 - (floor(code / 32) - 2 * floor(code / 64)))} v(xdac.c5) = {vdd * (floor(code / 32) - 2 * floor(code / 64))} v(xdac.c5b) = {vdd * (1 - (floor(code / 32) - 2 * floor(code / 64)))}
+* code lines and register state
+* Each code line follows a 0 or 1 level source, so the control section can load any code with alter.
+* wclk is held high. A register is bistable at dc, and a dc point across a clock edge lands on
+* either state, so each master node is held through 1 kohm at the level that a rising wclk would
+* give it. At the solution the holders carry no current (printed), and the lines are read back.
+.param code=64
+Vb0 b0 0 {floor(code / 1) - 2 * floor(code / 2)}
+Vb1 b1 0 {floor(code / 2) - 2 * floor(code / 4)}
+Vb2 b2 0 {floor(code / 4) - 2 * floor(code / 8)}
+Vb3 b3 0 {floor(code / 8) - 2 * floor(code / 16)}
+Vb4 b4 0 {floor(code / 16) - 2 * floor(code / 32)}
+Vb5 b5 0 {floor(code / 32) - 2 * floor(code / 64)}
+Vb6 b6 0 {floor(code / 64) - 2 * floor(code / 128)}
+Bc0 code0 0 V = v(vdd) * v(b0)
+Bc1 code1 0 V = v(vdd) * v(b1)
+Bc2 code2 0 V = v(vdd) * v(b2)
+Bc3 code3 0 V = v(vdd) * v(b3)
+Bc4 code4 0 V = v(vdd) * v(b4)
+Bc5 code5 0 V = v(vdd) * v(b5)
+Bc6 code6 0 V = v(vdd) * v(b6)
+Rhold0 xdac.xr0.y code0 1k
+Rhold1 xdac.xr1.y code1 1k
+Rhold2 xdac.xr2.y code2 1k
+Rhold3 xdac.xr3.y code3 1k
+Rhold4 xdac.xr4.y code4 1k
+Rhold5 xdac.xr5.y code5 1k
+Rhold6 xdac.xr6.y code6 1k
 
 * sweep counter
 Vstep step 0 0
@@ -56,148 +57,221 @@ Vstep step 0 0
 * gain chain
 xchain inp inn lap lan vcc 0 bias la_chain
 
-* samplers held in track
-* The decision is the summed track output of the two data samplers. A quiet line with noise gives
-* the ones density of both, and the sum crosses zero where that density is 50 %.
-Vckp ckp 0 {vcc-0.85}
-Vckn ckn 0 {vcc-1.15}
+* sampler bank as the load
+* The decision is taken at the latch input, where a quiet line with noise gives a ones density of
+* 50 % at the zero crossing. With a mismatch sample the chain stands saturated, and a solution with
+* the samplers biased fails every stepping method, at the first operating point and again where a
+* code or input step moves the chain through its crossing. The clocks are therefore held at zero,
+* which leaves the samplers without tail current. Their own offset, a few mV at the latch input,
+* is below 0.02 mV at the pad.
+Vckp ckp 0 0
+Vckn ckn 0 0
 xd0 lap lan ckp ckn d0p d0n vcc 0 bias cml_latch units=10
 xd180 lap lan ckp ckn d180p d180n vcc 0 bias cml_latch units=10
 xe90 lap lan ckp ckn e90p e90n vcc 0 bias cml_latch units=10
 xe270 lap lan ckp ckn e270p e270n vcc 0 bias cml_latch units=10
-Bsum sum 0 v = v(d0p) - v(d0n) + v(d180p) - v(d180n)
+Bsum sum 0 v = v(lap) - v(lan)
 
-* Each code is a fresh operating point (3 to 6 s) after alterparam and reset. Inside a paused dc
-* sweep a code change does not converge from the last solution, because the register's floating
-* nodes must flip through leakage. Input steps of 0.4 mV do converge in a few iterations, so each
-* null is found by ramping the input one resumed point at a time.
-.options noopiter
+* Every point is one resumed step of a paused dc sweep, so a code or input change converges from the
+* last solution. Only a new temperature needs a fresh operating point.
+.options noopiter itl2=200
 
 .control
 set num_threads=1
 save v(step) v(padp) v(padn) v(sum)
-save v(xdac.c0) v(xdac.c1) v(xdac.c2) v(xdac.c3) v(xdac.c4) v(xdac.c5)
+save v(xdac.c0) v(xdac.c1) v(xdac.c2) v(xdac.c3) v(xdac.c4) v(xdac.c5) v(xdac.c6)
+save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
+save v(xdac.xr0.y) v(xdac.xr1.y) v(xdac.xr2.y) v(xdac.xr3.y) v(xdac.xr4.y) v(xdac.xr5.y) v(xdac.xr6.y)
 set lines_wrong = 0
 set ramp_failed = 0
 set offsets = ( )
-let ramp_step = 4e-4
+set code_list = ( )
+let coarse_step = 1e-3
 let design_step_mv = 0.5
+let points = 0
+let hold_worst = 0
 
 * jobs
 * Each entry is ten times the temperature plus the kind: 3 measures the offset at the code held,
 * 1 searches the code with the input quiet. So: untrimmed offset, trim and trimmed offset at 27 C,
 * trim at 0 C, offset at 100 C with that code, trim at 100 C, offset at 0 C with that code.
-set code = 32
+set code = 64
 set searches = 0
-set code_list = ( )
+set temperature_now = -1
 foreach job 273 271 273 1 1003 1001 3
   let kind = $job - 10 * floor($job / 10)
   let temperature = floor($job / 10)
   set kind = "$&kind"
   set temperature = "$&temperature"
 
-  * codes to visit
-  * The first search starts where the untrimmed offset and the design step of the DAC put the null,
-  * a later one at the code held, and each walks one code at a time to the sign change. Of the two
-  * codes either side of the change, the one with the smaller summed output is kept, which is where
-  * the ones density is nearer 50 %.
-  let trial = $code
-  if ($kind eq 1) and ($searches eq 0)
-    let trial = 32 - floor($offsets[1] / design_step_mv + 0.5)
-    if trial lt 0
-      let trial = 0
-    end
-    if trial gt 63
-      let trial = 63
-    end
-  end
-  let found = -1
-  let direction = 0
-  let previous_code = -1
-  let previous_sum = 0
-  while found lt 0
-    set trial = "$&trial"
-    alterparam code = $trial
+  * fresh operating point at a new temperature
+  if $temperature ne $temperature_now
+    alterparam code = $code
     reset
     option temp = $temperature
     destroy all
     delete all
+    alter vin dc = 0
     stop when v(step) gt -1
     dc vstep 0 100000 1
-    resume
+    let points = points + 1
     let last = length(v(step)) - 1
-    let read = (v(xdac.c0)[last] gt 0.6) + 2 * (v(xdac.c1)[last] gt 0.6) + 4 * (v(xdac.c2)[last] gt 0.6)
-    let read = read + 8 * (v(xdac.c3)[last] gt 0.6) + 16 * (v(xdac.c4)[last] gt 0.6) + 32 * (v(xdac.c5)[last] gt 0.6)
-    if read ne $trial
-      set lines_wrong = 1
+    set temperature_now = $temperature
+  end
+
+  * code search
+  * The first search starts where the untrimmed offset and the design step of the DAC put the null,
+  * a later one at the code held, and each walks one code at a time to the sign change of the latch-input
+  * output. Of the two codes either side of the change, the one with the smaller output is
+  * kept, which is where the ones density is nearer 50 %. A search that reaches an end of the range
+  * keeps that end. The code moves at most four codes a point, because a larger step of the DAC
+  * current does not converge from the last solution and falls back on a fresh operating point.
+  if $kind eq 1
+    let target = $code
+    if $searches eq 0
+      let target = 64 - floor($offsets[1] / design_step_mv + 0.5)
+      if target lt 0
+        let target = 0
+      end
+      if target gt 127
+        let target = 127
+      end
     end
-    let now = v(sum)[last]
-    set now = "$&now"
-    if $kind eq 3
-      let found = $trial
-    else
-      if direction eq 0
-        let direction = 1
-        if $now gt 0
-          let direction = -1
-        end
-      else
-        if $now * previous_sum le 0
-          let found = $trial
-          if abs(previous_sum) lt abs($now)
-            let found = previous_code
+    let found = -1
+    let direction = 0
+    let previous_code = -1
+    let previous_sum = 0
+    let now_code = $code
+    while found lt 0
+      let move = target - now_code
+      if move gt 4
+        let move = 4
+      end
+      if move lt -4
+        let move = -4
+      end
+      let now_code = now_code + move
+      set trial = "$&now_code"
+      foreach bit 0 1 2 3 4 5 6
+        let level = floor($trial / 2^$bit) - 2 * floor($trial / 2^($bit + 1))
+        alter vb$bit dc = $&level
+      end
+      resume
+      let points = points + 1
+      if now_code eq target
+        let last = length(v(step)) - 1
+        let now = v(sum)[last]
+        if direction eq 0
+          let direction = 1
+          if now gt 0
+            let direction = -1
+          end
+        else
+          if now * previous_sum le 0
+            let found = now_code
+            if abs(previous_sum) lt abs(now)
+              let found = previous_code
+            end
           end
         end
-      end
-      let previous_code = $trial
-      let previous_sum = $now
-      let trial = $trial + direction
-      if (found lt 0) and ((trial lt 0) or (trial gt 63))
-        let found = previous_code
+        let previous_code = now_code
+        let previous_sum = now
+        let target = now_code + direction
+        if (found lt 0) and ((target lt 0) or (target gt 127))
+          let found = now_code
+        end
       end
     end
-  end
-  set code = "$&found"
-  if $kind eq 1
+    set code = "$&found"
     set code_list = ( $code_list $code )
     let count = $searches + 1
     set searches = "$&count"
   end
 
+  * load the code held
+  foreach bit 0 1 2 3 4 5 6
+    let level = floor($code / 2^$bit) - 2 * floor($code / 2^($bit + 1))
+    alter vb$bit dc = $&level
+  end
+  resume
+  let points = points + 1
+  let last = length(v(step)) - 1
+  let read = (v(xdac.c0)[last] gt 0.6) + 2 * (v(xdac.c1)[last] gt 0.6) + 4 * (v(xdac.c2)[last] gt 0.6)
+  let read = read + 8 * (v(xdac.c3)[last] gt 0.6) + 16 * (v(xdac.c4)[last] gt 0.6)
+  let read = read + 32 * (v(xdac.c5)[last] gt 0.6) + 64 * (v(xdac.c6)[last] gt 0.6)
+  if read ne $code
+    set lines_wrong = 1
+  end
+  foreach bit 0 1 2 3 4 5 6
+    let hold = abs(v(xdac.xr{$bit}.y)[last] - v(code{$bit})[last]) / 1e3
+    if hold gt hold_worst
+      let hold_worst = hold
+    end
+  end
+
   * input offset at the code held
-  * A search can end on the code before the last one visited, so the path is solved again there.
-  * The input ramps from zero until the summed output changes sign, and the pad voltage is
-  * interpolated between the last two points. The ramp gives up at 30 mV at the pad.
+  * The input steps 1 mV at a time toward the sign change of the latch-input voltage, then six halvings
+  * close in on it, and the pad voltage is interpolated between the last two points either side.
+  * The ramp gives up at 60 mV at the pad.
   if $kind eq 3
-    let start = $now
-    let rate = ramp_step
+    let start = v(sum)[last]
+    let rate = coarse_step
     if start gt 0
-      let rate = -ramp_step
+      let rate = -coarse_step
     end
     let x = 0
-    let points = 0
+    let x_before = 0
+    let count = 0
     let going = 1
     while going
+      let x_before = x
       let x = x + rate
       alter vin dc = $&x
       resume
       let points = points + 1
+      let count = count + 1
       let last = length(v(step)) - 1
       if v(sum)[last] * start le 0
         let going = 0
-        let before = last - 1
-        let pad_end = v(padp)[last] - v(padn)[last]
-        let pad_before = v(padp)[before] - v(padn)[before]
-        let null = pad_before + (pad_end - pad_before) * v(sum)[before] / (v(sum)[before] - v(sum)[last])
-        let offset_mv = -1000 * null
-        set offsets = ( $offsets $&offset_mv )
       end
-      if points ge 150
+      if count ge 60
         let going = 0
         set ramp_failed = 1
       end
     end
+    let x_same = x_before
+    let x_other = x
+    let halving = 0
+    while halving lt 6
+      let x = (x_same + x_other) / 2
+      alter vin dc = $&x
+      resume
+      let points = points + 1
+      let last = length(v(step)) - 1
+      if v(sum)[last] * start gt 0
+        let x_same = x
+      else
+        let x_other = x
+      end
+      let halving = halving + 1
+    end
+    alter vin dc = $&x_same
+    resume
+    let last = length(v(step)) - 1
+    let pad_same = v(padp)[last] - v(padn)[last]
+    let sum_same = v(sum)[last]
+    alter vin dc = $&x_other
+    resume
+    let last = length(v(step)) - 1
+    let pad_other = v(padp)[last] - v(padn)[last]
+    let sum_other = v(sum)[last]
+    let points = points + 2
+    let null = pad_same + (pad_other - pad_same) * sum_same / (sum_same - sum_other)
+    let offset_mv = -1000 * null
+    set offsets = ( $offsets $&offset_mv )
     alter vin dc = 0
+    resume
+    let points = points + 1
   end
 end
 
@@ -211,8 +285,8 @@ else
   let trimmed_hot_mv = abs($offsets[3])
   let trimmed_cold_mv = abs($offsets[4])
   let dac_step_mv = 0
-  if $code_list[1] ne 32
-    let dac_step_mv = ($offsets[2] - $offsets[1]) / ($code_list[1] - 32)
+  if $code_list[1] ne 64
+    let dac_step_mv = ($offsets[2] - $offsets[1]) / ($code_list[1] - 64)
   end
   echo "untrimmed_mv = $&untrimmed_mv"
   echo "trimmed_mv = $&trimmed_mv"
@@ -222,6 +296,9 @@ else
   echo "cold_code = $code_list[2]"
   echo "hot_code = $code_list[3]"
   echo "dac_step_mv = $&dac_step_mv"
+  let hold_ua = 1e6 * hold_worst
+  echo "register_hold_ua = $&hold_ua"
+  echo "points = $&points"
 end
 .endc
 .end
