@@ -848,7 +848,7 @@ std::string front_circuit(const FitSetup& setup, const std::string& title, const
     out << " vdd idacp idacn vdd 0 bias offset_dac\n";
     out << "* DAC lines from one code source, taken by the register with wclk held high\n";
     out << ".param dac_code=64\nVcode code 0 {dac_code}\n";
-    // The register's dynamic nodes get node sets at the code's levels, without which a fresh operating
+    // The register nodes get node sets at the code's levels, without which a fresh operating
     // point can end in NaN.
     for (int b = 0; b < dac_bits; ++b) {
         const std::string bit = "(floor(dac_code / " + std::to_string(1 << b) + ") - 2 * floor(dac_code / " +
@@ -861,6 +861,10 @@ std::string front_circuit(const FitSetup& setup, const std::string& title, const
     for (int b = 0; b < dac_bits; ++b)
         out << "Bc" << b << " c" << b << " 0 V = {vdd} * (floor((v(code) + 0.5) / " << (1 << b)
             << ") - 2 * floor((v(code) + 0.5) / " << (2 << b) << "))\n";
+    // Gmin stepping wipes a static latch, and with wclk high the master holds whatever it had, so each
+    // master node is also held at its line through 1 kohm. At the solution the holders carry no current.
+    for (int b = 0; b < dac_bits; ++b)
+        out << "Rhold" << b << " xdac.xr" << b << ".y c" << b << " 1k noisy=0\n";
     out << "xwire_inp inp 0 cparasitic c=8f\nxwire_inn inn 0 cparasitic c=8f\n"
            "xwire_dacp idacp 0 cparasitic c=10f\nxwire_dacn idacn 0 cparasitic c=10f\n\n";
     if (!with_chain) {
