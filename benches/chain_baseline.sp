@@ -114,7 +114,7 @@ echo "gain_1ghz_db = $&gain_1ghz_db"
 echo "gain_spread_db = $&gain_spread_db"
 
 * the 31-bit run
-tran 5p 9.5n
+tran 2p 9.5n 0 2p
 let pad = v(padp) - v(padn)
 let latch = v(lap) - v(lan)
 

@@ -2,8 +2,8 @@
 .subckt ch_cell inp inn outp outn vcc vss bias
 
 * cascode base
-* The base hangs one unit of the bias current below vcc, so its drop follows the VT/R tails and
-* stays 50 mV below the drop to x at every temperature.
+* The base hangs one unit of the bias current below vcc. Its drop then follows the VT/R tails like
+* the drop to x, and the base stays 30 to 45 mV below x from 0 to 100 C.
 XR5 vcc cb vss rppd w=0.5u l=5.566u b=0 ; 3 k, 0.3 V at one unit
 XQ9 cb cb cd vss npn13G2 Nx=1 ; one VBE takes most of the rest of the drop
 XR6 cd scb vss rppd w=0.5u l=13.35u b=0 ; 7 k keeps the sink drain between 0.4 and 0.8 V
@@ -30,6 +30,8 @@ XQ3 xp cb c1p vss npn13G2 Nx=1 ; 0.1 mA
 XQ4 xn cb c1n vss npn13G2 Nx=1 ; matched to XQ3
 
 * transimpedance stage
+* RF runs from collector to base, so only its 70 mV separates x from y and x sits above the
+* cascode base. The loop gain is then about gm5 times RC, near 4.
 XRCP vcc yp vss rppd w=3u l=1.626u b=0 ; 164 ohm, 0.18 V at 1 mA of XQ5 and 0.1 mA of RF
 XRCN vcc yn vss rppd w=3u l=1.626u b=0 ; matched to XRCP
 XRFP yp xp vss rppd w=1u l=2.438u b=0 ; 700 ohm, 70 mV at 0.1 mA
@@ -46,11 +48,11 @@ XCNP yn xp cap_cmim w=1.95u l=1.95u ; 6.0 fF, set for 7.7 GHz from pad to latch 
 XCNN yp xn cap_cmim w=1.95u l=1.95u ; matched to XCNP
 
 * output followers
-XQ7 vcc yp outp vss npn13G2 Nx=2 ; 0.2 mA, half the density of the input stage followers
+XQ7 vcc yp outp vss npn13G2 Nx=2 ; 0.3 mA, lower density than the input stage followers, whose lower VBE makes up for y sitting 30 mV lower
 XQ8 vcc yn outn vss npn13G2 Nx=2 ; matched to XQ7
-XRSP outp dfp vss rppd w=1u l=15.2u b=0 ; 4 k drops 0.8 V at 0.2 mA
-XRSN outn dfn vss rppd w=1u l=15.2u b=0 ; matched to XRSP
-XM4 dfp bias vss vss sg13_lv_nmos w=10u l=0.5u ng=2 m=2 ; 0.2 mA follower sink
-XM5 dfn bias vss vss sg13_lv_nmos w=10u l=0.5u ng=2 m=2 ; matched to XM4
+XRSP outp dfp vss rppd w=1u l=10.05u b=0 ; 2.67 k drops 0.8 V at 0.3 mA
+XRSN outn dfn vss rppd w=1u l=10.05u b=0 ; matched to XRSP
+XM4 dfp bias vss vss sg13_lv_nmos w=10u l=0.5u ng=2 m=3 ; 0.3 mA, so the follower keeps its current on the falling edges at fast_hot_low
+XM5 dfn bias vss vss sg13_lv_nmos w=10u l=0.5u ng=2 m=3 ; matched to XM4
 
 .ends ch_cell

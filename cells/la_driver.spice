@@ -7,7 +7,7 @@ XR6 cb vss vss rppd w=0.5u l=42.5u b=0 ; 22 k, narrow to keep the divider short
 XC1 cb vcc cap_cmim w=5u l=5u ; 37 fF holds cb against common-mode steps
 
 * degenerated pair
-XQ1 cp inp ep vss npn13G2 Nx=4 ; 2.3 mA, Nx=4 keeps the emitter resistance small so the cell swing switches the whole tail
+XQ1 cp inp ep vss npn13G2 Nx=4 ; 2.3 mA, Nx=4 so the limited cell swing switches the whole tail
 XQ2 cn inn en vss npn13G2 Nx=4 ; matched to XQ1
 XRE ep en vss rppd w=8u l=0.5u b=0 ; 25 ohm
 XCE ep en cap_cmim w=14u l=14u ; 290 fF puts the zero on the load pole of the samplers
