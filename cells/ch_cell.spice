@@ -44,8 +44,8 @@ XM3 d2 bias vss vss sg13_lv_nmos w=10u l=0.5u ng=2 m=20 ; 2 mA tail
 * neutralization
 * Each cap runs from the opposite collector to x and cancels most of the Miller charge of
 * XQ5/XQ6 collector to base.
-XCNP yn xp cap_cmim w=1.95u l=1.95u ; 6.0 fF, set for 7.7 GHz from pad to latch at slow
-XCNN yp xn cap_cmim w=1.95u l=1.95u ; matched to XCNP
+XCNP yn xp cap_cmim w=1.75u l=1.75u ; 4.9 fF, set for 7.8 GHz from pad to latch at slow
+XCNN yp xn cap_cmim w=1.75u l=1.75u ; matched to XCNP
 
 * output followers
 XQ7 vcc yp outp vss npn13G2 Nx=2 ; 0.3 mA, lower density than the input stage followers, whose lower VBE makes up for y sitting 30 mV lower
