@@ -6,10 +6,10 @@
 Vcc vcc 0 PWL(0 0 0.2n {vcc})
 Vdd vdd 0 PWL(0 0 0.2n {vdd})
 
-* The run starts from zero because the operating point of the whole load does
-* not converge. The bias net carries about 15 pF of gates, so we feed ten
-* reference units with 1 mA. That gives the same gate voltage and settles in
-* a few ns instead of 100.
+* The run starts from zero because the operating point of the clock path stops on a
+* NaN from the HBT self-heating limiter (the registers are static and need no help).
+* The bias net carries about 15 pF of gates, so we feed ten reference units with 1 mA.
+* That gives the same gate voltage and settles in a few ns instead of 100.
 Iref vdd bias 1m
 XMref bias bias 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 m=10
 
@@ -48,64 +48,106 @@ RIn sin ckin 50
 RQp sqp ckqp 50
 RQn sqn ckqn 50
 
-* word clock, first rising edge at 1 ns
-Vw wclk 0 PULSE(0 {vdd} 0.975n 50p 50p 1.55n 3.2n)
-
-* Three words to settle, codes 0 to 63 one a word, then the steps 15-16, 31-32,
-* 47-48 and 63-0 at words 69, 71, 73 and 75. The lines change 1 ns ahead of the
-* word clock edge and 20 ps apart, so the register must line them up.
-Vs0 ls0 0 PWL(0 {vdd} 60.80n {vdd} 60.85n 0 163.20n 0 163.25n {vdd} 220.80n {vdd} 220.85n
-+ 0 233.60n 0 233.65n {vdd})
-Vs1 ls1 0 PWL(0 {vdd} 112.02n {vdd} 112.07n 0 214.42n 0 214.47n {vdd} 227.22n {vdd} 227.27n
-+ 0 240.02n 0 240.07n {vdd})
-Vu0 lu0 0 PWL(0 0 12.84n 0 12.89n {vdd} 112.04n {vdd} 112.09n 0 115.24n 0 115.29n
-+ {vdd} 227.24n {vdd} 227.29n 0 230.44n 0 230.49n {vdd} 240.04n {vdd} 240.09n 0)
-Vu1 lu1 0 PWL(0 0 16.06n 0 16.11n {vdd} 108.86n {vdd} 108.91n 0 118.46n 0 118.51n
-+ {vdd} 211.26n {vdd} 211.31n 0 214.46n 0 214.51n {vdd} 224.06n {vdd} 224.11n 0 230.46n
-+ 0 230.51n {vdd} 236.86n {vdd} 236.91n 0)
-Vu2 lu2 0 PWL(0 0 19.20n 0 19.25n {vdd} 105.60n {vdd} 105.65n 0 121.60n 0 121.65n
-+ {vdd} 208.00n {vdd} 208.05n 0 214.40n 0 214.45n {vdd} 224.00n {vdd} 224.05n 0 230.40n
-+ 0 230.45n {vdd} 236.80n {vdd} 236.85n 0)
-Vu3 lu3 0 PWL(0 0 22.42n 0 22.47n {vdd} 102.42n {vdd} 102.47n 0 124.82n 0 124.87n
-+ {vdd} 204.82n {vdd} 204.87n 0 214.42n 0 214.47n {vdd} 224.02n {vdd} 224.07n 0 230.42n
-+ 0 230.47n {vdd} 236.82n {vdd} 236.87n 0)
-Vu4 lu4 0 PWL(0 0 25.64n 0 25.69n {vdd} 99.24n {vdd} 99.29n 0 128.04n 0 128.09n {vdd} 201.64n
-+ {vdd} 201.69n 0 214.44n 0 214.49n {vdd} 224.04n {vdd} 224.09n 0 230.44n 0 230.49n
-+ {vdd} 236.84n {vdd} 236.89n 0)
-Vu5 lu5 0 PWL(0 0 28.86n 0 28.91n {vdd} 96.06n {vdd} 96.11n 0 131.26n 0 131.31n {vdd} 198.46n
-+ {vdd} 198.51n 0 214.46n 0 214.51n {vdd} 224.06n {vdd} 224.11n 0 230.46n 0 230.51n
-+ {vdd} 236.86n {vdd} 236.91n 0)
-Vu6 lu6 0 PWL(0 0 32.00n 0 32.05n {vdd} 92.80n {vdd} 92.85n 0 134.40n 0 134.45n {vdd} 195.20n
-+ {vdd} 195.25n 0 214.40n 0 214.45n {vdd} 224.00n {vdd} 224.05n 0 230.40n 0 230.45n
-+ {vdd} 236.80n {vdd} 236.85n 0)
-Vu7 lu7 0 PWL(0 0 35.22n 0 35.27n {vdd} 89.62n {vdd} 89.67n 0 137.62n 0 137.67n {vdd} 192.02n
-+ {vdd} 192.07n 0 214.42n 0 214.47n {vdd} 224.02n {vdd} 224.07n 0 230.42n 0 230.47n
-+ {vdd} 236.82n {vdd} 236.87n 0)
-Vu8 lu8 0 PWL(0 0 38.44n 0 38.49n {vdd} 86.44n {vdd} 86.49n 0 140.84n 0 140.89n {vdd} 188.84n
-+ {vdd} 188.89n 0 214.44n 0 214.49n {vdd} 224.04n {vdd} 224.09n 0 230.44n 0 230.49n
-+ {vdd} 236.84n {vdd} 236.89n 0)
-Vu9 lu9 0 PWL(0 0 41.66n 0 41.71n {vdd} 83.26n {vdd} 83.31n 0 144.06n 0 144.11n {vdd} 185.66n
-+ {vdd} 185.71n 0 214.46n 0 214.51n {vdd} 224.06n {vdd} 224.11n 0 230.46n 0 230.51n
-+ {vdd} 236.86n {vdd} 236.91n 0)
-Vu10 lu10 0 PWL(0 0 44.80n 0 44.85n {vdd} 80.00n {vdd} 80.05n 0 147.20n 0 147.25n
-+ {vdd} 182.40n {vdd} 182.45n 0 214.40n 0 214.45n {vdd} 224.00n {vdd} 224.05n 0 230.40n
-+ 0 230.45n {vdd} 236.80n {vdd} 236.85n 0)
-Vu11 lu11 0 PWL(0 0 48.02n 0 48.07n {vdd} 76.82n {vdd} 76.87n 0 150.42n 0 150.47n
-+ {vdd} 179.22n {vdd} 179.27n 0 214.42n 0 214.47n {vdd} 224.02n {vdd} 224.07n 0 230.42n
-+ 0 230.47n {vdd} 236.82n {vdd} 236.87n 0)
-Vu12 lu12 0 PWL(0 0 51.24n 0 51.29n {vdd} 73.64n {vdd} 73.69n 0 153.64n 0 153.69n
-+ {vdd} 176.04n {vdd} 176.09n 0 214.44n 0 214.49n {vdd} 224.04n {vdd} 224.09n 0 230.44n
-+ 0 230.49n {vdd} 236.84n {vdd} 236.89n 0)
-Vu13 lu13 0 PWL(0 0 54.46n 0 54.51n {vdd} 70.46n {vdd} 70.51n 0 156.86n 0 156.91n
-+ {vdd} 172.86n {vdd} 172.91n 0 214.46n 0 214.51n {vdd} 224.06n {vdd} 224.11n 0 230.46n
-+ 0 230.51n {vdd} 236.86n {vdd} 236.91n 0)
-Vu14 lu14 0 PWL(0 0 57.60n 0 57.65n {vdd} 67.20n {vdd} 67.25n 0 160.00n 0 160.05n
-+ {vdd} 169.60n {vdd} 169.65n 0 214.40n 0 214.45n {vdd} 224.00n {vdd} 224.05n 0 230.40n
-+ 0 230.45n {vdd} 236.80n {vdd} 236.85n 0)
-Vu15 lu15 0 PWL(0 0 60.82n 0 60.87n {vdd} 64.02n {vdd} 64.07n 0 163.22n 0 163.27n
-+ {vdd} 166.42n {vdd} 166.47n 0 220.82n 0 220.87n {vdd} 224.02n {vdd} 224.07n 0 233.62n
-+ 0 233.67n {vdd} 236.82n {vdd} 236.87n 0)
-
+* Word clock and lines. The word clock loads code 0 from 1 ns. From 7 ns codes 0 to
+* 63 follow one a word, in words of 0.9 ns, 1.2 ns for the codes that move a
+* three-unit line (1, 17, 33, 49) and 2.2 ns for those that move a sign (16, 32, 48),
+* which is where each phase has settled at slow. The code steps 15-16, 31-32, 47-48
+* and 63-0 then come at the real 3.2 ns word from 73.2 ns, two words apart. Lines
+* change ahead of their edge and 20 ps apart, so the register must line them up.
+Vw wclk 0 PWL(0n 0 0.975n 0 1.025n {vdd} 1.425n {vdd} 1.475n 0 1.875n 0 1.925n {vdd}
++ 2.325n {vdd} 2.375n 0 2.775n 0 2.825n {vdd} 3.225n {vdd} 3.275n 0 3.675n 0 3.725n {vdd}
++ 4.125n {vdd} 4.175n 0 4.575n 0 4.625n {vdd} 5.025n {vdd} 5.075n 0 5.475n 0 5.525n {vdd}
++ 5.925n {vdd} 5.975n 0 6.375n 0 6.425n {vdd} 6.825n {vdd} 6.875n 0 6.975n 0 7.025n {vdd}
++ 7.425n {vdd} 7.475n 0 7.875n 0 7.925n {vdd} 8.475n {vdd} 8.525n 0 9.075n 0 9.125n {vdd}
++ 9.525n {vdd} 9.575n 0 9.975n 0 10.025n {vdd} 10.425n {vdd} 10.475n 0 10.875n 0 10.925n {vdd}
++ 11.325n {vdd} 11.375n 0 11.775n 0 11.825n {vdd} 12.225n {vdd} 12.275n 0 12.675n 0
++ 12.725n {vdd} 13.125n {vdd} 13.175n 0 13.575n 0 13.625n {vdd} 14.025n {vdd} 14.075n 0
++ 14.475n 0 14.525n {vdd} 14.925n {vdd} 14.975n 0 15.375n 0 15.425n {vdd} 15.825n {vdd}
++ 15.875n 0 16.275n 0 16.325n {vdd} 16.725n {vdd} 16.775n 0 17.175n 0 17.225n {vdd}
++ 17.625n {vdd} 17.675n 0 18.075n 0 18.125n {vdd} 18.525n {vdd} 18.575n 0 18.975n 0
++ 19.025n {vdd} 19.425n {vdd} 19.475n 0 19.875n 0 19.925n {vdd} 20.325n {vdd} 20.375n 0
++ 20.775n 0 20.825n {vdd} 21.225n {vdd} 21.275n 0 21.675n 0 21.725n {vdd} 22.775n {vdd}
++ 22.825n 0 23.875n 0 23.925n {vdd} 24.475n {vdd} 24.525n 0 25.075n 0 25.125n {vdd}
++ 25.525n {vdd} 25.575n 0 25.975n 0 26.025n {vdd} 26.425n {vdd} 26.475n 0 26.875n 0
++ 26.925n {vdd} 27.325n {vdd} 27.375n 0 27.775n 0 27.825n {vdd} 28.225n {vdd} 28.275n 0
++ 28.675n 0 28.725n {vdd} 29.125n {vdd} 29.175n 0 29.575n 0 29.625n {vdd} 30.025n {vdd}
++ 30.075n 0 30.475n 0 30.525n {vdd} 30.925n {vdd} 30.975n 0 31.375n 0 31.425n {vdd}
++ 31.825n {vdd} 31.875n 0 32.275n 0 32.325n {vdd} 32.725n {vdd} 32.775n 0 33.175n 0
++ 33.225n {vdd} 33.625n {vdd} 33.675n 0 34.075n 0 34.125n {vdd} 34.525n {vdd} 34.575n 0
++ 34.975n 0 35.025n {vdd} 35.425n {vdd} 35.475n 0 35.875n 0 35.925n {vdd} 36.325n {vdd}
++ 36.375n 0 36.775n 0 36.825n {vdd} 37.225n {vdd} 37.275n 0 37.675n 0 37.725n {vdd}
++ 38.775n {vdd} 38.825n 0 39.875n 0 39.925n {vdd} 40.475n {vdd} 40.525n 0 41.075n 0
++ 41.125n {vdd} 41.525n {vdd} 41.575n 0 41.975n 0 42.025n {vdd} 42.425n {vdd} 42.475n 0
++ 42.875n 0 42.925n {vdd} 43.325n {vdd} 43.375n 0 43.775n 0 43.825n {vdd} 44.225n {vdd}
++ 44.275n 0 44.675n 0 44.725n {vdd} 45.125n {vdd} 45.175n 0 45.575n 0 45.625n {vdd}
++ 46.025n {vdd} 46.075n 0 46.475n 0 46.525n {vdd} 46.925n {vdd} 46.975n 0 47.375n 0
++ 47.425n {vdd} 47.825n {vdd} 47.875n 0 48.275n 0 48.325n {vdd} 48.725n {vdd} 48.775n 0
++ 49.175n 0 49.225n {vdd} 49.625n {vdd} 49.675n 0 50.075n 0 50.125n {vdd} 50.525n {vdd}
++ 50.575n 0 50.975n 0 51.025n {vdd} 51.425n {vdd} 51.475n 0 51.875n 0 51.925n {vdd}
++ 52.325n {vdd} 52.375n 0 52.775n 0 52.825n {vdd} 53.225n {vdd} 53.275n 0 53.675n 0
++ 53.725n {vdd} 54.775n {vdd} 54.825n 0 55.875n 0 55.925n {vdd} 56.475n {vdd} 56.525n 0
++ 57.075n 0 57.125n {vdd} 57.525n {vdd} 57.575n 0 57.975n 0 58.025n {vdd} 58.425n {vdd}
++ 58.475n 0 58.875n 0 58.925n {vdd} 59.325n {vdd} 59.375n 0 59.775n 0 59.825n {vdd}
++ 60.225n {vdd} 60.275n 0 60.675n 0 60.725n {vdd} 61.125n {vdd} 61.175n 0 61.575n 0
++ 61.625n {vdd} 62.025n {vdd} 62.075n 0 62.475n 0 62.525n {vdd} 62.925n {vdd} 62.975n 0
++ 63.375n 0 63.425n {vdd} 63.825n {vdd} 63.875n 0 64.275n 0 64.325n {vdd} 64.725n {vdd}
++ 64.775n 0 65.175n 0 65.225n {vdd} 65.625n {vdd} 65.675n 0 66.075n 0 66.125n {vdd}
++ 66.525n {vdd} 66.575n 0 66.975n 0 67.025n {vdd} 67.425n {vdd} 67.475n 0 67.875n 0
++ 67.925n {vdd} 68.325n {vdd} 68.375n 0 68.775n 0 68.825n {vdd} 69.225n {vdd} 69.275n 0
++ 69.975n 0 70.025n {vdd} 71.575n {vdd} 71.625n 0 73.175n 0 73.225n {vdd} 74.775n {vdd}
++ 74.825n 0 76.375n 0 76.425n {vdd} 77.975n {vdd} 78.025n 0 79.575n 0 79.625n {vdd}
++ 81.175n {vdd} 81.225n 0 82.775n 0 82.825n {vdd} 84.375n {vdd} 84.425n 0 85.975n 0
++ 86.025n {vdd} 87.575n {vdd} 87.625n 0 89.175n 0 89.225n {vdd} 90.775n {vdd} 90.825n 0
++ 92.375n 0 92.425n {vdd} 93.975n {vdd} 94.025n 0)
+Vs0 ls0 0 PWL(0n {vdd} 21.25n {vdd} 21.3n 0 53.25n 0 53.3n {vdd} 72.2n {vdd} 72.25n 0 85n 0
++ 85.05n {vdd})
+Vs1 ls1 0 PWL(0n {vdd} 37.27n {vdd} 37.32n 0 69.02n 0 69.07n {vdd} 78.62n {vdd} 78.67n 0
++ 91.42n 0 91.47n {vdd})
+Vu0 lu0 0 PWL(0n 0 7.49n 0 7.54n {vdd} 37.29n {vdd} 37.34n 0 38.84n 0 38.89n {vdd} 78.64n {vdd}
++ 78.69n 0 81.84n 0 81.89n {vdd} 91.44n {vdd} 91.49n 0)
+Vu1 lu1 0 PWL(0n 0 8.56n 0 8.61n {vdd} 36.41n {vdd} 36.46n 0 40.56n 0 40.61n {vdd} 68.41n {vdd}
++ 68.46n 0 69.06n 0 69.11n {vdd} 75.46n {vdd} 75.51n 0 81.86n 0 81.91n {vdd} 88.26n {vdd}
++ 88.31n 0)
+Vu2 lu2 0 PWL(0n 0 9.55n 0 9.6n {vdd} 35.45n {vdd} 35.5n 0 41.55n 0 41.6n {vdd} 67.45n {vdd}
++ 67.5n 0 69n 0 69.05n {vdd} 75.4n {vdd} 75.45n 0 81.8n 0 81.85n {vdd} 88.2n {vdd} 88.25n 0)
+Vu3 lu3 0 PWL(0n 0 10.47n 0 10.52n {vdd} 34.57n {vdd} 34.62n 0 42.47n 0 42.52n {vdd}
++ 66.57n {vdd} 66.62n 0 69.02n 0 69.07n {vdd} 75.42n {vdd} 75.47n 0 81.82n 0 81.87n {vdd}
++ 88.22n {vdd} 88.27n 0)
+Vu4 lu4 0 PWL(0n 0 11.39n 0 11.44n {vdd} 33.69n {vdd} 33.74n 0 43.39n 0 43.44n {vdd}
++ 65.69n {vdd} 65.74n 0 69.04n 0 69.09n {vdd} 75.44n {vdd} 75.49n 0 81.84n 0 81.89n {vdd}
++ 88.24n {vdd} 88.29n 0)
+Vu5 lu5 0 PWL(0n 0 12.31n 0 12.36n {vdd} 32.81n {vdd} 32.86n 0 44.31n 0 44.36n {vdd}
++ 64.81n {vdd} 64.86n 0 69.06n 0 69.11n {vdd} 75.46n {vdd} 75.51n 0 81.86n 0 81.91n {vdd}
++ 88.26n {vdd} 88.31n 0)
+Vu6 lu6 0 PWL(0n 0 13.15n 0 13.2n {vdd} 31.85n {vdd} 31.9n 0 45.15n 0 45.2n {vdd} 63.85n {vdd}
++ 63.9n 0 69n 0 69.05n {vdd} 75.4n {vdd} 75.45n 0 81.8n 0 81.85n {vdd} 88.2n {vdd} 88.25n 0)
+Vu7 lu7 0 PWL(0n 0 14.07n 0 14.12n {vdd} 30.97n {vdd} 31.02n 0 46.07n 0 46.12n {vdd}
++ 62.97n {vdd} 63.02n 0 69.02n 0 69.07n {vdd} 75.42n {vdd} 75.47n 0 81.82n 0 81.87n {vdd}
++ 88.22n {vdd} 88.27n 0)
+Vu8 lu8 0 PWL(0n 0 14.99n 0 15.04n {vdd} 30.09n {vdd} 30.14n 0 46.99n 0 47.04n {vdd}
++ 62.09n {vdd} 62.14n 0 69.04n 0 69.09n {vdd} 75.44n {vdd} 75.49n 0 81.84n 0 81.89n {vdd}
++ 88.24n {vdd} 88.29n 0)
+Vu9 lu9 0 PWL(0n 0 15.91n 0 15.96n {vdd} 29.21n {vdd} 29.26n 0 47.91n 0 47.96n {vdd}
++ 61.21n {vdd} 61.26n 0 69.06n 0 69.11n {vdd} 75.46n {vdd} 75.51n 0 81.86n 0 81.91n {vdd}
++ 88.26n {vdd} 88.31n 0)
+Vu10 lu10 0 PWL(0n 0 16.75n 0 16.8n {vdd} 28.25n {vdd} 28.3n 0 48.75n 0 48.8n {vdd}
++ 60.25n {vdd} 60.3n 0 69n 0 69.05n {vdd} 75.4n {vdd} 75.45n 0 81.8n 0 81.85n {vdd} 88.2n {vdd}
++ 88.25n 0)
+Vu11 lu11 0 PWL(0n 0 17.67n 0 17.72n {vdd} 27.37n {vdd} 27.42n 0 49.67n 0 49.72n {vdd}
++ 59.37n {vdd} 59.42n 0 69.02n 0 69.07n {vdd} 75.42n {vdd} 75.47n 0 81.82n 0 81.87n {vdd}
++ 88.22n {vdd} 88.27n 0)
+Vu12 lu12 0 PWL(0n 0 18.59n 0 18.64n {vdd} 26.49n {vdd} 26.54n 0 50.59n 0 50.64n {vdd}
++ 58.49n {vdd} 58.54n 0 69.04n 0 69.09n {vdd} 75.44n {vdd} 75.49n 0 81.84n 0 81.89n {vdd}
++ 88.24n {vdd} 88.29n 0)
+Vu13 lu13 0 PWL(0n 0 19.51n 0 19.56n {vdd} 25.61n {vdd} 25.66n 0 51.51n 0 51.56n {vdd}
++ 57.61n {vdd} 57.66n 0 69.06n 0 69.11n {vdd} 75.46n {vdd} 75.51n 0 81.86n 0 81.91n {vdd}
++ 88.26n {vdd} 88.31n 0)
+Vu14 lu14 0 PWL(0n 0 20.35n 0 20.4n {vdd} 24.5n {vdd} 24.55n 0 52.35n 0 52.4n {vdd} 56.5n {vdd}
++ 56.55n 0 69n 0 69.05n {vdd} 75.4n {vdd} 75.45n 0 81.8n 0 81.85n {vdd} 88.2n {vdd} 88.25n 0)
+Vu15 lu15 0 PWL(0n 0 21.27n 0 21.32n {vdd} 22.82n {vdd} 22.87n 0 53.27n 0 53.32n {vdd}
++ 54.82n {vdd} 54.87n 0 72.22n 0 72.27n {vdd} 75.42n {vdd} 75.47n 0 85.02n 0 85.07n {vdd}
++ 88.22n {vdd} 88.27n 0)
+* T0 7n S0 70n inl_end 69.7n stop0 94.6n
 
 * clock receivers and wire to both interpolators
 XRI ckip ckin ip in vccrx 0 bias clk_rx
@@ -176,23 +218,48 @@ while run lt nruns
 * The step limit stays at the 5 ps print step: with 10 ps the typical run stopped at 5.9 ns after the
 * HBT model's temperature limiting function received NaN in the divider.
   if run eq 0
-    tran 5p 243.2n uic
+    tran 5p 94.6n uic
   else
-    tran 5p 215.6n uic
+    tran 5p 69.85n uic
   end
   let iref = v(ckip) - v(ckin)
   let ckd = v(ckdp) - v(ckdn)
 
-* data clock phase of every code, taken 2.2 ns into its word
+* Data clock phase of every code, taken 600 ps into its word. A code that moves a
+* sign or a three-unit line settles slower, so its word is longer and its phase is
+* taken later. The same phase taken 200 ps earlier shows how far it has settled.
   let phase = vector(64)*0
+  let settling = 0
+  let edge = 7n
   let w = 0
   while w lt 64
-    let tstart = 12.8n + w*3.2n
+    let length = 0.9n
+    let delay = 0.6n
+    if (w eq 1) or (w eq 17) or (w eq 33) or (w eq 49)
+      let length = 1.2n
+      let delay = 0.8n
+    end
+    if (w eq 16) or (w eq 32) or (w eq 48)
+      let length = 2.2n
+      let delay = 1.8n
+    end
+    let tstart = edge + delay
     meas tran tref when iref=0 rise=1 from=$&tstart
     meas tran tout when ckd=0 rise=1 from=$&tref
     let phase[w] = tout - tref
+    let tstart = edge + delay - 200p
+    meas tran tref when iref=0 rise=1 from=$&tstart
+    meas tran tout when ckd=0 rise=1 from=$&tref
+    let early = tout - tref - phase[w]
+    let early = abs(early - 200p*floor((early + 100p)/200p))
+    if early gt settling
+      let settling = early
+    end
+    let edge = edge + length
     let w = w + 1
   end
+  let settling_ps = settling/1p
+  echo "skew case $&run: phase moves at most $&settling_ps ps over the last 200 ps before it is taken"
 
 * unwrap against the ideal slope and fit a straight line
   let codes = vector(64)
@@ -236,7 +303,7 @@ while run lt nruns
     let slips = 0
     let e = 69
     while e le 75
-      let tedge = 1n + e*3.2n
+      let tedge = 70n + (e - 68)*3.2n
       let tbefore = tedge - 1n
       let tafter = tedge + 1.5n
       meas tran tr0 when iref=0 rise=1 from=$&tbefore
@@ -272,10 +339,11 @@ while run lt nruns
 
 * supplies and edges into the interpolator
     let core = i(vmrx) - (v(ckip) - v(sip))/50 - (v(ckin) - v(sin))/50
-    meas tran irx avg core from=12.8n to=214n
-    meas tran ipi avg i(vmpi) from=12.8n to=214n
-    meas tran ibuf avg i(vmbuf) from=12.8n to=214n
-    meas tran idd avg i(vmdd) from=12.8n to=214n
+* VDD current at the 312.5 MHz word clock of the step section
+    meas tran irx avg core from=7n to=69.7n
+    meas tran ipi avg i(vmpi) from=7n to=69.7n
+    meas tran ibuf avg i(vmbuf) from=7n to=69.7n
+    meas tran idd avg i(vmdd) from=70n to=92.4n
     let ckq = v(ip) - v(in)
     meas tran qmax max ckq from=20n to=22n
     meas tran qmin min ckq from=20n to=22n
