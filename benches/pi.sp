@@ -6,8 +6,9 @@
 Vcc vcc 0 PWL(0 0 0.2n {vcc})
 Vdd vdd 0 PWL(0 0 0.2n {vdd})
 
-* The run starts from zero because the operating point of the clock path stops on a
-* NaN from the HBT self-heating limiter (the registers are static and need no help).
+* The run starts from zero because the operating point fails once the nine latches
+* and the divider load the data clock. Without them, and with self-heating off, the
+* clock path and its static registers converge.
 * The bias net carries about 15 pF of gates, so we feed ten reference units with 1 mA.
 * That gives the same gate voltage and settles in a few ns instead of 100.
 Iref vdd bias 1m
