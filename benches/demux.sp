@@ -294,8 +294,8 @@ echo "q0_edges_1g25 = $&edges2"
 
 * setup and hold at the three clock-domain boundaries
 * Each input's crossings of vdd/2 are interpolated between time points, and for every clock edge we take
-* the last crossing of any input before it (setup) and the first one after it (hold). The architecture
-* asks for a quarter of the bit at each: 200 ps for the 1.25 Gb/s streams and 800 ps for the word.
+* the last crossing of any input before it (setup) and the first one after it (hold). Each must be at
+* least a quarter of its bit, 200 ps for the 1.25 Gb/s streams and 800 ps for the word.
 let npts = length(time)
 let t0 = time[0, npts - 2]
 let t1 = time[1, npts - 1]
