@@ -265,7 +265,7 @@ void write_circuit(std::ostringstream& out, const LaneDeck& deck, const std::vec
             out << '\n';
         }
 
-        // The bias net starts at the level of rx_bias alone at the corner. The npn bases of rx_input
+        // The bias nets start at the levels of rx_bias alone at the corner. The npn bases of rx_input
         // cannot start at their levels, because with the rails still at zero that forward-biases them
         // and the first time point fails.
         out << "* bias net starts settled\n";
@@ -273,7 +273,7 @@ void write_circuit(std::ostringstream& out, const LaneDeck& deck, const std::vec
             out << ".ic v(" << net << ")=" << level << '\n';
         out << '\n';
         if (deck.bias_hold > 0) {
-            out << "* start aid of the bench: the reference pin and the bias net held at these levels through\n"
+            out << "* start aid of the bench: the reference pin, the bias net and rx_bias held at these levels through\n"
                 << "* 1 ohm until " << picoseconds(deck.bias_hold) << " and released over the next 500 ps; from then on\n"
                 << "* these sources carry no current\n";
             int n = 0;

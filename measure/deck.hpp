@@ -30,9 +30,11 @@ struct LaneDeck {
     std::string channel;
     std::string waveforms;
     std::string stress_window;
-    // file that the run appends its simulated time and CPU seconds to, every progress_step
+    // File that the run appends its simulated time and CPU seconds to, every progress_step. Each pause
+    // costs the run 14 to 19 CPU seconds (typical profile of 4 ns: 326 s with three pauses, 284 s
+    // without), so the steps are a few ns apart.
     std::string progress;
-    double progress_step = 2e-9;
+    double progress_step = 4e-9;
     int dac = 64;
     int pi_code = 0;
     int bits = 400;
@@ -43,17 +45,21 @@ struct LaneDeck {
     // last part of the run whose node voltages are written for the stress figures
     double stress_span = 3.6e-9;
     std::vector<std::string> stress_nodes;
-    // The lane powers up from zero under uic unless it starts from its operating point. The operating
-    // point of the whole lane at typical still failed direct Newton (500 iterations), gmin stepping and
-    // source stepping with every latch pointed to a state (see the design notes), so power-up is the default.
+    // The lane powers up from zero under uic unless it starts from its operating point. With static
+    // registers and every latch pointed to a state, the operating point of the whole lane at typical
+    // found no solution by direct Newton or gmin stepping within 7 to 9 CPU minutes a try, so power-up
+    // stays the default.
     bool operating_point = false;
     // power-up: VDD and iref come up first, VCC from half of this time on
     double supply_ramp = 200e-12;
-    // power-up: levels of rx_bias alone at the corner, which the reference pin and the bias net start from
+    // power-up: levels of rx_bias alone at the corner, which the reference pin, the bias net and the
+    // nets inside rx_bias start from
     std::vector<std::pair<std::string, std::string>> bias_start;
-    // Start aid of the power-up: the reference pin and the bias net are held at their bias_start levels
-    // through 1 ohm until this instant and released over the next 0.5 ns. Under uic the gates on the
-    // bias net start empty and iref alone charges them, which took 15 to 19 ns. Zero: no hold.
+    // Start aid of the power-up: the bias_start nets are held at their levels through 1 ohm until this
+    // instant and released over the next 0.5 ns. Under uic the gates on the bias net start empty and
+    // iref alone charged them in 15 to 19 ns. With the constant-gm core, holding the bias net and iref
+    // alone left the core's mirror gate (pg, some 80 PMOS units) unsettled, and the bias net fell from
+    // 0.440 to 0.338 V by 10 ns after the release. Zero: no hold.
     double bias_hold = 2e-9;
     // power-up: divider state nets and a start imbalance that sets each divider one state away from the
     // one it takes by itself

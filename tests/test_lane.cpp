@@ -232,6 +232,7 @@ void run_checks()
 
     // progress: 12.7 ns in steps of 2 ns pauses at 2 to 10 ns, none in the last half step
     deck.progress = "progress.txt";
+    deck.progress_step = 2e-9;
     text = lane_deck(deck, sent);
     check(count(text, "stop when time > ") == 5 && count(text, "resume\n") == 5, "five pauses",
           std::to_string(count(text, "resume\n")));
@@ -247,6 +248,8 @@ void run_checks()
     deck.progress.clear();
     deck.progress_step = 2e-9;
     check(count(lane_deck(deck, sent), "progress") == 0, "no progress file, no report");
+    check(count(lane_deck(deck, sent), "tran 1p 12700.000p 0 4.000p uic\nrusage all\n") == 1,
+          "without a progress file the transient runs through");
 }
 
 int main()

@@ -43,14 +43,15 @@ struct Options {
     int dac = -1;
     int bits = 0;  // by corner, below
     int runs = 0;
-    double profile = 0;  // ns
+    double profile = 0;   // ns
+    double progress = 0;  // ns between progress lines; by default 4, and 1 in a profile
     LaneDeck deck;
 };
 
 const char* usage =
     "usage: snelim_lane [--model-only] [--deck-only] [--pi-code N] [--dac N] [--bits N] [--runs N]\n"
     "                   [--profile NS] [--keep] [--reuse] [--method gear|trap] [--no-divider-state]\n"
-    "                   [--operating-point] [--bias-hold NS] [--self-heating]\n"
+    "                   [--progress NS] [--operating-point] [--bias-hold NS] [--self-heating]\n"
     "Options in the environment variable SNELIM_LANE_OPTIONS come after those on the command line.\n";
 
 std::string environment(const char* name)
@@ -115,6 +116,8 @@ Options parse(int argc, char** argv)
             options.runs = integer(value());
         else if (arg == "--profile")
             options.profile = std::stod(value());
+        else if (arg == "--progress")
+            options.progress = std::stod(value());
         else if (arg == "--method")
             options.deck.method = value();
         else if (arg == "--help" || arg == "-h") {
@@ -132,53 +135,60 @@ Options parse(int argc, char** argv)
         throw std::runtime_error("--runs must lie in 1..3");
     if (options.profile != 0 && (options.profile < 1 || options.profile > 20))
         throw std::runtime_error("--profile must lie in 1..20 ns");
+    if (options.progress < 0 || options.progress > 100)
+        throw std::runtime_error("--progress must lie in 0..100 ns");
     return options;
 }
 
-// rx_bias alone at this corner: the levels that the lane's bias net starts from.
+void check_log(const std::string& log_path);
+
+// rx_bias alone at this corner: the levels that the reference pin, the bias net and the nets inside
+// rx_bias start from in the lane, named as the lane names them.
 std::vector<std::pair<std::string, std::string>> bias_operating_point(const std::string& dir, const std::string& header,
                                                                       const std::string& cells)
 {
     const std::string deck_path = dir + "/bias_op.sp";
     const std::string log_path = dir + "/bias_op.log";
-    const std::vector<std::pair<std::string, std::string>> nodes{{"v(iref)", "iref"}, {"v(bias)", "xrx.bias"}};
+    const std::string raw_path = dir + "/bias_op.raw";
     {
         std::ofstream deck(deck_path);
         deck << "* rx_bias operating point\n"
              << ".include " << header << "\n.include " << cells << "\n"
              << "Vcc vcc 0 {vcc}\nVdd vdd 0 {vdd}\nIref vdd iref 100u\n"
              << "Xbias iref bias vcc vdd 0 rx_bias\n"
-             << ".control\nset num_threads=1\nop\nprint";
-        for (const auto& [printed, net] : nodes)
-            deck << ' ' << printed;
-        deck << "\nquit\n.endc\n.end\n";
+             << ".control\nset num_threads=1\nop\nset filetype=ascii\nwrite " << raw_path << "\nquit\n.endc\n.end\n";
         if (!deck)
             throw std::runtime_error("cannot write " + deck_path);
     }
+    std::remove(raw_path.c_str());
     std::string command = "ngspice -b '" + deck_path + "' > '" + log_path + "' 2>&1";
     if (std::system(command.c_str()) != 0)
         throw std::runtime_error("ngspice failed on the bias operating point, see " + log_path);
+    check_log(log_path);
 
-    std::ifstream log(log_path);
-    std::map<std::string, std::string> found;
-    std::string line;
-    while (std::getline(log, line)) {
-        std::istringstream words(line);
-        std::string name, equals, value;
-        if (!(words >> name >> equals >> value) || equals != "=")
+    // Nets of the block itself; device-internal and kit-internal nodes follow from them.
+    std::vector<std::pair<std::string, std::string>> levels;
+    for (const auto& [name, value] : read_operating_point(raw_path)) {
+        std::string net;
+        if (name == "iref")
+            net = "iref";
+        else if (name == "bias")
+            net = "xrx.bias";
+        else if (name.rfind("xbias.", 0) == 0 && name.find_first_of(".#:", 6) == std::string::npos)
+            net = "xrx." + name;
+        else
             continue;
-        for (const auto& [printed, net] : nodes)
-            if (name == printed) {
-                char* end = nullptr;
-                double number = std::strtod(value.c_str(), &end);
-                if (*end != '\0' || !std::isfinite(number) || number <= 0 || number > 3)
-                    throw std::runtime_error("bias operating point: bad value " + line);
-                found[net] = value;
-            }
+        if (value < 0 || value > 3)
+            throw std::runtime_error("bias operating point: " + name + " at " + std::to_string(value) + " V");
+        char text[32];
+        std::snprintf(text, sizeof text, "%.6g", value);
+        levels.push_back({net, text});
     }
-    if (found.size() != nodes.size())
-        throw std::runtime_error("bias operating point: not every level printed, see " + log_path);
-    return {found.begin(), found.end()};
+    if (levels.size() < 3 || std::none_of(levels.begin(), levels.end(), [](const auto& level) {
+            return level.first == "xrx.bias";
+        }))
+        throw std::runtime_error("bias operating point: no level for the bias net, see " + log_path);
+    return levels;
 }
 
 // The lane counts as settled once the window averages of the bias net and of the latch-input
@@ -355,6 +365,11 @@ void report_progress(Progress& run)
     }
 }
 
+std::string simulation_command(const std::string& dir)
+{
+    return "cd '" + dir + "' && ngspice -b lane.sp > lane.log 2>&1";
+}
+
 // One ngspice process a run, side by side, each in its own folder. While they run, each run's
 // progress file is read every few seconds and every new line is printed.
 std::vector<int> run_side_by_side(const std::vector<std::string>& commands, std::vector<Progress> progress)
@@ -436,9 +451,10 @@ struct LaneRun {
     double window_stop = 0;
 };
 
-// Bits that a run loses before its first compared word and after its last, from short runs with the
-// lane starting at its operating point (see the design notes)
-constexpr int lane_fill_bits = 120;
+// Bits that a run loses to its start, the pipeline fill and the word in flight at its end. With the
+// held power-up, runs of 160, 260 and 440 bits compared 1, 4 and 9 words, which puts the loss between
+// 121 and 128 bits.
+constexpr int lane_fill_bits = 128;
 
 // Compared data bits that every run must reach, by corner.
 int least_bits_a_run(const std::string& corner)
@@ -461,16 +477,16 @@ Options with_corner_defaults(Options given)
 }
 
 // A short lane at the given codes whose cost ngspice breaks down by rusage all.
-int profile(const LaneDeck& base, double nanoseconds, const std::string& dir)
+int profile(const LaneDeck& base, double nanoseconds, double progress_step, const std::string& dir)
 {
     LaneDeck deck = base;
     deck.bits = static_cast<int>(std::lround(nanoseconds * 1e-9 / unit_interval));
-    deck.progress_step = 1e-9;
     const std::string run_dir = dir + "/profile";
     mkdir(run_dir.c_str(), 0755);
     deck.waveforms = run_dir + "/lane_tran.dat";
     deck.stress_window = run_dir + "/stress_window.raw";
     deck.progress = "progress.txt";
+    deck.progress_step = progress_step;
     {
         std::ofstream file(run_dir + "/lane.sp");
         file << lane_deck(deck, prbs7(static_cast<std::size_t>(deck.bits)));
@@ -478,7 +494,7 @@ int profile(const LaneDeck& base, double nanoseconds, const std::string& dir)
             throw std::runtime_error("cannot write " + run_dir + "/lane.sp");
     }
     std::remove((run_dir + "/progress.txt").c_str());
-    std::vector<int> status = run_side_by_side({"cd '" + run_dir + "' && ngspice -b lane.sp > lane.log 2>&1"},
+    std::vector<int> status = run_side_by_side({simulation_command(run_dir)},
                                                {{"profile", run_dir + "/progress.txt", deck.bits * unit_interval}});
     if (status[0] != 0)
         throw std::runtime_error("ngspice failed, see " + run_dir + "/lane.log");
@@ -488,7 +504,7 @@ int profile(const LaneDeck& base, double nanoseconds, const std::string& dir)
     const double simulated_ns = deck.bits * unit_interval * 1e9;
     figure("profile_ns", simulated_ns);
     figure("profile_cpu_s", cost.cpu_seconds);
-    figure("profile_operating_point_cpu_s", cost.cpu_seconds - cost.transient_seconds);
+    figure("profile_outside_transient_cpu_s", cost.cpu_seconds - cost.transient_seconds);
     figure("profile_transient_cpu_s", cost.transient_seconds);
     figure("profile_load_cpu_s", cost.load_seconds);
     figure("profile_load_pct", 100 * cost.load_seconds / cost.transient_seconds);
@@ -570,8 +586,7 @@ int run(const Options& options)
     }
 
     if (deck.operating_point) {
-        // Every latch that holds at t=0 is bistable at dc, and the operating point of the lane failed gmin
-        // stepping while they started undecided. Each one is pointed to a state.
+        // Every latch that holds at t=0 is bistable at dc, so each one is pointed to a state.
         NodeLevels decided = register_levels(deck);
         if (deck.divider_nodesets)
             decided.insert(decided.end(), deck.divider_state.begin(), deck.divider_state.end());
@@ -581,11 +596,11 @@ int run(const Options& options)
     } else if (!options.reuse && !options.deck_only) {
         deck.bias_start = bias_operating_point(dir, deck.header, deck.cells);
     } else {
-        deck.bias_start = {{"iref", "0.04"}, {"xrx.bias", "0.44"}};
+        deck.bias_start = {{"iref", "0.04"}, {"xrx.bias", "0.44"}, {"xrx.xbias.pg", "0.6"}};
     }
 
     if (options.profile > 0)
-        return profile(deck, options.profile, dir);
+        return profile(deck, options.profile, options.progress > 0 ? options.progress * 1e-9 : 1e-9, dir);
 
     // Each run sends PRBS7 from its own first bit, spread over the pattern.
     std::vector<LaneRun> runs(static_cast<std::size_t>(options.runs));
@@ -600,9 +615,11 @@ int run(const Options& options)
         for (int m = 0; m < options.bits; ++m)
             sent.push_back(pattern_bit(pattern, lane.first_bit + m));
         LaneDeck run_deck = deck;
+        run_deck.progress = "progress.txt";
+        if (options.progress > 0)
+            run_deck.progress_step = options.progress * 1e-9;
         run_deck.waveforms = lane.dir + "/lane_tran.dat";
         run_deck.stress_window = lane.dir + "/stress_window.raw";
-        run_deck.progress = "progress.txt";
         const std::string deck_path = lane.dir + "/lane.sp";
         if (!options.reuse) {
             std::ofstream file(deck_path);
@@ -613,7 +630,7 @@ int run(const Options& options)
             std::remove(run_deck.stress_window.c_str());
             std::remove((lane.dir + "/progress.txt").c_str());
         }
-        commands.push_back("cd '" + lane.dir + "' && ngspice -b lane.sp > lane.log 2>&1");
+        commands.push_back(simulation_command(lane.dir));
         progress.push_back({"run" + std::to_string(k + 1), lane.dir + "/progress.txt", options.bits * unit_interval});
     }
     if (options.deck_only) {
@@ -626,8 +643,7 @@ int run(const Options& options)
 
     // simulation
     if (!options.reuse) {
-        std::printf("%d runs of %d bits side by side, a line every %.0f simulated ns from each\n", options.runs,
-                    options.bits, deck.progress_step * 1e9);
+        std::printf("%d runs of %d bits side by side\n", options.runs, options.bits);
         std::fflush(stdout);
         std::vector<int> status = run_side_by_side(commands, progress);
         for (int k = 0; k < options.runs; ++k)
@@ -652,7 +668,7 @@ int run(const Options& options)
     }
     figure("ngspice_cpu_minutes", cpu_seconds / 60);
     figure("longest_run_cpu_minutes", longest / 60);
-    figure("operating_point_cpu_s", operating_point);
+    figure("outside_transient_cpu_s", operating_point);
     figure("time_points", static_cast<double>(points));
     figure("iterations_per_point", static_cast<double>(iterations) / points);
     figure("cpu_s_per_ns", transient_seconds / (simulated * 1e9));
