@@ -31,7 +31,7 @@ struct LaneDeck {
     std::string waveforms;
     std::string stress_window;
     // File that the run appends its simulated time and CPU seconds to, every progress_step. Each pause
-    // costs the run 14 to 19 CPU seconds (typical profile of 4 ns: 326 s with three pauses, 284 s
+    // cost the run 14 to 23 CPU seconds in typical profiles (4 ns: 326 s with three pauses, 284 s
     // without), so the steps are a few ns apart.
     std::string progress;
     double progress_step = 4e-9;

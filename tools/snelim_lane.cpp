@@ -44,7 +44,7 @@ struct Options {
     int bits = 0;  // by corner, below
     int runs = 0;
     double profile = 0;   // ns
-    double progress = 0;  // ns between progress lines; by default 4, and 1 in a profile
+    double progress = 0;  // ns between progress lines, 4 unless given
     LaneDeck deck;
 };
 
@@ -476,8 +476,9 @@ Options with_corner_defaults(Options given)
     return given;
 }
 
-// A short lane at the given codes whose cost ngspice breaks down by rusage all.
-int profile(const LaneDeck& base, double nanoseconds, double progress_step, const std::string& dir)
+// A short lane at the given codes whose cost ngspice breaks down by rusage all. It runs without
+// progress lines, because every pause of the transient adds to its cost.
+int profile(const LaneDeck& base, double nanoseconds, const std::string& dir)
 {
     LaneDeck deck = base;
     deck.bits = static_cast<int>(std::lround(nanoseconds * 1e-9 / unit_interval));
@@ -485,17 +486,13 @@ int profile(const LaneDeck& base, double nanoseconds, double progress_step, cons
     mkdir(run_dir.c_str(), 0755);
     deck.waveforms = run_dir + "/lane_tran.dat";
     deck.stress_window = run_dir + "/stress_window.raw";
-    deck.progress = "progress.txt";
-    deck.progress_step = progress_step;
     {
         std::ofstream file(run_dir + "/lane.sp");
         file << lane_deck(deck, prbs7(static_cast<std::size_t>(deck.bits)));
         if (!file)
             throw std::runtime_error("cannot write " + run_dir + "/lane.sp");
     }
-    std::remove((run_dir + "/progress.txt").c_str());
-    std::vector<int> status = run_side_by_side({simulation_command(run_dir)},
-                                               {{"profile", run_dir + "/progress.txt", deck.bits * unit_interval}});
+    std::vector<int> status = run_side_by_side({simulation_command(run_dir)}, {});
     if (status[0] != 0)
         throw std::runtime_error("ngspice failed, see " + run_dir + "/lane.log");
     check_log(run_dir + "/lane.log");
@@ -600,7 +597,7 @@ int run(const Options& options)
     }
 
     if (options.profile > 0)
-        return profile(deck, options.profile, options.progress > 0 ? options.progress * 1e-9 : 1e-9, dir);
+        return profile(deck, options.profile, dir);
 
     // Each run sends PRBS7 from its own first bit, spread over the pattern.
     std::vector<LaneRun> runs(static_cast<std::size_t>(options.runs));
@@ -643,7 +640,10 @@ int run(const Options& options)
 
     // simulation
     if (!options.reuse) {
-        std::printf("%d runs of %d bits side by side\n", options.runs, options.bits);
+        if (options.runs == 1)
+            std::printf("one run of %d bits\n", options.bits);
+        else
+            std::printf("%d runs of %d bits side by side\n", options.runs, options.bits);
         std::fflush(stdout);
         std::vector<int> status = run_side_by_side(commands, progress);
         for (int k = 0; k < options.runs; ++k)
