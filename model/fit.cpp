@@ -977,8 +977,8 @@ std::string bias_deck(const FitSetup& setup)
 {
     return preamble(setup, "link fit: rx_bias operating point", "") +
            "Vcc vcc 0 {vcc}\nVdd vdd 0 {vdd}\nIref vdd iref 100u\nxbias iref bias vcc vdd 0 rx_bias\n"
-           ".control\nset num_threads=1\nop\nlet iref_v = v(iref)\nlet bias_v = v(bias)\nlet mirror_v = v(xbias.mir)\n"
-           "echo \"fit_bias $&iref_v $&bias_v $&mirror_v\"\nquit\n.endc\n.end\n";
+           ".control\nset num_threads=1\nop\nlet iref_v = v(iref)\nlet bias_v = v(bias)\nlet mirror_v = v(xbias.pg)\n"
+           "let base_v = v(xbias.vb)\necho \"fit_bias $&iref_v $&bias_v $&mirror_v $&base_v\"\nquit\n.endc\n.end\n";
 }
 
 // Clock path: both interpolators step one code a nanosecond, the edge code 16 ahead of the data code.
@@ -1022,7 +1022,7 @@ std::string line_source(const std::string& name, const std::string& node, const 
     for (int w = 1; w < windows; ++w) {
         if (levels[w] == levels[w - 1])
             continue;
-        double change = first_window + w * code_window - 0.5 * code_window;
+        double change = first_window + w * code_window - 0.6 * code_window;
         out << ' ' << change * 1e9 << "n " << (levels[w - 1] ? vdd : 0.0) << ' ' << (change + 20e-12) * 1e9 << "n "
             << (levels[w] ? vdd : 0.0);
         if (++corners % 4 == 0)
@@ -1090,8 +1090,10 @@ std::string clock_deck(const FitSetup& setup, const std::vector<std::pair<std::s
     for (std::string node : {"ckip", "ckin", "ckqp", "ckqn"})
         out << "xwire_" << node << ' ' << node << " 0 cparasitic c=20f\n";
 
-    out << "\n* word clock, rising every nanosecond from 1 ns\nVwclk wclk 0 PULSE(0 {vdd} 0.975n 50p 50p 450p 1n)\n";
-    out << "\n* interpolator lines, one code a window, changed mid-window\n";
+    // The static registers take up to 0.55 ns from clock to line at slow, so the word clock rises 0.2 ns
+    // before each window and the lines change 0.4 ns before that, which leaves each code 0.2 ns more to settle.
+    out << "\n* word clock, rising every nanosecond from 0.8 ns\nVwclk wclk 0 PULSE(0 {vdd} 0.775n 50p 50p 450p 1n)\n";
+    out << "\n* interpolator lines, one code a window, changed 0.6 ns before the window\n";
     std::string data_ports, edge_ports;
     out << interpolator_lines("pid", deck, 0, setup.vdd, data_ports);
     out << interpolator_lines("pie", deck, 16, setup.vdd, edge_ports);
@@ -1214,9 +1216,9 @@ FitResult run_fit(const FitSetup& setup)
         run_decks(setup, runs);
         account(runs[0]);
     }
-    auto bias_rows = read_tagged(setup.dir + "/fit_bias.log", "fit_bias", 3);
+    auto bias_rows = read_tagged(setup.dir + "/fit_bias.log", "fit_bias", 4);
     if (bias_rows.size() != 1 || bias_rows[0][0] <= 0 || bias_rows[0][1] <= 0 || bias_rows[0][1] > 1.5 ||
-        bias_rows[0][2] <= 0 || bias_rows[0][2] > 1.5)
+        bias_rows[0][2] <= 0 || bias_rows[0][2] > 1.5 || bias_rows[0][3] <= 0 || bias_rows[0][3] > 1.2)
         throw std::runtime_error("rx_bias operating point not printed once or out of range");
 
     // the clock decks first, as the longest runs
@@ -1228,7 +1230,7 @@ FitResult run_fit(const FitSetup& setup)
                 runs.push_back(deck_run(clock_name(deck),
                                         clock_deck(setup,
                                                    {{"iref", bias_rows[0][0]}, {"bias", bias_rows[0][1]},
-                                                    {"xbias.mir", bias_rows[0][2]}},
+                                                    {"xbias.pg", bias_rows[0][2]}, {"xbias.vb", bias_rows[0][3]}},
                                                    deck)));
             }
         for (std::string table : {"front_ac.dat", "front_dc.dat", "front_fine.dat", "front_dac.txt", "step.dat"})

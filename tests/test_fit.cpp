@@ -402,7 +402,7 @@ void failing_deck()
         std::ofstream script("build/test_fit_bin/ngspice");
         script << "#!/bin/sh\n"
                   "case \"$2\" in\n"
-                  "  *fit_bias*) echo 'fit_bias 0.44 0.44 0.44' ;;\n"
+                  "  *fit_bias*) echo 'fit_bias 0.09 0.44 0.62 0.83' ;;\n"
                   "  *fit_clock3*) exit 1 ;;\n"
                   "esac\n"
                   "exit 0\n";
