@@ -78,7 +78,7 @@ foreach b 0 1 2 3 4 5
 end
 let dac_hold_ua = max(dac_hold_ua, abs(v(vdd) - v(xdac.xr6.y))*1000)
 echo "dac_hold_ua = $&dac_hold_ua"
-let bias_core_ua = @n.xbias.xmp2.nsg13_lv_pmos[ids]*1e6
+let bias_core_ua = @n.xbias.xmp2.nsg13_lv_pmos[ids] / 4 * 1e6
 echo "bias_core_ua = $&bias_core_ua"
 
 * device stress in the chain

@@ -96,6 +96,8 @@ xs4 lap lan ckp ckn q4p q4n vcc 0 bias cml_latch units=10
 .control
 set num_threads=1
 op
+let bias_core_ua = @n.xbias.xmp2.nsg13_lv_pmos[ids] / 4 * 1e6
+echo "bias_core_ua = $&bias_core_ua"
 
 * gain from pad to sampler input, 1 MHz to 1 GHz
 ac dec 20 1e6 2e9

@@ -288,6 +288,8 @@ else
   if $code_list[1] ne 64
     let dac_step_mv = ($offsets[2] - $offsets[1]) / ($code_list[1] - 64)
   end
+  let bias_core_ua = @n.xbias.xmp2.nsg13_lv_pmos[ids] / 4 * 1e6
+  echo "bias_core_ua = $&bias_core_ua"
   echo "untrimmed_mv = $&untrimmed_mv"
   echo "trimmed_mv = $&trimmed_mv"
   echo "trimmed_hot_mv = $&trimmed_hot_mv"

@@ -38,6 +38,8 @@ Xload outp outn loadp loadn vcc 0 bias ch_cell
 set num_threads=1
 
 op
+let bias_core_ua = @n.xbias.xmp2.nsg13_lv_pmos[ids] / 4 * 1e6
+echo "bias_core_ua = $&bias_core_ua"
 
 * npn collector to emitter
 let vce = vector(11)
