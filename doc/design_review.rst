@@ -459,3 +459,118 @@ rather than standing alone. The table was not adopted; the shorter decode was.
 
 The reviewer found the shorter decode sound on its own (0.093 to 0.089 UI in its model with no INL), and no fault
 in the table's effect on offset tracking, on PRBS31 or on the edge code.
+
+Review of the trained lane
+--------------------------
+
+The trained lane was read as a whole, with its cells, lane deck, logic, model, fit and measurement code, and its
+figures beside them. The circuit findings below were taken up in the front-end repairs. The logic (G1 to G4) and
+model (F1 to F5) findings of the same review belong to the next piece of work and are not listed here yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 32 20
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - K1
+     - high
+     - The untrimmed offset is npn area mismatch of the front (a 10 % area spread a device whatever its Nx),
+       sigma 8 to 10 mV, so a 6-bit trim of +-16 mV covers only 1.9 sigma and about 3 % of lanes cannot trim.
+     - The DAC has seven bits, +-32 mV in 128 codes of 0.5 mV. The input followers and the pair are eight and
+       six parallel Nx=1 instances a side, which averages their mismatch (untrimmed sigma about 3.2 mV).
+     - ``offset`` bench, rows ``offset_trimmed`` and ``offset_untrimmed``; 3 of 20 samples still give no
+       figure (pending)
+   * - K2
+     - high
+     - A trim made at one temperature misses at the other by up to 4.5 mV, because the VBE part of the offset
+       follows absolute temperature and the DAC step did not.
+     - The DAC unit current is a fixed fraction of the bias unit, which now follows VT/R (K3).
+     - rows ``offset_trimmed_hot`` and ``offset_trimmed_cold``
+   * - K3
+     - high
+     - With slow devices and low passives the chain fell to 23.7 dB and 6.86 GHz, because every tail copied a
+       fixed 100 uA and each stage's gain followed gm R, with a Cherry-Hooper loop gain near 1.
+     - ``rx_bias`` is a delta-VBE core over an rppd, so every tail carries a VT/R current; its copy has headroom
+       for 1.36 times the typical current at 1.14 V. The cells' loop gain is 3.5 to 5.1.
+     - crossed corners (``make corners``), ``chain`` rows ``chain_gain`` and ``chain_bandwidth`` at every
+       crossing; ``chain`` prints ``cell_loop_gain``; ``startup`` rows ``bias_unit_typ`` and
+       ``bias_copy_headroom``
+   * - K4
+     - medium
+     - Input noise 0.745 mV rms against a 0.35 mV budget, because the chain was 2.3 times wider than designed
+       and the Nx=1 input devices gave half the noise power.
+     - Chain designed for 7.5 to 8 GHz at slow (11.4 GHz typical) and parallel input devices.
+     - ``chain`` prints ``input_noise_mv``; the model fit's noise feeds ``jitter_ber``
+   * - K5
+     - medium
+     - ``pi_dff`` was dynamic: no state at dc, 1.45 V across a 1.2 V device, a failed whole-lane operating
+       point, 3 offset samples with no figure and a held start.
+     - ``pi_dff`` is a static transmission-gate master-slave register (18 devices). Benches hold each master
+       node at its code through 1 kohm, because gmin stepping wipes a static latch.
+     - ``offset`` and ``rl`` read the code back; the whole-lane operating point still fails in the
+       ``cmos_demux14`` latches and the lane keeps its held start (pending ``lane-operating-point``);
+       the stress item stays pending (``vds-above-vdd``)
+   * - K6
+     - medium
+     - Runs with self-heating stopped in followers at the extremes: divider followers at 1.2 mA in Nx=1, and
+       converter followers with no sink.
+     - Divider followers at Nx=2, and a unit sink under each converter follower. The stops remained: they come
+       from a NaN of a VBIC thermal node during the fast VCC ramp of a power-up, and the device ngspice names
+       is only the last one in the netlist.
+     - crossed ``clock`` rows met at every crossing; crossed ``demux`` and the fast lane with self-heating still
+       stop (pending ``self-heating``)
+   * - K7
+     - high
+     - Half of the lane's CPU time went to the sixteen ``cmos_demux14`` (2,336 of 3,389 PSP devices).
+     - 12-device flip-flops with always-on weak keepers and no data delay inverters, 106 devices a bank
+       (0.72 of the old device evaluations). A quarter was not reached.
+     - README profile; pending ``lane-budget`` and ``demux-cost``
+   * - K8
+     - low
+     - The ``ch_cell`` cascodes were forward-biased by 0.17 V base to collector.
+     - The feedback resistor runs from the collector to the input, and the cascode base is a bias unit through
+       3 kohm below VCC, so it tracks the VT/R currents (base 32 to 45 mV below the collector, 0 to 100 C).
+     - ``chain`` prints ``worst_cascode_vbc_v`` at every corner and crossing
+
+Review of the changed plan, second round
+----------------------------------------
+
+The plan changed by the findings above was read again by one fresh reviewer, who worked the cases between the
+parts. The items taken up in the front-end repairs:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 32 20
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P2
+     - high
+     - Halving the CMOS 1:4 cannot bring the lane to 30 CPU seconds a simulated ns, and the fast corner would
+       need 64 CPU minutes against 40.
+     - Budget each corner from the measured ratio, split the bits over two runs at typical and slow and three at
+       fast, start from the lane's operating point, and cut the 1:4 to about a quarter.
+     - README CPU table and profile; the operating-point start and the quarter are not reached (pending
+       ``lane-budget``, ``lane-operating-point``, ``demux-cost``)
+   * - P3
+     - medium
+     - The budget lines did not add up (fit twice a corner, offset bench at 100 CPU s a sample, ``pi`` bench at
+       29 CPU minutes).
+     - Every line from a measured cost with its means named.
+     - README CPU table; ``pi`` bench now about 13 CPU minutes at slow (codes in short words where the phase
+       has settled)
+   * - P4
+     - medium
+     - With VT/R tails the twenty-unit copy delivered 83 to 87 % of its current at 1.14 V, the slow to typical
+       bandwidth ratio is about 0.7, the worst headroom moves to 100 C, and the core must start at dc.
+     - Copy and tail drains sized for 1.12 and 1.36 times the typical current; chain designed at slow; the core
+       runs from VDD, starts at dc through its ``iref`` kick, and benches print its current.
+     - ``startup`` bench (both supply orders at slow and fast, 0 and 100 C); benches print ``bias_core_ua``;
+       headroom at 100 C still shows latch pairs in soft saturation (pending ``headroom-hot``)

@@ -981,13 +981,15 @@ std::string bias_deck(const FitSetup& setup)
            "let base_v = v(xbias.vb)\necho \"fit_bias $&iref_v $&bias_v $&mirror_v $&base_v\"\nquit\n.endc\n.end\n";
 }
 
-// Clock path: both interpolators step one code a nanosecond, the edge code 16 ahead of the data code.
+// Clock path: both interpolators step one code a window, the edge code 16 ahead of the data code.
 // The 64 codes are split over four decks that run side by side, each with its own start. Deck k steps
 // the data code from 16k to 16k + 16, so its last code is the first code of the next deck (code 64 is 0).
 constexpr int clock_decks = 4;
 constexpr int codes_per_deck = interpolator_codes / clock_decks;
 constexpr int windows = codes_per_deck + 1;
-constexpr double code_window = 1e-9;
+// The static register flip-flops of pi take up to 0.55 ns from wclk to line at slow, so a code settles later
+// than with the dynamic ones, and a 1 ns window left 0.84 ps of creep and a 1.04 ps seam at typical.
+constexpr double code_window = 1.2e-9;
 // Each deck starts from zero under uic, and its clock phase creeps while the bias net of rx_bias comes
 // back up from the drop at the start. With the reference current pulled to its operating point over the
 // first nanosecond (see clock_deck), a first window at 4 ns read up to 0.47 ps off the same code at the end
@@ -997,7 +999,7 @@ constexpr double first_window = 6e-9;
 // A new code reaches the sampler clocks 0.4 to 0.9 ns after its word clock edge (typical to slow), so
 // each code's crossing is taken in the last 200 ps of its window. The first crossing of the next window
 // still carries the same code, and its move is reported as the code's creep.
-constexpr double window_settle = 0.8e-9;
+constexpr double window_settle = code_window - 0.2e-9;
 // Decision samples need only a clean clock edge, away from the kick of the register edge.
 constexpr double decision_settle = 0.15e-9;
 // The sampler's decision moves with the bias net more than the clock crossing does (samples up to 3.6 ps
@@ -1022,7 +1024,7 @@ std::string line_source(const std::string& name, const std::string& node, const 
     for (int w = 1; w < windows; ++w) {
         if (levels[w] == levels[w - 1])
             continue;
-        double change = first_window + w * code_window - 0.6 * code_window;
+        double change = first_window + w * code_window - 0.5 * code_window;
         out << ' ' << change * 1e9 << "n " << (levels[w - 1] ? vdd : 0.0) << ' ' << (change + 20e-12) * 1e9 << "n "
             << (levels[w] ? vdd : 0.0);
         if (++corners % 4 == 0)
@@ -1090,10 +1092,10 @@ std::string clock_deck(const FitSetup& setup, const std::vector<std::pair<std::s
     for (std::string node : {"ckip", "ckin", "ckqp", "ckqn"})
         out << "xwire_" << node << ' ' << node << " 0 cparasitic c=20f\n";
 
-    // The static registers take up to 0.55 ns from clock to line at slow, so the word clock rises 0.2 ns
-    // before each window and the lines change 0.4 ns before that, which leaves each code 0.2 ns more to settle.
-    out << "\n* word clock, rising every nanosecond from 0.8 ns\nVwclk wclk 0 PULSE(0 {vdd} 0.775n 50p 50p 450p 1n)\n";
-    out << "\n* interpolator lines, one code a window, changed 0.6 ns before the window\n";
+    out << "\n* word clock, rising at the start of every window\nVwclk wclk 0 PULSE(0 {vdd} "
+        << (std::fmod(first_window, code_window) + code_window - 25e-12) * 1e9 << "n 50p 50p "
+        << (0.5 * code_window - 50e-12) * 1e9 << "n " << code_window * 1e9 << "n)\n";
+    out << "\n* interpolator lines, one code a window, changed mid-window\n";
     std::string data_ports, edge_ports;
     out << interpolator_lines("pid", deck, 0, setup.vdd, data_ports);
     out << interpolator_lines("pie", deck, 16, setup.vdd, edge_ports);
