@@ -27,10 +27,11 @@ Pins
      - 5 GHz quadrature clocks (Q lags I), 50 ohm to VCC on each pin
    * - ``iref``
      - in
-     - 100 uA bias reference, sunk by an NMOS diode near 0.44 V
-   * - ``dac[5:0]``
+     - enable and start-up of the bias core, 100 uA from VDD; it sits near 0.09 V once the core runs, and with
+       no current the core and every tail stay off
+   * - ``dac[6:0]``
      - in
-     - offset trim code, VDD levels, code 32 is zero, registered on the rising ``wclk``
+     - offset trim code, VDD levels, code 64 is zero, 0.5 mV a code at the pad, registered on the rising ``wclk``
    * - ``pid_sign[1:0]``, ``pid_unit[15:0]``
      - in
      - data interpolator lines, VDD levels, registered on the rising ``wclk``
@@ -51,8 +52,10 @@ Operating conditions
 --------------------
 
 VCC is 2.375 to 2.625 V, VDD 1.14 to 1.26 V, and the junction temperature 0 to 100 C. VDD and ``iref`` must be
-present before VCC rises. Without bias current the follower sinks under the emitter followers carry no current,
-and their drains can rise to about 2 V, above what the sg13_lv devices allow.
+present before VCC rises. The bias core runs from VDD and starts from ``iref``, and every tail then carries a
+current proportional to VT/R (100 uA a unit at typical, 113 uA at slow). Without bias current the follower sinks
+carry no current, and their drains rise to 1.8 to 2.0 V while VCC comes up (bench ``startup``, VCC first), above
+what the sg13_lv devices allow.
 
 The interpolator code ``c`` (0 to 63, 3.125 ps a code) is decoded outside the slice. With ``q = c / 16`` and
 ``k = c mod 16``, the sign lines and thermometer are:
@@ -105,7 +108,7 @@ Logic ports
    * - ``d[31:0]``, ``e[31:0]``
      - in
      - lane data and edge words, captured on the falling ``wclk``
-   * - ``dac[5:0]``
+   * - ``dac[6:0]``
      - out
      - offset DAC code, registered
    * - ``pid_sign[1:0]``, ``pid_unit[15:0]``
@@ -167,8 +170,8 @@ held for one ``wclk``. Unused bits read 0, and addresses not listed read 0.
      - [0] run, [1] restart (write 1, reads 0), [2] track, [3] DAC override, [4] code override, [5] loop hold
    * - 0x03
      - DAC_SET
-     - 5:0
-     - 32
+     - 6:0
+     - 64
      - DAC code used while ``CONTROL[3]`` is set
    * - 0x04
      - PI_SET
@@ -177,8 +180,8 @@ held for one ``wclk``. Unused bits read 0, and addresses not listed read 0.
      - data code approached one step a word while ``CONTROL[4]`` is set
    * - 0x05
      - DAC_CODE
-     - 5:0
-     - 32
+     - 6:0
+     - 64
      - read only: code on ``dac``
    * - 0x06
      - PI_CODE
@@ -262,8 +265,8 @@ held for one ``wclk``. Unused bits read 0, and addresses not listed read 0.
      - lean of a window beyond the reference, in ones minus zeros, before the DAC steps
    * - 0x16
      - TRIM_CODE
-     - 5:0
-     - 32
+     - 6:0
+     - 64
      - read only: code found by the last trim
    * - 0x17
      - VOTES

@@ -300,3 +300,71 @@ Interpolator fault
 One wrong unit bends the interpolator table by about its own step, so the fit's step bound stops it before the
 row moves. A wrong Q sign switch bends a whole quadrant: at m=1 the fast fit gave 1.2e-4, but at typical and slow
 the fit stopped on its bounds, so the patch is written and not listed.
+
+Front-end repairs
+-----------------
+
+These notes come from block runs on the schematic while the bias core, the seven-bit DAC, the static registers,
+the followers, the gain chain and the CMOS 1:4 were reworked. Each names the bench and corner of the run.
+
+**Core operating point with gmin stepping.** The first delta-VBE core (100 uA, Nx=1) made the chain bench's
+operating point fail at typical and at slow 0 C after the HBT NaN message. Nx=4 emitters (0.2 K of self-heating)
+and a node set near the running state inside ``rx_bias`` made chain and rl converge at every corner.
+
+**Slow core start.** A 100 uA core with 1 um mirror devices took 78 ns to settle its 13 pF mirror gate from a
+cold start. The core runs at 400 uA a side with 0.5 um devices and a stronger kick; a cold start with a
+250-unit load now takes 9 to 13 ns (scratch deck, typical to slow).
+
+**Kick leakage.** A 10 um kick device leaked 553 nA into the running core at ff and 100 C; a small device on a
+high gate leaks 0.47 uA.
+
+**Gain of rx_input capped by the DAC.** A +-32 mV range puts a standing DAC current through the 0.15 V load drop,
+which caps the pair's gain at about 0.15 V over (VT plus the inner emitter drop plus 16 mV), 3.3 to 3.6. Injection
+at the tails has the same bound. The stage stops at 10.5 dB typical (rl bench), short of the 12 dB aimed at.
+
+**Static registers at dc.** Node sets alone did not hold a static latch: gmin stepping wipes it, and the rl bench
+read code 0 for 64. Benches hold each register's master node at its code through 1 kohm as well (under 1e-5 uA at
+the solution, printed as ``register_hold_ua`` or ``dac_hold_ua``). Loading a code with a wclk edge inside a dc
+sweep picked the wrong state, so the offset bench holds wclk high.
+
+**Offset samples that do not solve.** With the samplers biased, some mismatch samples failed every stepping
+method. The offset bench now holds the sampler clocks at zero and reads the decision at the latch input, which
+leaves the samplers' own offset out of the trim (estimated under 0.02 mV at the pad). ``itl2=200`` cured a
+continuation that aborted at 0 C; 3 of 20 samples still fail a continuation point and every fallback.
+
+**Cherry-Hooper loop gain against bandwidth.** An Nx=1 transimpedance pair gave 27.3 dB and a loop gain of 1.48
+(28.5 ohm of emitter resistance). At Nx=3 with 1 kohm of feedback the loop gain was 3.12 but the chain reached
+5.4 GHz, from the Miller charge at x. Cross-coupled 4.9 fF neutralization and a tracking bleed of half the pair
+current gave 10.8 to 11.8 GHz (chain, typical).
+
+**Cascode bleed that does not track.** A resistor-only bleed from VCC left the cascode at -0.004 V base to
+collector at ``fast_hot_low``; a diode plus 3 kohm gives -0.032 V.
+
+**Baseline shift at fast.** 7.45 mV with a partly switched driver (chain_baseline, fast); an Nx=4 driver pair
+brings 4.69 mV. ``chain_baseline`` at ``fast_hot_low`` stopped with "timestep too small" in a follower and then in
+the core until the bench took a 2 ps step limit.
+
+**Followers do not cure the self-heating stops.** With a unit sink under each cml2cmos follower and Nx=2 divider
+followers, the crossed ``demux`` deck still stops at ``fast_slow_passives`` (2.83 ns), ``typ_slow_passives``
+(0.67 ns, inside the VCC ramp) and now ``typ_fast_passives`` (9.64 ns), and the fast lane with self-heating at
+0.246 ns. Setting ``selft=0`` on the named device only moves the name to another device at the same instant, and
+a 0.1 fF change on the ``ck`` wire moves the stop. A slower VCC ramp runs through. The NaN comes from a VBIC
+thermal node during the fast VCC ramp of the power-up, and ngspice names the last self-heating instance in the
+netlist. Fit and lane keep ``selft=0``.
+
+**CMOS 1:4 keepers.** Resistor keepers fought the pass gates (a slave took 300 ps to rise and no word output
+moved), and NMOS-only pass gates left the master at 0.48 V. The kept flip-flop has transmission gates and
+always-on weak inverters (12 devices). Without the two extra shift-clock inverters the load hold was 206.7 ps at
+``slow_fast_passives``; with them 273.9 ps.
+
+**Fit creep with the static registers.** The static ``pi_dff`` takes up to 0.55 ns from clock to line at slow,
+so a code settles later in its window, and the clock decks' seam check read 1.035 ps against 1 ps at typical
+(model bench). Moving the word clock ahead of the window let the next code into the last crossings of a window
+(creep 4.4 ps). The windows are now 1.2 ns (seam 0.34 to 0.43 ps at typical), at 20 % more fit time.
+
+**Whole-lane operating point.** With the static registers and node sets on 709 latch nodes the lane's
+operating point still failed Newton and dynamic gmin stepping at typical, and true gmin stepping had not ended
+after 11 CPU minutes. Cuts of the lane converge without the sixteen ``cmos_demux14`` (clock path with real
+levels, 33 CPU s) and fail with them. The lane keeps its held start, now holding every net of ``rx_bias``,
+because the core's mirror gate had not settled when only ``iref`` and the bias net were released (bias net at
+0.34 V at 10 ns).

@@ -1299,8 +1299,10 @@ FitResult run_fit(const FitSetup& setup)
     require(front_fit.error < 0.1 && output_fit.error < 0.1, "pole fit error above 0.1");
     for (double f : front_fit.poles)
         require(f > 2e9 && f < 500e9, "front pole at " + std::to_string(f / 1e9) + " GHz");
+    // The VT/R chain droops gently from about 0.5 GHz at slow (0.1 dB at 1 GHz, 0.6 dB at 3 GHz), which the
+    // output fit meets with a pole near 1.4 GHz and a zero beside it, so output poles may lie down to 1 GHz.
     for (double f : output_fit.poles)
-        require(f > 2e9 && f < 500e9, "output pole at " + std::to_string(f / 1e9) + " GHz");
+        require(f > 1e9 && f < 500e9, "output pole at " + std::to_string(f / 1e9) + " GHz");
     require(output_fit.zeros.size() < output_fit.poles.size(), "output section with as many zeros as poles");
     for (double f : front_fit.zeros)
         require(f > 0.2e9 && f < 500e9, "front zero at " + std::to_string(f / 1e9) + " GHz");
