@@ -129,6 +129,67 @@ run as, for example::
 
 and ``make corners crossed_benches=chain crossed_corners="typ slow_cold"`` narrows the sweep.
 
+After the front-end repairs
+---------------------------
+
+With the constant-gm bias core, the seven-bit DAC, the parallel input devices and the new Cherry-Hooper cells,
+the chain and its baseline were run again at every crossing (``signoff sim signoff/crossed/crossed.toml BENCH
+--corner CORNER`` on the integration of the front-end repairs, schematic, one ngspice run at a time). Every row
+of these two benches is met, where ``slow_fast_passives`` missed gain and bandwidth and ``slow_cold`` and
+``slow_fast_passives`` missed the baseline bound before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain
+     - Bandwidth
+     - Highest VCE
+     - Baseline shift
+   * - ``typ``
+     - 51.3 dB
+     - 11.41 GHz
+     - 1.02 V
+     - 4.76 mV
+   * - ``slow_cold``
+     - 46.0 dB
+     - 8.96 GHz
+     - 1.05 V
+     - 4.00 mV
+   * - ``fast_hot_low``
+     - 52.0 dB
+     - 12.73 GHz
+     - 0.98 V
+     - 5.56 mV
+   * - ``slow_fast_passives``
+     - 42.7 dB
+     - 7.87 GHz
+     - 0.99 V
+     - 5.51 mV
+   * - ``fast_slow_passives``
+     - 59.6 dB
+     - 19.73 GHz
+     - 1.04 V
+     - 3.34 mV
+   * - ``typ_fast_passives``
+     - 49.2 dB
+     - 11.16 GHz
+     - 1.02 V
+     - 5.38 mV
+   * - ``typ_slow_passives``
+     - 53.1 dB
+     - 11.87 GHz
+     - 1.01 V
+     - 4.22 mV
+
+The gain still spreads over 17 dB, because the copy ratio of the bias net moves with the MOS corner, but every
+crossing clears the 36 dB budget by 6.7 dB or more. The crossed ``clock`` deck met every row at every crossing
+in a run on the follower changes, and again on the integration at ``fast_slow_passives``, ``typ_slow_passives``
+and ``typ_fast_passives``, where it had stopped before. The crossed ``demux`` deck
+met every row at ``typ``, ``slow_cold``, ``fast_hot_low`` and ``slow_fast_passives`` with the new 1:4, and still
+stops with self-heating at ``fast_slow_passives``, ``typ_slow_passives`` and now ``typ_fast_passives`` (design
+notes, "Followers do not cure the self-heating stops"). The tables below are from the runs before the repairs.
+
 Results
 -------
 
