@@ -7,10 +7,10 @@ set output outfile
 
 set xlabel "Word (3.2 ns)"
 set ylabel "Code"
-set yrange [-2:66]
-set ytics 8
+set yrange [-3:130]
+set ytics 16
 set grid
-set key top right
+set key bottom right
 
 # codes, and the sequencer state on its own axis
 set y2label "Sequencer state"
