@@ -451,10 +451,10 @@ struct LaneRun {
     double window_stop = 0;
 };
 
-// Bits that a run loses to its start, the pipeline fill and the word in flight at its end. With the
-// held power-up, runs of 160, 260 and 440 bits compared 1, 4 and 9 words, which puts the loss between
-// 121 and 128 bits.
-constexpr int lane_fill_bits = 128;
+// Bits that a run loses to its start, the pipeline fill and the word in flight at its end, and one word
+// more for where the word boundary falls. With the held power-up and the static registers, runs of 256
+// bits at typical settled at 5.5 ns and compared 3 words, from 10.3 to 19.8 ns.
+constexpr int lane_fill_bits = 192;
 
 // Compared data bits that every run must reach, by corner.
 int least_bits_a_run(const std::string& corner)

@@ -6,23 +6,25 @@ interpolators, and hands 64-bit words to the module logic at 156.25 MHz. The sig
 2.5 V supply (VCC). Bias, control, the CMOS demultiplexer and the logic are sg13_lv CMOS on 1.2 V (VDD).
 
 What sets the design apart is the chain from pad to sampler. It is dc-coupled end to end, with no inductor and no
-offset-cancellation loop. The input stage subtracts a current set by a 6-bit DAC, and the logic trims the offset
-against the data samplers themselves while the input is quiet, then keeps tracking it from the edge samples, so
-one trim cancels the offset of every stage, samplers included. With the kit's self-heating on, the chain's gain
-falls by 3 to 4.5 dB from 100 MHz down to 1 MHz (45.0 to 41.1 dB at typical), and a 31-bit run of PRBS31 moves
-the latch-input level by 5.5 mV at typical (0.0017 UI over the crossing slope), which the row
-`chain_baseline_shift` holds. With self-heating off the gain is flat within 0.11 dB from 1 MHz to 1 GHz.
+offset-cancellation loop. The input stage subtracts a current set by a 7-bit DAC (+-32 mV at the pad in codes of
+0.5 mV), and the logic trims the offset against the data samplers themselves while the input is quiet, then keeps
+tracking it from the edge samples, so one trim cancels the offset of every stage, samplers included. Every tail
+in the lane carries a current proportional to VT/R from a constant-gm core in `rx_bias` (delta-VBE of an npn
+pair over an rppd), so the gain of every stage holds over resistor and temperature corners and the DAC step
+follows the VBE part of the offset. The four Cherry-Hooper cells run with a loop gain of 3.5 to 5.1 and are
+designed for 7.5 to 8 GHz from pad to latch input at the slow corner.
 
 ```
  rxp/rxn -> rx_esd_pad -> rx_term (50 ohm rppd to VCC) -> rx_input -> 4 x ch_cell -> la_driver -> sampler_bank
                                           ^                                          D0 D180 | E90 E270, retimed
-                                     offset_dac <- dac[5:0], on wclk                            |
+                                     offset_dac <- dac[6:0], on wclk                            |
  clki, clkq 5 GHz -> clk_rx -> pi (data code) -> clk_buf -> data clock   4 x cml_demux12 at 2.5 GHz
                            -> pi (edge code) -> clk_buf -> edge clock    8 x cml_demux12 at 1.25 GHz
  data clock -> cml_div2 -> cml_div2 -> cml2cmos -> cmos_div4 -> wclk     16 x cml2cmos, 16 x cmos_demux14
                                                                         -> d[31:0], e[31:0] at 312.5 MHz
+ iref -> rx_bias (constant-gm core, twenty-unit copy) -> bias net of every tail and the DAC unit
  d, e -> snelim_logic (rtl/): capture on the falling wclk, trim, CDR, PRBS checkers, registers, 2:1
-      -> word[63:0] at 156.25 MHz;  dac[5:0], pid/pie lines back to the lane
+      -> word[63:0] at 156.25 MHz;  dac[6:0], pid/pie lines back to the lane
 ```
 
 ## Status
@@ -31,13 +33,15 @@ Every block of the data path is a transistor netlist of the kit's devices, and t
 SystemVerilog. The lane is trained by its own logic: at each corner the link model is fitted from block decks,
 the Verilated logic runs on it through trim, lock and PRBS check, and the bench `lane` then runs the whole
 transistor lane with exactly the codes the logic settled on (the benches `model` and `lane` share one fit a
-corner). The lane carries PRBS7 with no error at typical, slow and fast, and at every corner it samples within
-0.05 UI of the centre of its latch-input eye. The bench holds the reference pin and the bias net through
-power-up, so the lane settles within 6 ns, and the whole `.ci/run` takes just under an hour on 8 cores. Still open:
-the lane costs more CPU than its budget, the loop error at fast meets its row with the bench's seed but reaches
-0.093 UI over other seeds, one of 20 mismatch samples lies beyond the offset trim range, the logic has no flow
-run yet, and nothing is drawn. Every unmet row and every part not built is listed in `signoff/pending`, which
-`make check` prints.
+corner). The front end was repaired after the review of the trained lane: a constant-gm bias core with a
+start-up bench, a 7-bit offset DAC, parallel input devices, static register flip-flops, Cherry-Hooper cells with
+a loop gain above 3, sinks under the converter followers and a leaner CMOS 1:4. The chain now meets 36 dB and
+7 GHz at every crossed corner, and the fitted input noise is within its budget.
+
+Still open, each in `signoff/pending` (which `make check` prints): 3 of 20 offset samples give no figure; the
+whole lane's operating point does not converge, so the lane keeps its held power-up and a run loses about 128
+bits; the lane and the fit cost more CPU than their budgets; self-heating still stops the lane at fast during its
+power-up, so fit and lane run without it; the logic has no flow run yet; and nothing is drawn.
 
 ## Results
 
