@@ -368,3 +368,13 @@ after 11 CPU minutes. Cuts of the lane converge without the sixteen ``cmos_demux
 levels, 33 CPU s) and fail with them. The lane keeps its held start, now holding every net of ``rx_bias``,
 because the core's mirror gate had not settled when only ``iref`` and the bias net were released (bias net at
 0.34 V at 10 ns).
+
+**Fit pole bound at slow.** With the VT/R chain the slow fit stopped on "output pole at 1.42 GHz". The chain
+droops gently from about 0.5 GHz (0.1 dB at 1 GHz, 0.6 dB at 3 GHz from ``s1`` to the latch input), and the
+output fit meets that with a pole near 1.4 GHz and a zero beside it within its 3 % error. Output poles may now
+lie down to 1 GHz.
+
+**Runs one word short.** With the static registers the typical lane settled at 5.5 ns (slow 3.4 ns, fast 4.6 ns)
+and a run of 256 bits compared only three words, from 10.3 to 19.8 ns, against the four that two runs need at
+typical. A run now sends 320 bits at typical and slow and 288 at fast (lane benches at the three corners on the
+integration, 256 and 224 bits a run).

@@ -142,7 +142,8 @@ loss against an inverse FFT of the model's own S21. No compliance with any stand
 |---|---|
 | `make` | builds the model, the Verilated logic, the lane program and the tests, and writes the channel ladder |
 | `make check` | builds everything, runs the tests, lints and synthesises the logic, runs its testbenches, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/` |
-| `make lane` | runs the bench `lane` at the typical corner (fit, training, transistor lane) and prints its figures |
+| `make lane` | runs the bench `lane` at the typical corner (fit, training, transistor lane) and prints its figures, with a progress line from each run every 4 simulated ns |
+| `SNELIM_LANE_OPTIONS="--profile 4" make lane` | a 4 ns typical lane at the trained codes whose CPU time ngspice breaks down (`rusage all`); any option of `snelim_lane` can go there |
 | `make rtl`, `make rtl-test` | Verilator lint and Yosys synthesis of the logic with no latch; its Icarus testbenches |
 | `make model`, `make plots` | the link model on the committed typical parameters; the plots above (needs gnuplot) |
 | `make corners` | the crossed corners, outside CI (`doc/corners.rst`) |
