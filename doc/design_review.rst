@@ -481,9 +481,10 @@ model (F1 to F5) findings of the same review belong to the next piece of work an
      - The untrimmed offset is npn area mismatch of the front (a 10 % area spread a device whatever its Nx),
        sigma 8 to 10 mV, so a 6-bit trim of +-16 mV covers only 1.9 sigma and about 3 % of lanes cannot trim.
      - The DAC has seven bits, +-32 mV in 128 codes of 0.5 mV. The input followers and the pair are eight and
-       six parallel Nx=1 instances a side, which averages their mismatch (untrimmed sigma about 3.2 mV).
-     - ``offset`` bench, rows ``offset_trimmed`` and ``offset_untrimmed``; 3 of 20 samples still give no
-       figure (pending)
+       six parallel Nx=1 instances a side, which averages their mismatch (untrimmed sigma 3.1 mV over the
+       11 samples that finished in the run at fd5564b).
+     - ``offset`` bench, rows ``offset_trimmed`` and ``offset_untrimmed``; 9 of 20 samples gave no figure in
+       the run at fd5564b (pending)
    * - K2
      - high
      - A trim made at one temperature misses at the other by up to 4.5 mV, because the VBE part of the offset

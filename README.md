@@ -46,43 +46,49 @@ power-up, so fit and lane run without it; the logic has no flow run yet; and not
 ## Results
 
 Each figure names the run that made it and is marked S (schematic) or M (link model); nothing is extracted yet.
-The figures come from the sign-off run of `.ci/run` on a clean clone at commit d828e9c. Typical is tt, 27 C,
-VCC 2.5 V, VDD 1.2 V; slow is ss with the worst-case passives and HBT, 100 C, 2.375 V and 1.14 V; fast is ff
-with the best-case passives and HBT, 0 C, 2.625 V and 1.26 V.
+The figures come from the sign-off run of `.ci/run` on a clean clone at commit fd5564b, which ended SIGNOFF OPEN
+(24 of 32 rows met, the rest on the pending list). Typical is tt, 27 C, VCC 2.5 V, VDD 1.2 V; slow is ss with the
+worst-case passives and HBT, 100 C, 2.375 V and 1.14 V; fast is ff with the best-case passives and HBT, 0 C,
+2.625 V and 1.26 V.
 
 | Figure | Typical | Slow | Fast | Limit | Mark, run |
 |---|---|---|---|---|---|
 | Bit errors, data and edge | 0 | 0 | 0 | 0 | S, lane |
-| Data bits compared | 288 | 288 | 384 (three runs) | at least 254 | S, lane |
-| Edge bits compared | 141 | 140 | 191 | | S, lane |
-| Settle instant | 4.66 ns | 5.54 ns | 4.70 ns | | S, lane |
-| Latch-input eye height | 548 mV | 505 mV | 609 mV | 250 mV at slow, extracted | S, lane |
-| Latch-input eye width | 0.90 UI | 0.88 UI | 0.92 UI | 0.55 UI at slow, extracted | S, lane |
-| Sampling instant from the eye centre | 0.004 UI | 0.050 UI | 0.017 UI | | S, lane |
-| Energy, both supplies | 22.9 pJ/bit (87.4 mA VCC, 8.7 mA VDD) | 19.7 pJ/bit | 27.1 pJ/bit | 30 pJ/bit at typical | S, lane |
-| Worst npn VCE, sg13_lv VDS (settled) | 1.29 V, 1.39 V | 1.22 V, 1.32 V | 1.32 V, 1.45 V | | S, lane |
-| `d`, `e` change after the rising `wclk` | 0.088 to 0.140 ns | 0.127 to 0.200 ns | 0.063 to 0.099 ns | | S, lane |
-| Trained DAC code, data code | 32, 15 | 32, 17 | 32, 15 | | M, model |
-| Model latch-input eye, error against the lane | 574 mV, 4.7 % | 488 mV, 3.4 % | 637 mV, 4.8 % | 20 % | M, model and lane |
-| BER estimate, 200 ppm, 0.4 UIpp at 1 MHz | 4.4e-101 | 1.4e-94 | 3.9e-100 | 1e-12 | M, model |
-| Loop error (one-`wclk` peak about its mean), bench seed | 0.071 UI | 0.074 UI | 0.077 UI | 0.09 UI | M, model |
-| Loop error, worst of seeds 7 to 14 | 0.075 UI | 0.074 UI | 0.093 UI | | M, `snelim_model --seeds 8` |
-| Input noise, fitted from `.noise` | 0.71 mV rms | 0.74 mV rms | 0.75 mV rms | 0.35 mV budget | S, model fit |
+| Data bits compared | 320 (two runs) | 384 (two runs) | 480 (three runs) | at least 254 | S, lane |
+| Edge bits compared | 156 | 190 | 238 | | S, lane |
+| Settle instant | 5.54 ns | 3.37 ns | 4.58 ns | | S, lane |
+| Latch-input eye height | 564 mV | 625 mV | 587 mV | 250 mV at slow, extracted | S, lane |
+| Latch-input eye width | 0.88 UI | 0.86 UI | 0.90 UI | 0.55 UI at slow, extracted | S, lane |
+| Sampling instant from the eye centre | -0.011 UI | 0.013 UI | -0.009 UI | | S, lane |
+| Energy, both supplies | 23.9 pJ/bit (92.2 mA VCC, 7.4 mA VDD) | 23.8 pJ/bit | 27.1 pJ/bit | 30 pJ/bit at typical | S, lane |
+| Worst npn VCE, sg13_lv VDS (settled) | 1.27 V, 1.33 V | 1.27 V, 1.26 V | 1.30 V, 1.39 V | | S, lane |
+| `d`, `e` change after the rising `wclk` | 0.096 to 0.179 ns | 0.137 to 0.252 ns | 0.071 to 0.127 ns | | S, lane |
+| Trained DAC code, data code | 64, 53 | 64, 56 | 64, 52 | | M, model |
+| Model latch-input eye, error against the lane | 556 mV, 1.4 % | 605 mV, 3.3 % | 574 mV, 2.3 % | 20 % | M, model and lane |
+| BER estimate, 200 ppm, 0.4 UIpp at 1 MHz | 2.4e-270 | 9.4e-251 | 1.4e-246 | 1e-12 | M, model |
+| Loop error (one-`wclk` peak about its mean), bench seed | 0.071 UI | 0.065 UI | 0.088 UI | 0.09 UI | M, model |
+| Loop error, worst of seeds 7 to 14 | 0.077 UI | 0.068 UI | 0.101 UI | | M, `snelim_model --seeds 8` on the fitted parameters |
+| Input noise, fitted from `.noise` | 0.286 mV rms | 0.302 mV rms | 0.284 mV rms | 0.35 mV budget | S, model fit |
+| DAC step at the pad | 0.509 mV | 0.598 mV | 0.477 mV | 0.5 mV design | S, model fit |
 | Interpolator INL | | 0.034 UI | | 0.1 UI at slow | S, pi |
-| Bandwidth, pad to latch input | 24.9 GHz | 11.5 GHz (16.0 GHz at 0 C; 12.5 GHz in the fit) | 41.9 GHz | 7 GHz at slow, extracted | S, chain and model fit |
-| Differential return loss, 50 MHz to 5 GHz | 22.7 dB | 21.4 dB | 22.6 dB | 10 dB, extracted | S, rl |
-| Baseline shift after a 31-bit run, self-heating on | 5.5 mV | 4.3 mV | 4.3 mV | 6.9 mV (project row) | S, chain_baseline |
-| Input-referred offset, 17 of 20 samples | untrimmed sigma 10.3 mV; trimmed 0.30 mV or less in 16, 12.5 mV in the one beyond the trim range | | | 2 mV trimmed | S, offset |
-| Offset trimmed at 0 C and read at 100 C, and the reverse | 4.5 mV and 3.0 mV worst within the trim range | | | 2 mV (project rows) | S, offset |
+| Bandwidth, pad to latch input | 11.8 GHz | 7.77 GHz (8.96 GHz at 0 C) | 17.2 GHz | 7 GHz at slow, extracted | S, chain (slow) and model fit |
+| Gain, pad to latch input, and cell loop gain | 51.8 dB | 46.8 dB, 3.7 | 56.6 dB | 36 dB budget | S, chain (slow) and model fit |
+| Differential return loss, 50 MHz to 5 GHz | 21.5 dB | 20.2 dB | 21.7 dB | 10 dB, extracted | S, rl |
+| Input stage gain and bandwidth | 10.4 dB, 32.8 GHz | 9.8 dB, 21.7 GHz | 11.1 dB, 45.2 GHz | 20 GHz budget | S, rl |
+| Bias unit current (constant-gm core) | 99.9 uA | 112.9 uA (81.4 uA at 0 C) | 101.1 uA (139.9 uA at 100 C) | 97 to 103 uA at typical (project row) | S, startup |
+| Baseline shift after a 31-bit run, self-heating on | 4.8 mV | 4.7 mV | 4.6 mV | 6.9 mV (project row) | S, chain_baseline |
+| Input-referred offset, 11 of 20 samples | untrimmed sigma 3.1 mV; trimmed 0.29 mV or less; 0.53 mV at 100 C with the 0 C code, 0.31 mV at 0 C with the 100 C code | | | 2 mV trimmed | S, offset |
 | Logic bench | 0 failures in 6 cases | | | 0 failures, 4 cases | M, logic |
 | Outputs unknown after reset (Icarus) | 0 | | | 0 | reset |
 
-The worst VDS lies above VDD in the register flip-flops at every corner (`signoff/pending`). A
-short transistor run proves no low error rate, and ngspice's devices are silent in a transient, so the lane's
+In that run 9 of the 20 offset samples gave no figure: each was stopped by signoff's time-out for the bench ("had not finished after 5 minutes") while up
+to eight samples shared the loaded machine, some of them in the operating points that fail every stepping method
+(`signoff/pending`). The worst VDS lies above VDD in a keeper of the CMOS 1:4 at every corner (`signoff/pending`).
+A short transistor run proves no low error rate, and ngspice's devices are silent in a transient, so the lane's
 counts are bits simulated and not an error rate. The BER is an estimate of the link model with 0.01 UI rms random
-jitter, the input noise from `.noise` and a residual offset of half a DAC step. The lane runs its HBTs with the
-kit's self-heating switched off, as does the fit of the model, because a lane with it on stops at the fast corner
-in a `cml2cmos` output follower (design notes, "Self-heating in the lane with the held start").
+jitter, the input noise from `.noise` and a residual offset of half a DAC step. The lane and the fit run their
+HBTs with the kit's self-heating switched off, because with it on the fast lane stops during its power-up
+(design notes, "Followers do not cure the self-heating stops"); `chain_baseline` measures its effect on its own.
 
 The training trace of the typical model (`make plots`, from `tests/cases/link_params_typ.txt`, which the fit wrote
 at typical): the sequencer trims the DAC with the line quiet, locks the data interpolator code and checks PRBS7.
@@ -93,39 +99,41 @@ The bathtub of the jitter run on the same model, 200 ppm with 0.4 UIpp at 1 MHz 
 
 ![Bathtub, typical corner, link model](doc/img/bathtub.png)
 
-The latch-input eye of the typical lane of that run (schematic, trained codes, one trace for each compared data bit
-after the settle instant; `tools/plot_eye.gp` draws any lane run's `latch_eye.dat`):
+The latch-input eyes of the typical and slow lanes of the run at fd5564b (schematic, trained codes, one trace for
+each compared data bit after the settle instant; `tools/plot_eye.gp` draws any lane run's `latch_eye.dat`):
 
 ![Latch-input eye, typical corner](doc/img/eye_typ.png)
 
+![Latch-input eye, slow corner](doc/img/eye_slow.png)
+
 ## Bench cost
 
-The table gives each bench's time from the run of `.ci/run` at commit 566560a (8 cores; its figures are those named above, bit for bit), read from the
-run folders by `build/bin/snelim_runtimes`, which CI prints at its end. Every ngspice run has one thread. The lane
-bench prints the CPU time of its own ngspice runs, which is the figure to compare with the budget. The fit runs
-once a corner, in whichever of the lane and model benches starts first (the lane bench in this run), with its four
-clock decks at once. It is a benchmark, not a test.
+The table gives each bench's time from the run of `.ci/run` at commit fd5564b on 8 cores, read from the run
+folders by `build/bin/snelim_runtimes`, which CI prints at its end, with the CPU minutes that the lane program
+prints for its own ngspice runs. Every ngspice run has one thread. The fit runs once a corner, in whichever of the
+lane and model benches starts first (the lane bench in this run), with its four clock decks at once. The machine
+was loaded far past its cores while the fits, the offset samples and the lanes ran together, which inflates every
+CPU figure. It is a benchmark, not a test.
 
 | Bench | Corner | Minutes, start to end | ngspice CPU minutes | Budget, CPU minutes | Note |
 |---|---|---|---|---|---|
-| lane (fit, training, lane) | typical | 47.5 | 13.0 fit, 39.5 lane (one run) | 45, 20 the longest run | over budget |
-| lane | slow | 45.5 | 12.6 fit, 37.0 lane (one run) | 45, 20 | over budget |
-| lane | fast | 53.9 | 20.7 fit, 121.5 lane (three runs, the longest 43.6) | 45, 20 | over budget, sets the run's length |
-| model (training, jitter run on the shared fit) | each corner | 0.1 | 0 (fit counted in the lane bench) | 6 | the fit alone is over budget |
-| pi | slow | 29.1 | | 15 | over budget |
-| rl | each corner | 0.1 | | 1 | |
-| chain | slow, slow at 0 C | 0.3, 0.1 | | 1 | |
-| chain_baseline | each corner | 0.5 to 0.6 | | 1 | |
-| offset | 20 samples at typical | 78.6 in all, up to 8 at a time | | 1 | over budget |
-| logic | once | 0.2 | | 3 | |
+| lane (fit, training, lane) | typical | 41.4 | 18.4 fit, 61.0 lane (two runs, the longest 30.5) | 6 fit, two runs of 15 | over budget, 53 CPU s a simulated ns |
+| lane | slow | 40.6 | 17.4 fit, 59.6 lane (two runs, the longest 29.9) | 6, two runs of 15 | over budget, 52 CPU s a simulated ns |
+| lane | fast | 49.8 | 29.1 fit, 103.1 lane (three runs, the longest 34.7) | 6, three runs of 20 | over budget, 68 CPU s a simulated ns; sets the run's length |
+| model (training, jitter run on the shared fit) | each corner | 0.1 | 0 (fit counted in the lane bench) | 6 | |
+| pi | slow | 15.5 | | 15 | |
+| offset | 20 samples at typical | 52.9 in all, up to 8 at a time | | 15 in all | 9 samples stopped by the time-out |
+| rl | each corner | 0.2 to 0.3 | | 3 with chain | |
+| chain | slow, slow at 0 C | 1.2, 0.3 | | | |
+| chain_baseline | each corner | 1.9 to 2.6 | | | |
+| startup | slow and fast at 0 and 100 C, typical | 0.2 each | | | |
+| logic | once | 0.3 | | 1 | |
 | reset | once | below 0.1 | | 1 | |
 
-The whole run took 59.9 minutes, against the 60 it should take on this machine: 4 for the build and tests, 55 for
-the sign-off benches (set by the fast lane) and under one for the two fault checks. Three clean-clone runs of
-the same lane code took 48.5 minutes (commit 6c0417e, on a branch whose loop filter still held the INL table
-that was not adopted), 54.5 (d828e9c) and 59.9 (566560a), with identical figures, while the fast lane's CPU
-seconds a simulated ns rose from 73 to 89 and 93. The machine's speed varies that much, so there is no margin
-left, and the fast lane's cost is the next thing to cut (`signoff/pending`, lane-budget).
+The whole run took 54.8 minutes: 4 for the build and tests, 50 for the sign-off benches (set by the fast lane)
+and under one for the two fault checks, against the 50 minutes asked for the front-end repairs.
+
+PROFILE_SECTION
 
 ## Channel
 
