@@ -283,9 +283,9 @@ Performance
 Typical is tt, 27 C, VCC 2.5 V, VDD 1.2 V; slow is ss with worst-case passives and HBT, 100 C, 2.375 V and
 1.14 V; fast is ff with best-case passives and HBT, 0 C, 2.625 V and 1.26 V. The lane runs PRBS7 at 10 GBd,
 40 mVppd launched into the channel, with the codes that the logic found on the link model at the same corner.
-The figures come from the sign-off run of ``.ci/run`` at commit d828e9c. The bench holds ``iref`` and the
-bias net at their operating points for the first 2 ns of the lane's power-up, and bits, eye and energy are taken
-after the settle instant (4.66, 5.54 and 4.70 ns at typical, slow and fast).
+The figures come from the sign-off run of ``.ci/run`` at commit fd5564b. The bench holds ``iref`` and the
+nets of ``rx_bias`` at their operating points for the first 2 ns of the lane's power-up, and bits, eye and energy
+are taken after the settle instant (5.54, 3.37 and 4.58 ns at typical, slow and fast).
 
 .. list-table::
    :header-rows: 1
@@ -295,57 +295,64 @@ after the settle instant (4.66, 5.54 and 4.70 ns at typical, slow and fast).
      - Limit
      - Source
    * - Bit errors (data and edge)
-     - 0 of 288 data and 141 edge bits typical; 0 of 288 and 140 slow; 0 of 384 and 191 fast (three runs)
+     - 0 of 320 data and 156 edge bits typical; 0 of 384 and 190 slow; 0 of 480 and 238 fast
      - 0, at least 254 bits
      - S, bench ``lane``
    * - Latch-input eye
-     - 548 mV and 0.90 UI typical; 505 mV and 0.88 UI slow; 608 mV and 0.92 UI fast
+     - 564 mV and 0.88 UI typical; 625 mV and 0.86 UI slow; 587 mV and 0.90 UI fast
      - 250 mV and 0.55 UI at slow, extracted
      - S, bench ``lane``
    * - Sampling instant against the eye centre
-     - 0.004 UI typical, 0.050 UI slow, 0.017 UI fast
+     - -0.011 UI typical, 0.013 UI slow, -0.009 UI fast
      -
      - S, bench ``lane``
    * - Energy, both supplies
-     - 22.9 pJ/bit typical (87.4 mA VCC, 8.7 mA VDD); 19.7 pJ/bit slow; 27.1 pJ/bit fast
+     - 23.9 pJ/bit typical (92.2 mA VCC, 7.4 mA VDD); 23.8 pJ/bit slow; 27.1 pJ/bit fast
      - 30 pJ/bit at typical
      - S, bench ``lane``
    * - Trained codes (DAC, data interpolator)
-     - 32 and 15 typical, 32 and 17 slow, 32 and 15 fast
+     - 64 and 53 typical, 64 and 56 slow, 64 and 52 fast
      -
      - M, bench ``model``
    * - BER estimate, 200 ppm and 0.4 UIpp at 1 MHz, 0.01 UI rms random jitter
-     - 4.4e-101 typical, 1.4e-94 slow, 3.9e-100 fast
+     - 2.4e-270 typical, 9.4e-251 slow, 1.4e-246 fast
      - 1e-12
      - M, bench ``model``
    * - Loop error (peak sampling error about its mean, one ``wclk`` average)
-     - 0.071 UI typical, 0.074 UI slow, 0.077 UI fast with the bench's seed; 0.075, 0.074 and 0.093 UI worst
+     - 0.071 UI typical, 0.065 UI slow, 0.088 UI fast with the bench's seed; 0.077, 0.068 and 0.101 UI worst
        over seeds 7 to 14
      - 0.09 UI
      - M, bench ``model``
+   * - Input noise, fitted from ``.noise``
+     - 0.286 mV rms typical, 0.302 mV slow, 0.284 mV fast
+     - 0.35 mV budget
+     - S, model fit
    * - Interpolator INL
      - 0.034 UI slow
      - 0.1 UI at slow
      - S, bench ``pi``
    * - Bandwidth, pad to latch input
-     - 24.9 GHz typical, 11.5 GHz slow (16.0 GHz slow at 0 C, 12.5 GHz in the fit), 41.9 GHz fast
+     - 11.8 GHz typical, 7.77 GHz slow (8.96 GHz slow at 0 C), 17.2 GHz fast
      - 7 GHz at slow, extracted
      - S, benches ``chain`` (slow) and ``model`` (fit)
    * - Differential return loss, 50 MHz to 5 GHz
-     - 22.7 dB typical, 21.4 dB slow, 22.6 dB fast
+     - 21.5 dB typical, 20.2 dB slow, 21.7 dB fast
      - 10 dB, extracted
      - S, bench ``rl``
-   * - Input-referred offset (17 of 20 mismatch samples gave a figure)
-     - untrimmed sigma 10.3 mV; trimmed 0.30 mV or less in 16 samples, 12.5 mV in the one beyond the +-16 mV
-       trim range
+   * - Bias unit current
+     - 99.9 uA typical, 112.9 uA slow, 101.1 uA fast
+     - 97 to 103 uA at typical (project row)
+     - S, bench ``startup``
+   * - Input-referred offset (11 of 20 mismatch samples gave a figure)
+     - untrimmed sigma 3.1 mV; trimmed 0.29 mV or less; 0.53 mV at 100 C with the 0 C code
      - 2 mV trimmed
      - S, bench ``offset``
    * - Baseline shift after a 31-bit run, self-heating on
-     - 5.5 mV typical, 4.3 mV slow and fast
+     - 4.8 mV typical, 4.7 mV slow, 4.6 mV fast
      - 6.9 mV (project row)
      - S, bench ``chain_baseline``
    * - ``d``, ``e`` change after the rising ``wclk``
-     - 0.088 to 0.140 ns typical; 0.127 to 0.200 ns slow; 0.063 to 0.099 ns fast
+     - 0.096 to 0.179 ns typical; 0.137 to 0.252 ns slow; 0.071 to 0.127 ns fast
      -
      - S, bench ``lane``
 
