@@ -38,10 +38,11 @@ start-up bench, a 7-bit offset DAC, parallel input devices, static register flip
 a loop gain above 3, sinks under the converter followers and a leaner CMOS 1:4. The chain now meets 36 dB and
 7 GHz at every crossed corner, and the fitted input noise is within its budget.
 
-Still open, each in `signoff/pending` (which `make check` prints): 3 of 20 offset samples give no figure; the
-whole lane's operating point does not converge, so the lane keeps its held power-up and a run loses about 128
-bits; the lane and the fit cost more CPU than their budgets; self-heating still stops the lane at fast during its
-power-up, so fit and lane run without it; the logic has no flow run yet; and nothing is drawn.
+Still open, each in `signoff/pending` (which `make check` prints): 9 of 20 offset samples gave no figure in the
+last sign-off run; the whole lane's operating point does not converge, so the lane keeps its held power-up and a
+run loses about 160 bits; the lane and the fit cost more CPU than their budgets; self-heating still stops the
+lane at fast during its power-up, so fit and lane run without it; the logic has no flow run yet; and nothing is
+drawn.
 
 ## Results
 
