@@ -27,7 +27,9 @@ XMqp q s vdd vdd sg13_lv_pmos w=1u l=0.13u          $ twice the NMOS for a centr
 
 * local clocks
 * The shift register runs on ck2 and ck3, two and three gates behind ck. The delay holds the shift
-* outputs long enough past the late load edge at slow devices and 100 C.
+* outputs long enough past the late load edge at slow devices and 100 C (load hold 223 ps at
+* slow_fast_passives). ck2 opens the slaves first, so a shift output that rises early meets the
+* next master's NMOS, which passes a rising level poorly while ck3 falls.
 XMc1n ck1 ck vss vss sg13_lv_nmos w=0.5u l=0.13u    $ light load on the shared ck
 XMc1p ck1 ck vdd vdd sg13_lv_pmos w=1u l=0.13u      $ twice the NMOS for a centred threshold
 XMc2n ck2 ck1 vss vss sg13_lv_nmos w=0.5u l=0.13u   $ drives eight pass gates and one inverter
