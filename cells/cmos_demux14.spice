@@ -36,7 +36,7 @@ XMc2n ck2 ck1 vss vss sg13_lv_nmos w=0.5u l=0.13u   $ drives eight pass gates an
 XMc2p ck2 ck1 vdd vdd sg13_lv_pmos w=1u l=0.13u     $ twice the NMOS for a centred threshold
 XMc3n ck3 ck2 vss vss sg13_lv_nmos w=1u l=0.13u     $ fast, its delay is the skew of the pair
 XMc3p ck3 ck2 vdd vdd sg13_lv_pmos w=2u l=0.13u     $ twice the NMOS for a centred threshold
-XMl1n ldb ld vss vss sg13_lv_nmos w=0.5u l=0.13u    $ drives four pass gates
+XMl1n ldb ld vss vss sg13_lv_nmos w=0.5u l=0.13u    $ drives eight pass gates
 XMl1p ldb ld vdd vdd sg13_lv_pmos w=1u l=0.13u      $ twice the NMOS for a centred threshold
 
 * shift register
