@@ -50,8 +50,12 @@ struct LaneDeck {
     // found no solution by direct Newton or gmin stepping within 7 to 9 CPU minutes a try, so power-up
     // stays the default.
     bool operating_point = false;
-    // power-up: VDD and iref come up first, VCC from half of this time on
-    double supply_ramp = 200e-12;
+    // power-up: VDD and iref come up first, VCC from half of this time on. With self-heating on and a
+    // 200 ps ramp (VCC at 13 V/ns) the fast lane stopped at 0.25 to 0.38 ns: a Newton iteration went NaN
+    // just after VCC reached its level, and ngspice caught it first at a VBIC thermal node, although no
+    // device had warmed by more than 0.4 K. Ramps of 0.5 and 1 ns ran through. The 1 ns ramp ends well
+    // inside the bias hold, so it adds no simulated time.
+    double supply_ramp = 1e-9;
     // power-up: levels of rx_bias alone at the corner, which the reference pin, the bias net and the
     // nets inside rx_bias start from
     std::vector<std::pair<std::string, std::string>> bias_start;

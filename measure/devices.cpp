@@ -6,9 +6,8 @@
 
 namespace snelim {
 
-// The kit's own instance switch turns self-heating off. ngspice's VBIC thermal node turned NaN
-// between 8 and 13 ns in every whole-lane run that kept it, with either solver, integration method
-// or step limit. The fit must see the same devices as the lane, so both take their cells from here.
+// The kit's own instance switch turns self-heating off. The model fit takes this copy, and the lane
+// takes it only with --no-self-heating.
 std::string without_self_heating(const std::string& cells, const std::string& copy)
 {
     std::ifstream in(cells);

@@ -164,6 +164,8 @@ void run_checks()
 
     // power-up: ramped rails under uic, dividers leaning, reference pin and bias net held, then released
     check(count(text, "PWL") == 2, "PWL only on the two supplies");
+    check(count(text, "Vdd vdd_rail 0 PWL(0 0 1000.000p {vdd})\nVcc vcc_rail 0 PWL(0 0 500.000p 0 1500.000p {vcc})\n") == 1,
+          "VDD up in 1 ns, VCC from 0.5 to 1.5 ns, before the bias hold ends");
     check(count(text, ".ic v(xrx.xdiv2a.m1n)=0.1\n") == 1, "divider start state written");
     check(count(text, " uic\n") == 1 && count(text, ".nodeset") == 0, "power-up runs under uic");
     deck.bias_start = {{"iref", "0.0398"}, {"xrx.bias", "0.44057"}};

@@ -38,7 +38,7 @@ struct Options {
     bool keep = false;
     bool reuse = false;
     bool model_only = false;
-    bool self_heating = false;
+    bool self_heating = true;
     int pi_code = -1;
     int dac = -1;
     int bits = 0;  // by corner, below
@@ -51,7 +51,8 @@ struct Options {
 const char* usage =
     "usage: snelim_lane [--model-only] [--deck-only] [--pi-code N] [--dac N] [--bits N] [--runs N]\n"
     "                   [--profile NS] [--keep] [--reuse] [--method gear|trap] [--no-divider-state]\n"
-    "                   [--progress NS] [--operating-point] [--bias-hold NS] [--self-heating]\n"
+    "                   [--progress NS] [--operating-point] [--bias-hold NS] [--supply-ramp NS]\n"
+    "                   [--no-self-heating]\n"
     "Options in the environment variable SNELIM_LANE_OPTIONS come after those on the command line.\n";
 
 std::string environment(const char* name)
@@ -102,8 +103,10 @@ Options parse(int argc, char** argv)
             options.deck.operating_point = true;
         else if (arg == "--bias-hold")
             options.deck.bias_hold = std::stod(value()) * 1e-9;
-        else if (arg == "--self-heating")
-            options.self_heating = true;
+        else if (arg == "--supply-ramp")
+            options.deck.supply_ramp = std::stod(value()) * 1e-9;
+        else if (arg == "--no-self-heating")
+            options.self_heating = false;
         else if (arg == "--model-only")
             options.model_only = true;
         else if (arg == "--pi-code")
@@ -135,6 +138,8 @@ Options parse(int argc, char** argv)
         throw std::runtime_error("--runs must lie in 1..3");
     if (options.profile != 0 && (options.profile < 1 || options.profile > 20))
         throw std::runtime_error("--profile must lie in 1..20 ns");
+    if (options.deck.supply_ramp < 0.1e-9 || options.deck.supply_ramp > 2e-9)
+        throw std::runtime_error("--supply-ramp must lie in 0.1..2 ns");
     if (options.progress < 0 || options.progress > 100)
         throw std::runtime_error("--progress must lie in 0..100 ns");
     return options;
