@@ -38,20 +38,22 @@ struct Options {
     bool keep = false;
     bool reuse = false;
     bool model_only = false;
-    bool self_heating = false;
+    bool self_heating = true;
     int pi_code = -1;
     int dac = -1;
     int bits = 0;  // by corner, below
     int runs = 0;
     double profile = 0;   // ns
     double progress = 0;  // ns between progress lines, 4 unless given
+    double bias_hold = -1;  // ns, by corner unless given
     LaneDeck deck;
 };
 
 const char* usage =
     "usage: snelim_lane [--model-only] [--deck-only] [--pi-code N] [--dac N] [--bits N] [--runs N]\n"
     "                   [--profile NS] [--keep] [--reuse] [--method gear|trap] [--no-divider-state]\n"
-    "                   [--progress NS] [--operating-point] [--bias-hold NS] [--self-heating]\n"
+    "                   [--progress NS] [--operating-point] [--bias-hold NS] [--supply-ramp NS]\n"
+    "                   [--no-self-heating]\n"
     "Options in the environment variable SNELIM_LANE_OPTIONS come after those on the command line.\n";
 
 std::string environment(const char* name)
@@ -101,9 +103,11 @@ Options parse(int argc, char** argv)
         else if (arg == "--operating-point")
             options.deck.operating_point = true;
         else if (arg == "--bias-hold")
-            options.deck.bias_hold = std::stod(value()) * 1e-9;
-        else if (arg == "--self-heating")
-            options.self_heating = true;
+            options.bias_hold = std::stod(value());
+        else if (arg == "--supply-ramp")
+            options.deck.supply_ramp = std::stod(value()) * 1e-9;
+        else if (arg == "--no-self-heating")
+            options.self_heating = false;
         else if (arg == "--model-only")
             options.model_only = true;
         else if (arg == "--pi-code")
@@ -135,6 +139,8 @@ Options parse(int argc, char** argv)
         throw std::runtime_error("--runs must lie in 1..3");
     if (options.profile != 0 && (options.profile < 1 || options.profile > 20))
         throw std::runtime_error("--profile must lie in 1..20 ns");
+    if (options.deck.supply_ramp < 0.1e-9 || options.deck.supply_ramp > 2e-9)
+        throw std::runtime_error("--supply-ramp must lie in 0.1..2 ns");
     if (options.progress < 0 || options.progress > 100)
         throw std::runtime_error("--progress must lie in 0..100 ns");
     return options;
@@ -473,6 +479,13 @@ Options with_corner_defaults(Options given)
         given.runs = fast ? 3 : 2;
     if (given.bits == 0)
         given.bits = fast ? lane_fill_bits + 3 * word_bits : lane_fill_bits + 4 * word_bits;
+
+    // With self-heating on and the bias released at 2 ns, the fast lane stopped at 3.22 ns with a NaN
+    // in the Newton iteration (ngspice names a VBIC thermal node). Held to 3 ns, it ran through.
+    if (given.bias_hold >= 0)
+        given.deck.bias_hold = given.bias_hold * 1e-9;
+    else if (fast && given.self_heating)
+        given.deck.bias_hold = 3e-9;
     return given;
 }
 
