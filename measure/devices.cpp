@@ -6,8 +6,9 @@
 
 namespace snelim {
 
-// The kit's own instance switch turns self-heating off. The model fit takes this copy, and the lane
-// takes it only with --no-self-heating.
+// The kit's own instance switch turns self-heating off. With it on, whole-lane and fit runs stop with
+// a NaN in a Newton iteration, which ngspice first catches at a VBIC thermal node although no device
+// has warmed by more than 4 K. The fit must see the same devices as the lane, so both take this copy.
 std::string without_self_heating(const std::string& cells, const std::string& copy)
 {
     std::ifstream in(cells);

@@ -38,7 +38,7 @@ struct Options {
     bool keep = false;
     bool reuse = false;
     bool model_only = false;
-    bool self_heating = true;
+    bool self_heating = false;
     int pi_code = -1;
     int dac = -1;
     int bits = 0;  // by corner, below
@@ -53,7 +53,7 @@ const char* usage =
     "usage: snelim_lane [--model-only] [--deck-only] [--pi-code N] [--dac N] [--bits N] [--runs N]\n"
     "                   [--profile NS] [--keep] [--reuse] [--method gear|trap] [--no-divider-state]\n"
     "                   [--progress NS] [--operating-point] [--bias-hold NS] [--supply-ramp NS]\n"
-    "                   [--no-self-heating]\n"
+    "                   [--self-heating]\n"
     "Options in the environment variable SNELIM_LANE_OPTIONS come after those on the command line.\n";
 
 std::string environment(const char* name)
@@ -106,8 +106,8 @@ Options parse(int argc, char** argv)
             options.bias_hold = std::stod(value());
         else if (arg == "--supply-ramp")
             options.deck.supply_ramp = std::stod(value()) * 1e-9;
-        else if (arg == "--no-self-heating")
-            options.self_heating = false;
+        else if (arg == "--self-heating")
+            options.self_heating = true;
         else if (arg == "--model-only")
             options.model_only = true;
         else if (arg == "--pi-code")
