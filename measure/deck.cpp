@@ -1,4 +1,5 @@
 #include "deck.hpp"
+#include "params.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -142,8 +143,6 @@ std::string edge(int i)
 
 namespace {
 
-constexpr int dac_bits = 7;
-
 // Register flip-flops of the lane with the code line each takes.
 std::vector<std::pair<std::string, bool>> registers(const LaneDeck& deck)
 {
@@ -173,8 +172,8 @@ void write_nodesets(std::ostringstream& out, const std::vector<std::pair<std::st
 
 void write_circuit(std::ostringstream& out, const LaneDeck& deck, const std::vector<int>& sent)
 {
-    if (deck.dac < 0 || deck.dac >= (1 << dac_bits))
-        throw std::out_of_range("DAC code " + std::to_string(deck.dac) + " outside 0..127");
+    if (deck.dac < 0 || deck.dac >= dac_codes)
+        throw std::out_of_range("DAC code " + std::to_string(deck.dac) + " outside 0.." + std::to_string(dac_codes - 1));
     if (sent.size() < 2 || static_cast<int>(sent.size()) < deck.bits)
         throw std::invalid_argument("deck: too few sent bits");
     PiLines data_lines = pi_lines(deck.pi_code);

@@ -92,8 +92,6 @@ struct DacSweep {
 DacSweep read_dac_sweep(const std::string& path, std::size_t lines);
 
 // The DAC is binary weighted, so a few codes give every code: an offset and one weight a bit.
-constexpr int dac_bits = 7;
-static_assert(1 << dac_bits == dac_codes, "one weight for each DAC line");
 struct DacBits {
     double offset = 0;
     std::vector<double> weights;   // bit 0 first

@@ -8,7 +8,8 @@
 namespace snelim {
 
 constexpr int interpolator_codes = 64;
-constexpr int dac_codes = 128;
+constexpr int dac_bits = 7;
+constexpr int dac_codes = 1 << dac_bits;
 
 struct LinkParams {
     std::string corner;
