@@ -378,3 +378,28 @@ lie down to 1 GHz.
 and a run of 256 bits compared only three words, from 10.3 to 19.8 ns, against the four that two runs need at
 typical. A run now sends 320 bits at typical and slow and 288 at fast (lane benches at the three corners on the
 integration, 256 and 224 bits a run).
+
+Second pass on cost and start
+-----------------------------
+
+**Keeper-less CMOS 1:4.** Both latches of each flip-flop are now a transmission gate and an inverter, 72 devices
+a bank. Because the slaves open earlier, the load hold at ``slow_fast_passives`` fell from 339 to 223 ps against
+the 200 ps rule (demux bench), so one delay stage stays on the shift clock. A stored level at ff and 100 C held
+more than 60 times the 1.6 ns it must (scratch deck), and a stored high steps up 0.09 V at fast from clock
+feedthrough.
+
+**Whole-lane operating point, CML side.** With the keeper-less banks the lane's operating point still fails
+(typical, NaN at ``iref`` and a singular matrix at the ``clk_rx`` follower sink), and a cut with the sixteen banks
+replaced by a stub fails the same way at the ``rx_input`` cascode-base node. The demultiplexers are no longer
+what holds it back.
+
+**Self-heating with a slower ramp.** VDD over 1 ns and VCC from 0.5 to 1.5 ns took the lane through the
+power-up with self-heating on, and the typical lane bench ran through with 0 errors. At fast two of three runs of
+288 bits stopped at 1.37 and 3.77 ns, although no device had warmed by more than 3.9 K; the NaN is born in a
+Newton iteration and only caught at a thermal node. The fit's clock decks stopped at typical in a ``cml_div2``
+follower at 2.18 ns. Fit and lane stay at ``selft=0`` and keep the slower ramp.
+
+**Shorter fit decks.** A strong hold on the ``rx_bias`` nets let the first code window open at 2 ns instead of
+6 ns, with 1.1 ns windows. The simulated time fell by a fifth, but the loaded machine gave no CPU back, and the
+fast decision instants moved enough to lift ``loop_error`` to 0.0907 UI against 0.09, so the fit was left as it
+was. A code settles 0.7 ns after its word-clock edge and a quadrant step 1.1 ns, which rules out 0.5 ns windows.
