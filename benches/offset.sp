@@ -29,13 +29,20 @@ xdac code0 code1 code2 code3 code4 code5 code6 vdd idacp idacn vdd 0 bias offset
 * either state, so each master node is held through 1 kohm at the level that a rising wclk would
 * give it. At the solution the holders carry no current (printed), and the lines are read back.
 .param code=64
-Vb0 b0 0 {floor(code / 1) - 2 * floor(code / 2)}
-Vb1 b1 0 {floor(code / 2) - 2 * floor(code / 4)}
-Vb2 b2 0 {floor(code / 4) - 2 * floor(code / 8)}
-Vb3 b3 0 {floor(code / 8) - 2 * floor(code / 16)}
-Vb4 b4 0 {floor(code / 16) - 2 * floor(code / 32)}
-Vb5 b5 0 {floor(code / 32) - 2 * floor(code / 64)}
-Vb6 b6 0 {floor(code / 64) - 2 * floor(code / 128)}
+.param bit0={floor(code / 1) - 2 * floor(code / 2)}
+.param bit1={floor(code / 2) - 2 * floor(code / 4)}
+.param bit2={floor(code / 4) - 2 * floor(code / 8)}
+.param bit3={floor(code / 8) - 2 * floor(code / 16)}
+.param bit4={floor(code / 16) - 2 * floor(code / 32)}
+.param bit5={floor(code / 32) - 2 * floor(code / 64)}
+.param bit6={floor(code / 64) - 2 * floor(code / 128)}
+Vb0 b0 0 {bit0}
+Vb1 b1 0 {bit1}
+Vb2 b2 0 {bit2}
+Vb3 b3 0 {bit3}
+Vb4 b4 0 {bit4}
+Vb5 b5 0 {bit5}
+Vb6 b6 0 {bit6}
 Bc0 code0 0 V = v(vdd) * v(b0)
 Bc1 code1 0 V = v(vdd) * v(b1)
 Bc2 code2 0 V = v(vdd) * v(b2)
@@ -51,34 +58,23 @@ Rhold4 xdac.xr4.y code4 1k
 Rhold5 xdac.xr5.y code5 1k
 Rhold6 xdac.xr6.y code6 1k
 
-* sweep counter
-Vstep step 0 0
-
 * gain chain
 xchain inp inn lap lan vcc 0 bias la_chain
-
-* sampler bank as the load
-* The decision is taken at the latch input, where a quiet line with noise gives a ones density of
-* 50 % at the zero crossing. With a mismatch sample the chain stands saturated, and a solution with
-* the samplers biased fails every stepping method, at the first operating point and again where a
-* code or input step moves the chain through its crossing. The clocks are therefore held at zero,
-* which leaves the samplers without tail current. Their own offset, a few mV at the latch input,
-* is below 0.02 mV at the pad.
-Vckp ckp 0 0
-Vckn ckn 0 0
-xd0 lap lan ckp ckn d0p d0n vcc 0 bias cml_latch units=10
-xd180 lap lan ckp ckn d180p d180n vcc 0 bias cml_latch units=10
-xe90 lap lan ckp ckn e90p e90n vcc 0 bias cml_latch units=10
-xe270 lap lan ckp ckn e270p e270n vcc 0 bias cml_latch units=10
 Bsum sum 0 v = v(lap) - v(lan)
 
-* Every point is one resumed step of a paused dc sweep, so a code or input change converges from the
-* last solution. Only a new temperature needs a fresh operating point.
+* The sampler bank is left out. With its clocks held at zero its tails carry no current, so it loads
+* lap/lan with nothing at dc, but its emitter nodes then float on leakage, and a fresh operating point
+* with them failed every stepping method in 9 of 20 samples. The decision is still taken at the latch
+* input, where a quiet line with noise gives a ones density of 50 % at the zero crossing.
+
+* sweep counter, the stop condition of every paused sweep
+Vstep step 0 0
+
 .options noopiter itl2=200
 
 .control
 set num_threads=1
-save v(step) v(padp) v(padn) v(sum)
+save v(step) v(padp) v(padn) v(sum) v(inp) v(inn)
 save v(xdac.c0) v(xdac.c1) v(xdac.c2) v(xdac.c3) v(xdac.c4) v(xdac.c5) v(xdac.c6)
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 save v(xdac.xr0.y) v(xdac.xr1.y) v(xdac.xr2.y) v(xdac.xr3.y) v(xdac.xr4.y) v(xdac.xr5.y) v(xdac.xr6.y)
@@ -86,9 +82,10 @@ set lines_wrong = 0
 set ramp_failed = 0
 set offsets = ( )
 set code_list = ( )
-let coarse_step = 1e-3
 let design_step_mv = 0.5
+let front_gain = 3
 let points = 0
+let fresh_points = 0
 let hold_worst = 0
 
 * jobs
@@ -104,19 +101,36 @@ foreach job 273 271 273 1 1003 1001 3
   set kind = "$&kind"
   set temperature = "$&temperature"
 
-  * fresh operating point at a new temperature
+  * fresh point at a new temperature
+  * Each temperature runs as one paused temperature sweep with a step of 1 mK. A resumed sweep takes
+  * the temperature of its options plus one step, whatever the sweep started from, so every point
+  * after the first sits at the temperature wanted. The first point is solved fresh at 0 C or 27 C,
+  * with the input quiet, and 100 C is reached by continuation from 27 C: a fresh point at 100 C
+  * fails direct Newton even for one diode-connected npn13G2.
   if $temperature ne $temperature_now
     alterparam code = $code
     reset
-    option temp = $temperature
+    let below = $temperature - 0.001
+    option temp = $&below
     destroy all
     delete all
+    let x = 0
+    let first = $temperature
+    if $temperature gt 27
+      let first = 27
+    end
     alter vin dc = 0
     stop when v(step) gt -1
-    dc vstep 0 100000 1
+    dc temp $&first 1000 0.001
     let points = points + 1
-    let last = length(v(step)) - 1
+    let fresh_points = fresh_points + 1
+    if $temperature gt 27
+      resume
+      resume
+      let points = points + 2
+    end
     set temperature_now = $temperature
+
   end
 
   * code search
@@ -124,8 +138,9 @@ foreach job 273 271 273 1 1003 1001 3
   * a later one at the code held, and each walks one code at a time to the sign change of the latch-input
   * output. Of the two codes either side of the change, the one with the smaller output is
   * kept, which is where the ones density is nearer 50 %. A search that reaches an end of the range
-  * keeps that end. The code moves at most four codes a point, because a larger step of the DAC
-  * current does not converge from the last solution and falls back on a fresh operating point.
+  * keeps that end. Every code change flips registers, which continuation does not follow, so the
+  * point falls back on gmin stepping whatever the step. The search therefore jumps straight to its
+  * first code.
   if $kind eq 1
     let target = $code
     if $searches eq 0
@@ -143,14 +158,7 @@ foreach job 273 271 273 1 1003 1001 3
     let previous_sum = 0
     let now_code = $code
     while found lt 0
-      let move = target - now_code
-      if move gt 4
-        let move = 4
-      end
-      if move lt -4
-        let move = -4
-      end
-      let now_code = now_code + move
+      let now_code = target
       set trial = "$&now_code"
       foreach bit 0 1 2 3 4 5 6
         let level = floor($trial / 2^$bit) - 2 * floor($trial / 2^($bit + 1))
@@ -159,7 +167,7 @@ foreach job 273 271 273 1 1003 1001 3
       resume
       let points = points + 1
       if now_code eq target
-        let last = length(v(step)) - 1
+        let last = length(v(sum)) - 1
         let now = v(sum)[last]
         if direction eq 0
           let direction = 1
@@ -195,7 +203,7 @@ foreach job 273 271 273 1 1003 1001 3
   end
   resume
   let points = points + 1
-  let last = length(v(step)) - 1
+  let last = length(v(sum)) - 1
   let read = (v(xdac.c0)[last] gt 0.6) + 2 * (v(xdac.c1)[last] gt 0.6) + 4 * (v(xdac.c2)[last] gt 0.6)
   let read = read + 8 * (v(xdac.c3)[last] gt 0.6) + 16 * (v(xdac.c4)[last] gt 0.6)
   let read = read + 32 * (v(xdac.c5)[last] gt 0.6) + 64 * (v(xdac.c6)[last] gt 0.6)
@@ -210,27 +218,31 @@ foreach job 273 271 273 1 1003 1001 3
   end
 
   * input offset at the code held
-  * The input steps 1 mV at a time toward the sign change of the latch-input voltage, then six halvings
-  * close in on it, and the pad voltage is interpolated between the last two points either side.
-  * The ramp gives up at 60 mV at the pad.
+  * The input walks toward the sign change of the latch-input voltage as above, 1 mV a point near the
+  * predicted null, then halvings close in on it to 20 uV, and the pad voltage is interpolated between the
+  * last two points either side. The walk gives up after 60 points.
   if $kind eq 3
     let start = v(sum)[last]
-    let rate = coarse_step
+    let sense = 1
     if start gt 0
-      let rate = -coarse_step
+      let sense = -1
     end
-    let x = 0
-    let x_before = 0
+    let x_before = x
     let count = 0
     let going = 1
     while going
+      let null_guess = x - (v(inp)[last] - v(inn)[last]) / front_gain
+      let ahead = sense * (null_guess - x)
       let x_before = x
-      let x = x + rate
+      let x = x + sense * 1e-3
+      if ahead gt 4e-3
+        let x = null_guess - sense * 3e-3
+      end
       alter vin dc = $&x
       resume
       let points = points + 1
       let count = count + 1
-      let last = length(v(step)) - 1
+      let last = length(v(sum)) - 1
       if v(sum)[last] * start le 0
         let going = 0
       end
@@ -241,34 +253,33 @@ foreach job 273 271 273 1 1003 1001 3
     end
     let x_same = x_before
     let x_other = x
-    let halving = 0
-    while halving lt 6
+    while abs(x_other - x_same) gt 2e-5
       let x = (x_same + x_other) / 2
       alter vin dc = $&x
       resume
       let points = points + 1
-      let last = length(v(step)) - 1
+      let last = length(v(sum)) - 1
       if v(sum)[last] * start gt 0
         let x_same = x
       else
         let x_other = x
       end
-      let halving = halving + 1
     end
     alter vin dc = $&x_same
     resume
-    let last = length(v(step)) - 1
+    let last = length(v(sum)) - 1
     let pad_same = v(padp)[last] - v(padn)[last]
     let sum_same = v(sum)[last]
     alter vin dc = $&x_other
     resume
-    let last = length(v(step)) - 1
+    let last = length(v(sum)) - 1
     let pad_other = v(padp)[last] - v(padn)[last]
     let sum_other = v(sum)[last]
     let points = points + 2
     let null = pad_same + (pad_other - pad_same) * sum_same / (sum_same - sum_other)
     let offset_mv = -1000 * null
     set offsets = ( $offsets $&offset_mv )
+    let x = 0
     alter vin dc = 0
     resume
     let points = points + 1
@@ -301,6 +312,11 @@ else
   let hold_ua = 1e6 * hold_worst
   echo "register_hold_ua = $&hold_ua"
   echo "points = $&points"
+  echo "fresh_points = $&fresh_points"
 end
+
+* CPU time of this run in ticks of 10 ms, read from /proc because rusage has no CPU figure
+echo "user cpu ticks of this run:"
+shell cat /proc/self/stat | xargs -n1 | awk NR==4 | xargs -I P cat /proc/P/stat | xargs -n1 | awk NR==4 | xargs -I N cat /proc/N/stat | xargs -n1 | awk NR==14
 .endc
 .end
