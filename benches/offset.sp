@@ -102,11 +102,11 @@ foreach job 273 271 273 1 1003 1001 3
   set temperature = "$&temperature"
 
   * fresh point at a new temperature
-  * Each temperature runs as one paused temperature sweep with a step of 1 mK. A resumed sweep takes
-  * the temperature of its options plus one step, whatever the sweep started from, so every point
-  * after the first sits at the temperature wanted. The first point is solved fresh at 0 C or 27 C,
-  * with the input quiet, and 100 C is reached by continuation from 27 C: a fresh point at 100 C
-  * fails direct Newton even for one diode-connected npn13G2.
+  * Each temperature runs as one paused temperature sweep. A resumed sweep runs at the temperature of
+  * its options, set 1 mK below the one wanted, whatever the sweep had reached. The first point is
+  * solved fresh at 0 C or 27 C with the input quiet. A fresh point at 100 C fails direct Newton even
+  * for one diode-connected npn13G2, and a single continuation step from 27 C to 100 C lost two of
+  * 20 samples, so the 100 C leg runs its first nine points from 27 C to 99 C in steps of 9 K.
   if $temperature ne $temperature_now
     alterparam code = $code
     reset
@@ -115,20 +115,20 @@ foreach job 273 271 273 1 1003 1001 3
     destroy all
     delete all
     let x = 0
-    let first = $temperature
-    if $temperature gt 27
-      let first = 27
-    end
     alter vin dc = 0
-    stop when v(step) gt -1
-    dc temp $&first 1000 0.001
-    let points = points + 1
-    let fresh_points = fresh_points + 1
     if $temperature gt 27
+      stop after 9
+      dc temp 27 1000 9
+      stop when v(step) gt -1
       resume
       resume
-      let points = points + 2
+      let points = points + 10
+    else
+      stop when v(step) gt -1
+      dc temp $temperature 1000 0.001
+      let points = points + 1
     end
+    let fresh_points = fresh_points + 1
     set temperature_now = $temperature
 
   end
@@ -197,6 +197,12 @@ foreach job 273 271 273 1 1003 1001 3
   end
 
   * load the code held
+  * The searches at 0 C and 100 C end their legs, so their code is not loaded here but by the fresh
+  * point of the next leg, and read back there. A code change at 100 C that Newton does not follow
+  * can fail every stepping method.
+  if ($kind eq 1) and ($temperature ne 27)
+    continue
+  end
   foreach bit 0 1 2 3 4 5 6
     let level = floor($code / 2^$bit) - 2 * floor($code / 2^($bit + 1))
     alter vb$bit dc = $&level
