@@ -403,3 +403,11 @@ follower at 2.18 ns. Fit and lane stay at ``selft=0`` and keep the slower ramp.
 6 ns, with 1.1 ns windows. The simulated time fell by a fifth, but the loaded machine gave no CPU back, and the
 fast decision instants moved enough to lift ``loop_error`` to 0.0907 UI against 0.09, so the fit was left as it
 was. A code settles 0.7 ns after its word-clock edge and a quadrant step 1.1 ns, which rules out 0.5 ns windows.
+
+**Offset samples that stop at a NaN.** With the sampler clocks held at zero, the samplers' emitters float on
+leakage, and in 9 of 20 samples a thermal node of those devices turned NaN at the first operating point, after
+which every stepping method failed. The samplers are out of the offset bench, which moves the latch-input sum by
+about 0.1 uV. A fresh point at 100 C failed even for one diode-connected npn13G2, so the 100 C leg is reached from
+27 C by continuation in 9 K steps. Node sets made fresh points converge but sent every later point to gmin
+stepping, so the bench has none. Sample 18 still fails its first code step at 100 C, and every code change falls
+back on gmin stepping at the DAC's crossover (offset bench, typical, 20 samples, 22.1 CPU minutes).
