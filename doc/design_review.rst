@@ -481,10 +481,10 @@ model (F1 to F5) findings of the same review belong to the next piece of work an
      - The untrimmed offset is npn area mismatch of the front (a 10 % area spread a device whatever its Nx),
        sigma 8 to 10 mV, so a 6-bit trim of +-16 mV covers only 1.9 sigma and about 3 % of lanes cannot trim.
      - The DAC has seven bits, +-32 mV in 128 codes of 0.5 mV. The input followers and the pair are eight and
-       six parallel Nx=1 instances a side, which averages their mismatch (untrimmed sigma 3.1 mV over the
-       11 samples that finished in the run at fd5564b).
-     - ``offset`` bench, rows ``offset_trimmed`` and ``offset_untrimmed``; 9 of 20 samples gave no figure in
-       the run at fd5564b (pending)
+       six parallel Nx=1 instances a side, which averages their mismatch (untrimmed sigma 3.1 mV over 19
+       samples in a block run of the offset bench).
+     - ``offset`` bench, rows ``offset_trimmed`` and ``offset_untrimmed``; sample 18 of 20 still fails a code
+       step at 100 C and gives no figure (pending)
    * - K2
      - high
      - A trim made at one temperature misses at the other by up to 4.5 mV, because the VBE part of the offset
@@ -512,23 +512,24 @@ model (F1 to F5) findings of the same review belong to the next piece of work an
        point, 3 offset samples with no figure and a held start.
      - ``pi_dff`` is a static transmission-gate master-slave register (18 devices). Benches hold each master
        node at its code through 1 kohm, because gmin stepping wipes a static latch.
-     - ``offset`` and ``rl`` read the code back; the whole-lane operating point still fails in the
-       ``cmos_demux14`` latches and the lane keeps its held start (pending ``lane-operating-point``);
-       the stress item stays pending (``vds-above-vdd``)
+     - ``offset`` and ``rl`` read the code back; the whole-lane operating point still fails, now on the CML
+       side (a cut without the ``cmos_demux14`` fails too), and the lane keeps its held start (pending
+       ``lane-operating-point``); the stress item stays pending (``vds-above-vdd``)
    * - K6
      - medium
      - Runs with self-heating stopped in followers at the extremes: divider followers at 1.2 mA in Nx=1, and
        converter followers with no sink.
-     - Divider followers at Nx=2, and a unit sink under each converter follower. The stops remained: they come
-       from a NaN of a VBIC thermal node during the fast VCC ramp of a power-up, and the device ngspice names
-       is only the last one in the netlist.
-     - crossed ``clock`` rows met at every crossing; crossed ``demux`` and the fast lane with self-heating still
-       stop (pending ``self-heating``)
+     - Divider followers at Nx=2, and a unit sink under each converter follower. The stops remained. No device
+       warms by more than 3.9 K: a Newton iteration turns NaN and ngspice first catches it at a VBIC thermal
+       node. A 1 ns supply ramp took the typical lane bench through with self-heating on, but two of three fast
+       runs and the typical fit still stopped, so fit and lane keep ``selft=0``.
+     - crossed ``clock`` rows met at every crossing; crossed ``demux`` now runs at ``typ_slow_passives`` and
+       still stops at two crossings (pending ``self-heating``)
    * - K7
      - high
      - Half of the lane's CPU time went to the sixteen ``cmos_demux14`` (2,336 of 3,389 PSP devices).
-     - 12-device flip-flops with always-on weak keepers and no data delay inverters, 106 devices a bank
-       (0.72 of the old device evaluations). A quarter was not reached.
+     - Flip-flops of two transmission-gate latches without keepers (8 devices) and one delay stage on the shift
+       clock, 72 devices a bank (0.49 of the old device count). A quarter was not reached.
      - README profile; pending ``lane-budget`` and ``demux-cost``
    * - K8
      - low
