@@ -283,9 +283,9 @@ Performance
 Typical is tt, 27 C, VCC 2.5 V, VDD 1.2 V; slow is ss with worst-case passives and HBT, 100 C, 2.375 V and
 1.14 V; fast is ff with best-case passives and HBT, 0 C, 2.625 V and 1.26 V. The lane runs PRBS7 at 10 GBd,
 40 mVppd launched into the channel, with the codes that the logic found on the link model at the same corner.
-The figures come from the sign-off run of ``.ci/run`` at commit fd5564b. The bench holds ``iref`` and the
+The figures come from the sign-off run of ``.ci/run`` at commit d98f179. The bench holds ``iref`` and the
 nets of ``rx_bias`` at their operating points for the first 2 ns of the lane's power-up, and bits, eye and energy
-are taken after the settle instant (5.54, 3.37 and 4.58 ns at typical, slow and fast).
+are taken after the settle instant (5.94, 6.77 and 5.78 ns at typical, slow and fast).
 
 .. list-table::
    :header-rows: 1
@@ -295,7 +295,7 @@ are taken after the settle instant (5.54, 3.37 and 4.58 ns at typical, slow and 
      - Limit
      - Source
    * - Bit errors (data and edge)
-     - 0 of 320 data and 156 edge bits typical; 0 of 384 and 190 slow; 0 of 480 and 238 fast
+     - 0 of 320 data and 159 edge bits typical; 0 of 320 and 161 slow; 0 of 384 and 189 fast
      - 0, at least 254 bits
      - S, bench ``lane``
    * - Latch-input eye
@@ -307,7 +307,7 @@ are taken after the settle instant (5.54, 3.37 and 4.58 ns at typical, slow and 
      -
      - S, bench ``lane``
    * - Energy, both supplies
-     - 23.9 pJ/bit typical (92.2 mA VCC, 7.4 mA VDD); 23.8 pJ/bit slow; 27.1 pJ/bit fast
+     - 23.9 pJ/bit typical (92.3 mA VCC, 6.8 mA VDD); 23.8 pJ/bit slow; 27.0 pJ/bit fast
      - 30 pJ/bit at typical
      - S, bench ``lane``
    * - Trained codes (DAC, data interpolator)
@@ -343,8 +343,9 @@ are taken after the settle instant (5.54, 3.37 and 4.58 ns at typical, slow and 
      - 99.9 uA typical, 112.9 uA slow, 101.1 uA fast
      - 97 to 103 uA at typical (project row)
      - S, bench ``startup``
-   * - Input-referred offset (11 of 20 mismatch samples gave a figure)
-     - untrimmed sigma 3.1 mV; trimmed 0.29 mV or less; 0.53 mV at 100 C with the 0 C code
+   * - Input-referred offset (19 of 20 mismatch samples gave a figure)
+     - untrimmed sigma 3.1 mV; trimmed 0.29 mV or less; 0.65 mV at 100 C with the 0 C code, 0.31 mV at 0 C
+       with the 100 C code
      - 2 mV trimmed
      - S, bench ``offset``
    * - Baseline shift after a 31-bit run, self-heating on
@@ -352,7 +353,7 @@ are taken after the settle instant (5.54, 3.37 and 4.58 ns at typical, slow and 
      - 6.9 mV (project row)
      - S, bench ``chain_baseline``
    * - ``d``, ``e`` change after the rising ``wclk``
-     - 0.096 to 0.179 ns typical; 0.137 to 0.252 ns slow; 0.071 to 0.127 ns fast
+     - 0.080 to 0.132 ns typical; 0.115 to 0.192 ns slow; 0.057 to 0.093 ns fast
      -
      - S, bench ``lane``
 

@@ -35,19 +35,19 @@ the Verilated logic runs on it through trim, lock and PRBS check, and the bench 
 transistor lane with exactly the codes the logic settled on (the benches `model` and `lane` share one fit a
 corner). The front end was repaired after the review of the trained lane: a constant-gm bias core with a
 start-up bench, a 7-bit offset DAC, parallel input devices, static register flip-flops, Cherry-Hooper cells with
-a loop gain above 3, sinks under the converter followers and a leaner CMOS 1:4. The chain now meets 36 dB and
-7 GHz at every crossed corner, and the fitted input noise is within its budget.
+a loop gain above 3, sinks under the converter followers and a CMOS 1:4 of 72 devices without keepers. The chain
+meets 36 dB and 7 GHz at every crossed corner, and the fitted input noise is within its budget.
 
-Still open, each in `signoff/pending` (which `make check` prints): 9 of 20 offset samples gave no figure in the
-last sign-off run; the whole lane's operating point does not converge, so the lane keeps its held power-up and a
-run loses about 160 bits; the lane and the fit cost more CPU than their budgets; self-heating still stops the
-lane at fast during its power-up, so fit and lane run without it; the logic has no flow run yet; and nothing is
-drawn.
+Still open, each in `signoff/pending` (which `make check` prints): one of the 20 offset samples fails a code
+step at 100 C and gives no figure; the whole lane's operating point does not converge, so the lane keeps its held
+power-up and a run loses about 160 bits; the lane and the fit cost more CPU than their budgets; self-heating
+still stops two of three fast lane runs and the typical fit, so fit and lane run without it; the logic has no
+flow run yet; and nothing is drawn.
 
 ## Results
 
 Each figure names the run that made it and is marked S (schematic) or M (link model); nothing is extracted yet.
-The figures come from the sign-off run of `.ci/run` on a clean clone at commit fd5564b, which ended SIGNOFF OPEN
+The figures come from the sign-off run of `.ci/run` on a clean clone at commit d98f179, which ended SIGNOFF OPEN
 (24 of 32 rows met, the rest on the pending list). Typical is tt, 27 C, VCC 2.5 V, VDD 1.2 V; slow is ss with the
 worst-case passives and HBT, 100 C, 2.375 V and 1.14 V; fast is ff with the best-case passives and HBT, 0 C,
 2.625 V and 1.26 V.
@@ -55,15 +55,15 @@ worst-case passives and HBT, 100 C, 2.375 V and 1.14 V; fast is ff with the best
 | Figure | Typical | Slow | Fast | Limit | Mark, run |
 |---|---|---|---|---|---|
 | Bit errors, data and edge | 0 | 0 | 0 | 0 | S, lane |
-| Data bits compared | 320 (two runs) | 384 (two runs) | 480 (three runs) | at least 254 | S, lane |
-| Edge bits compared | 156 | 190 | 238 | | S, lane |
-| Settle instant | 5.54 ns | 3.37 ns | 4.58 ns | | S, lane |
+| Data bits compared | 320 (two runs) | 320 (two runs) | 384 (three runs) | at least 254 | S, lane |
+| Edge bits compared | 159 | 161 | 189 | | S, lane |
+| Settle instant | 5.94 ns | 6.77 ns | 5.78 ns | | S, lane |
 | Latch-input eye height | 564 mV | 625 mV | 587 mV | 250 mV at slow, extracted | S, lane |
 | Latch-input eye width | 0.88 UI | 0.86 UI | 0.90 UI | 0.55 UI at slow, extracted | S, lane |
 | Sampling instant from the eye centre | -0.011 UI | 0.013 UI | -0.009 UI | | S, lane |
-| Energy, both supplies | 23.9 pJ/bit (92.2 mA VCC, 7.4 mA VDD) | 23.8 pJ/bit | 27.1 pJ/bit | 30 pJ/bit at typical | S, lane |
-| Worst npn VCE, sg13_lv VDS (settled) | 1.27 V, 1.33 V | 1.27 V, 1.26 V | 1.30 V, 1.39 V | | S, lane |
-| `d`, `e` change after the rising `wclk` | 0.096 to 0.179 ns | 0.137 to 0.252 ns | 0.071 to 0.127 ns | | S, lane |
+| Energy, both supplies | 23.9 pJ/bit (92.3 mA VCC, 6.8 mA VDD) | 23.8 pJ/bit | 27.0 pJ/bit | 30 pJ/bit at typical | S, lane |
+| Worst npn VCE, sg13_lv VDS (settled) | 1.27 V, 1.37 V | 1.27 V, 1.30 V | 1.30 V, 1.43 V | | S, lane |
+| `d`, `e` change after the rising `wclk` | 0.080 to 0.132 ns | 0.115 to 0.192 ns | 0.057 to 0.093 ns | | S, lane |
 | Trained DAC code, data code | 64, 53 | 64, 56 | 64, 52 | | M, model |
 | Model latch-input eye, error against the lane | 556 mV, 1.4 % | 605 mV, 3.3 % | 574 mV, 2.3 % | 20 % | M, model and lane |
 | BER estimate, 200 ppm, 0.4 UIpp at 1 MHz | 2.4e-270 | 9.4e-251 | 1.4e-246 | 1e-12 | M, model |
@@ -78,18 +78,18 @@ worst-case passives and HBT, 100 C, 2.375 V and 1.14 V; fast is ff with the best
 | Input stage gain and bandwidth | 10.4 dB, 32.8 GHz | 9.8 dB, 21.7 GHz | 11.1 dB, 45.2 GHz | 20 GHz budget | S, rl |
 | Bias unit current (constant-gm core) | 99.9 uA | 112.9 uA (81.4 uA at 0 C) | 101.1 uA (139.9 uA at 100 C) | 97 to 103 uA at typical (project row) | S, startup |
 | Baseline shift after a 31-bit run, self-heating on | 4.8 mV | 4.7 mV | 4.6 mV | 6.9 mV (project row) | S, chain_baseline |
-| Input-referred offset, 11 of 20 samples | untrimmed sigma 3.1 mV; trimmed 0.29 mV or less; 0.53 mV at 100 C with the 0 C code, 0.31 mV at 0 C with the 100 C code | | | 2 mV trimmed | S, offset |
+| Input-referred offset, 19 of 20 samples | untrimmed sigma 3.1 mV; trimmed 0.29 mV or less; 0.65 mV at 100 C with the 0 C code, 0.31 mV at 0 C with the 100 C code | | | 2 mV trimmed | S, offset |
 | Logic bench | 0 failures in 6 cases | | | 0 failures, 4 cases | M, logic |
 | Outputs unknown after reset (Icarus) | 0 | | | 0 | reset |
 
-In that run 9 of the 20 offset samples gave no figure: each was stopped by signoff's time-out for the bench ("had not finished after 5 minutes") while up
-to eight samples shared the loaded machine, some of them in the operating points that fail every stepping method
-(`signoff/pending`). The worst VDS lies above VDD in a keeper of the CMOS 1:4 at every corner (`signoff/pending`).
+In that run sample 18 of the offset bench gave no figure: it fails every stepping method at its first code step
+at 100 C and ran into signoff's time-out for the bench (`signoff/pending`). The worst VDS lies above VDD in a pass
+gate of the CMOS 1:4 at typical and fast (`signoff/pending`).
 A short transistor run proves no low error rate, and ngspice's devices are silent in a transient, so the lane's
 counts are bits simulated and not an error rate. The BER is an estimate of the link model with 0.01 UI rms random
 jitter, the input noise from `.noise` and a residual offset of half a DAC step. The lane and the fit run their
-HBTs with the kit's self-heating switched off, because with it on the fast lane stops during its power-up
-(design notes, "Followers do not cure the self-heating stops"); `chain_baseline` measures its effect on its own.
+HBTs with the kit's self-heating switched off, because with it on two of three fast lane runs and the typical
+fit stop (design notes, "Self-heating with a slower ramp"); `chain_baseline` measures its effect on its own.
 
 The training trace of the typical model (`make plots`, from `tests/cases/link_params_typ.txt`, which the fit wrote
 at typical): the sequencer trims the DAC with the line quiet, locks the data interpolator code and checks PRBS7.
@@ -100,7 +100,7 @@ The bathtub of the jitter run on the same model, 200 ppm with 0.4 UIpp at 1 MHz 
 
 ![Bathtub, typical corner, link model](doc/img/bathtub.png)
 
-The latch-input eyes of the typical and slow lanes of the run at fd5564b (schematic, trained codes, one trace for
+The latch-input eyes of the typical and slow lanes of the run at d98f179 (schematic, trained codes, one trace for
 each compared data bit after the settle instant; `tools/plot_eye.gp` draws any lane run's `latch_eye.dat`):
 
 ![Latch-input eye, typical corner](doc/img/eye_typ.png)
@@ -109,43 +109,45 @@ each compared data bit after the settle instant; `tools/plot_eye.gp` draws any l
 
 ## Bench cost
 
-The table gives each bench's time from the run of `.ci/run` at commit fd5564b on 8 cores, read from the run
+The table gives each bench's time from the run of `.ci/run` at commit d98f179 on 8 cores, read from the run
 folders by `build/bin/snelim_runtimes`, which CI prints at its end, with the CPU minutes that the lane program
 prints for its own ngspice runs. Every ngspice run has one thread. The fit runs once a corner, in whichever of the
 lane and model benches starts first (the lane bench in this run), with its four clock decks at once. The machine
-was loaded far past its cores while the fits, the offset samples and the lanes ran together, which inflates every
-CPU figure. It is a benchmark, not a test.
+carried more ngspice runs than cores while the fits, the offset samples and the lanes ran together, which
+inflates every CPU figure. It is a benchmark, not a test.
 
 | Bench | Corner | Minutes, start to end | ngspice CPU minutes | Budget, CPU minutes | Note |
 |---|---|---|---|---|---|
-| lane (fit, training, lane) | typical | 41.4 | 18.4 fit, 61.0 lane (two runs, the longest 30.5) | 6 fit, two runs of 15 | over budget, 53 CPU s a simulated ns |
-| lane | slow | 40.6 | 17.4 fit, 59.6 lane (two runs, the longest 29.9) | 6, two runs of 15 | over budget, 52 CPU s a simulated ns |
-| lane | fast | 49.8 | 29.1 fit, 103.1 lane (three runs, the longest 34.7) | 6, three runs of 20 | over budget, 68 CPU s a simulated ns; sets the run's length |
-| model (training, jitter run on the shared fit) | each corner | 0.1 | 0 (fit counted in the lane bench) | 6 | |
-| pi | slow | 15.5 | | 15 | |
-| offset | 20 samples at typical | 52.9 in all, up to 8 at a time | | 15 in all | 9 samples stopped by the time-out |
-| rl | each corner | 0.2 to 0.3 | | 3 with chain | |
-| chain | slow, slow at 0 C | 1.2, 0.3 | | | |
-| chain_baseline | each corner | 1.9 to 2.6 | | | |
-| startup | slow and fast at 0 and 100 C, typical | 0.2 each | | | |
-| logic | once | 0.3 | | 1 | |
+| lane (fit, training, lane) | typical | 34.8 | 18.9 fit, 47.6 lane (two runs, the longest 24.0) | 6 fit, two runs of 15 | over budget, 41.7 CPU s a simulated ns |
+| lane | slow | 33.2 | 18.5 fit, 44.7 lane (two runs, the longest 22.5) | 6, two runs of 15 | over budget, 39.1 CPU s a simulated ns |
+| lane | fast | 42.1 | 27.8 fit, 83.4 lane (three runs, the longest 28.2) | 6, three runs of 20 | over budget, 55.1 CPU s a simulated ns; sets the run's length |
+| model (training, jitter run on the shared fit) | each corner | 0.2 to 3.4 | 0 (fit counted in the lane bench) | 6 | |
+| pi | slow | 13.8 | | 15 | |
+| offset | 20 samples at typical | 49.4 in all, up to 8 at a time | 20.9 for the 19 samples that finished | 15 in all | sample 18 stopped by the time-out |
+| rl | each corner | 0.2 to 0.4 | | 3 with chain | |
+| chain | slow, slow at 0 C | 1.3, 0.2 | | | |
+| chain_baseline | each corner | 1.4 to 2.0 | | | |
+| startup | slow and fast at 0 and 100 C, typical | 0.2 to 0.3 each | | | |
+| logic | once | 0.1 | | 1 | |
 | reset | once | below 0.1 | | 1 | |
 
-The whole run took 54.8 minutes: 4 for the build and tests, 50 for the sign-off benches (set by the fast lane)
-and under one for the two fault checks, against the 50 minutes asked for the front-end repairs.
+The whole run took 47.5 minutes: about 4 for the build and tests, 42 for the sign-off benches (set by the fast
+lane) and under one for the two fault checks, within the 50 minutes asked for the front-end repairs.
 
-The profile of a short typical lane (`SNELIM_LANE_OPTIONS="--profile 4 --dac 64 --pi-code 53" make lane` at
-commit fd5564b on an otherwise idle machine, schematic, one ngspice thread, ended by `rusage all`):
+The profile of a short typical lane (`SNELIM_LANE_OPTIONS="--profile 4 --dac 64 --pi-code 15" signoff sim -j 1
+signoff/snelim.toml lane --corner typ` at commit ddc69f8 with the 72-device CMOS 1:4, on an otherwise idle
+machine, schematic, one ngspice thread, ended by `rusage all`). Its 4 ns include the held power-up.
 
 | Item | 4 ns of the typical lane |
 |---|---|
-| CPU time | 164.3 s, 40.9 s a simulated ns (40 asked) |
-| Device evaluation (matrix load) | 140.4 s, 85.8 % |
-| Factor, solve | 9.1 s, 3.4 s |
-| Time points, Newton iterations | 1,051, 4,443 (4.2 a point) |
+| CPU time | 167.1 s, 41.8 s a simulated ns (40 asked) |
+| Device evaluation (matrix load) | 141.7 s, 84.8 % |
+| Factor, solve | 10.9 s, 3.8 s |
+| Time points, Newton iterations | 1,047, 4,105 (3.9 a point) |
 
-The same lane cost 53 CPU seconds a simulated ns in the sign-off run, where the machine carried about twice as
-many ngspice runs as it has cores.
+The whole typical lane cost 41.7 CPU seconds a simulated ns in the sign-off run, slow 39.1 and fast 55.1. At fast
+the lane takes about as many time points as at typical but 5.8 Newton iterations a point against 4.4, and
+`rusage` does not name the nodes that hold it back.
 
 ## Channel
 
