@@ -45,7 +45,6 @@ struct Options {
     int runs = 0;
     double profile = 0;   // ns
     double progress = 0;  // ns between progress lines, 4 unless given
-    double bias_hold = -1;  // ns, by corner unless given
     LaneDeck deck;
 };
 
@@ -103,7 +102,7 @@ Options parse(int argc, char** argv)
         else if (arg == "--operating-point")
             options.deck.operating_point = true;
         else if (arg == "--bias-hold")
-            options.bias_hold = std::stod(value());
+            options.deck.bias_hold = std::stod(value()) * 1e-9;
         else if (arg == "--supply-ramp")
             options.deck.supply_ramp = std::stod(value()) * 1e-9;
         else if (arg == "--self-heating")
@@ -480,12 +479,6 @@ Options with_corner_defaults(Options given)
     if (given.bits == 0)
         given.bits = fast ? lane_fill_bits + 3 * word_bits : lane_fill_bits + 4 * word_bits;
 
-    // With self-heating on and the bias released at 2 ns, the fast lane stopped at 3.22 ns with a NaN
-    // in the Newton iteration (ngspice names a VBIC thermal node). Held to 3 ns, it ran through.
-    if (given.bias_hold >= 0)
-        given.deck.bias_hold = given.bias_hold * 1e-9;
-    else if (fast && given.self_heating)
-        given.deck.bias_hold = 3e-9;
     return given;
 }
 
