@@ -132,7 +132,10 @@ inflates every CPU figure. It is a benchmark, not a test.
 | reset | once | below 0.1 | | 1 | |
 
 The whole run took 47.5 minutes: about 4 for the build and tests, 42 for the sign-off benches (set by the fast
-lane) and under one for the two fault checks, within the 50 minutes asked for the front-end repairs.
+lane) and under one for the two fault checks, within the 50 minutes asked for the front-end repairs. A second
+run of `.ci/run` at commit a61d8ca, whose only code change drops an unused hold default of the lane program,
+gave the same figures but took 54.0 minutes, with 51.5, 49.5 and 64.4 CPU seconds a simulated ns at typical,
+slow and fast, so the run's length still swings across the 50 minutes with the machine.
 
 The profile of a short typical lane (`SNELIM_LANE_OPTIONS="--profile 4 --dac 64 --pi-code 15" signoff sim -j 1
 signoff/snelim.toml lane --corner typ` at commit ddc69f8 with the 72-device CMOS 1:4, on an otherwise idle
