@@ -80,6 +80,7 @@ save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 save v(xdac.xr0.y) v(xdac.xr1.y) v(xdac.xr2.y) v(xdac.xr3.y) v(xdac.xr4.y) v(xdac.xr5.y) v(xdac.xr6.y)
 set lines_wrong = 0
 set ramp_failed = 0
+set point_failed = 0
 set offsets = ( )
 set code_list = ( )
 let design_step_mv = 0.5
@@ -94,208 +95,243 @@ let hold_worst = 0
 * trim at 0 C, offset at 100 C with that code, trim at 100 C, offset at 0 C with that code.
 set code = 64
 set searches = 0
-set temperature_now = -1
+let temperature_now = -1
+let dac_now = 64
+let x = 0
 foreach job 273 271 273 1 1003 1001 3
   let kind = $job - 10 * floor($job / 10)
   let temperature = floor($job / 10)
   set kind = "$&kind"
-  set temperature = "$&temperature"
 
-  * fresh point at a new temperature
-  * Each temperature runs as one paused temperature sweep. A resumed sweep runs at the temperature of
-  * its options, set 1 mK below the one wanted, whatever the sweep had reached. The first point is
-  * solved fresh at 0 C or 27 C with the input quiet. A fresh point at 100 C fails direct Newton even
-  * for one diode-connected npn13G2, and a single continuation step from 27 C to 100 C lost two of
-  * 20 samples, so the 100 C leg runs its first nine points from 27 C to 99 C in steps of 9 K.
-  if $temperature ne $temperature_now
-    alterparam code = $code
-    reset
-    let below = $temperature - 0.001
-    option temp = $&below
-    destroy all
-    delete all
-    let x = 0
-    alter vin dc = 0
-    if $temperature gt 27
-      stop after 9
-      dc temp 27 1000 9
-      stop when v(step) gt -1
-      resume
-      resume
-      let points = points + 10
-    else
-      stop when v(step) gt -1
-      dc temp $temperature 1000 0.001
-      let points = points + 1
-    end
-    let fresh_points = fresh_points + 1
-    set temperature_now = $temperature
-
-  end
-
-  * code search
+  * search set-up
   * The first search starts where the untrimmed offset and the design step of the DAC put the null,
-  * a later one at the code held, and each walks one code at a time to the sign change of the latch-input
-  * output. Of the two codes either side of the change, the one with the smaller output is
-  * kept, which is where the ones density is nearer 50 %. A search that reaches an end of the range
-  * keeps that end. Every code change flips registers, which continuation does not follow, so the
-  * point falls back on gmin stepping whatever the step. The search therefore jumps straight to its
-  * first code.
-  if $kind eq 1
-    let target = $code
-    if $searches eq 0
-      let target = 64 - floor($offsets[1] / design_step_mv + 0.5)
-      if target lt 0
-        let target = 0
-      end
-      if target gt 127
-        let target = 127
-      end
+  * a later one at the code held, and each walks one code at a time to the sign change of the
+  * latch-input voltage. Of the two codes either side of the change, the one with the smaller
+  * output is kept, which is where the ones density is nearer 50 %. A search that reaches an end of
+  * the range keeps that end.
+  let target = $code
+  if ($kind eq 1) and ($searches eq 0)
+    let target = 64 - floor($offsets[1] / design_step_mv + 0.5)
+    if target lt 0
+      let target = 0
     end
-    let found = -1
-    let direction = 0
-    let previous_code = -1
-    let previous_sum = 0
-    let now_code = $code
-    while found lt 0
-      let now_code = target
-      set trial = "$&now_code"
+    if target gt 127
+      let target = 127
+    end
+  end
+  let found = -1
+  let direction = 0
+  let previous_code = -1
+  let previous_sum = 0
+  let searching = $kind eq 1
+  let first = 1
+  while first or searching
+    let first = 0
+
+    * fresh start
+    * A new temperature, or a code step away from 27 C, starts a paused temperature sweep afresh
+    * with the code as the default of the code lines and the input quiet. Resumed points run at
+    * the temperature of the options, the sweep's first value. A fresh point at 100 C fails direct
+    * Newton even for one diode-connected npn13G2, and a single continuation step from 27 C to 100 C
+    * lost two of 20 samples, so the 100 C sweep runs its first nine points from 27 C in steps of
+    * 9 K. A code step at 100 C from the last point can fail every stepping method, in one sample
+    * down to ngspice's transient operating point, while the fresh start holds. At 0 C a resumed
+    * point fails Newton more often than not and falls back on gmin stepping, so a fresh start there
+    * is a single point, and values are read at the last point through a mask that also serves a
+    * vector of one point.
+    if (temperature ne temperature_now) or ((target ne dac_now) and (temperature ne 27))
+      set fresh_code = "$&target"
+      alterparam code = $fresh_code
+      reset
+      let below = temperature - 0.001
+      option temp = $&below
+      destroy all
+      delete all
+      let x = 0
+      if temperature gt 27
+        stop after 9
+        dc temp 27 1000 9
+        stop when v(step) gt -1
+        resume
+        resume
+        if length(v(sum)) ne 11
+          set point_failed = 1
+        end
+        let points = points + 11
+      else
+        stop when v(step) gt -1
+        dc temp $&below 1000 0.001
+        let points = points + 1
+      end
+      let fresh_points = fresh_points + 1
+      let temperature_now = temperature
+      let dac_now = target
+    end
+
+    * code step at 27 C
+    * Most code steps fail Newton from the last point and fall back on gmin stepping, about the cost
+    * of 13 continuation points.
+    if target ne dac_now
+      set trial = "$&target"
       foreach bit 0 1 2 3 4 5 6
         let level = floor($trial / 2^$bit) - 2 * floor($trial / 2^($bit + 1))
         alter vb$bit dc = $&level
       end
+      let before = length(v(sum))
       resume
+      if length(v(sum)) eq before
+        set point_failed = 1
+      end
       let points = points + 1
-      if now_code eq target
-        let last = length(v(sum)) - 1
-        let now = v(sum)[last]
-        if direction eq 0
-          let direction = 1
-          if now gt 0
-            let direction = -1
-          end
-        else
-          if now * previous_sum le 0
-            let found = now_code
-            if abs(previous_sum) lt abs(now)
-              let found = previous_code
-            end
+      let dac_now = target
+    end
+
+    * next code
+    * At 0 C and 100 C the code found is left for the fresh start of the next job.
+    if found ge 0
+      let searching = 0
+    end
+    if searching
+      let points_now = length(v(sum))
+      let at_last = (vector(points_now) eq (points_now - 1)) * points_now
+      let now = mean(v(sum) * at_last)
+      if direction eq 0
+        let direction = 1
+        if now gt 0
+          let direction = -1
+        end
+      else
+        if now * previous_sum le 0
+          let found = target
+          if abs(previous_sum) lt abs(now)
+            let found = previous_code
           end
         end
-        let previous_code = now_code
-        let previous_sum = now
-        let target = now_code + direction
-        if (found lt 0) and ((target lt 0) or (target gt 127))
-          let found = now_code
+      end
+      let previous_code = target
+      let previous_sum = now
+      let target = target + direction
+      if (found lt 0) and ((target lt 0) or (target gt 127))
+        let found = previous_code
+      end
+      if found ge 0
+        let target = found
+        if temperature ne 27
+          let searching = 0
         end
       end
     end
+  end
+  if $kind eq 1
     set code = "$&found"
     set code_list = ( $code_list $code )
     let count = $searches + 1
     set searches = "$&count"
   end
 
-  * load the code held
-  * The searches at 0 C and 100 C end their legs, so their code is not loaded here but by the fresh
-  * point of the next leg, and read back there. A code change at 100 C that Newton does not follow
-  * can fail every stepping method.
-  if ($kind eq 1) and ($temperature ne 27)
-    continue
-  end
+  * lines read back
+  let points_now = length(v(sum))
+  let at_last = (vector(points_now) eq (points_now - 1)) * points_now
+  let read = 0
   foreach bit 0 1 2 3 4 5 6
-    let level = floor($code / 2^$bit) - 2 * floor($code / 2^($bit + 1))
-    alter vb$bit dc = $&level
-  end
-  resume
-  let points = points + 1
-  let last = length(v(sum)) - 1
-  let read = (v(xdac.c0)[last] gt 0.6) + 2 * (v(xdac.c1)[last] gt 0.6) + 4 * (v(xdac.c2)[last] gt 0.6)
-  let read = read + 8 * (v(xdac.c3)[last] gt 0.6) + 16 * (v(xdac.c4)[last] gt 0.6)
-  let read = read + 32 * (v(xdac.c5)[last] gt 0.6) + 64 * (v(xdac.c6)[last] gt 0.6)
-  if read ne $code
-    set lines_wrong = 1
-  end
-  foreach bit 0 1 2 3 4 5 6
-    let hold = abs(v(xdac.xr{$bit}.y)[last] - v(code{$bit})[last]) / 1e3
+    let read = read + 2^$bit * (mean(v(xdac.c{$bit}) * at_last) gt 0.6)
+    let hold = abs(mean(v(xdac.xr{$bit}.y) * at_last) - mean(v(code{$bit}) * at_last)) / 1e3
     if hold gt hold_worst
       let hold_worst = hold
     end
   end
+  if read ne dac_now
+    set lines_wrong = 1
+  end
 
   * input offset at the code held
-  * The input walks toward the sign change of the latch-input voltage as above, 1 mV a point near the
-  * predicted null, then halvings close in on it to 20 uV, and the pad voltage is interpolated between the
-  * last two points either side. The walk gives up after 60 points.
+  * The input walks toward the sign change of the latch-input voltage, 1 mV a point near the
+  * predicted null, then four halvings close in on it to 62.5 uV, well inside the chain's linear
+  * range, and the pad voltage is interpolated between the last two points either side. The walk
+  * gives up after 60 points.
   if $kind eq 3
-    let start = v(sum)[last]
+    let start = mean(v(sum) * at_last)
     let sense = 1
     if start gt 0
       let sense = -1
     end
-    let x_before = x
+    let pad_same = mean(v(padp) * at_last) - mean(v(padn) * at_last)
+    let sum_same = start
+    let x_same = x
     let count = 0
     let going = 1
     while going
-      let null_guess = x - (v(inp)[last] - v(inn)[last]) / front_gain
+      let null_guess = x - (mean(v(inp) * at_last) - mean(v(inn) * at_last)) / front_gain
       let ahead = sense * (null_guess - x)
-      let x_before = x
       let x = x + sense * 1e-3
       if ahead gt 4e-3
         let x = null_guess - sense * 3e-3
       end
       alter vin dc = $&x
+      let before = length(v(sum))
       resume
+      if length(v(sum)) eq before
+        set point_failed = 1
+      end
       let points = points + 1
       let count = count + 1
-      let last = length(v(sum)) - 1
-      if v(sum)[last] * start le 0
+      let points_now = length(v(sum))
+      let at_last = (vector(points_now) eq (points_now - 1)) * points_now
+      if mean(v(sum) * at_last) * start le 0
         let going = 0
+      else
+        let x_same = x
+        let pad_same = mean(v(padp) * at_last) - mean(v(padn) * at_last)
+        let sum_same = mean(v(sum) * at_last)
       end
       if count ge 60
         let going = 0
         set ramp_failed = 1
       end
     end
-    let x_same = x_before
     let x_other = x
-    while abs(x_other - x_same) gt 2e-5
+    let pad_other = mean(v(padp) * at_last) - mean(v(padn) * at_last)
+    let sum_other = mean(v(sum) * at_last)
+    while abs(x_other - x_same) gt 7e-5
       let x = (x_same + x_other) / 2
       alter vin dc = $&x
+      let before = length(v(sum))
       resume
+      if length(v(sum)) eq before
+        set point_failed = 1
+      end
       let points = points + 1
-      let last = length(v(sum)) - 1
-      if v(sum)[last] * start gt 0
+      let points_now = length(v(sum))
+      let at_last = (vector(points_now) eq (points_now - 1)) * points_now
+      if mean(v(sum) * at_last) * start gt 0
         let x_same = x
+        let pad_same = mean(v(padp) * at_last) - mean(v(padn) * at_last)
+        let sum_same = mean(v(sum) * at_last)
       else
         let x_other = x
+        let pad_other = mean(v(padp) * at_last) - mean(v(padn) * at_last)
+        let sum_other = mean(v(sum) * at_last)
       end
     end
-    alter vin dc = $&x_same
-    resume
-    let last = length(v(sum)) - 1
-    let pad_same = v(padp)[last] - v(padn)[last]
-    let sum_same = v(sum)[last]
-    alter vin dc = $&x_other
-    resume
-    let last = length(v(sum)) - 1
-    let pad_other = v(padp)[last] - v(padn)[last]
-    let sum_other = v(sum)[last]
-    let points = points + 2
     let null = pad_same + (pad_other - pad_same) * sum_same / (sum_same - sum_other)
     let offset_mv = -1000 * null
     set offsets = ( $offsets $&offset_mv )
     let x = 0
     alter vin dc = 0
+    let before = length(v(sum))
     resume
+    if length(v(sum)) eq before
+      set point_failed = 1
+    end
     let points = points + 1
   end
 end
 
 * figures
-* A run whose lines did not hold the code, or whose ramp found no sign change, prints no figure.
-if ($lines_wrong eq 1) or ($ramp_failed eq 1)
-  echo "offset bench: lines wrong $lines_wrong, ramp failed $ramp_failed"
+* A run whose lines did not hold the code, whose ramp found no sign change or that lost a point prints
+* no figure.
+if ($lines_wrong eq 1) or ($ramp_failed eq 1) or ($point_failed eq 1)
+  echo "offset bench: lines wrong $lines_wrong, ramp failed $ramp_failed, point failed $point_failed"
 else
   let untrimmed_mv = $offsets[1]
   let trimmed_mv = abs($offsets[2])
