@@ -411,3 +411,28 @@ about 0.1 uV. A fresh point at 100 C failed even for one diode-connected npn13G2
 27 C by continuation in 9 K steps. Node sets made fresh points converge but sent every later point to gmin
 stepping, so the bench has none. Sample 18 still fails its first code step at 100 C, and every code change falls
 back on gmin stepping at the DAC's crossover (offset bench, typical, 20 samples, 22.1 CPU minutes).
+
+Third pass on the offset bench
+------------------------------
+
+**Code steps at 100 C.** In sample 18 a code step at 100 C from the last point failed dynamic and true gmin
+stepping and source stepping, and ngspice went on to its transient operating point until the time-out. A fresh
+start with the new code (27 C, then 9 K steps to 100 C) holds, so every code step away from 27 C now starts
+afresh, and the bench gives 20 figures of 20 (offset bench, typical, 20 samples, 18.5 CPU minutes with four at a
+time).
+
+**Newton at 0 C.** At 0 C a resumed point fails Newton from its own solution, with nothing changed, and falls
+back on gmin stepping, while at 27 C and 50 C it follows. Tolerances, ``gmin``, ``rshunt``, KLU and ``itl2`` up
+to 1000 changed nothing. A cut down to ``rx_bias`` and the pair, tail, cascodes and loads of ``rx_input`` fails
+the same way, and the same cut without the two cascodes follows, so the cascoded pair holds it (scratch decks,
+sample 1). The bench's fresh start at 0 C is therefore one point, and every value is read at the last point
+through a mask that also serves a vector of one point.
+
+**Code steps at 27 C.** A code step fails Newton from the last point and falls back on gmin stepping, whether the
+chain stays in limiting or not, and whatever the step's hold resistors or line offset. The search keeps two or
+three such steps.
+
+**Input pair in soft saturation.** The operating points of the offset deck show the ``rx_input`` pair with its
+base-collector junction forward-biased by 0.33, 0.36 and 0.43 V at 0, 27 and 100 C (VCE down to 0.30 V at
+100 C). Its cascode base sits 0.27 V under VCC and its base one VBE under the pad. The item stays in
+``signoff/pending`` (headroom-hot).
