@@ -481,10 +481,10 @@ model (F1 to F5) findings of the same review belong to the next piece of work an
      - The untrimmed offset is npn area mismatch of the front (a 10 % area spread a device whatever its Nx),
        sigma 8 to 10 mV, so a 6-bit trim of +-16 mV covers only 1.9 sigma and about 3 % of lanes cannot trim.
      - The DAC has seven bits, +-32 mV in 128 codes of 0.5 mV. The input followers and the pair are eight and
-       six parallel Nx=1 instances a side, which averages their mismatch (untrimmed sigma 3.1 mV over 19
+       six parallel Nx=1 instances a side, which averages their mismatch (untrimmed sigma 3.7 mV over 20
        samples in a block run of the offset bench).
-     - ``offset`` bench, rows ``offset_trimmed`` and ``offset_untrimmed``; sample 18 of 20 still fails a code
-       step at 100 C and gives no figure (pending)
+     - ``offset`` bench, rows ``offset_trimmed`` and ``offset_untrimmed``, 20 figures of 20 since a code step
+       away from 27 C starts afresh; the bench's CPU time is still over its budget (pending ``offset-bench``)
    * - K2
      - high
      - A trim made at one temperature misses at the other by up to 4.5 mV, because the VBE part of the offset
@@ -576,3 +576,96 @@ parts. The items taken up in the front-end repairs:
        runs from VDD, starts at dc through its ``iref`` kick, and benches print its current.
      - ``startup`` bench (both supply orders at slow and fast, 0 and 100 C); benches print ``bias_core_ua``;
        headroom at 100 C still shows latch pairs in soft saturation (pending ``headroom-hot``)
+
+Review of a changed plan for the CMOS 1:4
+-----------------------------------------
+
+To reach the quarter of K7, we proposed five changes to the plan (D1 to D5). ``cmos_div4`` becomes a 2-bit
+Johnson counter on the falling 1.25 GHz clock whose four windows gate that clock into four capture clocks g0 to
+g3 and their complements, each driven once to all sixteen banks. Each ``cmos_demux14`` keeps only four capture
+flip-flops, flip-flop k on the rising gk, with q0 and q1 passed through one latch each open during g2, so that the
+four outputs are stable together around the falling ``wclk``. That is 40 devices a bank and about 90 in the
+shared generator, against 72 a bank today. One fresh reviewer read only the specification and that plan and
+worked timing cases with estimated gate delays (FO4 of 25, 40 and 65 ps at fast, typical and slow). Nothing of the
+plan is built: the lane keeps its 72-device bank, and the findings below are the work list for the next attempt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 32 20
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - Q1
+     - high
+     - The capture edge moves behind a NAND, an inverter and a shared taper, about 215 ps at slow against about
+       125 ps for today's two local inverters, so with clock skew and a 5 % duty error the hold against the
+       converter's data falls to about 95 to 145 ps at slow against the 200 ps rule.
+     - Budget gating delay, skew, duty error and flip-flop hold at 170 ps or less at slow at the far bank, and
+       gate one stage earlier (inside the clock converter), split the line drivers, or delay d to match.
+     - not built
+   * - Q2
+     - high
+     - A 4-device latch inverts, so q0 and q1 of every bank, 16 of the 32 data and edge bits, would come out
+       inverted, and the detector would vote the wrong way.
+     - A 6-device latch (64 devices more in the lane), or the inversion written into the bit map of the logic,
+       the model and the lane comparison.
+     - not built
+   * - Q3
+     - medium
+     - gk and gkb differ by one gate, 18 ps at fast and 48 ps at slow, and both latches of a capture flip-flop
+       are open together at the falling gk, while d already holds the next bit; the race through master and
+       slave takes about 38 ps at fast.
+     - Equal stage counts for gk and gkb, paired routes, and an overlap limit of about 10 ps at the far bank
+       measured by the demux bench at every crossing.
+     - not built
+   * - Q4
+     - medium
+     - The window decode settles about 290 ps after a falling ck at slow; with a 55/45 duty cycle the low half is
+       360 ps, 68 ps of margin, and past about 13 % duty error a runt pulse on the previous gated clock writes
+       the next bit.
+     - A duty bound on the CMOS clock (45 to 55 % at every crossing) and a settle rule, with the plan's 150 to
+       250 ps corrected to about 110 to 290 ps.
+     - not built
+   * - Q5
+     - medium
+     - Capture slaves and output latches now hold charge for 2.8 ns instead of 1.6 ns, while their masters
+       toggle, which allows about 270 pA of leakage for a 0.3 V droop; fast and hot is not among the
+       sign-off corners.
+     - The droop computed from the kit's ff off current at 100 C and that corner added to the demux bench, or
+       weak keepers on the six storage nodes a bank.
+     - not built
+   * - Q6
+     - medium
+     - g2 and g2b carry twice the gates of the other lines, so bit 2 is captured about 30 ps later at slow,
+       and the lines across sixteen banks have no wire estimate.
+     - Drivers sized to their load or dummy load on the other lines, an estimated 300 um of wire on each, and
+       each line's arrival at the far bank measured.
+     - not built
+   * - Q7
+     - low
+     - Only one of the eight Johnson edges places the falling ``wclk`` in the logic's window, and a dc start
+       leaves the counter's dynamic nodes near mid-rail.
+     - Name the edge (w0 = 11, w1 = 01, w2 = 00, w3 = 10 and ``wclk`` the first counter bit) and seed the
+       counter or drop the first words.
+     - not built
+   * - Q8
+     - low
+     - The count is about 464 devices saved, not 420, and eight tapered drivers put the generator at 100 to 130
+       devices; with the Q2 and Q5 fixes the saving falls to about 208 devices and the typical lane to about
+       39 CPU seconds a simulated ns against 40.
+     - Restate the count after the fixes.
+     - not built
+   * - Q9
+     - low
+     - The rows on the boundary cover q0 and q1 only through the output latches, and the bench must load each
+       converter with four masters and each q with the logic's pins and route.
+     - Name the rows for every output and the loads in the plan.
+     - not built
+
+The reviewer found sound: the counter's four states are legal and a start state rotates every bank and ``wclk``
+alike, the decode is free of static hazards, the gated pulses stay at least about 330 ps wide at slow, the
+output latches meet 200 ps against the capture flip-flops by about 1.2 ns, the 800 ps rows keep about 360 to
+410 ps to spare, and the clock power falls by about 0.3 mW.
