@@ -1,8 +1,7 @@
 * cmos_demux14
 
-* Flip-flop of two transmission-gate latches with no keeper. Every latch is written on each cycle of
-* its clock, so its storage node only has to hold its charge for one clock phase, and at dc it has
-* a single state.
+* Flip-flop of two transmission-gate latches with no keeper. On a gated clock the slave holds its
+* charge for 2.8 ns between pulses, and at dc the flip-flop has a single state.
 .subckt cmos_demux14_dff d q ck ckb vdd vss
 
 * master, open while ck is low
@@ -20,35 +19,31 @@ XMqp q s vdd vdd sg13_lv_pmos w=1u l=0.13u          $ twice the NMOS for a centr
 .ends cmos_demux14_dff
 
 
-* Four flip-flops shift d on the rising ck, and four more copy the shift register on the rising ld,
-* so q0 to q3 hold four consecutive bits (q0 the oldest) for a whole word. ld rises 180 to 330 ps
-* after the falling ck, so the shift outputs must not move until well after the rising ck.
-.subckt cmos_demux14 d ck ld q0 q1 q2 q3 vdd vss
+* Capture flip-flop k takes d on the rising gk, one ck period in four, and holds bit k of the word for
+* a whole word (q0 the oldest). q2 and q3 come straight from their flip-flops. Bits 0 and 1 pass a
+* latch that is open while g2 is high, so all four outputs stand still together around the falling wclk.
+.subckt cmos_demux14 d g0 g1 g2 g3 g0b g1b g2b g3b q0 q1 q2 q3 vdd vss
 
-* local clocks
-* The shift register runs on ck2 and ck3, two and three gates behind ck. The delay holds the shift
-* outputs long enough past the late load edge at slow devices and 100 C (load hold 223 ps at
-* slow_fast_passives). ck2 opens the slaves first, so a shift output that rises early meets the
-* next master's NMOS, which passes a rising level poorly while ck3 falls.
-XMc1n ck1 ck vss vss sg13_lv_nmos w=0.5u l=0.13u    $ light load on the shared ck
-XMc1p ck1 ck vdd vdd sg13_lv_pmos w=1u l=0.13u      $ twice the NMOS for a centred threshold
-XMc2n ck2 ck1 vss vss sg13_lv_nmos w=0.5u l=0.13u   $ drives eight pass gates and one inverter
-XMc2p ck2 ck1 vdd vdd sg13_lv_pmos w=1u l=0.13u     $ twice the NMOS for a centred threshold
-XMc3n ck3 ck2 vss vss sg13_lv_nmos w=1u l=0.13u     $ fast, its delay is the skew of the pair
-XMc3p ck3 ck2 vdd vdd sg13_lv_pmos w=2u l=0.13u     $ twice the NMOS for a centred threshold
-XMl1n ldb ld vss vss sg13_lv_nmos w=0.5u l=0.13u    $ drives eight pass gates
-XMl1p ldb ld vdd vdd sg13_lv_pmos w=1u l=0.13u      $ twice the NMOS for a centred threshold
+* capture flip-flops
+Xc0 d c0 g0 g0b vdd vss cmos_demux14_dff
+Xc1 d c1 g1 g1b vdd vss cmos_demux14_dff
+Xc2 d q2 g2 g2b vdd vss cmos_demux14_dff
+Xc3 d q3 g3 g3b vdd vss cmos_demux14_dff
 
-* shift register
-Xs0 d s0 ck2 ck3 vdd vss cmos_demux14_dff
-Xs1 s0 s1 ck2 ck3 vdd vss cmos_demux14_dff
-Xs2 s1 s2 ck2 ck3 vdd vss cmos_demux14_dff
-Xs3 s2 s3 ck2 ck3 vdd vss cmos_demux14_dff
-
-* output register
-Xq0 s3 q0 ld ldb vdd vss cmos_demux14_dff
-Xq1 s2 q1 ld ldb vdd vss cmos_demux14_dff
-Xq2 s1 q2 ld ldb vdd vss cmos_demux14_dff
-Xq3 s0 q3 ld ldb vdd vss cmos_demux14_dff
+* output latches for bits 0 and 1
+* Two inverters behind the pass gate keep the bit's polarity, so the word map is the same for all four
+* outputs.
+XMl0n c0 g2 l0 vss sg13_lv_nmos w=0.5u l=0.13u      $ pass gate, small load on g2
+XMl0p c0 g2b l0 vdd sg13_lv_pmos w=0.5u l=0.13u     $ pass gate, balances the NMOS feedthrough
+XMi0n l0b l0 vss vss sg13_lv_nmos w=0.5u l=0.13u    $ near minimum, one gate of load
+XMi0p l0b l0 vdd vdd sg13_lv_pmos w=1u l=0.13u      $ twice the NMOS for a centred threshold
+XMo0n q0 l0b vss vss sg13_lv_nmos w=0.5u l=0.13u    $ output, as strong as a flip-flop's
+XMo0p q0 l0b vdd vdd sg13_lv_pmos w=1u l=0.13u      $ twice the NMOS for a centred threshold
+XMl1n c1 g2 l1 vss sg13_lv_nmos w=0.5u l=0.13u      $ pass gate, small load on g2
+XMl1p c1 g2b l1 vdd sg13_lv_pmos w=0.5u l=0.13u     $ pass gate, balances the NMOS feedthrough
+XMi1n l1b l1 vss vss sg13_lv_nmos w=0.5u l=0.13u    $ near minimum, one gate of load
+XMi1p l1b l1 vdd vdd sg13_lv_pmos w=1u l=0.13u      $ twice the NMOS for a centred threshold
+XMo1n q1 l1b vss vss sg13_lv_nmos w=0.5u l=0.13u    $ output, as strong as a flip-flop's
+XMo1p q1 l1b vdd vdd sg13_lv_pmos w=1u l=0.13u      $ twice the NMOS for a centred threshold
 
 .ends cmos_demux14

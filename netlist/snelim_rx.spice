@@ -82,7 +82,7 @@ xdm2_e270_1 e270_1p e270_1n c4p c4n e270_10p e270_10n e270_11p e270_11n vcc vss 
 
 * CMOS conversion and word clock
 xck c4n c4p ck vcc vdd vss bias cml2cmos
-xdiv4 ck wclk vdd vss cmos_div4
+xdiv4 ck wclk g0 g1 g2 g3 g0b g1b g2b g3b vdd vss cmos_div4
 xwire_ck ck vss cparasitic c=60f
 xwire_wclk wclk vss cparasitic c=120f
 xcv_d0_00 d0_00p d0_00n cm_d0_00 vcc vdd vss bias cml2cmos
@@ -103,20 +103,29 @@ xcv_e270_10 e270_10p e270_10n cm_e270_10 vcc vdd vss bias cml2cmos
 xcv_e270_11 e270_11p e270_11n cm_e270_11 vcc vdd vss bias cml2cmos
 
 * 1:4 to the word; bit 8 j + 4 b2 + 2 b1 + s, s = 1 for d0 and e270
-xdm4_d0_00 cm_d0_00 ck wclk d1 d9 d17 d25 vdd vss cmos_demux14
-xdm4_d0_01 cm_d0_01 ck wclk d5 d13 d21 d29 vdd vss cmos_demux14
-xdm4_d0_10 cm_d0_10 ck wclk d3 d11 d19 d27 vdd vss cmos_demux14
-xdm4_d0_11 cm_d0_11 ck wclk d7 d15 d23 d31 vdd vss cmos_demux14
-xdm4_d180_00 cm_d180_00 ck wclk d0 d8 d16 d24 vdd vss cmos_demux14
-xdm4_d180_01 cm_d180_01 ck wclk d4 d12 d20 d28 vdd vss cmos_demux14
-xdm4_d180_10 cm_d180_10 ck wclk d2 d10 d18 d26 vdd vss cmos_demux14
-xdm4_d180_11 cm_d180_11 ck wclk d6 d14 d22 d30 vdd vss cmos_demux14
-xdm4_e90_00 cm_e90_00 ck wclk e0 e8 e16 e24 vdd vss cmos_demux14
-xdm4_e90_01 cm_e90_01 ck wclk e4 e12 e20 e28 vdd vss cmos_demux14
-xdm4_e90_10 cm_e90_10 ck wclk e2 e10 e18 e26 vdd vss cmos_demux14
-xdm4_e90_11 cm_e90_11 ck wclk e6 e14 e22 e30 vdd vss cmos_demux14
-xdm4_e270_00 cm_e270_00 ck wclk e1 e9 e17 e25 vdd vss cmos_demux14
-xdm4_e270_01 cm_e270_01 ck wclk e5 e13 e21 e29 vdd vss cmos_demux14
-xdm4_e270_10 cm_e270_10 ck wclk e3 e11 e19 e27 vdd vss cmos_demux14
-xdm4_e270_11 cm_e270_11 ck wclk e7 e15 e23 e31 vdd vss cmos_demux14
+xdm4_d0_00 cm_d0_00 g0 g1 g2 g3 g0b g1b g2b g3b d1 d9 d17 d25 vdd vss cmos_demux14
+xdm4_d0_01 cm_d0_01 g0 g1 g2 g3 g0b g1b g2b g3b d5 d13 d21 d29 vdd vss cmos_demux14
+xdm4_d0_10 cm_d0_10 g0 g1 g2 g3 g0b g1b g2b g3b d3 d11 d19 d27 vdd vss cmos_demux14
+xdm4_d0_11 cm_d0_11 g0 g1 g2 g3 g0b g1b g2b g3b d7 d15 d23 d31 vdd vss cmos_demux14
+xdm4_d180_00 cm_d180_00 g0 g1 g2 g3 g0b g1b g2b g3b d0 d8 d16 d24 vdd vss cmos_demux14
+xdm4_d180_01 cm_d180_01 g0 g1 g2 g3 g0b g1b g2b g3b d4 d12 d20 d28 vdd vss cmos_demux14
+xdm4_d180_10 cm_d180_10 g0 g1 g2 g3 g0b g1b g2b g3b d2 d10 d18 d26 vdd vss cmos_demux14
+xdm4_d180_11 cm_d180_11 g0 g1 g2 g3 g0b g1b g2b g3b d6 d14 d22 d30 vdd vss cmos_demux14
+xdm4_e90_00 cm_e90_00 g0 g1 g2 g3 g0b g1b g2b g3b e0 e8 e16 e24 vdd vss cmos_demux14
+xdm4_e90_01 cm_e90_01 g0 g1 g2 g3 g0b g1b g2b g3b e4 e12 e20 e28 vdd vss cmos_demux14
+xdm4_e90_10 cm_e90_10 g0 g1 g2 g3 g0b g1b g2b g3b e2 e10 e18 e26 vdd vss cmos_demux14
+xdm4_e90_11 cm_e90_11 g0 g1 g2 g3 g0b g1b g2b g3b e6 e14 e22 e30 vdd vss cmos_demux14
+xdm4_e270_00 cm_e270_00 g0 g1 g2 g3 g0b g1b g2b g3b e1 e9 e17 e25 vdd vss cmos_demux14
+xdm4_e270_01 cm_e270_01 g0 g1 g2 g3 g0b g1b g2b g3b e5 e13 e21 e29 vdd vss cmos_demux14
+xdm4_e270_10 cm_e270_10 g0 g1 g2 g3 g0b g1b g2b g3b e3 e11 e19 e27 vdd vss cmos_demux14
+xdm4_e270_11 cm_e270_11 g0 g1 g2 g3 g0b g1b g2b g3b e7 e15 e23 e31 vdd vss cmos_demux14
+* gated capture clocks, about 300 um each across the sixteen banks
+xwire_g0 g0 vss cparasitic c=60f
+xwire_g1 g1 vss cparasitic c=60f
+xwire_g2 g2 vss cparasitic c=60f
+xwire_g3 g3 vss cparasitic c=60f
+xwire_g0b g0b vss cparasitic c=60f
+xwire_g1b g1b vss cparasitic c=60f
+xwire_g2b g2b vss cparasitic c=60f
+xwire_g3b g3b vss cparasitic c=60f
 .ends snelim_rx
