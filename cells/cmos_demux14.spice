@@ -24,11 +24,19 @@ XMqp q s vdd vdd sg13_lv_pmos w=1u l=0.13u          $ twice the NMOS for a centr
 * latch that is open while g2 is high, so all four outputs stand still together around the falling wclk.
 .subckt cmos_demux14 d g0 g1 g2 g3 g0b g1b g2b g3b q0 q1 q2 q3 vdd vss
 
+* data buffer
+* Two inverters hold d back behind the gated clocks, which arrive later than a local clock would,
+* and load the converter with one gate instead of four masters.
+XMd1n db1 d vss vss sg13_lv_nmos w=0.5u l=0.13u     $ one small gate on the converter
+XMd1p db1 d vdd vdd sg13_lv_pmos w=1u l=0.13u       $ twice the NMOS for a centred threshold
+XMd2n db db1 vss vss sg13_lv_nmos w=0.5u l=0.13u    $ drives four masters
+XMd2p db db1 vdd vdd sg13_lv_pmos w=1u l=0.13u      $ twice the NMOS for a centred threshold
+
 * capture flip-flops
-Xc0 d c0 g0 g0b vdd vss cmos_demux14_dff
-Xc1 d c1 g1 g1b vdd vss cmos_demux14_dff
-Xc2 d q2 g2 g2b vdd vss cmos_demux14_dff
-Xc3 d q3 g3 g3b vdd vss cmos_demux14_dff
+Xc0 db c0 g0 g0b vdd vss cmos_demux14_dff
+Xc1 db c1 g1 g1b vdd vss cmos_demux14_dff
+Xc2 db q2 g2 g2b vdd vss cmos_demux14_dff
+Xc3 db q3 g3 g3b vdd vss cmos_demux14_dff
 
 * output latches for bits 0 and 1
 * Two inverters behind the pass gate keep the bit's polarity, so the word map is the same for all four
