@@ -341,8 +341,9 @@ let ck_hold = 1
 let gate_delay = 0
 let gate_first = 1
 foreach bank 00 01 10 11
-  let x0 = db$bank[0, npts - 2]
-  let x1 = db$bank[1, npts - 1]
+  let data = db$bank
+  let x0 = data[0, npts - 2]
+  let x1 = data[1, npts - 1]
   let flag = abs((x1 gt vhalf) - (x0 gt vhalf))
   let dx = x1 - x0
   let dx = dx + (abs(dx) lt 1e-12)*1e-12
@@ -497,8 +498,9 @@ while r le 12
     let duty_max = duty
   end
   foreach line 0 1 2 3
-    let x0 = win$line[0, npts - 2]
-    let x1 = win$line[1, npts - 1]
+    let window = win$line
+    let x0 = window[0, npts - 2]
+    let x1 = window[1, npts - 1]
     let flag = abs((x1 gt vhalf) - (x0 gt vhalf))
     let dx = x1 - x0
     let dx = dx + (abs(dx) lt 1e-12)*1e-12
