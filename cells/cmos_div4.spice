@@ -5,30 +5,30 @@
 * and inverter that drive gk. The lines then cross together and a bank's master and slave are never
 * both open for long while d moves.
 .subckt cmos_div4_line ck x y g gb vdd vss scale=1
-XMwn1 w x vss vss sg13_lv_nmos w=1u l=0.13u                   $ window decode, settles while ck is low
-XMwn2 w y vss vss sg13_lv_nmos w=1u l=0.13u                   $ window decode, settles while ck is low
-XMwp1 w x wp vdd sg13_lv_pmos w=4u l=0.13u ng=2               $ series pair, drives two NAND2 inputs
-XMwp2 wp y vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2             $ series pair, drives two NAND2 inputs
-XMan1 n ck ns vss sg13_lv_nmos w={5u*scale} l=0.13u ng=2   $ ck next to the output, ns is empty before it
-XMan2 ns w vss vss sg13_lv_nmos w={5u*scale} l=0.13u ng=2   $ series pair, fan-out of three
-XMap1 n ck vdd vdd sg13_lv_pmos w={4u*scale} l=0.13u ng=2    $ ends the pulse
-XMap2 n w vdd vdd sg13_lv_pmos w=0.5u l=0.13u                 $ holds n high outside the window
-XMgn g n vss vss sg13_lv_nmos w={6u*scale} l=0.13u ng=2       $ sixteen banks and 300 um of wire
-XMgp g n vdd vdd sg13_lv_pmos w={10u*scale} l=0.13u ng=4      $ fast rise on the capture edge
+XMwn1 w x vss vss sg13_lv_nmos w=1u l=0.13u                    $ window decode, settles while ck is low
+XMwn2 w y vss vss sg13_lv_nmos w=1u l=0.13u                    $ window decode, settles while ck is low
+XMwp1 w x wp vdd sg13_lv_pmos w=4u l=0.13u ng=2                $ series pair, drives two NAND2 inputs
+XMwp2 wp y vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2              $ series pair, drives two NAND2 inputs
+XMan1 n ck ns vss sg13_lv_nmos w={5u*scale} l=0.13u ng=2       $ ck next to the output, ns is empty before it
+XMan2 ns w vss vss sg13_lv_nmos w={5u*scale} l=0.13u ng=2      $ series pair, fan-out of three
+XMap1 n ck vdd vdd sg13_lv_pmos w={4u*scale} l=0.13u ng=2      $ ends the pulse
+XMap2 n w vdd vdd sg13_lv_pmos w=0.5u l=0.13u                  $ holds n high outside the window
+XMgn g n vss vss sg13_lv_nmos w={6u*scale} l=0.13u ng=2        $ sixteen banks and 300 um of wire
+XMgp g n vdd vdd sg13_lv_pmos w={10u*scale} l=0.13u ng=4       $ fast rise on the capture edge
 XMbn1 gb ck gbs vss sg13_lv_nmos w={5.5u*scale} l=0.13u ng=2   $ series pair, as slow as the gk path
 XMbn2 gbs w vss vss sg13_lv_nmos w={5.5u*scale} l=0.13u ng=2   $ series pair, as slow as the gk path
-XMbp1 gb ck vdd vdd sg13_lv_pmos w={5.5u*scale} l=0.13u ng=2    $ ends the pulse, as slow as the gk path
-XMbp2 gb w vdd vdd sg13_lv_pmos w=0.5u l=0.13u                $ holds the line high outside the window
+XMbp1 gb ck vdd vdd sg13_lv_pmos w={5.5u*scale} l=0.13u ng=2   $ ends the pulse, as slow as the gk path
+XMbp2 gb w vdd vdd sg13_lv_pmos w=0.5u l=0.13u                 $ holds the line high outside the window
 .ends cmos_div4_line
 
-* A 2-bit Johnson counter on the falling ck picks one ck period in four for each gated capture clock,
-* and wclk follows a. Each gk is ck inside its window and
-* rises on the rising ck; gk and gkb go once to all sixteen banks.
+* A 2-bit Johnson counter on the falling ck selects one ck period in four for each gated capture
+* clock, and wclk follows a. Each gk is ck inside its window, so it rises with the rising ck, and gk
+* and gkb are each driven once to all sixteen banks.
 .subckt cmos_div4 ck wclk g0 g1 g2 g3 g0b g1b g2b g3b vdd vss
 
 * local clock
-XMc1n ckb ck vss vss sg13_lv_nmos w=2u l=0.13u ng=2   $ opens the slaves soon after the falling ck
-XMc1p ckb ck vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2   $ twice the NMOS for a centred threshold
+XMc1n ckb ck vss vss sg13_lv_nmos w=2u l=0.13u ng=2    $ opens the slaves soon after the falling ck
+XMc1p ckb ck vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2    $ twice the NMOS for a centred threshold
 
 * The count is held in a and b, which change on the falling ck (a <= not b, b <= a), and wclk
 * follows a. All four states lie on the count cycle. To start in a chosen state, give a and its
@@ -45,8 +45,8 @@ XMam4n amf ckb am vss sg13_lv_nmos w=0.3u l=0.13u      $ keeper switch, off whil
 XMam4p amf ck am vdd sg13_lv_pmos w=0.3u l=0.13u       $ keeper switch, off while the latch is open
 XMas1n amb ckb as vss sg13_lv_nmos w=2u l=0.13u        $ wide, the count edge sets the window settle
 XMas1p amb ck as vdd sg13_lv_pmos w=2u l=0.13u         $ wide, the count edge sets the window settle
-XMas2n a as vss vss sg13_lv_nmos w=2u l=0.13u ng=2    $ drives flip-flop b and two window gates
-XMas2p a as vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2    $ twice the NMOS for a centred threshold
+XMas2n a as vss vss sg13_lv_nmos w=2u l=0.13u ng=2     $ drives flip-flop b and two window gates
+XMas2p a as vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2     $ twice the NMOS for a centred threshold
 XMas3n asf a vss vss sg13_lv_nmos w=0.3u l=0.13u       $ weak keeper
 XMas3p asf a vdd vdd sg13_lv_pmos w=0.3u l=0.13u       $ weak keeper
 XMas4n asf ck as vss sg13_lv_nmos w=0.3u l=0.13u       $ keeper switch, off while the latch is open
@@ -63,8 +63,8 @@ XMbm4n bmf ckb bm vss sg13_lv_nmos w=0.3u l=0.13u      $ keeper switch, off whil
 XMbm4p bmf ck bm vdd sg13_lv_pmos w=0.3u l=0.13u       $ keeper switch, off while the latch is open
 XMbs1n bmb ckb bs vss sg13_lv_nmos w=2u l=0.13u        $ wide, the count edge sets the window settle
 XMbs1p bmb ck bs vdd sg13_lv_pmos w=2u l=0.13u         $ wide, the count edge sets the window settle
-XMbs2n b bs vss vss sg13_lv_nmos w=2u l=0.13u ng=2    $ drives two window gates and the twist
-XMbs2p b bs vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2    $ twice the NMOS for a centred threshold
+XMbs2n b bs vss vss sg13_lv_nmos w=2u l=0.13u ng=2     $ drives two window gates and the twist
+XMbs2p b bs vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2     $ twice the NMOS for a centred threshold
 XMbs3n bsf b vss vss sg13_lv_nmos w=0.3u l=0.13u       $ weak keeper
 XMbs3p bsf b vdd vdd sg13_lv_pmos w=0.3u l=0.13u       $ weak keeper
 XMbs4n bsf ck bs vss sg13_lv_nmos w=0.3u l=0.13u       $ keeper switch, off while the latch is open
@@ -74,13 +74,13 @@ XMbs4p bsf ckb bs vdd sg13_lv_pmos w=0.3u l=0.13u      $ keeper switch, off whil
 XMtn bb b vss vss sg13_lv_nmos w=0.5u l=0.13u          $ near minimum, drives one pass gate
 XMtp bb b vdd vdd sg13_lv_pmos w=1u l=0.13u            $ twice the NMOS for a centred threshold
 
-* window gates and line drivers
 * gated lines, w0 = 11, w1 = 01, w2 = 00, w3 = 10 in a b
 * The windows are decoded from the slave nodes as and bs for the complements of a and b, one gate
 * earlier than an inverter after a and b, so they settle sooner after the falling ck.
 Xl0 ck as bs g0 g0b vdd vss cmos_div4_line scale=1
 Xl1 ck a bs g1 g1b vdd vss cmos_div4_line scale=1
-* g2 also clocks the two output latches of every bank, 1.4 times the load of the other lines
+* g2 and g2b also clock the two output latches of every bank, about 1.4 times the load of the other
+* lines, so their drivers are scaled by 1.5 to arrive with the others.
 Xl2 ck a b g2 g2b vdd vss cmos_div4_line scale=1.5
 Xl3 ck as b g3 g3b vdd vss cmos_div4_line scale=1
 
