@@ -27,10 +27,10 @@ XMqp q s vdd vdd sg13_lv_pmos w=1u l=0.13u          $ twice the NMOS for a centr
 * data buffer
 * Two inverters hold d back behind the gated clocks, which arrive later than a local clock would,
 * and load the converter with one gate instead of four masters.
-XMd1n db1 d vss vss sg13_lv_nmos w=0.5u l=0.13u     $ one small gate on the converter
-XMd1p db1 d vdd vdd sg13_lv_pmos w=1u l=0.13u       $ twice the NMOS for a centred threshold
-XMd2n db db1 vss vss sg13_lv_nmos w=0.5u l=0.13u    $ drives four masters
-XMd2p db db1 vdd vdd sg13_lv_pmos w=1u l=0.13u      $ twice the NMOS for a centred threshold
+XMd1n db1 d vss vss sg13_lv_nmos w=0.5u l=0.35u     $ long channel for delay, one gate on the converter
+XMd1p db1 d vdd vdd sg13_lv_pmos w=1u l=0.35u       $ twice the NMOS for a centred threshold
+XMd2n db db1 vss vss sg13_lv_nmos w=0.5u l=0.35u    $ long channel for delay, drives four masters
+XMd2p db db1 vdd vdd sg13_lv_pmos w=1u l=0.35u      $ twice the NMOS for a centred threshold
 
 * capture flip-flops
 Xc0 db c0 g0 g0b vdd vss cmos_demux14_dff

@@ -15,9 +15,9 @@ XMap1 n ck vdd vdd sg13_lv_pmos w={4u*scale} l=0.13u ng=2      $ ends the pulse
 XMap2 n w vdd vdd sg13_lv_pmos w=0.5u l=0.13u                  $ holds n high outside the window
 XMgn g n vss vss sg13_lv_nmos w={6u*scale} l=0.13u ng=2        $ sixteen banks and 300 um of wire
 XMgp g n vdd vdd sg13_lv_pmos w={10u*scale} l=0.13u ng=4       $ fast rise on the capture edge
-XMbn1 gb ck gbs vss sg13_lv_nmos w={5.5u*scale} l=0.13u ng=2   $ series pair, as slow as the gk path
-XMbn2 gbs w vss vss sg13_lv_nmos w={5.5u*scale} l=0.13u ng=2   $ series pair, as slow as the gk path
-XMbp1 gb ck vdd vdd sg13_lv_pmos w={5.5u*scale} l=0.13u ng=2   $ ends the pulse, as slow as the gk path
+XMbn1 gb ck gbs vss sg13_lv_nmos w={4.8u*scale} l=0.13u ng=2   $ series pair, as slow as the gk path
+XMbn2 gbs w vss vss sg13_lv_nmos w={4.8u*scale} l=0.13u ng=2   $ series pair, as slow as the gk path
+XMbp1 gb ck vdd vdd sg13_lv_pmos w={4.8u*scale} l=0.13u ng=2   $ ends the pulse, as slow as the gk path
 XMbp2 gb w vdd vdd sg13_lv_pmos w=0.5u l=0.13u                 $ holds the line high outside the window
 .ends cmos_div4_line
 
@@ -26,9 +26,15 @@ XMbp2 gb w vdd vdd sg13_lv_pmos w=0.5u l=0.13u                 $ holds the line 
 * and gkb are each driven once to all sixteen banks.
 .subckt cmos_div4 ck wclk g0 g1 g2 g3 g0b g1b g2b g3b vdd vss
 
-* local clock
+* local clocks
+* The line drivers take ck two gates late, as ckd, so a window decoded after the falling ck has the
+* low half of ck and that delay to settle. The banks delay d by about as much.
 XMc1n ckb ck vss vss sg13_lv_nmos w=2u l=0.13u ng=2    $ opens the slaves soon after the falling ck
 XMc1p ckb ck vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2    $ twice the NMOS for a centred threshold
+XMc2n ckn ck vss vss sg13_lv_nmos w=3u l=0.13u ng=2    $ fan-out of three to the ckd driver
+XMc2p ckn ck vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2    $ twice the NMOS for a centred threshold
+XMc3n ckd ckn vss vss sg13_lv_nmos w=10u l=0.13u ng=4  $ eight NAND2 inputs, about 130 fF
+XMc3p ckd ckn vdd vdd sg13_lv_pmos w=20u l=0.13u ng=8  $ twice the NMOS for a centred threshold
 
 * The count is held in a and b, which change on the falling ck (a <= not b, b <= a), and wclk
 * follows a. All four states lie on the count cycle. To start in a chosen state, give a and its
@@ -77,12 +83,12 @@ XMtp bb b vdd vdd sg13_lv_pmos w=1u l=0.13u            $ twice the NMOS for a ce
 * gated lines, w0 = 11, w1 = 01, w2 = 00, w3 = 10 in a b
 * The windows are decoded from the slave nodes as and bs for the complements of a and b, one gate
 * earlier than an inverter after a and b, so they settle sooner after the falling ck.
-Xl0 ck as bs g0 g0b vdd vss cmos_div4_line scale=1
-Xl1 ck a bs g1 g1b vdd vss cmos_div4_line scale=1
+Xl0 ckd as bs g0 g0b vdd vss cmos_div4_line scale=1
+Xl1 ckd a bs g1 g1b vdd vss cmos_div4_line scale=1
 * g2 and g2b also clock the two output latches of every bank, about 1.4 times the load of the other
 * lines, so their drivers are scaled by 1.5 to arrive with the others.
-Xl2 ck a b g2 g2b vdd vss cmos_div4_line scale=1.5
-Xl3 ck as b g3 g3b vdd vss cmos_div4_line scale=1
+Xl2 ckd a b g2 g2b vdd vss cmos_div4_line scale=1.5
+Xl3 ckd as b g3 g3b vdd vss cmos_div4_line scale=1
 
 * wclk driver
 * The chain starts at the slave node as, one gate earlier than a.
