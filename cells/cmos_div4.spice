@@ -22,7 +22,7 @@ XMbp2 gb w vdd vdd sg13_lv_pmos w=0.5u l=0.13u                 $ holds the line 
 .ends cmos_div4_line
 
 * A 2-bit Johnson counter on the falling ck selects one ck period in four for each gated capture
-* clock, and wclk follows a. Each gk is ck inside its window, so it rises with the rising ck, and gk
+* clock, and wclk follows a. Each gk is ckd, a copy of ck two gates late, inside its window, and gk
 * and gkb are each driven once to all sixteen banks.
 .subckt cmos_div4 ck wclk g0 g1 g2 g3 g0b g1b g2b g3b vdd vss
 
