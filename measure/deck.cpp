@@ -4,6 +4,8 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
+#include <fstream>
 #include <sstream>
 #include <stdexcept>
 
@@ -99,6 +101,28 @@ std::string square_source(const std::string& name, const std::string& node, cons
         below = to;
     }
     return line.str();
+}
+
+namespace {
+
+// clock_source as one B source whose time stands still from `freeze` on. With freeze a whole number of
+// periods, the clock then stands at its level of t = 0.
+std::string frozen_clock_source(const std::string& name, const std::string& node, double delay, bool inverted,
+                                double freeze)
+{
+    const double crossing = delay + 0.5 * clock_ramp;
+    std::ostringstream line;
+    line.precision(9);
+    line << 'B' << name.substr(1) << ' ' << node << "_th vcc_rail V = -0.4";
+    for (int n = 1; n <= clock_harmonics; n += 2) {
+        double phase = 2.0 * M_PI * (-n * crossing / clock_period + (inverted ? 0.5 : 0.0));
+        line << " + " << clock_half_swing * clock_coefficient(n) << " * sin(" << 2.0 * M_PI * n / clock_period
+             << " * min(time, " << seconds(freeze) << ") + " << phase << ')';
+    }
+    line << "\nR" << name.substr(1) << ' ' << node << "_th " << node << " 50\n";
+    return line.str();
+}
+
 }
 
 // A 5 GHz clock of 0.6 Vpp from vcc - 0.7 to vcc - 0.1 behind 50 ohm, whose first rising crossing
@@ -202,16 +226,32 @@ void write_circuit(std::ostringstream& out, const LaneDeck& deck, const std::vec
            "* Sources hang from the vcc rail so that they ramp up with it.\n";
     out << "Vdcm dcm vcc_rail -0.02\n";
     std::vector<int> bits(sent.begin(), sent.begin() + deck.bits);
-    out << data_source("Bdatp", "srcp_th", bits, +1);
-    out << data_source("Bdatn", "srcn_th", bits, -1);
+    if (deck.static_sources) {
+        // Constant B sources, not V sources: with V sources here the power-up under uic needed 27 Newton
+        // iterations a time point instead of 3 (150 CPU s for the first 100 ps instead of 6).
+        for (int sign : {+1, -1})
+            out << (sign > 0 ? "Bdatp srcp_th" : "Bdatn srcn_th") << " dcm V = " << sign * data_swing
+                << " * (1 - 2 * max(0, min(1, (time - " << seconds(deck.start_high) << ") / 100p)))\n";
+    } else {
+        out << data_source("Bdatp", "srcp_th", bits, +1);
+        out << data_source("Bdatn", "srcn_th", bits, -1);
+    }
     out << "Rsrcp srcp_th srcp 50\nRsrcn srcn_th srcn 50\n";
     out << "Xchannel srcp srcn rxp rxn 0 snelim_channel\n\n";
 
     out << "* quadrature clocks, Q lags I by 50 ps\n";
-    out << clock_source("Vclkip", "clkip", 0, false);
-    out << clock_source("Vclkin", "clkin", 0, true);
-    out << clock_source("Vclkqp", "clkqp", 50e-12, false);
-    out << clock_source("Vclkqn", "clkqn", 50e-12, true);
+    if (deck.static_sources) {
+        const double freeze = std::ceil((deck.bias_hold + 0.5e-9) / clock_period - 1e-6) * clock_period;
+        out << frozen_clock_source("Vclkip", "clkip", 0, false, freeze);
+        out << frozen_clock_source("Vclkin", "clkin", 0, true, freeze);
+        out << frozen_clock_source("Vclkqp", "clkqp", 50e-12, false, freeze);
+        out << frozen_clock_source("Vclkqn", "clkqn", 50e-12, true, freeze);
+    } else {
+        out << clock_source("Vclkip", "clkip", 0, false);
+        out << clock_source("Vclkin", "clkin", 0, true);
+        out << clock_source("Vclkqp", "clkqp", 50e-12, false);
+        out << clock_source("Vclkqn", "clkqn", 50e-12, true);
+    }
     out << '\n';
 
     out << "* lane, DAC code " << deck.dac << ", data code " << deck.pi_code << ", edge code "
@@ -239,7 +279,11 @@ void write_circuit(std::ostringstream& out, const LaneDeck& deck, const std::vec
         out << "XCe" << i << " e" << i << " 0 cparasitic c=5f\n";
     out << "XCwclk wclk 0 cparasitic c=20f\n\n";
 
-    if (deck.operating_point) {
+    if (deck.operating_point && !deck.start_levels.empty()) {
+        out << "* every net starts where the start deck settled\n";
+        write_nodesets(out, deck.start_levels);
+        out << '\n';
+    } else if (deck.operating_point) {
         // The registers hold either level at dc, so the operating point is pointed at the trained codes.
         out << "* register states at the codes\n";
         write_nodesets(out, register_levels(deck));
@@ -278,6 +322,18 @@ void write_circuit(std::ostringstream& out, const LaneDeck& deck, const std::vec
             int n = 0;
             for (const auto& [net, level] : deck.bias_start)
                 out << "Bhold" << ++n << ' ' << net << " 0 I = (v(" << net << ") - " << level << ") * max(0, min(1, ("
+                    << seconds(deck.bias_hold + 0.5e-9) << " - time) / 500p))\n";
+            out << '\n';
+        }
+
+        // Without a running word clock the registers never load, so the start deck holds them at their
+        // codes and lets go together with the bias.
+        if (deck.static_sources) {
+            out << "* registers held at their codes until the bias hold ends\n";
+            int n = 0;
+            for (const auto& [net, level] : register_levels(deck))
+                out << "Bcode" << ++n << ' ' << net << " 0 I = (v(" << net << ") - "
+                    << (level == "0" ? "0" : "v(vdd_rail)") << ") * max(0, min(1, ("
                     << seconds(deck.bias_hold + 0.5e-9) << " - time) / 500p))\n";
             out << '\n';
         }
@@ -369,6 +425,57 @@ std::string lane_deck(const LaneDeck& deck, const std::vector<int>& sent)
     }
     out << "quit\n.endc\n.end\n";
     return out.str();
+}
+
+std::string start_deck(const LaneDeck& base, const std::vector<int>& sent)
+{
+    LaneDeck deck = base;
+    deck.operating_point = false;
+    deck.static_sources = true;
+    std::ostringstream out;
+    write_circuit(out, deck, sent);
+
+    // wrnodev reads the solution of a transient that stands paused, so the run stops just short of its end.
+    out << ".control\n";
+    out << "set num_threads=1\n";
+    out << "save " << vectors::bias << ' ' << vectors::latch_p << ' ' << vectors::latch_n << '\n';
+    out << "stop when time > " << seconds(deck.start_high - deck.start_max_step) << '\n';
+    out << "tran 1p " << picoseconds(deck.start_span) << " 0 " << picoseconds(deck.start_max_step) << " uic\n";
+    out << "wrnodev " << deck.start_high_file << '\n';
+    out << "delete all\n";
+    out << "stop when time > " << seconds(deck.start_span - deck.start_max_step) << '\n';
+    out << "resume\n";
+    out << "wrnodev " << deck.start_low_file << '\n';
+    out << "rusage all\n";
+    out << "quit\n.endc\n.end\n";
+    return out.str();
+}
+
+std::vector<std::pair<std::string, std::string>> read_node_levels(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw std::runtime_error("no node voltages in " + path);
+    std::vector<std::pair<std::string, std::string>> levels;
+    std::string line;
+    while (std::getline(file, line)) {
+        if (line.rfind(".ic v(", 0) != 0)
+            continue;
+        std::size_t close = line.find(')');
+        std::size_t equals = line.find('=', close);
+        if (close == std::string::npos || equals == std::string::npos)
+            throw std::runtime_error("unreadable line in " + path + ": " + line);
+        std::string value = line.substr(equals + 1);
+        value.erase(0, value.find_first_not_of(' '));
+        char* end = nullptr;
+        double volts = std::strtod(value.c_str(), &end);
+        if (end == value.c_str() || !std::isfinite(volts) || volts < -1 || volts > 4)
+            throw std::runtime_error("node voltage out of range in " + path + ": " + line);
+        levels.push_back({line.substr(6, close - 6), value});
+    }
+    if (levels.empty())
+        throw std::runtime_error("no node voltages in " + path);
+    return levels;
 }
 
 // Each flip-flop holds its code line d at q, with the master node y at d and x, z and qb at its inverse.

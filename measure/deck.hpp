@@ -82,6 +82,18 @@ struct LaneDeck {
     // operating point: nodesets of the other latches and flip-flops (latch_states), whose hold state is otherwise
     // undecided at dc
     std::vector<std::pair<std::string, std::string>> loop_states;
+    // Start deck: the clocks stand at their levels of t = 0 from the end of the bias hold on, so the
+    // powered-up lane settles into the state of a run's operating point. The data input stands high
+    // until start_high and low from start_high + 100 ps on, for runs that begin with either bit.
+    bool static_sources = false;
+    double start_high = 3.6e-9;
+    double start_span = 4.6e-9;
+    double start_max_step = 50e-12;
+    // node voltages that the start deck writes at start_high and at start_span
+    std::string start_high_file;
+    std::string start_low_file;
+    // operating point: node sets on every net at the start deck's final levels, in place of the others
+    std::vector<std::pair<std::string, std::string>> start_levels;
 };
 
 // Vectors written by the deck, in the names that ngspice gives the columns.
@@ -106,6 +118,13 @@ std::string clock_source(const std::string& name, const std::string& node, doubl
 
 // Sent levels: bit m of the pattern occupies [m ui, (m + 1) ui) at the source.
 std::string lane_deck(const LaneDeck& deck, const std::vector<int>& sent);
+
+// The same lane, powered up under uic with its clocks and data standing still and every register held at
+// its code until the bias hold ends. It writes its node voltages with the data input high and low.
+std::string start_deck(const LaneDeck& deck, const std::vector<int>& sent);
+
+// Node voltages as wrnodev writes them (".ic v(node) = value"), as node set values.
+std::vector<std::pair<std::string, std::string>> read_node_levels(const std::string& path);
 
 // Nodes of the register flip-flops (pi_dff) of both interpolators and the DAC at the levels of their
 // codes, as nodeset values ("0" or "{vdd}").

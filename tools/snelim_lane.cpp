@@ -39,6 +39,7 @@ struct Options {
     bool reuse = false;
     bool model_only = false;
     bool self_heating = false;
+    bool start_deck = false;
     int pi_code = -1;
     int dac = -1;
     int bits = 0;  // by corner, below
@@ -101,6 +102,12 @@ Options parse(int argc, char** argv)
             options.deck.divider_nodesets = false;
         else if (arg == "--operating-point")
             options.deck.operating_point = true;
+        else if (arg == "--start-deck")
+            options.start_deck = options.deck.operating_point = true;
+        else if (arg == "--start-span")
+            options.deck.start_span = std::stod(value()) * 1e-9;
+        else if (arg == "--start-step")
+            options.deck.start_max_step = std::stod(value()) * 1e-12;
         else if (arg == "--bias-hold")
             options.deck.bias_hold = std::stod(value()) * 1e-9;
         else if (arg == "--supply-ramp")
@@ -146,6 +153,7 @@ Options parse(int argc, char** argv)
 }
 
 void check_log(const std::string& log_path);
+void figure(const char* name, double value);
 
 // rx_bias alone at this corner: the levels that the reference pin, the bias net and the nets inside
 // rx_bias start from in the lane, named as the lane names them.
@@ -193,6 +201,46 @@ std::vector<std::pair<std::string, std::string>> bias_operating_point(const std:
             return level.first == "xrx.bias";
         }))
         throw std::runtime_error("bias operating point: no level for the bias net, see " + log_path);
+    return levels;
+}
+
+struct SettledLevels {
+    std::vector<std::pair<std::string, std::string>> high;
+    std::vector<std::pair<std::string, std::string>> low;
+};
+
+// The start deck of this bench run: the lane settled with its sources standing still, whose node voltages
+// every run's operating point starts from, by the run's first bit.
+SettledLevels settled_levels(const std::string& dir, const LaneDeck& base)
+{
+    const std::string start_dir = dir + "/start";
+    mkdir(start_dir.c_str(), 0755);
+    LaneDeck deck = base;
+    deck.start_high_file = start_dir + "/levels_high.txt";
+    deck.start_low_file = start_dir + "/levels_low.txt";
+    std::remove(deck.start_high_file.c_str());
+    std::remove(deck.start_low_file.c_str());
+    {
+        std::ofstream file(start_dir + "/start.sp");
+        file << start_deck(deck, prbs7(static_cast<std::size_t>(deck.bits)));
+        if (!file)
+            throw std::runtime_error("cannot write " + start_dir + "/start.sp");
+    }
+    std::string command = "cd '" + start_dir + "' && ngspice -b start.sp > start.log 2>&1";
+    if (std::system(command.c_str()) != 0)
+        throw std::runtime_error("ngspice failed on the start deck, see " + start_dir + "/start.log");
+    check_log(start_dir + "/start.log");
+    SettledLevels levels{read_node_levels(deck.start_high_file), read_node_levels(deck.start_low_file)};
+
+    std::ifstream log(start_dir + "/start.log");
+    std::string line;
+    double cpu = -1;
+    while (std::getline(log, line))
+        if (line.rfind("Total analysis time (seconds) = ", 0) == 0)
+            cpu = std::stod(line.substr(32));
+    figure("start_deck_cpu_s", cpu);
+    std::printf("start deck settled %zu nets\n", levels.high.size());
+    std::fflush(stdout);
     return levels;
 }
 
@@ -588,7 +636,12 @@ int run(const Options& options)
         deck.stress_nodes.assign(nodes.begin(), nodes.end());
     }
 
-    if (deck.operating_point) {
+    SettledLevels settled;
+    if (deck.operating_point && options.start_deck) {
+        deck.bias_start = bias_operating_point(dir, deck.header, deck.cells);
+        settled = settled_levels(dir, deck);
+        deck.start_levels = settled.high;
+    } else if (deck.operating_point) {
         // Every latch that holds at t=0 is bistable at dc, so each one is pointed to a state.
         NodeLevels decided = register_levels(deck);
         if (deck.divider_nodesets)
@@ -618,6 +671,8 @@ int run(const Options& options)
         for (int m = 0; m < options.bits; ++m)
             sent.push_back(pattern_bit(pattern, lane.first_bit + m));
         LaneDeck run_deck = deck;
+        if (!settled.high.empty())
+            run_deck.start_levels = sent[0] ? settled.high : settled.low;
         run_deck.progress = "progress.txt";
         if (options.progress > 0)
             run_deck.progress_step = options.progress * 1e-9;
