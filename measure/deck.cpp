@@ -439,11 +439,13 @@ std::string start_deck(const LaneDeck& base, const std::vector<int>& sent)
     out << ".control\n";
     out << "set num_threads=1\n";
     out << "save " << vectors::bias << ' ' << vectors::latch_p << ' ' << vectors::latch_n << '\n';
-    out << "stop when time > " << seconds(deck.start_high - deck.start_max_step) << '\n';
-    out << "tran 1p " << picoseconds(deck.start_span) << " 0 " << picoseconds(deck.start_max_step) << " uic\n";
+    // The run's step limit holds here too. With 50 ps the slow lane stopped at 1.2 ns, while VCC came up,
+    // with "timestep too small" in the rx_bias core.
+    out << "stop when time > " << seconds(deck.start_high - deck.max_step) << '\n';
+    out << "tran 1p " << picoseconds(deck.start_span) << " 0 " << picoseconds(deck.max_step) << " uic\n";
     out << "wrnodev " << deck.start_high_file << '\n';
     out << "delete all\n";
-    out << "stop when time > " << seconds(deck.start_span - deck.start_max_step) << '\n';
+    out << "stop when time > " << seconds(deck.start_span - deck.max_step) << '\n';
     out << "resume\n";
     out << "wrnodev " << deck.start_low_file << '\n';
     out << "rusage all\n";

@@ -45,10 +45,9 @@ struct LaneDeck {
     // last part of the run whose node voltages are written for the stress figures
     double stress_span = 3.6e-9;
     std::vector<std::string> stress_nodes;
-    // The lane powers up from zero under uic unless it starts from its operating point. With static
-    // registers and every latch pointed to a state, the operating point of the whole lane at typical
-    // found no solution by direct Newton or gmin stepping within 7 to 9 CPU minutes a try, so power-up
-    // stays the default.
+    // The lane powers up from zero under uic unless it starts from its operating point. With nodesets on
+    // the registers, dividers and latches alone, Newton, gmin and source stepping all failed on the whole
+    // lane at typical, while from the start deck's node voltages (start_levels) Newton converges directly.
     bool operating_point = false;
     // power-up: VDD and iref come up first, VCC from half of this time on. With self-heating on and a
     // 200 ps ramp (VCC at 13 V/ns) the fast lane stopped at 0.25 to 0.38 ns: a Newton iteration went NaN
@@ -86,9 +85,8 @@ struct LaneDeck {
     // powered-up lane settles into the state of a run's operating point. The data input stands high
     // until start_high and low from start_high + 100 ps on, for runs that begin with either bit.
     bool static_sources = false;
-    double start_high = 3.6e-9;
-    double start_span = 4.6e-9;
-    double start_max_step = 50e-12;
+    double start_high = 3.2e-9;
+    double start_span = 3.8e-9;
     // node voltages that the start deck writes at start_high and at start_span
     std::string start_high_file;
     std::string start_low_file;

@@ -252,6 +252,52 @@ void run_checks()
     check(count(lane_deck(deck, sent), "progress") == 0, "no progress file, no report");
     check(count(lane_deck(deck, sent), "tran 1p 12700.000p 0 4.000p uic\nrusage all\n") == 1,
           "without a progress file the transient runs through");
+
+    // start deck: held power-up with the clocks frozen at their t = 0 levels and the data high, then low
+    LaneDeck start = deck;
+    start.start_high_file = "high.txt";
+    start.start_low_file = "low.txt";
+    start.bias_start = {{"iref", "0.0398"}};
+    text = start_deck(start, sent);
+    check(count(text, "SIN(") == 0 && count(text, "tanh") == 0, "no running clock or data source");
+    check(count(text, "min(time, 2.600000e-09)") == 4 * 4, "four harmonics a clock, frozen at 2.6 ns");
+    check(count(text, "Bdatp srcp_th dcm V = 0.02 * (1 - 2 * max(0, min(1, (time - 3.200000e-09) / 100p)))\n") == 1,
+          "data high, then low");
+    check(count(text, "Bcode") == 5 * 43 && count(text, "Bcode1 xrx.xpid.xrs0.x 0 I = (v(xrx.xpid.xrs0.x) - v(vdd_rail))") == 1,
+          "every register node held at its code, its high level on the rail");
+    check(count(text, " uic\n") == 1 && count(text, "Bhold1 iref") == 1, "held power-up under uic");
+    check(count(text, "stop when time > 3.196000e-09\ntran 1p 3800.000p 0 4.000p uic\nwrnodev high.txt\n") == 1 &&
+              count(text, "stop when time > 3.796000e-09\nresume\nwrnodev low.txt\n") == 1,
+          "node voltages written with the data high and low");
+
+    // the first clock harmonic at t = 0 matches the running source
+    auto sine_level = [](const std::string& deck_text, const std::string& name) {
+        std::size_t at = deck_text.find(name);
+        double offset = 0, amplitude = 0, frequency = 0, phase = 0;
+        std::sscanf(deck_text.c_str() + deck_text.find("SIN(", at), "SIN(%lf %lf %lf 0 0 %lf)", &offset, &amplitude,
+                    &frequency, &phase);
+        return amplitude * std::sin(phase * M_PI / 180);
+    };
+    std::string running = lane_deck(deck, sent);
+    std::size_t at = text.find("Bclkqn clkqn_th vcc_rail V = -0.4 + ");
+    double amplitude = 0, omega = 0, phase = 0;
+    std::sscanf(text.c_str() + at + 36, "%lf * sin(%lf * min(time, 2.600000e-09) + %lf)", &amplitude, &omega, &phase);
+    check(std::fabs(amplitude * std::sin(phase) - sine_level(running, "Vclkqn_1 ")) < 1e-6,
+          "frozen clock starts where the running one does");
+
+    // operating point from the start deck's levels instead of the other nodesets
+    solved.start_levels = {{"xrx.bias", "0.441116"}, {"iref", "0.0849912"}};
+    text = lane_deck(solved, sent);
+    check(count(text, ".nodeset v(xrx.bias)=0.441116 v(iref)=0.0849912\n") == 1 && count(text, ".nodeset") == 1,
+          "start levels alone as nodesets");
+    check(count(text, " uic") == 0 && count(text, "Bcode") == 0, "the run itself has no hold");
+
+    write_file("build/test_levels.txt", "* Intermediate Transient Solution\n.ic v(vdd_rail) = 1.2\n.ic v(xrx.bias) = 0.441116\n");
+    auto read = read_node_levels("build/test_levels.txt");
+    check(read.size() == 2 && read[1].first == "xrx.bias" && read[1].second == "0.441116", "wrnodev lines read");
+    write_file("build/test_levels.txt", ".ic v(xrx.bias) = nan\n");
+    check_throws([] { read_node_levels("build/test_levels.txt"); }, "NaN level throws");
+    check_throws([] { read_node_levels("build/no_such_levels.txt"); }, "missing file throws");
 }
 
 int main()

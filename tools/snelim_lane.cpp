@@ -39,7 +39,7 @@ struct Options {
     bool reuse = false;
     bool model_only = false;
     bool self_heating = false;
-    bool start_deck = false;
+    bool start_deck = true;
     int pi_code = -1;
     int dac = -1;
     int bits = 0;  // by corner, below
@@ -52,8 +52,8 @@ struct Options {
 const char* usage =
     "usage: snelim_lane [--model-only] [--deck-only] [--pi-code N] [--dac N] [--bits N] [--runs N]\n"
     "                   [--profile NS] [--keep] [--reuse] [--method gear|trap] [--no-divider-state]\n"
-    "                   [--progress NS] [--operating-point] [--bias-hold NS] [--supply-ramp NS]\n"
-    "                   [--self-heating]\n"
+    "                   [--progress NS] [--power-up | --nodesets-only] [--bias-hold NS]\n"
+    "                   [--supply-ramp NS] [--self-heating]\n"
     "Options in the environment variable SNELIM_LANE_OPTIONS come after those on the command line.\n";
 
 std::string environment(const char* name)
@@ -85,6 +85,7 @@ Options parse(int argc, char** argv)
     }
 
     Options options;
+    options.deck.operating_point = true;
     for (std::size_t i = 0; i < args.size(); ++i) {
         const std::string& arg = args[i];
         auto value = [&]() -> std::string {
@@ -100,14 +101,11 @@ Options parse(int argc, char** argv)
             options.reuse = true;
         else if (arg == "--no-divider-state")
             options.deck.divider_nodesets = false;
-        else if (arg == "--operating-point")
-            options.deck.operating_point = true;
-        else if (arg == "--start-deck")
-            options.start_deck = options.deck.operating_point = true;
-        else if (arg == "--start-span")
-            options.deck.start_span = std::stod(value()) * 1e-9;
-        else if (arg == "--start-step")
-            options.deck.start_max_step = std::stod(value()) * 1e-12;
+        else if (arg == "--power-up")
+            options.start_deck = options.deck.operating_point = false;
+        else if (arg == "--nodesets-only")
+            options.start_deck = false, options.deck.operating_point = true;
+
         else if (arg == "--bias-hold")
             options.deck.bias_hold = std::stod(value()) * 1e-9;
         else if (arg == "--supply-ramp")
