@@ -227,8 +227,8 @@ void write_circuit(std::ostringstream& out, const LaneDeck& deck, const std::vec
     out << "Vdcm dcm vcc_rail -0.02\n";
     std::vector<int> bits(sent.begin(), sent.begin() + deck.bits);
     if (deck.static_sources) {
-        // Constant B sources, not V sources: with V sources here the power-up under uic needed 27 Newton
-        // iterations a time point instead of 3 (150 CPU s for the first 100 ps instead of 6).
+        // B sources, not V sources: with constant V sources here the typical power-up under uic took 27
+        // Newton iterations a time point instead of 3, and 163 CPU s for the first 100 ps instead of 7.
         for (int sign : {+1, -1})
             out << (sign > 0 ? "Bdatp srcp_th" : "Bdatn srcn_th") << " dcm V = " << sign * data_swing
                 << " * (1 - 2 * max(0, min(1, (time - " << seconds(deck.start_high) << ") / 100p)))\n";
