@@ -436,3 +436,27 @@ three such steps.
 base-collector junction forward-biased by 0.33, 0.36 and 0.43 V at 0, 27 and 100 C (VCE down to 0.30 V at
 100 C). Its cascode base sits 0.27 V under VCC and its base one VBE under the pad. The item stays in
 ``signoff/pending`` (headroom-hot).
+
+CMOS 1:4 on gated clocks
+------------------------
+
+The sixteen banks now hold four capture flip-flops each, on four gated clocks that ``cmos_div4`` makes once
+for all of them, 48 devices a bank and 102 in the generator (870 PSP devices against 1,194). The plan was read
+before building (design review, "Review of a changed plan for the CMOS 1:4").
+
+**Generator too slow.** Gating ck behind a NAND3 and a transmission gate put the gated edge 185 to 240 ps behind
+ck at typical (scratch deck), which would have taken the capture hold under 200 ps at slow. A NAND2 and an
+inverter for gk, and one NAND2 sized to match it for gkb, brought the edge to 115 ps at typical (demux bench)
+with gk and gkb crossing within 10 ps.
+
+**Thin capture hold.** Against the converter's output the hold was 227.6 ps at typical. A two-inverter buffer on
+d in each bank, with long channels, delays the data to match the gate and loads the converter with one gate
+instead of four masters: 303 ps at typical and 274 ps at ``slow_cold``.
+
+**Windows late at a long ck high.** At ``slow_fast_passives`` the converted ck is high 59 % of the period, and
+the counter's windows settled 338 ps after its fall, 18 ps after the next rise. Larger counter devices made it
+worse. The gated lines now take ck two gates late (ckd), and the bank buffer was slowed to match, which leaves
+169 ps of window margin there.
+
+**Bench vectors.** ngspice reads ``$k.s`` and ``$bank[`` as variables, so the first run printed a setup of
+-2.9e11 ps. The bench copies such vectors to plain names first.

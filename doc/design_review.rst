@@ -171,7 +171,7 @@ the changed plan, with single-device ngspice runs to settle numbers.
      - A DAC step of 0.5 mV at the input is 1 mV at the input stage's output, which is 2.5 to 10 uA into its
        loads, not a multiple of the 100 uA unit.
      - ``offset_dac`` mirrors a scaled-down unit of its own from ``bias``, noted in the cell.
-     - ``offset_dac`` cell; the offset bench that prints mV per code is not built (pending ``offset-bench``)
+     - ``offset_dac`` cell; the offset bench prints ``dac_step_mv`` and the model fit ``dac_mv_per_code``
 
 Checked and found to close: the bit map gives 32 consecutive bits per word with ``e[k]`` between ``d[k-1]`` and
 ``d[k]``; the 16 divider start states shift the word by an even number of bits, so they are rotations; the
@@ -586,8 +586,9 @@ g3 and their complements, each driven once to all sixteen banks. Each ``cmos_dem
 flip-flops, flip-flop k on the rising gk, with q0 and q1 passed through one latch each open during g2, so that the
 four outputs are stable together around the falling ``wclk``. That is 40 devices a bank and about 90 in the
 shared generator, against 72 a bank today. One fresh reviewer read only the specification and that plan and
-worked timing cases with estimated gate delays (FO4 of 25, 40 and 65 ps at fast, typical and slow). Nothing of the
-plan is built: the lane keeps its 72-device bank, and the findings below are the work list for the next attempt.
+worked timing cases with estimated gate delays (FO4 of 25, 40 and 65 ps at fast, typical and slow). The design
+was then built with the fixes in the last column: 48 devices a bank with a data buffer and two non-inverting
+latches, and 102 in the generator. The figures are from the crossed ``demux`` bench (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -605,14 +606,15 @@ plan is built: the lane keeps its 72-device bank, and the findings below are the
        converter's data falls to about 95 to 145 ps at slow against the 200 ps rule.
      - Budget gating delay, skew, duty error and flip-flop hold at 170 ps or less at slow at the far bank, and
        gate one stage earlier (inside the clock converter), split the line drivers, or delay d to match.
-     - not built
+     - gated lines on ck two gates late, NAND2 and inverter for gk, and a long-channel data buffer in each bank:
+       ``cmos_hold`` 361 to 448 ps at four crossings, taken from the later gk/gkb crossing
    * - Q2
      - high
      - A 4-device latch inverts, so q0 and q1 of every bank, 16 of the 32 data and edge bits, would come out
        inverted, and the detector would vote the wrong way.
      - A 6-device latch (64 devices more in the lane), or the inversion written into the bit map of the logic,
        the model and the lane comparison.
-     - not built
+     - 6-device latches, bit map unchanged; the lane bench compares every bit
    * - Q3
      - medium
      - gk and gkb differ by one gate, 18 ps at fast and 48 ps at slow, and both latches of a capture flip-flop
@@ -620,7 +622,8 @@ plan is built: the lane keeps its 72-device bank, and the findings below are the
        slave takes about 38 ps at fast.
      - Equal stage counts for gk and gkb, paired routes, and an overlap limit of about 10 ps at the far bank
        measured by the demux bench at every crossing.
-     - not built
+     - gkb from one NAND2 sized to match: the bench prints ``gate_overlap_ps``, 6.0 to 10.2 ps (10.2 at
+       ``slow_fast_passives``)
    * - Q4
      - medium
      - The window decode settles about 290 ps after a falling ck at slow; with a 55/45 duty cycle the low half is
@@ -628,7 +631,8 @@ plan is built: the lane keeps its 72-device bank, and the findings below are the
        the next bit.
      - A duty bound on the CMOS clock (45 to 55 % at every crossing) and a settle rule, with the plan's 150 to
        250 ps corrected to about 110 to 290 ps.
-     - not built
+     - the bench prints the window margin to the rising ckd, 169 to 304 ps; the converted ck is high 59 % of
+       the period at ``slow_fast_passives``, outside the proposed 45 to 55 % bound (pending ``demux-cost``)
    * - Q5
      - medium
      - Capture slaves and output latches now hold charge for 2.8 ns instead of 1.6 ns, while their masters
@@ -636,34 +640,35 @@ plan is built: the lane keeps its 72-device bank, and the findings below are the
        sign-off corners.
      - The droop computed from the kit's ff off current at 100 C and that corner added to the demux bench, or
        weak keepers on the six storage nodes a bank.
-     - not built
+     - the bench prints ``storage_droop_mv``, 20 mV or less on one bank; ff at 100 C and 1.26 V not run
    * - Q6
      - medium
      - g2 and g2b carry twice the gates of the other lines, so bit 2 is captured about 30 ps later at slow,
        and the lines across sixteen banks have no wire estimate.
      - Drivers sized to their load or dummy load on the other lines, an estimated 300 um of wire on each, and
        each line's arrival at the far bank measured.
-     - not built
+     - g2 drivers 1.5 times the others and 60 fF of estimated wire on each line: spread 3.3 ps or less; wire
+       resistance not modelled
    * - Q7
      - low
      - Only one of the eight Johnson edges places the falling ``wclk`` in the logic's window, and a dc start
        leaves the counter's dynamic nodes near mid-rail.
      - Name the edge (w0 = 11, w1 = 01, w2 = 00, w3 = 10 and ``wclk`` the first counter bit) and seed the
        counter or drop the first words.
-     - not built
+     - windows as proposed, ``wclk`` from the first counter bit, and the lane seeds the counter
    * - Q8
      - low
      - The count is about 464 devices saved, not 420, and eight tapered drivers put the generator at 100 to 130
        devices; with the Q2 and Q5 fixes the saving falls to about 208 devices and the typical lane to about
        39 CPU seconds a simulated ns against 40.
      - Restate the count after the fixes.
-     - not built
+     - 870 devices against 1,194; typical lane profile 34.7 CPU seconds a simulated ns on a shared machine
    * - Q9
      - low
      - The rows on the boundary cover q0 and q1 only through the output latches, and the bench must load each
        converter with four masters and each q with the logic's pins and route.
      - Name the rows for every output and the loads in the plan.
-     - not built
+     - the bench loads each line with four real banks and twelve as capacitors, and the lines' wire
 
 The reviewer found sound: the counter's four states are legal and a start state rotates every bank and ``wclk``
 alike, the decode is free of static hazards, the gated pulses stay at least about 330 ps wide at slow, the
