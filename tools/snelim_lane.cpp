@@ -40,6 +40,7 @@ struct Options {
     bool model_only = false;
     bool self_heating = false;
     bool start_deck = true;
+    bool start_given = false;
     int pi_code = -1;
     int dac = -1;
     int bits = 0;  // by corner, below
@@ -52,7 +53,7 @@ struct Options {
 const char* usage =
     "usage: snelim_lane [--model-only] [--deck-only] [--pi-code N] [--dac N] [--bits N] [--runs N]\n"
     "                   [--profile NS] [--keep] [--reuse] [--method gear|trap] [--no-divider-state]\n"
-    "                   [--progress NS] [--power-up | --nodesets-only] [--bias-hold NS]\n"
+    "                   [--progress NS] [--start-deck | --power-up | --nodesets-only] [--bias-hold NS]\n"
     "                   [--supply-ramp NS] [--self-heating]\n"
     "Options in the environment variable SNELIM_LANE_OPTIONS come after those on the command line.\n";
 
@@ -102,9 +103,11 @@ Options parse(int argc, char** argv)
         else if (arg == "--no-divider-state")
             options.deck.divider_nodesets = false;
         else if (arg == "--power-up")
-            options.start_deck = options.deck.operating_point = false;
+            options.start_deck = options.deck.operating_point = false, options.start_given = true;
         else if (arg == "--nodesets-only")
-            options.start_deck = false, options.deck.operating_point = true;
+            options.start_deck = false, options.deck.operating_point = true, options.start_given = true;
+        else if (arg == "--start-deck")
+            options.start_deck = options.deck.operating_point = options.start_given = true;
 
         else if (arg == "--bias-hold")
             options.deck.bias_hold = std::stod(value()) * 1e-9;
@@ -524,6 +527,11 @@ Options with_corner_defaults(Options given)
         given.runs = fast ? 3 : 2;
     if (given.bits == 0)
         given.bits = fast ? lane_fill_bits + 3 * word_bits : lane_fill_bits + 4 * word_bits;
+
+    // At slow the operating point from the start deck's levels made no progress in 10 CPU minutes, with
+    // ngspice outside device evaluation and no gmin step begun, so that corner keeps the held power-up.
+    if (!given.start_given && environment("SIGNOFF_CORNER") == "slow")
+        given.start_deck = given.deck.operating_point = false;
 
     return given;
 }
