@@ -460,3 +460,23 @@ worse. The gated lines now take ck two gates late (ckd), and the bank buffer was
 
 **Bench vectors.** ngspice reads ``$k.s`` and ``$bank[`` as variables, so the first run printed a setup of
 -2.9e11 ps. The bench copies such vectors to plain names first.
+
+Lane start from its operating point
+-----------------------------------
+
+At typical and fast every lane run now starts from the lane's operating point. Newton reaches it in 35 to 72
+iterations, with no stepping, from the node voltages of a start deck that the bench runs first: the same lane
+powered up under uic as before, with the registers also held to their codes until 2 ns, the clocks frozen at
+their t=0 levels from 2.6 ns and the data input standing high, then low (lane bench, typical, 448 bits with 0
+errors, first compared bit at 4.74 ns instead of about 16 ns).
+
+**Still sources slow the power-up.** With the data and clocks as constant V sources from t=0 the first 100 ps of
+the start deck took about 4,000 Newton iterations and 130 to 160 CPU seconds. The same levels as B sources took
+168 iterations and 6.9 s, and the clocks now run until 2.6 ns before they freeze. The cause was not found.
+
+**Step limit of the start deck.** A 50 ps limit stopped the slow start deck at 1.2 ns in an ``rx_bias`` device.
+The start deck keeps the runs' 4 ps.
+
+**Slow operating point stalls.** At slow the operating point made no progress from the start deck's levels in 10
+CPU minutes under KLU and 4 under Sparse, with no gmin step begun and ngspice outside the device models. Slow
+keeps the held power-up (pending ``lane-operating-point``).
