@@ -187,9 +187,9 @@ crossing clears the 36 dB budget by 6.7 dB or more. The crossed ``clock`` deck m
 in a run on the follower changes, and again on the integration at ``fast_slow_passives``, ``typ_slow_passives``
 and ``typ_fast_passives``, where it had stopped before. With the 1:4 on gated clocks (48 devices a bank), the
 crossed ``demux`` deck met every row at ``typ``, ``slow_cold``, ``fast_hot_low``, ``slow_fast_passives`` and
-``typ_slow_passives``, with 0 errors in 64 bits at each. Its thinnest margins are the capture hold, 361 ps
-against 200 at ``slow_cold`` (taken from the later gk/gkb crossing), and the logic hold, 960 ps against 800 at
-``slow_fast_passives``. It still stops with self-heating at ``fast_slow_passives`` (1.13 ns) and
+``typ_slow_passives``, with 0 errors in 64 bits at each. Its thinnest margins are the capture setup, 312 ps
+against 200 at ``fast_hot_low``, the capture hold, 361 ps at ``slow_cold`` (both taken against the gk/gkb
+crossings), and the logic hold, 1,108 ps against 800 at ``slow_fast_passives``. It still stops with self-heating at ``fast_slow_passives`` (1.13 ns) and
 ``typ_fast_passives`` (0.67 ns) in a converter follower; see the design notes, "Self-heating with a slower ramp".
 The tables below are from the runs before the repairs.
 
