@@ -512,9 +512,10 @@ model (F1 to F5) findings of the same review belong to the next piece of work an
        point, 3 offset samples with no figure and a held start.
      - ``pi_dff`` is a static transmission-gate master-slave register (18 devices). Benches hold each master
        node at its code through 1 kohm, because gmin stepping wipes a static latch.
-     - ``offset`` and ``rl`` read the code back; the whole-lane operating point still fails, now on the CML
-       side (a cut without the ``cmos_demux14`` fails too), and the lane keeps its held start (pending
-       ``lane-operating-point``); the stress item stays pending (``vds-above-vdd``)
+     - ``offset`` and ``rl`` read the code back; at typical and fast the lane bench starts every run from the
+       whole lane's operating point, found by Newton from a start deck of its own, and slow keeps the held start
+       because its operating point stalls (pending ``lane-operating-point``); the stress item stays pending
+       (``vds-above-vdd``)
    * - K6
      - medium
      - Runs with self-heating stopped in followers at the extremes: divider followers at 1.2 mA in Nx=1, and
@@ -528,9 +529,9 @@ model (F1 to F5) findings of the same review belong to the next piece of work an
    * - K7
      - high
      - Half of the lane's CPU time went to the sixteen ``cmos_demux14`` (2,336 of 3,389 PSP devices).
-     - Flip-flops of two transmission-gate latches without keepers (8 devices) and one delay stage on the shift
-       clock, 72 devices a bank (0.49 of the old device count). A quarter was not reached.
-     - README profile; pending ``lane-budget`` and ``demux-cost``
+     - Four capture flip-flops a bank on four gated clocks made once in ``cmos_div4``, 48 devices a bank and 102
+       in the generator (0.37 of the old count in all); the plan was reviewed before building (Q1 to Q9 below).
+     - README profile; crossed ``demux`` rows; pending ``demux-cost`` (a quarter not reached)
    * - K8
      - low
      - The ``ch_cell`` cascodes were forward-biased by 0.17 V base to collector.
@@ -559,8 +560,8 @@ parts. The items taken up in the front-end repairs:
        need 64 CPU minutes against 40.
      - Budget each corner from the measured ratio, split the bits over two runs at typical and slow and three at
        fast, start from the lane's operating point, and cut the 1:4 to about a quarter.
-     - README CPU table and profile; the operating-point start and the quarter are not reached (pending
-       ``lane-budget``, ``lane-operating-point``, ``demux-cost``)
+     - README CPU table and profile; the operating-point start holds at typical and fast, not at slow, and the
+       1:4 is at 0.33 of the reviewed bank (pending ``lane-operating-point``, ``demux-cost``)
    * - P3
      - medium
      - The budget lines did not add up (fit twice a corner, offset bench at 100 CPU s a sample, ``pi`` bench at
