@@ -283,9 +283,10 @@ Performance
 Typical is tt, 27 C, VCC 2.5 V, VDD 1.2 V; slow is ss with worst-case passives and HBT, 100 C, 2.375 V and
 1.14 V; fast is ff with best-case passives and HBT, 0 C, 2.625 V and 1.26 V. The lane runs PRBS7 at 10 GBd,
 40 mVppd launched into the channel, with the codes that the logic found on the link model at the same corner.
-The figures come from the sign-off run of ``.ci/run`` at commit d98f179. The bench holds ``iref`` and the
-nets of ``rx_bias`` at their operating points for the first 2 ns of the lane's power-up, and bits, eye and energy
-are taken after the settle instant (5.94, 6.77 and 5.78 ns at typical, slow and fast).
+The figures come from the sign-off run of ``.ci/run`` at commit 0835914. At typical and fast each run starts
+from the lane's operating point; at slow the bench holds ``iref`` and the nets of ``rx_bias`` at their operating
+points for the first 2 ns of the lane's power-up, and bits, eye and energy are taken after the settle instant
+(5.16 ns).
 
 .. list-table::
    :header-rows: 1
@@ -295,19 +296,15 @@ are taken after the settle instant (5.94, 6.77 and 5.78 ns at typical, slow and 
      - Limit
      - Source
    * - Bit errors (data and edge)
-     - 0 of 320 data and 159 edge bits typical; 0 of 320 and 161 slow; 0 of 384 and 189 fast
+     - 0 of 448 data and 226 edge bits typical; 0 of 320 and 156 slow; 0 of 576 and 282 fast
      - 0, at least 254 bits
      - S, bench ``lane``
    * - Latch-input eye
-     - 564 mV and 0.88 UI typical; 625 mV and 0.86 UI slow; 587 mV and 0.90 UI fast
+     - 566 mV and 0.89 UI typical; 625 mV and 0.86 UI slow; 588 mV and 0.90 UI fast
      - 250 mV and 0.55 UI at slow, extracted
      - S, bench ``lane``
-   * - Sampling instant against the eye centre
-     - -0.011 UI typical, 0.013 UI slow, -0.009 UI fast
-     -
-     - S, bench ``lane``
    * - Energy, both supplies
-     - 23.9 pJ/bit typical (92.3 mA VCC, 6.8 mA VDD); 23.8 pJ/bit slow; 27.0 pJ/bit fast
+     - 23.9 pJ/bit typical (92.3 mA VCC, 6.7 mA VDD); 23.8 pJ/bit slow; 27.0 pJ/bit fast
      - 30 pJ/bit at typical
      - S, bench ``lane``
    * - Trained codes (DAC, data interpolator)
@@ -343,8 +340,8 @@ are taken after the settle instant (5.94, 6.77 and 5.78 ns at typical, slow and 
      - 99.9 uA typical, 112.9 uA slow, 101.1 uA fast
      - 97 to 103 uA at typical (project row)
      - S, bench ``startup``
-   * - Input-referred offset (19 of 20 mismatch samples gave a figure)
-     - untrimmed sigma 3.1 mV; trimmed 0.29 mV or less; 0.65 mV at 100 C with the 0 C code, 0.31 mV at 0 C
+   * - Input-referred offset (20 mismatch samples at typical)
+     - untrimmed sigma 3.7 mV; trimmed 0.29 mV or less; 0.65 mV at 100 C with the 0 C code, 0.31 mV at 0 C
        with the 100 C code
      - 2 mV trimmed
      - S, bench ``offset``
@@ -353,9 +350,10 @@ are taken after the settle instant (5.94, 6.77 and 5.78 ns at typical, slow and 
      - 6.9 mV (project row)
      - S, bench ``chain_baseline``
    * - ``d``, ``e`` change after the rising ``wclk``
-     - 0.080 to 0.132 ns typical; 0.115 to 0.192 ns slow; 0.057 to 0.093 ns fast
+     - 0.43 to 2.87 ns typical; 0.39 to 2.84 ns slow; 0.45 to 2.88 ns fast, at four instants in the word, each
+       at least 0.8 ns from the falling ``wclk`` (bench ``demux``, five crossed corners)
      -
-     - S, bench ``lane``
+     - S, benches ``lane`` and ``demux``
 
 The counts are bits simulated, not a bit error rate: a short transient with silent devices proves no low error
 rate. The BER is an estimate of the link model with the random jitter above, the input noise fitted from

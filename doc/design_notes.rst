@@ -480,3 +480,13 @@ The start deck keeps the runs' 4 ps.
 **Slow operating point stalls.** At slow the operating point made no progress from the start deck's levels in 10
 CPU minutes under KLU and 4 under Sparse, with no gmin step begun and ngspice outside the device models. Slow
 keeps the held power-up (pending ``lane-operating-point``).
+
+**Sampling offset off by whole bits.** With the gated 1:4 the lane bench printed the sampling instant 4.01, 1.99
+and 4.00 UI before the eye centre at typical, slow and fast (sign-off run at 0835914), against about 0.01 UI
+before. The eye is folded by the sent bit and did not move, but the time of each compared sample comes from its
+place in the word, and the gated 1:4 changed that latency by whole bits. Not fixed yet (pending
+``lane-sampling-offset``).
+
+**Profile start at untrained codes.** A 4 ns profile from the operating point at codes 64 and 15 fell back to gmin
+and source stepping and was stopped after 7 CPU minutes, while every lane run at its trained codes found its
+operating point directly. The README profile uses the held power-up, as the earlier one did.
