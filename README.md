@@ -40,8 +40,9 @@ a loop gain above 3 and sinks under the converter followers. The CMOS 1:4 now ca
 from the lane's operating point. The chain meets 36 dB and 7 GHz at every crossed corner, the fitted input noise
 is within its budget, and all 20 offset samples trim.
 
-Still open, each in `signoff/pending` (which `make check` prints): the offset bench and the fit cost more CPU
-than their budgets; the slow lane's operating point stalls, so that corner keeps its held power-up; self-heating
+Still open, each in `signoff/pending` (which `make check` prints): the offset bench, the fit and each lane run
+cost more CPU than their budgets; the lane's sampling-offset figure is off by whole bits since the 1:4 changed;
+the slow lane's operating point stalls, so that corner keeps its held power-up; self-heating
 still stops two of three fast lane runs and the typical fit, so fit and lane run without it; the logic has no
 flow run yet; and nothing is drawn.
 
