@@ -65,6 +65,7 @@ echo "copy_headroom_v = $&copy_headroom_v"
 echo "core_vbc_v = $&core_vbc_v"
 let bias_v = v(bias)
 echo "bias_v = $&bias_v"
+set bias_run = "$&bias_v"
 
 * stress nodes
 * npn collector and emitter, sg13_lv NMOS drains to ground and PMOS drains below VDD
@@ -87,13 +88,24 @@ foreach order 1 2
   reset
   tran 1n 5.2u 0 2n
 
+  * end level against the running point
+  * A core that never starts settles too, at its dead level, so every figure is taken against the
+  * level of the running operating point and not against where the run ends.
+  let run_level = $bias_run
+  meas tran bias_end find v(bias) at=5u
+  let end_error_pct = 100 * abs(bias_end - run_level) / run_level
+  echo "{$tag}_end_error_pct = $&end_error_pct"
+
   * settling from the end of the last ramp
-  meas tran bias_final find v(bias) at=5u
-  let band = abs(v(bias) - bias_final) - 0.01 * bias_final
+  * A net still outside the band at 5 us gets the whole window, which no settle row passes.
+  let band = abs(v(bias) - run_level) - 0.01 * run_level
   meas tran last_out when band=0 cross=last to=5u
   let settle_ns = 1e9 * (last_out - 3.01e-6)
   if settle_ns < 0
     let settle_ns = 0
+  end
+  if end_error_pct > 1
+    let settle_ns = 1e9 * (5e-6 - 3.01e-6)
   end
   echo "{$tag}_settle_ns = $&settle_ns"
 
@@ -123,11 +135,16 @@ foreach order 1 2
   echo "{$tag}_vds_vdd_ratio = $&vds_ratio"
 
   * recovery from the disturbance
+  * Taken against the running level, and a net outside the band at the end of the run gets the
+  * whole window, because its last band crossing is where it left.
   if $order = 1
-    meas tran bias_before find v(bias) at=5.04u
-    let band = abs(v(bias) - bias_before) - 0.01 * bias_before
+    let band = abs(v(bias) - run_level) - 0.01 * run_level
     meas tran back_in when band=0 cross=last from=5.05u
+    meas tran bias_last find v(bias) at=5.19u
     let disturb_settle_ns = 1e9 * (back_in - 5.05e-6)
+    if abs(bias_last - run_level) > 0.01 * run_level
+      let disturb_settle_ns = 1e9 * (5.19e-6 - 5.05e-6)
+    end
     echo "disturb_settle_ns = $&disturb_settle_ns"
   end
 end
