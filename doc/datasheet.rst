@@ -27,8 +27,8 @@ Pins
      - 5 GHz quadrature clocks (Q lags I), 50 ohm to VCC on each pin
    * - ``iref``
      - in
-     - enable and start-up of the bias core, 100 uA from VDD; it sits near 0.09 V once the core runs, and with
-       no current the core and every tail stay off
+     - start-up kick of the bias core, 100 uA from VDD, present before VCC rises; it sits near 0.09 V once
+       the core runs. It is no enable: once the core runs, removing ``iref`` changes nothing
    * - ``dac[6:0]``
      - in
      - offset trim code, VDD levels, code 64 is zero, 0.5 mV a code at the pad, registered on the rising ``wclk``
@@ -51,11 +51,14 @@ Pins
 Operating conditions
 --------------------
 
-VCC is 2.375 to 2.625 V, VDD 1.14 to 1.26 V, and the junction temperature 0 to 100 C. VDD and ``iref`` must be
-present before VCC rises. The bias core runs from VDD and starts from ``iref``, and every tail then carries a
-current proportional to VT/R (100 uA a unit at typical, 113 uA at slow). Without bias current the follower sinks
-carry no current, and their drains rise to 1.8 to 2.0 V while VCC comes up (bench ``startup``, VCC first), above
-what the sg13_lv devices allow.
+VCC is 2.375 to 2.625 V, VDD 1.14 to 1.26 V, and the junction temperature 0 to 100 C. The bias core runs from
+VDD and starts from ``iref``, and every tail then carries a current proportional to VT/R (100 uA a unit at
+typical, 113 uA at slow).
+
+Power up VDD first, then ``iref``, then VCC. Power down VCC first. The slice has no standby with VCC up: without
+bias current the follower sinks carry no current, and their drains follow their emitters to about VCC minus one
+VBE, 1.8 to 2.0 V while VCC comes up (bench ``startup``, VCC first), above what the sg13_lv devices allow. The
+clock pins draw their termination current from VCC whenever the clocks run, about 4 mA a pin.
 
 The interpolator code ``c`` (0 to 63, 3.125 ps a code) is decoded outside the slice. With ``q = c / 16`` and
 ``k = c mod 16``, the sign lines and thermometer are:
