@@ -675,6 +675,12 @@ SmallSignal small_signal(const std::vector<double>& input, const std::vector<dou
     throw std::runtime_error("small signal: the output never crosses zero in the sweep");
 }
 
+// The model adds the offset to the latch input, so the offset is the negated threshold.
+double latch_offset(const std::vector<double>& latch_input, const std::vector<double>& latch_output)
+{
+    return -small_signal(latch_input, latch_output).centre;
+}
+
 int first_limiting_stage(const std::vector<double>& input, const std::vector<std::vector<double>>& outputs,
                          const std::vector<SmallSignal>& small, double reference, double linear)
 {
@@ -1369,11 +1375,11 @@ FitResult run_fit(const FitSetup& setup)
                 "dc gain " + std::to_string(dc_gain) + " against " + std::to_string(p.front_gain) + " at 100 MHz");
     }
 
-    // latch offsets: the latch input where each tracking latch's output crosses zero
+    // latch offsets, negated from where each tracking latch's output crosses zero
     {
         const auto& la = fine.stages.back();
-        p.data_latch_offset = small_signal(la, fine_table.column("q1")).centre;
-        p.edge_latch_offset = small_signal(la, fine_table.column("q3")).centre;
+        p.data_latch_offset = latch_offset(la, fine_table.column("q1"));
+        p.edge_latch_offset = latch_offset(la, fine_table.column("q3"));
         figure("data_latch_offset_mv", p.data_latch_offset * 1e3);
         figure("edge_latch_offset_mv", p.edge_latch_offset * 1e3);
         require(std::fabs(p.data_latch_offset) < 0.02 && std::fabs(p.edge_latch_offset) < 0.02, "latch offset");

@@ -107,6 +107,9 @@ struct SmallSignal {
 };
 SmallSignal small_signal(const std::vector<double>& input, const std::vector<double>& output);
 
+// Offset that LinkModel adds to the latch input, from a sweep of the latch input and a latch output
+double latch_offset(const std::vector<double>& latch_input, const std::vector<double>& latch_output);
+
 // Index of the first stage whose output swing, at the reference input either side of its centre,
 // keeps less than `linear` of its small-signal value. Stage outputs are sampled against one input sweep.
 int first_limiting_stage(const std::vector<double>& input, const std::vector<std::vector<double>>& outputs,

@@ -1,6 +1,7 @@
 // Fit parts on inputs with a known answer, and garbled inputs that must fail.
 #include "check.hpp"
 #include "fit.hpp"
+#include "link.hpp"
 #include "params.hpp"
 
 #include <cmath>
@@ -434,6 +435,43 @@ void failing_deck()
 
 }
 
+// A latch that flips at +1 mV on its input must read zeros at +0.5 mV in the model.
+void latch_sign()
+{
+    std::vector<double> input, output;
+    for (int i = -50; i <= 50; ++i) {
+        input.push_back(i * 0.1e-3);
+        output.push_back(0.3 * std::tanh((input.back() - 1e-3) / 0.5e-3));
+    }
+    const double offset = latch_offset(input, output);
+    check(near(offset, -1e-3, 1e-9), "latch: offset is the negated threshold", std::to_string(offset * 1e3) + " mV");
+
+    LinkParams p;
+    p.front_gain = 1;
+    p.limiter_in = {-1, 0, 1};
+    p.limiter_out = {-1, 0, 1};
+    p.dac_volts_per_code = 0.5e-3;
+    for (int c = 0; c < interpolator_codes; ++c) {
+        p.data_instant[c] = std::fmod(20e-12 + c * 3.125e-12, clock_period);
+        p.edge_instant[c] = p.data_instant[c];
+    }
+    p.data_latch_offset = p.edge_latch_offset = offset;
+    auto quiet_word = [&](double input_offset) {
+        p.input_offset = input_offset;
+        Stimulus stimulus;
+        stimulus.noise = false;
+        LinkModel model(p, nominal_channel(), stimulus);
+        model.set_quiet(true);
+        model.set_codes(LinkCodes{});
+        LaneWord word;
+        for (int k = 0; k < 8; ++k)
+            word = model.next_word();
+        return word.d;
+    };
+    check(quiet_word(0.5e-3) == 0u, "latch: the model reads zeros below the threshold");
+    check(quiet_word(1.5e-3) == 0xffffffffu, "latch: the model reads ones above the threshold");
+}
+
 int main()
 {
     return run_tests([] {
@@ -445,5 +483,6 @@ int main()
         dac_and_stages();
         parameter_file();
         failing_deck();
+        latch_sign();
     });
 }
