@@ -7,6 +7,7 @@
 #include "fitcache.hpp"
 
 #include <algorithm>
+#include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <ctime>
@@ -46,7 +47,7 @@ Stimulus jitter_stimulus(unsigned seed)
     return jitter;
 }
 
-double loop_error_seeds(const LinkParams& params, unsigned first_seed, int count)
+double loop_error_seeds(const LinkParams& params, unsigned first_seed, int count, double temperature)
 {
     if (count < 1)
         throw std::invalid_argument("at least one seed is needed");
@@ -54,7 +55,7 @@ double loop_error_seeds(const LinkParams& params, unsigned first_seed, int count
     double worst = 0;
     for (int k = 0; k < count; ++k) {
         const unsigned seed = first_seed + unsigned(k);
-        JitterResult run = jitter_run(params, channel, jitter_stimulus(seed), jitter_words);
+        JitterResult run = jitter_run(params, channel, jitter_stimulus(seed), jitter_words, temperature);
         if (!run.training.reached_run)
             throw std::runtime_error("jitter run with seed " + std::to_string(seed) + ": training ended in " +
                                      state_name(run.training.state));
@@ -67,7 +68,7 @@ double loop_error_seeds(const LinkParams& params, unsigned first_seed, int count
     return worst;
 }
 
-ModelBench run_model(const LinkParams& params, const std::string& out_dir)
+ModelBench run_model(const LinkParams& params, const std::string& out_dir, double temperature)
 {
     ModelBench result;
     result.params = params;
@@ -109,17 +110,25 @@ ModelBench run_model(const LinkParams& params, const std::string& out_dir)
     result.eye = model_eye(params, channel, codes);
     figure("model_eye_height_mv", result.eye.height * 1e3);
     figure("model_eye_width_ui", result.eye.width);
+    figure("model_latency_ns", result.eye.latency * 1e9);
+    figure("model_eye_wrong_decisions", result.eye.wrong_decisions);
 
     // dither on a clean line
     result.dither = dither_run(params, channel, 1600);
 
     // jitter run, five periods of the sinusoid
     const long words = jitter_words;
-    result.jitter = jitter_run(params, channel, jitter_stimulus(), words);
+    result.jitter = jitter_run(params, channel, jitter_stimulus(), words, temperature);
     const JitterResult& run = result.jitter;
     if (!run.training.reached_run)
         throw std::runtime_error(std::string("jitter run: training ended in ") + state_name(run.training.state));
+    const double margin_sigma = std::min(run.least_time_sigma, run.least_voltage_sigma);
+    std::printf("ber_estimate extrapolates Gaussian tails from %ld bits: the least margin is %.3g sigma\n",
+                run.bits, margin_sigma);
     figure("ber_estimate", run.ber_estimate);
+    figure("ber_margin_sigma", margin_sigma);
+    figure("time_margin_sigma", run.least_time_sigma);
+    figure("voltage_margin_sigma", run.least_voltage_sigma);
     figure("worst_bit_ber", run.worst_bit_ber);
     figure("least_margin_ui", run.least_margin);
     figure("dither_ui", result.dither);
@@ -130,15 +139,31 @@ ModelBench run_model(const LinkParams& params, const std::string& out_dir)
     figure("noise_jitter_ui", run.terms.noise_jitter);
     figure("gaussian_sigma_ui", run.terms.sigma);
     figure("residual_offset_ui", run.terms.residual_offset);
+    figure("duty_cycle_error_ui", run.terms.duty_cycle_error);
+    figure("baseline_wander_ui", run.terms.baseline_wander);
+    figure("residual_offset_mv", run.terms.residual_offset_volts * 1e3);
+    figure("input_noise_uv", run.terms.input_noise * 1e6);
     figure("crossing_slope_mv_per_ps", run.terms.crossing_slope * 1e-9);
+    figure("limiter_slope_mv_per_ps", run.terms.limiter_slope * 1e-9);
     figure("jitter_bits", run.bits);
+    figure("jitter_wrong_decisions", run.wrong_decisions);
     figure("jitter_prbs_errors", run.errors);
     figure("jitter_run_us", double(words) * 32 * link_unit_interval * 1e6);
     if (!out_dir.empty())
         write_bathtub(out_dir + "/bathtub.dat", run);
+    std::fflush(stdout);
+
+    // smallest launch that meets the specification's BER
+    const double launch = min_launch(params, channel, jitter_stimulus(), words, temperature, 1e-12);
+    if (std::isnan(launch))
+        std::printf("no launch up to 160 mVppd meets 1e-12\n");
+    else
+        figure("min_launch_mvppd", launch * 1e3);
 
     figure("model_cpu_s", double(std::clock() - start) / CLOCKS_PER_SEC);
     std::fflush(stdout);
+    if (run.errors > 0)
+        throw std::runtime_error("jitter run: the PRBS checker counted " + std::to_string(run.errors) + " errors");
     return result;
 }
 
@@ -163,7 +188,7 @@ ModelBench run_model_bench(const std::string& root)
     fit_through_cache(setup, (run_folder / "fitcache").string(), path, run_fit);
     std::printf("link parameters written to %s\n", path.c_str());
     std::fflush(stdout);
-    return run_model(read_params(path), setup.dir);
+    return run_model(read_params(path), setup.dir, std::stod(environment("SIGNOFF_TEMP")));
 }
 
 }

@@ -21,13 +21,14 @@ Stimulus jitter_stimulus(unsigned seed = 7);
 
 // Runs the jitter run with seeds first_seed onwards and prints the loop and tracking error of each, and
 // the worst loop error. Throws when a run does not reach RUN.
-double loop_error_seeds(const LinkParams& params, unsigned first_seed, int count);
+double loop_error_seeds(const LinkParams& params, unsigned first_seed, int count, double temperature);
 
-// Runs training, the eye at the trained codes and the jitter run on one parameter set, and prints their
-// figures. When the training does not reach RUN the BER estimate and the loop error are printed as 0.5 and
-// nothing more is run; a jitter run that does not reach RUN throws. With an out folder the training
-// trace and the bathtub are written there.
-ModelBench run_model(const LinkParams& params, const std::string& out_dir);
+// Runs training, the eye at the trained codes, the jitter run and the launch search on one parameter set
+// fitted at the given temperature (C), and prints their figures. When the training does not reach RUN the
+// BER estimate and the loop error are printed as 0.5 and nothing more is run. A jitter run that does not
+// reach RUN throws, and so does one whose checker counts errors, once every figure is printed. With an
+// out folder the training trace and the bathtub are written there.
+ModelBench run_model(const LinkParams& params, const std::string& out_dir, double temperature);
 
 // Fits the corner that signoff names in the environment (SIGNOFF_DIR, _CORNER, _HEADER, _NETLIST, _VDD)
 // from the block decks, writes link_params.txt in SIGNOFF_DIR and runs the model on it.

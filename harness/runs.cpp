@@ -1,17 +1,31 @@
 #include "runs.hpp"
 
 #include "eye.hpp"
+#include "link_eye.hpp"
 #include "loop_error.hpp"
 
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <limits>
 #include <stdexcept>
 
 namespace snelim {
 
 namespace {
+
+// Timing budget lines that the model does not simulate. The residual offset is half a code of
+// trim plus 0.7 code of tracking deadband, at 100 C where the DAC step has grown with VT.
+constexpr double residual_offset_codes = 1.2;
+constexpr double hot_temperature = 100;
+constexpr double duty_cycle_error_ui = 0.018;
+constexpr double baseline_wander_ui = 0.003;
+
+double kelvin(double celsius)
+{
+    return celsius + 273.15;
+}
 
 // unwrapped circular mean of codes, rounded back into 0..63
 int mean_code(const std::vector<int>& codes)
@@ -60,46 +74,51 @@ Training train(LinkBench& bench, long max_words, long check_words)
 
 EyeResult model_eye(const LinkParams& params, const Channel& channel, const LinkCodes& codes)
 {
-    Stimulus stimulus;
-    stimulus.noise = false;
-    LinkModel model(params, channel, stimulus);
-    model.set_codes(codes);
-    for (int k = 0; k < 16; ++k)
-        model.next_word();
-
-    // 400 bits once settled, as the transistor lane compares. The trace starts a word ahead
-    // because the latch input is worked out ahead of the sampling instants.
-    model.keep_latch(true);
-    model.next_word();
-    model.keep_samples(true);
-    for (int k = 0; k < 13; ++k)
-        model.next_word();
-
-    std::vector<EyeBit> bits;
-    for (const DataSample& sample : model.samples)
-        if (sample.instant - link_unit_interval > model.latch_time.front() &&
-            sample.instant + link_unit_interval < model.latch_time.back())
-            bits.push_back({sample.instant, sample.value});
-    Eye eye = fold_eye(model.latch_time, model.latch_value, bits, link_unit_interval, 1e-12);
-    return {eye.height, eye.width};
+    LinkEye eye = link_eye(params, channel, codes);
+    return {eye.height, eye.width, eye.latency, eye.wrong_decisions};
 }
 
-JitterTerms jitter_terms(const LinkParams& params, double random_jitter, double crossing_slope)
+// An input offset moves the limiter input's crossings, and the limited edges follow them, so the offset
+// term takes that slope. Noise from every stage adds up at the latch input, so the noise term takes the
+// latch input's slope.
+JitterTerms jitter_terms(const LinkParams& params, double random_jitter, double crossing_slope, double limiter_slope,
+                         double temperature)
 {
-    if (!(crossing_slope > 0))
+    if (!(crossing_slope > 0) || !(limiter_slope > 0))
         throw std::invalid_argument("crossing slope must be positive");
+    if (!(kelvin(temperature) > 0))
+        throw std::invalid_argument("temperature below absolute zero");
     JitterTerms terms;
     terms.crossing_slope = crossing_slope;
+    terms.limiter_slope = limiter_slope;
+    terms.input_noise = params.input_noise_rms;
     terms.random_jitter = random_jitter / link_unit_interval;
     terms.noise_jitter = params.input_noise_rms / crossing_slope / link_unit_interval;
     terms.sigma = std::hypot(terms.random_jitter, terms.noise_jitter);
-    terms.residual_offset = 0.5 * std::fabs(params.dac_volts_per_code) / crossing_slope / link_unit_interval;
+    terms.residual_offset_volts = residual_offset_codes * std::fabs(params.dac_volts_per_code) *
+                                  kelvin(hot_temperature) / kelvin(temperature);
+    terms.residual_offset = terms.residual_offset_volts / limiter_slope / link_unit_interval;
+    terms.duty_cycle_error = duty_cycle_error_ui;
+    terms.baseline_wander = baseline_wander_ui;
+    terms.time_loss = terms.residual_offset + terms.duty_cycle_error + terms.baseline_wander;
     return terms;
 }
 
-JitterResult jitter_run(const LinkParams& params, const Channel& channel, const Stimulus& stimulus, long words)
+ErrorTerms error_terms(const JitterTerms& terms)
+{
+    ErrorTerms error;
+    error.jitter = terms.sigma * link_unit_interval;
+    error.time_loss = terms.time_loss * link_unit_interval;
+    error.noise = terms.input_noise;
+    error.offset = terms.residual_offset_volts;
+    return error;
+}
+
+JitterResult jitter_run(const LinkParams& params, const Channel& channel, const Stimulus& stimulus, long words,
+                        double temperature)
 {
     JitterResult result;
+    result.latency = link_latency(params, channel, stimulus.launch);
     LinkBench bench(params, channel, stimulus);
     result.training = train(bench, 20000, 64);
     if (!result.training.reached_run)
@@ -107,6 +126,7 @@ JitterResult jitter_run(const LinkParams& params, const Channel& channel, const 
 
     bench.keep_trace = false;
     bench.write(registers::error_count_low, 0);
+    bench.model.set_latency(result.latency);
     bench.model.keep_samples(true);
     bench.run(words);
     result.errors = bench.error_count();
@@ -114,21 +134,27 @@ JitterResult jitter_run(const LinkParams& params, const Channel& channel, const 
 
     const std::vector<DataSample>& samples = bench.model.samples;
     result.bits = long(samples.size());
-    result.terms = jitter_terms(params, stimulus.random_jitter, bench.model.crossing_slope());
+    result.terms = jitter_terms(params, stimulus.random_jitter, bench.model.crossing_slope(),
+                                bench.model.limiter_crossing_slope(), temperature);
+    const ErrorTerms terms = error_terms(result.terms);
 
-    // every bit against its own eye
-    const double sigma = result.terms.sigma * link_unit_interval;
-    const double offset = result.terms.residual_offset * link_unit_interval;
+    // every bit against its own eye, in time and voltage
     double sum = 0;
     result.least_margin = 1.0;
+    result.least_time_sigma = result.least_voltage_sigma = std::numeric_limits<double>::infinity();
     std::vector<double> error, error_time;
     for (const DataSample& sample : samples) {
-        double ber = sample_ber(sample, sigma, offset);
+        double ber = sample_ber(sample, terms);
         sum += ber;
         result.worst_bit_ber = std::max(result.worst_bit_ber, ber);
+        result.wrong_decisions += sample.value != sample.sent;
         for (double margin : {sample.left, sample.right})
-            if (margin >= 0)
+            if (margin >= 0) {
                 result.least_margin = std::min(result.least_margin, margin / link_unit_interval);
+                result.least_time_sigma = std::min(result.least_time_sigma, (margin - terms.time_loss) / terms.jitter);
+            }
+        const double volts = sample.sent ? sample.volts : -sample.volts;
+        result.least_voltage_sigma = std::min(result.least_voltage_sigma, (volts - terms.offset) / terms.noise);
         if (sample.left >= 0 && sample.right >= 0) {
             error.push_back((sample.instant - sample.centre) / link_unit_interval);
             error_time.push_back(sample.instant);
@@ -153,12 +179,53 @@ JitterResult jitter_run(const LinkParams& params, const Channel& channel, const 
                 moved.left += shift;
             if (moved.right >= 0)
                 moved.right -= shift;
-            total += sample_ber(moved, sigma, offset);
+            total += sample_ber(moved, terms);
         }
         result.bathtub_phase.push_back(0.01 * k);
         result.bathtub_ber.push_back(total / double(samples.size()));
     }
     return result;
+}
+
+double min_launch(const LinkParams& params, const Channel& channel, const Stimulus& stimulus, long words,
+                  double temperature, double target)
+{
+    auto meets = [&](double launch) {
+        Stimulus scaled = stimulus;
+        scaled.launch = launch;
+        JitterResult run = jitter_run(params, channel, scaled, words, temperature);
+        if (!run.training.reached_run) {
+            std::printf("launch %.4g mVppd: training ends in %s\n", launch * 1e3, state_name(run.training.state));
+            return false;
+        }
+        std::printf("launch %.4g mVppd: BER %.3g, %u checker errors, margins %.3g sigma in time and %.3g in voltage\n",
+                    launch * 1e3, run.ber_estimate, run.errors, run.least_time_sigma, run.least_voltage_sigma);
+        std::fflush(stdout);
+        return run.errors == 0 && run.ber_estimate <= target;
+    };
+
+    // halve or double from the given launch to a bracket, then bisect on a log scale
+    double low = stimulus.launch, high = stimulus.launch;
+    if (meets(high)) {
+        do {
+            high = low;
+            low *= 0.5;
+        } while (low > 0.5e-3 && meets(low));
+        if (low <= 0.5e-3)
+            return high;
+    } else {
+        do {
+            low = high;
+            high *= 2;
+            if (high > 160e-3)
+                return std::numeric_limits<double>::quiet_NaN();
+        } while (!meets(high));
+    }
+    while (high / low > 1.02) {
+        double middle = std::sqrt(low * high);
+        (meets(middle) ? high : low) = middle;
+    }
+    return high;
 }
 
 double dither_run(const LinkParams& params, const Channel& channel, long words)

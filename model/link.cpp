@@ -4,6 +4,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <iterator>
 #include <stdexcept>
 #include <string>
 
@@ -113,13 +114,23 @@ double gaussian_tail(double margin, double sigma)
     return 0.5 * std::erfc(margin / (sigma * std::sqrt(2.0)));
 }
 
-double sample_ber(const DataSample& sample, double sigma, double offset)
+// The time and voltage tails are added. Near a crossing both see the same noise, so the sum errs high.
+double sample_ber(const DataSample& sample, const ErrorTerms& terms)
 {
+    if (std::isnan(sample.volts))
+        throw std::invalid_argument("sample without its voltage");
+    if (sample.sent >= 0 && sample.value != sample.sent)
+        return 1.0;
+
     double ber = 0;
     if (sample.left >= 0)
-        ber += gaussian_tail(sample.left - offset, sigma);
+        ber += gaussian_tail(sample.left - terms.time_loss, terms.jitter);
     if (sample.right >= 0)
-        ber += gaussian_tail(sample.right - offset, sigma);
+        ber += gaussian_tail(sample.right - terms.time_loss, terms.jitter);
+
+    const int expected = sample.sent >= 0 ? sample.sent : sample.value;
+    const double margin = (expected ? sample.volts : -sample.volts) - terms.offset;
+    ber += gaussian_tail(margin, terms.noise);
     return std::min(ber, 1.0);
 }
 
@@ -146,14 +157,16 @@ LinkModel::LinkModel(const LinkParams& params, const Channel& channel, const Sti
     : params_(params), stimulus_(stimulus), dt_(link_unit_interval / grid_points_per_ui),
       pattern_(stimulus.pattern), baseline_decay_(std::exp(-dt_ / baseline_time)), random_(stimulus.seed)
 {
-    // Step response of channel and front section, from a long source pulse. The launch is
-    // 40 mVppd with 30 ps edges, and a level step of one is half of it.
+    // Step response of channel and front section, from a long source pulse. A level step of one
+    // is half of the launch.
+    if (!(stimulus.launch > 0))
+        throw std::invalid_argument("launch must be positive");
     const std::size_t points = 1u << 15;
     step_dt_ = 0.5e-12;
     // Time zero of the step is the 50 % point of the source edge, put on a sample of the FFT.
     const double zero_time = 120e-12;
     Bit bit;
-    bit.amplitude = 0.02;
+    bit.amplitude = 0.5 * stimulus.launch;
     bit.width = 8e-9;
     const double ramp = bit.ramp();
     bit.start = zero_time - 0.5 * ramp;
@@ -198,6 +211,22 @@ LinkModel::LinkModel(const LinkParams& params, const Channel& channel, const Sti
         output_zero_gain_.push_back(k < params.output_zeros.size()
                                         ? params.output_poles[k] / params.output_zeros[k]
                                         : 0.0);
+        output_lag_ += 1 / (2 * pi * params.output_poles[k]);
+        if (k < params.output_zeros.size())
+            output_lag_ -= 1 / (2 * pi * params.output_zeros[k]);
+    }
+
+    // limiter input where the data latch input crosses its threshold
+    {
+        double low = params.limiter_in.front(), high = params.limiter_in.back();
+        auto above = [&](double x) { return limiter(params, x) + params.data_latch_offset > 0; };
+        if (above(low) || !above(high))
+            throw std::runtime_error("the limiter never crosses the data latch threshold");
+        for (int k = 0; k < 100; ++k) {
+            double middle = 0.5 * (low + high);
+            (above(middle) ? high : low) = middle;
+        }
+        threshold_ = 0.5 * (low + high);
     }
 
     // word map, periodic once the tree is full
@@ -230,6 +259,7 @@ void LinkModel::send_bits(double until)
         int level = quiet_ && stimulus_.obeys_quiet ? 0 : (bit ? 1 : -1);
         if (level != level_)
             transitions_.push_back({source_time(next_bit_), double(level - level_)});
+        sent_.push_back({source_time(next_bit_), bit});
         level_ = level;
         ++next_bit_;
     }
@@ -281,9 +311,29 @@ void LinkModel::extend_grid(double until)
             y -= droop * baseline_;
         }
 
-        if (keep_samples_ && !grid_.empty() && (x > 0) != (grid_.back() > 0)) {
-            slope_sum_ += std::fabs(x - grid_.back()) / dt_;
-            ++slope_count_;
+        // crossings: their slopes while samples are kept, and the lag from limiter input to latch input
+        if (!grid_.empty()) {
+            const double before = grid_.back() - threshold_, after = x - threshold_;
+            if ((after > 0) != (before > 0)) {
+                last_limiter_crossing_ = t - dt_ * after / (after - before);
+                if (keep_samples_) {
+                    limiter_slope_sum_ += std::fabs(after - before) / dt_;
+                    ++limiter_slope_count_;
+                }
+            }
+            const double level = y + params_.data_latch_offset, previous = latch_grid_.back() + params_.data_latch_offset;
+            if ((level > 0) != (previous > 0)) {
+                const double crossing = t - dt_ * level / (level - previous);
+                if (last_limiter_crossing_ >= 0 && crossing - last_limiter_crossing_ < link_unit_interval) {
+                    lag_sum_ += crossing - last_limiter_crossing_;
+                    ++lag_count_;
+                }
+                last_limiter_crossing_ = -1;
+                if (keep_samples_) {
+                    slope_sum_ += std::fabs(level - previous) / dt_;
+                    ++slope_count_;
+                }
+            }
         }
         if (keep_latch_) {
             latch_time.push_back(t + params_.output_delay);
@@ -300,6 +350,8 @@ void LinkModel::extend_grid(double until)
         grid_.erase(grid_.begin(), grid_.begin() + drop);
         latch_grid_.erase(latch_grid_.begin(), latch_grid_.begin() + drop);
         grid_start_ += double(drop) * dt_;
+        while (sent_.size() > 1 && sent_[1].time < grid_start_ - 64 * link_unit_interval)
+            sent_.pop_front();
     }
 }
 
@@ -319,8 +371,40 @@ double LinkModel::trimmed_offset() const
 double LinkModel::crossing_slope() const
 {
     if (slope_count_ == 0)
+        throw std::runtime_error("no crossing of the latch input was seen");
+    return slope_sum_ / double(slope_count_) / small_signal_gain();
+}
+
+double LinkModel::limiter_crossing_slope() const
+{
+    if (limiter_slope_count_ == 0)
         throw std::runtime_error("no crossing of the limiter input was seen");
-    return slope_sum_ / double(slope_count_) / params_.front_gain;
+    return limiter_slope_sum_ / double(limiter_slope_count_) / params_.front_gain;
+}
+
+// A limited edge crosses sooner through the output poles than their group delay would give, so the lag
+// is measured on the model's own crossings once there are any.
+double LinkModel::output_lag() const
+{
+    return lag_count_ > 0 ? lag_sum_ / double(lag_count_) : output_lag_;
+}
+
+double LinkModel::small_signal_gain() const
+{
+    double gain = params_.front_gain * limiter_slope(params_, threshold_);
+    if (!(gain > 0))
+        throw std::runtime_error("no small-signal gain at the latch threshold");
+    return gain;
+}
+
+int LinkModel::sent_bit(double instant) const
+{
+    const double t = instant - latency_;
+    auto after = std::upper_bound(sent_.begin(), sent_.end(), t,
+                                  [](double time, const SentBit& bit) { return time < bit.time; });
+    if (after == sent_.begin())
+        throw std::out_of_range("sent bit asked outside the kept record");
+    return std::prev(after)->value;
 }
 
 double LinkModel::latch_input(double t) const
@@ -382,6 +466,10 @@ void LinkModel::keep(double instant, int value)
     sample.right = crossing(+1);
     sample.centre = sample.left >= 0 && sample.right >= 0 ? instant + 0.5 * (sample.right - sample.left) : instant;
     sample.value = value;
+    if (latency_ >= 0)
+        sample.sent = sent_bit(instant);
+
+    sample.volts = (pre_limiter(instant - output_lag()) - threshold_) / params_.front_gain;
     samples.push_back(sample);
 }
 

@@ -9,6 +9,7 @@
 #include <complex>
 #include <cstdint>
 #include <deque>
+#include <limits>
 #include <random>
 #include <vector>
 
@@ -65,6 +66,7 @@ private:
 
 struct Stimulus {
     Pattern pattern = Pattern::prbs7;
+    double launch = 40e-3;         // V, peak to peak differential, 30 ps edges
     double frequency_offset = 0;   // source bit rate against the bench clocks, relative
     double sine_jitter_pp = 0;     // s, peak to peak, on the source edges
     double sine_frequency = 1e6;   // Hz
@@ -90,17 +92,28 @@ struct LaneWord {
 };
 
 // One data sample kept for the jitter estimate: the sampling instant without random jitter,
-// and the zero crossings of the noise-free latch input on either side within one UI.
+// the zero crossings of the noise-free latch input on either side within one UI, and the
+// input-referred voltage at the instant.
 struct DataSample {
     double instant;
     double left;    // s before the instant, or a negative value when there is no crossing
     double right;   // s after the instant, likewise
     double centre;  // s, middle of the open region when both crossings exist
-    int value;
+    int value;      // decision
+    int sent = -1;  // sent bit, or -1 when the latency is not set
+    double volts = std::numeric_limits<double>::quiet_NaN();  // V, against the latch threshold
 };
 
-// BER of one data sample, both sides of its eye, with the offset term taken off each margin
-double sample_ber(const DataSample& sample, double sigma, double offset);
+// Statistical eye terms. Time terms act on the crossings and voltage terms at the instant.
+struct ErrorTerms {
+    double jitter = 0;     // s rms, random and noise jitter
+    double time_loss = 0;  // s, off each time margin
+    double noise = 0;      // V rms, input-referred
+    double offset = 0;     // V, input-referred, off the voltage margin
+};
+
+// BER of one data sample in time and voltage. A wrong decision is a certain error.
+double sample_ber(const DataSample& sample, const ErrorTerms& terms);
 
 class LinkModel {
 public:
@@ -111,6 +124,8 @@ public:
     void set_quiet(bool quiet) { quiet_ = quiet; }
     void keep_samples(bool keep) { keep_samples_ = keep; }
     void keep_latch(bool keep) { keep_latch_ = keep; }
+    // Source to latch input, so that each kept sample knows its sent bit
+    void set_latency(double latency) { latency_ = latency; }
     void set_drift(double volts_per_second, double start, double stop);
 
     // Input-referred offset left at the data samplers, the latch offset included
@@ -123,6 +138,8 @@ public:
     double latch_input(double t) const;
     double pre_limiter(double t) const;
     double now() const { return grid_start_ + (double(grid_.size()) - 1) * dt_; }
+    // s by which the limiter input leads the latch input
+    double output_lag() const;
     long word_count() const { return words_; }
     double phase() const { return phase_; }
 
@@ -130,8 +147,14 @@ public:
     std::vector<double> latch_time;
     std::vector<double> latch_value;
 
-    // zero crossings of the limiter input while samples are kept, input-referred
+    // zero crossings while samples are kept, input-referred: at the latch input, where the noise is
+    // taken, and at the limiter input, where an input offset moves them
     double crossing_slope() const;
+    double limiter_crossing_slope() const;
+    // pad to latch input at the latch threshold
+    double small_signal_gain() const;
+    // limiter input at which the data latch decides
+    double threshold() const { return threshold_; }
 
     const LinkParams& params() const { return params_; }
     double step_final() const { return step_final_; }
@@ -142,6 +165,10 @@ private:
         double time;
         double change;
     };
+    struct SentBit {
+        double time;
+        int value;
+    };
 
     void extend_grid(double until);
     void send_bits(double until);
@@ -149,6 +176,7 @@ private:
     double offset_at(double t) const;
     int decide(double instant, double latch_offset, bool is_data);
     void keep(double instant, int value);
+    int sent_bit(double instant) const;
     void run_cycle();
     void apply_codes();
 
@@ -168,6 +196,8 @@ private:
     int level_ = 0;
     bool quiet_ = false;
     std::deque<Transition> transitions_;
+    std::deque<SentBit> sent_;
+    double latency_ = -1;
     double settled_ = 0;
 
     // grid: limiter input and latch input (before the output delay)
@@ -178,6 +208,11 @@ private:
     std::vector<double> output_zero_gain_;  // f_pole / f_zero of the zero paired with each pole, 0 for none
     double baseline_ = 0;
     double baseline_decay_;
+    double threshold_ = 0;
+    double output_lag_ = 0;  // s, low-frequency group delay of the output section
+    double lag_sum_ = 0;     // s, from each limiter input crossing to the latch input crossing after it
+    long lag_count_ = 0;
+    double last_limiter_crossing_ = -1;
 
     // clocks and codes
     LinkCodes codes_;
@@ -195,6 +230,8 @@ private:
     bool keep_latch_ = false;
     double slope_sum_ = 0;
     long slope_count_ = 0;
+    double limiter_slope_sum_ = 0;
+    long limiter_slope_count_ = 0;
 
     // samples by index, and the word map
     std::vector<uint8_t> data_;

@@ -2,6 +2,7 @@
 #include "check.hpp"
 #include "deck.hpp"
 #include "link.hpp"
+#include "link_eye.hpp"
 #include "prbs.hpp"
 
 #include <cmath>
@@ -286,15 +287,170 @@ void run_checks()
         check(near(gaussian_tail(0.14, 0.02) / 1.279812543885835e-12, 1, 1e-9), "tail: 7 sigma in other units");
         check_throws([] { gaussian_tail(1, 0); }, "tail: zero sigma refused");
 
-        DataSample sample{0, 0.14, 0.30, 0, 1};
-        double one_way = sample_ber(sample, 0.02, 0);
+        ErrorTerms terms;
+        terms.jitter = 0.02;
+        terms.noise = 1e-3;
+        DataSample sample{0, 0.14, 0.30, 0, 1, 1, 0.1};
+        double one_way = sample_ber(sample, terms);
         std::swap(sample.left, sample.right);
-        double other_way = sample_ber(sample, 0.02, 0);
+        double other_way = sample_ber(sample, terms);
         check(near(one_way / 1.279812543885835e-12, 1, 1e-6) && one_way == other_way,
               "sample_ber: the nearer edge dominates whichever side it is on", text(one_way));
-        DataSample one_sided{0, -1, 0.16, 0, 1};
-        check(near(sample_ber(one_sided, 0.02, 0.02) / 1.279812543885835e-12 - 1, 0, 1e-6),
-              "sample_ber: the offset comes off the margin, a missing edge adds nothing");
+        DataSample one_sided{0, -1, 0.16, 0, 1, 1, 0.1};
+        terms.time_loss = 0.02;
+        check(near(sample_ber(one_sided, terms) / 1.279812543885835e-12 - 1, 0, 1e-6),
+              "sample_ber: the time loss comes off the margin, a missing edge adds nothing");
+        DataSample unknown{0, 0.3, 0.3, 0, 1};
+        check_throws([&] { sample_ber(unknown, terms); }, "sample_ber: a sample without its voltage is refused");
+    }
+
+    // statistical eye: a wrong decision is certain, and the voltage counts with wide time margins
+    {
+        ErrorTerms terms;
+        terms.jitter = 1.1e-12;
+        terms.noise = 0.29e-3;
+        DataSample wrong{0, 40e-12, 40e-12, 0, 0, 1, 5e-3};
+        check(sample_ber(wrong, terms) == 1.0, "sample_ber: a decision against the sent bit is a certain error");
+        DataSample small{0, 40e-12, 40e-12, 0, 1, 1, 1.3e-3};
+        const double expected = gaussian_tail(1.3e-3, 0.29e-3);
+        check(near(sample_ber(small, terms) / expected, 1, 1e-6), "sample_ber: a small swing is voltage-limited",
+              text(sample_ber(small, terms)));
+        terms.offset = 0.3e-3;
+        check(near(sample_ber(small, terms) / gaussian_tail(1.0e-3, 0.29e-3), 1, 1e-6),
+              "sample_ber: the residual offset comes off the voltage margin");
+        DataSample zero{0, 40e-12, 40e-12, 0, 0, 0, -1.3e-3};
+        check(near(sample_ber(zero, terms), sample_ber(small, terms), 1e-18), "sample_ber: a zero mirrors a one");
+        DataSample flat{0, -1, -1, 0, 1, 1, 1.3e-3};
+        check(sample_ber(flat, terms) > 1e-6, "sample_ber: a sample with no crossing still carries its voltage");
+    }
+
+    // jitter estimate on the committed typical parameters: 4 mVppd is voltage-limited, 40 mVppd is not
+    {
+        const LinkParams p = read_params("tests/cases/link_params_typ.txt");
+        auto estimate = [&](double launch, double& least_margin) {
+            Stimulus stimulus;
+            stimulus.launch = launch;
+            stimulus.random_jitter = 1e-12;
+            LinkModel model(p, nominal_channel(), stimulus);
+            LinkCodes codes;
+            codes.data = 53;
+            codes.edge = 5;
+            model.set_codes(codes);
+            for (int k = 0; k < 16; ++k)
+                model.next_word();
+            model.set_latency(link_latency(p, nominal_channel(), launch));
+            model.keep_samples(true);
+            for (int k = 0; k < 40; ++k)
+                model.next_word();
+            ErrorTerms terms;
+            terms.jitter = 1e-12;
+            terms.noise = p.input_noise_rms;
+            double sum = 0;
+            least_margin = 1;
+            for (const DataSample& sample : model.samples) {
+                sum += sample_ber(sample, terms);
+                for (double margin : {sample.left, sample.right})
+                    if (margin >= 0)
+                        least_margin = std::min(least_margin, margin / link_unit_interval);
+            }
+            return sum / double(model.samples.size());
+        };
+        double small_margin = 0, full_margin = 0;
+        const double small = estimate(4e-3, small_margin), full = estimate(40e-3, full_margin);
+        check(small_margin > 0.3 && full_margin > 0.3, "estimate: wide time margins at 4 and 40 mVppd",
+              text(small_margin) + " and " + text(full_margin) + " UI");
+        check(small > 1e-7, "estimate: 4 mVppd gives a voltage-limited BER", text(small));
+        check(full < 1e-12, "estimate: 40 mVppd meets 1e-12", text(full));
+    }
+
+    // every sample knows its sent bit, and a clean model decides them all right
+    {
+        const LinkParams p = read_params("tests/cases/link_params_typ.txt");
+        const double latency = link_latency(p, nominal_channel());
+        check(latency > 0.2e-9 && latency < 0.4e-9, "latency: source to latch input", text(latency * 1e12) + " ps");
+        Stimulus stimulus;
+        stimulus.noise = false;
+        stimulus.frequency_offset = 200e-6;
+        stimulus.sine_jitter_pp = 0.2 * link_unit_interval;
+        LinkModel model(p, nominal_channel(), stimulus);
+        LinkCodes codes;
+        codes.data = 53;
+        codes.edge = 5;
+        model.set_codes(codes);
+        for (int k = 0; k < 16; ++k)
+            model.next_word();
+        model.set_latency(latency);
+        model.keep_samples(true);
+        for (int k = 0; k < 40; ++k)
+            model.next_word();
+        long known = 0, wrong = 0;
+        for (const DataSample& sample : model.samples) {
+            known += sample.sent >= 0;
+            wrong += sample.sent != sample.value;
+        }
+        check(known == long(model.samples.size()) && wrong == 0, "latency: every decision matches its sent bit",
+              text(double(wrong)) + " wrong of " + text(double(model.samples.size())));
+    }
+
+    // crossing slope at the latch input, referred to the pad through the small-signal gain
+    {
+        LinkParams p = small_params();
+        p.output_poles = {4e9};
+        Stimulus stimulus;
+        stimulus.noise = false;
+        LinkModel model(p, nominal_channel(), stimulus);
+        model.set_codes(LinkCodes{});
+        for (int k = 0; k < 12; ++k)
+            model.next_word();
+        model.keep_latch(true);
+        model.keep_samples(true);
+        for (int k = 0; k < 12; ++k)
+            model.next_word();
+        double sum = 0;
+        long count = 0;
+        for (std::size_t i = 1; i < model.latch_value.size(); ++i)
+            if ((model.latch_value[i] > 0) != (model.latch_value[i - 1] > 0)) {
+                sum += std::fabs(model.latch_value[i] - model.latch_value[i - 1]) /
+                       (model.latch_time[i] - model.latch_time[i - 1]);
+                ++count;
+            }
+        const double latch_slope = sum / double(count) / model.small_signal_gain();
+        check(count > 50 && near(model.crossing_slope() / latch_slope, 1, 0.02),
+              "slope: taken at the latch input", text(model.crossing_slope() * 1e-9) + " against " +
+              text(latch_slope * 1e-9) + " mV/ps");
+        check(model.crossing_slope() < 0.5 * model.limiter_crossing_slope(),
+              "slope: a slow output pole lowers the latch input's slope below the limiter input's");
+    }
+
+    // eye by the sent bit: a slowed front end that makes errors must not read an open eye
+    {
+        const LinkParams p = read_params("tests/cases/link_params_typ.txt");
+        LinkCodes codes;
+        codes.data = 53;
+        codes.edge = 5;
+        LinkEye eye = link_eye(p, nominal_channel(), codes);
+        check(eye.wrong_decisions == 0 && eye.height > 0.4 && eye.width > 0.8, "eye: typical parameters open",
+              text(eye.height * 1e3) + " mV, " + text(eye.width) + " UI");
+        // Scaled by 0.12 the eye stays open and a sampling phase off its centre makes the errors, so
+        // the eye must not follow the codes. Scaled by 0.05 the eye itself closes.
+        LinkParams slowed = p;
+        for (double& pole : slowed.front_poles)
+            pole *= 0.12;
+        LinkCodes early = codes;
+        early.data = 45;
+        early.edge = 61;
+        LinkEye centred = link_eye(slowed, nominal_channel(), codes), off = link_eye(slowed, nominal_channel(), early);
+        check(off.wrong_decisions > 0, "eye: an early phase on the slowed front end makes wrong decisions",
+              text(double(off.wrong_decisions)));
+        check(near(off.height, centred.height, 1e-3), "eye: the eye does not follow the sampling phase",
+              text(off.height * 1e3) + " against " + text(centred.height * 1e3) + " mV");
+        for (double& pole : slowed.front_poles)
+            pole *= 0.05 / 0.12;
+        LinkEye closed = link_eye(slowed, nominal_channel(), codes);
+        check(closed.wrong_decisions > 0, "eye: the slower front end makes wrong decisions",
+              text(double(closed.wrong_decisions)));
+        check(closed.height <= 0 && closed.width < 0.05, "eye: the slower front end reads a closed eye",
+              text(closed.height * 1e3) + " mV, " + text(closed.width) + " UI");
     }
 
     // streaming patterns against their recurrences
