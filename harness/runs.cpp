@@ -1,6 +1,5 @@
 #include "runs.hpp"
 
-#include "eye.hpp"
 #include "link_eye.hpp"
 #include "loop_error.hpp"
 
