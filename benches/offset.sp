@@ -70,6 +70,12 @@ Bsum sum 0 v = v(lap) - v(lan)
 * sweep counter, the stop condition of every paused sweep
 Vstep step 0 0
 
+* thermometer, outside the IP
+* A resumed dc temp point need not run at the temperature that the sweep prints, so every point
+* that the bench reads is checked on this resistor (1 V at 27 C, 1 mV/K).
+Ithermo 0 thermo 1m
+Rthermo thermo 0 1k tc1=1e-3
+
 .options noopiter itl2=200
 
 .control
@@ -78,6 +84,7 @@ save v(step) v(padp) v(padn) v(sum) v(inp) v(inn)
 save v(xdac.c0) v(xdac.c1) v(xdac.c2) v(xdac.c3) v(xdac.c4) v(xdac.c5) v(xdac.c6)
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 save v(xdac.xr0.y) v(xdac.xr1.y) v(xdac.xr2.y) v(xdac.xr3.y) v(xdac.xr4.y) v(xdac.xr5.y) v(xdac.xr6.y)
+save v(thermo)
 set lines_wrong = 0
 set ramp_failed = 0
 set point_failed = 0
@@ -88,6 +95,10 @@ let front_gain = 3
 let points = 0
 let fresh_points = 0
 let hold_worst = 0
+set thermometer_wrong = 0
+let thermometer_read = vector(3) * 0
+let thermometer_error = vector(3) * 0 - 1
+let landed = 0
 
 * jobs
 * Each entry is ten times the temperature plus the kind: 3 measures the offset at the code held,
@@ -130,11 +141,13 @@ foreach job 273 271 273 1 1003 1001 3
 
     * fresh start
     * A new temperature, or a code step away from 27 C, starts a paused temperature sweep afresh
-    * with the code as the default of the code lines and the input quiet. Resumed points run at
-    * the temperature of the options, the sweep's first value. A fresh point at 100 C fails direct
-    * Newton even for one diode-connected npn13G2, and a single continuation step from 27 C to 100 C
-    * lost two of 20 samples, so the 100 C sweep runs its first nine points from 27 C in steps of
-    * 9 K. A code step at 100 C from the last point can fail every stepping method, in one sample
+    * with the code as the default of the code lines and the input quiet. A resumed point runs at
+    * the option temperature, and not at the sweep's next value, only because the kit's HBT models
+    * hold temper expressions, which make ngspice set every device to the option temperature at each
+    * resume. The thermometer checks it. A fresh point at 100 C fails direct Newton even for one
+    * diode-connected npn13G2, and a single continuation step from 27 C to 100 C lost two of 20
+    * samples, so the 100 C sweep runs from 28 C in steps of 9 K and lands on 100 C at its ninth
+    * point. A code step at 100 C from the last point can fail every stepping method, in one sample
     * down to ngspice's transient operating point, while the fresh start holds. At 0 C a resumed
     * point fails Newton more often than not and falls back on gmin stepping, so a fresh start there
     * is a single point, and values are read at the last point through a mask that also serves a
@@ -149,16 +162,19 @@ foreach job 273 271 273 1 1003 1001 3
       delete all
       let x = 0
       if temperature gt 27
+        option temp = $&temperature
+        let lead = temperature - 72
         stop after 9
-        dc temp 27 1000 9
+        dc temp $&lead 1000 9
         stop when v(step) gt -1
         resume
-        resume
-        if length(v(sum)) ne 11
+        if length(v(sum)) ne 10
           set point_failed = 1
         end
-        let points = points + 11
+        let points = points + 10
+        let landed = 8
       else
+        let landed = 0
         stop when v(step) gt -1
         dc temp $&below 1000 0.001
         let points = points + 1
@@ -325,13 +341,41 @@ foreach job 273 271 273 1 1003 1001 3
     end
     let points = points + 1
   end
+
+  * thermometer at every point since the sweep landed
+  let points_now = length(v(sum))
+  let landed_mask = vector(points_now) ge landed
+  let reading = 27 + (v(thermo) - 1) / 1e-3
+  let high = vecmax(reading * landed_mask - 1000 * (1 - landed_mask))
+  let low = vecmin(reading * landed_mask + 1000 * (1 - landed_mask))
+  let farthest = high
+  if abs(low - temperature) gt abs(high - temperature)
+    let farthest = low
+  end
+  let slot = (temperature gt 0) + (temperature gt 27)
+  if abs(farthest - temperature) gt thermometer_error[slot]
+    let thermometer_error[slot] = abs(farthest - temperature)
+    let thermometer_read[slot] = farthest
+  end
+end
+
+* thermometer readings
+* A run with any point read more than 0.1 C off its temperature is void.
+let thermometer_0c = thermometer_read[0]
+let thermometer_27c = thermometer_read[1]
+let thermometer_100c = thermometer_read[2]
+echo "thermometer_0c = $&thermometer_0c"
+echo "thermometer_27c = $&thermometer_27c"
+echo "thermometer_100c = $&thermometer_100c"
+if (vecmax(thermometer_error) gt 0.1) or (vecmin(thermometer_error) lt 0)
+  set thermometer_wrong = 1
 end
 
 * figures
-* A run whose lines did not hold the code, whose ramp found no sign change or that lost a point prints
-* no figure.
-if ($lines_wrong eq 1) or ($ramp_failed eq 1) or ($point_failed eq 1)
-  echo "offset bench: lines wrong $lines_wrong, ramp failed $ramp_failed, point failed $point_failed"
+* A run whose lines did not hold the code, whose ramp found no sign change, that lost a point or whose
+* thermometer was off prints no figure.
+if ($lines_wrong eq 1) or ($ramp_failed eq 1) or ($point_failed eq 1) or ($thermometer_wrong eq 1)
+  echo "offset bench: lines wrong $lines_wrong, ramp failed $ramp_failed, point failed $point_failed, thermometer wrong $thermometer_wrong"
 else
   let untrimmed_mv = $offsets[1]
   let trimmed_mv = abs($offsets[2])
