@@ -31,7 +31,8 @@ XQ4 xn cb c1n vss npn13G2 Nx=1 ; matched to XQ3
 
 * transimpedance stage
 * RF runs from collector to base, so only its 70 mV separates x from y and x sits above the
-* cascode base. The loop gain is then about gm5 times RC, near 4.
+* cascode base. gm5 times RC is 6.3, and the emitter resistance of XQ5 and the load of RF bring
+* the loop gain down to about 4 (3.7 at slow and 4.3 at typical in the chain bench).
 XRCP vcc yp vss rppd w=3u l=1.626u b=0 ; 164 ohm, 0.18 V at 1 mA of XQ5 and 0.1 mA of RF
 XRCN vcc yn vss rppd w=3u l=1.626u b=0 ; matched to XRCP
 XRFP yp xp vss rppd w=1u l=2.438u b=0 ; 700 ohm, 70 mV at 0.1 mA
@@ -48,7 +49,7 @@ XCNP yn xp cap_cmim w=1.75u l=1.75u ; 4.9 fF, set for 7.8 GHz from pad to latch 
 XCNN yp xn cap_cmim w=1.75u l=1.75u ; matched to XCNP
 
 * output followers
-XQ7 vcc yp outp vss npn13G2 Nx=2 ; 0.3 mA, lower density than the input stage followers, whose lower VBE makes up for y sitting 30 mV lower
+XQ7 vcc yp outp vss npn13G2 Nx=2 ; 0.3 mA at three quarters of the density of the input stage followers, so its VBE is only about 7 mV lower than theirs
 XQ8 vcc yn outn vss npn13G2 Nx=2 ; matched to XQ7
 XRSP outp dfp vss rppd w=1u l=10.05u b=0 ; 2.67 k drops 0.8 V at 0.3 mA
 XRSN outn dfn vss rppd w=1u l=10.05u b=0 ; matched to XRSP

@@ -27,7 +27,7 @@ XMfp sfp bias vss vss sg13_lv_nmos w=10u l=0.5u ng=2 m=6 ; six units, shot noise
 XMfn sfn bias vss vss sg13_lv_nmos w=10u l=0.5u ng=2 m=6 ; matched to XMfp
 
 * input pair
-* The emitters are joined on one tail. The DAC current must reach the loads, and its 16 mV of
+* The emitters are joined on one tail. The DAC current must reach the loads, and its 32 mV of
 * half range at the pair leaves no room in the 0.15 V load drop for an emitter resistor.
 XQap1 cp fp e vss npn13G2 Nx=1 ; 0.1 mA each, 0.6 mA a side
 XQap2 cp fp e vss npn13G2 Nx=1 ; as XQap1
@@ -44,7 +44,7 @@ XQan6 cn fn e vss npn13G2 Nx=1 ; matched to XQap1
 XMt e bias vss vss sg13_lv_nmos w=10u l=0.5u ng=2 m=12 ; 1.2 mA for both sides
 
 * cascodes and loads
-XQcp ln cb cp vss npn13G2 Nx=1 ; pair and DAC current, up to 1.2 mA
+XQcp ln cb cp vss npn13G2 Nx=1 ; pair and DAC current, up to 1.31 mA
 XQcn lp cb cn vss npn13G2 Nx=1 ; matched to XQcp
 XRlp vcc lp vss rppd w=4u l=2.1u b=0 ; 155 ohm drops 0.17 V at 1.09 mA
 XRln vcc ln vss rppd w=4u l=2.1u b=0 ; matched to XRlp
@@ -52,7 +52,7 @@ XRln vcc ln vss rppd w=4u l=2.1u b=0 ; matched to XRlp
 * DAC summing
 * The DAC current is taken at the pair collectors, where the node has low impedance. The DAC
 * cascodes then add no load to the output nodes, and their VCE stays near 1 V.
-XQdp cp db idacp vss npn13G2 Nx=1 ; at most 0.64 mA
+XQdp cp db idacp vss npn13G2 Nx=1 ; at most 0.71 mA
 XQdn cn db idacn vss npn13G2 Nx=1 ; matched to XQdp
 
 * output followers
@@ -66,9 +66,9 @@ XRon outn son vss rppd w=2u l=14.9u b=0 ; matched to XRop
 XMop sop bias vss vss sg13_lv_nmos w=10u l=0.5u ng=2 m=4 ; 0.4 mA for a follower pole far above the band
 XMon son bias vss vss sg13_lv_nmos w=10u l=0.5u ng=2 m=4 ; matched to XMop
 
-* cascode base near VCC - 0.27 V
-XRcb1 vcc cb vss rppd w=1u l=9.3u b=0 ; 2.5 kohm drops 0.27 V at the sink current
-XRcb2 cb scb vss rppd w=1u l=55u b=0 ; 14.4 kohm puts the sink drain near 0.7 V
+* cascode base near VCC - 0.13 V
+XRcb1 vcc cb vss rppd w=1u l=4.3u b=0 ; 1.2 kohm drops 0.13 V at the sink current, so the pair's base-collector junction stays under 0.3 V at 100 C
+XRcb2 cb scb vss rppd w=1u l=60u b=0 ; 15.7 kohm, with XRcb1 puts the sink drain near 0.7 V
 XMcb scb bias vss vss sg13_lv_nmos w=10u l=0.5u ng=2 m=1 ; one unit, the bases draw only a few uA
 XCcb cb vcc cap_cmim w=20u l=20u ; 0.6 pF holds the base to vcc at high frequency
 
