@@ -50,6 +50,10 @@ xchain inp inn lap lan vccl 0 bias la_chain
 xwire_lap lap 0 cparasitic c=30f
 xwire_lan lan 0 cparasitic c=30f
 
+* thermometer, outside the IP (1 V at 27 C, 1 mV/K)
+Ithermo 0 thermo 1m
+Rthermo thermo 0 1k tc1=1e-3
+
 * test currents for the loop gain of the second cell, off until the end
 Ilx xchain.x2.xn xchain.x2.xp dc 0 ac 0
 Ily xchain.x2.yn xchain.x2.yp dc 0 ac 0
@@ -66,6 +70,7 @@ xs4 lap lan ckp ckn q4p q4n vcc 0 bias cml_latch units=10
 .control
 set num_threads=1
 op
+set common = "$&v(vcc)"
 let chain_icc_ma = -i(vccl)*1000
 let total_icc_ma = -(i(vcc)+i(vccl))*1000
 echo "chain_icc_ma = $&chain_icc_ma"
@@ -200,5 +205,81 @@ let g_yy = real(ac2.vx1)/det
 let gm_tia = g_xy - real(ac2.vy1)/det
 let cell_loop_gain = gm_tia*g_xy/(g_xx*g_yy - g_xy*g_xy)
 echo "cell_loop_gain = $&cell_loop_gain"
+
+* pair base to collector at 0 C and 100 C, positive when forward-biased
+* Each temperature solves the quiet input and the chain limited either way, 20 mV a side at the
+* source. The samplers stay in track, so their hold pairs carry no current here. Results are kept
+* in variables because every op starts a new plot.
+foreach celsius 0 100
+  option temp = $celsius
+  set input_vbc = -1
+  set cell_vbc = -1
+  set driver_vbc = -1
+  set sampler_vbc = -1
+  foreach tilt 0 0.02 -0.02
+    let level_p = $common - 0.02 + $tilt
+    let level_n = $common - 0.02 - $tilt
+    alter vsp dc = $&level_p
+    alter vsn dc = $&level_n
+    op
+    let vq = vector(3) * 0 + $input_vbc
+    let vq[1] = v(xinput.fp) - v(xinput.cp)
+    let vq[2] = v(xinput.fn) - v(xinput.cn)
+    let worst = vecmax(vq)
+    set input_vbc = "$&worst"
+    let vq = vector(17) * 0 + $cell_vbc
+    let vq[1] = v(inp) - v(xchain.x1.c1p)
+    let vq[2] = v(inn) - v(xchain.x1.c1n)
+    let vq[3] = v(xchain.s1p) - v(xchain.x2.c1p)
+    let vq[4] = v(xchain.s1n) - v(xchain.x2.c1n)
+    let vq[5] = v(xchain.s2p) - v(xchain.x3.c1p)
+    let vq[6] = v(xchain.s2n) - v(xchain.x3.c1n)
+    let vq[7] = v(xchain.s3p) - v(xchain.x4.c1p)
+    let vq[8] = v(xchain.s3n) - v(xchain.x4.c1n)
+    let i = 9
+    foreach k 1 2 3 4
+      let vq[i] = v(xchain.x{$k}.xp) - v(xchain.x{$k}.yp)
+      let vq[i + 1] = v(xchain.x{$k}.xn) - v(xchain.x{$k}.yn)
+      let i = i + 2
+    end
+    let worst = vecmax(vq)
+    set cell_vbc = "$&worst"
+    let vq = vector(3) * 0 + $driver_vbc
+    let vq[1] = v(xchain.s4p) - v(xchain.x5.cp)
+    let vq[2] = v(xchain.s4n) - v(xchain.x5.cn)
+    let worst = vecmax(vq)
+    set driver_vbc = "$&worst"
+    let vq = vector(25) * 0 + $sampler_vbc
+    let i = 1
+    foreach j 1 2 3 4
+      let vq[i] = v(lap) - v(q{$j}n)
+      let vq[i + 1] = v(lan) - v(q{$j}p)
+      let vq[i + 2] = v(q{$j}p) - v(q{$j}n)
+      let vq[i + 3] = v(q{$j}n) - v(q{$j}p)
+      let vq[i + 4] = v(ckp) - v(xs{$j}.track)
+      let vq[i + 5] = v(ckn) - v(xs{$j}.hold)
+      let i = i + 6
+    end
+    let worst = vecmax(vq)
+    set sampler_vbc = "$&worst"
+  end
+  let thermometer = 27 + (v(thermo) - 1) / 1e-3
+  echo "thermometer_{$celsius}c = $&thermometer"
+  if abs(thermometer - $celsius) gt 0.1
+    echo "chain bench: thermometer off at $celsius C, no pair figure"
+  else
+    echo "input_pair_vbc_{$celsius}c_v = $input_vbc"
+    echo "cell_pair_vbc_{$celsius}c_v = $cell_vbc"
+    echo "driver_pair_vbc_{$celsius}c_v = $driver_vbc"
+    echo "sampler_pair_vbc_{$celsius}c_v = $sampler_vbc"
+    let vq = vector(4)
+    let vq[0] = $input_vbc
+    let vq[1] = $cell_vbc
+    let vq[2] = $driver_vbc
+    let vq[3] = $sampler_vbc
+    let worst = vecmax(vq)
+    echo "pair_vbc_{$celsius}c_v = $&worst"
+  end
+end
 .endc
 .end

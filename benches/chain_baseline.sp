@@ -80,6 +80,10 @@ xwire_inn inn 0 cparasitic c=8f
 xwire_dacp idacp 0 cparasitic c=10f
 xwire_dacn idacn 0 cparasitic c=10f
 
+* thermometer, outside the IP (1 V at 27 C, 1 mV/K)
+Ithermo 0 thermo 1m
+Rthermo thermo 0 1k tc1=1e-3
+
 * gain chain
 xchain inp inn lap lan vccl 0 bias la_chain
 xwire_lap lap 0 cparasitic c=30f
@@ -157,5 +161,65 @@ echo "baseline_shift_mv = $&baseline_shift_mv"
 echo "run_to_isolated_mv = $&run_to_isolated_mv"
 echo "slope_mv_per_ps = $&slope_mv_per_ps"
 echo "baseline_shift_ui = $&baseline_shift_ui"
+
+* pair base to collector at 0 C and 100 C, positive when forward-biased
+* The source is quiet at t = 0, so these operating points hold the quiet input with self-heating on,
+* and the samplers stay in track.
+foreach celsius 0 100
+  option temp = $celsius
+  op
+  let vq = vector(2)
+  let vq[0] = v(xinput.fp) - v(xinput.cp)
+  let vq[1] = v(xinput.fn) - v(xinput.cn)
+  let input_vbc = vecmax(vq)
+  let vq = vector(16)
+  let vq[0] = v(inp) - v(xchain.x1.c1p)
+  let vq[1] = v(inn) - v(xchain.x1.c1n)
+  let i = 2
+  foreach k 1 2 3
+    let vq[i] = v(xchain.s{$k}p) - v(xchain.x{$k}.c1p)
+    let vq[i + 1] = v(xchain.s{$k}n) - v(xchain.x{$k}.c1n)
+    let i = i + 2
+  end
+  foreach k 1 2 3 4
+    let vq[i] = v(xchain.x{$k}.xp) - v(xchain.x{$k}.yp)
+    let vq[i + 1] = v(xchain.x{$k}.xn) - v(xchain.x{$k}.yn)
+    let i = i + 2
+  end
+  let cell_vbc = vecmax(vq)
+  let vq = vector(2)
+  let vq[0] = v(xchain.s4p) - v(xchain.x5.cp)
+  let vq[1] = v(xchain.s4n) - v(xchain.x5.cn)
+  let driver_vbc = vecmax(vq)
+  let vq = vector(24)
+  let i = 0
+  foreach j 1 2 3 4
+    let vq[i] = v(lap) - v(q{$j}n)
+    let vq[i + 1] = v(lan) - v(q{$j}p)
+    let vq[i + 2] = v(q{$j}p) - v(q{$j}n)
+    let vq[i + 3] = v(q{$j}n) - v(q{$j}p)
+    let vq[i + 4] = v(ckp) - v(xs{$j}.track)
+    let vq[i + 5] = v(ckn) - v(xs{$j}.hold)
+    let i = i + 6
+  end
+  let sampler_vbc = vecmax(vq)
+  let thermometer = 27 + (v(thermo) - 1) / 1e-3
+  echo "thermometer_{$celsius}c = $&thermometer"
+  if abs(thermometer - $celsius) gt 0.1
+    echo "chain_baseline bench: thermometer off at $celsius C, no pair figure"
+  else
+    echo "input_pair_vbc_{$celsius}c_v = $&input_vbc"
+    echo "cell_pair_vbc_{$celsius}c_v = $&cell_vbc"
+    echo "driver_pair_vbc_{$celsius}c_v = $&driver_vbc"
+    echo "sampler_pair_vbc_{$celsius}c_v = $&sampler_vbc"
+    let vq = vector(4)
+    let vq[0] = input_vbc
+    let vq[1] = cell_vbc
+    let vq[2] = driver_vbc
+    let vq[3] = sampler_vbc
+    let worst = vecmax(vq)
+    echo "pair_vbc_{$celsius}c_v = $&worst"
+  end
+end
 .endc
 .end

@@ -85,6 +85,11 @@ save v(xdac.c0) v(xdac.c1) v(xdac.c2) v(xdac.c3) v(xdac.c4) v(xdac.c5) v(xdac.c6
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 save v(xdac.xr0.y) v(xdac.xr1.y) v(xdac.xr2.y) v(xdac.xr3.y) v(xdac.xr4.y) v(xdac.xr5.y) v(xdac.xr6.y)
 save v(thermo)
+save v(xinput.fp) v(xinput.fn) v(xinput.cp) v(xinput.cn) v(xchain.x5.cp) v(xchain.x5.cn)
+save v(xchain.s1p) v(xchain.s1n) v(xchain.s2p) v(xchain.s2n) v(xchain.s3p) v(xchain.s3n) v(xchain.s4p) v(xchain.s4n)
+save v(xchain.x1.c1p) v(xchain.x1.c1n) v(xchain.x2.c1p) v(xchain.x2.c1n) v(xchain.x3.c1p) v(xchain.x3.c1n) v(xchain.x4.c1p) v(xchain.x4.c1n)
+save v(xchain.x1.xp) v(xchain.x1.xn) v(xchain.x2.xp) v(xchain.x2.xn) v(xchain.x3.xp) v(xchain.x3.xn) v(xchain.x4.xp) v(xchain.x4.xn)
+save v(xchain.x1.yp) v(xchain.x1.yn) v(xchain.x2.yp) v(xchain.x2.yn) v(xchain.x3.yp) v(xchain.x3.yn) v(xchain.x4.yp) v(xchain.x4.yn)
 set lines_wrong = 0
 set ramp_failed = 0
 set point_failed = 0
@@ -99,6 +104,7 @@ set thermometer_wrong = 0
 let thermometer_read = vector(3) * 0
 let thermometer_error = vector(3) * 0 - 1
 let landed = 0
+let pair_vbc = vector(6) * 0 - 1
 
 * jobs
 * Each entry is ten times the temperature plus the kind: 3 measures the offset at the code held,
@@ -357,6 +363,36 @@ foreach job 273 271 273 1 1003 1001 3
     let thermometer_error[slot] = abs(farthest - temperature)
     let thermometer_read[slot] = farthest
   end
+
+  * pair base to collector, positive when forward-biased
+  * Input pair, cell pairs and driver pair at 0 C in the first three entries, at 100 C in the last.
+  if temperature ne 27
+    let at_last = (vector(points_now) eq (points_now - 1)) * points_now
+    let first = 3 * (temperature gt 27)
+    let vq = vector(2)
+    let vq[0] = mean((v(xinput.fp) - v(xinput.cp)) * at_last)
+    let vq[1] = mean((v(xinput.fn) - v(xinput.cn)) * at_last)
+    let pair_vbc[first] = vecmax(vq) * (vecmax(vq) gt pair_vbc[first]) + pair_vbc[first] * (vecmax(vq) le pair_vbc[first])
+    let vq = vector(16)
+    let vq[0] = mean((v(inp) - v(xchain.x1.c1p)) * at_last)
+    let vq[1] = mean((v(inn) - v(xchain.x1.c1n)) * at_last)
+    let i = 2
+    foreach k 1 2 3
+      let vq[i] = mean((v(xchain.s{$k}p) - v(xchain.x{$k}.c1p)) * at_last)
+      let vq[i + 1] = mean((v(xchain.s{$k}n) - v(xchain.x{$k}.c1n)) * at_last)
+      let i = i + 2
+    end
+    foreach k 1 2 3 4
+      let vq[i] = mean((v(xchain.x{$k}.xp) - v(xchain.x{$k}.yp)) * at_last)
+      let vq[i + 1] = mean((v(xchain.x{$k}.xn) - v(xchain.x{$k}.yn)) * at_last)
+      let i = i + 2
+    end
+    let pair_vbc[first + 1] = vecmax(vq) * (vecmax(vq) gt pair_vbc[first + 1]) + pair_vbc[first + 1] * (vecmax(vq) le pair_vbc[first + 1])
+    let vq = vector(2)
+    let vq[0] = mean((v(xchain.s4p) - v(xchain.x5.cp)) * at_last)
+    let vq[1] = mean((v(xchain.s4n) - v(xchain.x5.cn)) * at_last)
+    let pair_vbc[first + 2] = vecmax(vq) * (vecmax(vq) gt pair_vbc[first + 2]) + pair_vbc[first + 2] * (vecmax(vq) le pair_vbc[first + 2])
+  end
 end
 
 * thermometer readings
@@ -397,6 +433,22 @@ else
   echo "dac_step_mv = $&dac_step_mv"
   let hold_ua = 1e6 * hold_worst
   echo "register_hold_ua = $&hold_ua"
+  let input_pair_vbc_0c_v = pair_vbc[0]
+  let cell_pair_vbc_0c_v = pair_vbc[1]
+  let driver_pair_vbc_0c_v = pair_vbc[2]
+  let input_pair_vbc_100c_v = pair_vbc[3]
+  let cell_pair_vbc_100c_v = pair_vbc[4]
+  let driver_pair_vbc_100c_v = pair_vbc[5]
+  echo "input_pair_vbc_0c_v = $&input_pair_vbc_0c_v"
+  echo "cell_pair_vbc_0c_v = $&cell_pair_vbc_0c_v"
+  echo "driver_pair_vbc_0c_v = $&driver_pair_vbc_0c_v"
+  echo "input_pair_vbc_100c_v = $&input_pair_vbc_100c_v"
+  echo "cell_pair_vbc_100c_v = $&cell_pair_vbc_100c_v"
+  echo "driver_pair_vbc_100c_v = $&driver_pair_vbc_100c_v"
+  let pair_vbc_0c_v = vecmax(pair_vbc[0,2])
+  let pair_vbc_100c_v = vecmax(pair_vbc[3,5])
+  echo "pair_vbc_0c_v = $&pair_vbc_0c_v"
+  echo "pair_vbc_100c_v = $&pair_vbc_100c_v"
   echo "points = $&points"
   echo "fresh_points = $&fresh_points"
 end

@@ -29,6 +29,10 @@ Rhold5 xdac.xr5.y 0 1k
 Rhold6 xdac.xr6.y vdd 1k
 Xbias iref bias vcc vdd 0 rx_bias
 
+* thermometer, outside the IP (1 V at 27 C, 1 mV/K)
+Ithermo 0 thermo 1m
+Rthermo thermo 0 1k tc1=1e-3
+
 * first gain cell and its wire
 XWop outp 0 cparasitic c=8f
 XWon outn 0 cparasitic c=8f
@@ -38,6 +42,7 @@ Xload outp outn loadp loadn vcc 0 bias ch_cell
 set num_threads=1
 
 op
+set common = "$&v(vcc)"
 let bias_core_ua = @n.xbias.xmp2.nsg13_lv_pmos[ids] / 4 * 1e6
 echo "bias_core_ua = $&bias_core_ua"
 
@@ -153,6 +158,47 @@ ac lin 1 1e9 1e9
 let zd = (v(padp) - v(padn)) / (((v(sp) - v(padp)) - (v(sn) - v(padn))) / 100)
 let cap = 1e15 * 2 * imag(1 / zd) / (2 * pi * real(frequency))
 echo "pad_cap_ff = $&cap"
+
+* pair base to collector at 0 C and 100 C, positive when forward-biased
+* Each temperature solves the quiet input and 20 mV a side at the source either way. Results are
+* kept in variables because every op starts a new plot.
+foreach celsius 0 100
+  option temp = $celsius
+  set input_vbc = -1
+  set cell_vbc = -1
+  foreach tilt 0 0.02 -0.02
+    let level_p = $common - 0.02 + $tilt
+    let level_n = $common - 0.02 - $tilt
+    alter vsp dc = $&level_p
+    alter vsn dc = $&level_n
+    op
+    let vq = vector(3) * 0 + $input_vbc
+    let vq[1] = v(xin.fp) - v(xin.cp)
+    let vq[2] = v(xin.fn) - v(xin.cn)
+    let worst = vecmax(vq)
+    set input_vbc = "$&worst"
+    let vq = vector(5) * 0 + $cell_vbc
+    let vq[1] = v(outp) - v(xload.c1p)
+    let vq[2] = v(outn) - v(xload.c1n)
+    let vq[3] = v(xload.xp) - v(xload.yp)
+    let vq[4] = v(xload.xn) - v(xload.yn)
+    let worst = vecmax(vq)
+    set cell_vbc = "$&worst"
+  end
+  let thermometer = 27 + (v(thermo) - 1) / 1e-3
+  echo "thermometer_{$celsius}c = $&thermometer"
+  if abs(thermometer - $celsius) gt 0.1
+    echo "rl bench: thermometer off at $celsius C, no pair figure"
+  else
+    echo "input_pair_vbc_{$celsius}c_v = $input_vbc"
+    echo "cell_pair_vbc_{$celsius}c_v = $cell_vbc"
+    let vq = vector(2)
+    let vq[0] = $input_vbc
+    let vq[1] = $cell_vbc
+    let worst = vecmax(vq)
+    echo "pair_vbc_{$celsius}c_v = $&worst"
+  end
+end
 .endc
 
 .end
