@@ -116,6 +116,9 @@ let temperature_now = -1
 let dac_now = 64
 let x = 0
 foreach job 273 271 273 1 1003 1001 3
+  if $point_failed eq 1
+    break
+  end
   let kind = $job - 10 * floor($job / 10)
   let temperature = floor($job / 10)
   set kind = "$&kind"
@@ -147,17 +150,17 @@ foreach job 273 271 273 1 1003 1001 3
 
     * fresh start
     * A new temperature, or a code step away from 27 C, starts a paused temperature sweep afresh
-    * with the code as the default of the code lines and the input quiet. A resumed point runs at
-    * the option temperature, and not at the sweep's next value, only because the kit's HBT models
-    * hold temper expressions, which make ngspice set every device to the option temperature at each
+    * with the code as the default of the code lines and the input quiet. Resumed points run at
+    * the option temperature, 1 mK under the target, but only because the kit's HBT models hold
+    * temper expressions, which make ngspice set every device to the option temperature at each
     * resume. The thermometer checks it. A fresh point at 100 C fails direct Newton even for one
     * diode-connected npn13G2, and a single continuation step from 27 C to 100 C lost two of 20
-    * samples, so the 100 C sweep runs from 28 C in steps of 9 K and lands on 100 C at its ninth
-    * point. A code step at 100 C from the last point can fail every stepping method, in one sample
-    * down to ngspice's transient operating point, while the fresh start holds. At 0 C a resumed
-    * point fails Newton more often than not and falls back on gmin stepping, so a fresh start there
-    * is a single point, and values are read at the last point through a mask that also serves a
-    * vector of one point.
+    * samples, so the 100 C sweep runs its first nine points from 27 C in steps of 9 K (a sweep from
+    * 28 C with the options at 100 C lost its first point in one sample). A code step at 100 C from
+    * the last point can fail every stepping method, in one sample down to ngspice's transient
+    * operating point, while the fresh start holds. At 0 C a resumed point fails Newton more often
+    * than not and falls back on gmin stepping, so a fresh start there is a single point, and values
+    * are read at the last point through a mask that also serves a vector of one point.
     if (temperature ne temperature_now) or ((target ne dac_now) and (temperature ne 27))
       set fresh_code = "$&target"
       alterparam code = $fresh_code
@@ -168,22 +171,28 @@ foreach job 273 271 273 1 1003 1001 3
       delete all
       let x = 0
       if temperature gt 27
-        option temp = $&temperature
-        let lead = temperature - 72
         stop after 9
-        dc temp $&lead 1000 9
+        dc temp 27 1000 9
         stop when v(step) gt -1
         resume
-        if length(v(sum)) ne 10
-          set point_failed = 1
-        end
-        let points = points + 10
-        let landed = 8
+        resume
+        let expected = 11
+        let landed = 9
       else
-        let landed = 0
         stop when v(step) gt -1
         dc temp $&below 1000 0.001
-        let points = points + 1
+        let expected = 1
+        let landed = 0
+      end
+      let points = points + expected
+
+      * lost start
+      * A run that lost its first point has no vectors, and a test on their length is then false
+      * whatever it compares, so the count starts at zero and keeps it when the length is missing.
+      let solved = 0
+      let solved = length(v(sum))
+      if solved ne expected
+        set point_failed = 1
       end
       let fresh_points = fresh_points + 1
       let temperature_now = temperature
@@ -209,8 +218,9 @@ foreach job 273 271 273 1 1003 1001 3
     end
 
     * next code
-    * At 0 C and 100 C the code found is left for the fresh start of the next job.
-    if found ge 0
+    * At 0 C and 100 C the code found is left for the fresh start of the next job. A lost point ends
+    * the search, because its vectors are gone and the search would never end.
+    if (found ge 0) or ($point_failed eq 1)
       let searching = 0
     end
     if searching
