@@ -32,7 +32,7 @@ XQ4 xn cb c1n vss npn13G2 Nx=1 ; matched to XQ3
 * transimpedance stage
 * RF runs from collector to base, so only its 70 mV separates x from y and x sits above the
 * cascode base. gm5 times RC is 6.3, and the emitter resistance of XQ5 and the load of RF bring
-* the loop gain down to about 4 (3.7 at slow and 4.3 at typical in the chain bench).
+* the loop gain down to about 4 (3.7 at slow, 4.3 at typical and 4.8 at fast in the chain bench).
 XRCP vcc yp vss rppd w=3u l=1.626u b=0 ; 164 ohm, 0.18 V at 1 mA of XQ5 and 0.1 mA of RF
 XRCN vcc yn vss rppd w=3u l=1.626u b=0 ; matched to XRCP
 XRFP yp xp vss rppd w=1u l=2.438u b=0 ; 700 ohm, 70 mV at 0.1 mA
