@@ -194,6 +194,14 @@ foreach job 273 271 273 1 1003 1001 3
       if solved ne expected
         set point_failed = 1
       end
+
+      * landing on the thermometer
+      * A code step at 100 C starts afresh and drops the sweep before the job ends, so its landing is
+      * read here as well as at the end of the job.
+      let landing_error = vecmax(abs(27 + (v(thermo) - 1) / 1e-3 - temperature) * (vector(solved) ge landed))
+      if landing_error gt 0.1
+        set thermometer_wrong = 1
+      end
       let fresh_points = fresh_points + 1
       let temperature_now = temperature
       let dac_now = target
