@@ -70,6 +70,12 @@ Bsum sum 0 v = v(lap) - v(lan)
 * sweep counter, the stop condition of every paused sweep
 Vstep step 0 0
 
+* thermometer, outside the IP
+* A resumed dc temp point need not run at the temperature that the sweep prints, so every point
+* that the bench reads is checked on this resistor (1 V at 27 C, 1 mV/K).
+Ithermo 0 thermo 1m
+Rthermo thermo 0 1k tc1=1e-3
+
 .options noopiter itl2=200
 
 .control
@@ -78,6 +84,12 @@ save v(step) v(padp) v(padn) v(sum) v(inp) v(inn)
 save v(xdac.c0) v(xdac.c1) v(xdac.c2) v(xdac.c3) v(xdac.c4) v(xdac.c5) v(xdac.c6)
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 save v(xdac.xr0.y) v(xdac.xr1.y) v(xdac.xr2.y) v(xdac.xr3.y) v(xdac.xr4.y) v(xdac.xr5.y) v(xdac.xr6.y)
+save v(thermo)
+save v(xinput.fp) v(xinput.fn) v(xinput.cp) v(xinput.cn) v(xchain.x5.cp) v(xchain.x5.cn)
+save v(xchain.s1p) v(xchain.s1n) v(xchain.s2p) v(xchain.s2n) v(xchain.s3p) v(xchain.s3n) v(xchain.s4p) v(xchain.s4n)
+save v(xchain.x1.c1p) v(xchain.x1.c1n) v(xchain.x2.c1p) v(xchain.x2.c1n) v(xchain.x3.c1p) v(xchain.x3.c1n) v(xchain.x4.c1p) v(xchain.x4.c1n)
+save v(xchain.x1.xp) v(xchain.x1.xn) v(xchain.x2.xp) v(xchain.x2.xn) v(xchain.x3.xp) v(xchain.x3.xn) v(xchain.x4.xp) v(xchain.x4.xn)
+save v(xchain.x1.yp) v(xchain.x1.yn) v(xchain.x2.yp) v(xchain.x2.yn) v(xchain.x3.yp) v(xchain.x3.yn) v(xchain.x4.yp) v(xchain.x4.yn)
 set lines_wrong = 0
 set ramp_failed = 0
 set point_failed = 0
@@ -88,6 +100,11 @@ let front_gain = 3
 let points = 0
 let fresh_points = 0
 let hold_worst = 0
+set thermometer_wrong = 0
+let thermometer_read = vector(3) * 0
+let thermometer_error = vector(3) * 0 - 1
+let landed = 0
+let pair_vbc = vector(6) * 0 - 1
 
 * jobs
 * Each entry is ten times the temperature plus the kind: 3 measures the offset at the code held,
@@ -99,6 +116,9 @@ let temperature_now = -1
 let dac_now = 64
 let x = 0
 foreach job 273 271 273 1 1003 1001 3
+  if $point_failed eq 1
+    break
+  end
   let kind = $job - 10 * floor($job / 10)
   let temperature = floor($job / 10)
   set kind = "$&kind"
@@ -131,14 +151,16 @@ foreach job 273 271 273 1 1003 1001 3
     * fresh start
     * A new temperature, or a code step away from 27 C, starts a paused temperature sweep afresh
     * with the code as the default of the code lines and the input quiet. Resumed points run at
-    * the temperature of the options, the sweep's first value. A fresh point at 100 C fails direct
-    * Newton even for one diode-connected npn13G2, and a single continuation step from 27 C to 100 C
-    * lost two of 20 samples, so the 100 C sweep runs its first nine points from 27 C in steps of
-    * 9 K. A code step at 100 C from the last point can fail every stepping method, in one sample
-    * down to ngspice's transient operating point, while the fresh start holds. At 0 C a resumed
-    * point fails Newton more often than not and falls back on gmin stepping, so a fresh start there
-    * is a single point, and values are read at the last point through a mask that also serves a
-    * vector of one point.
+    * the option temperature, 1 mK under the target, but only because the kit's HBT models hold
+    * temper expressions, which make ngspice set every device to the option temperature at each
+    * resume. The thermometer checks it. A fresh point at 100 C fails direct Newton even for one
+    * diode-connected npn13G2, and a single continuation step from 27 C to 100 C lost two of 20
+    * samples, so the 100 C sweep runs its first nine points from 27 C in steps of 9 K (a sweep from
+    * 28 C with the options at 100 C lost its first point in one sample). A code step at 100 C from
+    * the last point can fail every stepping method, in one sample down to ngspice's transient
+    * operating point, while the fresh start holds. At 0 C a resumed point fails Newton more often
+    * than not and falls back on gmin stepping, so a fresh start there is a single point, and values
+    * are read at the last point through a mask that also serves a vector of one point.
     if (temperature ne temperature_now) or ((target ne dac_now) and (temperature ne 27))
       set fresh_code = "$&target"
       alterparam code = $fresh_code
@@ -154,14 +176,31 @@ foreach job 273 271 273 1 1003 1001 3
         stop when v(step) gt -1
         resume
         resume
-        if length(v(sum)) ne 11
-          set point_failed = 1
-        end
-        let points = points + 11
+        let expected = 11
+        let landed = 9
       else
         stop when v(step) gt -1
         dc temp $&below 1000 0.001
-        let points = points + 1
+        let expected = 1
+        let landed = 0
+      end
+      let points = points + expected
+
+      * lost start
+      * A run that lost its first point has no vectors, and a test on their length is then false
+      * whatever it compares, so the count starts at zero and keeps it when the length is missing.
+      let solved = 0
+      let solved = length(v(sum))
+      if solved ne expected
+        set point_failed = 1
+      end
+
+      * landing on the thermometer
+      * A code step at 100 C starts afresh and drops the sweep before the job ends, so its landing is
+      * read here as well as at the end of the job.
+      let landing_error = vecmax(abs(27 + (v(thermo) - 1) / 1e-3 - temperature) * (vector(solved) ge landed))
+      if landing_error gt 0.1
+        set thermometer_wrong = 1
       end
       let fresh_points = fresh_points + 1
       let temperature_now = temperature
@@ -187,8 +226,9 @@ foreach job 273 271 273 1 1003 1001 3
     end
 
     * next code
-    * At 0 C and 100 C the code found is left for the fresh start of the next job.
-    if found ge 0
+    * At 0 C and 100 C the code found is left for the fresh start of the next job. A lost point ends
+    * the search, because its vectors are gone and the search would never end.
+    if (found ge 0) or ($point_failed eq 1)
       let searching = 0
     end
     if searching
@@ -325,13 +365,71 @@ foreach job 273 271 273 1 1003 1001 3
     end
     let points = points + 1
   end
+
+  * thermometer at every point since the sweep landed
+  let points_now = length(v(sum))
+  let landed_mask = vector(points_now) ge landed
+  let reading = 27 + (v(thermo) - 1) / 1e-3
+  let high = vecmax(reading * landed_mask - 1000 * (1 - landed_mask))
+  let low = vecmin(reading * landed_mask + 1000 * (1 - landed_mask))
+  let farthest = high
+  if abs(low - temperature) gt abs(high - temperature)
+    let farthest = low
+  end
+  let slot = (temperature gt 0) + (temperature gt 27)
+  if abs(farthest - temperature) gt thermometer_error[slot]
+    let thermometer_error[slot] = abs(farthest - temperature)
+    let thermometer_read[slot] = farthest
+  end
+
+  * pair base to collector, positive when forward-biased
+  * Input pair, cell pairs and driver pair at 0 C in the first three entries, at 100 C in the last.
+  if temperature ne 27
+    let at_last = (vector(points_now) eq (points_now - 1)) * points_now
+    let first = 3 * (temperature gt 27)
+    let vq = vector(2)
+    let vq[0] = mean((v(xinput.fp) - v(xinput.cp)) * at_last)
+    let vq[1] = mean((v(xinput.fn) - v(xinput.cn)) * at_last)
+    let pair_vbc[first] = vecmax(vq) * (vecmax(vq) gt pair_vbc[first]) + pair_vbc[first] * (vecmax(vq) le pair_vbc[first])
+    let vq = vector(16)
+    let vq[0] = mean((v(inp) - v(xchain.x1.c1p)) * at_last)
+    let vq[1] = mean((v(inn) - v(xchain.x1.c1n)) * at_last)
+    let i = 2
+    foreach k 1 2 3
+      let vq[i] = mean((v(xchain.s{$k}p) - v(xchain.x{$k}.c1p)) * at_last)
+      let vq[i + 1] = mean((v(xchain.s{$k}n) - v(xchain.x{$k}.c1n)) * at_last)
+      let i = i + 2
+    end
+    foreach k 1 2 3 4
+      let vq[i] = mean((v(xchain.x{$k}.xp) - v(xchain.x{$k}.yp)) * at_last)
+      let vq[i + 1] = mean((v(xchain.x{$k}.xn) - v(xchain.x{$k}.yn)) * at_last)
+      let i = i + 2
+    end
+    let pair_vbc[first + 1] = vecmax(vq) * (vecmax(vq) gt pair_vbc[first + 1]) + pair_vbc[first + 1] * (vecmax(vq) le pair_vbc[first + 1])
+    let vq = vector(2)
+    let vq[0] = mean((v(xchain.s4p) - v(xchain.x5.cp)) * at_last)
+    let vq[1] = mean((v(xchain.s4n) - v(xchain.x5.cn)) * at_last)
+    let pair_vbc[first + 2] = vecmax(vq) * (vecmax(vq) gt pair_vbc[first + 2]) + pair_vbc[first + 2] * (vecmax(vq) le pair_vbc[first + 2])
+  end
+end
+
+* thermometer readings
+* A run with any point read more than 0.1 C off its temperature is void.
+let thermometer_0c = thermometer_read[0]
+let thermometer_27c = thermometer_read[1]
+let thermometer_100c = thermometer_read[2]
+echo "thermometer_0c = $&thermometer_0c"
+echo "thermometer_27c = $&thermometer_27c"
+echo "thermometer_100c = $&thermometer_100c"
+if (vecmax(thermometer_error) gt 0.1) or (vecmin(thermometer_error) lt 0)
+  set thermometer_wrong = 1
 end
 
 * figures
-* A run whose lines did not hold the code, whose ramp found no sign change or that lost a point prints
-* no figure.
-if ($lines_wrong eq 1) or ($ramp_failed eq 1) or ($point_failed eq 1)
-  echo "offset bench: lines wrong $lines_wrong, ramp failed $ramp_failed, point failed $point_failed"
+* A run whose lines did not hold the code, whose ramp found no sign change, that lost a point or whose
+* thermometer was off prints no figure.
+if ($lines_wrong eq 1) or ($ramp_failed eq 1) or ($point_failed eq 1) or ($thermometer_wrong eq 1)
+  echo "offset bench: lines wrong $lines_wrong, ramp failed $ramp_failed, point failed $point_failed, thermometer wrong $thermometer_wrong"
 else
   let untrimmed_mv = $offsets[1]
   let trimmed_mv = abs($offsets[2])
@@ -353,6 +451,22 @@ else
   echo "dac_step_mv = $&dac_step_mv"
   let hold_ua = 1e6 * hold_worst
   echo "register_hold_ua = $&hold_ua"
+  let input_pair_vbc_0c_v = pair_vbc[0]
+  let cell_pair_vbc_0c_v = pair_vbc[1]
+  let driver_pair_vbc_0c_v = pair_vbc[2]
+  let input_pair_vbc_100c_v = pair_vbc[3]
+  let cell_pair_vbc_100c_v = pair_vbc[4]
+  let driver_pair_vbc_100c_v = pair_vbc[5]
+  echo "input_pair_vbc_0c_v = $&input_pair_vbc_0c_v"
+  echo "cell_pair_vbc_0c_v = $&cell_pair_vbc_0c_v"
+  echo "driver_pair_vbc_0c_v = $&driver_pair_vbc_0c_v"
+  echo "input_pair_vbc_100c_v = $&input_pair_vbc_100c_v"
+  echo "cell_pair_vbc_100c_v = $&cell_pair_vbc_100c_v"
+  echo "driver_pair_vbc_100c_v = $&driver_pair_vbc_100c_v"
+  let pair_vbc_0c_v = vecmax(pair_vbc[0,2])
+  let pair_vbc_100c_v = vecmax(pair_vbc[3,5])
+  echo "pair_vbc_0c_v = $&pair_vbc_0c_v"
+  echo "pair_vbc_100c_v = $&pair_vbc_100c_v"
   echo "points = $&points"
   echo "fresh_points = $&fresh_points"
 end
