@@ -9,15 +9,15 @@ Iref vdd iref 100u
 xbias iref bias vcc vdd 0 rx_bias
 
 * carry under test
-* Each run starts at code base, steps to base + 1 on the wclk edge at 1 ns and back on the edge at 2.2 ns.
+* Each run starts at code base, steps to base + 1 on the wclk edge at 1 ns and back on the edge at 3 ns.
 .param base=63
 
-* Bench source, 50 ohm and 200 fF a side, 30 ps edges, 40 mVppd into a matched load, 34 bits of PRBS7
+* Bench source, 50 ohm and 200 fF a side, 30 ps edges, 40 mVppd into a matched load, 50 bits of PRBS7
 Vdata data 0 PWL(0 1 85p 1 115p -1 585p -1 615p 1 785p 1 815p -1 1185p -1 1215p 1 1285p 1 1315p -1
 + 1385p -1 1415p 1 1485p 1 1515p -1 1785p -1 1815p 1 2185p 1 2215p -1 2385p -1 2415p 1 2485p 1 2515p
-+ -1 2785p -1 2815p 1 2885p 1 2915p -1 2985p -1 3015p 1 3185p 1 3215p -1)
-* Vtrimp and Vtrimn give the line the offset that cancels the DAC at code base, as a trimmed lane
-* would have it. They are set from the operating point of each run.
++ -1 2785p -1 2815p 1 2885p 1 2915p -1 2985p -1 3015p 1 3185p 1 3215p -1 3385p -1 3415p 1 3685p 1
++ 3715p -1 3785p -1 3815p 1 3885p 1 3915p -1 3985p -1 4015p 1 4085p 1 4115p -1 4285p -1 4315p 1 4785p
++ 1 4815p -1 4885p -1 4915p 1)
 Vcmp cm0p 0 {vcc - 0.02} ac 0.5
 Vcmn cm0n 0 {vcc - 0.02} ac -0.5
 Vtrimp cmp cm0p 0
@@ -46,8 +46,9 @@ xwire_dacp idacp 0 cparasitic c=10f
 xwire_dacn idacn 0 cparasitic c=10f
 
 * word clock, high at the start, rising edges at 1 ns and 2.2 ns
-Vwclk wclk 0 PWL(0 {vdd} 0.475n {vdd} 0.525n 0 0.975n 0 1.025n {vdd} 1.675n {vdd} 1.725n 0 2.175n 0
-+ 2.225n {vdd})
+* word clock, high at the start, rising edges at 1 ns and 3 ns
+Vwclk wclk 0 PWL(0 {vdd} 0.475n {vdd} 0.525n 0 0.975n 0 1.025n {vdd} 1.975n {vdd} 2.025n 0 2.975n 0
++ 3.025n {vdd})
 
 * code lines, moved while wclk is high
 .param lo0={floor(base / 1) - 2 * floor(base / 2)}
@@ -64,13 +65,13 @@ Vwclk wclk 0 PWL(0 {vdd} 0.475n {vdd} 0.525n 0 0.975n 0 1.025n {vdd} 1.675n {vdd
 .param hi4={floor((base + 1) / 16) - 2 * floor((base + 1) / 32)}
 .param hi5={floor((base + 1) / 32) - 2 * floor((base + 1) / 64)}
 .param hi6={floor((base + 1) / 64) - 2 * floor((base + 1) / 128)}
-Vcode0 code0 0 PWL(0 {vdd*lo0} 0.2n {vdd*lo0} 0.25n {vdd*hi0} 1.3n {vdd*hi0} 1.35n {vdd*lo0})
-Vcode1 code1 0 PWL(0 {vdd*lo1} 0.2n {vdd*lo1} 0.25n {vdd*hi1} 1.3n {vdd*hi1} 1.35n {vdd*lo1})
-Vcode2 code2 0 PWL(0 {vdd*lo2} 0.2n {vdd*lo2} 0.25n {vdd*hi2} 1.3n {vdd*hi2} 1.35n {vdd*lo2})
-Vcode3 code3 0 PWL(0 {vdd*lo3} 0.2n {vdd*lo3} 0.25n {vdd*hi3} 1.3n {vdd*hi3} 1.35n {vdd*lo3})
-Vcode4 code4 0 PWL(0 {vdd*lo4} 0.2n {vdd*lo4} 0.25n {vdd*hi4} 1.3n {vdd*hi4} 1.35n {vdd*lo4})
-Vcode5 code5 0 PWL(0 {vdd*lo5} 0.2n {vdd*lo5} 0.25n {vdd*hi5} 1.3n {vdd*hi5} 1.35n {vdd*lo5})
-Vcode6 code6 0 PWL(0 {vdd*lo6} 0.2n {vdd*lo6} 0.25n {vdd*hi6} 1.3n {vdd*hi6} 1.35n {vdd*lo6})
+Vcode0 code0 0 PWL(0 {vdd*lo0} 0.2n {vdd*lo0} 0.25n {vdd*hi0} 1.5n {vdd*hi0} 1.55n {vdd*lo0})
+Vcode1 code1 0 PWL(0 {vdd*lo1} 0.2n {vdd*lo1} 0.25n {vdd*hi1} 1.5n {vdd*hi1} 1.55n {vdd*lo1})
+Vcode2 code2 0 PWL(0 {vdd*lo2} 0.2n {vdd*lo2} 0.25n {vdd*hi2} 1.5n {vdd*hi2} 1.55n {vdd*lo2})
+Vcode3 code3 0 PWL(0 {vdd*lo3} 0.2n {vdd*lo3} 0.25n {vdd*hi3} 1.5n {vdd*hi3} 1.55n {vdd*lo3})
+Vcode4 code4 0 PWL(0 {vdd*lo4} 0.2n {vdd*lo4} 0.25n {vdd*hi4} 1.5n {vdd*hi4} 1.55n {vdd*lo4})
+Vcode5 code5 0 PWL(0 {vdd*lo5} 0.2n {vdd*lo5} 0.25n {vdd*hi5} 1.5n {vdd*hi5} 1.55n {vdd*lo5})
+Vcode6 code6 0 PWL(0 {vdd*lo6} 0.2n {vdd*lo6} 0.25n {vdd*hi6} 1.5n {vdd*hi6} 1.55n {vdd*lo6})
 
 * register state at the operating point
 * A register is bistable at dc and gmin stepping can wipe it, so each master node is held at its line
@@ -138,25 +139,25 @@ foreach base 15 31 63 95
   alter @vtrimp[dc] = $&trim
   let trim = -trim
   alter @vtrimn[dc] = $&trim
-  tran 1p 3.4n 0 2p
+  tran 1p 5n 0 2p
 
   let dac = i(vprobep) - i(vproben)
   let latch = v(lap) - v(lan)
 
   * glitch at each step, the excursion outside the band between the settled levels
-  meas tran level_base avg dac from=0.6n to=0.95n
-  meas tran level_step avg dac from=1.75n to=2.1n
-  meas tran level_back avg dac from=2.95n to=3.35n
+  meas tran level_base avg dac from=0.6n to=1n
+  meas tran level_step avg dac from=2.5n to=3n
+  meas tran level_back avg dac from=4.5n to=4.98n
   let top = level_base*(level_base ge level_step) + level_step*(level_step gt level_base)
   let bottom = level_base + level_step - top
   let outside = (dac gt top)*(dac - top) + (dac lt bottom)*(bottom - dac)
-  meas tran up_area integ outside from=0.95n to=2.1n
-  meas tran up_peak max outside from=0.95n to=2.1n
+  meas tran up_area integ outside from=1n to=3n
+  meas tran up_peak max outside from=1n to=3n
   let top = level_back*(level_back ge level_step) + level_step*(level_step gt level_back)
   let bottom = level_back + level_step - top
   let outside = (dac gt top)*(dac - top) + (dac lt bottom)*(bottom - dac)
-  meas tran down_area integ outside from=2.1n to=3.35n
-  meas tran down_peak max outside from=2.1n to=3.35n
+  meas tran down_area integ outside from=3n to=4.98n
+  meas tran down_peak max outside from=3n to=4.98n
   let up_mvns = up_area*$transfer*1e12
   let down_mvns = down_area*$transfer*1e12
   let up_peak_mv = up_peak*$transfer*1e3
@@ -190,9 +191,9 @@ foreach base 15 31 63 95
   let errors = $errors
   let margin = $least_margin
   let k = 2
-  while k lt 34
+  while k lt 50
     let instant = k*100p + 50p + delay
-    if instant lt 3.38n
+    if instant lt 4.98n
       let sent_instant = k*100p + 50p
       meas tran sent find v(data) at=$&sent_instant
       meas tran decision find latch at=$&instant
