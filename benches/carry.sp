@@ -129,6 +129,7 @@ set worst_area = 0
 set worst_peak = 0
 set least_margin = 1
 set worst_step = 0
+set worst_gate = 0
 foreach base 15 31 63 95
   alterparam base = $base
   reset
@@ -182,6 +183,19 @@ foreach base 15 31 63 95
   let worst = worst*(worst ge step_mv) + step_mv*(step_mv gt worst)
   set worst_step = "$&worst"
 
+  * highest switch gate, which make-before-break pushes above the rail through the shared source
+  let gate = 0
+  foreach b 0 1 2 3 4 5 6
+    meas tran top_p max v(xdac.gp{$b})
+    meas tran top_n max v(xdac.gn{$b})
+    let gate = gate*(gate ge top_p) + top_p*(top_p gt gate)
+    let gate = gate*(gate ge top_n) + top_n*(top_n gt gate)
+  end
+  let gate = gate/v(vdd)[0]
+  let worst = $worst_gate
+  let worst = worst*(worst ge gate) + gate*(gate gt worst)
+  set worst_gate = "$&worst"
+
   * delay from the source to the latch input at the first edge
   meas tran data_cross when v(data)=0 cross=1
   meas tran latch_cross when latch=0 cross=1 from=$&data_cross
@@ -220,10 +234,12 @@ let glitch_area_mvns = $worst_area
 let glitch_peak_mv = $worst_peak
 let latch_margin_mv = $least_margin*1e3
 let dac_step_mv = $worst_step
+let gate_vdd_ratio = $worst_gate
 echo "carry_errors = $&carry_errors"
 echo "glitch_area_mvns = $&glitch_area_mvns"
 echo "glitch_peak_mv = $&glitch_peak_mv"
 echo "latch_margin_mv = $&latch_margin_mv"
 echo "dac_step_mv = $&dac_step_mv"
+echo "gate_vdd_ratio = $&gate_vdd_ratio"
 .endc
 .end
