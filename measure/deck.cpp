@@ -2,6 +2,7 @@
 #include "params.hpp"
 
 #include <algorithm>
+#include <bitset>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -154,6 +155,25 @@ int edge_code(int data_code)
     return (data_code + 16) % pi_codes;
 }
 
+int interior_neighbour(int data_code)
+{
+    if (data_code < 0 || data_code >= pi_codes)
+        throw std::out_of_range("interpolator code " + std::to_string(data_code) + " outside 0..63");
+    return data_code % 16 < 8 ? data_code + 1 : data_code - 1;
+}
+
+int dac_neighbour(int dac)
+{
+    if (dac < 0 || dac >= dac_codes)
+        throw std::out_of_range("DAC code " + std::to_string(dac) + " outside 0.." + std::to_string(dac_codes - 1));
+    auto flipped = [dac](int other) { return std::bitset<dac_bits>(static_cast<unsigned>(dac ^ other)).count(); };
+    if (dac == 0)
+        return 1;
+    if (dac == dac_codes - 1)
+        return dac - 1;
+    return flipped(dac + 1) > flipped(dac - 1) ? dac + 1 : dac - 1;
+}
+
 namespace vectors {
 std::string data(int i)
 {
@@ -168,11 +188,11 @@ std::string edge(int i)
 namespace {
 
 // Register flip-flops of the lane with the code line each takes.
-std::vector<std::pair<std::string, bool>> registers(const LaneDeck& deck)
+std::vector<std::pair<std::string, bool>> registers(int pi_code, int dac)
 {
     std::vector<std::pair<std::string, bool>> flops;
-    const PiLines data_lines = pi_lines(deck.pi_code);
-    const PiLines edge_lines = pi_lines(edge_code(deck.pi_code));
+    const PiLines data_lines = pi_lines(pi_code);
+    const PiLines edge_lines = pi_lines(edge_code(pi_code));
     for (const auto& [block, lines] : {std::pair{std::string("xrx.xpid."), &data_lines},
                                        std::pair{std::string("xrx.xpie."), &edge_lines}}) {
         flops.push_back({block + "xrs0/" + block + "s0", lines->sign0});
@@ -183,8 +203,41 @@ std::vector<std::pair<std::string, bool>> registers(const LaneDeck& deck)
     }
     for (int b = 0; b < dac_bits; ++b)
         flops.push_back({"xrx.xdac.xr" + std::to_string(b) + "/xrx.xdac.c" + std::to_string(b),
-                         ((deck.dac >> b) & 1) != 0});
+                         ((dac >> b) & 1) != 0});
     return flops;
+}
+
+std::vector<std::pair<std::string, bool>> registers(const LaneDeck& deck)
+{
+    return registers(deck.pi_code, deck.dac);
+}
+
+std::vector<std::pair<std::string, bool>> held_registers(const LaneDeck& deck)
+{
+    return registers(deck.held_pi_code < 0 ? deck.pi_code : deck.held_pi_code,
+                     deck.held_dac < 0 ? deck.dac : deck.held_dac);
+}
+
+// Each flip-flop holds its code line d at q, with the master node y at d and x, z and qb at its inverse.
+std::vector<std::pair<std::string, std::string>> flop_levels(const std::vector<std::pair<std::string, bool>>& flops)
+{
+    std::vector<std::pair<std::string, std::string>> levels;
+    for (const auto& [names, high] : flops) {
+        const std::string flop = names.substr(0, names.find('/')) + '.';
+        const std::string q = names.substr(names.find('/') + 1);
+        const std::string one = high ? "{vdd}" : "0", zero = high ? "0" : "{vdd}";
+        levels.insert(levels.end(),
+                      {{flop + "x", zero}, {flop + "y", one}, {flop + "z", zero}, {q, one}, {q + 'b', zero}});
+    }
+    return levels;
+}
+
+std::vector<std::pair<std::string, bool>> flop_outputs(const std::vector<std::pair<std::string, bool>>& flops)
+{
+    std::vector<std::pair<std::string, bool>> outputs;
+    for (const auto& [names, high] : flops)
+        outputs.push_back({names.substr(names.find('/') + 1), high});
+    return outputs;
 }
 
 void write_nodesets(std::ostringstream& out, const std::vector<std::pair<std::string, std::string>>& levels)
@@ -329,9 +382,9 @@ void write_circuit(std::ostringstream& out, const LaneDeck& deck, const std::vec
         // Without a running word clock the registers never load, so the start deck holds them at their
         // codes and lets go together with the bias.
         if (deck.static_sources) {
-            out << "* registers held at their codes until the bias hold ends\n";
+            out << "* registers held at their start codes until the bias hold ends\n";
             int n = 0;
-            for (const auto& [net, level] : register_levels(deck))
+            for (const auto& [net, level] : held_register_levels(deck))
                 out << "Bcode" << ++n << ' ' << net << " 0 I = (v(" << net << ") - "
                     << (level == "0" ? "0" : "v(vdd_rail)") << ") * max(0, min(1, ("
                     << seconds(deck.bias_hold + 0.5e-9) << " - time) / 500p))\n";
@@ -480,26 +533,24 @@ std::vector<std::pair<std::string, std::string>> read_node_levels(const std::str
     return levels;
 }
 
-// Each flip-flop holds its code line d at q, with the master node y at d and x, z and qb at its inverse.
 std::vector<std::pair<std::string, std::string>> register_levels(const LaneDeck& deck)
 {
-    std::vector<std::pair<std::string, std::string>> levels;
-    for (const auto& [names, high] : registers(deck)) {
-        const std::string flop = names.substr(0, names.find('/')) + '.';
-        const std::string q = names.substr(names.find('/') + 1);
-        const std::string one = high ? "{vdd}" : "0", zero = high ? "0" : "{vdd}";
-        levels.insert(levels.end(),
-                      {{flop + "x", zero}, {flop + "y", one}, {flop + "z", zero}, {q, one}, {q + 'b', zero}});
-    }
-    return levels;
+    return flop_levels(registers(deck));
+}
+
+std::vector<std::pair<std::string, std::string>> held_register_levels(const LaneDeck& deck)
+{
+    return flop_levels(held_registers(deck));
 }
 
 std::vector<std::pair<std::string, bool>> register_outputs(const LaneDeck& deck)
 {
-    std::vector<std::pair<std::string, bool>> outputs;
-    for (const auto& [names, high] : registers(deck))
-        outputs.push_back({names.substr(names.find('/') + 1), high});
-    return outputs;
+    return flop_outputs(registers(deck));
+}
+
+std::vector<std::pair<std::string, bool>> held_register_outputs(const LaneDeck& deck)
+{
+    return flop_outputs(held_registers(deck));
 }
 
 }

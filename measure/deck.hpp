@@ -23,6 +23,12 @@ struct PiLines {
 PiLines pi_lines(int code);
 int edge_code(int data_code);
 
+// Start codes one step off the trained ones, so that the first wclk has something to load. The data code
+// moves toward the middle of its quadrant and never across a sign change. The DAC goes to whichever
+// neighbour flips more of its registers (63 from 64, all seven bits).
+int interior_neighbour(int data_code);
+int dac_neighbour(int dac);
+
 struct LaneDeck {
     std::string header;
     std::string cells;
@@ -92,6 +98,10 @@ struct LaneDeck {
     std::string start_low_file;
     // operating point: node sets on every net at the start deck's final levels, in place of the others
     std::vector<std::pair<std::string, std::string>> start_levels;
+    // Codes that the start deck holds its registers at while the code lines carry the trained codes.
+    // Negative: the trained codes themselves.
+    int held_dac = -1;
+    int held_pi_code = -1;
 };
 
 // Vectors written by the deck, in the names that ngspice gives the columns.
@@ -128,7 +138,13 @@ std::vector<std::pair<std::string, std::string>> read_node_levels(const std::str
 // codes, as nodeset values ("0" or "{vdd}").
 std::vector<std::pair<std::string, std::string>> register_levels(const LaneDeck& deck);
 
+// The same at the codes that the start deck holds (held_dac, held_pi_code).
+std::vector<std::pair<std::string, std::string>> held_register_levels(const LaneDeck& deck);
+
 // Register outputs (q) of both interpolators and the DAC with the level each must hold.
 std::vector<std::pair<std::string, bool>> register_outputs(const LaneDeck& deck);
+
+// Register outputs at the codes that the start deck holds.
+std::vector<std::pair<std::string, bool>> held_register_outputs(const LaneDeck& deck);
 
 }

@@ -12,6 +12,7 @@
 #include "stress.hpp"
 #include "wave.hpp"
 #include "window.hpp"
+#include "word_clock.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -505,34 +506,98 @@ struct LaneRun {
     double window_stop = 0;
 };
 
-// Bits that a run loses to its start, the pipeline fill and the word in flight at its end, and one word
-// more for where the word boundary falls. With the held power-up and the static registers, runs of 256
-// bits at typical settled at 5.5 ns and compared 3 words, from 10.3 to 19.8 ns.
-constexpr int lane_fill_bits = 192;
+// Registers against their codes. A run that starts from its operating point starts with every register
+// the start deck held off its code, and the first rising wclk must load them. The settle instant is never
+// earlier than the second rising wclk, from which every register must stand at its code.
+RegisterLoad check_register_load(LaneRun& lane, const LaneDeck& deck, double vdd)
+{
+    const Wave& wave = lane.wave;
 
-// Compared data bits that every run must reach, by corner.
+    // Under a power-up, wclk crosses mid-rail with a rising VDD, and that is no clock edge.
+    const double from = deck.operating_point ? wave.start() : 1.5 * deck.supply_ramp;
+    std::vector<double> rising = crossings(wave.time(), wave.column(vectors::word_clock), 0.5 * vdd, +1, from,
+                                           wave.stop());
+    std::vector<RegisterTrace> traces;
+    for (const auto& [net, high] : register_outputs(deck))
+        traces.push_back({net, &wave.column("v(" + net + ")"), high});
+    RegisterLoad load = register_load(wave.time(), traces, rising, vdd);
+
+    // Every register that the start deck held off must have been found off, or its load went untested.
+    const auto trained = register_outputs(deck);
+    const auto held = held_register_outputs(deck);
+    if (!deck.start_levels.empty())
+        for (std::size_t k = 0; k < trained.size(); ++k)
+            if (held[k].second != trained[k].second &&
+                std::find(load.started_off.begin(), load.started_off.end(), trained[k].first) == load.started_off.end())
+                throw std::runtime_error(lane.dir + ": " + trained[k].first +
+                                         " stood at its code before the first wclk, so its load went untested");
+
+    std::cout << lane.dir << ": first rising wclk at " << rising[0] * 1e9 << " ns, ";
+    if (load.started_off.empty())
+        std::cout << "every register stood at its code";
+    else
+        std::cout << load.started_off.size() << " registers off their codes, the last (" << load.last
+                  << ") loaded at " << load.instant * 1e9 << " ns";
+    std::cout << ", every register at its code from " << rising[1] * 1e9 << " ns\n";
+
+    if (rising[1] > lane.settle) {
+        lane.settle = rising[1];
+        lane.last_moving = "second rising wclk";
+    }
+    return load;
+}
+
+// Least time from a d or e change to the falling wclk that captures it, and from there to the next change,
+// over every word that the run captured from its compare start.
+OutputTiming capture_timing(const LaneRun& lane, double vdd)
+{
+    const Wave& wave = lane.wave;
+    std::vector<double> falling = crossings(wave.time(), wave.column(vectors::word_clock), 0.5 * vdd, -1,
+                                            wave.start(), wave.stop());
+    std::vector<NamedTrace> outputs;
+    for (int i = 0; i < word_bits; ++i)
+        for (const std::string& name : {vectors::data(i), vectors::edge(i)})
+            outputs.push_back({name, &wave.column(name)});
+    std::vector<double> captures;
+    for (const CapturedWord& word : lane.words)
+        captures.push_back(word.capture_time);
+    return output_timing(wave.time(), outputs, falling, captures, vdd);
+}
+
+// Bits that a held power-up loses to its start, the pipeline fill and the word in flight at its end, and one
+// word more for where the word boundary falls. With the static registers, runs of 256 bits at typical
+// settled at 5.5 ns and compared 3 words, from 10.3 to 19.8 ns.
+constexpr int power_up_fill_bits = 192;
+
+// From the operating point the first compared word is the fourth captured after the settle instant, the
+// second rising wclk, and the last compared word must be captured inside the run. A typical run of 256 bits
+// whose second rising wclk came at 4.72 ns compared four words, the last captured at 25.53 ns. The second
+// rising wclk can come as late as 64 bits in, and each capture is 16 bits after its rising edge, so a run of
+// N words needs 64 + 16 + (2 + N) 32 bits, and we add 8 bits of margin.
+constexpr int operating_point_fill_bits = 64 + 16 + 2 * word_bits + 8;
+
+// Compared data bits that every run must reach, by corner. The budget asks for 254 at every corner.
 int least_bits_a_run(const std::string& corner)
 {
     return corner == "fast" ? 85 : 127;
 }
 
-// Runs and bits by corner, where the command line leaves them open. Compared bits come in whole
-// 32-bit words, so a run needs four words at typical and slow and three at fast, behind the bits
-// that the channel, the samplers and the demultiplexers take before the first whole word reaches
-// the word clock, and the word in flight at the end.
+// Runs and bits by corner, where the command line leaves them open: two runs of four compared words at
+// typical and slow, three of three at fast.
 Options with_corner_defaults(Options given)
 {
     const bool fast = environment("SIGNOFF_CORNER") == "fast";
-    if (given.runs == 0)
-        given.runs = fast ? 3 : 2;
-    if (given.bits == 0)
-        given.bits = fast ? lane_fill_bits + 3 * word_bits : lane_fill_bits + 4 * word_bits;
 
     // At slow the operating point from the start deck's levels made no progress in 10 CPU minutes, with
     // ngspice outside device evaluation and no gmin step begun, so that corner keeps the held power-up.
     if (!given.start_given && environment("SIGNOFF_CORNER") == "slow")
         given.start_deck = given.deck.operating_point = false;
 
+    if (given.runs == 0)
+        given.runs = fast ? 3 : 2;
+    const int fill = given.deck.operating_point ? operating_point_fill_bits : power_up_fill_bits;
+    if (given.bits == 0)
+        given.bits = fill + (fast ? 3 : 4) * word_bits;
     return given;
 }
 
@@ -644,6 +709,10 @@ int run(const Options& options)
 
     SettledLevels settled;
     if (deck.operating_point && options.start_deck) {
+        deck.held_pi_code = interior_neighbour(pi_code);
+        deck.held_dac = dac_neighbour(dac);
+        std::printf("start deck holds the registers at dac %d, data code %d and edge code %d\n", deck.held_dac,
+                    deck.held_pi_code, edge_code(deck.held_pi_code));
         deck.bias_start = bias_operating_point(dir, deck.header, deck.cells);
         settled = settled_levels(dir, deck);
         deck.start_levels = settled.high;
@@ -741,7 +810,7 @@ int run(const Options& options)
     figure("cpu_s_per_ns", transient_seconds / (simulated * 1e9));
 
     // settling
-    double settle_latest = 0;
+    double settle_latest = 0, register_load = -1;
     for (LaneRun& lane : runs) {
         lane.wave = Wave::read(lane.dir + "/lane_tran.dat");
         const double stop = options.bits * unit_interval;
@@ -761,30 +830,14 @@ int run(const Options& options)
         lane.settle = settling.instant;
         lane.last_moving = settling.last_moving;
 
-        // The operating point puts every register at its code. Should one stand off it, the codes are
-        // in place only from the second rising wclk on, which loads them.
-        std::vector<double> word_clock = crossings(lane.wave.time(), lane.wave.column(vectors::word_clock), 0.5 * vdd,
-                                                   +1, lane.wave.start(), lane.wave.stop());
-        if (word_clock.size() < 2)
-            throw std::runtime_error(lane.dir + ": fewer than two rising wclk edges in the run");
-        std::string register_slip;
-        for (const auto& [net, high] : register_outputs(deck)) {
-            const std::vector<double>& output = lane.wave.column("v(" + net + ")");
-            for (std::size_t i = 0; i < output.size() && register_slip.empty(); ++i)
-                if ((output[i] > 0.5 * vdd) != high)
-                    register_slip = net + " at " + std::to_string(lane.wave.time()[i] * 1e9) + " ns";
-        }
-        std::cout << lane.dir << ": "
-                  << (register_slip.empty() ? "every register held its code from the start"
-                                            : "register off its code: " + register_slip)
-                  << '\n';
-        if (!register_slip.empty() && word_clock[1] > lane.settle) {
-            lane.settle = word_clock[1];
-            lane.last_moving = "interpolator code";
-        }
+        const RegisterLoad load = check_register_load(lane, deck, vdd);
+        if (!load.started_off.empty())
+            register_load = std::max(register_load, load.instant);
         settle_latest = std::max(settle_latest, lane.settle);
     }
     figure("settle_ns", settle_latest * 1e9);
+    if (register_load > 0)
+        figure("register_load_ns", register_load * 1e9);
 
     // Comparison. Up to the latency of the channel and the chain the latch input still shows the
     // first bit as held through the operating point, so the compared bits start two bits after it.
@@ -916,6 +969,20 @@ int run(const Options& options)
     }
     figure("dout_change_min_ns", change_min * 1e9);
     figure("dout_change_max_ns", change_max * 1e9);
+
+    OutputTiming capture{1, 1, "", "", 0};
+    for (const LaneRun& lane : runs) {
+        OutputTiming timing = capture_timing(lane, vdd);
+        if (timing.setup < capture.setup)
+            capture.setup = timing.setup, capture.setup_output = lane.dir + " " + timing.setup_output;
+        if (timing.hold < capture.hold)
+            capture.hold = timing.hold, capture.hold_output = lane.dir + " " + timing.hold_output;
+        capture.words += timing.words;
+    }
+    figure("dout_setup_ns", capture.setup * 1e9);
+    figure("dout_hold_ns", capture.hold * 1e9);
+    std::cout << "capture timing over " << capture.words << " words: least setup at " << capture.setup_output
+              << ", least hold at " << capture.hold_output << '\n';
 
     for (const LaneRun& lane : runs)
         std::cout << lane.dir << ": compared from " << lane.window_start * 1e9 << " ns to " << lane.window_stop * 1e9
