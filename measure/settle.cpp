@@ -1,6 +1,7 @@
 #include "settle.hpp"
 #include "energy.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <stdexcept>
 
@@ -25,9 +26,11 @@ Settling settle_instant(const std::vector<double>& time, const std::vector<Settl
         if (!trace.values || trace.values->size() != time.size())
             throw std::invalid_argument("settle: trace " + trace.name + " does not match the time axis");
         std::vector<double> average;
+        // The last window can end a rounding error past the last point (a 28 ns run in 0.4 ns windows),
+        // so it is cut at that point.
         for (int k = 0; k < windows; ++k) {
             double from = time.front() + k * window;
-            average.push_back(time_average(time, *trace.values, from, from + window));
+            average.push_back(time_average(time, *trace.values, from, std::min(from + window, time.back())));
         }
         // The final value is the mean of the last windows, because the latch-input level wanders by
         // about half a millivolt with the data even once settled, and a single window may sit at either end.

@@ -92,6 +92,15 @@ void run_checks()
     check(std::fabs(wandered.instant - 2e-9) < 1e-12, "a wander of 0.6 mV either way settles where the step ends",
           std::to_string(wandered.instant * 1e9));
 
+    // a 28 ns run in 0.4 ns windows, whose 70th window ends a rounding error past the last point
+    std::vector<double> run_time;
+    for (int i = 0; i <= 14000; ++i)
+        run_time.push_back(i * 2e-12);
+    std::vector<double> run_level = exponential(run_time, 0.34, 0.44, 1e-9);
+    Settling whole = settle_instant(run_time, {{"run", &run_level, 1e-3}}, 0.4e-9);
+    check(whole.instant > 4.0e-9 && whole.instant < 4.9e-9, "a 28 ns run settles in its own windows",
+          std::to_string(whole.instant * 1e9));
+
     std::vector<double> short_trace(time.size() - 1, 0.0);
     check_throws([&] { settle_instant(time, {{"short", &short_trace, 1e-3}}, 0.4e-9); }, "mismatched trace throws");
 
