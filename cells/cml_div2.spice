@@ -11,7 +11,7 @@ XQa1 m1n m2n da vss npn13G2 Nx=1           ; 1 mA data pair, fed back inverted
 XQa2 m1p m2p da vss npn13G2 Nx=1           ; matches XQa1
 XQa3 m1n m1p ha vss npn13G2 Nx=1           ; hold pair, same size for loop gain near 6
 XQa4 m1p m1n ha vss npn13G2 Nx=1           ; matches XQa3
-XQa5 ha ckp ta vss npn13G2 Nx=1            ; clock pair, 1 mA near peak fT
+XQa5 ha ckp ta vss npn13G2 Nx=1            ; clock pair, fT at 1 mA about 85 % of its peak
 XQa6 da ckn ta vss npn13G2 Nx=1            ; matches XQa5
 XRa1 vcc m1p vss rppd w=2u l=2.05u b=0     ; 300 ohm, 300 mV swing at 1 mA
 XRa2 vcc m1n vss rppd w=2u l=2.05u b=0     ; 300 ohm, 300 mV swing at 1 mA
@@ -22,7 +22,7 @@ XQb1 m2p m1n db vss npn13G2 Nx=1           ; 1 mA data pair
 XQb2 m2n m1p db vss npn13G2 Nx=1           ; matches XQb1
 XQb3 m2p m2n hb vss npn13G2 Nx=1           ; hold pair, same size for loop gain near 6
 XQb4 m2n m2p hb vss npn13G2 Nx=1           ; matches XQb3
-XQb5 db ckp tb vss npn13G2 Nx=1            ; clock pair, 1 mA near peak fT
+XQb5 db ckp tb vss npn13G2 Nx=1            ; clock pair, fT at 1 mA about 85 % of its peak
 XQb6 hb ckn tb vss npn13G2 Nx=1            ; matches XQb5
 XRb1 vcc m2p vss rppd w=2u l=2.05u b=0     ; 300 ohm, 300 mV swing at 1 mA
 XRb2 vcc m2n vss rppd w=2u l=2.05u b=0     ; 300 ohm, 300 mV swing at 1 mA

@@ -89,14 +89,15 @@ XMqp tqp s1 tq vss sg13_lv_nmos w=2u l=0.13u m=32     ; all 32 units at 30 mV
 XMqn tqn s1b tq vss sg13_lv_nmos w=2u l=0.13u m=32    ; all 32 units at 30 mV
 
 * quadrant pairs
-XQ1 xn ip tip vss npn13G2 Nx=2  ; up to 3.2 mA, below the peak fT current
-XQ2 xp in tip vss npn13G2 Nx=2  ; up to 3.2 mA, below the peak fT current
-XQ3 xp ip tin vss npn13G2 Nx=2  ; up to 3.2 mA, below the peak fT current
-XQ4 xn in tin vss npn13G2 Nx=2  ; up to 3.2 mA, below the peak fT current
-XQ5 xn qp tqp vss npn13G2 Nx=2  ; up to 3.2 mA, below the peak fT current
-XQ6 xp qn tqp vss npn13G2 Nx=2  ; up to 3.2 mA, below the peak fT current
-XQ7 xp qp tqn vss npn13G2 Nx=2  ; up to 3.2 mA, below the peak fT current
-XQ8 xn qn tqn vss npn13G2 Nx=2  ; up to 3.2 mA, below the peak fT current
+* Peak fT falls near 2.7 mA for Nx=1 and 5.3 mA for Nx=2 (kit model, typical, VCE 1 V).
+XQ1 xn ip tip vss npn13G2 Nx=2  ; up to 3.2 mA, below the 5.3 mA where Nx=2 peaks in fT
+XQ2 xp in tip vss npn13G2 Nx=2  ; up to 3.2 mA, below the 5.3 mA where Nx=2 peaks in fT
+XQ3 xp ip tin vss npn13G2 Nx=2  ; up to 3.2 mA, below the 5.3 mA where Nx=2 peaks in fT
+XQ4 xn in tin vss npn13G2 Nx=2  ; up to 3.2 mA, below the 5.3 mA where Nx=2 peaks in fT
+XQ5 xn qp tqp vss npn13G2 Nx=2  ; up to 3.2 mA, below the 5.3 mA where Nx=2 peaks in fT
+XQ6 xp qn tqp vss npn13G2 Nx=2  ; up to 3.2 mA, below the 5.3 mA where Nx=2 peaks in fT
+XQ7 xp qp tqn vss npn13G2 Nx=2  ; up to 3.2 mA, below the 5.3 mA where Nx=2 peaks in fT
+XQ8 xn qn tqn vss npn13G2 Nx=2  ; up to 3.2 mA, below the 5.3 mA where Nx=2 peaks in fT
 
 * cascode and loads
 XQ9 outn cb xn vss npn13G2 Nx=2                 ; 3.2 mA, hides eight collectors from the output
