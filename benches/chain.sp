@@ -9,6 +9,11 @@ Vdd vdd 0 {vdd}
 Iref vdd iref 100u
 xbias iref bias vcc vdd 0 rx_bias
 
+* bias core toward its running state
+* Gmin and source stepping can leave a self-biased core on either side of its fold, so the
+* operating point starts near the running state.
+.nodeset v(xbias.vb)=0.76 v(xbias.pg)=0.6 v(xbias.e2)=0.055 v(xbias.k)=0.7 v(iref)=0.09 v(bias)=0.45
+
 * 100 ohm differential source
 Vsp srcp 0 dc {vcc-0.02} ac 0.5
 Vsn srcn 0 dc {vcc-0.02} ac -0.5

@@ -9,6 +9,11 @@ Vdd vdd 0 {vdd}
 Iref vdd iref 100u
 xbias iref bias vcc vdd 0 rx_bias
 
+* bias core toward its running state
+* Gmin and source stepping can leave a self-biased core on either side of its fold, so the
+* operating point starts near the running state.
+.nodeset v(xbias.vb)=0.76 v(xbias.pg)=0.6 v(xbias.e2)=0.055 v(xbias.k)=0.7 v(iref)=0.09 v(bias)=0.45
+
 * Bench source, 50 ohm and 200 fF a side, 30 ps edges, 40 mVppd into a matched load. It sits at its
 * common mode until 0.2 ns, so the operating point and every thermal node start balanced. Then come
 * 51 bits of PRBS7 (isolated ones at bits 30, 34, 44 and 46), a run of 31 ones (bits 51 to 81) and a

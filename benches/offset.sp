@@ -8,6 +8,11 @@ Vdd vdd 0 {vdd}
 Iref vdd iref 100u
 xbias iref bias vcc vdd 0 rx_bias
 
+* bias core toward its running state
+* Gmin and source stepping can leave a self-biased core on either side of its fold, so the
+* operating point starts near the running state.
+.nodeset v(xbias.vb)=0.76 v(xbias.pg)=0.6 v(xbias.e2)=0.055 v(xbias.k)=0.7 v(iref)=0.09 v(bias)=0.45
+
 * quiet line, 50 ohm a side from vcc - 20 mV
 * Vin moves the two sides apart symmetrically for the offset ramps and stays at zero for the trim.
 Vcm cm 0 {vcc-0.02}

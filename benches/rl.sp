@@ -29,6 +29,11 @@ Rhold5 xdac.xr5.y 0 1k
 Rhold6 xdac.xr6.y vdd 1k
 Xbias iref bias vcc vdd 0 rx_bias
 
+* bias core toward its running state
+* Gmin and source stepping can leave a self-biased core on either side of its fold, so the
+* operating point starts near the running state.
+.nodeset v(xbias.vb)=0.76 v(xbias.pg)=0.6 v(xbias.e2)=0.055 v(xbias.k)=0.7 v(iref)=0.09 v(bias)=0.45
+
 * first gain cell and its wire
 XWop outp 0 cparasitic c=8f
 XWon outn 0 cparasitic c=8f

@@ -2,14 +2,29 @@
 
 * supplies and reference
 * Each rail ramps in 1 us behind its source resistance. With up=1 every source stands at its level
-* from t=0, for the operating point. tvdd and tvcc set the order of the ramps.
-.param up=0 tvdd=10n tvcc=2u ramp=1u
+* from t=0, for the operating point. tvdd, tref and tvcc set the order of the ramps.
+.param up=0 tvdd=10n tref=10n tvcc=2u ramp=1u hold=0 thold=1.1u
 Vddsrc vddsrc 0 PWL(0 {up*vdd} {tvdd} {up*vdd} {tvdd+ramp} {vdd})
 Rdd vddsrc vdd 1
 Vccsrc vccsrc 0 PWL(0 {up*vcc} {tvcc} {up*vcc} {tvcc+ramp} {vcc})
 Rcc vccsrc vcc 0.5
-Iref vdd iref PWL(0 {up*100u} {tvdd} {up*100u} {tvdd+ramp} 100u)
+Iref vdd iref PWL(0 {up*100u} {tref} {up*100u} {tref+ramp} 100u)
 xbias iref bias vcc vdd 0 rx_bias
+
+* bias core toward its running state
+* Gmin and source stepping can leave a self-biased core on either side of its fold, so the
+* operating point starts near the running state.
+.nodeset v(xbias.vb)=0.76 v(xbias.pg)=0.6 v(xbias.e2)=0.055 v(xbias.k)=0.7 v(iref)=0.09 v(bias)=0.45
+
+* core at rest
+* A module's VDD can ramp over milliseconds, which gives the core no edge to start on, and leakage
+* alone starts it only after tens of us. With hold=1 these switches keep the core at rest until
+* thold, so that only the kick from iref can start it.
+Vhold holdctl 0 PWL(0 {hold} {thold} {hold} {thold+1n} 0)
+Shold_pg vdd xbias.pg holdctl 0 restswitch
+Shold_vb xbias.vb 0 holdctl 0 restswitch
+Shold_bias bias 0 holdctl 0 restswitch
+.model restswitch sw vt=0.5 vh=0.1 ron=10 roff=1e15
 
 * clock path on the bias net
 * Stopped clocks, 0.6 V apart behind 50 ohm from VCC as the lane's clock sources stand, and the
@@ -80,9 +95,11 @@ foreach order 1 2
   set tag = $name[$order]
   if $order = 1
     alterparam tvdd=10n
+    alterparam tref=10n
     alterparam tvcc=2u
   else
     alterparam tvdd=2u
+    alterparam tref=2u
     alterparam tvcc=10n
   end
   reset
@@ -97,15 +114,16 @@ foreach order 1 2
   echo "{$tag}_end_error_pct = $&end_error_pct"
 
   * settling from the end of the last ramp
-  * A net still outside the band at 5 us gets the whole window, which no settle row passes.
-  let band = abs(v(bias) - run_level) - 0.01 * run_level
-  meas tran last_out when band=0 cross=last to=5u
-  let settle_ns = 1e9 * (last_out - 3.01e-6)
-  if settle_ns < 0
-    let settle_ns = 0
-  end
-  if end_error_pct > 1
-    let settle_ns = 1e9 * (5e-6 - 3.01e-6)
+  * A net still outside the band at 5 us gets the whole window, which no settle row passes. Such a
+  * net may never have crossed into the band, so the crossing is only measured on one that ends in it.
+  let settle_ns = 1e9 * (5e-6 - 3.01e-6)
+  if end_error_pct <= 1
+    let band = abs(v(bias) - run_level) - 0.01 * run_level
+    meas tran last_out when band=0 cross=last to=5u
+    let settle_ns = 1e9 * (last_out - 3.01e-6)
+    if settle_ns < 0
+      let settle_ns = 0
+    end
   end
   echo "{$tag}_settle_ns = $&settle_ns"
 
@@ -148,5 +166,27 @@ foreach order 1 2
     echo "disturb_settle_ns = $&disturb_settle_ns"
   end
 end
+
+* start from rest on the kick
+* VDD ramps with the core held at rest, and iref follows once the hold is off. VCC stays down, as
+* the power-up order has it, and because its ramp can start a dead core by coupling at fast and 100 C.
+alterparam hold=1
+alterparam tvdd=10n
+alterparam thold=1.1u
+alterparam tref=1.2u
+alterparam tvcc=10u
+reset
+tran 1n 4u 0 2n
+let run_level = $bias_run
+meas tran bias_rest find v(bias) at=3.9u
+let rest_error_pct = 100 * abs(bias_rest - run_level) / run_level
+echo "rest_end_error_pct = $&rest_error_pct"
+let rest_start_ns = 1e9 * (3.9e-6 - 1.2e-6)
+if rest_error_pct <= 1
+  let band = abs(v(bias) - run_level) - 0.01 * run_level
+  meas tran rest_out when band=0 cross=last to=3.9u
+  let rest_start_ns = 1e9 * (rest_out - 1.2e-6)
+end
+echo "rest_start_ns = $&rest_start_ns"
 .endc
 .end

@@ -57,6 +57,9 @@ XMp2 pg pg vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 m=8 ; matched to XMp1
 * iref pulls pg down through XMs until a copy of the core current turns XMx on. XMx then takes
 * the whole of iref, its node falls below 0.11 V, and XMs leaks at most 0.5 uA into pg (ff, 100 C),
 * well under 0.1 % of the core.
+* iref is the start-up kick and no enable: once the core runs it holds itself, and taking iref
+* away changes nothing. iref must be up before VCC, because with VCC up and the core at rest every
+* sink drain follows its emitter toward VCC - VBE, past the 1.5 V that the sg13_lv devices take.
 XMk iref iref vss vss sg13_lv_nmos w=2u l=1u ; kick gate near 0.8 V at 100 uA, within the compliance of a PMOS source
 XMs pg iref vss vss sg13_lv_nmos w=3u l=0.5u ; kick of about 0.25 mA out of pg
 XMp4 k pg vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 m=1 ; 50 uA sense of the core current
@@ -69,10 +72,5 @@ XMx iref k vss vss sg13_lv_nmos w=6u l=1u ; takes all of iref once the core pass
 XMp3 bias pg vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 m=40 ; 2 mA, 0.34 V above saturation at 1.36 times the current and VDD 1.14 V
 XMdiode bias bias vss vss sg13_lv_nmos w=10u l=0.5u ng=2 m=20 ; twenty units set the bias at the unit's gate voltage
 XCf bias vss cap_cmim w=35u l=35u ; 1.8 pF holds bias against drain coupling of the tails
-
-* operating point hint
-* Whole-lane decks reach gmin and source stepping, where a self-biased core can sit on either
-* side of its fold and the steps then fail. Start every operating point near the running state.
-.nodeset v(vb)=0.76 v(pg)=0.6 v(e2)=0.055 v(k)=0.7 v(iref)=0.09 v(bias)=0.45
 
 .ends rx_bias

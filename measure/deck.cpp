@@ -288,6 +288,11 @@ void write_circuit(std::ostringstream& out, const LaneDeck& deck, const std::vec
         out << "* register states at the codes\n";
         write_nodesets(out, register_levels(deck));
         out << '\n';
+        // Gmin and source stepping can leave the self-biased core on either side of its fold.
+        out << "* bias core at its running state\n";
+        write_nodesets(out, {{"xrx.xbias.vb", "0.76"}, {"xrx.xbias.pg", "0.6"}, {"xrx.xbias.e2", "0.055"},
+                             {"xrx.xbias.k", "0.7"}, {"iref", "0.09"}, {"xrx.bias", "0.45"}});
+        out << '\n';
         if (deck.divider_nodesets) {
             out << "* divider start states\n";
             write_nodesets(out, deck.divider_state);

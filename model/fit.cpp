@@ -826,6 +826,11 @@ std::string preamble(const FitSetup& setup, const std::string& title, const std:
 
 const std::vector<std::string> stage_nodes = {"in", "s1", "s2", "s3", "s4", "la"};
 
+// Gmin and source stepping can leave the self-biased core of rx_bias on either side of its fold, so
+// every operating point with it starts near the running state.
+const std::string bias_nodeset =
+    ".nodeset v(xbias.vb)=0.76 v(xbias.pg)=0.6 v(xbias.e2)=0.055 v(xbias.k)=0.7 v(iref)=0.09 v(bias)=0.45\n";
+
 // Pad, termination, input stage, DAC, chain and the four samplers in track, as the chain bench
 // loads them. `source` drives node dd with the open-circuit differential voltage.
 std::string front_circuit(const FitSetup& setup, const std::string& title, const std::string& source,
@@ -834,7 +839,7 @@ std::string front_circuit(const FitSetup& setup, const std::string& title, const
     std::ostringstream out;
     out << preamble(setup, title, "la_chain.spice");
     out << "* supplies and bias\nVcc vcc 0 {vcc}\nVdd vdd 0 {vdd}\nIref vdd iref 100u\n"
-           "xbias iref bias vcc vdd 0 rx_bias\n\n";
+           "xbias iref bias vcc vdd 0 rx_bias\n" << bias_nodeset << '\n';
     out << "* differential source, 50 ohm a side, common mode vcc - 20 mV\n"
            "* The source resistors are noiseless so that .noise sees the receiver alone.\n"
         << source << "Vcm cm 0 {vcc-0.02}\nEsp srcp cm dd 0 0.5\nEsn srcn cm dd 0 -0.5\n"
@@ -976,7 +981,7 @@ std::string step_deck(const FitSetup& setup)
 std::string bias_deck(const FitSetup& setup)
 {
     return preamble(setup, "link fit: rx_bias operating point", "") +
-           "Vcc vcc 0 {vcc}\nVdd vdd 0 {vdd}\nIref vdd iref 100u\nxbias iref bias vcc vdd 0 rx_bias\n"
+           "Vcc vcc 0 {vcc}\nVdd vdd 0 {vdd}\nIref vdd iref 100u\nxbias iref bias vcc vdd 0 rx_bias\n" + bias_nodeset +
            ".control\nset num_threads=1\nop\nlet iref_v = v(iref)\nlet bias_v = v(bias)\nlet mirror_v = v(xbias.pg)\n"
            "let base_v = v(xbias.vb)\necho \"fit_bias $&iref_v $&bias_v $&mirror_v $&base_v\"\nquit\n.endc\n.end\n";
 }

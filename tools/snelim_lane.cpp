@@ -170,6 +170,8 @@ std::vector<std::pair<std::string, std::string>> bias_operating_point(const std:
              << ".include " << header << "\n.include " << cells << "\n"
              << "Vcc vcc 0 {vcc}\nVdd vdd 0 {vdd}\nIref vdd iref 100u\n"
              << "Xbias iref bias vcc vdd 0 rx_bias\n"
+             << "* core toward its running state\n"
+             << ".nodeset v(xbias.vb)=0.76 v(xbias.pg)=0.6 v(xbias.e2)=0.055 v(xbias.k)=0.7 v(iref)=0.09 v(bias)=0.45\n"
              << ".control\nset num_threads=1\nop\nset filetype=ascii\nwrite " << raw_path << "\nquit\n.endc\n.end\n";
         if (!deck)
             throw std::runtime_error("cannot write " + deck_path);
