@@ -318,6 +318,7 @@ Stress device_stress(const std::vector<Device>& devices, const std::map<std::str
     Stress stress;
     stress.worst_vce = -std::numeric_limits<double>::infinity();
     stress.worst_vds = -std::numeric_limits<double>::infinity();
+    stress.worst_vgd = -std::numeric_limits<double>::infinity();
     for (const Device& device : devices) {
         if (device.nodes.size() < 4)
             throw std::runtime_error("device " + device.path + " has fewer than four nodes");
@@ -334,6 +335,11 @@ Stress device_stress(const std::vector<Device>& devices, const std::map<std::str
             if (std::fabs(first - third) > stress.worst_vds) {
                 stress.worst_vds = std::fabs(first - third);
                 stress.vds_device = device.path;
+            }
+            double gate = voltage(device.nodes[1], device);
+            if (std::fabs(gate - first) > stress.worst_vgd) {
+                stress.worst_vgd = std::fabs(gate - first);
+                stress.vgd_device = device.path;
             }
         }
     }

@@ -27,11 +27,13 @@ struct Stress {
     std::string vce_device;
     double worst_vds = 0;
     std::string vds_device;
+    double worst_vgd = 0;
+    std::string vgd_device;
     int bipolar_count = 0;
     int mos_count = 0;
 };
 
-// Largest npn collector-emitter and sg13_lv drain-source voltage. Throws when a
+// Largest npn collector-emitter, and sg13_lv drain-source and gate-drain voltage. Throws when a
 // device node has no voltage or when either kind of device is missing.
 Stress device_stress(const std::vector<Device>& devices, const std::map<std::string, double>& voltages);
 
