@@ -45,6 +45,8 @@ void run_checks()
     check(near(stress.worst_vce, 1.70) && stress.vce_device == "xtop.xpair.xq1", "worst VCE 1.70 V in Q1");
     check(near(stress.worst_vds, 0.90) && stress.vds_device == "xtop.xmp", "worst VDS 0.90 V in the pmos");
     check(stress.bipolar_count == 2 && stress.mos_count == 2, "device counts");
+    // the pmos is a diode, so the nmos sink's |0.3 - 0.65| is the worst gate-drain voltage
+    check(near(stress.worst_vgd, 0.35) && stress.vgd_device == "xtop.xsink.xm1", "worst VGD 0.35 V in the sink");
 
     std::vector<Device> reversed(devices.rbegin(), devices.rend());
     Stress backwards = device_stress(reversed, voltages);
