@@ -1,6 +1,6 @@
 * cml2cmos
 
-.subckt cml2cmos inp inn out vcc vdd vss bias
+.subckt cml2cmos inp inn out vcc vdd vss bias wn=4u wp=8u
 
 * input attenuator toward vcc
 * Halving the distance to vcc keeps the pair below 1.6 V VCE for inputs at the clock level
@@ -25,8 +25,8 @@ XMt t bias vss vss sg13_lv_nmos w=10u l=0.5u ng=2   $ unit mirror, 100 uA
 * a few uA on every falling edge.
 XQ3 vcc cp fp vss npn13G2 Nx=1                      $ smallest device at 150 uA
 XQ4 vcc cn fn vss npn13G2 Nx=1                      $ smallest device at 150 uA
-XRdp fp dp vss rppd w=0.5u l=16u b=0                $ 8.2k, sink drain 0.4 to 0.85 V settled
-XRdn fn dn vss rppd w=0.5u l=16u b=0                $ 8.2k, sink drain 0.4 to 0.85 V settled
+XRdp fp dp vss rppd w=0.5u l=16u b=0                $ 8.2k, sink drain 0.28 V (slow) to 0.85 V settled
+XRdn fn dn vss rppd w=0.5u l=16u b=0                $ 8.2k, sink drain 0.28 V (slow) to 0.85 V settled
 XMdp dp bias vss vss sg13_lv_nmos w=10u l=0.5u ng=2 $ unit mirror, 100 uA
 XMdn dn bias vss vss sg13_lv_nmos w=10u l=0.5u ng=2 $ unit mirror, 100 uA
 XRap fp sp vss rppd w=0.5u l=26u b=0                $ 13.5k, top arm of a 0.55 divider
@@ -44,11 +44,13 @@ XM4 o1 dm vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2    $ small mirror node for a fa
 XM5 ct bias vss vss sg13_lv_nmos w=10u l=0.5u ng=2  $ unit mirror, 100 uA
 
 * output inverters
+* A data converter drives one 1:4 input of about 7 fF. At the full 4u/8u its 5 to 10 ps edge kicked
+* that inverter's output about 0.25 V past the rail, so the data converters take wn=1u wp=2u.
 XM6 o2 o1 vss vss sg13_lv_nmos w=0.5u l=0.13u       $ small load on the comparator
 XM7 o2 o1 vdd vdd sg13_lv_pmos w=1u l=0.13u         $ twice the NMOS for a centred threshold
 XM8 o3 o2 vss vss sg13_lv_nmos w=1.5u l=0.13u       $ taper of three
 XM9 o3 o2 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2    $ taper of three
-XM10 out o3 vss vss sg13_lv_nmos w=4u l=0.13u ng=2  $ drives the 17 clock inputs and wire, about 100 fF
-XM11 out o3 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4  $ drives the 17 clock inputs and wire, about 100 fF
+XM10 out o3 vss vss sg13_lv_nmos w={wn} l=0.13u ng=2 $ 4u for the word clock divider and 60 fF of wire
+XM11 out o3 vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=4 $ twice wn for a centred threshold
 
 .ends cml2cmos

@@ -85,22 +85,72 @@ xck c4n c4p ck vcc vdd vss bias cml2cmos
 xdiv4 ck wclk g0 g1 g2 g3 g0b g1b g2b g3b vdd vss cmos_div4
 xwire_ck ck vss cparasitic c=60f
 xwire_wclk wclk vss cparasitic c=120f
-xcv_d0_00 d0_00p d0_00n cm_d0_00 vcc vdd vss bias cml2cmos
-xcv_d0_01 d0_01p d0_01n cm_d0_01 vcc vdd vss bias cml2cmos
-xcv_d0_10 d0_10p d0_10n cm_d0_10 vcc vdd vss bias cml2cmos
-xcv_d0_11 d0_11p d0_11n cm_d0_11 vcc vdd vss bias cml2cmos
-xcv_d180_00 d180_00p d180_00n cm_d180_00 vcc vdd vss bias cml2cmos
-xcv_d180_01 d180_01p d180_01n cm_d180_01 vcc vdd vss bias cml2cmos
-xcv_d180_10 d180_10p d180_10n cm_d180_10 vcc vdd vss bias cml2cmos
-xcv_d180_11 d180_11p d180_11n cm_d180_11 vcc vdd vss bias cml2cmos
-xcv_e90_00 e90_00p e90_00n cm_e90_00 vcc vdd vss bias cml2cmos
-xcv_e90_01 e90_01p e90_01n cm_e90_01 vcc vdd vss bias cml2cmos
-xcv_e90_10 e90_10p e90_10n cm_e90_10 vcc vdd vss bias cml2cmos
-xcv_e90_11 e90_11p e90_11n cm_e90_11 vcc vdd vss bias cml2cmos
-xcv_e270_00 e270_00p e270_00n cm_e270_00 vcc vdd vss bias cml2cmos
-xcv_e270_01 e270_01p e270_01n cm_e270_01 vcc vdd vss bias cml2cmos
-xcv_e270_10 e270_10p e270_10n cm_e270_10 vcc vdd vss bias cml2cmos
-xcv_e270_11 e270_11p e270_11n cm_e270_11 vcc vdd vss bias cml2cmos
+xcv_d0_00 d0_00p d0_00n cv_d0_00 vcc vdd vss bias cml2cmos wn=1u wp=2u
+xcv_d0_01 d0_01p d0_01n cv_d0_01 vcc vdd vss bias cml2cmos wn=1u wp=2u
+xcv_d0_10 d0_10p d0_10n cv_d0_10 vcc vdd vss bias cml2cmos wn=1u wp=2u
+xcv_d0_11 d0_11p d0_11n cv_d0_11 vcc vdd vss bias cml2cmos wn=1u wp=2u
+xcv_d180_00 d180_00p d180_00n cv_d180_00 vcc vdd vss bias cml2cmos wn=1u wp=2u
+xcv_d180_01 d180_01p d180_01n cv_d180_01 vcc vdd vss bias cml2cmos wn=1u wp=2u
+xcv_d180_10 d180_10p d180_10n cv_d180_10 vcc vdd vss bias cml2cmos wn=1u wp=2u
+xcv_d180_11 d180_11p d180_11n cv_d180_11 vcc vdd vss bias cml2cmos wn=1u wp=2u
+xcv_e90_00 e90_00p e90_00n cv_e90_00 vcc vdd vss bias cml2cmos wn=1u wp=2u
+xcv_e90_01 e90_01p e90_01n cv_e90_01 vcc vdd vss bias cml2cmos wn=1u wp=2u
+xcv_e90_10 e90_10p e90_10n cv_e90_10 vcc vdd vss bias cml2cmos wn=1u wp=2u
+xcv_e90_11 e90_11p e90_11n cv_e90_11 vcc vdd vss bias cml2cmos wn=1u wp=2u
+xcv_e270_00 e270_00p e270_00n cv_e270_00 vcc vdd vss bias cml2cmos wn=1u wp=2u
+xcv_e270_01 e270_01p e270_01n cv_e270_01 vcc vdd vss bias cml2cmos wn=1u wp=2u
+xcv_e270_10 e270_10p e270_10n cv_e270_10 vcc vdd vss bias cml2cmos wn=1u wp=2u
+xcv_e270_11 e270_11p e270_11n cv_e270_11 vcc vdd vss bias cml2cmos wn=1u wp=2u
+
+* converter outputs to their 1:4 banks, about 50 um of narrow metal each
+xwire_cv_d0_00 cv_d0_00 vss cparasitic c=5f
+xwire_r_d0_00 cv_d0_00 cm_d0_00 rparasitic r=25
+xwire_cm_d0_00 cm_d0_00 vss cparasitic c=5f
+xwire_cv_d0_01 cv_d0_01 vss cparasitic c=5f
+xwire_r_d0_01 cv_d0_01 cm_d0_01 rparasitic r=25
+xwire_cm_d0_01 cm_d0_01 vss cparasitic c=5f
+xwire_cv_d0_10 cv_d0_10 vss cparasitic c=5f
+xwire_r_d0_10 cv_d0_10 cm_d0_10 rparasitic r=25
+xwire_cm_d0_10 cm_d0_10 vss cparasitic c=5f
+xwire_cv_d0_11 cv_d0_11 vss cparasitic c=5f
+xwire_r_d0_11 cv_d0_11 cm_d0_11 rparasitic r=25
+xwire_cm_d0_11 cm_d0_11 vss cparasitic c=5f
+xwire_cv_d180_00 cv_d180_00 vss cparasitic c=5f
+xwire_r_d180_00 cv_d180_00 cm_d180_00 rparasitic r=25
+xwire_cm_d180_00 cm_d180_00 vss cparasitic c=5f
+xwire_cv_d180_01 cv_d180_01 vss cparasitic c=5f
+xwire_r_d180_01 cv_d180_01 cm_d180_01 rparasitic r=25
+xwire_cm_d180_01 cm_d180_01 vss cparasitic c=5f
+xwire_cv_d180_10 cv_d180_10 vss cparasitic c=5f
+xwire_r_d180_10 cv_d180_10 cm_d180_10 rparasitic r=25
+xwire_cm_d180_10 cm_d180_10 vss cparasitic c=5f
+xwire_cv_d180_11 cv_d180_11 vss cparasitic c=5f
+xwire_r_d180_11 cv_d180_11 cm_d180_11 rparasitic r=25
+xwire_cm_d180_11 cm_d180_11 vss cparasitic c=5f
+xwire_cv_e90_00 cv_e90_00 vss cparasitic c=5f
+xwire_r_e90_00 cv_e90_00 cm_e90_00 rparasitic r=25
+xwire_cm_e90_00 cm_e90_00 vss cparasitic c=5f
+xwire_cv_e90_01 cv_e90_01 vss cparasitic c=5f
+xwire_r_e90_01 cv_e90_01 cm_e90_01 rparasitic r=25
+xwire_cm_e90_01 cm_e90_01 vss cparasitic c=5f
+xwire_cv_e90_10 cv_e90_10 vss cparasitic c=5f
+xwire_r_e90_10 cv_e90_10 cm_e90_10 rparasitic r=25
+xwire_cm_e90_10 cm_e90_10 vss cparasitic c=5f
+xwire_cv_e90_11 cv_e90_11 vss cparasitic c=5f
+xwire_r_e90_11 cv_e90_11 cm_e90_11 rparasitic r=25
+xwire_cm_e90_11 cm_e90_11 vss cparasitic c=5f
+xwire_cv_e270_00 cv_e270_00 vss cparasitic c=5f
+xwire_r_e270_00 cv_e270_00 cm_e270_00 rparasitic r=25
+xwire_cm_e270_00 cm_e270_00 vss cparasitic c=5f
+xwire_cv_e270_01 cv_e270_01 vss cparasitic c=5f
+xwire_r_e270_01 cv_e270_01 cm_e270_01 rparasitic r=25
+xwire_cm_e270_01 cm_e270_01 vss cparasitic c=5f
+xwire_cv_e270_10 cv_e270_10 vss cparasitic c=5f
+xwire_r_e270_10 cv_e270_10 cm_e270_10 rparasitic r=25
+xwire_cm_e270_10 cm_e270_10 vss cparasitic c=5f
+xwire_cv_e270_11 cv_e270_11 vss cparasitic c=5f
+xwire_r_e270_11 cv_e270_11 cm_e270_11 rparasitic r=25
+xwire_cm_e270_11 cm_e270_11 vss cparasitic c=5f
 
 * 1:4 to the word; bit 8 j + 4 b2 + 2 b1 + s, s = 1 for d0 and e270
 xdm4_d0_00 cm_d0_00 g0 g1 g2 g3 g0b g1b g2b g3b d1 d9 d17 d25 vdd vss cmos_demux14
