@@ -57,9 +57,9 @@ XMp2 pg pg vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 m=8 ; matched to XMp1
 * iref pulls pg down through XMs until a copy of the core current turns XMx on. XMx then takes
 * the whole of iref, its node falls below 0.11 V, and XMs leaks at most 0.5 uA into pg (ff, 100 C),
 * well under 0.1 % of the core.
-* iref is the start-up kick and no enable: once the core runs it holds itself, and taking iref
-* away changes nothing. iref must be up before VCC, because with VCC up and the core at rest every
-* sink drain follows its emitter toward VCC - VBE, past the 1.5 V that the sg13_lv devices take.
+* iref is the start-up kick and no enable. Once the core runs it holds itself, so taking iref away
+* changes nothing. VCC must come up after iref and go down first, because with VCC up and the core
+* at rest the sinks carry no current and their drains rise toward VCC, past the 1.5 V of sg13_lv.
 XMk iref iref vss vss sg13_lv_nmos w=2u l=1u ; kick gate near 0.8 V at 100 uA, within the compliance of a PMOS source
 XMs pg iref vss vss sg13_lv_nmos w=3u l=0.5u ; kick of about 0.25 mA out of pg
 XMp4 k pg vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 m=1 ; 50 uA sense of the core current
