@@ -25,6 +25,8 @@ constexpr double clock_half_swing = 0.3;
 constexpr double clock_shape = 2.4;
 constexpr int clock_harmonics = 7;
 
+const std::string source_rail = "source_rail";
+
 std::string picoseconds(double t)
 {
     char text[32];
@@ -113,7 +115,7 @@ std::string frozen_clock_source(const std::string& name, const std::string& node
     const double crossing = delay + 0.5 * clock_ramp;
     std::ostringstream line;
     line.precision(9);
-    line << 'B' << name.substr(1) << ' ' << node << "_th vcc_rail V = -0.4";
+    line << 'B' << name.substr(1) << ' ' << node << "_th " << source_rail << " V = -0.4";
     for (int n = 1; n <= clock_harmonics; n += 2) {
         double phase = 2.0 * M_PI * (-n * crossing / clock_period + (inverted ? 0.5 : 0.0));
         line << " + " << clock_half_swing * clock_coefficient(n) << " * sin(" << 2.0 * M_PI * n / clock_period
@@ -127,9 +129,10 @@ std::string frozen_clock_source(const std::string& name, const std::string& node
 
 // A 5 GHz clock of 0.6 Vpp from vcc - 0.7 to vcc - 0.1 behind 50 ohm, whose first rising crossing
 // is at delay + 18.75 ps, the middle of a 37.5 ps ramp.
-std::string clock_source(const std::string& name, const std::string& node, double delay, bool inverted)
+std::string clock_source(const std::string& name, const std::string& node, double delay, bool inverted,
+                         const std::string& rail)
 {
-    std::string line = square_source(name, node + "_th", "vcc_rail", -0.4, clock_half_swing, clock_period,
+    std::string line = square_source(name, node + "_th", rail, -0.4, clock_half_swing, clock_period,
                                      delay + 0.5 * clock_ramp, inverted);
     return line + 'R' + name.substr(1) + ' ' + node + "_th " + node + " 50\n";
 }
@@ -222,9 +225,14 @@ void write_circuit(std::ostringstream& out, const LaneDeck& deck, const std::vec
     }
     out << "Iref vdd_rail iref 100u\n\n";
 
-    out << "* data source, 50 ohm a side, common mode vcc - 20 mV open circuit\n"
-           "* Sources hang from the vcc rail so that they ramp up with it.\n";
-    out << "Vdcm dcm vcc_rail -0.02\n";
+    // The sources return to ground through a follower of the rail rather than to vcc_rail itself.
+    // Hung from vcc_rail, the 50 ohm terminations of the clock pins drew about 16 mA from the IP's
+    // VCC pin that never passed through Vcc, and the energy left out about 4 pJ/bit.
+    out << "* source rail, a follower of vcc to ground\n";
+    out << "E" << source_rail << ' ' << source_rail << " 0 vcc_rail 0 1\n\n";
+
+    out << "* data source, 50 ohm a side, common mode vcc - 20 mV open circuit\n";
+    out << "Vdcm dcm " << source_rail << " -0.02\n";
     std::vector<int> bits(sent.begin(), sent.begin() + deck.bits);
     if (deck.static_sources) {
         // B sources, not V sources: with constant V sources here the typical power-up under uic took 27
@@ -247,10 +255,10 @@ void write_circuit(std::ostringstream& out, const LaneDeck& deck, const std::vec
         out << frozen_clock_source("Vclkqp", "clkqp", 50e-12, false, freeze);
         out << frozen_clock_source("Vclkqn", "clkqn", 50e-12, true, freeze);
     } else {
-        out << clock_source("Vclkip", "clkip", 0, false);
-        out << clock_source("Vclkin", "clkin", 0, true);
-        out << clock_source("Vclkqp", "clkqp", 50e-12, false);
-        out << clock_source("Vclkqn", "clkqn", 50e-12, true);
+        out << clock_source("Vclkip", "clkip", 0, false, source_rail);
+        out << clock_source("Vclkin", "clkin", 0, true, source_rail);
+        out << clock_source("Vclkqp", "clkqp", 50e-12, false, source_rail);
+        out << clock_source("Vclkqn", "clkqn", 50e-12, true, source_rail);
     }
     out << '\n';
 
@@ -355,6 +363,26 @@ void write_progress(std::ostringstream& out, const std::string& file)
     out << "rusage time >> " << file << '\n';
 }
 
+// The kit's npn13G2 is a subcircuit around one VBIC instance, whose p is its whole dissipation.
+std::string dissipation_vector(const std::string& device)
+{
+    return "@q." + device + ".qnpn13g2[p]";
+}
+
+// Average dissipation of every listed npn13G2 over the stress span, one line a device.
+void write_dissipation(std::ostringstream& out, const LaneDeck& deck, double stop)
+{
+    out << "let heat_window = time ge " << seconds(stop - deck.stress_span) << '\n';
+    out << "let heat_last = length(time) - 1\n";
+    out << "let heat_first = length(time) - mean(heat_window) * length(time)\n";
+    out << "let heat_span = time[heat_last] - time[heat_first]\n";
+    for (const std::string& device : deck.heat_devices) {
+        out << "let heat = integ(" << dissipation_vector(device) << ")\n";
+        out << "let heat_mean = (heat[heat_last] - heat[heat_first]) / heat_span\n";
+        out << "echo " << device << " $&heat_mean >> " << deck.dissipation << '\n';
+    }
+}
+
 }
 
 std::string lane_deck(const LaneDeck& deck, const std::vector<int>& sent)
@@ -371,6 +399,8 @@ std::string lane_deck(const LaneDeck& deck, const std::vector<int>& sent)
     for (int i = 0; i < 32; ++i)
         kept << ' ' << vectors::edge(i);
     kept << ' ' << vectors::vcc_current << ' ' << vectors::vdd_current;
+    for (const std::string& current : vectors::clock_currents)
+        kept << ' ' << current;
     for (const auto& [net, level] : register_outputs(deck))
         kept << " v(" << net << ')';
 
@@ -381,6 +411,13 @@ std::string lane_deck(const LaneDeck& deck, const std::vector<int>& sent)
         out << "save";
         for (std::size_t k = n; k < std::min(n + 8, deck.stress_nodes.size()); ++k)
             out << " v(" << deck.stress_nodes[k] << ')';
+        out << '\n';
+    }
+    const bool heat = !deck.heat_devices.empty() && !deck.dissipation.empty();
+    for (std::size_t n = 0; heat && n < deck.heat_devices.size(); n += 8) {
+        out << "save";
+        for (std::size_t k = n; k < std::min(n + 8, deck.heat_devices.size()); ++k)
+            out << ' ' << dissipation_vector(deck.heat_devices[k]);
         out << '\n';
     }
 
@@ -408,6 +445,8 @@ std::string lane_deck(const LaneDeck& deck, const std::vector<int>& sent)
     out << "rusage all\n";
     out << "set wr_singlescale\nset wr_vecnames\n";
     out << "wrdata " << deck.waveforms << ' ' << kept.str() << '\n';
+    if (heat)
+        write_dissipation(out, deck, stop);
 
     // Node voltages over the last part of the run for the stress figures, copied into a plot of their own.
     if (!deck.stress_nodes.empty()) {

@@ -45,6 +45,9 @@ struct LaneDeck {
     // last part of the run whose node voltages are written for the stress figures
     double stress_span = 3.6e-9;
     std::vector<std::string> stress_nodes;
+    // npn13G2 instances whose average dissipation over the stress span the run appends to `dissipation`
+    std::vector<std::string> heat_devices;
+    std::string dissipation;
     // The lane powers up from zero under uic unless it starts from its operating point. With nodesets on
     // the registers, dividers and latches alone, Newton, gmin and source stepping all failed on the whole
     // lane at typical, while from the start deck's node voltages (start_levels) Newton converges directly.
@@ -103,6 +106,8 @@ const std::string clock_n = "v(xrx.ckdn)";
 const std::string word_clock = "v(wclk)";
 const std::string vcc_current = "i(vcc)";
 const std::string vdd_current = "i(vdd)";
+// first harmonic source of each clock pin, in series with the pin's 50 ohm
+const std::array<std::string, 4> clock_currents{"i(vclkip_1)", "i(vclkin_1)", "i(vclkqp_1)", "i(vclkqn_1)"};
 const std::string bias = "v(xrx.bias)";
 std::string data(int i);
 std::string edge(int i);
@@ -111,8 +116,9 @@ std::string edge(int i);
 // Square wave from SIN harmonics, hung from the node `from` with its middle level `middle` above it.
 std::string square_source(const std::string& name, const std::string& node, const std::string& from,
                           double middle, double half_swing, double period, double crossing, bool inverted);
-// The bench's 5 GHz clock behind 50 ohm, from the vcc_rail node, first rising crossing at delay + 18.75 ps.
-std::string clock_source(const std::string& name, const std::string& node, double delay, bool inverted);
+// The bench's 5 GHz clock behind 50 ohm, hung from rail, first rising crossing at delay + 18.75 ps.
+std::string clock_source(const std::string& name, const std::string& node, double delay, bool inverted,
+                         const std::string& rail = "vcc_rail");
 
 // Sent levels: bit m of the pattern occupies [m ui, (m + 1) ui) at the source.
 std::string lane_deck(const LaneDeck& deck, const std::vector<int>& sent);

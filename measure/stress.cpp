@@ -19,6 +19,7 @@ struct Instance {
     std::string name;
     std::vector<std::string> nodes;
     std::string subckt;
+    std::map<std::string, std::string> parameters;
 };
 
 struct Subckt {
@@ -171,6 +172,11 @@ void parse_file(const std::string& path, Parsed& parsed, bool is_deck)
                 throw std::runtime_error(path + ": instance " + head + " has no subcircuit");
             instance.subckt = tokens[end - 1];
             instance.nodes.assign(tokens.begin() + 1, tokens.begin() + static_cast<long>(end) - 1);
+            for (std::size_t t = end; t < tokens.size(); ++t) {
+                std::size_t equals = tokens[t].find('=');
+                if (equals != std::string::npos)
+                    instance.parameters[tokens[t].substr(0, equals)] = tokens[t].substr(equals + 1);
+            }
             (current ? current->instances : parsed.top).push_back(instance);
         }
     }
@@ -205,7 +211,7 @@ void expand(const Parsed& parsed, const Instance& instance, const std::string& p
     std::string path = prefix + instance.name;
 
     if (is_bipolar(instance.subckt) || is_low_voltage_mos(instance.subckt)) {
-        devices.push_back({path, instance.subckt, actual});
+        devices.push_back({path, instance.subckt, actual, instance.parameters});
         return;
     }
     auto found = parsed.subckts.find(instance.subckt);

@@ -11,6 +11,8 @@ struct Device {
     std::string path;
     std::string model;
     std::vector<std::string> nodes;
+    // instance parameters as written, names in lower case
+    std::map<std::string, std::string> parameters{};
 };
 
 // Kit npn13G2 and sg13_lv devices of a deck, found by expanding its subcircuits.

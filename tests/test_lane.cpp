@@ -279,9 +279,10 @@ void run_checks()
         return amplitude * std::sin(phase * M_PI / 180);
     };
     std::string running = lane_deck(deck, sent);
-    std::size_t at = text.find("Bclkqn clkqn_th vcc_rail V = -0.4 + ");
+    const std::string frozen = "Bclkqn clkqn_th source_rail V = -0.4 + ";
+    std::size_t at = text.find(frozen);
     double amplitude = 0, omega = 0, phase = 0;
-    std::sscanf(text.c_str() + at + 36, "%lf * sin(%lf * min(time, 2.600000e-09) + %lf)", &amplitude, &omega, &phase);
+    std::sscanf(text.c_str() + at + frozen.size(), "%lf * sin(%lf * min(time, 2.600000e-09) + %lf)", &amplitude, &omega, &phase);
     check(std::fabs(amplitude * std::sin(phase) - sine_level(running, "Vclkqn_1 ")) < 1e-6,
           "frozen clock starts where the running one does");
 

@@ -4,6 +4,7 @@
 #include "deck.hpp"
 #include "devices.hpp"
 #include "energy.hpp"
+#include "heating.hpp"
 #include "model_bench.hpp"
 #include "eye.hpp"
 #include "latches.hpp"
@@ -505,6 +506,45 @@ struct LaneRun {
     double window_stop = 0;
 };
 
+// Current that the four clock pins' terminations draw from VCC, over each run's compared window and
+// weighted by its length. It is part of the VCC current, and printed apart.
+double clock_input_ma(const std::vector<LaneRun>& runs)
+{
+    double charge = 0, span = 0;
+    for (const LaneRun& lane : runs) {
+        const double length = lane.window_stop - lane.window_start;
+        for (const std::string& current : vectors::clock_currents)
+            charge += time_average(lane.wave.time(), lane.wave.column(current), lane.window_start, lane.window_stop) *
+                      length;
+        span += length;
+    }
+    return charge / span * 1e3;
+}
+
+// Largest npn13G2 dissipation an emitter unit over the last part of every run, and that device's
+// warm-up from the kit's thermal resistance. The lane runs with selft=0, so the warm-up is what
+// self-heating would add at that dissipation.
+void report_heating(const std::vector<LaneRun>& runs, const std::vector<Device>& devices)
+{
+    const std::string pdk = environment("PDK_ROOT");
+    if (pdk.empty())
+        throw std::runtime_error("PDK_ROOT is not set, so the kit's thermal resistance cannot be read");
+    const ThermalResistance thermal =
+        kit_thermal_resistance(pdk + "/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_hbt_mod.lib");
+
+    Heating hottest;
+    for (const LaneRun& lane : runs) {
+        Heating run = hottest_emitter(devices, read_dissipation(lane.dir + "/dissipation.txt"), thermal);
+        if (run.watts_per_emitter > hottest.watts_per_emitter)
+            hottest = run;
+    }
+    figure("npn_peak_mw_per_emitter", hottest.watts_per_emitter * 1e3);
+    figure("npn_peak_warm_up_k", hottest.warm_up);
+    std::printf("largest npn13G2 dissipation an emitter unit in %s (Nx=%g, %.3f mW, rth %.0f K/W)\n",
+                hottest.device.c_str(), hottest.emitters, hottest.watts * 1e3, thermal.at(hottest.emitters));
+    std::fflush(stdout);
+}
+
 // Bits that a run loses to its start, the pipeline fill and the word in flight at its end, and one word
 // more for where the word boundary falls. With the held power-up and the static registers, runs of 256
 // bits at typical settled at 5.5 ns and compared 3 words, from 10.3 to 19.8 ns.
@@ -640,6 +680,9 @@ int run(const Options& options)
                 if (device.nodes.size() > k && device.nodes[k] != "0")
                     nodes.insert(device.nodes[k]);
         deck.stress_nodes.assign(nodes.begin(), nodes.end());
+        for (const Device& device : devices)
+            if (device.model == "npn13g2")
+                deck.heat_devices.push_back(device.path);
     }
 
     SettledLevels settled;
@@ -684,6 +727,7 @@ int run(const Options& options)
             run_deck.progress_step = options.progress * 1e-9;
         run_deck.waveforms = lane.dir + "/lane_tran.dat";
         run_deck.stress_window = lane.dir + "/stress_window.raw";
+        run_deck.dissipation = lane.dir + "/dissipation.txt";
         const std::string deck_path = lane.dir + "/lane.sp";
         if (!options.reuse) {
             std::ofstream file(deck_path);
@@ -692,6 +736,7 @@ int run(const Options& options)
                 throw std::runtime_error("cannot write " + deck_path);
             std::remove(run_deck.waveforms.c_str());
             std::remove(run_deck.stress_window.c_str());
+            std::remove(run_deck.dissipation.c_str());
             std::remove((lane.dir + "/progress.txt").c_str());
         }
         commands.push_back(simulation_command(lane.dir));
@@ -875,6 +920,9 @@ int run(const Options& options)
     figure("energy_pj_per_bit", power_mw * 1e-3 / bit_rate * 1e12);
     figure("vcc_ma", vcc_ma);
     figure("vdd_ma", vdd_ma);
+    const double clock_ma = clock_input_ma(runs);
+    figure("clock_input_ma", clock_ma);
+    figure("clock_input_pj_per_bit", clock_ma * vcc / bit_rate * 1e3);
     std::fflush(stdout);
 
     // device stress, the worst point of the last part of every run
@@ -906,6 +954,8 @@ int run(const Options& options)
     std::cout << "highest VCE in " << stress.vce_device << " and highest VDS in " << stress.vds_device << " of "
               << stress.bipolar_count << " npn and " << stress.mos_count << " MOS devices over " << stress_points
               << " points\n";
+
+    report_heating(runs, devices);
 
     // output change window after the rising wclk
     double change_min = 1, change_max = -1;
