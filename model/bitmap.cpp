@@ -32,21 +32,13 @@ struct Demux12 {
     int output(int which) const { return which ? q1 : q0; }
 };
 
+// Capture flip-flop j takes its input on the rising ck of window j, one ck period in four.
+// Slots 0 and 1 reach the outputs through latches open in window 2, so all four stand still
+// from the capture in window 3 to the next capture in window 2, across the falling wclk.
 struct Demux14 {
-    std::array<int, 4> shift{{-1, -1, -1, -1}};
-    std::array<int, 4> q{{-1, -1, -1, -1}};
+    std::array<int, 4> slot{{-1, -1, -1, -1}};
 
-    void clock(int input)
-    {
-        for (int j = 3; j > 0; --j)
-            shift[j] = shift[j - 1];
-        shift[0] = input;
-    }
-    void load()
-    {
-        for (int j = 0; j < 4; ++j)
-            q[j] = shift[3 - j];
-    }
+    void capture(int window, int input) { slot[window] = input; }
 };
 
 enum Kind { data_kind = 0, edge_kind = 1 };
@@ -86,7 +78,8 @@ std::vector<ModelWord> tree_words(const DividerState& state, int cycles)
     Demux14 cmos[2][2][2][2];
 
     bool c2 = state.div2_first, c4 = state.div2_second;
-    int count = state.div4;
+    int window = state.div4;
+    int load_cycle = -1;
     std::vector<ModelWord> words;
 
     for (int k = 0; k < cycles; ++k) {
@@ -123,32 +116,29 @@ std::vector<ModelWord> tree_words(const DividerState& state, int cycles)
                             second_stage[kind][s][b1].falling(input);
                     }
 
-            // ck is C4 inverted: it shifts on falling C4 and cmos_div4 counts on rising C4
-            bool load = false;
+            // ck is C4 inverted. The window moves on the falling ck, the rising C4 that also moves the
+            // second stage's outputs, and each capture takes them on the rising ck half a period later.
             if (c4) {
-                count = (count + 1) % 4;
-                load = count == 0;
-            }
-            for (int kind = 0; kind < 2; ++kind)
-                for (int s = 0; s < 2; ++s)
-                    for (int b1 = 0; b1 < 2; ++b1)
-                        for (int b2 = 0; b2 < 2; ++b2) {
-                            Demux14& register_bank = cmos[kind][s][b1][b2];
-                            if (load)
-                                register_bank.load();
-                            if (!c4)
-                                register_bank.clock(second_stage[kind][s][b1].output(b2));
-                        }
+                window = (window + 1) % 4;
+                if (window == 3)
+                    load_cycle = k;
+            } else {
+                for (int kind = 0; kind < 2; ++kind)
+                    for (int s = 0; s < 2; ++s)
+                        for (int b1 = 0; b1 < 2; ++b1)
+                            for (int b2 = 0; b2 < 2; ++b2)
+                                cmos[kind][s][b1][b2].capture(window, second_stage[kind][s][b1].output(b2));
 
-            if (load) {
-                ModelWord word;
-                word.load_cycle = k;
-                for (int i = 0; i < word_bits; ++i) {
-                    const BitSource& source = output_map[i];
-                    word.data[i] = cmos[data_kind][source.stream][source.first][source.second].q[source.slot];
-                    word.edge[i] = cmos[edge_kind][source.stream][source.first][source.second].q[source.slot];
+                if (window == 3 && load_cycle >= 0) {
+                    ModelWord word;
+                    word.load_cycle = load_cycle;
+                    for (int i = 0; i < word_bits; ++i) {
+                        const BitSource& source = output_map[i];
+                        word.data[i] = cmos[data_kind][source.stream][source.first][source.second].slot[source.slot];
+                        word.edge[i] = cmos[edge_kind][source.stream][source.first][source.second].slot[source.slot];
+                    }
+                    words.push_back(word);
                 }
-                words.push_back(word);
             }
         }
 

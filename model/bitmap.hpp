@@ -24,17 +24,18 @@ int lane_bit(int slot, int second, int first, int stream);
 struct DividerState {
     int div2_first = 0;   // C2 level
     int div2_second = 0;  // C4 level
-    int div4 = 0;         // cmos_div4 count, wclk rises on 3 -> 0
+    int div4 = 0;         // cmos_div4 window, 0 to 3; wclk rises as window 3 opens
 
     int number() const { return div2_first + 2 * div2_second + 4 * div4; }
     static DividerState from_number(int number);
 };
 constexpr int divider_states = 16;
 
-// One word as loaded on the rising wclk. Entries are indices of the samples
-// taken in the model: data n is taken at the rising data clock of cycle n / 2
-// for even n and at the falling one for odd n, and edge n lies between data
-// n - 1 and n. An entry of -1 was never sampled.
+// One word as the logic reads it at the falling wclk. Entries are indices of the
+// samples taken in the model: data n is taken at the rising data clock of cycle
+// n / 2 for even n and at the falling one for odd n, and edge n lies between data
+// n - 1 and n. An entry of -1 was never sampled. load_cycle is the cycle whose
+// falling data clock raises wclk, before the word's last slot is captured.
 struct ModelWord {
     int load_cycle;
     std::array<int, word_bits> data;
@@ -42,7 +43,7 @@ struct ModelWord {
 };
 
 // Bit-level model of the sampler bank and the demultiplexer tree over a number of
-// data clock cycles. Loads happen at the falling data clock of load_cycle.
+// data clock cycles, with the gated CMOS 1:4 (cmos_div4 and cmos_demux14).
 std::vector<ModelWord> tree_words(const DividerState& state, int cycles);
 
 }

@@ -9,6 +9,7 @@
 #include "eye.hpp"
 #include "latches.hpp"
 #include "prbs.hpp"
+#include "sampling.hpp"
 #include "settle.hpp"
 #include "stress.hpp"
 #include "wave.hpp"
@@ -314,16 +315,6 @@ std::vector<CapturedWord> captured_words(const Wave& wave, double from, double v
     if (words.empty())
         throw std::runtime_error("no word clock after the settle time");
     return words;
-}
-
-long nearest_congruent(double target, long residue, long period)
-{
-    long base = static_cast<long>(std::floor(target / period)) * period + residue;
-    long best = base;
-    for (long candidate : {base - period, base + period})
-        if (std::fabs(candidate - target) < std::fabs(best - target))
-            best = candidate;
-    return best;
 }
 
 struct RunCost {
@@ -875,13 +866,13 @@ int run(const Options& options)
         const double shift = static_cast<double>(k) * 1e-6;
         lane.window_start = lane.wave.stop();
         lane.window_stop = lane.wave.start();
-        for (const ComparedBit& bit : lane.alignment.data) {
-            double sample_time = lane.edges.sample_time(bit.sample);
-            long m = nearest_congruent((sample_time - lane.delay.delay) / unit_interval - 0.5 + lane.first_bit, bit.sent,
-                                       prbs7_period) - lane.first_bit;
-            double centre = lane.delay.delay + (m + 0.5) * unit_interval;
-            eye_bits.push_back({centre + shift, bit.value});
-            sampling_offset += sample_time - centre;
+        Sampling sampling = snelim::sampling_offset(lane.alignment, lane.edges, lane.delay.delay, lane.first_bit,
+                                                    unit_interval, prbs7_period);
+        sampling_offset += sampling.offset * static_cast<double>(sampling.centres.size());
+        for (std::size_t i = 0; i < lane.alignment.data.size(); ++i) {
+            const ComparedBit& bit = lane.alignment.data[i];
+            const double sample_time = lane.edges.sample_time(bit.sample);
+            eye_bits.push_back({sampling.centres[i] + shift, bit.value});
             lane.window_start = std::min(lane.window_start, sample_time);
             lane.window_stop = std::max(lane.window_stop, sample_time);
         }
@@ -893,7 +884,7 @@ int run(const Options& options)
     if (eye_bits.empty())
         throw std::runtime_error("no data bit compared");
     Eye eye = fold_eye(eye_time, eye_latch, eye_bits, unit_interval, 1e-12);
-    sampling_offset = (sampling_offset / eye_bits.size() - eye.centre_shift) / unit_interval;
+    sampling_offset = sampling_offset / eye_bits.size() - eye.centre_shift / unit_interval;
     for (EyeBit& bit : eye_bits)
         bit.centre += eye.centre_shift;
     write_eye_traces(dir + "/latch_eye.dat", eye_time, eye_latch, eye_bits, unit_interval, 1e-12);
