@@ -913,7 +913,7 @@ int run(const Options& options)
     figure("vdd_ma", vdd_ma);
     const double clock_ma = clock_input_ma(runs);
     figure("clock_input_ma", clock_ma);
-    figure("clock_input_pj_per_bit", clock_ma * vcc / bit_rate * 1e3);
+    figure("clock_input_pj_per_bit", clock_ma * 1e-3 * vcc / bit_rate * 1e12);
     std::fflush(stdout);
 
     // device stress, the worst point of the last part of every run
