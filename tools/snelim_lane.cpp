@@ -517,11 +517,8 @@ double clock_input_ma(const std::vector<LaneRun>& runs)
 // self-heating would add at that dissipation.
 void report_heating(const std::vector<LaneRun>& runs, const std::vector<Device>& devices)
 {
-    const std::string pdk = environment("PDK_ROOT");
-    if (pdk.empty())
-        throw std::runtime_error("PDK_ROOT is not set, so the kit's thermal resistance cannot be read");
     const ThermalResistance thermal =
-        kit_thermal_resistance(pdk + "/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_hbt_mod.lib");
+        kit_thermal_resistance(environment("PDK_ROOT") + "/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_hbt_mod.lib");
 
     Heating hottest;
     for (const LaneRun& lane : runs) {
