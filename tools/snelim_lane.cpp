@@ -4,10 +4,12 @@
 #include "deck.hpp"
 #include "devices.hpp"
 #include "energy.hpp"
+#include "heating.hpp"
 #include "model_bench.hpp"
 #include "eye.hpp"
 #include "latches.hpp"
 #include "prbs.hpp"
+#include "sampling.hpp"
 #include "settle.hpp"
 #include "stress.hpp"
 #include "wave.hpp"
@@ -318,16 +320,6 @@ std::vector<CapturedWord> captured_words(const Wave& wave, double from, double v
     return words;
 }
 
-long nearest_congruent(double target, long residue, long period)
-{
-    long base = static_cast<long>(std::floor(target / period)) * period + residue;
-    long best = base;
-    for (long candidate : {base - period, base + period})
-        if (std::fabs(candidate - target) < std::fabs(best - target))
-            best = candidate;
-    return best;
-}
-
 struct RunCost {
     double cpu_seconds = 0;
     double transient_seconds = 0;
@@ -507,6 +499,42 @@ struct LaneRun {
     double window_start = 0;
     double window_stop = 0;
 };
+
+// Current that the four clock pins' terminations draw from VCC, over each run's compared window and
+// weighted by its length. It is part of the VCC current, and printed apart.
+double clock_input_ma(const std::vector<LaneRun>& runs)
+{
+    double charge = 0, span = 0;
+    for (const LaneRun& lane : runs) {
+        const double length = lane.window_stop - lane.window_start;
+        for (const std::string& current : vectors::clock_currents)
+            charge += time_average(lane.wave.time(), lane.wave.column(current), lane.window_start, lane.window_stop) *
+                      length;
+        span += length;
+    }
+    return charge / span * 1e3;
+}
+
+// Largest npn13G2 dissipation an emitter unit over the last part of every run, and that device's
+// warm-up from the kit's thermal resistance. The lane runs with selft=0, so the warm-up is what
+// self-heating would add at that dissipation.
+void report_heating(const std::vector<LaneRun>& runs, const std::vector<Device>& devices)
+{
+    const ThermalResistance thermal =
+        kit_thermal_resistance(environment("PDK_ROOT") + "/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_hbt_mod.lib");
+
+    Heating hottest;
+    for (const LaneRun& lane : runs) {
+        Heating run = hottest_emitter(devices, read_dissipation(lane.dir + "/dissipation.txt"), thermal);
+        if (run.watts_per_emitter > hottest.watts_per_emitter)
+            hottest = run;
+    }
+    figure("npn_peak_mw_per_emitter", hottest.watts_per_emitter * 1e3);
+    figure("npn_peak_warm_up_k", hottest.warm_up);
+    std::printf("largest npn13G2 dissipation an emitter unit in %s (Nx=%g, %.3f mW, rth %.0f K/W)\n",
+                hottest.device.c_str(), hottest.emitters, hottest.watts * 1e3, thermal.at(hottest.emitters));
+    std::fflush(stdout);
+}
 
 // Registers against their codes. A run that starts from its operating point starts with every register
 // the start deck held off its code, and the first rising wclk must load them. The settle instant is never
@@ -707,6 +735,9 @@ int run(const Options& options)
                 if (device.nodes.size() > k && device.nodes[k] != "0")
                     nodes.insert(device.nodes[k]);
         deck.stress_nodes.assign(nodes.begin(), nodes.end());
+        for (const Device& device : devices)
+            if (device.model == "npn13g2")
+                deck.heat_devices.push_back(device.path);
     }
 
     SettledLevels settled;
@@ -755,6 +786,7 @@ int run(const Options& options)
             run_deck.progress_step = options.progress * 1e-9;
         run_deck.waveforms = lane.dir + "/lane_tran.dat";
         run_deck.stress_window = lane.dir + "/stress_window.raw";
+        run_deck.dissipation = lane.dir + "/dissipation.txt";
         const std::string deck_path = lane.dir + "/lane.sp";
         if (!options.reuse) {
             std::ofstream file(deck_path);
@@ -763,6 +795,7 @@ int run(const Options& options)
                 throw std::runtime_error("cannot write " + deck_path);
             std::remove(run_deck.waveforms.c_str());
             std::remove(run_deck.stress_window.c_str());
+            std::remove(run_deck.dissipation.c_str());
             std::remove((lane.dir + "/progress.txt").c_str());
         }
         commands.push_back(simulation_command(lane.dir));
@@ -885,13 +918,13 @@ int run(const Options& options)
         const double shift = static_cast<double>(k) * 1e-6;
         lane.window_start = lane.wave.stop();
         lane.window_stop = lane.wave.start();
-        for (const ComparedBit& bit : lane.alignment.data) {
-            double sample_time = lane.edges.sample_time(bit.sample);
-            long m = nearest_congruent((sample_time - lane.delay.delay) / unit_interval - 0.5 + lane.first_bit, bit.sent,
-                                       prbs7_period) - lane.first_bit;
-            double centre = lane.delay.delay + (m + 0.5) * unit_interval;
-            eye_bits.push_back({centre + shift, bit.value});
-            sampling_offset += sample_time - centre;
+        Sampling sampling = snelim::sampling_offset(lane.alignment, lane.edges, lane.delay.delay, lane.first_bit,
+                                                    unit_interval, prbs7_period);
+        sampling_offset += sampling.offset * static_cast<double>(sampling.centres.size());
+        for (std::size_t i = 0; i < lane.alignment.data.size(); ++i) {
+            const ComparedBit& bit = lane.alignment.data[i];
+            const double sample_time = lane.edges.sample_time(bit.sample);
+            eye_bits.push_back({sampling.centres[i] + shift, bit.value});
             lane.window_start = std::min(lane.window_start, sample_time);
             lane.window_stop = std::max(lane.window_stop, sample_time);
         }
@@ -903,7 +936,7 @@ int run(const Options& options)
     if (eye_bits.empty())
         throw std::runtime_error("no data bit compared");
     Eye eye = fold_eye(eye_time, eye_latch, eye_bits, unit_interval, 1e-12);
-    sampling_offset = (sampling_offset / eye_bits.size() - eye.centre_shift) / unit_interval;
+    sampling_offset = sampling_offset / eye_bits.size() - eye.centre_shift / unit_interval;
     for (EyeBit& bit : eye_bits)
         bit.centre += eye.centre_shift;
     write_eye_traces(dir + "/latch_eye.dat", eye_time, eye_latch, eye_bits, unit_interval, 1e-12);
@@ -930,6 +963,9 @@ int run(const Options& options)
     figure("energy_pj_per_bit", power_mw * 1e-3 / bit_rate * 1e12);
     figure("vcc_ma", vcc_ma);
     figure("vdd_ma", vdd_ma);
+    const double clock_ma = clock_input_ma(runs);
+    figure("clock_input_ma", clock_ma);
+    figure("clock_input_pj_per_bit", clock_ma * 1e-3 * vcc / bit_rate * 1e12);
     std::fflush(stdout);
 
     // device stress, the worst point of the last part of every run
@@ -961,6 +997,8 @@ int run(const Options& options)
     std::cout << "highest VCE in " << stress.vce_device << " and highest VDS in " << stress.vds_device << " of "
               << stress.bipolar_count << " npn and " << stress.mos_count << " MOS devices over " << stress_points
               << " points\n";
+
+    report_heating(runs, devices);
 
     // output change window after the rising wclk
     double change_min = 1, change_max = -1;
