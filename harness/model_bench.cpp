@@ -4,13 +4,10 @@
 #include "devices.hpp"
 #include "fit.hpp"
 
-#include "fitcache.hpp"
-
 #include <algorithm>
 #include <cstdio>
 #include <cstdlib>
 #include <ctime>
-#include <filesystem>
 #include <stdexcept>
 #include <string>
 
@@ -142,7 +139,7 @@ ModelBench run_model(const LinkParams& params, const std::string& out_dir)
     return result;
 }
 
-ModelBench run_model_bench(const std::string& root)
+ModelBench run_model_bench(const std::string& root, int fit_jobs)
 {
     FitSetup setup;
     setup.root = root;
@@ -151,16 +148,16 @@ ModelBench run_model_bench(const std::string& root)
     setup.header = environment("SIGNOFF_HEADER");
     setup.cells = without_self_heating(environment("SIGNOFF_NETLIST"), setup.dir + "/cells_fit.spice");
     setup.vdd = std::stod(environment("SIGNOFF_VDD"));
+    setup.parallel = fit_jobs;
     const std::string path = setup.dir + "/link_params.txt";
 
-    // The model bench and the lane bench fit the same blocks at the same corner, and signoff runs them
-    // side by side, so they share one fit through a cache in the run's own folder (build/signoff/NAME,
-    // three levels above SIGNOFF_DIR), which signoff empties at the start of every run.
-    std::filesystem::path bench_folder = std::filesystem::absolute(setup.dir).lexically_normal();
-    if (bench_folder.filename().empty())
-        bench_folder = bench_folder.parent_path();
-    const std::filesystem::path run_folder = bench_folder.parent_path().parent_path().parent_path();
-    fit_through_cache(setup, (run_folder / "fitcache").string(), path, run_fit);
+    // every bench fits for itself
+    FitResult fit = run_fit(setup);
+    double cpu = 0;
+    for (const auto& [deck, seconds] : fit.cpu_seconds)
+        cpu += seconds;
+    figure("fit_cpu_minutes", cpu / 60);
+    write_params(fit.params, path, "build/bin/snelim_lane under signoff at corner " + setup.corner);
     std::printf("link parameters written to %s\n", path.c_str());
     std::fflush(stdout);
     return run_model(read_params(path), setup.dir);

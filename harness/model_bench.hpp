@@ -30,7 +30,8 @@ double loop_error_seeds(const LinkParams& params, unsigned first_seed, int count
 ModelBench run_model(const LinkParams& params, const std::string& out_dir);
 
 // Fits the corner that signoff names in the environment (SIGNOFF_DIR, _CORNER, _HEADER, _NETLIST, _VDD)
-// from the block decks, writes link_params.txt in SIGNOFF_DIR and runs the model on it.
-ModelBench run_model_bench(const std::string& root);
+// from the block decks, at most fit_jobs ngspice runs at once, writes link_params.txt in SIGNOFF_DIR and
+// runs the model on it.
+ModelBench run_model_bench(const std::string& root, int fit_jobs = 3);
 
 }

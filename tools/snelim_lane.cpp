@@ -45,13 +45,14 @@ struct Options {
     int dac = -1;
     int bits = 0;  // by corner, below
     int runs = 0;
+    int fit_jobs = 3;
     double profile = 0;   // ns
     double progress = 0;  // ns between progress lines, 4 unless given
     LaneDeck deck;
 };
 
 const char* usage =
-    "usage: snelim_lane [--model-only] [--deck-only] [--pi-code N] [--dac N] [--bits N] [--runs N]\n"
+    "usage: snelim_lane [--model-only] [--fit-jobs N] [--deck-only] [--pi-code N] [--dac N] [--bits N] [--runs N]\n"
     "                   [--profile NS] [--keep] [--reuse] [--method gear|trap] [--no-divider-state]\n"
     "                   [--progress NS] [--start-deck | --power-up | --nodesets-only] [--bias-hold NS]\n"
     "                   [--supply-ramp NS] [--self-heating]\n"
@@ -125,6 +126,8 @@ Options parse(int argc, char** argv)
             options.bits = integer(value());
         else if (arg == "--runs")
             options.runs = integer(value());
+        else if (arg == "--fit-jobs")
+            options.fit_jobs = integer(value());
         else if (arg == "--profile")
             options.profile = std::stod(value());
         else if (arg == "--progress")
@@ -142,6 +145,8 @@ Options parse(int argc, char** argv)
         throw std::runtime_error("method must be gear or trap");
     if (options.bits != 0 && (options.bits < 100 || options.bits > 5000))
         throw std::runtime_error("--bits must lie in 100..5000");
+    if (options.fit_jobs < 1 || options.fit_jobs > 8)
+        throw std::runtime_error("--fit-jobs must lie in 1..8");
     if (options.runs != 0 && (options.runs < 1 || options.runs > 3))
         throw std::runtime_error("--runs must lie in 1..3");
     if (options.profile != 0 && (options.profile < 1 || options.profile > 20))
@@ -596,7 +601,7 @@ int run(const Options& options)
     }
     double model_eye_mv = -1;
     if (dac < 0 || pi_code < 0 || options.model_only) {
-        ModelBench model = run_model_bench(root);
+        ModelBench model = run_model_bench(root, options.fit_jobs);
         if (options.model_only)
             return 0;
         if (!model.training.reached_run)
