@@ -67,11 +67,11 @@ struct Decision {
 // Fails if a sample farther than tolerance from the instant took the wrong side.
 Decision decision_instant(std::vector<DecisionSample> samples, double tolerance);
 
-// Mean crossing instant in the settled part of each window, modulo the period and against the reference.
-// creep receives the largest move from a window's instant to the first crossing after the window.
-std::vector<double> window_instants(const std::vector<double>& crossings, double first_window, double window,
-                                    int windows, double settle, double reference, double period,
-                                    double* creep = nullptr);
+// Mean crossing instant in the last `settled` seconds of each window, modulo the period and against the
+// reference. Window w runs from edges[w] to edges[w + 1]. creep receives the largest move from a window's
+// instant to the first crossing after the window.
+std::vector<double> window_instants(const std::vector<double>& crossings, const std::vector<double>& edges,
+                                    double settled, double reference, double period, double* creep = nullptr);
 // Instants of the 64 codes must move one way, by a small step each, and round exactly one period.
 void check_code_instants(const std::vector<double>& instants, double period, const std::string& name);
 
@@ -121,7 +121,7 @@ struct FitSetup {
     std::string header;
     std::string cells;  // already without self-heating
     double vdd = 1.2;
-    int parallel = 4;  // ngspice runs at once: the four clock decks in one round
+    int parallel = 3;  // ngspice runs at once: the two clock decks and the front end in one round
     bool reuse = false;        // fit the tables that a previous run left in dir
     bool reuse_clock = false;  // run the front-end decks again but keep the clock-path table
 };
@@ -129,6 +129,10 @@ struct FitSetup {
 // DAC code sweep of the front end, one fresh operating point a code, and its codes
 extern const std::vector<int> dac_sweep_codes;
 std::string dac_deck(const FitSetup& setup);
+
+// A copy of the cells for the clock decks in which every pi_dff keeps only its output stage, its input
+// driven as the inverse of d. Fails unless each definition has an output stage of four devices.
+std::string registers_held(const std::string& cells, const std::string& copy);
 
 struct FitResult {
     LinkParams params;

@@ -165,7 +165,7 @@ void instants()
     for (int k = 0; k < 5; ++k)
         crossings.push_back(4e-9 + reference + 199.5e-12 + k * period + (k % 2 ? 0.2e-12 : -0.2e-12));
     double creep = 0;
-    auto found = window_instants(crossings, 3e-9, 1e-9, 2, 0.5e-9, reference, period, &creep);
+    auto found = window_instants(crossings, {3e-9, 4e-9, 5e-9}, 0.5e-9, reference, period, &creep);
     check(found.size() == 2 && near(found[0], 30e-12, 1e-15), "windows: instant against the reference");
     check(found.size() == 2 && near(found[1], 199.5e-12, 0.05e-12), "windows: mean across the period boundary",
           std::to_string(found[1] * 1e12));
@@ -173,10 +173,16 @@ void instants()
           std::to_string(creep * 1e12));
     std::vector<double> moving = crossings;
     moving[9] += 3e-12;
-    window_instants(moving, 3e-9, 1e-9, 2, 0.5e-9, reference, period, &creep);
+    window_instants(moving, {3e-9, 4e-9, 5e-9}, 0.5e-9, reference, period, &creep);
     check(near(creep, 2.8e-12, 0.05e-12), "windows: a late move shows as creep", std::to_string(creep * 1e12));
-    check_throws([&] { window_instants(crossings, 3e-9, 1e-9, 3, 0.5e-9, reference, period); },
+    check_throws([&] { window_instants(crossings, {3e-9, 4e-9, 5e-9, 6e-9}, 0.5e-9, reference, period); },
                  "windows: an empty window fails");
+    // a longer first window, whose early crossings carry the code before
+    std::vector<double> longer = crossings;
+    for (int k = 0; k < 3; ++k)
+        longer[k] += 5e-12;
+    auto late = window_instants(longer, {2.5e-9, 4e-9, 5e-9}, 0.5e-9, reference, period);
+    check(near(late[0], 30e-12, 1e-15), "windows: a longer window is read at its end", std::to_string(late[0] * 1e12));
 
     std::vector<double> rising(64), falling(64);
     for (int c = 0; c < 64; ++c) {
@@ -393,6 +399,47 @@ void parameter_file()
     check_throws([&] { read_params(write_case("params_nan.txt", garbled)); }, "parameters: nan");
 }
 
+const std::string register_cell =
+    "* cells\n"
+    ".subckt pi_dff d q qb ck vdd vss drive=1\n"
+    "XM1 ckn ck vss vss sg13_lv_nmos w=0.3u l=0.13u\n"
+    "XM3 d ckn y vss sg13_lv_nmos w=0.3u l=0.13u\n"
+    "XM11 x ck z vss sg13_lv_nmos w=0.3u l=0.13u\n"
+    "XM13 qb ckn z vss sg13_lv_nmos w=0.15u l=0.13u\n"
+    "XM15 q z vss vss sg13_lv_nmos w={0.5u*drive} l=0.13u\n"
+    "XM16 q z vdd vdd sg13_lv_pmos\n"
+    "+ w={1u*drive} l=0.13u\n"
+    "XM17 qb q vss vss sg13_lv_nmos w={0.5u*drive} l=0.13u\n"
+    "XM18 qb q vdd vdd sg13_lv_pmos w={1u*drive} l=0.13u\n"
+    ".ends pi_dff\n"
+    ".subckt pi ip in\n"
+    "XM1 a b c d sg13_lv_nmos w=1u l=0.13u\n"
+    ".ends pi\n";
+
+// The clock decks see every pi_dff as its output stage, loaded from d.
+void held_registers()
+{
+    const std::string copy = "build/test_fit_register_held.spice";
+    registers_held(write_case("register.spice", register_cell), copy);
+    std::ifstream in(copy);
+    std::string text((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
+    check(text.find("Ez z vss vdd d 1\n") != std::string::npos, "held register: z is the inverse of d");
+    check(text.find("XM15 q z") != std::string::npos && text.find("XM16 q z vdd vdd sg13_lv_pmos\n+ w=") != std::string::npos &&
+              text.find("XM17 qb q") != std::string::npos && text.find("XM18 qb q") != std::string::npos,
+          "held register: output stage kept with its continuation line", text);
+    check(text.find("XM3 ") == std::string::npos && text.find("XM11 ") == std::string::npos &&
+              text.find("XM13 ") == std::string::npos && text.find("XM1 ckn") == std::string::npos,
+          "held register: latches, clock inverter and keepers dropped", text);
+    check(text.find("XM1 a b c d") != std::string::npos, "held register: other cells untouched", text);
+
+    std::string no_stage = register_cell;
+    no_stage.replace(no_stage.find("XM17 qb q"), 9, "XM17 qb x");
+    check_throws([&] { registers_held(write_case("register_no_stage.spice", no_stage), copy); },
+                 "held register: a cell without its output stage fails");
+    check_throws([&] { registers_held(write_case("register_none.spice", "* cells\n"), copy); },
+                 "held register: cells without pi_dff fail");
+}
+
 // The decks run under a stand-in for ngspice that answers the bias deck and fails on one clock deck.
 void failing_deck()
 {
@@ -403,7 +450,7 @@ void failing_deck()
         script << "#!/bin/sh\n"
                   "case \"$2\" in\n"
                   "  *fit_bias*) echo 'fit_bias 0.09 0.44 0.62 0.83' ;;\n"
-                  "  *fit_clock3*) exit 1 ;;\n"
+                  "  *fit_clock2*) exit 1 ;;\n"
                   "esac\n"
                   "exit 0\n";
     }
@@ -421,14 +468,14 @@ void failing_deck()
     setup.root = ".";
     setup.dir = "build/test_fit_runs";
     setup.header = "header.spice";
-    setup.cells = "cells.spice";
+    setup.cells = write_case("register.spice", register_cell);
     std::string message;
     try {
         run_fit(setup);
     } catch (const std::exception& failure) {
         message = failure.what();
     }
-    check(message.find("fit_clock3") != std::string::npos, "runs: a failed clock deck stops the fit by name", message);
+    check(message.find("fit_clock2") != std::string::npos, "runs: a failed clock deck stops the fit by name", message);
     setenv("PATH", old_path ? old_path : "", 1);
 }
 
@@ -444,6 +491,7 @@ int main()
         instants();
         dac_and_stages();
         parameter_file();
+        held_registers();
         failing_deck();
     });
 }
