@@ -379,9 +379,11 @@ void write_circuit(std::ostringstream& out, const LaneDeck& deck, const std::vec
             out << '\n';
         }
 
-        // Without a running word clock the registers never load, so the start deck holds them at their
-        // codes and lets go together with the bias.
-        if (deck.static_sources) {
+        // The registers are held at their start codes and let go together with the bias. Without a running
+        // word clock the start deck needs this to settle them at all. A power-up run gets the same hold when
+        // it is given start codes, because VDD rising under a high wclk would otherwise load the code lines
+        // before any clock edge.
+        if (deck.static_sources || deck.held_dac >= 0 || deck.held_pi_code >= 0) {
             out << "* registers held at their start codes until the bias hold ends\n";
             int n = 0;
             for (const auto& [net, level] : held_register_levels(deck))

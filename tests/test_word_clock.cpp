@@ -1,6 +1,7 @@
 // Register loads and output timing against the word clock
 #include "check.hpp"
 #include "deck.hpp"
+#include "prbs.hpp"
 #include "word_clock.hpp"
 
 #include <cmath>
@@ -72,6 +73,18 @@ void run_checks()
     check(held_register_levels(deck).size() == register_levels(deck).size() &&
               held_register_levels(deck) != register_levels(deck),
           "held levels differ from the trained ones");
+
+    // a power-up with start codes holds its registers there, following the rail, until the bias lets go
+    deck.bits = 127;
+    std::string text = lane_deck(deck, prbs7(127));
+    check(text.find(" uic\n") != std::string::npos &&
+              text.find("xrx.xpid.u10 0 I = (v(xrx.xpid.u10) - 0) * max(0, min(1, (2.500000e-09 - time) / 500p))") !=
+                  std::string::npos &&
+              text.find("xrx.xdac.c0 0 I = (v(xrx.xdac.c0) - v(vdd_rail))") != std::string::npos,
+          "power-up holds the start codes");
+    LaneDeck plain = deck;
+    plain.held_dac = plain.held_pi_code = -1;
+    check(lane_deck(plain, prbs7(127)).find("Bcode") == std::string::npos, "no hold without start codes");
 
     // registers: one holds its code, one loads at the first rising wclk
     std::vector<double> steady = level(time, true);

@@ -525,7 +525,7 @@ RegisterLoad check_register_load(LaneRun& lane, const LaneDeck& deck, double vdd
     // Every register that the start deck held off must have been found off, or its load went untested.
     const auto trained = register_outputs(deck);
     const auto held = held_register_outputs(deck);
-    if (!deck.start_levels.empty())
+    if (deck.held_dac >= 0 || deck.held_pi_code >= 0)
         for (std::size_t k = 0; k < trained.size(); ++k)
             if (held[k].second != trained[k].second &&
                 std::find(load.started_off.begin(), load.started_off.end(), trained[k].first) == load.started_off.end())
@@ -708,11 +708,15 @@ int run(const Options& options)
     }
 
     SettledLevels settled;
-    if (deck.operating_point && options.start_deck) {
+    // Every start but the nodesets alone holds the registers one code off, so that the first wclk loads them.
+    if (options.start_deck || !deck.operating_point) {
         deck.held_pi_code = interior_neighbour(pi_code);
         deck.held_dac = dac_neighbour(dac);
-        std::printf("start deck holds the registers at dac %d, data code %d and edge code %d\n", deck.held_dac,
+        std::printf("the start holds the registers at dac %d, data code %d and edge code %d\n", deck.held_dac,
                     deck.held_pi_code, edge_code(deck.held_pi_code));
+    }
+
+    if (deck.operating_point && options.start_deck) {
         deck.bias_start = bias_operating_point(dir, deck.header, deck.cells);
         settled = settled_levels(dir, deck);
         deck.start_levels = settled.high;
