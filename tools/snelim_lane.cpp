@@ -506,9 +506,9 @@ struct LaneRun {
     double window_stop = 0;
 };
 
-// Registers against their codes. A run that starts from its operating point starts with every register
-// the start deck held off its code, and the first rising wclk must load them. The settle instant is never
-// earlier than the second rising wclk, from which every register must stand at its code.
+// Registers against their codes. A run starts with every register that its start held one code off, and
+// the first rising wclk must load them. The settle instant is never earlier than the second rising wclk,
+// from which every register must stand at its code.
 RegisterLoad check_register_load(LaneRun& lane, const LaneDeck& deck, double vdd)
 {
     const Wave& wave = lane.wave;
@@ -522,7 +522,7 @@ RegisterLoad check_register_load(LaneRun& lane, const LaneDeck& deck, double vdd
         traces.push_back({net, &wave.column("v(" + net + ")"), high});
     RegisterLoad load = register_load(wave.time(), traces, rising, vdd);
 
-    // Every register that the start deck held off must have been found off, or its load went untested.
+    // Every register that the start held off must have been found off, or its load went untested.
     const auto trained = register_outputs(deck);
     const auto held = held_register_outputs(deck);
     if (deck.held_dac >= 0 || deck.held_pi_code >= 0)
@@ -814,7 +814,7 @@ int run(const Options& options)
     figure("cpu_s_per_ns", transient_seconds / (simulated * 1e9));
 
     // settling
-    double settle_latest = 0, register_load = -1;
+    double settle_latest = 0, last_load = -1;
     for (LaneRun& lane : runs) {
         lane.wave = Wave::read(lane.dir + "/lane_tran.dat");
         const double stop = options.bits * unit_interval;
@@ -836,12 +836,12 @@ int run(const Options& options)
 
         const RegisterLoad load = check_register_load(lane, deck, vdd);
         if (!load.started_off.empty())
-            register_load = std::max(register_load, load.instant);
+            last_load = std::max(last_load, load.instant);
         settle_latest = std::max(settle_latest, lane.settle);
     }
     figure("settle_ns", settle_latest * 1e9);
-    if (register_load > 0)
-        figure("register_load_ns", register_load * 1e9);
+    if (last_load > 0)
+        figure("register_load_ns", last_load * 1e9);
 
     // Comparison. Up to the latency of the channel and the chain the latch input still shows the
     // first bit as held through the operating point, so the compared bits start two bits after it.
