@@ -6,6 +6,11 @@ Vdd vdd 0 PWL(0 0 0.2n {vdd})
 Iref vdd iref 100u
 xbias iref bias vcc vdd 0 rx_bias
 
+* bias core toward its running state
+* The core starts from this guess under uic too, and at slow and 0 C the demux bench
+* compared start-up bits without it.
+.nodeset v(xbias.vb)=0.76 v(xbias.pg)=0.6 v(xbias.e2)=0.055 v(xbias.k)=0.7 v(iref)=0.09 v(bias)=0.45
+
 * I and Q clocks, 50 ohm Thevenin, 0.6 Vpp from vcc - 0.7 to vcc - 0.1, 29 ps edges, as in the
 * interpolator bench. I crosses rising at 118.75 ps and Q 50 ps later. The sources stand on vcc, as the
 * terminated clock lines do, so nothing drives a base above an unpowered collector during the ramp.

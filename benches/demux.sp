@@ -8,6 +8,11 @@ Vdd vdd 0 PWL(0 0 0.2n {vdd})
 Iref vdd iref 100u
 xbias iref bias vcc vdd 0 rx_bias
 
+* bias core toward its running state
+* The core starts from this guess under uic too, and at slow and 0 C the demux bench
+* compared start-up bits without it.
+.nodeset v(xbias.vb)=0.76 v(xbias.pg)=0.6 v(xbias.e2)=0.055 v(xbias.k)=0.7 v(iref)=0.09 v(bias)=0.45
+
 * 5 GHz data clock as the interpolator drives it: 94 ohm a side, 96 fF across, 0.3 V swing below vcc,
 * 29 ps edges. The sum of odd harmonics is tanh(2.4 sin x) / tanh(2.4) as in the interpolator bench,
 * and ckd rises at 100 ps and every 200 ps after. Every bench source stands on vcc, as the lines that it

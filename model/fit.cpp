@@ -827,7 +827,8 @@ std::string preamble(const FitSetup& setup, const std::string& title, const std:
 const std::vector<std::string> stage_nodes = {"in", "s1", "s2", "s3", "s4", "la"};
 
 // Gmin and source stepping can leave the self-biased core of rx_bias on either side of its fold, so
-// every operating point with it starts near the running state.
+// every operating point with it starts near the running state. The uic clock decks take it as their
+// first guess too.
 const std::string bias_nodeset =
     ".nodeset v(xbias.vb)=0.76 v(xbias.pg)=0.6 v(xbias.e2)=0.055 v(xbias.k)=0.7 v(iref)=0.09 v(bias)=0.45\n";
 
@@ -1088,7 +1089,7 @@ std::string clock_deck(const FitSetup& setup, const std::vector<std::pair<std::s
     // after that it is a plain 100 uA. Without the pull the bias net comes up about 2 ns later.
     out << "* supplies and bias\nVcc vcc_rail 0 PWL(0 0 200p {vcc})\nVdd vdd_rail 0 PWL(0 0 200p {vdd})\n"
         << "Biref vdd_rail iref I = 100u + 5m * (" << reference_level << " - v(iref)) * max(0, 1 - time / 1n)\n"
-        << "xbias iref bias vcc_rail vdd_rail 0 rx_bias\n\n";
+        << "xbias iref bias vcc_rail vdd_rail 0 rx_bias\n" << bias_nodeset << '\n';
     out << "* quadrature clocks, Q lags I by 50 ps\n";
     out << clock_source("Vclkip", "clkip", 0, false) << clock_source("Vclkin", "clkin", 0, true);
     out << clock_source("Vclkqp", "clkqp", 50e-12, false) << clock_source("Vclkqn", "clkqn", 50e-12, true);
