@@ -335,7 +335,7 @@ std::string clock_deck(const FitSetup& setup, const std::vector<std::pair<std::s
     // after that it is a plain 100 uA. Without the pull the bias net comes up about 2 ns later.
     out << "* supplies and bias\nVcc vcc_rail 0 PWL(0 0 200p {vcc})\nVdd vdd_rail 0 PWL(0 0 200p {vdd})\n"
         << "Biref vdd_rail iref I = 100u + 5m * (" << reference_level << " - v(iref)) * max(0, 1 - time / 1n)\n"
-        << "xbias iref bias vcc_rail vdd_rail 0 rx_bias\n\n";
+        << "xbias iref bias vcc_rail vdd_rail 0 rx_bias\n" << bias_nodeset << '\n';
     out << "* quadrature clocks, Q lags I by 50 ps\n";
     out << clock_source("Vclkip", "clkip", 0, false) << clock_source("Vclkin", "clkin", 0, true);
     out << clock_source("Vclkqp", "clkqp", 50e-12, false) << clock_source("Vclkqn", "clkqn", 50e-12, true);

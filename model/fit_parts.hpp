@@ -14,7 +14,8 @@ constexpr double pi = 3.14159265358979323846;
 constexpr double clock_period = 200e-12;
 
 // Gmin and source stepping can leave the self-biased core of rx_bias on either side of its fold, so
-// every operating point with it starts near the running state.
+// every operating point with it starts near the running state. The uic clock decks take it as their
+// first guess too.
 inline const std::string bias_nodeset =
     ".nodeset v(xbias.vb)=0.76 v(xbias.pg)=0.6 v(xbias.e2)=0.055 v(xbias.k)=0.7 v(iref)=0.09 v(bias)=0.45\n";
 
