@@ -6,6 +6,10 @@ Vdd vdd 0 PWL(0 0 0.2n {vdd})
 Iref vdd iref 100u
 xbias iref bias vcc vdd 0 rx_bias
 
+* thermometer outside the IP, 1 kohm with tc1 = 1e-3 on 1 mA, for the runs at 0 and 100 C
+Ithermo 0 thermo 1m
+Rthermo thermo 0 1k tc1=1e-3
+
 * I and Q clocks, 50 ohm Thevenin, 0.6 Vpp from vcc - 0.7 to vcc - 0.1, 29 ps edges, as in the
 * interpolator bench. I crosses rising at 118.75 ps and Q 50 ps later. The sources stand on vcc, as the
 * terminated clock lines do, so nothing drives a base above an unpowered collector during the ramp.
@@ -101,6 +105,10 @@ xwire_c2n c2n 0 cparasitic c=25f
 .control
 set num_threads=1
 save v(ckip) v(ckin) v(ip) v(in) v(pdp) v(pdn) v(ckdp) v(ckdn) v(c2p) v(c2n) v(wclk)
++ v(thermo) v(ckqp) v(ckqn) v(qp) v(qn) v(hp) v(hn) v(l1p) v(l1n) v(xl1.track) v(xl1.hold) v(xclki.cn)
++ v(xclki.cp) v(xclkq.cn) v(xclkq.cp) v(xpid.xn) v(xpid.xp) v(xdiv2a.m1p) v(xdiv2a.m1n) v(xdiv2a.m2p)
++ v(xdiv2a.m2n) v(xdiv2a.ha) v(xdiv2a.da) v(xdiv2a.hb) v(xdiv2a.db)
+let hot = 0
 tran 5p 22.4n uic
 let iclock = v(ckip) - v(ckin)
 let ckd = v(ckdp) - v(ckdn)
@@ -182,6 +190,153 @@ let ckd_swing_mv = (dmax - dmin)/2/1m
 echo "clock_edge_ps = $&clock_edge_ps"
 echo "ckd_edge_ps = $&ckd_edge_ps"
 echo "ckd_swing_mv = $&ckd_swing_mv"
+
+* Base-collector voltage of the switching pairs at 0 and 100 C, at code 0. option temp holds
+* until the next reset, so each run reads the thermometer and prints nothing if it is more than
+* 0.1 C off its target.
+while hot lt 2
+  if hot eq 0
+    option temp=0
+  else
+    option temp=100
+  end
+  tran 5p 6n uic
+  meas tran vthermo avg v(thermo) from=4n to=6n
+  let reading = 27 + (vthermo - 1)/1m
+  let target = 100*hot
+  if hot eq 0
+    echo "thermometer_cold_c = $&reading"
+  else
+    echo "thermometer_hot_c = $&reading"
+  end
+  if abs(reading - target) le 0.1
+
+  * clk_rx input pairs
+    let worst = -1
+    let across = v(ckip) - v(xclki.cn)
+    meas tran stress max across from=4n
+    let worst = worst + (stress - worst)*(stress gt worst)
+    let across = v(ckin) - v(xclki.cp)
+    meas tran stress max across from=4n
+    let worst = worst + (stress - worst)*(stress gt worst)
+    let across = v(ckqp) - v(xclkq.cn)
+    meas tran stress max across from=4n
+    let worst = worst + (stress - worst)*(stress gt worst)
+    let across = v(ckqn) - v(xclkq.cp)
+    meas tran stress max across from=4n
+    let worst = worst + (stress - worst)*(stress gt worst)
+    if hot eq 0
+      echo "vbc_clk_rx_cold_v = $&worst"
+    else
+      echo "vbc_clk_rx_hot_v = $&worst"
+    end
+
+  * pi quadrant pairs
+    let worst = -1
+    let across = v(ip) - v(xpid.xn)
+    meas tran stress max across from=4n
+    let worst = worst + (stress - worst)*(stress gt worst)
+    let across = v(in) - v(xpid.xp)
+    meas tran stress max across from=4n
+    let worst = worst + (stress - worst)*(stress gt worst)
+    let across = v(ip) - v(xpid.xp)
+    meas tran stress max across from=4n
+    let worst = worst + (stress - worst)*(stress gt worst)
+    let across = v(in) - v(xpid.xn)
+    meas tran stress max across from=4n
+    let worst = worst + (stress - worst)*(stress gt worst)
+    let across = v(qp) - v(xpid.xn)
+    meas tran stress max across from=4n
+    let worst = worst + (stress - worst)*(stress gt worst)
+    let across = v(qn) - v(xpid.xp)
+    meas tran stress max across from=4n
+    let worst = worst + (stress - worst)*(stress gt worst)
+    let across = v(qp) - v(xpid.xp)
+    meas tran stress max across from=4n
+    let worst = worst + (stress - worst)*(stress gt worst)
+    let across = v(qn) - v(xpid.xn)
+    meas tran stress max across from=4n
+    let worst = worst + (stress - worst)*(stress gt worst)
+    if hot eq 0
+      echo "vbc_pi_cold_v = $&worst"
+    else
+      echo "vbc_pi_hot_v = $&worst"
+    end
+
+  * one sampler latch
+    let worst = -1
+    let across = v(hp) - v(l1n)
+    meas tran stress max across from=4n
+    let worst = worst + (stress - worst)*(stress gt worst)
+    let across = v(hn) - v(l1p)
+    meas tran stress max across from=4n
+    let worst = worst + (stress - worst)*(stress gt worst)
+    let across = v(l1p) - v(l1n)
+    meas tran stress max across from=4n
+    let worst = worst + (stress - worst)*(stress gt worst)
+    let across = v(l1n) - v(l1p)
+    meas tran stress max across from=4n
+    let worst = worst + (stress - worst)*(stress gt worst)
+    let across = v(ckdn) - v(xl1.track)
+    meas tran stress max across from=4n
+    let worst = worst + (stress - worst)*(stress gt worst)
+    let across = v(ckdp) - v(xl1.hold)
+    meas tran stress max across from=4n
+    let worst = worst + (stress - worst)*(stress gt worst)
+    if hot eq 0
+      echo "vbc_latch_cold_v = $&worst"
+    else
+      echo "vbc_latch_hot_v = $&worst"
+    end
+
+  * first divider
+    let worst = -1
+    let across = v(xdiv2a.m2n) - v(xdiv2a.m1n)
+    meas tran stress max across from=4n
+    let worst = worst + (stress - worst)*(stress gt worst)
+    let across = v(xdiv2a.m2p) - v(xdiv2a.m1p)
+    meas tran stress max across from=4n
+    let worst = worst + (stress - worst)*(stress gt worst)
+    let across = v(xdiv2a.m1p) - v(xdiv2a.m1n)
+    meas tran stress max across from=4n
+    let worst = worst + (stress - worst)*(stress gt worst)
+    let across = v(xdiv2a.m1n) - v(xdiv2a.m1p)
+    meas tran stress max across from=4n
+    let worst = worst + (stress - worst)*(stress gt worst)
+    let across = v(ckdn) - v(xdiv2a.ha)
+    meas tran stress max across from=4n
+    let worst = worst + (stress - worst)*(stress gt worst)
+    let across = v(ckdp) - v(xdiv2a.da)
+    meas tran stress max across from=4n
+    let worst = worst + (stress - worst)*(stress gt worst)
+    let across = v(xdiv2a.m1n) - v(xdiv2a.m2p)
+    meas tran stress max across from=4n
+    let worst = worst + (stress - worst)*(stress gt worst)
+    let across = v(xdiv2a.m1p) - v(xdiv2a.m2n)
+    meas tran stress max across from=4n
+    let worst = worst + (stress - worst)*(stress gt worst)
+    let across = v(xdiv2a.m2n) - v(xdiv2a.m2p)
+    meas tran stress max across from=4n
+    let worst = worst + (stress - worst)*(stress gt worst)
+    let across = v(xdiv2a.m2p) - v(xdiv2a.m2n)
+    meas tran stress max across from=4n
+    let worst = worst + (stress - worst)*(stress gt worst)
+    let across = v(ckdn) - v(xdiv2a.db)
+    meas tran stress max across from=4n
+    let worst = worst + (stress - worst)*(stress gt worst)
+    let across = v(ckdp) - v(xdiv2a.hb)
+    meas tran stress max across from=4n
+    let worst = worst + (stress - worst)*(stress gt worst)
+    if hot eq 0
+      echo "vbc_div2_cold_v = $&worst"
+    else
+      echo "vbc_div2_hot_v = $&worst"
+    end
+  else
+    echo "the thermometer is off its target, so no base-collector figures at this temperature"
+  end
+  let hot = hot + 1
+end
 .endc
 
 .end

@@ -2,17 +2,20 @@
 
 .param skew=0
 
-* supplies and bias, ramped so the run can start from zero
-Vcc vcc 0 PWL(0 0 0.2n {vcc})
-Vdd vdd 0 PWL(0 0 0.2n {vdd})
-
+* supplies and bias, VDD and iref ahead of VCC
 * The run starts from zero because the operating point fails once the nine latches
 * and the divider load the data clock. Without them, and with self-heating off, the
 * clock path and its static registers converge.
-* The bias net carries about 15 pF of gates, so we feed ten reference units with 1 mA.
-* That gives the same gate voltage and settles in a few ns instead of 100.
-Iref vdd bias 1m
-XMref bias bias 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 m=10
+* The tails take their bias from rx_bias as in the lane, so each unit carries the core's
+* own current at the corner (about 113 uA at slow), not a stand-in 100 uA.
+Vcc vcc 0 PWL(0 0 0.5n 0 0.7n {vcc})
+Vdd vdd 0 PWL(0 0 0.2n {vdd})
+Iref vdd iref 100u
+xbias iref bias vcc vdd 0 rx_bias
+
+* thermometer outside the IP, 1 kohm with tc1 = 1e-3 on 1 mA, for the runs at 0 and 100 C
+Ithermo 0 thermo 1m
+Rthermo thermo 0 1k tc1=1e-3
 
 * supply ammeters
 Vmrx vcc vccrx 0
@@ -26,21 +29,23 @@ Vmdd vdd vddpi 0
 * program computes them (clock_coefficient in model/deck.cpp). SIN sources put no breakpoints in the
 * run, where the corners of a PULSE source cut the time step after every edge. I crosses rising at
 * 118.75 ps, Q 50 ps later plus the skew; the n clocks are the p clocks shifted by half a period.
+* The sources stand on vcc, as the terminated clock lines do, so nothing drives a base above an
+* unpowered collector during the ramp.
 .param a1=0.355748 a3=0.0711362 a5=0.0198421 a7=0.00575312
 .param ti=118.75p
-VIp1 sip1 0 SIN({vcc-0.4} {a1} 5e9 0 0 {-360*5e9*ti})
+VIp1 sip1 vcc SIN(-0.4 {a1} 5e9 0 0 {-360*5e9*ti})
 VIp3 sip3 sip1 SIN(0 {a3} 15e9 0 0 {-3*360*5e9*ti})
 VIp5 sip5 sip3 SIN(0 {a5} 25e9 0 0 {-5*360*5e9*ti})
 VIp7 sip sip5 SIN(0 {a7} 35e9 0 0 {-7*360*5e9*ti})
-VIn1 sin1 0 SIN({vcc-0.4} {a1} 5e9 0 0 {180-360*5e9*ti})
+VIn1 sin1 vcc SIN(-0.4 {a1} 5e9 0 0 {180-360*5e9*ti})
 VIn3 sin3 sin1 SIN(0 {a3} 15e9 0 0 {180-3*360*5e9*ti})
 VIn5 sin5 sin3 SIN(0 {a5} 25e9 0 0 {180-5*360*5e9*ti})
 VIn7 sin sin5 SIN(0 {a7} 35e9 0 0 {180-7*360*5e9*ti})
-VQp1 sqp1 0 SIN({vcc-0.4} {a1} 5e9 0 0 {-360*5e9*(ti+50p+skew)})
+VQp1 sqp1 vcc SIN(-0.4 {a1} 5e9 0 0 {-360*5e9*(ti+50p+skew)})
 VQp3 sqp3 sqp1 SIN(0 {a3} 15e9 0 0 {-3*360*5e9*(ti+50p+skew)})
 VQp5 sqp5 sqp3 SIN(0 {a5} 25e9 0 0 {-5*360*5e9*(ti+50p+skew)})
 VQp7 sqp sqp5 SIN(0 {a7} 35e9 0 0 {-7*360*5e9*(ti+50p+skew)})
-VQn1 sqn1 0 SIN({vcc-0.4} {a1} 5e9 0 0 {180-360*5e9*(ti+50p+skew)})
+VQn1 sqn1 vcc SIN(-0.4 {a1} 5e9 0 0 {180-360*5e9*(ti+50p+skew)})
 VQn3 sqn3 sqn1 SIN(0 {a3} 15e9 0 0 {180-3*360*5e9*(ti+50p+skew)})
 VQn5 sqn5 sqn3 SIN(0 {a5} 25e9 0 0 {180-5*360*5e9*(ti+50p+skew)})
 VQn7 sqn sqn5 SIN(0 {a7} 35e9 0 0 {180-7*360*5e9*(ti+50p+skew)})
@@ -205,9 +210,11 @@ save v(sip) v(sin) v(ckip) v(ckin) v(ckdp) v(ckdn) v(ip) v(in) v(c2p) v(c2n) i(v
 + v(xpi.t10) v(xpi.t11) v(xpi.t12) v(xpi.t13) v(xpi.t14) v(xpi.t15) v(xpi.t2) v(xpi.t3)
 + v(xpi.t4) v(xpi.t5) v(xpi.t6) v(xpi.t7) v(xpi.t8) v(xpi.t9) v(xpi.ti) v(xpi.tin) v(xpi.tip)
 + v(xpi.tq) v(xpi.tqn) v(xpi.tqp) v(xpi.xn) v(xpi.xp) v(xri.cn) v(xri.cp) v(xri.fn) v(xri.fp)
-+ v(xri.tail) v(xri.tsink)
++ v(xri.tail) v(xri.tsink) v(bias) v(thermo) v(ckqp) v(ckqn) v(xrq.cn) v(xrq.cp) v(dpat) v(dnat)
++ v(lq1p) v(lq1n) v(xl1.track) v(xl1.hold)
 let nruns = 2
-let result = vector(12)*0
+let result = vector(23)*0
+let hot = 0
 let lsb = 200p/64
 let run = 0
 while run lt nruns
@@ -226,10 +233,12 @@ while run lt nruns
   let iref = v(ckip) - v(ckin)
   let ckd = v(ckdp) - v(ckdn)
 
-* Data clock phase of every code, taken 600 ps into its word. A code that moves a
-* sign or a three-unit line settles slower, so its word is longer and its phase is
-* taken later. The same phase taken 200 ps earlier shows how far it has settled.
+* Data clock phase of every code on its rising and falling crossing, taken 600 ps
+* into its word. A code that moves a sign or a three-unit line settles slower, so its
+* word is longer and its phase is taken later. The same phase taken 200 ps earlier
+* shows how far it has settled.
   let phase = vector(64)*0
+  let phasefall = vector(64)*0
   let settling = 0
   let edge = 7n
   let w = 0
@@ -247,11 +256,19 @@ while run lt nruns
     let tstart = edge + delay
     meas tran tref when iref=0 rise=1 from=$&tstart
     meas tran tout when ckd=0 rise=1 from=$&tref
+    meas tran tfall when ckd=0 fall=1 from=$&tref
     let phase[w] = tout - tref
+    let phasefall[w] = tfall - tref
     let tstart = edge + delay - 200p
     meas tran tref when iref=0 rise=1 from=$&tstart
     meas tran tout when ckd=0 rise=1 from=$&tref
+    meas tran tfall when ckd=0 fall=1 from=$&tref
     let early = tout - tref - phase[w]
+    let early = abs(early - 200p*floor((early + 100p)/200p))
+    if early gt settling
+      let settling = early
+    end
+    let early = tfall - tref - phasefall[w]
     let early = abs(early - 200p*floor((early + 100p)/200p))
     if early gt settling
       let settling = early
@@ -262,39 +279,61 @@ while run lt nruns
   let settling_ps = settling/1p
   echo "skew case $&run: phase moves at most $&settling_ps ps over the last 200 ps before it is taken"
 
-* unwrap against the ideal slope and fit a straight line
+* INL, DNL and spacing of each crossing: unwrap against the ideal slope and fit a straight line
   let codes = vector(64)
-  let p = phase - 200p*floor((phase - phase[0] - codes*lsb + 100p)/200p)
-  let cm = mean(codes)
-  let pm = mean(p)
-  let slope = mean((codes - cm)*(p - pm))/mean((codes - cm)^2)
-  let fit = pm + slope*(codes - cm)
-  let pnext = vector(64)*0
-  let pshift = vector(64)*0
-  let c = 0
-  while c lt 64
-    let cnext = c + 1 - 64*floor((c + 1)/64)
-    let cshift = c + 16 - 64*floor((c + 16)/64)
-    let pnext[c] = p[cnext] + 200p*floor((c + 1)/64)
-    let pshift[c] = p[cshift] + 200p*floor((c + 16)/64)
-    let c = c + 1
+  let crossing = 0
+  while crossing lt 2
+    if crossing eq 0
+      let ph = phase
+    else
+      let ph = phasefall
+    end
+    let p = ph - 200p*floor((ph - ph[0] - codes*lsb + 100p)/200p)
+    let cm = mean(codes)
+    let pm = mean(p)
+    let slope = mean((codes - cm)*(p - pm))/mean((codes - cm)^2)
+    let fit = pm + slope*(codes - cm)
+    let pnext = vector(64)*0
+    let pshift = vector(64)*0
+    let c = 0
+    while c lt 64
+      let cnext = c + 1 - 64*floor((c + 1)/64)
+      let cshift = c + 16 - 64*floor((c + 16)/64)
+      let pnext[c] = p[cnext] + 200p*floor((c + 1)/64)
+      let pshift[c] = p[cshift] + 200p*floor((c + 16)/64)
+      let c = c + 1
+    end
+    let inl = vecmax(abs(p - fit))/100p
+    let dnl = vecmax(abs(pnext - p - slope))/100p
+    let spacing = vecmax(abs(pshift - p - 50p))/100p
+    if crossing eq 0
+      echo "skew case $&run, rising crossing: inl $&inl dnl $&dnl spacing $&spacing slope $&slope"
+    else
+      echo "skew case $&run, falling crossing: inl $&inl dnl $&dnl spacing $&spacing slope $&slope"
+    end
+    if inl gt result[0]
+      let result[0] = inl
+    end
+    if dnl gt result[1]
+      let result[1] = dnl
+    end
+    if spacing gt result[2]
+      let result[2] = spacing
+    end
+    if run eq 0
+      let ptable = (p - p[0])/1p
+      print ptable
+    end
+    let crossing = crossing + 1
   end
-  let inl = vecmax(abs(p - fit))/100p
-  let dnl = vecmax(abs(pnext - p - slope))/100p
-  let spacing = vecmax(abs(pshift - p - 50p))/100p
-  echo "skew case $&run: inl $&inl dnl $&dnl spacing $&spacing slope $&slope"
-  if inl gt result[0]
-    let result[0] = inl
-  end
-  if dnl gt result[1]
-    let result[1] = dnl
-  end
-  if spacing gt result[2]
-    let result[2] = spacing
-  end
-  if run eq 0
-    let ptable = (p - p[0])/1p
-    print ptable
+
+* high time less half a period, the systematic duty-cycle error of each code
+  let high = phasefall - phase
+  let high = high - 200p*floor(high/200p) - 100p
+  let duty = vecmax(abs(high))/100p
+  echo "skew case $&run: duty-cycle error up to $&duty UI over the codes"
+  if duty gt result[12]
+    let result[12] = duty
   end
   if run eq 0
 
@@ -672,6 +711,134 @@ while run lt nruns
   let run = run + 1
 end
 
+* Base-collector voltage of the switching pairs at 0 and 100 C, at code 0, which puts the whole
+* interpolator current through one quadrant pair. option temp holds only until the next reset, so
+* each run reads the thermometer, and a run more than 0.1 C off its target prints no figures.
+alterparam skew=0
+reset
+while hot lt 2
+  if hot eq 0
+    option temp=0
+  else
+    option temp=100
+  end
+  tran 5p 6n uic
+  meas tran vthermo avg v(thermo) from=4n to=6n
+  let index = 13 + hot
+  let result[index] = 27 + (vthermo - 1)/1m - 100*hot
+
+* clk_rx input pairs
+  let worst = -1
+  let across = v(ckip) - v(xri.cn)
+  meas tran stress max across from=4n
+  let worst = worst + (stress - worst)*(stress gt worst)
+  let across = v(ckin) - v(xri.cp)
+  meas tran stress max across from=4n
+  let worst = worst + (stress - worst)*(stress gt worst)
+  let across = v(ckqp) - v(xrq.cn)
+  meas tran stress max across from=4n
+  let worst = worst + (stress - worst)*(stress gt worst)
+  let across = v(ckqn) - v(xrq.cp)
+  meas tran stress max across from=4n
+  let worst = worst + (stress - worst)*(stress gt worst)
+  let index = 15 + 4*hot
+  let result[index] = worst
+
+* pi quadrant pairs
+  let worst = -1
+  let across = v(ip) - v(xpi.xn)
+  meas tran stress max across from=4n
+  let worst = worst + (stress - worst)*(stress gt worst)
+  let across = v(in) - v(xpi.xp)
+  meas tran stress max across from=4n
+  let worst = worst + (stress - worst)*(stress gt worst)
+  let across = v(ip) - v(xpi.xp)
+  meas tran stress max across from=4n
+  let worst = worst + (stress - worst)*(stress gt worst)
+  let across = v(in) - v(xpi.xn)
+  meas tran stress max across from=4n
+  let worst = worst + (stress - worst)*(stress gt worst)
+  let across = v(qp) - v(xpi.xn)
+  meas tran stress max across from=4n
+  let worst = worst + (stress - worst)*(stress gt worst)
+  let across = v(qn) - v(xpi.xp)
+  meas tran stress max across from=4n
+  let worst = worst + (stress - worst)*(stress gt worst)
+  let across = v(qp) - v(xpi.xp)
+  meas tran stress max across from=4n
+  let worst = worst + (stress - worst)*(stress gt worst)
+  let across = v(qn) - v(xpi.xn)
+  meas tran stress max across from=4n
+  let worst = worst + (stress - worst)*(stress gt worst)
+  let index = 16 + 4*hot
+  let result[index] = worst
+
+* one sampler latch
+  let worst = -1
+  let across = v(dpat) - v(lq1n)
+  meas tran stress max across from=4n
+  let worst = worst + (stress - worst)*(stress gt worst)
+  let across = v(dnat) - v(lq1p)
+  meas tran stress max across from=4n
+  let worst = worst + (stress - worst)*(stress gt worst)
+  let across = v(lq1p) - v(lq1n)
+  meas tran stress max across from=4n
+  let worst = worst + (stress - worst)*(stress gt worst)
+  let across = v(lq1n) - v(lq1p)
+  meas tran stress max across from=4n
+  let worst = worst + (stress - worst)*(stress gt worst)
+  let across = v(ckdp) - v(xl1.track)
+  meas tran stress max across from=4n
+  let worst = worst + (stress - worst)*(stress gt worst)
+  let across = v(ckdn) - v(xl1.hold)
+  meas tran stress max across from=4n
+  let worst = worst + (stress - worst)*(stress gt worst)
+  let index = 17 + 4*hot
+  let result[index] = worst
+
+* first divider
+  let worst = -1
+  let across = v(xd1.m2n) - v(xd1.m1n)
+  meas tran stress max across from=4n
+  let worst = worst + (stress - worst)*(stress gt worst)
+  let across = v(xd1.m2p) - v(xd1.m1p)
+  meas tran stress max across from=4n
+  let worst = worst + (stress - worst)*(stress gt worst)
+  let across = v(xd1.m1p) - v(xd1.m1n)
+  meas tran stress max across from=4n
+  let worst = worst + (stress - worst)*(stress gt worst)
+  let across = v(xd1.m1n) - v(xd1.m1p)
+  meas tran stress max across from=4n
+  let worst = worst + (stress - worst)*(stress gt worst)
+  let across = v(ckdn) - v(xd1.ha)
+  meas tran stress max across from=4n
+  let worst = worst + (stress - worst)*(stress gt worst)
+  let across = v(ckdp) - v(xd1.da)
+  meas tran stress max across from=4n
+  let worst = worst + (stress - worst)*(stress gt worst)
+  let across = v(xd1.m1n) - v(xd1.m2p)
+  meas tran stress max across from=4n
+  let worst = worst + (stress - worst)*(stress gt worst)
+  let across = v(xd1.m1p) - v(xd1.m2n)
+  meas tran stress max across from=4n
+  let worst = worst + (stress - worst)*(stress gt worst)
+  let across = v(xd1.m2n) - v(xd1.m2p)
+  meas tran stress max across from=4n
+  let worst = worst + (stress - worst)*(stress gt worst)
+  let across = v(xd1.m2p) - v(xd1.m2n)
+  meas tran stress max across from=4n
+  let worst = worst + (stress - worst)*(stress gt worst)
+  let across = v(ckdn) - v(xd1.db)
+  meas tran stress max across from=4n
+  let worst = worst + (stress - worst)*(stress gt worst)
+  let across = v(ckdp) - v(xd1.hb)
+  meas tran stress max across from=4n
+  let worst = worst + (stress - worst)*(stress gt worst)
+  let index = 18 + 4*hot
+  let result[index] = worst
+  let hot = hot + 1
+end
+
 let inl_ui = result[0]
 let dnl_ui = result[1]
 let spacing_ui = result[2]
@@ -684,6 +851,17 @@ let vdd_pi_ma = result[8]/1m
 let edge_ps = result[9]/1p
 let worst_vce_v = result[10]
 let worst_vds_v = result[11]
+let duty_error_ui = result[12]
+let thermometer_cold_c = result[13]
+let thermometer_hot_c = result[14] + 100
+let vbc_clk_rx_cold_v = result[15]
+let vbc_pi_cold_v = result[16]
+let vbc_latch_cold_v = result[17]
+let vbc_div2_cold_v = result[18]
+let vbc_clk_rx_hot_v = result[19]
+let vbc_pi_hot_v = result[20]
+let vbc_latch_hot_v = result[21]
+let vbc_div2_hot_v = result[22]
 echo "inl_ui = $&inl_ui"
 echo "dnl_ui = $&dnl_ui"
 echo "spacing_ui = $&spacing_ui"
@@ -696,6 +874,25 @@ echo "vdd_pi_ma = $&vdd_pi_ma"
 echo "clock_edge_ps = $&edge_ps"
 echo "worst_vce_v = $&worst_vce_v"
 echo "worst_vds_v = $&worst_vds_v"
+echo "duty_error_ui = $&duty_error_ui"
+echo "thermometer_cold_c = $&thermometer_cold_c"
+echo "thermometer_hot_c = $&thermometer_hot_c"
+if abs(result[13]) le 0.1
+  echo "vbc_clk_rx_cold_v = $&vbc_clk_rx_cold_v"
+  echo "vbc_pi_cold_v = $&vbc_pi_cold_v"
+  echo "vbc_latch_cold_v = $&vbc_latch_cold_v"
+  echo "vbc_div2_cold_v = $&vbc_div2_cold_v"
+else
+  echo "the thermometer is off its 0 C target, so no figures at 0 C"
+end
+if abs(result[14]) le 0.1
+  echo "vbc_clk_rx_hot_v = $&vbc_clk_rx_hot_v"
+  echo "vbc_pi_hot_v = $&vbc_pi_hot_v"
+  echo "vbc_latch_hot_v = $&vbc_latch_hot_v"
+  echo "vbc_div2_hot_v = $&vbc_div2_hot_v"
+else
+  echo "the thermometer is off its 100 C target, so no figures at 100 C"
+end
 .endc
 
 .end
