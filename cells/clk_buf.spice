@@ -2,8 +2,17 @@
 
 .subckt clk_buf inp inn outp outn vcc vss bias
 
-XQ1 vcc inp outp vss npn13G2 Nx=2          ; 1.5 mA, Nx=2 for low base resistance into a large load
-XQ2 vcc inn outn vss npn13G2 Nx=2          ; 1.5 mA, Nx=2 for low base resistance into a large load
+* Each follower is four Nx=1 in parallel, which also keeps the base resistance low into the large
+* load. A single Nx=2 pair at 1.5 mA differs by 7.3 mV of VBE (one sigma, typical), four Nx=1 a
+* side by 2.5 mV, and that offset moves the data clock's crossings.
+XQ1a vcc inp outp vss npn13G2 Nx=1         ; 0.375 mA each
+XQ1b vcc inp outp vss npn13G2 Nx=1
+XQ1c vcc inp outp vss npn13G2 Nx=1
+XQ1d vcc inp outp vss npn13G2 Nx=1
+XQ2a vcc inn outn vss npn13G2 Nx=1         ; 0.375 mA each
+XQ2b vcc inn outn vss npn13G2 Nx=1
+XQ2c vcc inn outn vss npn13G2 Nx=1
+XQ2d vcc inn outn vss npn13G2 Nx=1
 
 * Each follower sinks through a resistor so the NMOS drain stays near 0.6 V.
 XRp outp sp vss rppd w=2u l=3.85u b=0      ; 533 ohm, 0.8 V at 1.5 mA

@@ -89,15 +89,41 @@ XMqp tqp s1 tq vss sg13_lv_nmos w=2u l=0.13u m=32     ; all 32 units at 30 mV
 XMqn tqn s1b tq vss sg13_lv_nmos w=2u l=0.13u m=32    ; all 32 units at 30 mV
 
 * quadrant pairs
-* Peak fT falls near 2.7 mA for Nx=1 and 5.3 mA for Nx=2 (kit model, typical, VCE 1 V).
-XQ1 xn ip tip vss npn13G2 Nx=2  ; up to 3.2 mA, below the 5.3 mA where Nx=2 peaks in fT
-XQ2 xp in tip vss npn13G2 Nx=2  ; up to 3.2 mA, below the 5.3 mA where Nx=2 peaks in fT
-XQ3 xp ip tin vss npn13G2 Nx=2  ; up to 3.2 mA, below the 5.3 mA where Nx=2 peaks in fT
-XQ4 xn in tin vss npn13G2 Nx=2  ; up to 3.2 mA, below the 5.3 mA where Nx=2 peaks in fT
-XQ5 xn qp tqp vss npn13G2 Nx=2  ; up to 3.2 mA, below the 5.3 mA where Nx=2 peaks in fT
-XQ6 xp qn tqp vss npn13G2 Nx=2  ; up to 3.2 mA, below the 5.3 mA where Nx=2 peaks in fT
-XQ7 xp qp tqn vss npn13G2 Nx=2  ; up to 3.2 mA, below the 5.3 mA where Nx=2 peaks in fT
-XQ8 xn qn tqn vss npn13G2 Nx=2  ; up to 3.2 mA, below the 5.3 mA where Nx=2 peaks in fT
+* Each device is four Nx=1 in parallel, because its VBE mismatch moves the data clock's crossings
+* on the slow edges from clk_rx. At 3.2 mA one Nx=2 pair differs by 10.6 mV (one sigma, typical),
+* four Nx=1 a side by 3.3 mV. Peak fT falls near 2.7 mA for an Nx=1 (kit model, typical, VCE 1 V).
+XQ1a xn ip tip vss npn13G2 Nx=1     ; up to 0.8 mA each, below the peak fT current
+XQ1b xn ip tip vss npn13G2 Nx=1
+XQ1c xn ip tip vss npn13G2 Nx=1
+XQ1d xn ip tip vss npn13G2 Nx=1
+XQ2a xp in tip vss npn13G2 Nx=1     ; up to 0.8 mA each, below the peak fT current
+XQ2b xp in tip vss npn13G2 Nx=1
+XQ2c xp in tip vss npn13G2 Nx=1
+XQ2d xp in tip vss npn13G2 Nx=1
+XQ3a xp ip tin vss npn13G2 Nx=1     ; up to 0.8 mA each, below the peak fT current
+XQ3b xp ip tin vss npn13G2 Nx=1
+XQ3c xp ip tin vss npn13G2 Nx=1
+XQ3d xp ip tin vss npn13G2 Nx=1
+XQ4a xn in tin vss npn13G2 Nx=1     ; up to 0.8 mA each, below the peak fT current
+XQ4b xn in tin vss npn13G2 Nx=1
+XQ4c xn in tin vss npn13G2 Nx=1
+XQ4d xn in tin vss npn13G2 Nx=1
+XQ5a xn qp tqp vss npn13G2 Nx=1     ; up to 0.8 mA each, below the peak fT current
+XQ5b xn qp tqp vss npn13G2 Nx=1
+XQ5c xn qp tqp vss npn13G2 Nx=1
+XQ5d xn qp tqp vss npn13G2 Nx=1
+XQ6a xp qn tqp vss npn13G2 Nx=1     ; up to 0.8 mA each, below the peak fT current
+XQ6b xp qn tqp vss npn13G2 Nx=1
+XQ6c xp qn tqp vss npn13G2 Nx=1
+XQ6d xp qn tqp vss npn13G2 Nx=1
+XQ7a xp qp tqn vss npn13G2 Nx=1     ; up to 0.8 mA each, below the peak fT current
+XQ7b xp qp tqn vss npn13G2 Nx=1
+XQ7c xp qp tqn vss npn13G2 Nx=1
+XQ7d xp qp tqn vss npn13G2 Nx=1
+XQ8a xn qn tqn vss npn13G2 Nx=1     ; up to 0.8 mA each, below the peak fT current
+XQ8b xn qn tqn vss npn13G2 Nx=1
+XQ8c xn qn tqn vss npn13G2 Nx=1
+XQ8d xn qn tqn vss npn13G2 Nx=1
 
 * cascode and loads
 XQ9 outn cb xn vss npn13G2 Nx=2                 ; 3.2 mA, hides eight collectors from the output
@@ -106,8 +132,10 @@ XRlp vcc outp vss rppd w=4u l=1.18u b=0          ; 94 ohm, 300 mV at 3.2 mA
 XRln vcc outn vss rppd w=4u l=1.18u b=0          ; 94 ohm, 300 mV at 3.2 mA
 XCout outp outn cap_cmim w=8u l=8u         ; 96 fF across, smooths the sum of the two phases
 
-* cascode base near VCC - 0.3 V
-XRb1 vcc cb vss rppd w=1u l=11.4u b=0            ; 3 kohm, 0.3 V at 100 uA
+* cascode base near VCC - 0.2 V
+* The parallel followers of clk_rx lift the quadrant bases by about 50 mV, so the base sits
+* 0.1 V higher than the usual VCC - 0.3 V to keep the quadrant pairs out of saturation at 100 C.
+XRb1 vcc cb vss rppd w=1u l=7.5u b=0             ; 2 kohm, 0.2 V at 100 uA
 XRb2 cb vss vss rppd w=1u l=85.3u b=0            ; 22 kohm, sets the 100 uA
 XCb vcc cb cap_cmim w=10u l=10u                  ; 150 fF, holds cb against collector kick
 
