@@ -133,7 +133,7 @@ XRln vcc outn vss rppd w=4u l=1.18u b=0          ; 94 ohm, 300 mV at 3.2 mA
 XCout outp outn cap_cmim w=8u l=8u         ; 96 fF across, smooths the sum of the two phases
 
 * cascode base near VCC - 0.2 V
-* The parallel followers of clk_rx lift the quadrant bases by about 50 mV, so the base sits
+* The parallel followers of clk_rx lift the quadrant bases by 70 to 90 mV, so the base sits
 * 0.1 V higher than the usual VCC - 0.3 V to keep the quadrant pairs out of saturation at 100 C.
 XRb1 vcc cb vss rppd w=1u l=7.5u b=0             ; 2 kohm, 0.2 V at 100 uA
 XRb2 cb vss vss rppd w=1u l=85.3u b=0            ; 22 kohm, sets the 100 uA
