@@ -7,6 +7,7 @@ Vcc vcc 0 {vcc}
 Vdd vdd 0 {vdd}
 Iref vdd iref 100u
 xbias iref bias vcc vdd 0 rx_bias
+.nodeset v(xbias.vb)=0.76 v(xbias.pg)=0.6 v(xbias.e2)=0.055 v(xbias.k)=0.7 v(iref)=0.09 v(bias)=0.45
 
 * carry under test
 * Each run starts at code base, steps to base + 1 on the wclk edge at 1 ns and back on the edge at 3 ns.

@@ -5,6 +5,7 @@ Vcc vcc 0 PWL(0 0 0.5n 0 0.7n {vcc})
 Vdd vdd 0 PWL(0 0 0.2n {vdd})
 Iref vdd iref 100u
 xbias iref bias vcc vdd 0 rx_bias
+.nodeset v(xbias.vb)=0.76 v(xbias.pg)=0.6 v(xbias.e2)=0.055 v(xbias.k)=0.7 v(iref)=0.09 v(bias)=0.45
 
 * I and Q clocks as in the interpolator bench, ideal, so every duty-cycle error comes from the cells
 .param a1=0.355748 a3=0.0711362 a5=0.0198421 a7=0.00575312
