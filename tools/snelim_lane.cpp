@@ -1003,6 +1003,7 @@ int run(const Options& options)
     }
     figure("worst_vce_v", stress.worst_vce);
     figure("worst_vds_v", stress.worst_vds);
+    figure("worst_vds_vdd_ratio", stress.worst_vds / vdd);
     std::cout << "highest VCE in " << stress.vce_device << " and highest VDS in " << stress.vds_device << " of "
               << stress.bipolar_count << " npn and " << stress.mos_count << " MOS devices over " << stress_points
               << " points\n";
