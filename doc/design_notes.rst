@@ -490,3 +490,122 @@ place in the word, and the gated 1:4 changed that latency by whole bits. Not fix
 **Profile start at untrained codes.** A 4 ns profile from the operating point at codes 64 and 15 fell back to gmin
 and source stepping and was stopped after 7 CPU minutes, while every lane run at its trained codes found its
 operating point directly. The README profile uses the held power-up, as the earlier one did.
+
+Checks that can fail
+--------------------
+
+The review of the repaired front end found checks that could not fail. Each repair below came with a unit test
+or a planted copy that failed on the code before it. Figures are from block runs of the benches named, on the
+schematic, unless the sign-off run is named.
+
+**Register load never exercised (T1).** From the operating point the start deck held every register at its
+trained code, so ``wclk`` never had to load ``pi`` or ``offset_dac``, and a copy with the data interpolator's
+``wclk`` pin on ground compared 160 bits at typical without an error. The start deck now holds each register
+one code off (the data code one step toward the middle of its quadrant with its edge code, the DAC at 63), while
+the code lines carry the trained codes. The lane fails if any register output is off its code from the second
+rising ``wclk`` on, and the settle instant is never earlier than that edge. At typical the nine registers that
+start off load 0.26 ns after the first rising ``wclk``, and the grounded copy fails at 4.73 ns
+(``tests/faults/pi_data_wclk_grounded.patch``, applied by hand, not a listed fault). Slow powers up under uic,
+where the registers took their codes while VDD rose under a high ``wclk``, so the power-up holds them off too.
+
+**Start-up bench that passed a dead core (T2).** The bias core has a loop gain of about 8 at very low current,
+so leakage starts it once VDD is up, even under a 100 us ramp, and any fast supply edge starts it by coupling.
+A copy with the kick gate on ground therefore passed every 1 us power-up. The bench now adds a start from rest:
+switches hold the core off while VDD comes up, then ``iref`` ramps with VCC still down, so only the kick can
+start it. The good core is at its running level 119 to 181 ns into the ``iref`` ramp, and the kick-less copy ends
+98 to 99.997 % off (fault ``rx_bias_kick_grounded``). The ``.nodeset`` that steered every operating point to the
+running state left ``rx_bias`` for the decks that solve one. It also had to go into the uic decks: without it the
+demux bench at slow and 0 C compared start-up bits. Inside the subcircuit ngspice had ignored its ``v(k)`` entry.
+
+**Offset bench temperatures (T3).** The review measured 108 C at the hot points of a resumed ``dc temp`` sweep on
+a one-resistor deck. In the offset bench the points were right all along: a resume copies the option temperature
+back and re-evaluates ``temper`` expressions, and the kit's HBT models carry one, so every device follows the
+option temperature (99.999 C). Because this rests on the models, the bench now carries a thermometer outside the
+IP (1 mA into 1 kohm, tc1 = 1e-3) and prints no offset figure unless every point reads its target within 0.1 C.
+All 20 samples read -0.001, 26.999 and 99.999 C, and a planted copy with the hot options at 91 C reads 91 C and
+fails. The same work found that a lost fresh start never failed the run: a length test on a missing vector is
+always false in ngspice's control language, so the code search looped until the time-out. A lost point now ends
+the sample with no figure.
+
+**Capture timing of d and e (T4).** The lane measured its outputs only after the rising ``wclk``. It now prints
+the least time of any ``d`` or ``e`` change before and after the falling ``wclk`` that captures the word (1.19 and
+1.18 ns at typical, rows of 0.8 ns).
+
+**Clock sources on the rail (T5).** The bench's clock sources hung from ``vcc_rail``, so the current of the 50 ohm
+terminations inside ``clk_rx`` (about 4 mA a pin) returned to the rail without passing through ``Vcc``, and the
+energy left out about 4 pJ/bit. Every source of the lane deck now returns to ground through a unity follower of
+the rail, and a deck test fails when any source other than ``Vcc`` has ``vcc_rail`` as a terminal. At typical
+the energy went from 23.9 to 28.0 pJ/bit, with 16.0 mA of clock-input current printed apart.
+
+**Sampling offset off by whole bits (T6).** The word map still described the CMOS 1:4 as a shift register that
+loads four captures on the rising ``wclk``. The gated 1:4 captures the last slot of a word after the rising
+``wclk``, from the second stage's outputs of that same C4 edge, so the old map labelled every word one C4 period
+(8 samples) late, and the comparison's search over divider states absorbed part of that: -4.01, -1.99 and -4.00
+UI. The map now follows the gated 1:4 in the lane and the link model, the offset is taken modulo one bit (-0.012
+UI at typical on the same waveforms), and the lane fails when the map's latency and the correlation's differ by
+whole bits. The RTL's bit order did not change.
+
+**Statistical eye of the model (T7, F2 to F5).** The fit stored each latch's threshold while the model adds the
+stored value to the latch input, so it now stores the negated threshold. The model eye is folded by the sent bit
+with the latency found by correlation, as in the lane, because folding by the model's own decisions read 42.9 mV
+open on a front end slow enough to close the eye. A decision against the sent bit counts as a certain error, and
+the bench fails when the jitter run's checker counts errors. Noise and slope are taken at the latch input, which
+raises the noise jitter from 0.005 to 0.033 UI at typical, and each sample's error now adds a voltage tail (its
+level at the instant referred to the input, less the residual offset, under the input noise). With the committed
+typical parameters 5 mVppd gives 9e-4, where the time-only estimate gave 2e-14 at 4 mVppd, and the smallest
+launch that meets 1e-12 is 9.1 mVppd. The residual offset's time term divides by the limiter input's slope, not
+the latch input's, because an input offset moves the limiter-input crossings and the limited edges follow them.
+
+Cell repairs
+------------
+
+**Offset DAC carry (H1, P8).** Each switch pair was driven from ``q`` and ``qb`` of its register, ``qb`` one
+inverter later, so the pair broke before it made, and lines of 0.5 to 8 um of switch gate arrived 20 to 160 ps
+apart. At 64 to 63 the DAC passed through far codes: 25 mV peak and 6.96 mV*ns input-referred at slow, with a
+wrong bit at 40 mVppd (carry bench, today's cell as ``tests/faults/offset_dac_break_before_make.patch``). A NAND
+latch now drives each pair, set or reset by a strobe that rises about 0.45 ns after ``wclk``, once every register
+has settled. The gate that turns on rises first and its partner falls only after it. Every driver is built of
+1, 1, 1, 2, 4, 8 and 16 unit devices, as the switches are; scaling by width left the narrow drivers 10 to 20 ps
+behind. The carry bench now gives no error and 0.21 mV*ns at slow, over the 0.05 of its row: the rest is charge
+on the switch source nodes, which follow ``idacp`` and ``idacn`` through the triode switches, and those sit about
+50 mV apart away from code 64. Make-before-break also lifts the gate that stays on to 1.30 V at slow.
+
+**Duty-cycle error of the clock path (H2, P7).** The review estimated 0.028 UI at 3 sigma from about 3 mV of VBE a
+device. A mismatch bench of ``clk_rx``, ``pi``, ``clk_buf`` and one sampler clock pair (20 samples at typical,
+worst of four quadrant codes) measured -0.188 to +0.189 UI. The kit's area draw scales the emitter and base
+resistances with the saturation current, so a single Nx=1 pair at 1 mA differs by 8.4 mV (one sigma), and the
+interpolator inputs are slow enough (about 8 mV/ps) that every stage up to the samplers counts. Every switching
+and follower device of ``clk_rx``, ``pi`` and ``clk_buf`` is now four Nx=1 devices at the same current, which
+brings a pair to 2.3 to 3.3 mV and the figure to -0.070 to +0.083 UI, still over 0.018. The parallel followers
+lifted the ``pi`` quadrant bases by about 50 mV, so ``pi``'s cascode base moved from VCC - 0.3 V to VCC - 0.2 V.
+The ``pi`` bench now runs from ``rx_bias`` and takes INL and spacing on both crossings (INL 0.034 UI at slow).
+
+**Converter drive (H3).** The data converters' last inverter at 4u/8u drove one 7 fF input with 5 to 10 ps edges
+and kicked the 1:4's first buffer 0.23 V past VDD at typical. At 1u/2u with an estimated 25 ohm and 10 fF wire
+the excess is 0.17 V (demux bench), and a trial at 0.5u/1u gave little more, so the rest is the input edge
+coupling onto that lightly loaded buffer inside ``cmos_demux14``.
+
+**Power-up with VCC alone (H5, P6, V2).** ``iref`` is the start-up kick and no enable. The power-up stress bench
+solves the lane with VCC at 2.625 V and VDD and ``iref`` at zero: every sink hung from an emitter or a resistor to
+VCC carries no current and its drain follows, up to 2.62 V on an sg13_lv drain against 1.5 V, as the review
+foresaw. The datasheet sets the power order instead (VDD, ``iref``, then VCC, and VCC down first).
+
+**rx_input cascode base (H6).** The input pair's collector sits one VBE under the cascode base, so at VCC - 0.27 V
+the pair ran 0.46 V forward base to collector at 100 C. With the top divider resistor at 1.2 kohm and the lower
+one longer by the same amount, so the sink drain is unchanged, the base sits near VCC - 0.13 V, and the pair
+stays at 0.29 V at 100 C and 0.22 V at 0 C. The slow bandwidth rose from 7.77 to 7.91 GHz, and noise, gain and
+return loss moved by less than 0.3 %.
+
+Fit cost
+--------
+
+The fit cost 7.7 CPU minutes at typical on an idle machine and 20 to 30 in a loaded sign-off run, and 95 % of it
+went to the four clock-path decks. In each of them 656 of about 795 PSP devices were the registers of the two
+interpolators, which switch once a window but were evaluated at every time point. The clock decks now take a copy
+of the cells in which each ``pi_dff`` keeps only its output stage, driven from its line, so the switch gates see
+their real drive (per-code instants within 0.2 ps of the full circuit at typical). The codes run in two decks of
+0.8 ns windows side by side. The decks start mid-quadrant, because a code on a quadrant boundary leaves one branch
+without current and its tail drifts with its history (2.2 ps between two decks at slow), and the two codes at each
+boundary get 1.2 ns windows for the branch that gets its current back (2.8 ps of creep at slow otherwise). The fit
+took 2.9, 3.1 and 4.0 CPU minutes at typical, slow and fast in block runs, and each bench now runs its own: the
+shared fit cache is gone.
