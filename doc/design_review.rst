@@ -675,3 +675,111 @@ The reviewer found sound: the counter's four states are legal and a start state 
 alike, the decode is free of static hazards, the gated pulses stay at least about 330 ps wide at slow, the
 output latches meet 200 ps against the capture flip-flops by about 1.2 ns, the 800 ps rows keep about 360 to
 410 ps to spare, and the clock power falls by about 0.3 mW.
+
+Review of the repaired front end
+--------------------------------
+
+The repaired front end was read as a whole, cells, parent netlists, the start-up, offset, pi, chain and demux
+decks and the lane program's measurement code, beside a clean-clone CI run. Two fresh reviewers took the circuits
+and the measurements, and worked by reading and arithmetic. The model findings F1 to F5 of the review of the
+trained lane are taken up here too. No limit of the specification was changed. Each check below came with a test
+or a planted copy that failed on the code before it (design notes, "Checks that can fail").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 32 20
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - high
+     - From the operating point every register already held its trained code, so ``wclk`` never loaded one; a
+       copy with the data register bank's ``wclk`` pin on ground passed.
+     - The start deck holds every register one code off; the lane fails when a register is off its code from the
+       second rising ``wclk`` on, which is also the earliest settle instant, and prints the load instant.
+     - ``tests/test_word_clock.cpp``; planted ``pi_data_wclk_grounded`` fails the lane (applied by hand)
+   * - T2
+     - high
+     - The start-up bench could not fail on a core that never starts, and the cell's own ``.nodeset`` steered
+       every operating point to the running state.
+     - End levels against the running level, in %, with rows; a start from rest in which only the kick can start
+       the core; the ``.nodeset`` moved into the decks.
+     - rows ``bias_end_right_order``, ``bias_end_wrong_order``, ``bias_start_from_rest``; fault
+       ``rx_bias_kick_grounded``
+   * - T3
+     - medium
+     - The 100 C points of the offset bench were feared to run near 108 C.
+     - A thermometer outside the IP voids the run unless it reads its target within 0.1 C. In the product deck
+       the points sat at 99.999 C already, because the kit's models carry ``temper`` expressions.
+     - offset bench prints ``thermometer_0c``, ``thermometer_27c``, ``thermometer_100c``; planted copy with the
+       hot options at 91 C fails (applied by hand)
+   * - T4
+     - medium
+     - Nothing in CI timed ``d`` and ``e`` against the falling ``wclk`` that captures them.
+     - The lane prints ``dout_setup_ns`` and ``dout_hold_ns``.
+     - rows ``dout_setup``, ``dout_hold`` (0.8 ns); ``tests/test_word_clock.cpp``
+   * - T5
+     - medium
+     - The clock sources hung from the rail, so the energy left out 16 mA of clock-input termination.
+     - Every lane source returns to ground through a follower of the rail; the clock-input current is printed.
+     - ``energy``; ``tests/test_deck.cpp``
+   * - T6
+     - medium
+     - The word map still described a shift-register 1:4, so the sampling offset read -4 UI and the model's word
+       latency was off by one C4 period.
+     - The map follows the gated 1:4 in the lane and the model; the offset is taken modulo one bit; the lane
+       fails on a whole-bit latency mismatch.
+     - row ``sampling_offset``; ``tests/test_sampling.cpp``
+   * - T7
+     - high
+     - The BER estimate weighed time margins only, and flattered small launches.
+     - Each sample adds a voltage tail under the input noise and the residual offset; the smallest launch that
+       meets 1e-12 is printed.
+     - ``jitter_ber``, ``min_launch_mvppd``; ``tests/test_link.cpp``; fault ``model_voltage_referral``
+   * - F1
+     - high
+     - The model and lane benches shared one fit through a cache.
+     - The cache is gone and the fit was cut to 3 to 4 CPU minutes; each bench fits for itself.
+     - ``fit_cpu_minutes`` in both benches
+   * - F2 to F5
+     - low to medium
+     - Latch offset sign, eye folded by decision, no certain error for a wrong decision, noise and slope taken at
+       different nodes.
+     - Negated threshold; eye by the sent bit; certain errors and a failing jitter run; both at the latch input,
+       with the margin in sigma.
+     - ``tests/test_fit.cpp``, ``tests/test_link.cpp``; ``model_eye_agreement``, ``jitter_ber``
+   * - H1, P8
+     - high
+     - The offset DAC broke before it made at a carry, 6.96 mV*ns and a wrong bit at slow.
+     - NAND-latch drivers on a strobe after ``wclk``, of 1 to 16 unit devices, so every pair makes before it
+       breaks and the lines turn within 2 ps.
+     - ``carry`` bench: ``carry_errors`` met; ``carry_glitch`` 0.21 mV*ns against 0.05, pending
+   * - H2, P7
+     - medium
+     - The clock path was signed off at a stand-in bias, on one edge, without mismatch.
+     - ``pi`` bench from ``rx_bias`` on both crossings; a mismatch bench of the clock path; four Nx=1 devices
+       for each switching and follower device of ``clk_rx``, ``pi`` and ``clk_buf``.
+     - ``pi_inl`` met; ``clock_duty_error`` 0.083 UI against 0.018, pending
+   * - H3
+     - medium
+     - The data converters overdrove the 1:4's data buffer past VDD.
+     - A drive parameter on ``cml2cmos`` (1u/2u for the data converters) and an estimated wire on each output.
+     - row ``lane_vds_vdd``, pending with ``vds-above-vdd``
+   * - H5, P6
+     - medium
+     - ``iref`` was documented as an enable, while a VCC-up standby overstresses every sink.
+     - ``iref`` is the start-up kick; the datasheet gives the power-up and power-down order; a power-up stress
+       bench with VCC alone.
+     - rows ``powerup_vds``, ``powerup_vgd`` (pending, as foreseen) and ``powerup_vce``
+   * - H6
+     - low
+     - The ``rx_input`` pair ran 0.46 V forward base to collector at 100 C.
+     - Cascode base at VCC - 0.13 V; the block benches print the worst base-collector voltage at 0 and 100 C.
+     - chain, rl, offset, chain_baseline, pi and clock benches; latch and divider pairs stay in pending
+       ``headroom-hot``
+
+H4 and P9, bias sent as currents to each block group, belong with the drawn blocks and are not built yet. P10
+keeps the order of the plan, drawn blocks before the flow.
