@@ -621,18 +621,22 @@ int least_bits_a_run(const std::string& corner)
 // typical and slow, three of three at fast.
 Options with_corner_defaults(Options given)
 {
-    const bool fast = environment("SIGNOFF_CORNER") == "fast";
+    const std::string corner = environment("SIGNOFF_CORNER");
+    const bool fast = corner == "fast";
 
     // At slow the operating point from the start deck's levels made no progress in 10 CPU minutes, with
-    // ngspice outside device evaluation and no gmin step begun, so that corner keeps the held power-up.
-    if (!given.start_given && environment("SIGNOFF_CORNER") == "slow")
+    // ngspice outside device evaluation and no gmin step begun. At fast, with every register held one code
+    // off, Newton and both gmin steppings fail and source stepping lands with the registers at their codes.
+    // Both corners keep the held power-up.
+    if (!given.start_given && (corner == "slow" || fast))
         given.start_deck = given.deck.operating_point = false;
 
+    const bool short_runs = fast && given.deck.operating_point;
     if (given.runs == 0)
-        given.runs = fast ? 3 : 2;
+        given.runs = short_runs ? 3 : 2;
     const int fill = given.deck.operating_point ? operating_point_fill_bits : power_up_fill_bits;
     if (given.bits == 0)
-        given.bits = fill + (fast ? 3 : 4) * word_bits;
+        given.bits = fill + (short_runs ? 3 : 4) * word_bits;
     return given;
 }
 
