@@ -23,7 +23,7 @@ Bring-up
 
 After reset the sequencer waits 16 words in RESET and goes to TRIM, as long as ``CONTROL.run`` is set (it is at
 reset). TRIM asserts ``quiet`` and runs the offset trim. LOCK lets the loop pull in and ends after two lock windows
-in a row in which the early and late votes balance. CHECK waits for the PRBS checker to synchronise, and is left
+in a row in which the loop's early and late steps balance. CHECK waits for the PRBS checker to synchronise, and is left
 out when the checker is off. RUN asserts ``locked``. TRIM, LOCK and CHECK each run under their own time-out in
 words, and on a time-out or a failed trim the sequencer goes to FAIL, asserts ``fail`` and keeps the cause. Only
 a restart (``CONTROL.restart``) or a reset leaves FAIL.
@@ -51,9 +51,17 @@ a restart (``CONTROL.restart``) or a reset leaves FAIL.
      - PRBS time-out
      - CHECK lasts ``PRBS_TIMEOUT`` words
 
-A lock window is good when it holds at least 8 votes a word and the difference between late and early votes is at
-most a quarter of all votes. A line of pure noise also balances the votes, so it passes LOCK and is caught by
-CHECK. With the checker off, such a line would reach RUN.
+A lock window is good when it holds at least 8 votes a word and the difference between the loop's early and late
+steps is at most a quarter of its steps. A step is the majority of a lane word's votes, the direction that the loop
+filter takes, so a lane word whose votes tie makes none. We balance the steps rather than the votes because a
+settled loop nulls its steps. It dithers between the two codes around the crossings, and on a clean line the
+upper code can vote late almost every time while the lower one leans only a little early. The votes of such a
+loop then stay about a quarter apart although its mean phase is within a third of a code of the crossings. On
+the link model with the typical parameters of the reworked fit, the loop dithered between codes 53 (57 % of the
+time, 22 % more early votes) and 54 (87 % more late votes), and the votes of every window were 24 to 29 % apart.
+
+A line of pure noise also balances the steps, so it passes LOCK and is caught by CHECK. With the checker off,
+such a line would reach RUN.
 
 Offset trim
 -----------

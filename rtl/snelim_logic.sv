@@ -81,14 +81,16 @@ module snelim_logic (
     );
 
     // sequencer
-    logic trim_start, trim_done, trim_range_error, trim_quiet_error;
-    logic loop_clear, loop_enable;
+    logic       trim_start, trim_done, trim_range_error, trim_quiet_error;
+    logic       loop_clear, loop_enable;
+    logic       loop_votes_valid;
+    logic [6:0] loop_late, loop_early;
 
     snelim_sequencer sequencer (
         .wclk, .reset_n, .word_strobe,
         .run(control[CONTROL_RUN]), .restart, .checker_on(checker_select == CHECKER_PRBS7 || checker_select == CHECKER_PRBS31),
         .trim_done, .trim_range_error, .trim_quiet_error,
-        .votes_valid, .late, .early, .prbs_sync,
+        .votes_valid, .late, .early, .loop_votes_valid, .loop_late, .loop_early, .prbs_sync,
         .trim_timeout, .lock_timeout, .prbs_timeout, .lock_window,
         .state, .fail_cause, .trim_start, .quiet, .locked, .fail
     );
@@ -134,8 +136,6 @@ module snelim_logic (
 
     // The loop votes on each lane word straight from the capture, a wclk earlier than the 2:1 stage and
     // twice as often, because the 64-bit votes left too much loop delay for the 1 MHz jitter.
-    logic       loop_votes_valid;
-    logic [6:0] loop_late, loop_early;
     /* verilator lint_off UNUSEDSIGNAL */
     logic [6:0] loop_transitions, loop_edge_ones;
     /* verilator lint_on UNUSEDSIGNAL */

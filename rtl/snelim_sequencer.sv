@@ -1,6 +1,6 @@
 // Bring-up sequencer: RESET, TRIM, LOCK, CHECK, RUN, FAIL.
 // TRIM, LOCK and CHECK each run under a time-out in words. LOCK ends after two windows in a row
-// whose early and late votes balance, CHECK when the PRBS checker synchronises, and FAIL holds its cause
+// whose early and late loop steps balance, CHECK when the PRBS checker synchronises, and FAIL holds its cause
 // until a restart.
 module snelim_sequencer (
     input  logic        wclk,
@@ -15,6 +15,9 @@ module snelim_sequencer (
     input  logic        votes_valid,
     input  logic [6:0]  late,
     input  logic [6:0]  early,
+    input  logic        loop_votes_valid,
+    input  logic [6:0]  loop_late,
+    input  logic [6:0]  loop_early,
     input  logic        prbs_sync,
     input  logic [15:0] trim_timeout,
     input  logic [15:0] lock_timeout,
@@ -36,42 +39,54 @@ module snelim_sequencer (
     logic        timed_out;
 
     // lock detector
-    logic [15:0]        window_words;
-    logic [22:0]        vote_total;
-    logic signed [23:0] vote_balance;
-    logic [22:0]        balance_size;
-    logic [1:0]         good_windows;
-    logic               window_end, window_good;
+    // We balance the loop's own steps, one a lane word, and not the 64-bit votes. A settled loop dithers
+    // between the two codes around the crossings and nulls its steps, but on a clean line one of the two
+    // codes votes almost one way, so the votes of a settled loop can stay a quarter apart.
+    logic [15:0] window_words;
+    logic [22:0] vote_total;
+    logic [16:0] early_steps, late_steps, step_balance;
+    logic [17:0] step_total;
+    logic [1:0]  good_windows;
+    logic        window_end, window_good;
 
     assign window_end   = window_words >= lock_window;
-    assign balance_size = vote_balance[23] ? 23'(-vote_balance) : vote_balance[22:0];
-    // A window is good with at least 8 votes a word and an imbalance under a quarter of them.
-    assign window_good  = vote_total != '0 && vote_total >= {4'd0, lock_window, 3'd0}
-                          && {balance_size, 2'b00} <= {2'b00, vote_total};
+    assign step_total   = 18'(early_steps) + 18'(late_steps);
+    assign step_balance = early_steps > late_steps ? early_steps - late_steps : late_steps - early_steps;
+    // A window is good with at least 8 votes a word and a step imbalance under a quarter of the steps.
+    assign window_good  = vote_total >= {4'd0, lock_window, 3'd0} && step_total != '0
+                          && {step_balance, 2'b00} <= {1'b0, step_total};
 
     always_ff @(posedge wclk or negedge reset_n)
         if (!reset_n) begin
             window_words <= '0;
             vote_total   <= '0;
-            vote_balance <= '0;
+            early_steps  <= '0;
+            late_steps   <= '0;
             good_windows <= '0;
         end else if (state != STATE_LOCK) begin
             window_words <= '0;
             vote_total   <= '0;
-            vote_balance <= '0;
+            early_steps  <= '0;
+            late_steps   <= '0;
             good_windows <= '0;
         end else if (window_end) begin
             window_words <= '0;
             vote_total   <= '0;
-            vote_balance <= '0;
+            early_steps  <= '0;
+            late_steps   <= '0;
             if (window_good)
                 good_windows <= good_windows == 2'd2 ? 2'd2 : good_windows + 2'd1;
             else
                 good_windows <= '0;
-        end else if (votes_valid) begin
-            window_words <= window_words + 16'd1;
-            vote_total   <= vote_total + 23'(late) + 23'(early);
-            vote_balance <= vote_balance + 24'(late) - 24'(early);
+        end else begin
+            if (votes_valid) begin
+                window_words <= window_words + 16'd1;
+                vote_total   <= vote_total + 23'(late) + 23'(early);
+            end
+            if (loop_votes_valid && loop_early > loop_late)
+                early_steps <= early_steps + 17'd1;
+            if (loop_votes_valid && loop_late > loop_early)
+                late_steps <= late_steps + 17'd1;
         end
 
     // phase time-out

@@ -43,6 +43,7 @@ module bring_up_tb;
     logic   dead_line;
     logic   prbs31;
     real    centre;          // eye centre of the data clock, in codes
+    real    start_centre = 9.5;
     real    drift;           // codes a wclk
     real    timing_noise = 1.5;
     real    offset_noise = 0.6;
@@ -159,7 +160,7 @@ module bring_up_tb;
     task automatic bring_up(input string name, input real start_offset, input int sign, output int words);
         offset        = start_offset;
         dac_sign      = sign;
-        centre        = 9.5;
+        centre        = start_centre;
         rst_n         = 1'b0;
         repeat (4) @(negedge wclk);
         rst_n = 1'b1;
@@ -287,6 +288,31 @@ module bring_up_tb;
         check(locked && errors_low == 0, $sformatf("200 ppm: locked %0d, %0d errors in 1000 words", locked, errors_low));
         check($signed(value) > 190 && $signed(value) < 230, $sformatf("200 ppm: integral %0d, 210 expected", $signed(value)));
         drift = 0.05;
+
+        // A clean line puts the crossings between two codes, nearer the lower one. The settled loop dithers
+        // between the two, and the upper code votes late almost every time.
+        drift        = 0.0;
+        timing_noise = 0.2;
+        start_centre = 9.2;
+        bring_up("clean line", 7.3, 1, words);
+        check(locked && !fail, "clean line ends in RUN");
+        error = data_code - centre;
+        check(error > -1.0 && error < 1.0, $sformatf("clean line: data clock %0.2f codes from the centre", error));
+
+        // A loop held 9 codes off the centre votes one way, so LOCK must time out.
+        fork
+            bring_up("held loop", 7.3, 1, words);
+            begin
+                wait (rst_n);
+                wait_words(20);
+                write_register(REG_CONTROL, RESET_CONTROL | 16'(1 << CONTROL_LOOP_HOLD));
+            end
+        join
+        read_register(REG_FAIL_CAUSE, value);
+        check(fail && value == 16'(CAUSE_LOCK_TIMEOUT), $sformatf("held loop: cause %0d", value));
+        timing_noise = 1.5;
+        start_centre = 9.5;
+        drift        = 0.05;
 
         // offset beyond the DAC range
         prbs31 = 1'b0;
