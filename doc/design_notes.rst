@@ -609,3 +609,22 @@ without current and its tail drifts with its history (2.2 ps between two decks a
 boundary get 1.2 ns windows for the branch that gets its current back (2.8 ps of creep at slow otherwise). The fit
 took 2.9, 3.1 and 4.0 CPU minutes at typical, slow and fast in block runs, and each bench now runs its own: the
 shared fit cache is gone.
+
+Lock detector on a clean line
+-----------------------------
+
+The lock detector asked the 64-bit early and late votes to balance within a quarter, while the loop settles by
+balancing its steps, one a 32-bit lane word by that word's majority. One interpolator code (about 4.2 ps) is
+wider than the spread of the crossings on a clean line, so the settled loop dithers between the two codes around
+the crossing, and one of them votes almost all one way. With the reworked typical fit and the gated 1:4's word
+map, the loop dithered between codes 53 and 54 (57 and 43 % of the time) with its votes 24 to 29 % apart, and
+training ended in a lock time-out; the old map had passed with 23 %, by chance. The windows now balance the
+loop's early and late steps within the same quarter, with the same 8 votes a word. A clean-line case of the
+bring-up testbench fails on the old sequencer, and a loop held 9 codes off centre still times out.
+
+Lane start at fast
+------------------
+
+With every register held one code off, the fast lane's operating point failed Newton and both gmin steppings,
+and source stepping landed with the registers already at their codes, so the load check stopped the run. Fast
+now takes the held power-up, as slow does, with the registers held off through it.
