@@ -569,6 +569,10 @@ has settled. The gate that turns on rises first and its partner falls only after
 behind. The carry bench now gives no error and 0.21 mV*ns at slow, over the 0.05 of its row: the rest is charge
 on the switch source nodes, which follow ``idacp`` and ``idacn`` through the triode switches, and those sit about
 50 mV apart away from code 64. Make-before-break also lifts the gate that stays on to 1.30 V at slow.
+The repaired cell is not in the product yet: with it the operating point of the fit's front deck at fast failed
+Newton, both gmin steppings and source stepping, its dc sweep fell back on gmin stepping at about 30 points, and
+the summing nodes and the bias net wobbled from point to point (``idacp`` 0.480 to 0.538 V), so the fast fit
+stopped on its bounds. The cause was not found in the time given, and the lane keeps the old cell.
 
 **Duty-cycle error of the clock path (H2, P7).** The review estimated 0.028 UI at 3 sigma from about 3 mV of VBE a
 device. A mismatch bench of ``clk_rx``, ``pi``, ``clk_buf`` and one sampler clock pair (20 samples at typical,

@@ -756,7 +756,8 @@ or a planted copy that failed on the code before it (design notes, "Checks that 
      - The offset DAC broke before it made at a carry, 6.96 mV*ns and a wrong bit at slow.
      - NAND-latch drivers on a strobe after ``wclk``, of 1 to 16 unit devices, so every pair makes before it
        breaks and the lines turn within 2 ps.
-     - ``carry`` bench: ``carry_errors`` met; ``carry_glitch`` 0.21 mV*ns against 0.05, pending
+     - ``carry`` bench: the repaired cell gave no error and 0.21 mV*ns against 0.05, but it is not taken
+       yet because the fast fit's operating point fails with it; the product's cell fails both rows (pending)
    * - H2, P7
      - medium
      - The clock path was signed off at a stand-in bias, on one edge, without mismatch.

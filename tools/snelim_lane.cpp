@@ -624,11 +624,11 @@ Options with_corner_defaults(Options given)
     const std::string corner = environment("SIGNOFF_CORNER");
     const bool fast = corner == "fast";
 
-    // At slow the operating point from the start deck's levels made no progress in 10 CPU minutes, with
-    // ngspice outside device evaluation and no gmin step begun. At fast, with every register held one code
-    // off, Newton and both gmin steppings fail and source stepping lands with the registers at their codes.
-    // Both corners keep the held power-up.
-    if (!given.start_given && (corner == "slow" || fast))
+    // Every corner takes the held power-up. At slow the operating point from the start deck's levels made
+    // no progress in 10 CPU minutes. With every register held one code off, the fast operating point failed
+    // Newton and both gmin steppings and source stepping landed with the registers at their codes, and the
+    // typical one failed as a transient operating point once the make-before-break DAC was in.
+    if (!given.start_given)
         given.start_deck = given.deck.operating_point = false;
 
     const bool short_runs = fast && given.deck.operating_point;
@@ -740,7 +740,7 @@ int run(const Options& options)
     {
         std::set<std::string> nodes;
         for (const Device& device : devices)
-            for (std::size_t k : {0, 2})
+            for (std::size_t k : {0, 1, 2})
                 if (device.nodes.size() > k && device.nodes[k] != "0")
                     nodes.insert(device.nodes[k]);
         deck.stress_nodes.assign(nodes.begin(), nodes.end());
