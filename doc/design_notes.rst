@@ -626,9 +626,11 @@ training ended in a lock time-out; the old map had passed with 23 %, by chance. 
 loop's early and late steps within the same quarter, with the same 8 votes a word. A clean-line case of the
 bring-up testbench fails on the old sequencer, and a loop held 9 codes off centre still times out.
 
-Lane start at fast
-------------------
+Lane start at every corner
+--------------------------
 
 With every register held one code off, the fast lane's operating point failed Newton and both gmin steppings,
-and source stepping landed with the registers already at their codes, so the load check stopped the run. Fast
-now takes the held power-up, as slow does, with the registers held off through it.
+and source stepping landed with the registers already at their codes, so the load check stopped the run. At
+typical, with the repaired offset DAC in, the run's operating point failed as a transient operating point. Every
+corner now takes the held power-up, as slow did, with the registers held off through it, so each run spends
+192 bits on its start.
