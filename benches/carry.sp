@@ -184,11 +184,11 @@ foreach base 15 31 63 95
   let worst = worst*(worst ge step_mv) + step_mv*(step_mv gt worst)
   set worst_step = "$&worst"
 
-  * highest switch gate, which make-before-break pushes above the rail through the shared source
+  * highest switch gate, the register outputs of each pair
   let gate = 0
   foreach b 0 1 2 3 4 5 6
-    meas tran top_p max v(xdac.gp{$b})
-    meas tran top_n max v(xdac.gn{$b})
+    meas tran top_p max v(xdac.c{$b})
+    meas tran top_n max v(xdac.c{$b}b)
     let gate = gate*(gate ge top_p) + top_p*(top_p gt gate)
     let gate = gate*(gate ge top_n) + top_n*(top_n gt gate)
   end

@@ -286,10 +286,9 @@ Performance
 Typical is tt, 27 C, VCC 2.5 V, VDD 1.2 V; slow is ss with worst-case passives and HBT, 100 C, 2.375 V and
 1.14 V; fast is ff with best-case passives and HBT, 0 C, 2.625 V and 1.26 V. The lane runs PRBS7 at 10 GBd,
 40 mVppd launched into the channel, with the codes that the logic found on the link model at the same corner.
-The figures come from the sign-off run of ``.ci/run`` at commit 0835914. At typical and fast each run starts
-from the lane's operating point; at slow the bench holds ``iref`` and the nets of ``rx_bias`` at their operating
-points for the first 2 ns of the lane's power-up, and bits, eye and energy are taken after the settle instant
-(5.16 ns).
+The figures come from the sign-off run of ``.ci/run`` at commit ac30fea. Every run powers up with ``iref`` and
+the nets of ``rx_bias`` held for the first 2 ns and every register one code off its trained code, and bits, eye
+and energy are taken after the settle instant, the second rising ``wclk`` (7.3 to 7.8 ns).
 
 .. list-table::
    :header-rows: 1
@@ -299,40 +298,51 @@ points for the first 2 ns of the lane's power-up, and bits, eye and energy are t
      - Limit
      - Source
    * - Bit errors (data and edge)
-     - 0 of 448 data and 226 edge bits typical; 0 of 320 and 156 slow; 0 of 576 and 282 fast
+     - 0 of 320 data and 162 edge bits typical; 0 of 320 and 165 slow; 0 of 320 and 163 fast
      - 0, at least 254 bits
      - S, bench ``lane``
    * - Latch-input eye
-     - 566 mV and 0.89 UI typical; 625 mV and 0.86 UI slow; 588 mV and 0.90 UI fast
+     - 566 mV and 0.89 UI typical; 625 mV and 0.86 UI slow; 590 mV and 0.91 UI fast
      - 250 mV and 0.55 UI at slow, extracted
      - S, bench ``lane``
-   * - Energy, both supplies
-     - 23.9 pJ/bit typical (92.3 mA VCC, 6.7 mA VDD); 23.8 pJ/bit slow; 27.0 pJ/bit fast
+   * - Energy, both supplies, clock-input terminations included
+     - 28.1 pJ/bit typical (109.0 mA VCC, 6.6 mA VDD); 27.7 pJ/bit slow; 31.5 pJ/bit fast
      - 30 pJ/bit at typical
+     - S, bench ``lane``
+   * - ``d``, ``e`` setup and hold at the falling ``wclk``
+     - 1.19 and 1.18 ns typical; 1.23 and 1.11 ns slow; 1.16 and 1.21 ns fast
+     - 0.8 ns (project rows)
      - S, bench ``lane``
    * - Trained codes (DAC, data interpolator)
      - 64 and 53 typical, 64 and 56 slow, 64 and 52 fast
      -
      - M, bench ``model``
    * - BER estimate, 200 ppm and 0.4 UIpp at 1 MHz, 0.01 UI rms random jitter
-     - 2.4e-270 typical, 9.4e-251 slow, 1.4e-246 fast
+     - 7.3e-29 typical, 2.6e-43 slow, 4.7e-18 fast (least margin 10.1, 13.0 and 7.5 sigma)
      - 1e-12
      - M, bench ``model``
+   * - Smallest launch that meets 1e-12
+     - 9.1 mVppd typical and slow, 10 mVppd fast
+     -
+     - M, bench ``model``
    * - Loop error (peak sampling error about its mean, one ``wclk`` average)
-     - 0.071 UI typical, 0.065 UI slow, 0.088 UI fast with the bench's seed; 0.077, 0.068 and 0.101 UI worst
-       over seeds 7 to 14
-     - 0.09 UI
+     - 0.073 UI typical, 0.074 UI slow, 0.096 UI fast with the bench's seed
+     - 0.09 UI, missed at fast
      - M, bench ``model``
    * - Input noise, fitted from ``.noise``
-     - 0.286 mV rms typical, 0.302 mV slow, 0.284 mV fast
+     - 0.286 mV rms typical, 0.303 mV slow, 0.284 mV fast
      - 0.35 mV budget
      - S, model fit
-   * - Interpolator INL
+   * - Interpolator INL, both crossings of the data clock
      - 0.034 UI slow
      - 0.1 UI at slow
      - S, bench ``pi``
+   * - Data-clock duty-cycle error from device mismatch (20 samples)
+     - -0.070 to +0.083 UI, mean +- 3 sigma, typical
+     - 0.018 UI (project row), missed
+     - S, bench ``clock_mismatch``
    * - Bandwidth, pad to latch input
-     - 11.8 GHz typical, 7.77 GHz slow (8.96 GHz slow at 0 C), 17.2 GHz fast
+     - 11.9 GHz typical, 7.91 GHz slow (8.99 GHz slow at 0 C), 17.3 GHz fast
      - 7 GHz at slow, extracted
      - S, benches ``chain`` (slow) and ``model`` (fit)
    * - Differential return loss, 50 MHz to 5 GHz
@@ -340,11 +350,11 @@ points for the first 2 ns of the lane's power-up, and bits, eye and energy are t
      - 10 dB, extracted
      - S, bench ``rl``
    * - Bias unit current
-     - 99.9 uA typical, 112.9 uA slow, 101.1 uA fast
+     - 99.9 uA typical
      - 97 to 103 uA at typical (project row)
      - S, bench ``startup``
    * - Input-referred offset (20 mismatch samples at typical)
-     - untrimmed sigma 3.7 mV; trimmed 0.29 mV or less; 0.65 mV at 100 C with the 0 C code, 0.31 mV at 0 C
+     - untrimmed sigma 3.64 mV; trimmed 0.26 mV or less; 0.65 mV at 100 C with the 0 C code, 0.30 mV at 0 C
        with the 100 C code
      - 2 mV trimmed
      - S, bench ``offset``
@@ -352,12 +362,72 @@ points for the first 2 ns of the lane's power-up, and bits, eye and energy are t
      - 4.8 mV typical, 4.7 mV slow, 4.6 mV fast
      - 6.9 mV (project row)
      - S, bench ``chain_baseline``
-   * - ``d``, ``e`` change after the rising ``wclk``
-     - 0.43 to 2.87 ns typical; 0.39 to 2.84 ns slow; 0.45 to 2.88 ns fast, at four instants in the word, each
-       at least 0.8 ns from the falling ``wclk`` (bench ``demux``, five crossed corners)
-     -
-     - S, benches ``lane`` and ``demux``
 
 The counts are bits simulated, not a bit error rate: a short transient with silent devices proves no low error
-rate. The BER is an estimate of the link model with the random jitter above, the input noise fitted from
-``.noise`` and a residual offset of half a DAC step.
+rate. The BER is an estimate of the link model, which weighs each sample's time margin under the random jitter
+and its voltage at the sampling instant under the input noise fitted from ``.noise``, less a residual offset of
+1.2 DAC codes at 100 C.
+
+Power
+-----
+
+The VCC pin carries the tails of every CML block and the current of the four clock inputs' 50 ohm
+terminations, which flows whenever the clocks run, with or without the slice's bias. The table splits the lane's
+measured supply currents at typical (sign-off run at ac30fea, schematic) and gives the share of each block group
+as designed, from its tail units of 100 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - VCC mA
+     - VDD mA
+     - Source
+   * - ``rx_input``, ``offset_dac``
+     - 3.0
+     - 0.1
+     - design
+   * - ``ch_cell`` (four) and ``la_driver``
+     - 19.0
+     -
+     - design
+   * - ``clk_rx``, ``pi``, ``clk_buf`` (two each)
+     - 18.0
+     - 0.4
+     - design
+   * - samplers and retiming latches
+     - 13.0
+     -
+     - design
+   * - ``cml_div2`` and divided-clock buffers
+     - 9.0
+     -
+     - design
+   * - ``cml_demux12`` (twelve)
+     - 20.0
+     -
+     - design
+   * - ``cml2cmos`` (seventeen)
+     - 6.8
+     - 3.4
+     - design
+   * - ``cmos_demux14``, ``cmos_div4``
+     -
+     - 5.0
+     - design
+   * - ``rx_bias``
+     - 0.5
+     - 2.2
+     - design
+   * - Clock-input terminations, four pins
+     - 16.0
+     -
+     - measured, bench ``lane``
+   * - Lane in all
+     - 109.0
+     - 6.6
+     - measured, bench ``lane``
+
+The tails run 4 to 20 % above their design current from the unit's output conductance, so the measured VCC
+current of the blocks (93.0 mA) lies above the 89.3 mA of the design rows. The VDD side draws 6.6 mA against
+the 11.1 mA allotted; the lane measures no split of it by block.

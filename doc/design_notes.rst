@@ -611,7 +611,8 @@ their real drive (per-code instants within 0.2 ps of the full circuit at typical
 0.8 ns windows side by side. The decks start mid-quadrant, because a code on a quadrant boundary leaves one branch
 without current and its tail drifts with its history (2.2 ps between two decks at slow), and the two codes at each
 boundary get 1.2 ns windows for the branch that gets its current back (2.8 ps of creep at slow otherwise). The fit
-took 2.9, 3.1 and 4.0 CPU minutes at typical, slow and fast in block runs, and each bench now runs its own: the
+took 2.9, 3.1 and 4.0 CPU minutes at typical, slow and fast in block runs (3.7 to 5.8 in the sign-off run at
+ac30fea, with the clock path's parallel devices and a loaded machine), and each bench now runs its own: the
 shared fit cache is gone.
 
 Lock detector on a clean line

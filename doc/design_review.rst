@@ -742,7 +742,8 @@ or a planted copy that failed on the code before it (design notes, "Checks that 
    * - F1
      - high
      - The model and lane benches shared one fit through a cache.
-     - The cache is gone and the fit was cut to 3 to 4 CPU minutes; each bench fits for itself.
+     - The cache is gone and the fit was cut to 3.7 to 5.8 CPU minutes a corner in the sign-off run at
+       ac30fea; each bench fits for itself.
      - ``fit_cpu_minutes`` in both benches
    * - F2 to F5
      - low to medium
