@@ -101,16 +101,17 @@ offset of 1.2 DAC codes at 100 C; the estimate is an extrapolation of Gaussian t
 their HBTs with the kit's self-heating switched off (`signoff/pending`, self-heating); `chain_baseline` measures
 its effect on its own.
 
-The training trace of the typical model (`make plots`, from `tests/cases/link_params_typ.txt`, which the fit wrote
-at typical): the sequencer trims the DAC with the line quiet, locks the data interpolator code and checks PRBS7.
+The training trace of the typical model (`make plots` at ebc515e, from `tests/cases/link_params_typ.txt`, which an
+earlier fit wrote at typical, its latch offset since negated to the model's sign): the sequencer trims the DAC
+with the line quiet, locks the data interpolator code and checks PRBS7.
 
 ![Training trace, typical corner, link model](doc/img/training_trace.png)
 
-The bathtub of the jitter run on the same model, 200 ppm with 0.4 UIpp at 1 MHz and 0.01 UI rms random jitter:
+The bathtub of the jitter run on the same model, 200 ppm with 0.4 UIpp at 1 MHz and 0.01 UI rms random jitter, each sample weighed in time and voltage:
 
 ![Bathtub, typical corner, link model](doc/img/bathtub.png)
 
-The latch-input eyes of the typical and slow lanes of the run at 0835914 (schematic, trained codes, one trace for
+The latch-input eyes of the typical and slow lanes of the run at ac30fea (schematic, trained codes, one trace for
 each compared data bit after the settle instant; `tools/plot_eye.gp` draws any lane run's `latch_eye.dat`):
 
 ![Latch-input eye, typical corner](doc/img/eye_typ.png)
