@@ -509,33 +509,25 @@ start off load 0.26 ns after the first rising ``wclk``, and the grounded copy fa
 where the registers took their codes while VDD rose under a high ``wclk``, so the power-up holds them off too.
 
 **Start-up bench that passed a dead core (T2).** The bias core has a loop gain of about 8 at very low current,
-so leakage starts it once VDD is up, even under a 100 us ramp, and any fast supply edge starts it by coupling.
-A copy with the kick gate on ground therefore passed every 1 us power-up. The bench now adds a start from rest:
-switches hold the core off while VDD comes up, then ``iref`` ramps with VCC still down, so only the kick can
-start it. The good core is at its running level 119 to 181 ns into the ``iref`` ramp, and the kick-less copy ends
-98 to 99.997 % off (fault ``rx_bias_kick_grounded``). The ``.nodeset`` that steered every operating point to the
-running state left ``rx_bias`` for the decks that solve one. It also had to go into the uic decks: without it the
-demux bench at slow and 0 C compared start-up bits. Inside the subcircuit ngspice had ignored its ``v(k)`` entry.
+so leakage or any fast supply edge starts it, and a copy with the kick gate on ground passed every 1 us
+power-up. A start from rest now holds the core off while VDD comes up and ramps ``iref`` with VCC down, so only
+the kick can start it: the kick-less copy ends 98 to 99.997 % off (fault ``rx_bias_kick_grounded``). The cell's
+``.nodeset`` moved into the decks, the uic ones too (without it the demux bench compared start-up bits at slow
+and 0 C).
 
-**Offset bench temperatures (T3).** The review measured 108 C at the hot points of a resumed ``dc temp`` sweep on
-a one-resistor deck. In the offset bench the points were right all along: a resume copies the option temperature
-back and re-evaluates ``temper`` expressions, and the kit's HBT models carry one, so every device follows the
-option temperature (99.999 C). Because this rests on the models, the bench now carries a thermometer outside the
-IP (1 mA into 1 kohm, tc1 = 1e-3) and prints no offset figure unless every point reads its target within 0.1 C.
-All 20 samples read -0.001, 26.999 and 99.999 C, and a planted copy with the hot options at 91 C reads 91 C and
-fails. The same work found that a lost fresh start never failed the run: a length test on a missing vector is
-always false in ngspice's control language, so the code search looped until the time-out. A lost point now ends
-the sample with no figure.
+**Offset bench temperatures (T3).** A resumed ``dc temp`` sweep ran 108 C on a one-resistor deck, but in the
+offset bench the points sat at 99.999 C, because a resume re-evaluates ``temper`` expressions and the kit's HBT
+models carry one. The bench now has a thermometer outside the IP (1 mA into 1 kohm, tc1 = 1e-3) and prints no
+offset figure unless every point reads its target within 0.1 C; a planted copy at 91 C fails. A lost fresh start
+had never failed a sample (a length test on a missing vector is always false), and now does.
 
 **Capture timing of d and e (T4).** The lane measured its outputs only after the rising ``wclk``. It now prints
 the least time of any ``d`` or ``e`` change before and after the falling ``wclk`` that captures the word (1.19 and
 1.18 ns at typical, rows of 0.8 ns).
 
-**Clock sources on the rail (T5).** The bench's clock sources hung from ``vcc_rail``, so the current of the 50 ohm
-terminations inside ``clk_rx`` (about 4 mA a pin) returned to the rail without passing through ``Vcc``, and the
-energy left out about 4 pJ/bit. Every source of the lane deck now returns to ground through a unity follower of
-the rail, and a deck test fails when any source other than ``Vcc`` has ``vcc_rail`` as a terminal. At typical
-the energy went from 23.9 to 28.0 pJ/bit, with 16.0 mA of clock-input current printed apart.
+**Clock sources on the rail (T5).** The clock sources hung from ``vcc_rail``, so the 16 mA of the clock-input
+terminations bypassed ``Vcc``. Every lane source now returns to ground through a follower of the rail (a deck
+test checks it), and the typical energy went from 23.9 to 28.1 pJ/bit.
 
 **Sampling offset off by whole bits (T6).** The word map still described the CMOS 1:4 as a shift register that
 loads four captures on the rising ``wclk``. The gated 1:4 captures the last slot of a word after the rising
@@ -545,16 +537,12 @@ UI. The map now follows the gated 1:4 in the lane and the link model, the offset
 UI at typical on the same waveforms), and the lane fails when the map's latency and the correlation's differ by
 whole bits. The RTL's bit order did not change.
 
-**Statistical eye of the model (T7, F2 to F5).** The fit stored each latch's threshold while the model adds the
-stored value to the latch input, so it now stores the negated threshold. The model eye is folded by the sent bit
-with the latency found by correlation, as in the lane, because folding by the model's own decisions read 42.9 mV
-open on a front end slow enough to close the eye. A decision against the sent bit counts as a certain error, and
-the bench fails when the jitter run's checker counts errors. Noise and slope are taken at the latch input, which
-raises the noise jitter from 0.005 to 0.033 UI at typical, and each sample's error now adds a voltage tail (its
-level at the instant referred to the input, less the residual offset, under the input noise). With the committed
-typical parameters 5 mVppd gives 9e-4, where the time-only estimate gave 2e-14 at 4 mVppd, and the smallest
-launch that meets 1e-12 is 9.1 mVppd. The residual offset's time term divides by the limiter input's slope, not
-the latch input's, because an input offset moves the limiter-input crossings and the limited edges follow them.
+**Statistical eye of the model (T7, F2 to F5).** The fit now stores the negated latch threshold, the sign the
+model adds. The model eye is folded by the sent bit, because folding by its own decisions read 42.9 mV open on a
+front end slow enough to close the eye. A wrong decision is a certain error, and the bench fails when the jitter
+run's checker counts errors. Noise and slope are taken at the latch input (noise jitter 0.005 to 0.033 UI at
+typical), and each sample adds a voltage tail under the input noise, so 5 mVppd now gives 9e-4 where the
+time-only estimate gave 2e-14 at 4 mVppd.
 
 Cell repairs
 ------------
@@ -574,15 +562,11 @@ Newton, both gmin steppings and source stepping, its dc sweep fell back on gmin 
 the summing nodes and the bias net wobbled from point to point (``idacp`` 0.480 to 0.538 V), so the fast fit
 stopped on its bounds. The cause was not found in the time given, and the lane keeps the old cell.
 
-**Duty-cycle error of the clock path (H2, P7).** The review estimated 0.028 UI at 3 sigma from about 3 mV of VBE a
-device. A mismatch bench of ``clk_rx``, ``pi``, ``clk_buf`` and one sampler clock pair (20 samples at typical,
-worst of four quadrant codes) measured -0.188 to +0.189 UI. The kit's area draw scales the emitter and base
-resistances with the saturation current, so a single Nx=1 pair at 1 mA differs by 8.4 mV (one sigma), and the
-interpolator inputs are slow enough (about 8 mV/ps) that every stage up to the samplers counts. Every switching
-and follower device of ``clk_rx``, ``pi`` and ``clk_buf`` is now four Nx=1 devices at the same current, which
-brings a pair to 2.3 to 3.3 mV and the figure to -0.070 to +0.083 UI, still over 0.018. The parallel followers
-lifted the ``pi`` quadrant bases by about 50 mV, so ``pi``'s cascode base moved from VCC - 0.3 V to VCC - 0.2 V.
-The ``pi`` bench now runs from ``rx_bias`` and takes INL and spacing on both crossings (INL 0.034 UI at slow).
+**Duty-cycle error of the clock path (H2, P7).** A mismatch bench of the clock path (20 samples at typical)
+measured -0.188 to +0.189 UI against the review's estimate of 0.028 UI, because the kit's area draw also scales
+RE and RB (8.4 mV one sigma for an Nx=1 pair at 1 mA). Four Nx=1 devices for each switching and follower device
+of ``clk_rx``, ``pi`` and ``clk_buf`` bring it to -0.070 to +0.083 UI, still over 0.018. They lifted the ``pi``
+quadrant bases by about 50 mV, so its cascode base moved to VCC - 0.2 V.
 
 **Converter drive (H3).** The data converters' last inverter at 4u/8u drove one 7 fF input with 5 to 10 ps edges
 and kicked the 1:4's first buffer 0.23 V past VDD at typical. At 1u/2u with an estimated 25 ohm and 10 fF wire
