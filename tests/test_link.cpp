@@ -109,6 +109,26 @@ LinkParams wire_params()
 
 }
 
+// Codes the logic trained on the committed typical parameters
+LinkCodes typical_codes()
+{
+    LinkCodes codes;
+    codes.data = 53;
+    codes.edge = 5;
+    return codes;
+}
+
+// 16 words to settle, then 40 words of samples that carry their sent bits
+void keep_settled_samples(LinkModel& model, double latency)
+{
+    for (int k = 0; k < 16; ++k)
+        model.next_word();
+    model.set_latency(latency);
+    model.keep_samples(true);
+    for (int k = 0; k < 40; ++k)
+        model.next_word();
+}
+
 void run_checks()
 {
     // pole: a unit step held from the first grid point
@@ -332,16 +352,8 @@ void run_checks()
             stimulus.launch = launch;
             stimulus.random_jitter = 1e-12;
             LinkModel model(p, nominal_channel(), stimulus);
-            LinkCodes codes;
-            codes.data = 53;
-            codes.edge = 5;
-            model.set_codes(codes);
-            for (int k = 0; k < 16; ++k)
-                model.next_word();
-            model.set_latency(link_latency(p, nominal_channel(), launch));
-            model.keep_samples(true);
-            for (int k = 0; k < 40; ++k)
-                model.next_word();
+            model.set_codes(typical_codes());
+            keep_settled_samples(model, link_latency(p, nominal_channel(), launch));
             ErrorTerms terms;
             terms.jitter = 1e-12;
             terms.noise = p.input_noise_rms;
@@ -373,16 +385,8 @@ void run_checks()
         stimulus.frequency_offset = 200e-6;
         stimulus.sine_jitter_pp = 0.2 * link_unit_interval;
         LinkModel model(p, nominal_channel(), stimulus);
-        LinkCodes codes;
-        codes.data = 53;
-        codes.edge = 5;
-        model.set_codes(codes);
-        for (int k = 0; k < 16; ++k)
-            model.next_word();
-        model.set_latency(latency);
-        model.keep_samples(true);
-        for (int k = 0; k < 40; ++k)
-            model.next_word();
+        model.set_codes(typical_codes());
+        keep_settled_samples(model, latency);
         long known = 0, wrong = 0;
         for (const DataSample& sample : model.samples) {
             known += sample.sent >= 0;
@@ -425,9 +429,7 @@ void run_checks()
     // eye by the sent bit: a slowed front end that makes errors must not read an open eye
     {
         const LinkParams p = read_params("tests/cases/link_params_typ.txt");
-        LinkCodes codes;
-        codes.data = 53;
-        codes.edge = 5;
+        const LinkCodes codes = typical_codes();
         LinkEye eye = link_eye(p, nominal_channel(), codes);
         check(eye.wrong_decisions == 0 && eye.height > 0.4 && eye.width > 0.8, "eye: typical parameters open",
               text(eye.height * 1e3) + " mV, " + text(eye.width) + " UI");
