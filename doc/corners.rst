@@ -510,6 +510,6 @@ crossed configuration repeats it.
 The locked corners come from ``signoff sim signoff/snelim.toml chain_baseline --corner CORNER``. The last line
 is a copy of the typical run, made by hand from the deck and cells that signoff wrote, with ``selft=0`` added to
 every npn13G2 instance. So the gain is not flat down to dc with self-heating on. It falls 3.0 to 4.5 dB from
-100 MHz to 1 MHz (at typical 2.7 dB of it between 100 and 10 MHz), while the latch-input level over a 31-bit run
-moves by only 4 to 8 mV and rises rather than droops. At the crossings the shift reaches 7.6 mV at ``slow_cold`` and
+100 MHz to 1 MHz in the AC analysis (at typical 2.7 dB of it between 100 and 10 MHz), while the latch-input
+level over a 31-bit run moves by only 4 to 8 mV and rises rather than droops. At the crossings the shift reaches 7.6 mV at ``slow_cold`` and
 7.7 mV at ``slow_fast_passives``, beyond the bound, and those rows stand in ``signoff/pending``.

@@ -250,7 +250,9 @@ held for one ``wclk``. Unused bits read 0, and addresses not listed read 0.
      - ERROR_COUNT_LO
      - 15:0
      - 0
-     - error count, low half; a write clears the count and ``STATUS[8]``
+     - error count since reset or the last write, low half. It includes errors from before RUN (the line going
+       quiet for the trim), so write it once ``locked`` is set before counting a link's errors. A write clears the
+       count and ``STATUS[8]``.
    * - 0x13
      - ERROR_COUNT_HI
      - 15:0
@@ -341,7 +343,7 @@ and energy are taken after the settle instant, the second rising ``wclk`` (7.3 t
      - -0.070 to +0.083 UI, mean +- 3 sigma, typical
      - 0.018 UI (project row), missed
      - S, bench ``clock_mismatch``
-   * - Bandwidth, pad to latch input
+   * - Bandwidth, pad to latch input, -3 dB against the gain at 100 MHz
      - 11.9 GHz typical, 7.91 GHz slow (8.99 GHz slow at 0 C), 17.3 GHz fast
      - 7 GHz at slow, extracted
      - S, benches ``chain`` (slow) and ``model`` (fit)
@@ -366,7 +368,8 @@ and energy are taken after the settle instant, the second rising ``wclk`` (7.3 t
 The counts are bits simulated, not a bit error rate: a short transient with silent devices proves no low error
 rate. The BER is an estimate of the link model, which weighs each sample's time margin under the random jitter
 and its voltage at the sampling instant under the input noise fitted from ``.noise``, less a residual offset of
-1.2 DAC codes at 100 C.
+1.2 DAC codes at 100 C. The bandwidth is taken against the gain at 100 MHz, not the dc gain, because the kit's
+self-heating model moves the gain below about 50 MHz by a few dB.
 
 Power
 -----

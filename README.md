@@ -82,7 +82,7 @@ ff with the best-case passives and HBT, 0 C, 2.625 V and 1.26 V.
 | DAC step at the pad | 0.509 mV | 0.597 mV | 0.477 mV | 0.5 mV design | S, model fit |
 | Interpolator INL, both crossings, bias from `rx_bias` | | 0.034 UI | | 0.1 UI at slow | S, pi |
 | Data-clock duty-cycle error, 20 mismatch samples | -0.070 to +0.083 UI (mean +- 3 sigma) | | | 0.018 UI (project row, pending) | S, clock_mismatch |
-| Bandwidth, pad to latch input | 11.9 GHz | 7.91 GHz (8.99 GHz at 0 C) | 17.3 GHz | 7 GHz at slow, extracted | S, chain (slow) and model fit |
+| Bandwidth, pad to latch input, -3 dB against the gain at 100 MHz | 11.9 GHz | 7.91 GHz (8.99 GHz at 0 C) | 17.3 GHz | 7 GHz at slow, extracted | S, chain (slow) and model fit |
 | Gain, pad to latch input | 51.8 dB | 47.2 dB | 56.6 dB | 36 dB budget | S, model fit |
 | Differential return loss, 50 MHz to 5 GHz | 21.5 dB | 20.2 dB | 21.7 dB | 10 dB, extracted | S, rl |
 | Baseline shift after a 31-bit run, self-heating on | 4.8 mV | 4.7 mV | 4.6 mV | 6.9 mV (project row) | S, chain_baseline |
